@@ -1,0 +1,51 @@
+* ac: gain, passband edges and peaking of the channel at one code
+
+.include "board.spice"
+.param code = 3
+
+* ---------------------------------------------------------------- input, 1 V differential ac
+vinp   sigp   vcmsrc dc 0 ac 0.5
+vinn   sign   vcmsrc dc 0 ac -0.5
+rinp   sigp   inp    1k
+rinn   sign   inn    1k
+
+* ---------------------------------------------------------------- logic pins, register in reset
+vgain0 g0src  0      {(code==1 || code==3) ? vdd : 0}
+vgain1 g1src  0      {(code>=2) ? vdd : 0}
+rgain0 g0src  gain0  100
+rgain1 g1src  gain1  100
+vrst   rst_n  0      0
+vsclk  sclk   0      0
+vcsn   csn    0      {vdd}
+vsdi   sdi    0      0
+vcode  codev  0      {code}
+rcode  codev  0      1meg
+
+.control
+op
+let codenow = v(codev)
+let offset_mv = 1000*(v(out)-v(vcm))
+print offset_mv
+set code = $&codenow
+
+ac dec 50 0.5 2meg
+let gout = db(v(out))
+let gamp = db(v(xdut.amp))
+meas ac g1k find gout at=1e3
+meas ac a1k find gamp at=1e3
+let gain_err_db = g1k - 6.0206*$code
+print gain_err_db
+let gref = g1k - 3.0103
+let aref = a1k - 3.0103
+meas ac fhp_hz when gout=gref rise=1
+meas ac flp_hz when gout=gref fall=1
+meas ac flp_amp_hz when gamp=aref fall=1
+meas ac gmax max gout
+meas ac amax max gamp
+let peaking_db = gmax - g1k
+if amax - a1k > peaking_db
+  let peaking_db = amax - a1k
+end
+print peaking_db
+.endc
+.end

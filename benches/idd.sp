@@ -1,0 +1,25 @@
+* idd: supply current at code 3 with the test buffer off
+
+.include "board.spice"
+.param code = 3
+
+* ---------------------------------------------------------------- input at rest
+rinp   vcmsrc inp    1k
+rinn   vcmsrc inn    1k
+
+* ---------------------------------------------------------------- logic pins, register in reset
+vgain0 gain0  0      {(code==1 || code==3) ? vdd : 0}
+vgain1 gain1  0      {(code>=2) ? vdd : 0}
+vrst   rst_n  0      0
+vsclk  sclk   0      0
+vcsn   csn    0      {vdd}
+vsdi   sdi    0      0
+
+.tran 1u 400u
+.control
+run
+meas tran isup avg i(vsup) from=200u to=400u
+let idd_ua = -1e6*isup
+print idd_ua
+.endc
+.end

@@ -1,0 +1,30 @@
+* noise: input-referred noise of the channel at code 3, 100 Hz to 10 kHz
+
+.include "board.spice"
+.param code = 3
+
+* ---------------------------------------------------------------- input, one source across the pair
+vsig   sigp   vcmsrc dc 0 ac 1
+rinp   sigp   inp    1k
+rinn   vcmsrc inn    1k
+
+* ---------------------------------------------------------------- logic pins, register in reset
+vgain0 gain0  0      {(code==1 || code==3) ? vdd : 0}
+vgain1 gain1  0      {(code>=2) ? vdd : 0}
+vrst   rst_n  0      0
+vsclk  sclk   0      0
+vcsn   csn    0      {vdd}
+vsdi   sdi    0      0
+
+* The noise analysis repeats the operating point, which fails to converge at
+* reltol 1e-4 with the servo loop closed, so this deck relaxes it to 1e-3.
+.option reltol=1e-3
+
+.control
+noise v(out) vsig dec 50 100 10k
+setplot noise2
+let vin_uvrms = 1e6*inoise_total
+let vout_uvrms = 1e6*onoise_total
+print vin_uvrms vout_uvrms
+.endc
+.end

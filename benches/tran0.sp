@@ -1,0 +1,26 @@
+* tran0: distortion and gain at code 0, 400 mVpp differential at 1 kHz
+
+.include "board.spice"
+.param code = 0
+.param vpp  = 0.4
+
+* ---------------------------------------------------------------- input tone from 0.2 ms
+vinp   sigp   vcmsrc dc 0 sin(0 {vpp/4} 1k 0.2m 0 0)
+vinn   sign   vcmsrc dc 0 sin(0 {-vpp/4} 1k 0.2m 0 0)
+rinp   sigp   inp    1k
+rinn   sign   inn    1k
+
+* ---------------------------------------------------------------- logic pins, register in reset
+vgain0 gain0  0      {(code==1 || code==3) ? vdd : 0}
+vgain1 gain1  0      {(code>=2) ? vdd : 0}
+vrst   rst_n  0      0
+vsclk  sclk   0      0
+vcsn   csn    0      {vdd}
+vsdi   sdi    0      0
+
+.tran 1u 6m 0 2u
+.control
+run
+wrdata tran.dat v(out) v(inp)-v(inn)
+.endc
+.end

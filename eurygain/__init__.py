@@ -1,0 +1,2 @@
+# ---------------------------------------------------------------- __init__.py
+# eurygain models, measurements and tester procedure

@@ -1,0 +1,85 @@
+// ---------------------------------------------------------------- eurygain_ctrl.sv
+// Serial test register and gain decode
+
+`timescale 1ns / 1ps
+
+module eurygain_ctrl (
+    input  logic       rst_n,
+    input  logic       sclk,
+    input  logic       csn,
+    input  logic       sdi,
+    input  logic [1:0] gain,
+    output logic       sdo,
+    output logic       short,
+    output logic [1:0] bus_sel,
+    output logic       buf_en,
+    output logic       fast,
+    output logic       en1,
+    output logic       en2,
+    output logic       en4
+);
+
+    localparam logic [3:0] FrameBits = 4'd8;
+    localparam logic [3:0] CountMax  = 4'd9;
+
+    logic [7:0] shift;
+    logic [7:0] control;
+    logic [3:0] count;
+    logic       armed;
+    logic       idle_n;
+    logic [1:0] code;
+
+    // ------------------------------------------------------------ shift in
+
+    // armed is set while csn is high and restarts count at the first sclk of
+    // a frame. count is never cleared by csn itself, so the capture on rising
+    // csn does not race a clear.
+    //
+    // Every sclk flop uses the rising edge. A falling-edge stage fed from the
+    // rising-edge flops corrupted count at transistor level with 20 ns sclk
+    // edges, because the two flop types switch at different sclk levels.
+    assign idle_n = rst_n & ~csn;
+
+    always_ff @(posedge sclk or negedge idle_n) begin
+        if (!idle_n) armed <= 1'b1;
+        else         armed <= 1'b0;
+    end
+
+    always_ff @(posedge sclk or negedge rst_n) begin
+        if (!rst_n) begin
+            shift <= '0;
+            count <= '0;
+        end else if (!csn) begin
+            shift <= {shift[6:0], sdi};
+            if (armed)                  count <= 4'd1;
+            else if (count != CountMax) count <= count + 4'd1;
+        end
+    end
+
+    // ------------------------------------------------------------ capture
+
+    always_ff @(posedge csn or negedge rst_n) begin
+        if (!rst_n)                  control <= '0;
+        else if (count == FrameBits) control <= shift;
+    end
+
+    // ------------------------------------------------------------ readback
+
+    // Bit 7 sits on sdo from the falling csn, and each rising sclk moves on
+    // one bit, to be sampled at the next rising edge.
+    assign sdo = armed    ? control[7] :
+                 count[3] ? 1'b0       : control[3'd7 - count[2:0]];
+
+    // ------------------------------------------------------------ decode
+
+    assign fast    = control[7];
+    assign code    = control[4] ? control[6:5] : gain;
+    assign bus_sel = control[3:2];
+    assign short   = control[1];
+    assign buf_en  = |control[3:2];
+
+    assign en1 = |code;
+    assign en2 = code[1];
+    assign en4 = &code;
+
+endmodule

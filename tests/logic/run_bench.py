@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------- run_bench.py
+# Icarus run of the test register testbench
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+SOURCES = [ROOT / "rtl" / "eurygain_ctrl.sv", ROOT / "tests" / "logic" / "tb_eurygain_ctrl.sv"]
+
+RESULT = re.compile(r"^failures = (\d+)$", re.MULTILINE)
+CHECKS = re.compile(r"^checks = (\d+)$", re.MULTILINE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def run(sources=SOURCES):
+    """Compile and run the bench, returning its failure count and log."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on PATH")
+    for source in sources:
+        if not Path(source).is_file():
+            raise BenchError(f"missing source {source}")
+
+    with tempfile.TemporaryDirectory(prefix="eurygain_logic_") as work:
+        image = Path(work) / "bench.vvp"
+        build = subprocess.run(
+            ["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, sources)],
+            capture_output=True, text=True,
+        )
+        if build.returncode != 0:
+            raise BenchError("iverilog failed:\n" + build.stdout + build.stderr)
+
+        bench = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+
+    log = bench.stdout + bench.stderr
+    results = RESULT.findall(bench.stdout)
+    checks = CHECKS.findall(bench.stdout)
+    if len(results) != 1 or len(checks) != 1:
+        raise BenchError("bench printed no single result line:\n" + log)
+
+    failures = int(results[0])
+    if int(checks[0]) == 0:
+        raise BenchError("bench made no checks:\n" + log)
+    if (failures == 0) != (bench.returncode == 0):
+        raise BenchError(f"bench exit code {bench.returncode} disagrees with failures = {failures}:\n" + log)
+    return failures, log
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the test register testbench in Icarus.")
+    parser.add_argument("sources", nargs="*", type=Path, help="sources in place of the default RTL and bench")
+    args = parser.parse_args(argv)
+
+    try:
+        failures, log = run(args.sources or SOURCES)
+    except BenchError as error:
+        print(f"run_bench: {error}", file=sys.stderr)
+        return 2
+
+    print(log.rstrip(), file=sys.stderr)
+    print(f"failures = {failures}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
