@@ -40,8 +40,8 @@ let aref = a1k - 3.0103
 meas ac fhp_hz when gout=gref rise=1
 meas ac flp_hz when gout=gref fall=1
 meas ac flp_amp_hz when gamp=aref fall=1
-meas ac gmax max gout
-meas ac amax max gamp
+meas ac gmax max gout from=1 to=1e6
+meas ac amax max gamp from=1 to=1e6
 let peaking_db = gmax - g1k
 if amax - a1k > peaking_db
   let peaking_db = amax - a1k

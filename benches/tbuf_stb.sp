@@ -43,7 +43,7 @@ cload atb 0 20p
 .control
 set num_threads=1
 save v(atb) v(xdut.x)
-ac dec 50 1 100Meg
+ac dec 50 1m 100Meg
 
 let follow    = v(atb)/v(xdut.x)
 let loop      = follow/(1 - follow)

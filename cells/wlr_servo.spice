@@ -11,29 +11,29 @@
 .subckt wlr_servo inp inn out tail vcn vcp vdd vss
 
 * ---------------------------------------------------------------- input arms
-xsp   sp   sp   tail tail sky130_fd_pr__pfet_01v8_lvt l=1 w=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ source degeneration, weak inversion at 0.3 nA
-xsn   sn   sn   tail tail sky130_fd_pr__pfet_01v8_lvt l=1 w=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to xsp
-xwp   gp   gp   sp   inp  sky130_fd_pr__pfet_01v8_lvt l=1 w=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ well input, own n-well
-xwn   gn   gn   sn   inn  sky130_fd_pr__pfet_01v8_lvt l=1 w=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ well input, own n-well
+xsp   sp   sp   tail tail sky130_fd_pr__pfet_01v8_lvt l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ source degeneration, weak inversion at 0.3 nA
+xsn   sn   sn   tail tail sky130_fd_pr__pfet_01v8_lvt l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ matched to xsp
+xwp   gp   gp   sp   inp  sky130_fd_pr__pfet_01v8_lvt l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ well input, own n-well
+xwn   gn   gn   sn   inn  sky130_fd_pr__pfet_01v8_lvt l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ well input, own n-well
 
 * ---------------------------------------------------------------- gate degeneration diodes
-xgp   gp   gp   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=4 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ GM, narrow to keep leakage at 85 C in pA
-xgn   gn   gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=4 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ GM
+xgp   gp   gp   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=16 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ GM, narrow and long: pA leakage at 85 C, 16 um2 for offset
+xgn   gn   gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=16 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ GM
 
 * ---------------------------------------------------------------- bump pair, w = 2
-xbp   tail gp   mid  vss  sky130_fd_pr__nfet_01v8_lvt l=4 w=0.84 nf=2 ad=0.12 as=0.24 pd=1.42 ps=2.84  $ two GM fingers
-xbn   mid  gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=4 w=0.84 nf=2 ad=0.12 as=0.24 pd=1.42 ps=2.84  $ two GM fingers
+xbp   tail gp   mid  vss  sky130_fd_pr__nfet_01v8_lvt l=16 w=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16                $ two GM fingers
+xbn   mid  gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=16 w=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16                $ two GM fingers
 
 * ---------------------------------------------------------------- output mirrors
-xmp   yp   gp   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=4 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ equal to GM
-xmn   yn   gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=4 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ equal to GM
-xpd   xd   dp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=8 w=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long for matching
-xpo   xo   dp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=8 w=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to xpd
+xmp   yp   gp   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=16 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ equal to GM
+xmn   yn   gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=16 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ equal to GM
+xpd   xd   dp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=16 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ 32 um2, the mirror dominates the servo offset
+xpo   xo   dp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=16 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ matched to xpd
 
 * ---------------------------------------------------------------- output cascodes
-xcnp  out  vcn  yp   vss  sky130_fd_pr__nfet_01v8_lvt l=2 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ high output resistance on srv
-xcnn  dp   vcn  yn   vss  sky130_fd_pr__nfet_01v8_lvt l=2 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ equal drain voltage for xmn
-xcpd  dp   vcp  xd   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ wide-swing mirror, gate at dp
-xcpo  out  vcp  xo   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ equal drain voltage for xpo
+xcnp  out  vcn  yp   vss  sky130_fd_pr__nfet_01v8_lvt l=2 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42            $ high output resistance on srv
+xcnn  dp   vcn  yn   vss  sky130_fd_pr__nfet_01v8_lvt l=2 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42            $ equal drain voltage for xmn
+xcpd  dp   vcp  xd   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42            $ wide-swing mirror, gate at dp
+xcpo  out  vcp  xo   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42            $ equal drain voltage for xpo
 
 .ends wlr_servo

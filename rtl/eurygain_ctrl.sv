@@ -33,11 +33,8 @@ module eurygain_ctrl (
 
     // armed is set while csn is high and restarts count at the first sclk of
     // a frame. count is never cleared by csn itself, so the capture on rising
-    // csn does not race a clear.
-    //
-    // Every sclk flop uses the rising edge. A falling-edge stage fed from the
-    // rising-edge flops corrupted count at transistor level with 20 ns sclk
-    // edges, because the two flop types switch at different sclk levels.
+    // csn does not race a clear. Every sclk flop uses the rising edge, which
+    // leaves no half-cycle path.
     assign idle_n = rst_n & ~csn;
 
     always_ff @(posedge sclk or negedge idle_n) begin

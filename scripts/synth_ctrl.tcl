@@ -6,7 +6,6 @@ yosys -import
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set build   build/logic
 
-# Cells kept out of the map
 # Probe cells carry shapes on every layer and lpflow cells need a second
 # supply, so neither may appear in a single-supply netlist.
 set dont_use {-dont_use *probe* -dont_use *lpflow*}
@@ -23,8 +22,7 @@ opt -purge
 abc -liberty $liberty {*}$dont_use
 opt_clean -purge
 
-# Constants and undriven bits
-setundef -zero
+# Tie cells and scalar ports
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 splitnets -ports
 opt_clean -purge

@@ -1,0 +1,72 @@
+# ============================================================================
+# Makefile
+# eurygain build, tests, benches and design-review runs
+# ============================================================================
+
+SIGNOFF ?= signoff
+CONFIG  := signoff/eurygain.toml
+SIM     := $(SIGNOFF) sim $(CONFIG)
+PYTHON  ?= python3
+JOBS    ?= 4
+
+export TMPDIR := /tmp
+
+.PHONY: all logic test tran18 signoff pending clean
+.PHONY: review r1 r2 r3 r4 r8 r11 slice crossings
+
+all: logic
+
+# ---------------------------------------------------------------- logic
+logic: build/logic/eurygain_ctrl.spice
+
+build/logic/eurygain_ctrl.spice: rtl/eurygain_ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_ports.py
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -c scripts/synth_ctrl.tcl
+	$(PYTHON) scripts/ctrl_ports.py build/logic/eurygain_ctrl.json -o $@
+
+# ---------------------------------------------------------------- tests and the main bench
+test: logic
+	$(PYTHON) -m pytest -q tests
+
+tran18: logic
+	$(SIM) tran18 --corner tt
+
+signoff: logic
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+# ---------------------------------------------------------------- design-review runs
+# Each prints its figures; the results are recorded in doc/design_review.rst.
+review: r1 r2 r3 r4 r8 r11
+
+slice: logic
+	$(SIM) slice --corner tt,ss_cold,ff_hot -j $(JOBS)
+
+r1: logic
+	$(SIM) slice follower --corner tt -j $(JOBS)
+	$(SIM) tran0 tran18 --corner tt -j $(JOBS)
+
+r2: logic
+	$(SIM) headroom --corner ss_cold --at code=0,3 -j $(JOBS)
+
+r3: logic
+	$(SIM) ac --corner tt,ss_cold,ff_hot --at code=0,1,2,3 -j $(JOBS)
+
+r4: logic
+	$(SIM) yield --corner ss_cold --samples 40 -j $(JOBS)
+
+r8: logic
+	$(SIM) tbuf_stb --corner tt,ss_cold,ff_hot -j $(JOBS)
+
+r11: logic
+	$(SIM) branches --corner tt
+
+# Crossings that the locked corners leave out: slow with cap low, fast with
+# cap high, and slow and fast at the far temperatures.
+crossings: logic
+	$(SIGNOFF) sim signoff/crossings.toml ac --at code=0,3 -j $(JOBS)
+
+clean:
+	rm -rf build
