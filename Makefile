@@ -65,8 +65,11 @@ r11: logic
 
 # Crossings that the locked corners leave out: slow with cap low, fast with
 # cap high, and slow and fast at the far temperatures.
+CROSSINGS := ss_cold_caplow,ff_hot_caphigh,ff_cold_low,ss_hot_low
+
 crossings: logic
-	$(SIGNOFF) sim signoff/crossings.toml ac --at code=0,3 -j $(JOBS)
+	$(SIGNOFF) sim review/crossings.toml ac --corner $(CROSSINGS) --at code=0,3 -j $(JOBS)
+	$(SIGNOFF) sim review/crossings.toml slice tbuf_stb --corner $(CROSSINGS) -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -40,6 +40,11 @@ let amp_top = v(amp)
 let shift_g1_pct = 100*(abs(1e9*@m.xcore.xarr.xu1.msky130_fd_pr__pfet_01v8[id])/$g1_nominal - 1)
 let shift_g2_pct = 100*(abs(1e9*@m.xcore.xarr.xu9.msky130_fd_pr__pfet_01v8[id])/$g2_nominal - 1)
 let shift_g3_pct = 100*(abs(1e9*@m.xbias.xt3.msky130_fd_pr__pfet_01v8[id])/$g3_nominal - 1)
+let mirror_g2 = v(vdd) - v(xcore.xg2.xo)
+let cascode_g2 = v(xcore.xg2.xo) - v(amp)
+let mirror_g3 = v(vdd) - v(xg3.xo)
+let cascode_g3 = v(xg3.xo) - v(out)
 print amp_top headroom_g1 headroom_g2 headroom_g3 shift_g1_pct shift_g2_pct shift_g3_pct
+print mirror_g2 cascode_g2 mirror_g3 cascode_g3
 .endc
 .end

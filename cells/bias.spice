@@ -18,7 +18,7 @@ xcnb   nmid   nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=2  w=16  nf=1  ad=4
 
 * ---------------------------------------------------------------- pFET cascode bias
 xcpk   vcp    nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=2  w=16  nf=1  ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 1 x ibias sink
-xcpd   vcp    vcp    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8  w=1   nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58    $ narrow, about 0.2 V above the cascode's gate drive
+xcpd   vcp    vcp    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8  w=0.5 nf=1  ad=0.15 as=0.15 pd=1.58  ps=1.58    $ narrow, splits the drop between G3's mirror and G2's cascode
 
 * ---------------------------------------------------------------- G3 tail
 xt3    itail3 vbp    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5  $ 10 fingers, 1.0 uA

@@ -17,18 +17,18 @@ xwp   gp   gp   sp   inp  sky130_fd_pr__pfet_01v8_lvt l=2 w=2 nf=1 ad=0.58 as=0.
 xwn   gn   gn   sn   inn  sky130_fd_pr__pfet_01v8_lvt l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ well input, own n-well
 
 * ---------------------------------------------------------------- gate degeneration diodes
-xgp   gp   gp   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=16 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ GM, narrow and long: pA leakage at 85 C, 16 um2 for offset
-xgn   gn   gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=16 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ GM
+xgp   gp   gp   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=20 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58                $ GM, long: pA leakage at 85 C, 60 um2 for offset
+xgn   gn   gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=20 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58                $ GM
 
 * ---------------------------------------------------------------- bump pair, w = 2
-xbp   tail gp   mid  vss  sky130_fd_pr__nfet_01v8_lvt l=16 w=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16                $ two GM fingers
-xbn   mid  gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=16 w=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16                $ two GM fingers
+xbp   tail gp   mid  vss  sky130_fd_pr__nfet_01v8_lvt l=20 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16               $ two GM fingers
+xbn   mid  gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=20 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16               $ two GM fingers
 
 * ---------------------------------------------------------------- output mirrors
-xmp   yp   gp   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=16 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ equal to GM
-xmn   yn   gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=16 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ equal to GM
-xpd   xd   dp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=16 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ 32 um2, the mirror dominates the servo offset
-xpo   xo   dp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=16 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ matched to xpd
+xmp   yp   gp   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=20 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58                $ equal to GM
+xmn   yn   gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=20 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58                $ equal to GM
+xpd   xd   dp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58               $ 120 um2, the mirror dominates the servo offset
+xpo   xo   dp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58               $ matched to xpd
 
 * ---------------------------------------------------------------- output cascodes
 xcnp  out  vcn  yp   vss  sky130_fd_pr__nfet_01v8_lvt l=2 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42            $ high output resistance on srv
