@@ -11,10 +11,10 @@ JOBS    ?= 4
 
 export TMPDIR := /tmp
 
-.PHONY: all logic test tran18 signoff pending clean
+.PHONY: all logic pace test tran18 signoff pending clean
 .PHONY: review r1 r2 r3 r4 r8 r11 slice crossings
 
-all: logic
+all: logic pace
 
 # ---------------------------------------------------------------- logic
 logic: build/logic/eurygain_ctrl.spice
@@ -24,14 +24,25 @@ build/logic/eurygain_ctrl.spice: rtl/eurygain_ctrl.sv scripts/synth_ctrl.tcl scr
 	yosys -q -l build/logic/synth.log -c scripts/synth_ctrl.tcl
 	$(PYTHON) scripts/ctrl_ports.py build/logic/eurygain_ctrl.json -o $@
 
+# ---------------------------------------------------------------- time-step pacing for register frames
+pace: build/pace/tran18.spice build/pace/tbuf.spice
+
+build/pace/tran18.spice: scripts/pace.py
+	mkdir -p build/pace
+	$(PYTHON) scripts/pace.py $@ --frames 5 2005
+
+build/pace/tbuf.spice: scripts/pace.py
+	mkdir -p build/pace
+	$(PYTHON) scripts/pace.py $@ --frames 5
+
 # ---------------------------------------------------------------- tests and the main bench
-test: logic
+test: logic pace
 	$(PYTHON) -m pytest -q tests
 
-tran18: logic
+tran18: logic pace
 	$(SIM) tran18 --corner tt
 
-signoff: logic
+signoff: logic pace
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
@@ -41,33 +52,33 @@ pending:
 # Each prints its figures; the results are recorded in doc/design_review.rst.
 review: r1 r2 r3 r4 r8 r11
 
-slice: logic
+slice: logic pace
 	$(SIM) slice --corner tt,ss_cold,ff_hot -j $(JOBS)
 
-r1: logic
+r1: logic pace
 	$(SIM) slice follower --corner tt -j $(JOBS)
 	$(SIM) tran0 tran18 --corner tt -j $(JOBS)
 
-r2: logic
+r2: logic pace
 	$(SIM) headroom --corner ss_cold --at code=0,3 -j $(JOBS)
 
-r3: logic
+r3: logic pace
 	$(SIM) ac --corner tt,ss_cold,ff_hot --at code=0,1,2,3 -j $(JOBS)
 
-r4: logic
+r4: logic pace
 	$(SIM) yield --corner ss_cold --samples 40 -j $(JOBS)
 
-r8: logic
+r8: logic pace
 	$(SIM) tbuf_stb --corner tt,ss_cold,ff_hot -j $(JOBS)
 
-r11: logic
+r11: logic pace
 	$(SIM) branches --corner tt
 
 # Crossings that the locked corners leave out: slow with cap low, fast with
 # cap high, and slow and fast at the far temperatures.
 CROSSINGS := ss_cold_caplow,ff_hot_caphigh,ff_cold_low,ss_hot_low
 
-crossings: logic
+crossings: logic pace
 	$(SIGNOFF) sim review/crossings.toml ac --corner $(CROSSINGS) --at code=0,3 -j $(JOBS)
 	$(SIGNOFF) sim review/crossings.toml slice tbuf_stb --corner $(CROSSINGS) -j $(JOBS)
 

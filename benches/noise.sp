@@ -17,8 +17,9 @@ vcsn   csn    0      {vdd}
 vsdi   sdi    0      0
 
 * The noise analysis repeats the operating point, which fails to converge at
-* reltol 1e-4 with the servo loop closed, so this deck relaxes it to 1e-3.
-.option reltol=1e-3
+* reltol 1e-4 with the servo loop closed, so this deck relaxes it to 3e-3
+* (1e-3 still failed at ff_hot).
+.option reltol=3e-3
 
 .control
 noise v(out) vsig dec 50 100 10k

@@ -22,6 +22,7 @@ rrst   rstsrc  rst_n 100
 rsclk  sclksrc sclk  100
 rcsn   csnsrc  csn   100
 rsdi   sdisrc  sdi   100
+.include "../build/pace/tbuf.spice"
 
 .tran 1u 4m 0 2u
 .control

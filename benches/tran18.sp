@@ -28,6 +28,7 @@ rrst   rstsrc  rst_n 100
 rsclk  sclksrc sclk  100
 rcsn   csnsrc  csn   100
 rsdi   sdisrc  sdi   100
+.include "../build/pace/tran18.spice"
 
 .tran 1u 8m 0 2u
 .control

@@ -22,6 +22,12 @@ opt -purge
 abc -liberty $liberty {*}$dont_use
 opt_clean -purge
 
+# Clock input buffers
+# The benches drive sclk and csn with 20 ns edges, while the kit's Liberty
+# characterises inputs up to 1.5 ns. One clkbuf_4 on each sharpens the
+# edge to about 0.5 ns before it reaches a clock pin.
+iopadmap -bits -inpad sky130_fd_sc_hd__clkbuf_4 X:A eurygain_ctrl/w:sclk eurygain_ctrl/w:csn
+
 # Tie cells and scalar ports
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 splitnets -ports

@@ -163,3 +163,8 @@ def test_synthesis_writes_kit_cells(tmp_path):
         assert len(words) - 2 == len(kit[words[-1]])
     flops = [words for words in instances if "__df" in words[-1]]
     assert len(flops) == 21
+
+    # Clock pins see only the buffered sclk and csn
+    buffers = {words[1]: words[6] for words in instances if words[-1] == "sky130_fd_sc_hd__clkbuf_4"}
+    assert set(buffers) == {"sclk", "csn"}
+    assert {words[1] for words in flops} <= set(buffers.values())

@@ -6,4 +6,4 @@ The noise bench first printed 224,000 uVrms. The operating point that ngspice co
 
 ## 2. Fix
 
-The noise deck sets reltol 1e-3, at which the noise analysis converges and the input-referred noise reads 152 uVrms at tt, in line with a block run of one slice. Any bench whose log shows "Transient op" is suspect, and signoff notes such runs.
+The noise deck sets reltol 3e-3, at which the noise analysis converges at all three corners (1e-3 still failed at ff_hot) and the input-referred noise reads 151 uVrms at tt, in line with a block run of one slice. Any bench whose log shows "Transient op" is suspect, and signoff notes such runs.
