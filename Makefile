@@ -8,6 +8,7 @@ CONFIG  := signoff/eurygain.toml
 SIM     := $(SIGNOFF) sim $(CONFIG)
 PYTHON  ?= python3
 JOBS    ?= 4
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 export TMPDIR := /tmp
 
@@ -22,7 +23,7 @@ logic: build/logic/eurygain_ctrl.spice
 build/logic/eurygain_ctrl.spice: rtl/eurygain_ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_ports.py
 	mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -c scripts/synth_ctrl.tcl
-	$(PYTHON) scripts/ctrl_ports.py build/logic/eurygain_ctrl.json -o $@
+	$(PYTHON) scripts/ctrl_ports.py build/logic/eurygain_ctrl.json $(KIT_CELLS) $@
 
 # ---------------------------------------------------------------- time-step pacing for register frames
 pace: build/pace/tran18.spice build/pace/tbuf.spice

@@ -5,6 +5,7 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -87,6 +88,11 @@ def simulate(tmp_path, deck, cell, standin, params=None, overrides=None, edit=No
     cells.mkdir()
     shutil.copy(BENCHES / deck, benches / deck)
     shutil.copy(BENCHES / "board.spice", benches / "board.spice")
+    if "../build/pace/" in (BENCHES / deck).read_text():
+        frames = {"tbuf.sp": ["5"], "tran18.sp": ["5", "2005"]}[deck]
+        pace = tmp_path / "build" / "pace" / f"{Path(deck).stem}.spice"
+        pace.parent.mkdir(parents=True)
+        subprocess.run([sys.executable, str(ROOT / "scripts" / "pace.py"), str(pace), "--frames", *frames], check=True)
     if standin is not None:
         text = (CASES / standin).read_text()
         if edit is not None:
@@ -174,7 +180,7 @@ def test_deck_needs_no_kit_model(deck):
         assert word not in (".lib", ".model"), line
         if word == ".include":
             assert line.split()[1].strip('"') in ("board.spice", "../cells/eurygain.spice",
-                                                  "../cells/tbuf.spice"), line
+                                                  "../cells/tbuf.spice", f"../build/pace/{Path(deck).stem}.spice"), line
         elif not word.startswith("."):
             first = word[0]
             if first == "x":
