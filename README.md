@@ -35,8 +35,8 @@ corner: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, res and cap high) and
 ff_hot (ff, 1.98 V, 85 C, res and cap low). Every figure is from the schematic,
 with estimated wire loads and the logic as kit cells at transistor level; no
 block is drawn yet. The figures come from `signoff sim` runs of the benches of
-signoff/eurygain.toml on 2026-12-23, and the CI run of `signoff run` on the same
-netlists reproduces them.
+signoff/eurygain.toml on 2026-12-23 (make r1, r3, r4, r8, r11 and the tran0,
+tran18, noise and tbuf benches at the three corners).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
