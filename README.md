@@ -34,18 +34,18 @@ The table gives the worst figure of each row of the specification at each
 corner: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, res and cap high) and
 ff_hot (ff, 1.98 V, 85 C, res and cap low). Every figure is from the schematic,
 with estimated wire loads and the logic as kit cells at transistor level; no
-block is drawn yet. The figures come from `signoff sim` runs of the benches of
-signoff/eurygain.toml on 2026-12-23 (make r1, r3, r4, r8, r11 and the tran0,
-tran18, noise and tbuf benches at the three corners).
+block is drawn yet. The figures come from the `signoff run` of
+signoff/eurygain.toml that .ci/run made on a clean clone on 2026-12-23
+(build/signoff/eurygain/spec/values.csv), which ended in SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| gain error, codes 0 to 3 (dB) | ±0.6 | −0.14 | −0.14 | −0.14 | met |
+| gain error, codes 0 to 3 (dB) | ±0.6 | −0.12 | −0.13 | −0.12 | met |
 | THD, 400 mVpp at 0 dB (dB) | ≤ −46 | −35.6 | −34.4 | −38.1 | missed, pending |
 | THD, 50 mVpp at 18 dB (dB) | ≤ −46 | −36.4 | −33.8 | −39.9 | missed, pending |
-| highpass edge (Hz) | ≤ 25 | 5.0 | 3.9 | 4.9 | met |
-| lowpass edge (kHz) | 8 to 12.5 | 10.3 | 9.7 | 10.4 | met |
-| peaking (dB) | ≤ 1 | 0.03 | 0.04 | 0.05 | met |
+| highpass edge (Hz) | ≤ 25 | 5.2 | 4.1 | 5.0 | met |
+| lowpass edge (kHz) | 8 to 12.5 | 10.26 | 9.70 | 10.33 | met |
+| peaking (dB) | ≤ 1 | 0.04 | 0.05 | 0.06 | met |
 | input noise, 100 Hz to 10 kHz, 18 dB (uVrms) | ≤ 120 | 151 | 117 | 150 | missed, pending |
 | supply current, 18 dB, buffer off (uA) | ≤ 6 | 4.99 | | | met |
 | transient gain through the register, 18 dB (dB) | ±0.6 | −0.13 | −0.13 | −0.14 | met |
