@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-The noise bench first printed 224,000 uVrms. The operating point that ngspice computes inside .noise did not converge at reltol 1e-4 (gmin and source stepping both failed), so ngspice fell back to a transient operating point that left the channel dead, with a gain of 5e-5 from input to out. A plain op and ac in the same deck converged.
+The noise bench (signoff sim at tt, schematic) first printed 224,000 uVrms. The operating point that ngspice computes inside .noise did not converge at reltol 1e-4 (gmin and source stepping both failed), so ngspice fell back to a transient operating point that left the channel dead, with a gain of 5e-5 from input to out. A plain op and ac in the same deck converged.
 
 ## 2. Fix
 

@@ -12,7 +12,7 @@ The first tbuf netlist used a nulling resistor close to 1/g_m of the output pFET
 
 ## 2. Fix
 
-The resistor was lengthened to l = 300 um (about 280 kOhm), which moves its zero into the left half plane near the load pole. The capacitor was reduced to 30 um × 30 um (about 1.8 pF), and the first-stage mirror was lengthened to w = 8 um, l = 2 um for DC gain. The bench now gives these figures.
+The resistor was lengthened to l = 300 um (about 280 kOhm), which moves its zero into the left half plane near the load pole. The capacitor was reduced to 30 um × 30 um (about 1.8 pF), and the first-stage mirror was lengthened to w = 8 um, l = 2 um for DC gain. The bench (signoff sim, schematic) now gives these figures.
 
 | Corner  | Crossover (kHz) | Phase margin (deg) | Loop gain at 1 kHz (dB) |
 |---------|-----------------|--------------------|-------------------------|
@@ -24,7 +24,7 @@ The same bench run by hand at the crossings (ss at 85 C, ff at −40 C and 1.62 
 
 ## 3. Gain at 1 kHz
 
-The loop gain at 1 kHz is about 50 to 53 dB, which is below 60 dB. The follower error is still small, because near 1 kHz the loop gain is almost in quadrature and the magnitude error follows from the DC loop gain of about 60 dB. A transient with 400 mVpp at 1 kHz on out, fitted at 1 kHz, gave the following gain from out to atb into 20 pF ∥ 1 MOhm.
+The loop gain at 1 kHz is about 50 to 53 dB, which is below 60 dB. The follower error is still small, because near 1 kHz the loop gain is almost in quadrature and the magnitude error follows from the DC loop gain of about 60 dB. A hand-run transient of tbuf alone (schematic) with 400 mVpp at 1 kHz on out, fitted at 1 kHz, gave the following gain from out to atb into 20 pF ∥ 1 MOhm.
 
 | Corner  | Gain (dB) | Supply current with the load (uA) |
 |---------|-----------|-----------------------------------|
