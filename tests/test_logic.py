@@ -35,6 +35,7 @@ def test_runner_prints_one_figure():
     assert result.stdout.strip() == "failures = 0"
 
 
+# Deliberate test bugs: each pair plants one slip in a copy of the RTL, never in the product.
 @pytest.mark.parametrize("original, planted", [
     ("count == FrameBits", "count == CountMax"),
     ("else if (count != CountMax) count <= count + 4'd1;", "else count <= count + 4'd1;"),
