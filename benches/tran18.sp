@@ -30,6 +30,10 @@ rcsn   csnsrc  csn   100
 rsdi   sdisrc  sdi   100
 .include "../build/pace/tran18.spice"
 
+* The kit's cell netlists have no junction areas, so their flops switch
+* less charge than ngspice's default chgtol and the step control would stride
+* over them.
+.option chgtol=1e-16
 .tran 1u 8m 0 2u
 .control
 run
