@@ -55,6 +55,8 @@ module eurygain_ctrl (
 
     // ------------------------------------------------------------ capture
 
+    // A frame without sclk edges keeps count from the frame before. When that
+    // was 8, shift still equals control, so the reload changes nothing.
     always_ff @(posedge csn or negedge rst_n) begin
         if (!rst_n)                  control <= '0;
         else if (count == FrameBits) control <= shift;

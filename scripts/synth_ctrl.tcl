@@ -28,9 +28,8 @@ opt_clean -purge
 # edge to about 0.5 ns before it reaches a clock pin.
 iopadmap -bits -inpad sky130_fd_sc_hd__clkbuf_4 X:A eurygain_ctrl/w:sclk eurygain_ctrl/w:csn
 
-# Tie cells and scalar ports
+# Tie cells
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
-splitnets -ports
 opt_clean -purge
 
 # ------------------------------------------------------------------ check
@@ -38,4 +37,6 @@ check -assert
 stat -liberty $liberty
 
 # ------------------------------------------------------------------ write
+write_verilog -noattr $build/eurygain_ctrl.v
+splitnets -ports
 write_json $build/eurygain_ctrl.json

@@ -149,13 +149,18 @@ def test_kit_port_order():
 
 # ------------------------------------------------------------------ synthesised netlist
 
-def test_synthesis_writes_kit_cells(tmp_path):
+@pytest.fixture(scope="module")
+def synthesised():
     assert shutil.which("yosys"), "yosys is not on PATH"
     (ROOT / "build" / "logic").mkdir(parents=True, exist_ok=True)
     subprocess.run(["yosys", "-q", "-c", "scripts/synth_ctrl.tcl"], cwd=ROOT, check=True,
                    env={**os.environ, "TMPDIR": "/tmp"})
+    return ROOT / "build" / "logic"
+
+
+def test_synthesis_writes_kit_cells(synthesised, tmp_path):
     output = tmp_path / "eurygain_ctrl.spice"
-    assert ctrl_ports.main([str(ROOT / "build/logic/eurygain_ctrl.json"), str(KIT_CELLS), str(output)]) == 0
+    assert ctrl_ports.main([str(synthesised / "eurygain_ctrl.json"), str(KIT_CELLS), str(output)]) == 0
 
     kit = ctrl_ports.read_kit_ports(KIT_CELLS)
     instances = [line.split() for line in output.read_text().splitlines() if line.startswith("x")]
@@ -169,3 +174,8 @@ def test_synthesis_writes_kit_cells(tmp_path):
     buffers = {words[1]: words[6] for words in instances if words[-1] == "sky130_fd_sc_hd__clkbuf_4"}
     assert set(buffers) == {"sclk", "csn"}
     assert {words[1] for words in flops} <= set(buffers.values())
+
+
+def test_gate_level_bench_passes(synthesised):
+    failures, log = run_bench.run(run_bench.gate_sources(), run_bench.GATE_DEFINES)
+    assert failures == 0, log

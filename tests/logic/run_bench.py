@@ -3,6 +3,7 @@
 # Icarus run of the test register testbench
 
 import argparse
+import os
 import re
 import shutil
 import subprocess
@@ -11,7 +12,12 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-SOURCES = [ROOT / "rtl" / "eurygain_ctrl.sv", ROOT / "tests" / "logic" / "tb_eurygain_ctrl.sv"]
+BENCH = ROOT / "tests" / "logic" / "tb_eurygain_ctrl.sv"
+SOURCES = [ROOT / "rtl" / "eurygain_ctrl.sv", BENCH]
+NETLIST = ROOT / "build" / "logic" / "eurygain_ctrl.v"
+
+# The PDK's cell models run as plain functional gates with unit delays
+GATE_DEFINES = ["FUNCTIONAL", "UNIT_DELAY=#1", "GATE_LEVEL"]
 
 RESULT = re.compile(r"^failures = (\d+)$", re.MULTILINE)
 CHECKS = re.compile(r"^checks = (\d+)$", re.MULTILINE)
@@ -21,7 +27,14 @@ class BenchError(Exception):
     pass
 
 
-def run(sources=SOURCES):
+def gate_sources():
+    if "PDK_ROOT" not in os.environ:
+        raise BenchError("PDK_ROOT is not set")
+    models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    return [models / "primitives.v", models / "sky130_fd_sc_hd.v", NETLIST, BENCH]
+
+
+def run(sources=SOURCES, defines=()):
     """Compile and run the bench, returning its failure count and log."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -33,7 +46,8 @@ def run(sources=SOURCES):
     with tempfile.TemporaryDirectory(prefix="eurygain_logic_") as work:
         image = Path(work) / "bench.vvp"
         build = subprocess.run(
-            ["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, sources)],
+            ["iverilog", "-g2012", "-Wall", *(f"-D{define}" for define in defines),
+             "-o", str(image), *map(str, sources)],
             capture_output=True, text=True,
         )
         if build.returncode != 0:
@@ -58,10 +72,14 @@ def run(sources=SOURCES):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the test register testbench in Icarus.")
     parser.add_argument("sources", nargs="*", type=Path, help="sources in place of the default RTL and bench")
+    parser.add_argument("--gate", action="store_true", help="run the bench on the synthesised netlist")
     args = parser.parse_args(argv)
 
     try:
-        failures, log = run(args.sources or SOURCES)
+        if args.gate:
+            failures, log = run(gate_sources(), GATE_DEFINES)
+        else:
+            failures, log = run(args.sources or SOURCES)
     except BenchError as error:
         print(f"run_bench: {error}", file=sys.stderr)
         return 2

@@ -122,7 +122,9 @@ module tb_eurygain_ctrl;
         #(HalfPeriod) rst_n = 1'b1;
         #(HalfPeriod);
         check_outputs("after reset");
+`ifndef GATE_LEVEL
         check(known(dut.control), "control register unknown after reset");
+`endif
 
         // Good frame
         write_and_read(8'hD6, "frame D6");
@@ -157,6 +159,8 @@ module tb_eurygain_ctrl;
         write_and_read(8'hA5, "frame A5");
         write_and_read(8'h01, "frame 01");
         write_and_read(8'h80, "frame 80");
+        frame(32'h0000, 0);
+        check_outputs("empty frame after a good one");
         frame(32'h0000, 8);
         check(readback === 8'h80, $sformatf("sdo read %h, expected 80", readback));
 
