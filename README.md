@@ -52,7 +52,8 @@ signoff/eurygain.toml that .ci/run made on a clean clone on 2026-12-23
 | yield, 40 samples (share) | ≥ 0.95 | | 0.95 | | met, 38 of 40 |
 | test bus gain against out (dB) | ±0.1 | −0.007 | −0.008 | −0.009 | met |
 | test buffer phase margin (deg) | ≥ 50 | 74.8 | 79.8 | 69.7 | met |
-| tester agreement, model noise, model dynamic range, logic bench, flow | | | | | not built, pending |
+| logic bench failures, RTL and synthesised netlist in Icarus | ≤ 0 | 0 | | | met |
+| tester agreement, model noise, model dynamic range, flow | | | | | not built, pending |
 
 The rows that are missed or not built yet stand in signoff/pending with their
 figures and reasons. The design review's findings and the runs that cover them

@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-The synthesised test register was simulated in ngspice with the PDK's sky130_fd_sc_hd cell netlists at tt, 1.8 V and 27 C. sclk ran at 1 MHz with 20 ns edges through 100 Ohm, and frames were shifted in after a reset. In every early run the bit counter or the shift register changed on falling sclk, missed a rising edge, or changed when csn rose, so no 8-bit frame was accepted. The Icarus testbench passed on the RTL and on the same netlist simulated with the PDK's Verilog cell models, and the failing flops changed with the time step and the integration method, as the following table shows.
+The synthesised test register was simulated in ngspice with the PDK's sky130_fd_sc_hd cell netlists at tt, 1.8 V and 27 C. sclk ran at 1 MHz with 20 ns edges through 100 Ohm, and frames were shifted in after a reset. In every early run the bit counter or the shift register changed on falling sclk, missed a rising edge, or changed when csn rose, so no 8-bit frame was accepted. The Icarus testbench passed on the RTL and on the final netlist with the PDK's Verilog cell models, and the failing flops changed with the time step and the integration method, as the following table shows.
 
 | Netlist                   | Options                  | Largest step | Result                                               |
 |---------------------------|--------------------------|--------------|------------------------------------------------------|
@@ -32,3 +32,13 @@ The errors come from the step control. The PDK's cell netlists give no junction 
 A deck that clocks this netlist must set `.option chgtol=1e-16` and limit the step to 1 ns while sclk or csn moves. Neither setting is enough alone.
 
 The synthesis script also places one clkbuf_4 on sclk and one on csn, because the benches drive them with 20 ns edges while the PDK's Liberty characterises inputs up to 1.5 ns. Into 60 fF a clkbuf_4 turns the 20 ns ramp into a 10 to 90% edge of 0.50 ns rising and 0.42 ns falling at tt, and 0.58 ns and 0.44 ns at ss, 1.62 V and −40 C. The buffers alone did not make the runs pass.
+
+## 4. Runs with the fix
+
+With reltol=1e-4, chgtol=1e-16 and a 1 ns largest step, the 1 MHz deck was run once at each corner. It holds rst_n low for 2 us, then shifts six frames (0xD6, a 7-bit frame, a 9-bit frame, 0x70, 0x39 and 0x00) with the gain pins at 0, and checks every output after each frame and sdo before each rising sclk. The following table gives the results.
+
+| Corner                  | Failed checks (of 104) | Idle supply current (nA) | CPU time (s) |
+|-------------------------|------------------------|--------------------------|--------------|
+| tt, 1.8 V, 27 C         | 0                      | 1.2                      | 1208         |
+| ss, 1.62 V, −40 C       | 0                      | 0.84                     | 1111         |
+| ff, 1.98 V, 85 C        | 0                      | 10.7                     | 1112         |
