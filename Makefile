@@ -25,16 +25,19 @@ build/logic/eurygain_ctrl.spice: rtl/eurygain_ctrl.sv scripts/synth_ctrl.tcl scr
 	yosys -q -l build/logic/synth.log -c scripts/synth_ctrl.tcl
 	$(PYTHON) scripts/ctrl_ports.py build/logic/eurygain_ctrl.json $(KIT_CELLS) $@
 
-# ---------------------------------------------------------------- time-step pacing for register frames
-pace: build/pace/tran18.spice build/pace/tbuf.spice
+# ---------------------------------------------------------------- register frames and time-step pacing
+# One file a bench in benches/frames.toml; pace is the name the other rules use.
+.PHONY: frames
+FRAME_BENCHES := $(shell $(PYTHON) scripts/frames.py --list)
 
-build/pace/tran18.spice: scripts/pace.py
-	mkdir -p build/pace
-	$(PYTHON) scripts/pace.py $@ --frames 5 2005
+pace: frames
 
-build/pace/tbuf.spice: scripts/pace.py
-	mkdir -p build/pace
-	$(PYTHON) scripts/pace.py $@ --frames 5
+frames: $(FRAME_BENCHES:%=build/frames/%.spice)
+	@test -n "$(FRAME_BENCHES)" || { echo "frames: no bench read from benches/frames.toml" >&2; exit 1; }
+
+build/frames/%.spice: benches/frames.toml scripts/frames.py
+	mkdir -p build/frames
+	$(PYTHON) scripts/frames.py $* $@
 
 # ---------------------------------------------------------------- tests and the main bench
 test: logic pace

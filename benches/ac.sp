@@ -1,4 +1,8 @@
-* ac: gain, passband edges and peaking of the channel at one code
+* ac: gain, passband edges, peaking and offsets of the channel at one code
+* ============================================================================
+* ac.sp
+* Gain, band edges, peaking and offsets at one code
+* ============================================================================
 
 .include "board.spice"
 .param code = 3
@@ -24,22 +28,27 @@ rcode  codev  0      1meg
 .control
 op
 let codenow = v(codev)
-let offset_mv = 1000*(v(out)-v(vcm))
-print offset_mv
+let offset_diff_mv = 1000*(v(outp)-v(outn))
+let offset_cm_mv = 1000*((v(outp)+v(outn))/2-v(vcm))
+print offset_diff_mv offset_cm_mv
 set code = $&codenow
 
 ac dec 50 0.5 2meg
-let gout = db(v(out))
-let gamp = db(v(xdut.amp))
+let gout = db(v(outp)-v(outn))
+let gamp = db(v(xdut.amp)-v(xdut.amp_n))
 meas ac g1k find gout at=1e3
 meas ac a1k find gamp at=1e3
 let gain_err_db = g1k - 6.0206*$code
 print gain_err_db
+
+* ---------------------------------------------------------------- edges against the 1 kHz gain
 let gref = g1k - 3.0103
 let aref = a1k - 3.0103
 meas ac fhp_hz when gout=gref rise=1
 meas ac flp_hz when gout=gref fall=1
 meas ac flp_amp_hz when gamp=aref fall=1
+
+* ---------------------------------------------------------------- peaking at either node
 meas ac gmax max gout from=1 to=1e6
 meas ac amax max gamp from=1 to=1e6
 let peaking_db = gmax - g1k

@@ -1,4 +1,8 @@
 * idd: supply current at code 3 with the test buffer off
+* ============================================================================
+* idd.sp
+* Supply current at code 3, buffer off
+* ============================================================================
 
 .include "board.spice"
 .param code = 3
@@ -15,6 +19,9 @@ vsclk  sclk   0      0
 vcsn   csn    0      {vdd}
 vsdi   sdi    0      0
 
+* A failed operating point falls back to a transient one and can leave the
+* latches between states, so the register is held in reset and the current
+* is averaged over the second half of the run.
 .tran 1u 400u
 .control
 run

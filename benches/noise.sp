@@ -1,4 +1,8 @@
 * noise: input-referred noise of the channel at code 3, 100 Hz to 10 kHz
+* ============================================================================
+* noise.sp
+* Input-referred noise at code 3
+* ============================================================================
 
 .include "board.spice"
 .param code = 3
@@ -18,11 +22,12 @@ vsdi   sdi    0      0
 
 * The noise analysis repeats the operating point, which fails to converge at
 * reltol 1e-4 with the servo loop closed, so this deck relaxes it to 3e-3
-* (1e-3 still failed at ff_hot).
+* (1e-3 still failed at ff_hot). The default sparse solver is kept because
+* .noise gives wrong results with KLU.
 .option reltol=3e-3
 
 .control
-noise v(out) vsig dec 50 100 10k
+noise v(outp,outn) vsig dec 50 100 10k
 setplot noise2
 let vin_uvrms = 1e6*inoise_total
 let vout_uvrms = 1e6*onoise_total

@@ -1,4 +1,8 @@
 * tran0: distortion and gain at code 0, 400 mVpp differential at 1 kHz
+* ============================================================================
+* tran0.sp
+* Distortion and gain at code 0
+* ============================================================================
 
 .include "board.spice"
 .param code = 0
@@ -21,6 +25,6 @@ vsdi   sdi    0      0
 .tran 1u 6m 0 2u
 .control
 run
-wrdata tran.dat v(out) v(inp)-v(inn)
+wrdata tran.dat v(outp)-v(outn) v(inp)-v(inn) (v(xdut.amp)+v(xdut.amp_n))/2
 .endc
 .end

@@ -1,4 +1,8 @@
-* yield: gain at the four codes and settled output of one mismatch sample
+* yield: gain at the four codes and settled outputs of one mismatch sample
+* ============================================================================
+* yield.sp
+* Gain and settled outputs at four codes
+* ============================================================================
 
 .include "board.spice"
 
@@ -8,9 +12,11 @@ vinn   sign   vcmsrc dc 0 ac -0.5
 rinp   sigp   inp    1k
 rinn   sign   inn    1k
 
-* ---------------------------------------------------------------- logic pins, register in reset
-vgain0 g0src  0      0
-vgain1 g1src  0      0
+* ---------------------------------------------------------------- gain pins from vcode, register in reset
+vcode  codev  0      0
+rcode  codev  0      1meg
+bgain0 g0src  0      v = {vdd} * (u(v(codev)-0.5) - u(v(codev)-1.5) + u(v(codev)-2.5))
+bgain1 g1src  0      v = {vdd} * u(v(codev)-1.5)
 rgain0 g0src  gain0  100
 rgain1 g1src  gain1  100
 vrst   rst_n  0      0
@@ -19,46 +25,69 @@ vcsn   csn    0      {vdd}
 vsdi   sdi    0      0
 
 .control
-op
-let supply = v(vdd)
-set high = $&supply
 set worst_err = 0
-set worst_offset = 0
+set worst_diff = 0
+set worst_cm = 0
+set valid = 0
 
-* Plots change with each analysis, so results are kept in shell variables.
+* A failed analysis leaves its vectors empty and every later let on them
+* keeps its old value, so each result is counted only when its vectors hold
+* data, and a sample passes only with all eight analyses counted.
 foreach code 0 1 2 3
-  if $code = 1 or $code = 3
-    alter vgain0 dc = $high
-  else
-    alter vgain0 dc = 0
-  end
-  if $code >= 2
-    alter vgain1 dc = $high
-  else
-    alter vgain1 dc = 0
-  end
+  alter vcode dc = $code
+
+  * ---------------------------------------------------------------- settled outputs
+  destroy all
+  set op_points = 0
   op
-  let offset = 1000*(v(out)-v(vcm))
-  set offset_now = $&offset
-  ac lin 1 1k 1k
-  let err = db(v(out)) - 6.0206*$code
-  set err_now = $&err
-  echo "gain_err_code$code = $err_now"
-  echo "offset_code$code = $offset_now"
-  if abs($err_now) > abs($worst_err)
-    set worst_err = $err_now
+  let points = length(v(outp))
+  set op_points = $&points
+  let diff = 1000*(v(outp)-v(outn))
+  let cm = 1000*(v(outp)-v(vcm))
+  if abs(v(outn)-v(vcm)) > abs(v(outp)-v(vcm))
+    let cm = 1000*(v(outn)-v(vcm))
   end
-  if abs($offset_now) > abs($worst_offset)
-    set worst_offset = $offset_now
+  set diff_now = $&diff
+  set cm_now = $&cm
+
+  * ---------------------------------------------------------------- gain at 1 kHz
+  destroy all
+  set ac_points = 0
+  ac lin 1 1k 1k
+  let points = length(v(outp))
+  set ac_points = $&points
+  let err = db(v(outp)-v(outn)) - 6.0206*$code
+  set err_now = $&err
+
+  if $op_points > 0 and $ac_points > 0
+    echo "gain_err_code$code = $err_now"
+    echo "offset_diff_code$code = $diff_now"
+    echo "offset_cm_code$code = $cm_now"
+    let count = $valid + 1
+    set valid = $&count
+    if abs($err_now) > abs($worst_err)
+      set worst_err = $err_now
+    end
+    if abs($diff_now) > abs($worst_diff)
+      set worst_diff = $diff_now
+    end
+    if abs($cm_now) > abs($worst_cm)
+      set worst_cm = $cm_now
+    end
   end
 end
 
-let gain_err_worst_db = $worst_err
-let offset_worst_mv = $worst_offset
-let pass = 0
-if abs(gain_err_worst_db) <= 0.6 and abs(offset_worst_mv) <= 100
-  let pass = 1
+* ---------------------------------------------------------------- verdict
+echo "analysed_codes = $valid"
+if $valid = 4
+  echo "gain_err_worst_db = $worst_err"
+  echo "offset_diff_worst_mv = $worst_diff"
+  echo "offset_cm_worst_mv = $worst_cm"
 end
-print gain_err_worst_db offset_worst_mv pass
+set passed = 0
+if $valid = 4 and abs($worst_err) <= 0.6 and abs($worst_diff) <= 100 and abs($worst_cm) <= 100
+  set passed = 1
+end
+echo "pass = $passed"
 .endc
 .end

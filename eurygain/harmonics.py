@@ -1,5 +1,7 @@
-# ---------------------------------------------------------------- harmonics.py
-# THD and gain at one frequency from a transient
+# ============================================================================
+# harmonics.py
+# THD, gain and common-mode ripple from a transient
+# ============================================================================
 
 import argparse
 import math
@@ -117,7 +119,7 @@ def header_names(line, columns, paired):
     return None
 
 
-def read_wrdata(path):
+def read_wrdata(path, least_vectors=2, needs="an output and a reference"):
     path = Path(path)
     try:
         text = path.read_text(encoding="ascii")
@@ -152,9 +154,9 @@ def read_wrdata(path):
 
     if not rows:
         raise MeasurementError(f"{path}: no data rows")
-    if width < 3:
+    if width < least_vectors + 1:
         raise MeasurementError(
-            f"{path}: {width} columns, an output and a reference need at least 3")
+            f"{path}: {width} columns, {needs} need at least {least_vectors + 1}")
     table = np.array(rows).T
 
     # Column form
@@ -204,6 +206,8 @@ class Measurement:
     hd_db:          dict
     resampled:      bool
     points:         int
+    cm_2k_mv:       float | None = None
+    cm_pp_mv:       float | None = None
 
     def figures(self):
         return [
@@ -217,7 +221,10 @@ class Measurement:
             ("thd_db",         fixed(self.thd_db, 4)),
             ("hd2_db",         fixed(self.hd_db[2], 4)),
             ("hd3_db",         fixed(self.hd_db[3], 4)),
-        ]
+        ] + ([] if self.cm_2k_mv is None else [
+            ("cm_2k_mv",       fixed(self.cm_2k_mv, 4)),
+            ("cm_pp_mv",       fixed(self.cm_pp_mv, 4)),
+        ])
 
 
 def to_db(ratio):
@@ -278,14 +285,16 @@ def resample(time, vectors, start, period, periods):
     return spline(grid), not aligned, points
 
 
-def measure(time, out, ref, f0, start, periods, nominal_db):
+def measure(time, out, ref, f0, start, periods, nominal_db, cm=None):
     if not f0 > 0:
         raise MeasurementError(f"f0 must be positive, got {f0}")
     if periods < 1:
         raise MeasurementError(f"periods must be at least 1, got {periods}")
     period = 1.0 / f0
+    columns = [out, ref] if cm is None else [out, ref, cm]
     samples, resampled, points = resample(
-        np.asarray(time, float), np.vstack([out, ref]).astype(float), start, period, periods)
+        np.asarray(time, float), np.vstack(columns).astype(float), start, period, periods)
+    cm_pp = None if cm is None else float(np.ptp(samples[2]))
 
     # Harmonics: bin k * periods of the window is exactly harmonic k
     samples = samples - samples.mean(axis=1, keepdims=True)
@@ -303,6 +312,7 @@ def measure(time, out, ref, f0, start, periods, nominal_db):
     ratios = np.abs(out_lines[1:]) / vout
     hd_db = {k: to_db(ratio) for k, ratio in zip(range(2, HIGHEST_HARMONIC + 1), ratios)}
     gain_db = 20.0 * math.log10(vout / vin)
+    cm_2k = None if cm is None else float(abs(spectrum[2, 2 * periods]))
     return Measurement(
         vout_pk=vout,
         vout_phase_deg=wrap_degrees(np.angle(out_lines[0])),
@@ -315,6 +325,8 @@ def measure(time, out, ref, f0, start, periods, nominal_db):
         hd_db=hd_db,
         resampled=resampled,
         points=points,
+        cm_2k_mv=None if cm is None else 1e3 * cm_2k,
+        cm_pp_mv=None if cm is None else 1e3 * cm_pp,
     )
 
 
@@ -350,6 +362,8 @@ def parser():
                            help="expected gain, dB")
     arguments.add_argument("--out", default="1", help="output vector, 1-based index or name")
     arguments.add_argument("--ref", default="2", help="reference vector, 1-based index or name")
+    arguments.add_argument("--cm", help="common-mode vector, 1-based index or name; adds its "
+                                        "amplitude at 2 f0 and its peak-to-peak over the window")
     return arguments
 
 
@@ -359,12 +373,13 @@ def main(argv=None):
         data = read_wrdata(options.file)
         out_label, out = data.column(options.out)
         ref_label, ref = data.column(options.ref)
+        cm_label, cm = data.column(options.cm) if options.cm else (None, None)
     except MeasurementError as error:
         print(f"harmonics: error: {error}", file=sys.stderr)
         return 1
     try:
         result = measure(data.time, out, ref, options.f0, options.start, options.periods,
-                         options.nominal_db)
+                         options.nominal_db, cm)
     except MeasurementError as error:
         print(f"harmonics: error: {data.path}: {error}", file=sys.stderr)
         return 1
@@ -372,8 +387,9 @@ def main(argv=None):
     grid = (f"resampled to {result.points} points a period" if result.resampled
             else f"uniform grid of {result.points} points a period used as is")
     merged = f", {data.duplicates} repeated times merged" if data.duplicates else ""
+    common = f", common mode {cm_label}" if cm_label else ""
     print(f"harmonics: {data.path} read as {data.describe()}{merged}, "
-          f"output {out_label}, reference {ref_label}, {grid}")
+          f"output {out_label}, reference {ref_label}{common}, {grid}")
     for name, value in result.figures():
         print(f"{name} = {value}")
     return 0

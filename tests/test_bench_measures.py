@@ -1,11 +1,15 @@
-# ---------------------------------------------------------------- test_bench_measures.py
-# Known-answer tests of the figures computed inside bench decks
+# ============================================================================
+# test_bench_measures.py
+# Known-answer tests of the bench decks on ideal stand-ins
+# ============================================================================
 
 import math
 import re
+import shlex
 import shutil
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,6 +20,9 @@ from scipy.optimize import brentq
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
+CONFIG = ROOT / "signoff" / "eurygain.toml"
+FRAMES = ROOT / "scripts" / "frames.py"
+REGISTER = "standin_register.spice"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
@@ -27,6 +34,11 @@ DB_PER_CODE = 6.0206
 PM_MIN_DEG = 50.0
 AC_START_HZ = 0.5
 AC_STOP_HZ = 2e6
+BOLTZMANN = 1.380649e-23
+KELVIN_27C = 300.15
+VDD = 1.8
+VCM = VDD - 0.6
+RAMP_S = 10e-6
 
 
 # ---------------------------------------------------------------- running a deck
@@ -37,6 +49,7 @@ class Run:
     errors: list
     returncode: int
     log: str
+    folder: Path
 
     def value(self, name):
         values = self.figures.get(name)
@@ -88,18 +101,21 @@ def simulate(tmp_path, deck, cell, standin, params=None, overrides=None, edit=No
     cells.mkdir()
     shutil.copy(BENCHES / deck, benches / deck)
     shutil.copy(BENCHES / "board.spice", benches / "board.spice")
-    if "../build/pace/" in (BENCHES / deck).read_text():
-        frames = {"tbuf.sp": ["5"], "tran18.sp": ["5", "2005"]}[deck]
-        pace = tmp_path / "build" / "pace" / f"{Path(deck).stem}.spice"
-        pace.parent.mkdir(parents=True)
-        subprocess.run([sys.executable, str(ROOT / "scripts" / "pace.py"), str(pace), "--frames", *frames], check=True)
+
+    # Register frames from the table, as make builds them
+    for name in re.findall(r'\.include\s+"\.\./build/frames/(\w+)\.spice"', (BENCHES / deck).read_text()):
+        frames = tmp_path / "build" / "frames" / f"{name}.spice"
+        frames.parent.mkdir(parents=True, exist_ok=True)
+        subprocess.run([sys.executable, str(FRAMES), name, str(frames)], check=True)
+
     if standin is not None:
         text = (CASES / standin).read_text()
         if edit is not None:
             text = edit(text)
         (cells / cell).write_text(text)
+        shutil.copy(CASES / REGISTER, cells / REGISTER)
 
-    lines = ["bench on an ideal stand-in", ".param vdd=1.8"]
+    lines = ["bench on an ideal stand-in", f".param vdd={VDD}"]
     lines += [f".param {name}={value}" for name, value in (params or {}).items()]
     lines += [".temp 27", f'.include "{deck}"']
     lines += [f".param {name}={value}" for name, value in (overrides or {}).items()]
@@ -114,7 +130,21 @@ def simulate(tmp_path, deck, cell, standin, params=None, overrides=None, edit=No
         pytest.fail(f"ngspice ran past {TIMEOUT_S} s on {deck}")
     log = result.stdout + "\n" + result.stderr
     errors = [line for line in log.splitlines() if ERROR.match(line)]
-    return Run(read_figures(result.stdout), errors, result.returncode, log)
+    return Run(read_figures(result.stdout), errors, result.returncode, log, benches)
+
+
+def post(run, bench):
+    """Run the bench's post command of the sign-off configuration on the run's folder."""
+    entries = [entry for entry in tomllib.loads(CONFIG.read_text())["bench"] if entry["name"] == bench]
+    assert len(entries) == 1 and "post" in entries[0], f"no single post for {bench} in {CONFIG}"
+    command = shlex.split(entries[0]["post"].replace("$SIGNOFF_DIR", str(run.folder)))
+    assert command[0] == "python3", command
+    done = subprocess.run([sys.executable, *command[1:]], cwd=ROOT, capture_output=True,
+                          text=True, timeout=TIMEOUT_S)
+    assert done.returncode == 0, done.stderr
+    figures = read_figures(done.stdout)
+    assert all(len(values) == 1 for values in figures.values()), done.stdout
+    return {name: float(values[0]) for name, values in figures.items()}
 
 
 def rename_node(text, old, new):
@@ -163,10 +193,19 @@ def phase_margin(gain, pole1, pole2):
     return 180 - math.degrees(math.atan(unity / pole1) + math.atan(unity / pole2))
 
 
+def ramp_lag_ms(tau, final, band):
+    """Time for a first-order lag behind a 0 to final ramp of RAMP_S to come within band."""
+    left = final * tau / RAMP_S * (1 - math.exp(-RAMP_S / tau))
+    return 1e3 * (RAMP_S + tau * math.log(left / band))
+
+
 # ---------------------------------------------------------------- decks
 
-@pytest.mark.parametrize("deck", ["board.spice", "ac.sp", "yield.sp", "tbuf_stb.sp",
-                                  "tbuf.sp", "idd.sp"])
+DECKS = ["board.spice", "ac.sp", "noise.sp", "tran0.sp", "tran18.sp", "idd.sp", "yield.sp",
+         "tbuf.sp", "codestep.sp", "powerup.sp", "tbuf_stb.sp"]
+
+
+@pytest.mark.parametrize("deck", DECKS)
 def test_deck_needs_no_kit_model(deck):
     path = BENCHES / deck
     assert path.is_file(), f"{path} is missing"
@@ -180,7 +219,7 @@ def test_deck_needs_no_kit_model(deck):
         assert word not in (".lib", ".model"), line
         if word == ".include":
             assert line.split()[1].strip('"') in ("board.spice", "../cells/eurygain.spice",
-                                                  "../cells/tbuf.spice", f"../build/pace/{Path(deck).stem}.spice"), line
+                                                  "../cells/tbuf.spice", f"../build/frames/{Path(deck).stem}.spice"), line
         elif not word.startswith("."):
             first = word[0]
             if first == "x":
@@ -194,10 +233,11 @@ def test_missing_deck_fails(tmp_path):
         simulate(tmp_path, "absent.sp", "eurygain.spice", "standin_eurygain_band.spice")
 
 
-# ---------------------------------------------------------------- ac.sp, gain error
+# ---------------------------------------------------------------- ac.sp, gain error and offsets
 
-def band_params(gain_k=1.0, f_high=1.0, f_low=100e3):
-    return {"gain_k": gain_k, "f_high": f_high, "f_low": f_low}
+def band_params(gain_k=1.0, f_high=1.0, f_low=100e3, f_amp=None, off_diff=0.0, off_cm=0.0):
+    return {"gain_k": gain_k, "f_high": f_high, "f_low": f_low,
+            "f_amp": f_low if f_amp is None else f_amp, "off_diff": off_diff, "off_cm": off_cm}
 
 
 @pytest.mark.parametrize("code, gain_k", [(0, 1.06), (1, 0.93), (2, 1.06), (3, 0.93)])
@@ -209,6 +249,15 @@ def test_ac_gain_error(tmp_path, code, gain_k):
     expected = db(response) - DB_PER_CODE * code
     assert expected == pytest.approx(20 * math.log10(gain_k), abs=1e-3)
     assert run.value("gain_err_db") == pytest.approx(expected, abs=1e-4)
+
+
+@pytest.mark.parametrize("off_diff, off_cm", [(0.012, -0.007), (-0.020, 0.015)])
+def test_ac_offsets(tmp_path, off_diff, off_cm):
+    run = simulate(tmp_path, "ac.sp", "eurygain.spice", "standin_eurygain_band.spice",
+                   band_params(off_diff=off_diff, off_cm=off_cm))
+    run.assert_clean()
+    assert run.value("offset_diff_mv") == pytest.approx(1e3 * off_diff, abs=1e-3)
+    assert run.value("offset_cm_mv") == pytest.approx(1e3 * off_cm, abs=1e-3)
 
 
 # ---------------------------------------------------------------- ac.sp, band edges
@@ -226,6 +275,17 @@ def test_ac_band_edges(tmp_path, f_high, f_low):
     assert run.value("flp_hz") == pytest.approx(edge(response, 1e3, AC_STOP_HZ), rel=0.01)
 
 
+@pytest.mark.parametrize("f_low, f_amp", [(10e3, 20e3), (12e3, 6e3)])
+def test_ac_lowpass_edge_at_amp(tmp_path, f_low, f_amp):
+    run = simulate(tmp_path, "ac.sp", "eurygain.spice", "standin_eurygain_band.spice",
+                   band_params(1.1, 5.0, f_low, f_amp))
+    run.assert_clean()
+    at_out = edge(lambda f: highpass(f, 5.0) * lowpass(f, f_low), 1e3, AC_STOP_HZ)
+    at_amp = edge(lambda f: highpass(f, 5.0) * lowpass(f, f_amp), 1e3, AC_STOP_HZ)
+    assert run.value("flp_hz") == pytest.approx(at_out, rel=0.01)
+    assert run.value("flp_amp_hz") == pytest.approx(at_amp, rel=0.01)
+
+
 def test_ac_no_lowpass_edge_in_sweep(tmp_path):
     run = simulate(tmp_path, "ac.sp", "eurygain.spice", "standin_eurygain_band.spice",
                    band_params(1.1, 10.0, 1e9))
@@ -240,7 +300,8 @@ def test_ac_no_highpass_edge_in_sweep(tmp_path):
 
 def test_ac_missing_cell(tmp_path):
     run = simulate(tmp_path, "ac.sp", "eurygain.spice", None)
-    for name in ("gain_err_db", "fhp_hz", "flp_hz", "peaking_db"):
+    for name in ("gain_err_db", "fhp_hz", "flp_hz", "flp_amp_hz", "peaking_db",
+                 "offset_diff_mv", "offset_cm_mv"):
         run.assert_fails(name)
 
 
@@ -262,61 +323,101 @@ def test_ac_peaking_takes_larger_node(tmp_path, q_amp, q_out):
     assert run.value("peaking_db") == pytest.approx(max(at_amp, at_out), abs=0.05)
 
 
-def test_ac_peaking_without_amp_node(tmp_path):
+@pytest.mark.parametrize("node", ["amp", "amp_n"])
+def test_ac_peaking_without_gain_stage_node(tmp_path, node):
     run = simulate(tmp_path, "ac.sp", "eurygain.spice", "standin_eurygain_peaking.spice",
-                   peaking_params(2.0, 0.9), edit=lambda text: rename_node(text, "amp", "peak"))
+                   peaking_params(2.0, 0.9), edit=lambda text: rename_node(text, node, "peak"))
     run.assert_fails("peaking_db")
+
+
+# ---------------------------------------------------------------- noise.sp
+
+@pytest.mark.parametrize("r_noise, gain_k", [(1e6, 1.0), (200e3, 0.5)])
+def test_noise(tmp_path, r_noise, gain_k):
+    run = simulate(tmp_path, "noise.sp", "eurygain.spice", "standin_eurygain_noise.spice",
+                   {"r_noise": r_noise, "gain_k": gain_k})
+    run.assert_clean()
+
+    # r_noise and the bench's two 1 kOhm input resistors, 100 Hz to 10 kHz
+    density = 4 * BOLTZMANN * KELVIN_27C * (r_noise + 2e3)
+    vin = 1e6 * math.sqrt(density * (10e3 - 100))
+    assert run.value("vin_uvrms") == pytest.approx(vin, rel=0.01)
+    assert run.value("vout_uvrms") == pytest.approx(8 * gain_k * vin, rel=0.01)
+
+
+def test_noise_missing_cell(tmp_path):
+    run = simulate(tmp_path, "noise.sp", "eurygain.spice", None)
+    run.assert_fails("vin_uvrms")
 
 
 # ---------------------------------------------------------------- yield.sp
 
 YIELD_CASES = {
-    # name: gain errors (dB) and offsets (mV) at codes 0 to 3, worst error, worst offset, pass
-    "worst_at_code0":        ([0.50,  0.10, -0.20,  0.30], [ 20, -40,   10,  60],  0.50,   60, 1),
-    "worst_at_code3":        ([0.30, -0.20,  0.10,  0.50], [ 60,  10,  -40,  20],  0.50,   60, 1),
-    "negative_worst":        ([0.20, -0.45,  0.30,  0.10], [-70,  30,   50,  10], -0.45,  -70, 1),
-    "offset_150mv":          ([0.10, -0.10,  0.20,  0.05], [ 10, 150,  -20,   5],  0.20,  150, 0),
-    "offset_minus_150mv":    ([0.10, -0.10,  0.20,  0.05], [ 10,  20, -150,   5],  0.20, -150, 0),
-    "all_inside":            ([0.05, -0.05,  0.12, -0.10], [  5,  -5,   10, -12],  0.12,  -12, 1),
-    "gain_just_inside":      ([0.59,  0.00,  0.20, -0.30], [  5,   5,    5,   5],  0.59,    5, 1),
-    "gain_just_outside":     ([0.20,  0.00,  0.61, -0.30], [  5,   5,    5,   5],  0.61,    5, 0),
-    "negative_just_outside": ([0.20, -0.61,  0.30,  0.00], [  5,   5,    5,   5], -0.61,    5, 0),
-    "offset_just_inside":    ([0.10,  0.10,  0.10,  0.10], [-99,  50,    0,  20],  0.10,  -99, 1),
-    "offset_just_outside":   ([0.10,  0.10,  0.10,  0.10], [ 20,  50,    0, 101],  0.10,  101, 0),
+    # name: gain errors (dB), outp and outn against vcm (mV) at codes 0 to 3,
+    # then the worst error, worst outp - outn, worst output against vcm, and pass
+    "worsts_at_code0":     ([0.50,  0.10, -0.20,  0.30], [  60, 10, -5,  20], [ -20,  15, -5,  10],
+                            0.50,  80,   60, 1),
+    "worsts_at_code3":     ([0.30, -0.20,  0.10, -0.50], [  10, 15, -5,  20], [  10, -15, -5, -70],
+                            -0.50, 90,  -70, 1),
+    "diff_negative":       ([0.10,  0.10,  0.10,  0.10], [ -40,  5,  5,   5], [  55,   5,  5,   5],
+                            0.10, -95,   55, 1),
+    "diff_just_outside":   ([0.10,  0.10,  0.10,  0.10], [   0,  0, 51,   0], [   0,   0, -50,  0],
+                            0.10, 101,   51, 0),
+    "cm_just_inside":      ([0.10,  0.10,  0.10,  0.10], [ -99,  0,  0,   0], [ -60,   0,  0,   0],
+                            0.10, -39,  -99, 1),
+    "cm_outn_outside":     ([0.10,  0.10,  0.10,  0.10], [   0,  0,  0,  40], [   0,   0,  0, 101],
+                            0.10, -61,  101, 0),
+    "cm_outp_outside":     ([0.10,  0.10,  0.10,  0.10], [-101,  0,  0,   0], [ -90,   0,  0,   0],
+                            0.10, -11, -101, 0),
+    "gain_just_inside":    ([0.59,  0.00,  0.20, -0.30], [   5,  5,  5,   5], [   5,   5,  5,   5],
+                            0.59,   0,    5, 1),
+    "gain_just_outside":   ([0.20,  0.00,  0.61, -0.30], [   5,  5,  5,   5], [   5,   5,  5,   5],
+                            0.61,   0,    5, 0),
+    "negative_outside":    ([0.20, -0.61,  0.30,  0.00], [   5,  5,  5,   5], [   5,   5,  5,   5],
+                            -0.61,  0,    5, 0),
 }
 
 
-def yield_params(errors, offsets, broken_code=-9):
+def yield_params(errors, outp, outn, broken_code=-9):
     params = {f"err_db{code}": error for code, error in enumerate(errors)}
-    params.update({f"offset_mv{code}": offset for code, offset in enumerate(offsets)})
+    params.update({f"offp_mv{code}": offset for code, offset in enumerate(outp)})
+    params.update({f"offn_mv{code}": offset for code, offset in enumerate(outn)})
     params["broken_code"] = broken_code
     return params
 
 
 @pytest.mark.parametrize("case", YIELD_CASES.values(), ids=YIELD_CASES.keys())
 def test_yield(tmp_path, case):
-    errors, offsets, worst_error, worst_offset, passed = case
+    errors, outp, outn, worst_error, worst_diff, worst_cm, passed = case
     run = simulate(tmp_path, "yield.sp", "eurygain.spice", "standin_eurygain_yield.spice",
-                   yield_params(errors, offsets))
+                   yield_params(errors, outp, outn))
     run.assert_clean()
     for code in range(4):
         assert run.value(f"gain_err_code{code}") == pytest.approx(errors[code], abs=1e-4)
-        assert run.value(f"offset_code{code}") == pytest.approx(offsets[code], abs=1e-3)
+        assert run.value(f"offset_diff_code{code}") == pytest.approx(outp[code] - outn[code], abs=1e-3)
+    assert run.value("analysed_codes") == 4
     assert run.value("gain_err_worst_db") == pytest.approx(worst_error, abs=1e-4)
-    assert run.value("offset_worst_mv") == pytest.approx(worst_offset, abs=1e-3)
+    assert run.value("offset_diff_worst_mv") == pytest.approx(worst_diff, abs=1e-3)
+    assert run.value("offset_cm_worst_mv") == pytest.approx(worst_cm, abs=1e-3)
     assert run.value("pass") == passed
 
 
-def test_yield_failed_operating_point(tmp_path):
+@pytest.mark.parametrize("broken_code", [0, 2, 3])
+def test_yield_failed_operating_point(tmp_path, broken_code):
     run = simulate(tmp_path, "yield.sp", "eurygain.spice", "standin_eurygain_yield.spice",
-                   yield_params([0.1, 0.2, 0.3, 0.4], [10, 20, 30, 40], broken_code=2))
-    run.assert_fails("pass")
+                   yield_params([0.1, 0.2, 0.3, 0.4], [10, 20, 30, 40], [5, 5, 5, 5], broken_code))
+    assert run.errors, run.log
+    assert run.value("analysed_codes") <= 3
+    assert run.number("pass") == 0
+    assert "gain_err_worst_db" not in run.figures
+    assert f"gain_err_code{broken_code}" not in run.figures
 
 
 def test_yield_missing_cell(tmp_path):
     run = simulate(tmp_path, "yield.sp", "eurygain.spice", None)
-    for name in ("gain_err_worst_db", "offset_worst_mv", "pass"):
+    for name in ("gain_err_worst_db", "offset_diff_worst_mv", "offset_cm_worst_mv"):
         run.assert_fails(name)
+    assert run.number("pass") in (None, 0)
 
 
 # ---------------------------------------------------------------- tbuf_stb.sp
@@ -369,16 +470,146 @@ def test_tbuf_without_probe_node(tmp_path):
     run.assert_fails("pm_deg")
 
 
+# ---------------------------------------------------------------- tran0.sp and tran18.sp
+
+def tran_params(gain_k=1.0, c2=0.0, m2=0.0, atb_ratio=1.0, out_share=0.5):
+    return {"gain_k": gain_k, "c2": c2, "m2": m2, "atb_ratio": atb_ratio, "out_share": out_share}
+
+
+def tran_expected(code, vpp, gain_k, c2, m2):
+    """Known figures of the tran stand-in: diff = y + c2 y^2, common mode m2 y^2."""
+    amplitude = 2 ** code * gain_k * vpp / 2
+    return {"gain_err_db": 20 * math.log10(gain_k),
+            "hd2_db": 20 * math.log10(abs(c2) * amplitude / 2),
+            "cm_2k_mv": 1e3 * abs(m2) * amplitude ** 2 / 2,
+            "cm_pp_mv": 1e3 * abs(m2) * amplitude ** 2}
+
+
+@pytest.mark.parametrize("gain_k, c2, m2", [(1.05, 0.1, 0.2), (0.96, -0.3, -0.05)])
+def test_tran0(tmp_path, gain_k, c2, m2):
+    run = simulate(tmp_path, "tran0.sp", "eurygain.spice", "standin_eurygain_tran.spice",
+                   tran_params(gain_k, c2, m2))
+    run.assert_clean()
+    found = post(run, "tran0")
+    expected = tran_expected(0, 0.4, gain_k, c2, m2)
+    assert found["gain_err_db"] == pytest.approx(expected["gain_err_db"], abs=2e-3)
+    assert found["hd2_db"] == pytest.approx(expected["hd2_db"], abs=0.05)
+    assert found["thd_db"] == pytest.approx(expected["hd2_db"], abs=0.05)
+    assert found["hd3_db"] < expected["hd2_db"] - 40
+    assert found["cm_2k_mv"] == pytest.approx(expected["cm_2k_mv"], rel=0.01)
+    assert found["cm_pp_mv"] == pytest.approx(expected["cm_pp_mv"], rel=0.01)
+
+
+def test_tran18_through_register(tmp_path):
+    gain_k, c2, m2 = 0.95, 0.2, 0.5
+    run = simulate(tmp_path, "tran18.sp", "eurygain.spice", "standin_eurygain_tran.spice",
+                   tran_params(gain_k, c2, m2))
+    run.assert_clean()
+    assert run.value("en4_late") == pytest.approx(VDD, abs=1e-3)
+    assert run.value("fast_late") == pytest.approx(0.0, abs=1e-3)
+    found = post(run, "tran18")
+    expected = tran_expected(3, 0.05, gain_k, c2, m2)
+    assert found["gain_err_db"] == pytest.approx(expected["gain_err_db"], abs=2e-3)
+    assert found["hd2_db"] == pytest.approx(expected["hd2_db"], abs=0.05)
+    assert found["cm_2k_mv"] == pytest.approx(expected["cm_2k_mv"], rel=0.01)
+    assert found["cm_pp_mv"] == pytest.approx(expected["cm_pp_mv"], rel=0.01)
+
+
+def test_tran18_missing_cell(tmp_path):
+    run = simulate(tmp_path, "tran18.sp", "eurygain.spice", None)
+    run.assert_fails("en4_late")
+    assert not (run.folder / "tran.dat").is_file() or run.errors
+
+
 # ---------------------------------------------------------------- tbuf.sp and idd.sp
 
-def test_tbuf_gain_delta(tmp_path):
-    run = simulate(tmp_path, "tbuf.sp", "eurygain.spice", "standin_eurygain_testbus.spice",
-                   {"atb_ratio": 0.9})
+@pytest.mark.parametrize("atb_ratio", [0.9, 1.05])
+def test_tbuf_gain_delta(tmp_path, atb_ratio):
+    # outp carries 0.6 of the output and outn 0.4, so atb from outn would read 3.5 dB low
+    run = simulate(tmp_path, "tbuf.sp", "eurygain.spice", "standin_eurygain_tran.spice",
+                   tran_params(atb_ratio=atb_ratio, out_share=0.6))
     run.assert_clean()
-    assert run.value("gain_delta_db") == pytest.approx(20 * math.log10(0.9), abs=2e-3)
+    assert run.value("buf_on") == pytest.approx(VDD, abs=1e-3)
+    assert run.value("gain_delta_db") == pytest.approx(20 * math.log10(atb_ratio), abs=2e-3)
 
 
 def test_idd(tmp_path):
     run = simulate(tmp_path, "idd.sp", "eurygain.spice", "standin_eurygain_supply.spice")
     run.assert_clean()
     assert run.value("idd_ua") == pytest.approx(5.0, abs=0.01)
+
+
+# ---------------------------------------------------------------- codestep.sp
+
+def step_params(vos, tau_slow=20e-3, tau_fast=0.5e-3):
+    return {"vos": vos, "tau_slow": tau_slow, "tau_fast": tau_fast}
+
+
+def deck_param(deck, name):
+    match = re.search(rf"(?m)^\.param\s+{name}\s*=\s*(\S+)", (BENCHES / deck).read_text())
+    assert match, f"no .param {name} in {deck}"
+    return match.group(1)
+
+
+def test_codestep_step_time_agrees():
+    """The gain step, the first frame and the post's step time are one time."""
+    tstep = deck_param("codestep.sp", "tstep")
+    assert tstep == "500u"
+    table = tomllib.loads((BENCHES / "frames.toml").read_text())
+    assert table["codestep"]["frames"][0]["start_us"] == 500
+    command = [entry["post"] for entry in tomllib.loads(CONFIG.read_text())["bench"]
+               if entry["name"] == "codestep"]
+    assert len(command) == 1 and f"--after {tstep} " in command[0] + " "
+
+
+@pytest.mark.parametrize("fastsettle", [1, 0])
+def test_codestep(tmp_path, fastsettle):
+    vos, tau_slow, tau_fast = 5e-3, 20e-3, 0.5e-3
+    run = simulate(tmp_path, "codestep.sp", "eurygain.spice", "standin_eurygain_step.spice",
+                   step_params(vos, tau_slow, tau_fast), {"fastsettle": fastsettle})
+    run.assert_clean()
+    found = post(run, "codestep")
+
+    # From 1 vos settled at code 0 to 8 vos, fast set 9 us after the step when asked
+    peak = 7 * vos
+    if fastsettle:
+        hold = 9e-6
+        settle = hold + tau_fast * math.log(peak * math.exp(-hold / tau_slow) / 10e-3)
+        assert settle < 3e-3
+    else:
+        settle = tau_slow * math.log(peak / 10e-3)
+    assert found["step_peak_mv"] == pytest.approx(1e3 * peak, rel=1e-3)
+    assert found["settle_ms"] == pytest.approx(1e3 * settle, abs=0.01)
+    assert run.value("fast_max") == pytest.approx(VDD * fastsettle, abs=1e-3)
+    assert run.value("fast_end") == pytest.approx(0.0, abs=1e-3)
+
+
+def test_codestep_unsettled_fails(tmp_path):
+    run = simulate(tmp_path, "codestep.sp", "eurygain.spice", "standin_eurygain_step.spice",
+                   step_params(5e-3, tau_slow=200e-3), {"fastsettle": 0})
+    run.assert_clean()
+    with pytest.raises(AssertionError, match="end of the record"):
+        post(run, "codestep")
+
+
+# ---------------------------------------------------------------- powerup.sp
+
+def test_powerup(tmp_path):
+    tau_cm, tau_srv, off_diff, off_cm = 2e-3, 5e-3, 3e-3, -7e-3
+    run = simulate(tmp_path, "powerup.sp", "eurygain.spice", "standin_eurygain_powerup.spice",
+                   {"tau_cm": tau_cm, "tau_srv": tau_srv, "k_out": 1.0,
+                    "off_diff": off_diff, "off_cm": off_cm})
+    run.assert_clean()
+    found = post(run, "powerup")
+
+    # The output is srv's lag plus off_diff, so it is inside 10 mV once the lag is under 7 mV
+    assert found["cm_settle_ms"] == pytest.approx(ramp_lag_ms(tau_cm, VCM, 5e-3), abs=0.01)
+    assert found["srv_settle_ms"] == pytest.approx(ramp_lag_ms(tau_srv, VCM, 5e-3), abs=0.01)
+    assert found["out_settle_ms"] == pytest.approx(ramp_lag_ms(tau_srv, VCM, 7e-3), abs=0.01)
+    assert run.value("offset_diff_mv") == pytest.approx(1e3 * off_diff, abs=0.02)
+    assert run.value("offset_cm_mv") == pytest.approx(1e3 * off_cm, abs=0.02)
+
+
+def test_powerup_missing_cell(tmp_path):
+    run = simulate(tmp_path, "powerup.sp", "eurygain.spice", None)
+    run.assert_fails("offset_diff_mv")

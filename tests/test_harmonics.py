@@ -1,5 +1,7 @@
-# ---------------------------------------------------------------- test_harmonics.py
-# Known-answer tests of the THD and gain measurement
+# ============================================================================
+# test_harmonics.py
+# Known-answer tests of the THD, gain and common-mode measurement
+# ============================================================================
 
 import math
 import re
@@ -21,6 +23,7 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 ASSIGNMENT = re.compile(r"\w+\s*=\s*\w+")
 EXPECTED = ["vout_pk", "vout_phase_deg", "vin_pk", "vin_phase_deg", "gain_db",
             "gain_err_db", "phase_deg", "thd_db", "hd2_db", "hd3_db"]
+COMMON_MODE = ["cm_2k_mv", "cm_pp_mv"]
 
 
 # ---------------------------------------------------------------- helpers
@@ -77,7 +80,7 @@ def figures(capsys, path, *extra, **options):
             found[match.group(1)] = float(match.group(2))
         else:
             assert not ASSIGNMENT.search(line), f"stray assignment on stdout: {line}"
-    assert list(found) == EXPECTED
+    assert list(found) == EXPECTED + (COMMON_MODE if "--cm" in extra else [])
     return found, out
 
 
@@ -178,6 +181,72 @@ def test_phase_against_window_start(tmp_path, capsys):
     found, _ = figures(capsys, two_tone(tmp_path, ()), start="1.25m")
     assert found["vin_phase_deg"] == pytest.approx(0.0, abs=0.01)
     assert found["vout_phase_deg"] == pytest.approx(0.0, abs=0.01)
+
+
+# ---------------------------------------------------------------- common mode
+
+def with_common_mode(tmp_path, common, name="cm.dat", **options):
+    time = uniform_time()
+    reference = signal(time, 0.2)
+    output = signal(time, 0.4, harmonics=[(2, 0.01)])
+    return write_wrdata(tmp_path / name, time, [output, reference, common(time)], **options)
+
+
+def test_common_mode_second_harmonic(tmp_path, capsys):
+    angle = 2 * math.pi * F0
+    path = with_common_mode(tmp_path, lambda t: 1.2 + 0.004 * np.cos(2 * angle * t))
+    found, out = figures(capsys, path, "--cm", "3")
+    assert found["cm_2k_mv"] == pytest.approx(4.0, rel=1e-4)
+    assert found["cm_pp_mv"] == pytest.approx(8.0, rel=1e-4)
+    assert found["hd2_db"] == pytest.approx(-40.0, abs=0.01)
+    assert "common mode vector 3" in out
+
+
+def test_common_mode_other_lines(tmp_path, capsys):
+    # 3 mV at f0 and 1 mV at 3 f0 move the peak-to-peak but not the 2 f0 line
+    angle = 2 * math.pi * F0
+
+    def common(t):
+        return 1.2 + 0.003 * np.sin(angle * t) + 0.001 * np.sin(3 * angle * t)
+
+    found, _ = figures(capsys, with_common_mode(tmp_path, common), "--cm", "3")
+    dense = common(np.linspace(0, PERIOD, 100001))
+    assert found["cm_2k_mv"] < 1e-6
+    assert found["cm_pp_mv"] == pytest.approx(1e3 * (dense.max() - dense.min()), rel=1e-4)
+
+
+def test_common_mode_only_in_window(tmp_path, capsys):
+    # A 50 mV step at 0.5 ms lies before the 1 ms window
+    angle = 2 * math.pi * F0
+    path = with_common_mode(tmp_path, lambda t: 1.2 + 0.05 * (t < 0.5e-3)
+                            + 0.002 * np.sin(2 * angle * t))
+    found, _ = figures(capsys, path, "--cm", "3")
+    assert found["cm_pp_mv"] == pytest.approx(4.0, rel=1e-4)
+    assert found["cm_2k_mv"] == pytest.approx(2.0, rel=1e-4)
+
+
+def test_common_mode_by_name(tmp_path, capsys):
+    angle = 2 * math.pi * F0
+    path = with_common_mode(tmp_path, lambda t: 1.2 + 0.004 * np.sin(2 * angle * t),
+                            names=["v(outp)-v(outn)", "v(inp)-v(inn)", "v(amp)"])
+    found, _ = figures(capsys, path, "--cm", "v(amp)")
+    assert found["cm_2k_mv"] == pytest.approx(4.0, rel=1e-4)
+    found, _ = figures(capsys, path, "--cm", "v(outp)-v(outn)")
+    assert found["cm_2k_mv"] == pytest.approx(4.0, rel=1e-3)
+    assert found["cm_pp_mv"] == pytest.approx(800.0, rel=1e-3)
+
+
+def test_common_mode_missing(tmp_path, capsys):
+    fails(capsys, two_tone(tmp_path, ()), "--cm", "3", message="vectors 1 to 2")
+    path = with_common_mode(tmp_path, lambda t: np.full(t.size, 1.2), names=["a", "b", "c"])
+    fails(capsys, path, "--cm", "v(amp)", message="no single column named")
+
+
+def test_common_mode_flat(tmp_path, capsys):
+    found, _ = figures(capsys, with_common_mode(tmp_path, lambda t: np.full(t.size, 1.2)),
+                       "--cm", "3")
+    assert found["cm_2k_mv"] == 0.0
+    assert found["cm_pp_mv"] == 0.0
 
 
 # ---------------------------------------------------------------- grids and forms

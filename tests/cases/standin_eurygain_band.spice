@@ -1,10 +1,13 @@
-* ---------------------------------------------------------------- standin_eurygain_band.spice
-* Ideal channel with set gain and band edges
-* ----------------------------------------------------------------------------
+* ============================================================================
+* standin_eurygain_band.spice
+* Ideal channel with set gain, band edges and offsets
+* ============================================================================
 
-* Parameters from the test wrapper: gain_k, f_high, f_low (Hz).
+* Parameters from the test wrapper: gain_k, f_high, f_low, f_amp (Hz, the
+* lowpass edge at amp - amp_n), off_diff and off_cm (V, DC offsets of the
+* outputs).
 
-.subckt eurygain vdd vss inp inn vcm ibias gain0 gain1 out atb rst_n sclk csn sdi sdo
+.subckt eurygain vdd vss inp inn vcm ibias gain0 gain1 outp outn atb rst_n sclk csn sdi sdo
 
 * ---------------------------------------------------------------- code from the gain pins
 bcode  code   vss  v = u(v(gain0,vss) - 0.5*v(vdd,vss)) + 2*u(v(gain1,vss) - 0.5*v(vdd,vss))
@@ -18,15 +21,20 @@ chigh  gained high 1
 rhigh  high   vss  {1/(6.283185307179586*f_high)}
 ehigh  bufhi  vss  high vss 1
 
-* ---------------------------------------------------------------- first-order lowpass
+* ---------------------------------------------------------------- first-order lowpass at the outputs
 rlow   bufhi  low  {1/(6.283185307179586*f_low)}
 clow   low    vss  1
+boutp  outp   vss  v = v(vcm) + {off_cm} + 0.5*({off_diff} + v(low))
+boutn  outn   vss  v = v(vcm) + {off_cm} - 0.5*({off_diff} + v(low))
 
-* ---------------------------------------------------------------- outputs
-eout   out    vcm  low vss 1
-eamp   amp    vss  low vss 1
+* ---------------------------------------------------------------- first-order lowpass at the gain-stage nodes
+ramp   bufhi  lowamp {1/(6.283185307179586*f_amp)}
+camp   lowamp vss  1
+bamp   amp    vss  v = v(vcm) + 0.5*v(lowamp)
+bampn  amp_n  vss  v = v(vcm) - 0.5*v(lowamp)
 
 * ---------------------------------------------------------------- pins the bench leaves floating
+ratb   atb    vss  1meg
 ribias ibias  vss  1meg
 rsdo   sdo    vss  1meg
 

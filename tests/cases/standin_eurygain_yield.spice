@@ -1,24 +1,30 @@
-* ---------------------------------------------------------------- standin_eurygain_yield.spice
-* Ideal channel with set gain error and offset per code
-* ----------------------------------------------------------------------------
+* ============================================================================
+* standin_eurygain_yield.spice
+* Ideal channel with set gain error and offsets per code
+* ============================================================================
 
-* Parameters from the test wrapper: err_db0 to err_db3 (dB), offset_mv0 to
-* offset_mv3 (mV) and broken_code.
+* Parameters from the test wrapper: err_db0 to err_db3 (dB), offp_mv0 to
+* offp_mv3 and offn_mv0 to offn_mv3 (mV, outp and outn against vcm) and
+* broken_code.
 
-.subckt eurygain vdd vss inp inn vcm ibias gain0 gain1 out atb rst_n sclk csn sdi sdo
+.subckt eurygain vdd vss inp inn vcm ibias gain0 gain1 outp outn atb rst_n sclk csn sdi sdo
 
 * ---------------------------------------------------------------- code from the gain pins
 bcode  code   vss  v = u(v(gain0,vss) - 0.5*v(vdd,vss)) + 2*u(v(gain1,vss) - 0.5*v(vdd,vss))
 rcode  code   vss  1meg
 
-* ---------------------------------------------------------------- error and offset of the present code
+* ---------------------------------------------------------------- error and offsets of the present code
 berr   err    vss  v = v(code) < 0.5 ? {err_db0} : v(code) < 1.5 ? {err_db1} : v(code) < 2.5 ? {err_db2} : {err_db3}
 rerr   err    vss  1meg
-boff   offset vss  v = v(code) < 0.5 ? {offset_mv0} : v(code) < 1.5 ? {offset_mv1} : v(code) < 2.5 ? {offset_mv2} : {offset_mv3}
-roff   offset vss  1meg
+boffp  offp   vss  v = v(code) < 0.5 ? {offp_mv0} : v(code) < 1.5 ? {offp_mv1} : v(code) < 2.5 ? {offp_mv2} : {offp_mv3}
+roffp  offp   vss  1meg
+boffn  offn   vss  v = v(code) < 0.5 ? {offn_mv0} : v(code) < 1.5 ? {offn_mv1} : v(code) < 2.5 ? {offn_mv2} : {offn_mv3}
+roffn  offn   vss  1meg
 
-* ---------------------------------------------------------------- output
-bout   out    vcm  v = 1m*v(offset) + pwr(2, v(code)) * pwr(10, v(err)/20) * v(inp,inn)
+* ---------------------------------------------------------------- outputs
+bdiff  diff   vss  v = pwr(2, v(code)) * pwr(10, v(err)/20) * v(inp,inn)
+boutp  outp   vss  v = v(vcm) + 1m*v(offp) + 0.5*v(diff)
+boutn  outn   vss  v = v(vcm) + 1m*v(offn) - 0.5*v(diff)
 
 * The square root has no real value at broken_code, so the operating point
 * fails at that code alone.
@@ -26,6 +32,7 @@ bguard guard  vss  v = sqrt(abs(v(code) - {broken_code}) - 0.5)
 rguard guard  vss  1meg
 
 * ---------------------------------------------------------------- pins the bench leaves floating
+ratb   atb    vss  1meg
 ribias ibias  vss  1meg
 rsdo   sdo    vss  1meg
 

@@ -1,0 +1,39 @@
+* codestep: output after the gain pins step from code 0 to code 3, input at rest
+* ============================================================================
+* codestep.sp
+* Output tail after a gain code step
+* ============================================================================
+
+.include "board.spice"
+.param tstep      = 500u
+.param fastsettle = 1
+
+* ---------------------------------------------------------------- input at rest
+rinp   vcmsrc inp    1k
+rinn   vcmsrc inn    1k
+
+* ---------------------------------------------------------------- gain pins, code 0 to code 3 at tstep
+vgain0 g0src  0      pwl(0 0 {tstep} 0 {tstep+20n} {vdd})
+vgain1 g1src  0      pwl(0 0 {tstep} 0 {tstep+20n} {vdd})
+rgain0 g0src  gain0  100
+rgain1 g1src  gain1  100
+
+* ---------------------------------------------------------------- register frames, benches/frames.toml
+* With fastsettle = 1 a frame sets fast with the step and a second clears it
+* 3 ms later. With fastsettle = 0 both frames carry 0x00.
+.include "../build/frames/codestep.spice"
+
+* The kit's cell netlists have no junction areas, so their flops switch
+* less charge than ngspice's default chgtol and the step control would stride
+* over them.
+.option chgtol=1e-16
+.tran 10u {150m - 120m*fastsettle} 0 20u
+.control
+run
+meas tran fast_max max v(xdut.fast)
+let fast_now = v(xdut.fast)
+let fast_end = fast_now[length(fast_now)-1]
+print fast_end
+wrdata step.dat v(outp)-v(outn)
+.endc
+.end

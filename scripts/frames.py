@@ -1,0 +1,258 @@
+#!/usr/bin/env python3
+# ============================================================================
+# frames.py
+# Register pin sources and step pacing from the frame table
+# ============================================================================
+
+import argparse
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLE = ROOT / "benches" / "frames.toml"
+
+# ---------------------------------------------------------------- frame timing
+
+RESET_US       = 2.0      # rst_n released
+SCLK_DELAY_US  = 0.5      # first rising sclk after csn falls
+SCLK_PERIOD_US = 1.0
+CSN_HIGH_US    = 9.0      # csn rises this long after it fell
+FRAME_GAP_US   = 1.0      # least idle time between frames
+EDGE_NS        = 20.0
+SERIES_OHM     = 100
+BITS           = 8
+
+# ---------------------------------------------------------------- pacing
+
+PACE_STEP_NS   = 0.5
+PACE_WINDOW_NS = 30.0
+PACE_LEVEL     = 1e-3
+
+TIME_RESOLUTION_NS = 0.1
+POINTS_PER_LINE    = 6
+NAME = re.compile(r"^[a-z_][a-z0-9_]*$")
+
+
+class FrameError(Exception):
+    pass
+
+
+@dataclass
+class Frame:
+    start_us: float
+    byte:     int
+
+    def bits(self):
+        """Bit values in the order sent, MSB first."""
+        return [(self.byte >> (BITS - 1 - index)) & 1 for index in range(BITS)]
+
+    def end_us(self):
+        return self.start_us + CSN_HIGH_US + EDGE_NS * 1e-3
+
+
+@dataclass
+class Bench:
+    name:       str
+    frames:     list
+    data_scale: str | None
+
+
+# ---------------------------------------------------------------- table
+
+def whole_tenths_ns(value_us):
+    tenths = value_us * 1e3 / TIME_RESOLUTION_NS
+    return abs(tenths - round(tenths)) <= 1e-6 * max(1.0, abs(tenths))
+
+
+def read_frame(name, index, entry):
+    where = f"{name} frame {index + 1}"
+    if not isinstance(entry, dict) or set(entry) != {"start_us", "byte"}:
+        raise FrameError(f"{where}: needs exactly start_us and byte")
+    start, byte = entry["start_us"], entry["byte"]
+    if isinstance(start, bool) or not isinstance(start, (int, float)) or not math.isfinite(start):
+        raise FrameError(f"{where}: start_us is not a number")
+    if isinstance(byte, bool) or not isinstance(byte, int) or not 0 <= byte <= 255:
+        raise FrameError(f"{where}: byte must be a whole number from 0 to 255")
+    if not whole_tenths_ns(start):
+        raise FrameError(f"{where}: start_us {start} is not a whole number of 0.1 ns")
+    return Frame(float(start), byte)
+
+
+def read_bench(name, entry):
+    if not NAME.match(name):
+        raise FrameError(f"bench name '{name}' is not a SPICE-safe name")
+    if not isinstance(entry, dict):
+        raise FrameError(f"{name}: not a table")
+    unknown = set(entry) - {"frames", "data_scale"}
+    if unknown:
+        raise FrameError(f"{name}: unknown keys {', '.join(sorted(unknown))}")
+    frames = entry.get("frames")
+    if not isinstance(frames, list) or not frames:
+        raise FrameError(f"{name}: no frames")
+    frames = [read_frame(name, index, item) for index, item in enumerate(frames)]
+    scale = entry.get("data_scale")
+    if scale is not None and (not isinstance(scale, str) or not NAME.match(scale)):
+        raise FrameError(f"{name}: data_scale must name a parameter")
+
+    # Order and spacing
+    if frames[0].start_us < RESET_US + FRAME_GAP_US:
+        raise FrameError(f"{name}: frame 1 starts at {frames[0].start_us:g} us, "
+                         f"before rst_n is released at {RESET_US:g} us and settled")
+    for index, (earlier, later) in enumerate(zip(frames, frames[1:]), start=2):
+        if later.start_us < earlier.end_us() + FRAME_GAP_US:
+            raise FrameError(f"{name}: frame {index} starts at {later.start_us:g} us, "
+                             f"before frame {index - 1} has ended and idled {FRAME_GAP_US:g} us")
+    return Bench(name, frames, scale)
+
+
+def load(path=TABLE):
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise FrameError(f"{path}: no such file") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise FrameError(f"{path}: {error}") from None
+    if not table:
+        raise FrameError(f"{path}: no benches")
+    benches = {}
+    for name, entry in table.items():
+        try:
+            benches[name] = read_bench(name, entry)
+        except FrameError as error:
+            raise FrameError(f"{path}: {error}") from None
+    return benches
+
+
+# ---------------------------------------------------------------- waveforms
+
+def sclk_edges(frame):
+    """(rising, falling) start times in us of each sclk pulse."""
+    return [(frame.start_us + SCLK_DELAY_US + bit * SCLK_PERIOD_US,
+             frame.start_us + (bit + 1) * SCLK_PERIOD_US) for bit in range(BITS)]
+
+
+def pacing_edges(bench):
+    """Every time in us where rst_n, csn or sclk starts to move (sdi moves with these)."""
+    edges = [RESET_US]
+    for frame in bench.frames:
+        edges.append(frame.start_us)
+        for rising, falling in sclk_edges(frame):
+            edges += [rising, falling]
+        edges.append(frame.start_us + CSN_HIGH_US)
+    return sorted(edges)
+
+
+def steps(changes, initial):
+    """PWL points (us, level) for level changes given as (start us, new level)."""
+    points = [(0.0, initial)]
+    level = initial
+    for time, new in changes:
+        if new == level:
+            continue
+        points += [(time, level), (time + EDGE_NS * 1e-3, new)]
+        level = new
+    return points
+
+
+def waveforms(bench):
+    """PWL points (us, level) of each register pin, level 0 or 1."""
+    reset = steps([(RESET_US, 1)], 0)
+    csn = steps([(time, level) for frame in bench.frames
+                 for time, level in ((frame.start_us, 0), (frame.start_us + CSN_HIGH_US, 1))], 1)
+    sclk = steps([(time, level) for frame in bench.frames for rising, falling in sclk_edges(frame)
+                  for time, level in ((rising, 1), (falling, 0))], 0)
+
+    # Data changes on falling sclk, and the first bit with csn
+    data = []
+    for frame in bench.frames:
+        bits = frame.bits()
+        data += [(frame.start_us + bit * SCLK_PERIOD_US, value) for bit, value in enumerate(bits)]
+        data.append((frame.start_us + BITS * SCLK_PERIOD_US, 0))
+    sdi = steps(data, 0)
+    return {"rst": reset, "csn": csn, "sclk": sclk, "sdi": sdi}
+
+
+def pacing_points(bench):
+    count = int(round(PACE_WINDOW_NS / PACE_STEP_NS))
+    return [(edge * 1e3 + k * PACE_STEP_NS, PACE_LEVEL * (k % 2))
+            for edge in pacing_edges(bench) for k in range(count + 1)]
+
+
+# ---------------------------------------------------------------- SPICE text
+
+def time_text(time_ns):
+    return f"{time_ns:.1f}n"
+
+
+def pwl_lines(head, points):
+    fields = [f"{time_text(time)} {level}" for time, level in points]
+    lines = [f"{head} pwl("]
+    for index in range(0, len(fields), POINTS_PER_LINE):
+        lines.append("+ " + "  ".join(fields[index:index + POINTS_PER_LINE]))
+    lines.append("+ )")
+    return lines
+
+
+def render(bench):
+    high = f"{{vdd*{bench.data_scale}}}" if bench.data_scale else "{vdd}"
+    shown = ", ".join(f"0x{frame.byte:02X} at {frame.start_us:g} us" for frame in bench.frames)
+    rule = "* " + "=" * 76
+    lines = [rule, f"* {bench.name}.spice", f"* Register pins and step pacing of {bench.name}", rule,
+             "* Written by scripts/frames.py from benches/frames.toml; edit the table, not this file.",
+             f"* Frames: {shown}."]
+    if bench.data_scale:
+        lines.append(f"* The sdi level is scaled by the parameter {bench.data_scale}.")
+
+    lines += ["", "* " + "-" * 64 + " register pins"]
+    for pin, source, node in (("rst", "vrst", "rst_n"), ("csn", "vcsn", "csn"),
+                              ("sclk", "vsclk", "sclk"), ("sdi", "vsdi", "sdi")):
+        level = {0: "0", 1: high if pin == "sdi" else "{vdd}"}
+        points = [(time * 1e3, level[value]) for time, value in waveforms(bench)[pin]]
+        lines += pwl_lines(f"{source:<6} {pin}src 0", points)
+        lines.append(f"r{pin:<5} {pin}src {node} {SERIES_OHM}")
+
+    lines += ["", "* " + "-" * 64 + " time-step pacing",
+              "* ngspice steps over the kit's flops when it strides across a clock edge,",
+              f"* so every corner of this source is a breakpoint, {PACE_STEP_NS:g} ns apart for "
+              f"{PACE_WINDOW_NS:g} ns after each edge."]
+    lines += pwl_lines("vpace  pace 0", [(time, f"{level:g}") for time, level in pacing_points(bench)])
+    lines.append("rpace  pace 0 1meg")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Write a bench's register sources and pacing source from the frame table.")
+    parser.add_argument("bench", nargs="?", help="bench name in the table")
+    parser.add_argument("output", nargs="?", help="SPICE file to write")
+    parser.add_argument("--table", default=str(TABLE), help="frame table (TOML)")
+    parser.add_argument("--list", action="store_true", help="print the bench names and stop")
+    options = parser.parse_args(argv)
+
+    try:
+        benches = load(options.table)
+    except FrameError as error:
+        print(f"frames: error: {error}", file=sys.stderr)
+        return 1
+    if options.list:
+        print(" ".join(benches))
+        return 0
+    if not options.bench or not options.output:
+        parser.error("a bench and an output file are needed")
+    if options.bench not in benches:
+        print(f"frames: error: no bench '{options.bench}' in {options.table} "
+              f"(it holds {', '.join(benches)})", file=sys.stderr)
+        return 1
+    Path(options.output).write_text(render(benches[options.bench]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

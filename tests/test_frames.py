@@ -1,0 +1,261 @@
+# ============================================================================
+# test_frames.py
+# Register frames and step pacing written from the table
+# ============================================================================
+
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+TABLE = BENCHES / "frames.toml"
+SCRIPT = ROOT / "scripts" / "frames.py"
+
+VDD = 1.8
+EDGE_S = 20e-9
+PACE_POINTS = 61
+PWL = re.compile(r"(?ms)^(v\w+)\s+(\w+)\s+0\s+pwl\((.*?)^\+ \)")
+SERIES = re.compile(r"(?m)^r(\w+)\s+(\w+src)\s+(\w+)\s+(\S+)$")
+
+
+# ---------------------------------------------------------------- helpers
+
+def write(tmp_path, bench, table=TABLE):
+    out = tmp_path / f"{bench}.spice"
+    done = subprocess.run([sys.executable, str(SCRIPT), bench, str(out), "--table", str(table)],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    return out.read_text()
+
+
+def fails(tmp_path, table_text, bench="bench", message=""):
+    table = tmp_path / "frames.toml"
+    table.write_text(table_text)
+    done = subprocess.run([sys.executable, str(SCRIPT), bench, str(tmp_path / "out.spice"),
+                           "--table", str(table)], capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert message in done.stderr, done.stderr
+    assert not (tmp_path / "out.spice").exists()
+
+
+def sources(text, scale=1.0):
+    """PWL sources as {name: (times in s, levels in V)}."""
+    found = {}
+    for name, _, body in PWL.findall(text):
+        fields = body.replace("+", " ").split()
+        times, levels = [], []
+        for time, level in zip(fields[0::2], fields[1::2]):
+            assert time.endswith("n"), time
+            times.append(float(time[:-1]) * 1e-9)
+            level = level.replace("{vdd*fastsettle}", str(VDD * scale)).replace("{vdd}", str(VDD))
+            levels.append(float(level))
+        assert len(fields) % 2 == 0, name
+        found[name] = (np.array(times), np.array(levels))
+    return found
+
+
+def crossings(wave, rising):
+    """Times where the wave crosses VDD/2, rising or falling."""
+    times, levels = wave
+    found = []
+    for index in range(len(times) - 1):
+        low, high = levels[index], levels[index + 1]
+        if (low < VDD / 2 <= high) if rising else (low >= VDD / 2 > high):
+            fraction = (VDD / 2 - low) / (high - low)
+            found.append(times[index] + fraction * (times[index + 1] - times[index]))
+    return found
+
+
+def level_at(wave, time):
+    return float(np.interp(time, *wave))
+
+
+def decode(text, scale=1.0):
+    """Frames as (csn falling start in us, byte) from the written sources."""
+    waves = sources(text, scale)
+    csn, sclk, sdi = waves["vcsn"], waves["vsclk"], waves["vsdi"]
+    frames = []
+    for low, high in zip(crossings(csn, False), crossings(csn, True)):
+        clocks = [time for time in crossings(sclk, True) if low < time < high]
+        assert len(clocks) == 8, f"{len(clocks)} rising sclk edges in the frame at {low:.9g} s"
+        byte = 0
+        for clock in clocks:
+            byte = (byte << 1) | (level_at(sdi, clock) > VDD / 2)
+        frames.append((round((low - EDGE_S / 2) * 1e6, 6), byte))
+    return frames
+
+
+def table():
+    return tomllib.loads(TABLE.read_text())
+
+
+def expected(bench):
+    return [(entry["start_us"], entry["byte"]) for entry in table()[bench]["frames"]]
+
+
+# ---------------------------------------------------------------- frames from the table
+
+def test_table_benches_listed():
+    done = subprocess.run([sys.executable, str(SCRIPT), "--list"], capture_output=True, text=True,
+                          timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split() == list(table())
+    assert set(table()) == {"tran18", "tbuf", "codestep"}
+
+
+def test_tran18_frames_known():
+    assert expected("tran18") == [(5, 0xF0), (2005, 0x70)]
+    assert expected("tbuf") == [(5, 0x04)]
+    assert expected("codestep") == [(500, 0x80), (3500, 0x00)]
+
+
+@pytest.mark.parametrize("bench", ["tran18", "tbuf", "codestep"])
+def test_frames_decode_to_table(tmp_path, bench):
+    assert decode(write(tmp_path, bench)) == expected(bench)
+
+
+def test_scaled_data_sends_zeros(tmp_path):
+    text = write(tmp_path, "codestep")
+    assert "{vdd*fastsettle}" in text
+    assert decode(text, scale=0.0) == [(500, 0x00), (3500, 0x00)]
+
+
+@pytest.mark.parametrize("bench", ["tran18", "tbuf", "codestep"])
+def test_data_changes_on_falling_sclk(tmp_path, bench):
+    waves = sources(write(tmp_path, bench))
+    sdi_changes = crossings(waves["vsdi"], True) + crossings(waves["vsdi"], False)
+    rising = crossings(waves["vsclk"], True)
+    falling = crossings(waves["vsclk"], False)
+    csn_falls = crossings(waves["vcsn"], False)
+    assert sdi_changes
+    for change in sdi_changes:
+        assert min(abs(change - edge) for edge in falling + csn_falls) < 1e-12
+        assert min(abs(change - edge) for edge in rising) >= 490e-9
+
+
+@pytest.mark.parametrize("bench", ["tran18", "tbuf", "codestep"])
+def test_edges_and_series_resistors(tmp_path, bench):
+    text = write(tmp_path, bench)
+    waves = sources(text)
+    assert set(waves) == {"vrst", "vcsn", "vsclk", "vsdi", "vpace"}
+    for name in ("vrst", "vcsn", "vsclk", "vsdi"):
+        times, levels = waves[name]
+        assert np.all(np.diff(times) > 0), name
+        moving = np.flatnonzero(np.diff(levels) != 0)
+        assert np.allclose(np.diff(times)[moving], EDGE_S, rtol=0, atol=1e-13), name
+    series = {source: (pin, value) for _, source, pin, value in SERIES.findall(text)}
+    assert series == {f"{pin}src": (node, "100") for pin, node in
+                      (("rst", "rst_n"), ("csn", "csn"), ("sclk", "sclk"), ("sdi", "sdi"))}
+
+    # rst_n is released at 2 us, before the first frame, and csn idles high
+    assert crossings(waves["vrst"], True) == [pytest.approx(2.01e-6, abs=1e-12)]
+    assert waves["vcsn"][1][0] == VDD and waves["vsclk"][1][0] == 0
+
+
+def test_sclk_one_megahertz(tmp_path):
+    rising = crossings(sources(write(tmp_path, "tbuf"))["vsclk"], True)
+    assert np.allclose(np.diff(rising), 1e-6, rtol=0, atol=1e-12)
+    assert rising[0] == pytest.approx(5.51e-6, abs=1e-12)
+
+
+# ---------------------------------------------------------------- pacing
+
+def pace_times_ns(text):
+    times, _ = sources(text)["vpace"]
+    return times * 1e9
+
+
+@pytest.mark.parametrize("bench", ["tran18", "tbuf", "codestep"])
+def test_pace_points_rise_strictly(tmp_path, bench):
+    times = pace_times_ns(write(tmp_path, bench))
+    assert np.all(np.diff(times) > 0)
+    assert np.allclose(np.diff(times)[:PACE_POINTS - 1], 0.5, rtol=0, atol=1e-6)
+
+
+def test_each_edge_is_paced(tmp_path):
+    times = pace_times_ns(write(tmp_path, "tbuf"))
+    starts = [time for index, time in enumerate(times) if index == 0 or time - times[index - 1] > 0.6]
+    sclk = [5500.0 + 500.0 * half for half in range(16)]
+    assert starts == pytest.approx([2000.0, 5000.0] + sclk + [14000.0], abs=1e-6)
+    assert len(times) == PACE_POINTS * len(starts)
+
+
+def test_late_frame_keeps_resolution(tmp_path):
+    times = pace_times_ns(write(tmp_path, "tran18"))
+    late = [time for time in times if 2005000 <= time <= 2005030]
+    assert len(late) == PACE_POINTS
+    assert late[1] - late[0] == pytest.approx(0.5)
+
+
+# ---------------------------------------------------------------- decks
+
+@pytest.mark.parametrize("bench", ["tran18", "tbuf", "codestep"])
+def test_deck_includes_its_frames(bench):
+    text = (BENCHES / f"{bench}.sp").read_text()
+    assert f'.include "../build/frames/{bench}.spice"' in text
+    assert re.search(r"(?m)^\.option\s+chgtol=1e-16\s*$", text)
+
+
+def test_every_frame_include_is_in_table():
+    for deck in BENCHES.glob("*.sp"):
+        for name in re.findall(r"build/frames/(\w+)\.spice", deck.read_text()):
+            assert name == deck.stem and name in table(), deck.name
+
+
+def test_codestep_scales_data_by_its_parameter():
+    assert table()["codestep"]["data_scale"] == "fastsettle"
+    text = (BENCHES / "codestep.sp").read_text()
+    assert re.search(r"(?m)^\.param\s+fastsettle\s*=", text)
+    assert re.search(r"(?m)^\.tran\b.*\{[^}]*fastsettle[^}]*\}", text)
+
+
+# ---------------------------------------------------------------- table errors
+
+def test_missing_table(tmp_path):
+    done = subprocess.run([sys.executable, str(SCRIPT), "tbuf", str(tmp_path / "out.spice"),
+                           "--table", str(tmp_path / "absent.toml")], capture_output=True, text=True)
+    assert done.returncode != 0 and "no such file" in done.stderr
+
+
+def test_unknown_bench(tmp_path):
+    done = subprocess.run([sys.executable, str(SCRIPT), "absent", str(tmp_path / "out.spice")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and "no bench 'absent'" in done.stderr
+
+
+def test_missing_output_argument():
+    done = subprocess.run([sys.executable, str(SCRIPT), "tbuf"], capture_output=True, text=True)
+    assert done.returncode != 0
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[bench]\nframes = [{start_us = 5, byte = 256}]\n", "from 0 to 255"),
+    ("[bench]\nframes = [{start_us = 5, byte = -1}]\n", "from 0 to 255"),
+    ("[bench]\nframes = [{start_us = 5, byte = 1.5}]\n", "from 0 to 255"),
+    ("[bench]\nframes = [{start_us = 5}]\n", "exactly start_us and byte"),
+    ("[bench]\nframes = [{start_us = 5, byte = 1, bits = 8}]\n", "exactly start_us and byte"),
+    ("[bench]\nframes = [{start_us = 2, byte = 1}]\n", "before rst_n is released"),
+    ("[bench]\nframes = [{start_us = 5, byte = 1}, {start_us = 14, byte = 2}]\n", "frame 2 starts"),
+    ("[bench]\nframes = [{start_us = 50, byte = 1}, {start_us = 5, byte = 2}]\n", "frame 2 starts"),
+    ("[bench]\nframes = [{start_us = 5.00001, byte = 1}]\n", "0.1 ns"),
+    ("[bench]\nframes = [{start_us = \"5\", byte = 1}]\n", "not a number"),
+    ("[bench]\nframes = []\n", "no frames"),
+    ("[bench]\nframe = [{start_us = 5, byte = 1}]\n", "unknown keys"),
+    ("[bench]\ndata_scale = \"2x\"\nframes = [{start_us = 5, byte = 1}]\n", "data_scale"),
+    ("[bench]\nframes = [{start_us = 5, byte = 1}\n", "frames.toml"),
+    ("", "no benches"),
+])
+def test_bad_table(tmp_path, text, message):
+    fails(tmp_path, text, message=message)
+
+
+def test_frames_far_enough_apart(tmp_path):
+    table = tmp_path / "frames.toml"
+    table.write_text("[bench]\nframes = [{start_us = 5, byte = 1}, {start_us = 15.02, byte = 2}]\n")
+    assert decode(write(tmp_path, "bench", table)) == [(5, 1), (15.02, 2)]
