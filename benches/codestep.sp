@@ -18,6 +18,10 @@ vgain1 g1src  0      pwl(0 0 {tstep} 0 {tstep+20n} {vdd})
 rgain0 g0src  gain0  100
 rgain1 g1src  gain1  100
 
+* ---------------------------------------------------------------- variant, read back in the log
+vfast  fastv  0      {fastsettle}
+rfast  fastv  0      1meg
+
 * ---------------------------------------------------------------- register frames, benches/frames.toml
 * With fastsettle = 1 a frame sets fast with the step and a second clears it
 * 3 ms later. With fastsettle = 0 both frames carry 0x00.
@@ -30,6 +34,7 @@ rgain1 g1src  gain1  100
 .tran 10u {150m - 120m*fastsettle} 0 20u
 .control
 run
+meas tran fastsettle find v(fastv) at=0
 meas tran fast_max max v(xdut.fast)
 let fast_now = v(xdut.fast)
 let fast_end = fast_now[length(fast_now)-1]

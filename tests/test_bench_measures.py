@@ -580,6 +580,7 @@ def test_codestep(tmp_path, fastsettle):
         settle = tau_slow * math.log(peak / 10e-3)
     assert found["step_peak_mv"] == pytest.approx(1e3 * peak, rel=1e-3)
     assert found["settle_ms"] == pytest.approx(1e3 * settle, abs=0.01)
+    assert run.value("fastsettle") == fastsettle
     assert run.value("fast_max") == pytest.approx(VDD * fastsettle, abs=1e-3)
     assert run.value("fast_end") == pytest.approx(0.0, abs=1e-3)
 
