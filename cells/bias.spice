@@ -1,30 +1,45 @@
 * ============================================================================
 * bias.spice
-* Reference mirror, cascode biases and G3, G4, buffer tails
+* Reference, cascode biases and the tails outside the core
 * ============================================================================
-* Every current is a count of the reference device (pfet_01v8, 10/20) that
-* carries ibias. The G4 tail is divided by 100 in two nFET and pFET steps.
+* Every current is a count of the gain_array finger (pfet_01v8 6/20) on vbp.
+* ibias sets vbp on a diode of one and a half fingers, so a finger carries
+* two thirds of ibias and a tail unit of three fingers twice ibias.
 
-.subckt bias ibias fast buf_en vbp vcn vcp itail3 itail4 ibuf vdd vss
+.subckt bias ibias fast buf_en vbp vcn vcp itail3p itail3n itail4 itail5 iload5p iload5n ibuf vdd vss
 
 * ---------------------------------------------------------------- reference
-xref   vbp    vbp    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=10  nf=1  ad=2.90 as=2.90 pd=20.58 ps=20.58   $ one finger of a gain_array unit
+xref   vbp    vbp    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=9   nf=1  ad=2.61 as=2.61 pd=18.58 ps=18.58   $ one and a half fingers
 xrpin  ibias  vbp    vss       sky130_fd_pr__res_high_po   w=1  l=30                                          $ pin resistor, about 10 kOhm
 
 * ---------------------------------------------------------------- nFET cascode bias
-xcsrc  vcn    vbp    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=10  nf=1  ad=2.90 as=2.90 pd=20.58 ps=20.58   $ 1 x ibias
-xcnt   vcn    vcn    nmid vss  sky130_fd_pr__nfet_01v8_lvt l=2  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58    $ replica of the slice cascode
-xcnb   nmid   nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=2  w=16  nf=1  ad=4.64 as=4.64 pd=32.58 ps=32.58   $ replica of GM, sets the mirror drain
+xcsrc  vcn    vbp    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ one finger, an arm's current
+xcnt   vcn    vcn    nmid vss  sky130_fd_pr__nfet_01v8_lvt l=2  w=2   nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58    $ replica of the slice cascode
+xcnb   nmid   nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=16 w=8   nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58   $ replica of GM, sets the mirror drain
 
 * ---------------------------------------------------------------- pFET cascode bias
-xcpk   vcp    nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=2  w=16  nf=1  ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 1 x ibias sink
-xcpd   vcp    vcp    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8  w=0.5 nf=1  ad=0.15 as=0.15 pd=1.58  ps=1.58    $ narrow, splits the drop between G3's mirror and G2's cascode
+xcpk   vcp    nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=16 w=8   nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58   $ one finger's current
+xcpd   vcp    vcp    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8  w=0.5 nf=1  ad=0.15 as=0.15 pd=1.58  ps=1.58    $ narrow, leaves the load fingers 0.2 V
 
-* ---------------------------------------------------------------- G3 tail
-xt3    itail3 vbp    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5  $ 10 fingers, 1.0 uA
+* ---------------------------------------------------------------- G3 tails, six fingers each
+xt3pa  itail3p vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=18  nf=3  ad=3.48 as=3.48 pd=25.16 ps=25.16   $ three fingers
+xt3pb  itail3p vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=18  nf=3  ad=3.48 as=3.48 pd=25.16 ps=25.16   $ three fingers, 0.4 uA in all
+xt3na  itail3n vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=18  nf=3  ad=3.48 as=3.48 pd=25.16 ps=25.16   $ three fingers
+xt3nb  itail3n vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=18  nf=3  ad=3.48 as=3.48 pd=25.16 ps=25.16   $ three fingers, 0.4 uA in all
+
+* ---------------------------------------------------------------- G5 tail and loads
+xt5    itail5  vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ one finger
+xl5pa  l5p     vbp   s5pa vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ three fingers in series,
+xl5pb  s5pa    vbp   s5pb vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ a third of the G5 tail
+xl5pc  s5pb    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ by count
+xl5na  l5n     vbp   s5na vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ matched to xl5pa
+xl5nb  s5na    vbp   s5nb vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ matched to xl5pb
+xl5nc  s5nb    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ matched to xl5pc
+xk5p   iload5p vcp   l5p  vdd  sky130_fd_pr__pfet_01v8_lvt l=2  w=2   nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58    $ cascode as in gain_array
+xk5n   iload5n vcp   l5n  vdd  sky130_fd_pr__pfet_01v8_lvt l=2  w=2   nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58    $ cascode as in gain_array
 
 * ---------------------------------------------------------------- G4 tail, divided by 100
-xdsrc  d4n    vbp    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=10  nf=1  ad=2.90 as=2.90 pd=20.58 ps=20.58   $ 1 x ibias
+xdsrc  d4n    vbp    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=9   nf=1  ad=2.61 as=2.61 pd=18.58 ps=18.58   $ 1 x ibias
 xdn10  d4n    d4n    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10  nf=10 ad=1.45 as=1.74 pd=12.9  ps=15.5    $ 10 fingers
 xdn1   d4p    d4n    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=1   nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58    $ 1 finger, ibias / 10
 xdp10  d4p    d4p    vdd  vdd  sky130_fd_pr__pfet_01v8     l=8  w=10  nf=10 ad=1.45 as=1.74 pd=12.9  ps=15.5    $ 10 fingers
@@ -44,6 +59,6 @@ xbin   bufb   buf_en vss  vss  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad
 xbs    gbuf   bufb   vbp  vdd  sky130_fd_pr__pfet_01v8     l=0.15 w=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pass
 xbn    gbuf   buf_en vbp  vss  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ pass, nFET half
 xbp    gbuf   buf_en vdd  vdd  sky130_fd_pr__pfet_01v8     l=0.15 w=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pull-up
-xtb    ibuf   gbuf   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=20  nf=2  ad=2.90 as=5.80 pd=20.58 ps=41.16   $ one unit, 2 x ibias
+xtb    ibuf   gbuf   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=18  nf=3  ad=3.48 as=3.48 pd=25.16 ps=25.16   $ one unit, 2 x ibias
 
 .ends bias

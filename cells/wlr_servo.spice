@@ -21,8 +21,12 @@ xgp   gp   gp   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=20 w=3 nf=1 ad=0.87 as=0
 xgn   gn   gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=20 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58                $ GM
 
 * ---------------------------------------------------------------- bump pair, w = 2
-xbp   tail gp   mid  vss  sky130_fd_pr__nfet_01v8_lvt l=20 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16               $ two GM fingers
-xbn   mid  gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=20 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16               $ two GM fingers
+* Separate fingers: the kit's lvt model fails its parameter check for a
+* two-finger device of 3/20 fingers.
+xbp1  tail gp   mid  vss  sky130_fd_pr__nfet_01v8_lvt l=20 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58                $ one GM finger of two
+xbp2  tail gp   mid  vss  sky130_fd_pr__nfet_01v8_lvt l=20 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58                $ second finger
+xbn1  mid  gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=20 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58                $ one GM finger of two
+xbn2  mid  gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=20 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58                $ second finger
 
 * ---------------------------------------------------------------- output mirrors
 xmp   yp   gp   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=20 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58                $ equal to GM
