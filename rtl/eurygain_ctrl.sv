@@ -1,5 +1,7 @@
-// ---------------------------------------------------------------- eurygain_ctrl.sv
-// Serial test register and gain decode
+// ============================================================================
+// eurygain_ctrl.sv
+// Serial test register, gain and test bus decode
+// ============================================================================
 
 `timescale 1ns / 1ps
 
@@ -11,8 +13,14 @@ module eurygain_ctrl (
     input  logic [1:0] gain,
     output logic       sdo,
     output logic       short,
-    output logic [1:0] bus_sel,
+    output logic       sel_outp,
+    output logic       sel_outp_n,
+    output logic       sel_outn,
+    output logic       sel_outn_n,
+    output logic       sel_vcm,
+    output logic       sel_vcm_n,
     output logic       buf_en,
+    output logic       buf_en_n,
     output logic       fast,
     output logic       en1,
     output logic       en2,
@@ -28,6 +36,7 @@ module eurygain_ctrl (
     logic       armed;
     logic       idle_n;
     logic [1:0] code;
+    logic [1:0] bus_sel;
 
     // ------------------------------------------------------------ shift in
 
@@ -75,10 +84,23 @@ module eurygain_ctrl (
     assign code    = control[4] ? control[6:5] : gain;
     assign bus_sel = control[3:2];
     assign short   = control[1];
-    assign buf_en  = |control[3:2];
 
     assign en1 = |code;
     assign en2 = code[1];
     assign en4 = &code;
+
+    // ------------------------------------------------------------ test bus selects
+
+    // The transmission gates of the mux and the buffer's power-down take both
+    // polarities, so each select leaves the register with its complement.
+    assign sel_outp   = bus_sel == 2'd1;
+    assign sel_outn   = bus_sel == 2'd2;
+    assign sel_vcm    = bus_sel == 2'd3;
+    assign buf_en     = bus_sel != 2'd0;
+
+    assign sel_outp_n = ~sel_outp;
+    assign sel_outn_n = ~sel_outn;
+    assign sel_vcm_n  = ~sel_vcm;
+    assign buf_en_n   = ~buf_en;
 
 endmodule

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-# ---------------------------------------------------------------- ctrl_ports.py
+# ============================================================================
+# ctrl_ports.py
 # Mapped test register to a kit-cell SPICE subcircuit
+# ============================================================================
 
 import argparse
 import json
@@ -10,9 +12,13 @@ from pathlib import Path
 
 TOP = "eurygain_ctrl"
 
+# Subcircuit pins in the order of the RTL ports, then the supplies
 PORTS = [
     "rst_n", "sclk", "csn", "sdi", "gain0", "gain1",
-    "sdo", "short", "bus_sel0", "bus_sel1", "buf_en", "fast", "en1", "en2", "en4",
+    "sdo", "short",
+    "sel_outp", "sel_outp_n", "sel_outn", "sel_outn_n", "sel_vcm", "sel_vcm_n",
+    "buf_en", "buf_en_n",
+    "fast", "en1", "en2", "en4",
     "vdd", "vss",
 ]
 

@@ -1,7 +1,10 @@
-# ---------------------------------------------------------------- test_logic.py
+# ============================================================================
+# test_logic.py
 # Test register bench and netlist writer
+# ============================================================================
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -42,6 +45,12 @@ def test_runner_prints_one_figure():
     ("assign en2 = code[1];\n    assign en4 = &code;", "assign en4 = code[1];\n    assign en2 = &code;"),
     ("control[3'd7 - count[2:0]]", "control[count[2:0]]"),
     ("if (!rst_n)                  control <= '0;", "if (1'b0)                  control <= '0;"),
+    ("assign sel_outp   = bus_sel == 2'd1;\n    assign sel_outn   = bus_sel == 2'd2;",
+     "assign sel_outp   = bus_sel == 2'd2;\n    assign sel_outn   = bus_sel == 2'd1;"),
+    ("assign sel_vcm    = bus_sel == 2'd3;", "assign sel_vcm    = &control[3:1];"),
+    ("assign sel_vcm_n  = ~sel_vcm;", "assign sel_vcm_n  = ~sel_outn;"),
+    ("assign buf_en     = bus_sel != 2'd0;", "assign buf_en     = bus_sel[0];"),
+    ("assign buf_en_n   = ~buf_en;", "assign buf_en_n   = 1'bz;"),
 ])
 def test_bench_catches_planted_bug(tmp_path, original, planted):
     source = RTL.read_text()
@@ -79,12 +88,11 @@ KIT = {
     "sky130_fd_sc_hd__conb_1": ["VGND", "VNB", "VPB", "VPWR", "HI", "LO"],
 }
 
-PORT_BITS = [
-    ("rst_n", "input"), ("sclk", "input"), ("csn", "input"), ("sdi", "input"),
-    ("gain[0]", "input"), ("gain[1]", "input"), ("sdo", "output"), ("short", "output"),
-    ("bus_sel[0]", "output"), ("bus_sel[1]", "output"), ("buf_en", "output"),
-    ("fast", "output"), ("en1", "output"), ("en2", "output"), ("en4", "output"),
-]
+INPUTS = {"rst_n", "sclk", "csn", "sdi", "gain0", "gain1"}
+
+# Yosys names of the port bits, from the writer's own list less the supplies
+PORT_BITS = [(re.sub(r"^gain(\d)$", r"gain[\1]", name), "input" if name in INPUTS else "output")
+             for name in ctrl_ports.PORTS if name not in ("vdd", "vss")]
 
 
 def small_design(cells):
@@ -162,8 +170,11 @@ def test_synthesis_writes_kit_cells(synthesised, tmp_path):
     output = tmp_path / "eurygain_ctrl.spice"
     assert ctrl_ports.main([str(synthesised / "eurygain_ctrl.json"), str(KIT_CELLS), str(output)]) == 0
 
+    lines = output.read_text().splitlines()
+    assert ".subckt eurygain_ctrl " + " ".join(ctrl_ports.PORTS) in lines
+
     kit = ctrl_ports.read_kit_ports(KIT_CELLS)
-    instances = [line.split() for line in output.read_text().splitlines() if line.startswith("x")]
+    instances = [line.split() for line in lines if line.startswith("x")]
     assert 40 <= len(instances) <= 120
     for words in instances:
         assert len(words) - 2 == len(kit[words[-1]])

@@ -1,5 +1,7 @@
-// ---------------------------------------------------------------- tb_eurygain_ctrl.sv
+// ============================================================================
+// tb_eurygain_ctrl.sv
 // Self-checking testbench of the test register
+// ============================================================================
 
 `timescale 1ns / 1ps
 
@@ -13,8 +15,9 @@ module tb_eurygain_ctrl;
     logic       sdi;
     logic [1:0] gain;
 
-    logic       sdo, short, buf_en, fast, en1, en2, en4;
-    logic [1:0] bus_sel;
+    logic       sdo, short, fast, en1, en2, en4;
+    logic       sel_outp, sel_outp_n, sel_outn, sel_outn_n, sel_vcm, sel_vcm_n;
+    logic       buf_en, buf_en_n;
 
     int failures = 0;
     int checks   = 0;
@@ -23,19 +26,25 @@ module tb_eurygain_ctrl;
     logic [7:0] readback;
 
     eurygain_ctrl dut (
-        .rst_n  (rst_n),
-        .sclk   (sclk),
-        .csn    (csn),
-        .sdi    (sdi),
-        .gain   (gain),
-        .sdo    (sdo),
-        .short  (short),
-        .bus_sel(bus_sel),
-        .buf_en (buf_en),
-        .fast   (fast),
-        .en1    (en1),
-        .en2    (en2),
-        .en4    (en4)
+        .rst_n     (rst_n),
+        .sclk      (sclk),
+        .csn       (csn),
+        .sdi       (sdi),
+        .gain      (gain),
+        .sdo       (sdo),
+        .short     (short),
+        .sel_outp  (sel_outp),
+        .sel_outp_n(sel_outp_n),
+        .sel_outn  (sel_outn),
+        .sel_outn_n(sel_outn_n),
+        .sel_vcm   (sel_vcm),
+        .sel_vcm_n (sel_vcm_n),
+        .buf_en    (buf_en),
+        .buf_en_n  (buf_en_n),
+        .fast      (fast),
+        .en1       (en1),
+        .en2       (en2),
+        .en4       (en4)
     );
 
     // ------------------------------------------------------------ helpers
@@ -54,14 +63,26 @@ module tb_eurygain_ctrl;
         return (^value) !== 1'bx;
     endfunction
 
-    function automatic logic [7:0] outputs_word();
-        return {fast, bus_sel, buf_en, short, en4, en2, en1};
+    function automatic logic [12:0] outputs_word();
+        return {fast, sel_outp, sel_outp_n, sel_outn, sel_outn_n, sel_vcm, sel_vcm_n,
+                buf_en, buf_en_n, short, en4, en2, en1};
     endfunction
 
-    function automatic logic [7:0] decoded(input logic [7:0] control, input logic [1:0] pins);
+    // Bus selects written out per code rather than decoded, so that a slip in
+    // the RTL's decode cannot repeat here.
+    function automatic logic [7:0] bus_word(input logic [1:0] bus_sel);
+        case (bus_sel)
+            2'd0:    return 8'b0101_0101;
+            2'd1:    return 8'b1001_0110;
+            2'd2:    return 8'b0110_0110;
+            default: return 8'b0101_1010;
+        endcase
+    endfunction
+
+    function automatic logic [12:0] decoded(input logic [7:0] control, input logic [1:0] pins);
         logic [1:0] code;
         code = control[4] ? control[6:5] : pins;
-        return {control[7], control[3:2], |control[3:2], control[1],
+        return {control[7], bus_word(control[3:2]), control[1],
                 code == 2'd3, code >= 2'd2, code >= 2'd1};
     endfunction
 
@@ -128,7 +149,7 @@ module tb_eurygain_ctrl;
 
         // Good frame
         write_and_read(8'hD6, "frame D6");
-        check(fast === 1'b1 && bus_sel === 2'd1 && short === 1'b1 && buf_en === 1'b1,
+        check(fast === 1'b1 && sel_outp === 1'b1 && short === 1'b1 && buf_en === 1'b1,
               "frame D6 control bits");
         check({en4, en2, en1} === 3'b011, "frame D6 decodes ovr_code 2");
 
@@ -187,10 +208,20 @@ module tb_eurygain_ctrl;
         gain = 2'd1;
         #(100) check_outputs("gain pins 1");
 
-        // Test bus select
-        for (int select = 0; select < 4; select++) begin
-            write_and_read({4'b0000, select[1:0], 2'b00}, $sformatf("bus_sel %0d", select));
-            check(buf_en === (select != 0), $sformatf("buf_en at bus_sel %0d", select));
+        // Test bus select, each code from every other
+        for (int from = 0; from < 4; from++) begin
+            for (int select = 0; select < 4; select++) begin
+                write_and_read({4'b0000, from[1:0], 2'b00}, $sformatf("bus_sel %0d", from));
+                write_and_read({4'b0000, select[1:0], 2'b00},
+                               $sformatf("bus_sel %0d after %0d", select, from));
+                check(buf_en === (select != 0) && buf_en_n === (select == 0),
+                      $sformatf("buf_en at bus_sel %0d", select));
+                check({sel_outp, sel_outn, sel_vcm} === {select == 1, select == 2, select == 3},
+                      $sformatf("selects %b at bus_sel %0d", {sel_outp, sel_outn, sel_vcm}, select));
+                check({sel_outp_n, sel_outn_n, sel_vcm_n} === ~{sel_outp, sel_outn, sel_vcm},
+                      $sformatf("complements %b at bus_sel %0d",
+                                {sel_outp_n, sel_outn_n, sel_vcm_n}, select));
+            end
         end
 
         // Spare bit drives nothing
