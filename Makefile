@@ -53,38 +53,57 @@ pending:
 	@cat signoff/pending
 
 # ---------------------------------------------------------------- design-review runs
-# Each prints its figures; the results are recorded in doc/design_review.rst.
-review: r1 r2 r3 r4 r8 r11
+# Each target prints its figures; the results are recorded in doc/design_review.rst.
+# Every run writes its own folder under build/review, because signoff sim
+# empties its folder first and r1 and r12 share benches.
+.PHONY: review r1 r2 r4 r8 r9 r11 r12 r14 powerup slice crossings
 
-slice: logic pace
-	$(SIM) slice --corner tt,ss_cold,ff_hot -j $(JOBS)
+REVIEW         := build/review
+REVIEW_CORNERS := tt,ss_cold,ff_hot
+
+review: r1 r2 r4 r8 r9 r11 r12 r14 powerup slice
 
 r1: logic pace
-	$(SIM) slice follower --corner tt -j $(JOBS)
-	$(SIM) tran0 tran18 --corner tt -j $(JOBS)
+	$(SIM) tran0 tran18 --corner $(REVIEW_CORNERS) -j $(JOBS) --out $(REVIEW)/r1
 
 r2: logic pace
-	$(SIM) headroom --corner ss_cold --at code=0,3 -j $(JOBS)
-
-r3: logic pace
-	$(SIM) ac --corner tt,ss_cold,ff_hot --at code=0,1,2,3 -j $(JOBS)
+	$(SIM) headroom --corner ss_cold --at code=0,3 -j $(JOBS) --out $(REVIEW)/r2
 
 r4: logic pace
-	$(SIM) yield --corner ss_cold --samples 40 -j $(JOBS)
+	$(SIM) yield --corner ss_cold --samples 40 -j $(JOBS) --out $(REVIEW)/r4
 
 r8: logic pace
-	$(SIM) tbuf_stb --corner tt,ss_cold,ff_hot -j $(JOBS)
+	$(SIM) tbuf_stb --corner $(REVIEW_CORNERS) -j $(JOBS) --out $(REVIEW)/r8
+
+r9: logic pace
+	$(SIM) codestep --corner ss_cold --at fastsettle=0,1 -j $(JOBS) --out $(REVIEW)/r9
 
 r11: logic pace
-	$(SIM) branches --corner tt
+	$(SIM) branches --corner tt --out $(REVIEW)/r11
 
-# Crossings that the locked corners leave out: slow with cap low, fast with
-# cap high, and slow and fast at the far temperatures.
-CROSSINGS := ss_cold_caplow,ff_hot_caphigh,ff_cold_low,ss_hot_low
+r12: logic pace
+	$(SIM) tran0 tran18 --corner $(REVIEW_CORNERS) -j $(JOBS) --out $(REVIEW)/r12_tran
+	$(SIM) cmfb --corner $(REVIEW_CORNERS) --at code=0,1,2,3 -j $(JOBS) --out $(REVIEW)/r12_cmfb
+
+r14: logic pace
+	$(SIM) cmfb --corner tt --at code=0,1,2,3 -j $(JOBS) --out $(REVIEW)/r14
+
+powerup: logic pace
+	$(SIM) powerup --corner $(REVIEW_CORNERS) -j $(JOBS) --out $(REVIEW)/powerup
+
+slice: logic pace
+	$(SIM) slice --corner $(REVIEW_CORNERS) -j $(JOBS) --out $(REVIEW)/slice
+
+# ---------------------------------------------------------------- corner crossings
+# Every corner of review/crossings.toml, read from the file.
+CROSSINGS_CONFIG := review/crossings.toml
+CROSSINGS         = $(shell $(PYTHON) -c 'import tomllib; print(",".join(c["name"] for c in tomllib.load(open("$(CROSSINGS_CONFIG)", "rb"))["corner"]))')
+CROSS_SIM        := $(SIGNOFF) sim $(CROSSINGS_CONFIG)
 
 crossings: logic pace
-	$(SIGNOFF) sim review/crossings.toml ac --corner $(CROSSINGS) --at code=0,3 -j $(JOBS)
-	$(SIGNOFF) sim review/crossings.toml slice tbuf_stb --corner $(CROSSINGS) -j $(JOBS)
+	@test -n "$(CROSSINGS)" || { echo "crossings: no corner read from $(CROSSINGS_CONFIG)" >&2; exit 1; }
+	$(CROSS_SIM) ac --corner $(CROSSINGS) --at code=0,3 -j $(JOBS) --out $(REVIEW)/crossings_ac
+	$(CROSS_SIM) slice cmfb tbuf_stb noise tran0 --corner $(CROSSINGS) -j $(JOBS) --out $(REVIEW)/crossings
 
 clean:
 	rm -rf build
