@@ -1,0 +1,276 @@
+# ============================================================================
+# test_review_measures.py
+# Known-answer tests of the design-review bench decks
+# ============================================================================
+
+import math
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+CASES = ROOT / "tests" / "cases"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
+ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+TIMEOUT_S = 60
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+VDD = 1.8
+
+HEADROOM_CELLS = {"eurygain.spice": "standin_review_headroom.spice"}
+BRANCH_CELLS = {"eurygain.spice": "standin_review_branches.spice"}
+SLICE_CELLS = {"wlr_ota.spice": "standin_review_wlr_ota.spice",
+               "bias.spice": "standin_review_bias.spice"}
+
+
+# ---------------------------------------------------------------- running a deck
+
+@dataclass
+class Run:
+    figures: dict
+    errors: list
+    returncode: int
+    log: str
+
+    def value(self, name):
+        values = self.figures.get(name)
+        assert values, f"{name} not printed\n{self.log}"
+        assert len(values) == 1, f"{name} printed {len(values)} times"
+        return float(values[0])
+
+    def number(self, name):
+        """The printed value if it reads as one finite number, else None."""
+        values = self.figures.get(name, [])
+        if len(values) != 1:
+            return None
+        try:
+            number = float(values[0])
+        except ValueError:
+            return None
+        return number if math.isfinite(number) else None
+
+    def assert_clean(self):
+        assert self.returncode == 0 and not self.errors, self.log
+
+    def assert_fails(self, name):
+        """The run reports an error or gives no value for the figure."""
+        assert self.returncode != 0 or self.errors or self.number(name) is None, self.log
+
+
+def read_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures.setdefault(match.group(1), []).append(match.group(2))
+    return figures
+
+
+def simulate(tmp_path, deck, cells, params=None, overrides=None, temp=27, edit=None):
+    """Run a copy of a bench deck with each cell file replaced by its stand-in.
+
+    params go ahead of the deck, overrides after it, where a later .param
+    wins. edit, if given, changes the stand-in text of every cell.
+    """
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    sources = [BENCHES / deck] + ([BENCHES / "board.spice"] if "eurygain.spice" in cells else [])
+    for source in sources:
+        assert source.is_file(), f"{source} is missing"
+
+    benches = tmp_path / "benches"
+    folder = tmp_path / "cells"
+    benches.mkdir()
+    folder.mkdir()
+    for source in sources:
+        shutil.copy(source, benches / source.name)
+    for cell, standin in cells.items():
+        text = (CASES / standin).read_text()
+        (folder / cell).write_text(edit(text) if edit else text)
+
+    lines = ["review bench on an ideal stand-in", f".param vdd={VDD}"]
+    lines += [f".param {name}={value}" for name, value in (params or {}).items()]
+    lines += [f".temp {temp}", f'.include "{deck}"']
+    lines += [f".param {name}={value}" for name, value in (overrides or {}).items()]
+    lines += [".end"]
+    (benches / "run.sp").write_text("\n".join(lines) + "\n")
+    (benches / ".spiceinit").write_text(SPICEINIT)
+
+    try:
+        result = subprocess.run([ngspice, "-b", "run.sp"], cwd=benches, capture_output=True,
+                                text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"ngspice ran past {TIMEOUT_S} s on {deck}")
+    log = result.stdout + "\n" + result.stderr
+    errors = [line for line in log.splitlines() if ERROR.match(line)]
+    return Run(read_figures(result.stdout), errors, result.returncode, log)
+
+
+def drop_line(text, start):
+    lines = text.splitlines()
+    kept = [line for line in lines if not line.startswith(start)]
+    assert len(kept) == len(lines) - 1, f"no single line starts with {start!r}"
+    return "\n".join(kept) + "\n"
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(AssertionError):
+        simulate(tmp_path, "absent.sp", HEADROOM_CELLS)
+
+
+# ---------------------------------------------------------------- headroom.sp
+
+# Level and depth of each tail drop in the stand-in, in V
+DROPS = {
+    "headroom_g1": (0.30, 0.02),
+    "headroom_g2": (0.32, 0.03),
+    "headroom_g3": (0.40, 0.05),
+    "headroom_cm": (0.60, 0.04),
+    "headroom_g5": (0.50, 0.01),
+}
+
+# Peak-to-peak current of each finger in the stand-in, in percent of its mean
+SWINGS = {
+    "swing_unit_g1_pct": 0.4,
+    "swing_unit_g2_pct": 0.6,
+    "swing_load_g1_pct": 0.8,
+    "swing_load_g2_pct": 1.2,
+    "swing_tail_g3_pct": 1.6,
+}
+
+
+@pytest.mark.parametrize("code", [0, 3])
+@pytest.mark.parametrize("early_dip, late_dip", [(0.2, 0.0), (0.0, 0.1)])
+def test_headroom_last_period(tmp_path, code, early_dip, late_dip):
+    run = simulate(tmp_path, "headroom.sp", HEADROOM_CELLS,
+                   {"early_dip": early_dip, "late_dip": late_dip}, {"code": code})
+    run.assert_clean()
+    for name, (level, depth) in DROPS.items():
+        assert run.value(name) == pytest.approx(level - depth - late_dip, abs=1e-5), name
+    for name, swing in SWINGS.items():
+        assert run.value(name) == pytest.approx(swing, abs=2e-3), name
+    assert run.value("out_pp_mv") == pytest.approx(400, abs=0.05)
+
+
+def test_headroom_missing_tail_fails(tmp_path):
+    run = simulate(tmp_path, "headroom.sp", HEADROOM_CELLS, {"early_dip": 0, "late_dip": 0},
+                   edit=lambda text: drop_line(text, "xcm "))
+    run.assert_fails("headroom_cm")
+
+
+@pytest.mark.parametrize("finger, figure", [("xl9p ", "swing_load_g2_pct"),
+                                            ("xt3pa ", "swing_tail_g3_pct")])
+def test_headroom_missing_finger_fails(tmp_path, finger, figure):
+    run = simulate(tmp_path, "headroom.sp", HEADROOM_CELLS, {"early_dip": 0, "late_dip": 0},
+                   edit=lambda text: drop_line(text, finger))
+    run.assert_fails(figure)
+
+
+# ---------------------------------------------------------------- branches.sp
+
+# Sum of the stand-in's device levels in each branch, in uA
+BRANCHES = {
+    "g1_tail_ua":      24 * 0.070,
+    "g2_tail_ua":      3 * 0.071,
+    "g1_load_ua":      16 * 0.068,
+    "g2_load_ua":      2 * 0.069,
+    "g3p_tail_ua":     0.210 + 0.209,
+    "g3n_tail_ua":     0.205 + 0.204,
+    "g3p_mirror_ua":   0.130 + 0.131,
+    "g3n_mirror_ua":   0.135 + 0.136,
+    "cm_tail_ua":      4 * 0.072,
+    "cm_fixed_ua":     0.040 + 0.023 + 0.024,
+    "g5_tail_ua":      0.066,
+    "g5_load_ua":      0.025 + 0.026,
+    "g4_tail_ua":      0.001 + 0.0005,
+    "g4_mirror_ua":    0.0004 + 0.0003,
+    "reference_ua":    0.100,
+    "cascode_bias_ua": 0.075 + 0.073,
+    "g4_divider_ua":   0.101 + 0.012,
+}
+REST_UA = VDD / 3.6e6 * 1e6
+
+
+def test_branches_known_currents(tmp_path):
+    run = simulate(tmp_path, "branches.sp", BRANCH_CELLS)
+    run.assert_clean()
+    for name, current in BRANCHES.items():
+        assert run.value(name) == pytest.approx(current, abs=1e-4), name
+    assert run.value("rest_ua") == pytest.approx(REST_UA, abs=1e-4)
+    # Each device's drain junction adds about 2 pA of gmin current to the supply.
+    assert run.value("idd_ua") == pytest.approx(sum(BRANCHES.values()) + REST_UA, abs=5e-4)
+
+
+def test_branches_missing_device_fails(tmp_path):
+    run = simulate(tmp_path, "branches.sp", BRANCH_CELLS,
+                   edit=lambda text: drop_line(text, "xl9n "))
+    run.assert_fails("rest_ua")
+
+
+# ---------------------------------------------------------------- slice.sp
+
+ARM = 63e-9
+TAIL = 3 * 70e-9
+GM = 150e-9
+WHITE = 100e3
+COLOR = 1e6
+COLOR_HZ = 100.0
+
+
+def slice_params(slope, quiet=0.0):
+    return {"standin_gm": GM, "standin_slope": slope, "standin_arm": ARM,
+            "standin_white": WHITE, "standin_color": COLOR,
+            "standin_cap": 1 / (2 * math.pi * COLOR_HZ * COLOR), "standin_quiet": quiet}
+
+
+def input_density(frequency, kelvin):
+    four_kt = 4 * BOLTZMANN * kelvin
+    return math.sqrt(four_kt * WHITE + four_kt * COLOR / (1 + (frequency / COLOR_HZ) ** 2))
+
+
+@pytest.mark.parametrize("slope", [-0.4, 0.3])
+def test_slice_figures(tmp_path, slope):
+    run = simulate(tmp_path, "slice.sp", SLICE_CELLS, slice_params(slope))
+    run.assert_clean()
+    linear_range = (2 / 3) * TAIL / GM
+    white = input_density(10e3, 300.15)
+    low = input_density(100, 300.15)
+    assert run.value("itail_na") == pytest.approx(1e9 * TAIL, rel=1e-4)
+    assert run.value("armfrac") == pytest.approx(ARM / TAIL, rel=1e-4)
+    assert run.value("gm_ns") == pytest.approx(1e9 * GM, rel=1e-4)
+    assert run.value("vl") == pytest.approx(linear_range, rel=1e-4)
+    assert run.value("s_per_v") == pytest.approx(slope, abs=1e-4)
+    assert run.value("tail_headroom") == pytest.approx(0.3, abs=1e-5)
+    assert run.value("vn_10k_nv") == pytest.approx(1e9 * white, rel=1e-4)
+    assert run.value("vn_100_nv") == pytest.approx(1e9 * math.sqrt(low ** 2 - white ** 2), rel=1e-4)
+    assert run.value("n_eff") == pytest.approx(white ** 2 * TAIL / (1.5 * CHARGE * linear_range ** 2),
+                                               rel=1e-3)
+    assert run.value("res_noise_ratio") == pytest.approx(1, abs=1e-4)
+
+
+def test_slice_kappa(tmp_path):
+    # Level 1 with the body at the source: g_mbs / g_m = gamma / (2 sqrt(phi)) = 0.25
+    run = simulate(tmp_path, "slice.sp", SLICE_CELLS, slice_params(-0.4))
+    run.assert_clean()
+    assert run.value("kappa") == pytest.approx(0.8, abs=1e-4)
+
+
+@pytest.mark.parametrize("quiet, temp, ratio", [(0.75, 27, 0.5), (0.0, 85, 1.0), (0.36, 85, 0.8)])
+def test_slice_resistor_noise(tmp_path, quiet, temp, ratio):
+    run = simulate(tmp_path, "slice.sp", SLICE_CELLS, slice_params(-0.4, quiet), temp=temp)
+    run.assert_clean()
+    assert run.value("res_noise_ratio") == pytest.approx(ratio, abs=1e-4)
+
+
+def test_slice_missing_w_device_fails(tmp_path):
+    run = simulate(tmp_path, "slice.sp", SLICE_CELLS, slice_params(-0.4),
+                   edit=lambda text: text.replace("xwp ", "xwq "))
+    run.assert_fails("kappa")
