@@ -5,8 +5,7 @@
 * The sense arms are degenerated like the slice, but harder, because the
 * loop holds amp's common mode to whatever even-order residue they leave.
 * cmi is a high-impedance node, so the loop has the gain to take the few
-* percent by which the slices' arms and their load fingers differ. The
-* Miller capacitors from amp and amp_n set its crossover.
+* percent by which the slices' arms and their load fingers differ.
 
 .subckt cm_sense sense_p sense_n amp amp_n vcm vbp vcp vcn vdd vss
 
@@ -17,28 +16,28 @@ xt3   tail  vbp  vdd  vdd    sky130_fd_pr__pfet_01v8     l=20 w=6  nf=1 ad=1.74 
 xt4   tail  vbp  vdd  vdd    sky130_fd_pr__pfet_01v8     l=20 w=6  nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ four fingers, one an arm
 
 * ---------------------------------------------------------------- sense arms on amp and amp_n
-xra   tail  sa   vss         sky130_fd_pr__res_high_po   w=0.35 l=400                                        $ about 360 kOhm, I R / U_T near 1
-xrb   tail  sb   vss         sky130_fd_pr__res_high_po   w=0.35 l=400                                        $ matched to xra
+xra   tail  sa   vss         sky130_fd_pr__res_high_po   w=0.35 l=1000                                       $ about 0.9 MOhm, I R / U_T near 2.5
+xrb   tail  sb   vss         sky130_fd_pr__res_high_po   w=0.35 l=1000                                       $ matched to xra
 xwa   cma   cma  sa  sense_p sky130_fd_pr__pfet_01v8_lvt l=2  w=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58    $ the slice's W, own n-well
 xwb   cma   cma  sb  sense_n sky130_fd_pr__pfet_01v8_lvt l=2  w=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58    $ the slice's W, own n-well
 xda1  cma   cma  vss  vss    sky130_fd_pr__nfet_01v8_lvt l=16 w=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ GM finger, gate degeneration
 xda2  cma   cma  vss  vss    sky130_fd_pr__nfet_01v8_lvt l=16 w=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ GM finger
 
 * ---------------------------------------------------------------- reference arms on vcm
-xrc   tail  sc   vss         sky130_fd_pr__res_high_po   w=0.35 l=400                                        $ matched to xra
-xrd   tail  sd   vss         sky130_fd_pr__res_high_po   w=0.35 l=400                                        $ matched to xra
-xwc   cmd   cmd  sc   vcm    sky130_fd_pr__pfet_01v8_lvt l=2  w=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58    $ matched to xwa
-xwd   cmd   cmd  sd   vcm    sky130_fd_pr__pfet_01v8_lvt l=2  w=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58    $ matched to xwb
-xdb1  cmd   cmd  vss  vss    sky130_fd_pr__nfet_01v8_lvt l=16 w=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ GM finger
-xdb2  cmd   cmd  vss  vss    sky130_fd_pr__nfet_01v8_lvt l=16 w=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ GM finger
+* Their gates share the sense diode, and their drains meet its mirror at
+* cmi, so the pair is one amplifier with a single mirror to match.
+xrc   tail  sc   vss         sky130_fd_pr__res_high_po   w=0.35 l=1000                                       $ matched to xra
+xrd   tail  sd   vss         sky130_fd_pr__res_high_po   w=0.35 l=1000                                       $ matched to xra
+xwc   cmi   cma  sc   vcm    sky130_fd_pr__pfet_01v8_lvt l=2  w=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58    $ matched to xwa
+xwd   cmi   cma  sd   vcm    sky130_fd_pr__pfet_01v8_lvt l=2  w=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58    $ matched to xwb
+xmi1  cmi   cma  vss  vss    sky130_fd_pr__nfet_01v8_lvt l=16 w=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ GM finger, mirror of xda1
+xmi2  cmi   cma  vss  vss    sky130_fd_pr__nfet_01v8_lvt l=16 w=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ GM finger, mirror of xda2
 
-* ---------------------------------------------------------------- error amplifier
-* A copy of one sense arm against one finger. cmi rises when the common
-* mode does, and settles only where the two arm pairs carry equal currents.
-xia   cmi   cma  vss  vss    sky130_fd_pr__nfet_01v8_lvt l=16 w=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ GM finger, half the sense arms
-xir   cmi   vbp  vdd  vdd    sky130_fd_pr__pfet_01v8     l=20 w=6  nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ gain_array finger
-xmcp  amp   cmi              sky130_fd_pr__cap_mim_m3_1  w=12 l=12                                           $ Miller, 0.29 pF a side
-xmcn  amp_n cmi              sky130_fd_pr__cap_mim_m3_1  w=12 l=12                                           $ Miller, 0.29 pF a side
+* ---------------------------------------------------------------- compensation
+* cmi rises with the common mode and settles only where the two arm pairs
+* carry equal currents. The Miller capacitors set the loop's crossover.
+xmcp  amp   cmi              sky130_fd_pr__cap_mim_m3_1  w=22 l=22                                           $ Miller, 1 pF a side
+xmcn  amp_n cmi              sky130_fd_pr__cap_mim_m3_1  w=22 l=22                                           $ Miller, 1 pF a side
 
 * ---------------------------------------------------------------- trim
 xmp   yp    cmi  vss  vss    sky130_fd_pr__nfet_01v8_lvt l=4  w=1  nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58     $ small gate keeps the second pole high
