@@ -187,7 +187,7 @@ BRANCHES = {
     "g3p_mirror_ua":   0.130 + 0.131,
     "g3n_mirror_ua":   0.135 + 0.136,
     "cm_tail_ua":      4 * 0.072,
-    "cm_fixed_ua":     0.040 + 0.023 + 0.024,
+    "cm_fixed_ua":     0.023 + 0.024,
     "g5_tail_ua":      0.066,
     "g5_load_ua":      0.025 + 0.026,
     "g4_tail_ua":      0.001 + 0.0005,

@@ -76,7 +76,6 @@ xt1    vdd vss standin_branch     level=72n
 xt2    vdd vss standin_branch     level=72n
 xt3    vdd vss standin_branch     level=72n
 xt4    vdd vss standin_branch     level=72n
-xir    vdd vss standin_branch     level=40n
 xsp3   vdd vss standin_branch     level=23n
 xsn3   vdd vss standin_branch     level=24n
 .ends standin_cm
