@@ -13,7 +13,6 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 export TMPDIR := /tmp
 
 .PHONY: all logic pace test tran18 signoff pending clean
-.PHONY: review r1 r2 r3 r4 r8 r11 slice crossings
 
 all: logic pace
 
