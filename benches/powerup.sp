@@ -21,13 +21,25 @@ vsdi   sdi    0      0
 
 .tran 10u 60m 0 20u
 .control
+* ---------------------------------------------------------------- settled state
+* The operating point takes the sources' DC values, so it is the settled
+* channel at full supply, while the transient starts from 0 V.
+op
+let srv_op = v(xdut.srv)
+set srv_settled = $&srv_op
+echo "srv_op_v = $srv_settled"
+
+* ---------------------------------------------------------------- power-up
 run
 let diff = v(outp)-v(outn)
 let cm = (v(outp)+v(outn))/2-v(vcm)
+let amp_cm = (v(xdut.amp)+v(xdut.amp_n))/2-v(vcm)
+let srv_error = v(xdut.srv)-($srv_settled)
 let last = length(diff)-1
 let offset_diff_mv = 1000*diff[last]
 let offset_cm_mv = 1000*cm[last]
-print offset_diff_mv offset_cm_mv
-wrdata powerup.dat (v(xdut.amp)+v(xdut.amp_n))/2-v(vcm) v(xdut.srv) v(outp)-v(outn)
+let offset_amp_cm_mv = 1000*amp_cm[last]
+print offset_diff_mv offset_cm_mv offset_amp_cm_mv
+wrdata powerup.dat amp_cm srv_error diff
 .endc
 .end

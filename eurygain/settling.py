@@ -18,7 +18,7 @@ FIGURE_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
 @dataclass
 class Request:
-    kind:   str           # peak, settle or settle-end
+    kind:   str           # peak or settle
     name:   str
     column: str
     band:   float | None
@@ -106,45 +106,41 @@ def parser():
     arguments.add_argument("--settle", type=request("settle"), action="append", default=[],
                            metavar="NAME=COLUMN,BAND",
                            help="time until |column| stays within BAND, in ms")
-    arguments.add_argument("--settle-end", type=request("settle-end"), action="append", default=[],
-                           metavar="NAME=COLUMN,BAND",
-                           help="time until the column stays within BAND of its last value, in ms")
     return arguments
 
 
 def main(argv=None):
     options = parser().parse_args(argv)
-    requests = options.peak + options.settle + options.settle_end
+    requests = options.peak + options.settle
     if not requests:
-        parser().error("nothing to measure: give --peak, --settle or --settle-end")
+        parser().error("nothing to measure: give --peak or --settle")
     names = [item.name for item in requests]
     if len(set(names)) != len(names):
         parser().error("a figure name is given twice")
 
-    results = []
     try:
         data = read_wrdata(options.file, least_vectors=1, needs="a time and a vector")
-        for item in requests:
-            label, values = data.column(item.column)
-            try:
-                if item.kind == "peak":
-                    value = 1e3 * peak(data.time, values, options.after)
-                elif item.kind == "settle":
-                    value = 1e3 * settling_time(data.time, values, options.after, item.band)
-                else:
-                    value = 1e3 * settling_time(data.time, values - values[-1], options.after,
-                                                item.band)
-            except MeasurementError as error:
-                raise MeasurementError(f"{data.path}: {item.name} from {label}: {error}") from None
-            results.append((item.name, value))
     except MeasurementError as error:
         print(f"settling: error: {error}", file=sys.stderr)
         return 1
 
+    # Each figure stands alone, so one that cannot be measured still fails the run
+    # without hiding the others.
     print(f"settling: {data.path} read as {data.describe()}, step at {options.after:.6g} s")
-    for name, value in results:
-        print(f"{name} = {value + 0.0:.4f}")
-    return 0
+    failed = 0
+    for item in requests:
+        try:
+            label, values = data.column(item.column)
+            if item.kind == "peak":
+                value = peak(data.time, values, options.after)
+            else:
+                value = settling_time(data.time, values, options.after, item.band)
+        except MeasurementError as error:
+            print(f"settling: error: {data.path}: {item.name}: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        print(f"{item.name} = {1e3 * value + 0.0:.4f}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

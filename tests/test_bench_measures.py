@@ -596,19 +596,31 @@ def test_codestep_unsettled_fails(tmp_path):
 # ---------------------------------------------------------------- powerup.sp
 
 def test_powerup(tmp_path):
-    tau_cm, tau_srv, off_diff, off_cm = 2e-3, 5e-3, 3e-3, -7e-3
+    tau_cm, tau_srv, off_diff, off_cm, off_amp = 2e-3, 5e-3, 3e-3, -7e-3, 2e-3
     run = simulate(tmp_path, "powerup.sp", "eurygain.spice", "standin_eurygain_powerup.spice",
-                   {"tau_cm": tau_cm, "tau_srv": tau_srv, "k_out": 1.0,
-                    "off_diff": off_diff, "off_cm": off_cm})
+                   {"tau_cm": tau_cm, "tau_srv": tau_srv, "k_out": 1.0, "off_diff": off_diff,
+                    "off_cm": off_cm, "off_amp": off_amp})
     run.assert_clean()
     found = post(run, "powerup")
 
-    # The output is srv's lag plus off_diff, so it is inside 10 mV once the lag is under 7 mV
-    assert found["cm_settle_ms"] == pytest.approx(ramp_lag_ms(tau_cm, VCM, 5e-3), abs=0.01)
+    # amp's common mode rises from below vcm and ends 2 mV above it, so it is inside
+    # 5 mV once its lag is under 7 mV. The output is srv's lag plus off_diff.
+    assert run.value("srv_op_v") == pytest.approx(VCM, abs=1e-6)
+    assert found["cm_settle_ms"] == pytest.approx(ramp_lag_ms(tau_cm, VCM, 7e-3), abs=0.01)
     assert found["srv_settle_ms"] == pytest.approx(ramp_lag_ms(tau_srv, VCM, 5e-3), abs=0.01)
     assert found["out_settle_ms"] == pytest.approx(ramp_lag_ms(tau_srv, VCM, 7e-3), abs=0.01)
     assert run.value("offset_diff_mv") == pytest.approx(1e3 * off_diff, abs=0.02)
     assert run.value("offset_cm_mv") == pytest.approx(1e3 * off_cm, abs=0.02)
+    assert run.value("offset_amp_cm_mv") == pytest.approx(1e3 * off_amp, abs=0.02)
+
+
+def test_powerup_common_mode_off_vcm_fails(tmp_path):
+    run = simulate(tmp_path, "powerup.sp", "eurygain.spice", "standin_eurygain_powerup.spice",
+                   {"tau_cm": 2e-3, "tau_srv": 5e-3, "k_out": 1.0, "off_diff": 3e-3,
+                    "off_cm": 0.0, "off_amp": -9e-3})
+    run.assert_clean()
+    with pytest.raises(AssertionError, match="cm_settle_ms: still"):
+        post(run, "powerup")
 
 
 def test_powerup_missing_cell(tmp_path):

@@ -51,9 +51,11 @@ def measure(capsys, path, *options, after="1m"):
 
 
 def fails(capsys, path, *options, after="1m", message=""):
+    """Exit status 1, the message on stderr and no figure on stdout."""
     code = settling.main([str(path), f"--after={after}", *options])
     captured = capsys.readouterr()
-    assert code != 0 and captured.out == ""
+    assert code == 1
+    assert not any(FIGURE.match(line) for line in captured.out.splitlines()), captured.out
     assert message in captured.err, captured.err
 
 
@@ -124,16 +126,6 @@ def test_never_outside(tmp_path, capsys):
     assert found["peak_mv"] == pytest.approx(5.0, rel=1e-6)
 
 
-def test_settle_to_last_value(tmp_path, capsys):
-    time = grid()
-    values = 1.2 - decay(time, 0.4, start=0.0)
-    path = write(tmp_path / "rise.dat", time, [values])
-    found, _ = measure(capsys, path, "--settle-end", "rise_ms=1,5m", after="0")
-    final = values[-1]
-    assert 1.2 - final < 1e-6
-    assert found["rise_ms"] == pytest.approx(1e3 * TAU * math.log(0.4 / 0.005), abs=2e-3)
-
-
 def test_columns_chosen(tmp_path, capsys):
     time = grid()
     path = write(tmp_path / "two.dat", time, [decay(time, 0.02), decay(time, 0.08)])
@@ -149,6 +141,20 @@ def test_not_settled_at_end(tmp_path, capsys):
     time = grid(stop=5e-3)
     path = write(tmp_path / "slow.dat", time, [decay(time, 0.1, tau=20e-3)])
     fails(capsys, path, "--settle", "settle_ms=1,10m", message="end of the record")
+
+
+def test_one_failure_keeps_others(tmp_path, capsys):
+    time = grid(stop=5e-3)
+    path = write(tmp_path / "two.dat", time, [decay(time, 0.1, tau=20e-3), decay(time, 0.02, tau=0.5e-3)])
+    code = settling.main([str(path), "--after", "1m", "--settle", "slow_ms=1,10m",
+                          "--settle", "fast_ms=2,10m", "--peak", "slow_mv=1"])
+    captured = capsys.readouterr()
+    assert code == 1
+    assert "slow_ms: still" in captured.err
+    figures = dict(FIGURE.match(line).groups() for line in captured.out.splitlines()[1:])
+    assert figures.keys() == {"fast_ms", "slow_mv"}
+    assert float(figures["fast_ms"]) == pytest.approx(0.5 * math.log(2), abs=2e-3)
+    assert float(figures["slow_mv"]) == pytest.approx(100.0, rel=1e-6)
 
 
 def test_step_outside_record(tmp_path, capsys):
@@ -191,7 +197,7 @@ def test_unknown_column(tmp_path, capsys):
     ("--settle", "settle_ms=1,0"),
     ("--settle", "settle_ms=1,-10m"),
     ("--settle", "settle_ms=1,ten"),
-    ("--settle-end", "Settle_ms=1,10m"),
+    ("--settle", "Settle_ms=1,10m"),
 ])
 def test_bad_requests(tmp_path, capsys, option, value):
     time = grid()
