@@ -13,9 +13,13 @@ xref   vbp    vbp    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=9   nf=1  ad=2
 xrpin  ibias  vbp    vss       sky130_fd_pr__res_high_po   w=1  l=30                                          $ pin resistor, about 10 kOhm
 
 * ---------------------------------------------------------------- nFET cascode bias
-xcsrc  vcn    vbp    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ one finger, an arm's current
-xcnt   vcn    vcn    nmid vss  sky130_fd_pr__nfet_01v8_lvt l=2  w=2   nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58    $ replica of the slice cascode
-xcnb   nmid   nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=16 w=8   nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58   $ replica of GM, sets the mirror drain
+* A third of a finger through replicas a third as wide, so vcn sits where
+* the slices' mirrors and cascodes need it at a third of the current.
+xcsa   vcn    vbp    csb  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ three fingers in series,
+xcsb   csb    vbp    csc  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ a third of a finger
+xcsc   csc    vbp    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ by count
+xcnt   vcn    vcn    nmid vss  sky130_fd_pr__nfet_01v8_lvt l=2  w=0.67 nf=1 ad=0.19 as=0.19 pd=1.92  ps=1.92    $ a third of the slice cascode
+xcnb   nmid   nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=16 w=2.67 nf=1 ad=0.77 as=0.77 pd=5.92  ps=5.92    $ a third of GM, sets the mirror drain
 
 * ---------------------------------------------------------------- pFET cascode bias
 xcpk   vcp    nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=16 w=8   nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58   $ one finger's current
@@ -38,12 +42,15 @@ xl5nc  s5nb    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1
 xk5p   iload5p vcp   l5p  vdd  sky130_fd_pr__pfet_01v8_lvt l=2  w=2   nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58    $ cascode as in gain_array
 xk5n   iload5n vcp   l5n  vdd  sky130_fd_pr__pfet_01v8_lvt l=2  w=2   nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58    $ cascode as in gain_array
 
-* ---------------------------------------------------------------- G4 tail, divided by 100
+* ---------------------------------------------------------------- G4 tail, divided by 25
 xdsrc  d4n    vbp    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=9   nf=1  ad=2.61 as=2.61 pd=18.58 ps=18.58   $ 1 x ibias
 xdn10  d4n    d4n    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10  nf=10 ad=1.45 as=1.74 pd=12.9  ps=15.5    $ 10 fingers
-xdn1   d4p    d4n    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=1   nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58    $ 1 finger, ibias / 10
+xdn1a  d4p    d4n    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=1   nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58    $ finger 1 of 4, 0.4 ibias in all
+xdn1b  d4p    d4n    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=1   nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58    $ finger 2 of 4
+xdn1c  d4p    d4n    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=1   nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58    $ finger 3 of 4
+xdn1d  d4p    d4n    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=1   nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58    $ finger 4 of 4
 xdp10  d4p    d4p    vdd  vdd  sky130_fd_pr__pfet_01v8     l=8  w=10  nf=10 ad=1.45 as=1.74 pd=12.9  ps=15.5    $ 10 fingers
-xt4    itail4 d4p    vdd  vdd  sky130_fd_pr__pfet_01v8     l=8  w=1   nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58    $ 1 finger, ibias / 100
+xt4    itail4 d4p    vdd  vdd  sky130_fd_pr__pfet_01v8     l=8  w=1   nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58    $ 1 finger, ibias / 25
 xt4f   itail4 g4f    vdd  vdd  sky130_fd_pr__pfet_01v8     l=8  w=31  nf=31 ad=4.50 as=4.79 pd=40.0  ps=42.6    $ 31 fingers, fast-settle x 32
 
 * ---------------------------------------------------------------- fast-settle switch

@@ -27,11 +27,13 @@ xg3n  amp_n outn itail3n vcn vcp vdd vss follower
 
 * ---------------------------------------------------------------- capacitors
 * C_A and C_F with G2's and G3's g_m put two poles near 15 kHz, and centre
-* the lowpass edge between the slow and fast corners.
-xcap  amp   vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24                         $ C_A, 1.15 pF
-xcan  amp_n vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24                         $ C_A
-xcfp  outp  vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34                         $ C_F, 2.3 pF with the 1 pF pin load
-xcfn  outn  vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34                         $ C_F
+* the lowpass edge between the slow and fast corners. cm_sense's Miller
+* capacitors load amp and amp_n by 1 pF each in differential mode, so C_A
+* only tops them up.
+xcap  amp   vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13                         $ C_A, 0.34 pF
+xcan  amp_n vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13                         $ C_A
+xcfp  outp  vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35                         $ C_F, 2.45 pF with the 1 pF pin load
+xcfn  outn  vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35                         $ C_F
 
 * ---------------------------------------------------------------- wire loads
 cwamp  amp   vss 80f
