@@ -93,7 +93,7 @@ save all
 + @m.xdut.xg4.xpd.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xg4.xpo.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xref.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xbias.xcsrc.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbias.xcsc.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xcpd.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xbias.xdsrc.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xdp10.msky130_fd_pr__pfet_01v8[id]
@@ -131,7 +131,7 @@ let g5_load = abs(@m.xdut.xbias.xl5pc.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdu
 let g4_tail = abs(@m.xdut.xbias.xt4.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xt4f.msky130_fd_pr__pfet_01v8[id])
 let g4_mirror = abs(@m.xdut.xg4.xpd.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xg4.xpo.msky130_fd_pr__pfet_01v8[id])
 let reference = abs(@m.xdut.xbias.xref.msky130_fd_pr__pfet_01v8[id])
-let cascode_bias = abs(@m.xdut.xbias.xcsrc.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xcpd.msky130_fd_pr__pfet_01v8_lvt[id])
+let cascode_bias = abs(@m.xdut.xbias.xcsc.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xcpd.msky130_fd_pr__pfet_01v8_lvt[id])
 let g4_divider = abs(@m.xdut.xbias.xdsrc.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xdp10.msky130_fd_pr__pfet_01v8[id])
 
 * ---------------------------------------------------------------- averages over the second half

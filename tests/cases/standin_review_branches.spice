@@ -109,7 +109,7 @@ xl5nc  vdd vss standin_branch     level=26n
 xt4    vdd vss standin_branch     level=1n
 xt4f   vdd vss standin_branch     level=0.5n
 xref   vdd vss standin_branch     level=100n
-xcsrc  vdd vss standin_branch     level=75n
+xcsc   vdd vss standin_branch     level=75n
 xcpd   vdd vss standin_branch_lvt level=73n
 xdsrc  vdd vss standin_branch     level=101n
 xdp10  vdd vss standin_branch     level=12n
