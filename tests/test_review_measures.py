@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
+from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -274,3 +275,59 @@ def test_slice_missing_w_device_fails(tmp_path):
     run = simulate(tmp_path, "slice.sp", SLICE_CELLS, slice_params(-0.4),
                    edit=lambda text: text.replace("xwp ", "xwq "))
     run.assert_fails("kappa")
+
+
+# ---------------------------------------------------------------- cmfb.sp
+
+CMFB_CELLS = {"gain_stage.spice": "standin_review_cmfb.spice",
+              "bias.spice": "standin_review_bias.spice"}
+CM_C = 1e-12
+
+
+def cmfb_params(loop_dc, pole1, pole2, sign=1, offset=0.0, sink=30e-9, source=20e-9):
+    """Stand-in values for a loop gain loop_dc / ((1 + jf/pole1)(1 + jf/pole2)), cm_ax = 1."""
+    resistance = 1 / (2 * math.pi * pole1 * CM_C)
+    return {"cm_ax": 1.0, "cm_rx": 1 / (2 * math.pi * pole2), "cm_gt": loop_dc / resistance, "cm_r": resistance,
+            "cm_c": CM_C, "cm_sign": sign, "cm_off": offset, "cm_sink": sink, "cm_source": source}
+
+
+def two_pole_margin(loop_dc, pole1, pole2):
+    def magnitude(x):
+        f = math.exp(x)
+        return abs(loop_dc / ((1 + 1j * f / pole1) * (1 + 1j * f / pole2))) - 1
+
+    unity = math.exp(brentq(magnitude, math.log(pole1), math.log(1e9), xtol=1e-12))
+    return 180 - math.degrees(math.atan(unity / pole1) + math.atan(unity / pole2))
+
+
+@pytest.mark.parametrize("pole2", [20e3, 5e3])
+def test_cmfb_phase_margin(tmp_path, pole2):
+    loop_dc, pole1 = 100.0, 100.0
+    params = cmfb_params(loop_dc, pole1, pole2, offset=5e-3)
+    run = simulate(tmp_path, "cmfb.sp", CMFB_CELLS, params)
+    run.assert_clean()
+    assert run.value("pm_deg") == pytest.approx(two_pole_margin(loop_dc, pole1, pole2), abs=0.3)
+    # The trim's transconductance at 2 kHz is the loop gain over the node's impedance.
+    trim = params["cm_gt"] / abs(1 + 1j * 2e3 / pole2)
+    assert run.value("trim_gm_2k_ns") == pytest.approx(1e9 * trim, rel=2e-3)
+    assert run.value("cm_offset_mv") == pytest.approx(5 / (1 + loop_dc), rel=1e-3)
+    assert run.value("trim_sink_na") == pytest.approx(30, rel=1e-4)
+    assert run.value("trim_net_na") == pytest.approx(10, rel=1e-4)
+
+
+def test_cmfb_inverted_loop_does_not_pass(tmp_path):
+    run = simulate(tmp_path, "cmfb.sp", CMFB_CELLS, cmfb_params(100.0, 100.0, 20e3, sign=-1))
+    assert run.number("trim_sink_na") is not None, run.log
+    assert run.number("pm_deg") is None or run.number("pm_deg") < 0, run.log
+
+
+def test_cmfb_loop_below_unity_fails(tmp_path):
+    run = simulate(tmp_path, "cmfb.sp", CMFB_CELLS, cmfb_params(0.5, 100.0, 20e3))
+    assert run.number("trim_sink_na") is not None, run.log
+    run.assert_fails("pm_deg")
+
+
+def test_cmfb_missing_trim_device_fails(tmp_path):
+    run = simulate(tmp_path, "cmfb.sp", CMFB_CELLS, cmfb_params(100.0, 100.0, 20e3),
+                   edit=lambda text: text.replace("xmp ", "xmq "))
+    run.assert_fails("trim_sink_na")
