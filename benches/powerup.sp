@@ -1,4 +1,4 @@
-* powerup: settling of the channel after vdd rises from 0 V in 10 us, code 3
+* powerup: settling of the channel over 150 ms after vdd rises from 0 V in 10 us, code 3
 * ============================================================================
 * powerup.sp
 * Settling after the supply ramps up
@@ -19,7 +19,7 @@ vrst   rst_n  0      0
 vsclk  sclk   0      0
 vsdi   sdi    0      0
 
-.tran 10u 60m 0 20u
+.tran 10u 150m 0 20u
 .control
 * ---------------------------------------------------------------- settled state
 * The operating point takes the sources' DC values, so it is the settled

@@ -10,12 +10,13 @@ import shutil
 import subprocess
 import sys
 import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
+
+from deckrun import TIMEOUT_S, read_figures, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -24,11 +25,7 @@ CONFIG = ROOT / "signoff" / "eurygain.toml"
 FRAMES = ROOT / "scripts" / "frames.py"
 REGISTER = "standin_register.spice"
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
-ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 IDEAL_ELEMENTS = set("bcegirv")
-TIMEOUT_S = 60
 
 DB_PER_CODE = 6.0206
 PM_MIN_DEG = 50.0
@@ -42,48 +39,6 @@ RAMP_S = 10e-6
 
 
 # ---------------------------------------------------------------- running a deck
-
-@dataclass
-class Run:
-    figures: dict
-    errors: list
-    returncode: int
-    log: str
-    folder: Path
-
-    def value(self, name):
-        values = self.figures.get(name)
-        assert values, f"{name} not printed\n{self.log}"
-        assert len(values) == 1, f"{name} printed {len(values)} times"
-        return float(values[0])
-
-    def number(self, name):
-        """The printed value if it reads as one finite number, else None."""
-        values = self.figures.get(name, [])
-        if len(values) != 1:
-            return None
-        try:
-            number = float(values[0])
-        except ValueError:
-            return None
-        return number if math.isfinite(number) else None
-
-    def assert_clean(self):
-        assert self.returncode == 0 and not self.errors, self.log
-
-    def assert_fails(self, name):
-        """The run reports an error or gives no value for the figure."""
-        assert self.returncode != 0 or self.errors or self.number(name) is None, self.log
-
-
-def read_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures.setdefault(match.group(1), []).append(match.group(2))
-    return figures
-
 
 def simulate(tmp_path, deck, cell, standin, params=None, overrides=None, edit=None):
     """Run a copy of a bench deck on a stand-in cell with .param vdd=1.8 and .temp 27.
@@ -115,22 +70,7 @@ def simulate(tmp_path, deck, cell, standin, params=None, overrides=None, edit=No
         (cells / cell).write_text(text)
         shutil.copy(CASES / REGISTER, cells / REGISTER)
 
-    lines = ["bench on an ideal stand-in", f".param vdd={VDD}"]
-    lines += [f".param {name}={value}" for name, value in (params or {}).items()]
-    lines += [".temp 27", f'.include "{deck}"']
-    lines += [f".param {name}={value}" for name, value in (overrides or {}).items()]
-    lines += [".end"]
-    (benches / "run.sp").write_text("\n".join(lines) + "\n")
-    (benches / ".spiceinit").write_text(SPICEINIT)
-
-    try:
-        result = subprocess.run([ngspice, "-b", "run.sp"], cwd=benches, capture_output=True,
-                                text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"ngspice ran past {TIMEOUT_S} s on {deck}")
-    log = result.stdout + "\n" + result.stderr
-    errors = [line for line in log.splitlines() if ERROR.match(line)]
-    return Run(read_figures(result.stdout), errors, result.returncode, log, benches)
+    return run_deck(benches, "bench on an ideal stand-in", deck, VDD, params=params, overrides=overrides)
 
 
 def post(run, bench):

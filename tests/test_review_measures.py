@@ -4,23 +4,18 @@
 # ============================================================================
 
 import math
-import re
 import shutil
-import subprocess
-from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 from scipy.optimize import brentq
 
+from deckrun import run_deck
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
-ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-TIMEOUT_S = 60
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -33,47 +28,6 @@ SLICE_CELLS = {"wlr_ota.spice": "standin_review_wlr_ota.spice",
 
 
 # ---------------------------------------------------------------- running a deck
-
-@dataclass
-class Run:
-    figures: dict
-    errors: list
-    returncode: int
-    log: str
-
-    def value(self, name):
-        values = self.figures.get(name)
-        assert values, f"{name} not printed\n{self.log}"
-        assert len(values) == 1, f"{name} printed {len(values)} times"
-        return float(values[0])
-
-    def number(self, name):
-        """The printed value if it reads as one finite number, else None."""
-        values = self.figures.get(name, [])
-        if len(values) != 1:
-            return None
-        try:
-            number = float(values[0])
-        except ValueError:
-            return None
-        return number if math.isfinite(number) else None
-
-    def assert_clean(self):
-        assert self.returncode == 0 and not self.errors, self.log
-
-    def assert_fails(self, name):
-        """The run reports an error or gives no value for the figure."""
-        assert self.returncode != 0 or self.errors or self.number(name) is None, self.log
-
-
-def read_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures.setdefault(match.group(1), []).append(match.group(2))
-    return figures
-
 
 def simulate(tmp_path, deck, cells, params=None, overrides=None, temp=27, edit=None):
     """Run a copy of a bench deck with each cell file replaced by its stand-in.
@@ -97,22 +51,7 @@ def simulate(tmp_path, deck, cells, params=None, overrides=None, temp=27, edit=N
         text = (CASES / standin).read_text()
         (folder / cell).write_text(edit(text) if edit else text)
 
-    lines = ["review bench on an ideal stand-in", f".param vdd={VDD}"]
-    lines += [f".param {name}={value}" for name, value in (params or {}).items()]
-    lines += [f".temp {temp}", f'.include "{deck}"']
-    lines += [f".param {name}={value}" for name, value in (overrides or {}).items()]
-    lines += [".end"]
-    (benches / "run.sp").write_text("\n".join(lines) + "\n")
-    (benches / ".spiceinit").write_text(SPICEINIT)
-
-    try:
-        result = subprocess.run([ngspice, "-b", "run.sp"], cwd=benches, capture_output=True,
-                                text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"ngspice ran past {TIMEOUT_S} s on {deck}")
-    log = result.stdout + "\n" + result.stderr
-    errors = [line for line in log.splitlines() if ERROR.match(line)]
-    return Run(read_figures(result.stdout), errors, result.returncode, log)
+    return run_deck(benches, "review bench on an ideal stand-in", deck, VDD, temp, params, overrides)
 
 
 def drop_line(text, start):

@@ -4,23 +4,19 @@
 # ============================================================================
 
 import math
-import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
+from deckrun import run_deck
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
-ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-TIMEOUT_S = 60
 
 SWEEP_START_HZ = 1e-3
 SWEEP_STOP_HZ = 100e6
@@ -28,43 +24,6 @@ FIGURES = ("pm_deg", "gain_1k_less_dc_db", "bw_hz")
 
 
 # ---------------------------------------------------------------- running the deck
-
-class Run:
-    def __init__(self, stdout, log, returncode):
-        self.figures = {}
-        for line in stdout.splitlines():
-            match = FIGURE.match(line)
-            if match:
-                self.figures.setdefault(match.group(1), []).append(match.group(2))
-        self.errors = [line for line in log.splitlines() if ERROR.match(line)]
-        self.returncode = returncode
-        self.log = log
-
-    def value(self, name):
-        values = self.figures.get(name)
-        assert values, f"{name} not printed\n{self.log}"
-        assert len(values) == 1, f"{name} printed {len(values)} times"
-        return float(values[0])
-
-    def number(self, name):
-        """The printed value if it reads as one finite number, else None."""
-        values = self.figures.get(name, [])
-        if len(values) != 1:
-            return None
-        try:
-            number = float(values[0])
-        except ValueError:
-            return None
-        return number if math.isfinite(number) else None
-
-    def assert_clean(self):
-        assert self.returncode == 0 and not self.errors, self.log
-
-    def assert_fails(self, name):
-        """The run reports an error and gives no value for the figure."""
-        assert self.returncode != 0 or self.errors, self.log
-        assert self.number(name) is None, self.log
-
 
 def simulate(tmp_path, loop, bench=None, standin="standin_tbuf_loop.spice", edit=None, deck="tbuf_stb.sp"):
     """Run a copy of a test buffer bench on a stand-in tbuf at 1.8 V and 27 C.
@@ -85,20 +44,7 @@ def simulate(tmp_path, loop, bench=None, standin="standin_tbuf_loop.spice", edit
         text = (CASES / standin).read_text()
         (cells / "tbuf.spice").write_text(edit(text) if edit else text)
 
-    lines = ["test buffer bench on a stand-in", ".param vdd=1.8"]
-    lines += [f".param {name}={value}" for name, value in loop.items()]
-    lines += [".temp 27", f'.include "{deck}"']
-    lines += [f".param {name}={value}" for name, value in (bench or {}).items()]
-    lines += [".end"]
-    (benches / "run.sp").write_text("\n".join(lines) + "\n")
-    (benches / ".spiceinit").write_text(SPICEINIT)
-
-    try:
-        result = subprocess.run([ngspice, "-b", "run.sp"], cwd=benches, capture_output=True,
-                                text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"ngspice ran past {TIMEOUT_S} s")
-    return Run(result.stdout, result.stdout + "\n" + result.stderr, result.returncode)
+    return run_deck(benches, "test buffer bench on a stand-in", deck, 1.8, params=loop, overrides=bench)
 
 
 def loop_params(gain, pole1, pole2, sign=1):
@@ -176,13 +122,13 @@ def test_shift_keeps_figures(tmp_path):
 def test_bus_off_gives_no_figures(tmp_path):
     run = simulate(tmp_path, loop_params(1000, 100, 400e3), {"bus": 0})
     for name in FIGURES:
-        run.assert_fails(name)
+        run.assert_fails_with_error(name)
 
 
 def test_no_bandwidth_inside_sweep(tmp_path):
     # Unity-gain bandwidth of 10 GHz: the follower stays flat past 100 MHz.
     run = simulate(tmp_path, loop_params(1e6, 1e4, 1e12))
-    run.assert_fails("bw_hz")
+    run.assert_fails_with_error("bw_hz")
 
 
 def test_wrong_complement_gives_no_figures(tmp_path):
@@ -191,13 +137,13 @@ def test_wrong_complement_gives_no_figures(tmp_path):
 
     run = simulate(tmp_path, loop_params(1000, 100, 400e3), edit=swapped)
     for name in FIGURES:
-        run.assert_fails(name)
+        run.assert_fails_with_error(name)
 
 
 def test_missing_cell(tmp_path):
     run = simulate(tmp_path, loop_params(1000, 100, 400e3), standin=None)
     for name in FIGURES:
-        run.assert_fails(name)
+        run.assert_fails_with_error(name)
 
 
 # ---------------------------------------------------------------- tbuf_off.sp
@@ -215,4 +161,4 @@ def test_off_leakage_takes_larger_end(tmp_path, tap):
 
 def test_off_leakage_missing_cell(tmp_path):
     run = simulate(tmp_path, {}, deck="tbuf_off.sp", standin=None)
-    run.assert_fails("atb_leak_pa")
+    run.assert_fails_with_error("atb_leak_pa")
