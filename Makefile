@@ -80,12 +80,16 @@ r9: logic pace
 r11: logic pace
 	$(SIM) branches --corner tt --out $(REVIEW)/r11
 
-r12: logic pace
-	$(SIM) tran0 tran18 --corner $(REVIEW_CORNERS) -j $(JOBS) --out $(REVIEW)/r12_tran
-	$(SIM) cmfb --corner $(REVIEW_CORNERS) --at code=0,1,2,3 -j $(JOBS) --out $(REVIEW)/r12_cmfb
+# r12's transient figures (the 2 kHz ripple of amp's common mode beside hd2
+# and hd3) are printed by tran0 and tran18, so they come from r1's run.
+r12: r1 cmfb
 
-r14: logic pace
-	$(SIM) cmfb --corner tt --at code=0,1,2,3 -j $(JOBS) --out $(REVIEW)/r14
+# The cmfb bench prints the trim currents at each code beside the margin.
+r14: cmfb
+
+.PHONY: cmfb
+cmfb: logic pace
+	$(SIM) cmfb --corner $(REVIEW_CORNERS) --at code=0,1,2,3 -j $(JOBS) --out $(REVIEW)/cmfb
 
 powerup: logic pace
 	$(SIM) powerup --corner $(REVIEW_CORNERS) -j $(JOBS) --out $(REVIEW)/powerup

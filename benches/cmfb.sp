@@ -1,4 +1,8 @@
 * cmfb: common-mode loop gain of the gain stage, opened at cm_sense's wells
+* ============================================================================
+* cmfb.sp
+* Phase margin and trim transconductance of the common-mode loop
+* ============================================================================
 
 .include "../cells/gain_stage.spice"
 .include "../cells/bias.spice"

@@ -26,7 +26,9 @@ vsdi   sdi    0      0
 * channel at full supply, while the transient starts from 0 V.
 op
 let srv_op = v(xdut.srv)
+let amp_cm_op = (v(xdut.amp)+v(xdut.amp_n))/2-v(vcm)
 set srv_settled = $&srv_op
+set amp_cm_settled = $&amp_cm_op
 echo "srv_op_v = $srv_settled"
 
 * ---------------------------------------------------------------- power-up
@@ -34,12 +36,13 @@ run
 let diff = v(outp)-v(outn)
 let cm = (v(outp)+v(outn))/2-v(vcm)
 let amp_cm = (v(xdut.amp)+v(xdut.amp_n))/2-v(vcm)
+let amp_cm_error = amp_cm-($amp_cm_settled)
 let srv_error = v(xdut.srv)-($srv_settled)
 let last = length(diff)-1
 let offset_diff_mv = 1000*diff[last]
 let offset_cm_mv = 1000*cm[last]
 let offset_amp_cm_mv = 1000*amp_cm[last]
 print offset_diff_mv offset_cm_mv offset_amp_cm_mv
-wrdata powerup.dat amp_cm srv_error diff
+wrdata powerup.dat amp_cm_error srv_error diff
 .endc
 .end

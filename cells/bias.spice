@@ -42,7 +42,9 @@ xl5nc  s5nb    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1
 xk5p   iload5p vcp   l5p  vdd  sky130_fd_pr__pfet_01v8_lvt l=2  w=2   nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58    $ cascode as in gain_array
 xk5n   iload5n vcp   l5n  vdd  sky130_fd_pr__pfet_01v8_lvt l=2  w=2   nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58    $ cascode as in gain_array
 
-* ---------------------------------------------------------------- G4 tail, divided by 25
+* ---------------------------------------------------------------- G4 tail, ibias / 25 by count
+* The models do not hold this divider ratio by count: G4 takes 5.7 nA at tt,
+* 2.9 nA at ss_cold and 5.8 nA at ff_hot (doc/notes/model_bins.md).
 xdsrc  d4n    vbp    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=9   nf=1  ad=2.61 as=2.61 pd=18.58 ps=18.58   $ 1 x ibias
 xdn10  d4n    d4n    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10  nf=10 ad=1.45 as=1.74 pd=12.9  ps=15.5    $ 10 fingers
 xdn1a  d4p    d4n    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=1   nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58    $ finger 1 of 4, 0.4 ibias in all

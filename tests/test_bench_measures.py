@@ -543,10 +543,10 @@ def test_powerup(tmp_path):
     run.assert_clean()
     found = post(run, "powerup")
 
-    # amp's common mode rises from below vcm and ends 2 mV above it, so it is inside
-    # 5 mV once its lag is under 7 mV. The output is srv's lag plus off_diff.
+    # amp's common mode and srv each lag a ramp to their operating points, and
+    # the output is srv's lag plus off_diff, inside 10 mV once the lag is under 7 mV.
     assert run.value("srv_op_v") == pytest.approx(VCM, abs=1e-6)
-    assert found["cm_settle_ms"] == pytest.approx(ramp_lag_ms(tau_cm, VCM, 7e-3), abs=0.01)
+    assert found["cm_settle_ms"] == pytest.approx(ramp_lag_ms(tau_cm, VCM, 5e-3), abs=0.01)
     assert found["srv_settle_ms"] == pytest.approx(ramp_lag_ms(tau_srv, VCM, 5e-3), abs=0.01)
     assert found["out_settle_ms"] == pytest.approx(ramp_lag_ms(tau_srv, VCM, 7e-3), abs=0.01)
     assert run.value("offset_diff_mv") == pytest.approx(1e3 * off_diff, abs=0.02)
@@ -554,9 +554,9 @@ def test_powerup(tmp_path):
     assert run.value("offset_amp_cm_mv") == pytest.approx(1e3 * off_amp, abs=0.02)
 
 
-def test_powerup_common_mode_off_vcm_fails(tmp_path):
+def test_powerup_common_mode_unsettled_fails(tmp_path):
     run = simulate(tmp_path, "powerup.sp", "eurygain.spice", "standin_eurygain_powerup.spice",
-                   {"tau_cm": 2e-3, "tau_srv": 5e-3, "k_out": 1.0, "off_diff": 3e-3,
+                   {"tau_cm": 100e-3, "tau_srv": 5e-3, "k_out": 1.0, "off_diff": 3e-3,
                     "off_cm": 0.0, "off_amp": -9e-3})
     run.assert_clean()
     with pytest.raises(AssertionError, match="cm_settle_ms: still"):
