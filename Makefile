@@ -74,8 +74,10 @@ r4: logic pace
 r8: logic pace
 	$(SIM) tbuf_stb --corner $(REVIEW_CORNERS) -j $(JOBS) --out $(REVIEW)/r8
 
+# Samples 1 to 4 of the yield draw; sample 4 has the largest settled
+# outp - outn of r4's 40 (-60.5 mV).
 r9: logic pace
-	$(SIM) codestep --corner ss_cold --at fastsettle=0,1 -j $(JOBS) --out $(REVIEW)/r9
+	$(SIM) codestep --corner ss_cold --samples 4 --at fastsettle=0,1 -j $(JOBS) --out $(REVIEW)/r9
 
 r11: logic pace
 	$(SIM) branches --corner tt --out $(REVIEW)/r11
