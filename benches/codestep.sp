@@ -33,12 +33,23 @@ rfast  fastv  0      1meg
 .option chgtol=1e-16
 .tran 10u {150m - 120m*fastsettle} 0 20u
 .control
+* ---------------------------------------------------------------- settled state before the step
+* The transient starts from this operating point at code 0. Its outp - outn
+* is the servo's own offset, which the code step leaves unchanged, so the
+* tail is measured against it.
+op
+let diff_op = v(outp)-v(outn)
+set diff_settled = $&diff_op
+let diff_op_mv = 1000*diff_op
+print diff_op_mv
+
+* ---------------------------------------------------------------- code step
 run
 meas tran fastsettle find v(fastv) at=0
 meas tran fast_max max v(xdut.fast)
 let fast_now = v(xdut.fast)
 let fast_end = fast_now[length(fast_now)-1]
 print fast_end
-wrdata step.dat v(outp)-v(outn)
+wrdata step.dat v(outp)-v(outn)-($diff_settled)
 .endc
 .end

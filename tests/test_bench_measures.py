@@ -481,8 +481,8 @@ def test_idd(tmp_path):
 
 # ---------------------------------------------------------------- codestep.sp
 
-def step_params(vos, tau_slow=20e-3, tau_fast=0.5e-3):
-    return {"vos": vos, "tau_slow": tau_slow, "tau_fast": tau_fast}
+def step_params(vos, tau_slow=20e-3, tau_fast=0.5e-3, vres=0.0):
+    return {"vos": vos, "tau_slow": tau_slow, "tau_fast": tau_fast, "vres": vres}
 
 
 def deck_param(deck, name):
@@ -502,15 +502,18 @@ def test_codestep_step_time_agrees():
     assert len(command) == 1 and f"--after {tstep} " in command[0] + " "
 
 
+@pytest.mark.parametrize("vres", [0.0, -60e-3])
 @pytest.mark.parametrize("fastsettle", [1, 0])
-def test_codestep(tmp_path, fastsettle):
+def test_codestep(tmp_path, fastsettle, vres):
     vos, tau_slow, tau_fast = 5e-3, 20e-3, 0.5e-3
     run = simulate(tmp_path, "codestep.sp", "eurygain.spice", "standin_eurygain_step.spice",
-                   step_params(vos, tau_slow, tau_fast), {"fastsettle": fastsettle})
+                   step_params(vos, tau_slow, tau_fast, vres), {"fastsettle": fastsettle})
     run.assert_clean()
     found = post(run, "codestep")
 
-    # From 1 vos settled at code 0 to 8 vos, fast set 9 us after the step when asked
+    # From 1 vos settled at code 0 to 8 vos, fast set 9 us after the step when
+    # asked; the tail is read against the settled output, the servo's own vres.
+    assert run.value("diff_op_mv") == pytest.approx(1e3 * vres, abs=1e-3)
     peak = 7 * vos
     if fastsettle:
         hold = 9e-6

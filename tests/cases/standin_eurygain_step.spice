@@ -3,9 +3,10 @@
 * Ideal channel with an offset, a servo and fast settle
 * ============================================================================
 
-* Parameters from the test wrapper: vos (V, input offset), tau_slow and
-* tau_fast (s, servo time constant with fast clear and set). The output is
-* 2^code vos highpassed by the servo, so a code step leaves a decaying tail.
+* Parameters from the test wrapper: vos (V, input offset), vres (V, the
+* servo's own offset at the output), tau_slow and tau_fast (s, servo time
+* constant with fast clear and set). The output is 2^code vos highpassed by
+* the servo plus vres, so a code step leaves a decaying tail.
 
 .include "standin_register.spice"
 
@@ -23,7 +24,7 @@ bsrv   vss    srv  i = (v(raw) - v(srv)) / (v(qfast) > 0.5 ? {tau_fast} : {tau_s
 csrv   srv    vss  1
 
 * ---------------------------------------------------------------- outputs
-bdiff  diff   vss  v = v(raw) - v(srv)
+bdiff  diff   vss  v = v(raw) - v(srv) + {vres}
 boutp  outp   vss  v = v(vcm) + 0.5*v(diff)
 boutn  outn   vss  v = v(vcm) - 0.5*v(diff)
 bamp   amp    vss  v = v(vcm) + 0.5*v(diff)
