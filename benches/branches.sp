@@ -73,8 +73,10 @@ save all
 + @m.xdut.xstage.xcore.xarr.xl9n.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xt3pa.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xt3pb.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbias.xt3pc.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xt3na.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xt3nb.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbias.xt3nc.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xstage.xg3p.xpd.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xstage.xg3p.xpo.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xstage.xg3n.xpd.msky130_fd_pr__pfet_01v8[id]
@@ -120,7 +122,9 @@ let g1_load = abs(@m.xdut.xstage.xcore.xarr.xl1p.msky130_fd_pr__pfet_01v8[id]) +
 + + abs(@m.xdut.xstage.xcore.xarr.xl8n.msky130_fd_pr__pfet_01v8[id])
 let g2_load = abs(@m.xdut.xstage.xcore.xarr.xl9p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstage.xcore.xarr.xl9n.msky130_fd_pr__pfet_01v8[id])
 let g3p_tail = abs(@m.xdut.xbias.xt3pa.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xt3pb.msky130_fd_pr__pfet_01v8[id])
++ + abs(@m.xdut.xbias.xt3pc.msky130_fd_pr__pfet_01v8[id])
 let g3n_tail = abs(@m.xdut.xbias.xt3na.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xt3nb.msky130_fd_pr__pfet_01v8[id])
++ + abs(@m.xdut.xbias.xt3nc.msky130_fd_pr__pfet_01v8[id])
 let g3p_mirror = abs(@m.xdut.xstage.xg3p.xpd.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstage.xg3p.xpo.msky130_fd_pr__pfet_01v8[id])
 let g3n_mirror = abs(@m.xdut.xstage.xg3n.xpd.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstage.xg3n.xpo.msky130_fd_pr__pfet_01v8[id])
 let cm_tail = abs(@m.xdut.xstage.xcm.xt1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstage.xcm.xt2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstage.xcm.xt3.msky130_fd_pr__pfet_01v8[id])

@@ -25,11 +25,15 @@ xcnb   nmid   nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=16 w=2.67 nf=1 ad=0
 xcpk   vcp    nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=16 w=8   nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58   $ one finger's current
 xcpd   vcp    vcp    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8  w=0.5 nf=1  ad=0.15 as=0.15 pd=1.58  ps=1.58    $ narrow, leaves the load fingers 0.2 V
 
-* ---------------------------------------------------------------- G3 tails, six fingers each
+* ---------------------------------------------------------------- G3 tails, five fingers each
+* Five fingers with C_F at 2.18 pF centre the lowpass edge between ss_cold
+* and ff_hot; six fingers drew 0.23 uA more and left ss_cold at 11.8 kHz.
 xt3pa  itail3p vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=18  nf=3  ad=3.48 as=3.48 pd=25.16 ps=25.16   $ three fingers
-xt3pb  itail3p vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=18  nf=3  ad=3.48 as=3.48 pd=25.16 ps=25.16   $ three fingers, 0.4 uA in all
+xt3pb  itail3p vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ fourth finger
+xt3pc  itail3p vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ fifth finger, 0.35 uA in all
 xt3na  itail3n vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=18  nf=3  ad=3.48 as=3.48 pd=25.16 ps=25.16   $ three fingers
-xt3nb  itail3n vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=18  nf=3  ad=3.48 as=3.48 pd=25.16 ps=25.16   $ three fingers, 0.4 uA in all
+xt3nb  itail3n vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ fourth finger
+xt3nc  itail3n vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ fifth finger, 0.35 uA in all
 
 * ---------------------------------------------------------------- G5 tail and loads
 xt5    itail5  vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ one finger

@@ -101,8 +101,10 @@ xg3n   vdd vss standin_follower_n
 .subckt standin_bias vdd vss
 xt3pa  vdd vss standin_branch     level=210n
 xt3pb  vdd vss standin_branch     level=209n
+xt3pc  vdd vss standin_branch     level=71n
 xt3na  vdd vss standin_branch     level=205n
 xt3nb  vdd vss standin_branch     level=204n
+xt3nc  vdd vss standin_branch     level=69n
 xt5    vdd vss standin_branch     level=66n
 xl5pc  vdd vss standin_branch     level=25n
 xl5nc  vdd vss standin_branch     level=26n
