@@ -105,10 +105,13 @@ CROSSINGS_CONFIG := review/crossings.toml
 CROSSINGS         = $(shell $(PYTHON) -c 'import tomllib; print(",".join(c["name"] for c in tomllib.load(open("$(CROSSINGS_CONFIG)", "rb"))["corner"]))')
 CROSS_SIM        := $(SIGNOFF) sim $(CROSSINGS_CONFIG)
 
+# Both runs go on when the first misses a row; the target fails if either did.
 crossings: logic pace
 	@test -n "$(CROSSINGS)" || { echo "crossings: no corner read from $(CROSSINGS_CONFIG)" >&2; exit 1; }
-	$(CROSS_SIM) ac --corner $(CROSSINGS) --at code=0,3 -j $(JOBS) --out $(REVIEW)/crossings_ac
-	$(CROSS_SIM) slice cmfb tbuf_stb noise tran0 --corner $(CROSSINGS) -j $(JOBS) --out $(REVIEW)/crossings
+	status=0; \
+	$(CROSS_SIM) ac --corner $(CROSSINGS) --at code=0,3 -j $(JOBS) --out $(REVIEW)/crossings_ac || status=1; \
+	$(CROSS_SIM) slice cmfb tbuf_stb noise tran0 --corner $(CROSSINGS) -j $(JOBS) --out $(REVIEW)/crossings || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
