@@ -19,10 +19,10 @@ xcsa   vcn    vbp    csb  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1
 xcsb   csb    vbp    csc  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ a third of a finger
 xcsc   csc    vbp    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ by count
 xcnt   vcn    vcn    nmid vss  sky130_fd_pr__nfet_01v8_lvt l=2  w=0.67 nf=1 ad=0.19 as=0.19 pd=1.92  ps=1.92    $ a third of the slice cascode
-xcnb   nmid   nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=4  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92   $ a third of GM, sets the mirror drain
+xcnb   nmid   nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92   $ a third of GM, sets the mirror drain
 
 * ---------------------------------------------------------------- pFET cascode bias
-xcpk   vcp    nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=4  w=32  nf=1  ad=9.28 as=9.28 pd=64.58 ps=64.58   $ one finger's current
+xcpk   vcp    nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=32  nf=1  ad=9.28 as=9.28 pd=64.58 ps=64.58   $ one finger's current
 xcpd   vcp    vcp    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8  w=0.5 nf=1  ad=0.15 as=0.15 pd=1.58  ps=1.58    $ narrow, leaves the load fingers 0.2 V
 
 * ---------------------------------------------------------------- G3 tails, five fingers each

@@ -20,25 +20,26 @@ xwp   gp   gp   sp   inp  sky130_fd_pr__pfet_01v8     l=2  w=20 nf=1 ad=5.8  as=
 xwn   gn   gn   sn   inn  sky130_fd_pr__pfet_01v8     l=2  w=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58          $ matched to xwp
 
 * ---------------------------------------------------------------- gate degeneration and mirror inputs
-* GM is 32/4, W/L 8: its gate sits about 90 mV lower than at 8/16, and W's
-* source with it, so W's source-well junction stays near zero bias at ss,
-* 1.62 V, 85 C, where 8/16 forward-biased it by 0.10 V (G1) to 0.14 V (G3)
-* and the parasitic bipolar gave -47 dB of third harmonic.
-xgp   gp   gp   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=4  w=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58          $ GM, 128 um2 for the mirror ratio, W/L 8
-xgn   gn   gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=4  w=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58          $ GM
+* GM is 32/8, W/L 4: its gate sits about 70 mV lower than at 8/16, and W's
+* source with it, so W's source-well junction is forward-biased by at most
+* 70 mV at ss, 1.62 V, 85 C, where 8/16 gave 0.10 V (G1) to 0.14 V (G3) and
+* the parasitic bipolar -47 dB of third harmonic. 256 um2, because 32/4 and
+* 16/8 at 128 um2 raised the gain-error sigma at ss_cold to 0.19 and 0.17 dB.
+xgp   gp   gp   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58          $ GM, 256 um2 for the mirror ratio
+xgn   gn   gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58          $ GM
 
 * ---------------------------------------------------------------- bump pair, w = 2
 * Two stacks of single GM fingers with the gate order swapped. One stack
 * is not symmetric in gp and gn, because its upper device has body effect,
 * and it gave -45 dB of second harmonic in outp - outn.
-xba1  tail gp   mida vss  sky130_fd_pr__nfet_01v8_lvt l=4  w=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58          $ GM finger
-xba2  mida gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=4  w=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58          $ GM finger
-xbb1  tail gn   midb vss  sky130_fd_pr__nfet_01v8_lvt l=4  w=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58          $ GM finger, order swapped
-xbb2  midb gp   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=4  w=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58          $ GM finger, order swapped
+xba1  tail gp   mida vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58          $ GM finger
+xba2  mida gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58          $ GM finger
+xbb1  tail gn   midb vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58          $ GM finger, order swapped
+xbb2  midb gp   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58          $ GM finger, order swapped
 
 * ---------------------------------------------------------------- output mirrors
-xmp   yp   gp   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=4  w=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58          $ equal to GM, sets the slice's g_m ratio
-xmn   yn   gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=4  w=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58          $ equal to GM
+xmp   yp   gp   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58          $ equal to GM, sets the slice's g_m ratio
+xmn   yn   gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58          $ equal to GM
 xcp   outp vcn  yp   vss  sky130_fd_pr__nfet_01v8_lvt l=2  w=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58           $ cascode, nine outputs share a node against one g_m
 xcn   outn vcn  yn   vss  sky130_fd_pr__nfet_01v8_lvt l=2  w=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58           $ cascode
 

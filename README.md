@@ -144,7 +144,7 @@ Blocks and their ports:
 
 | Block | Ports | Content |
 |---|---|---|
-| wlr_ota | inp inn outp outn tail vcn vss | one slice: W pfet_01v8 20/2 in its own n-well, res_high_po 0.35/80 per arm, GM nfet_01v8_lvt 8/16, bump pair at w = 2 as two stacks with the gate order swapped, two antiphase nFET mirror outputs with cascodes |
+| wlr_ota | inp inn outp outn tail vcn vss | one slice: W pfet_01v8 20/2 in its own n-well, res_high_po 0.35/80 per arm, GM nfet_01v8_lvt 32/8, bump pair at w = 2 as two stacks with the gate order swapped, two antiphase nFET mirror outputs with cascodes |
 | gain_array | vbp vcp en1 en2 en4 t1..t9 amp amp_n vdd vss | 9 tail units of three pfet_01v8 6/20 fingers, one load finger a slice side with an lvt cascode, gate switches, dummies |
 | gm_core | g1p g1n amp amp_n vbp vcp vcn en1 en2 en4 vdd vss | G1 (8 slices), G2 (1 slice) and gain_array, the core to be drawn |
 | cm_sense | sense_p sense_n amp amp_n vcm vbp vcp vcn vdd vss | degenerated sense and reference arms into one mirror, Miller capacitors, trim sinks on amp and amp_n |
