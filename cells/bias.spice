@@ -26,8 +26,8 @@ xcpk   vcp    nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=32  nf=1  ad=9
 xcpd   vcp    vcp    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8  w=0.5 nf=1  ad=0.15 as=0.15 pd=1.58  ps=1.58    $ narrow, leaves the load fingers 0.2 V
 
 * ---------------------------------------------------------------- G3 tails, five fingers each
-* Five fingers with C_F at 2.18 pF centre the lowpass edge between ss_cold
-* and ff_hot; six fingers drew 0.23 uA more and left ss_cold at 11.8 kHz.
+* Five fingers with C_F at about 2.5 pF centre the lowpass edge between
+* ss_cold and ff_hot (11.4 and 8.9 kHz); six fingers drew 0.23 uA more.
 xt3pa  itail3p vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=18  nf=3  ad=3.48 as=3.48 pd=25.16 ps=25.16   $ three fingers
 xt3pb  itail3p vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ fourth finger
 xt3pc  itail3p vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ fifth finger, 0.35 uA in all

@@ -32,8 +32,8 @@ xg3n  amp_n outn itail3n vcn vcp vdd vss follower
 * only tops them up.
 xcap  amp   vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13                         $ C_A, 0.34 pF
 xcan  amp_n vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13                         $ C_A
-xcfp  outp  vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33                         $ C_F, 2.18 pF with the 1 pF pin load
-xcfn  outn  vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33                         $ C_F
+xcfp  outp  vss sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5                        $ C_F, about 2.5 pF, with the 1 pF pin load
+xcfn  outn  vss sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5                        $ C_F
 
 * ---------------------------------------------------------------- wire loads
 cwamp  amp   vss 80f

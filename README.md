@@ -19,10 +19,10 @@ input short, bus source, gain override and servo fast-settle.
 ## 1. Block diagram
 
 ```
-                                                      ┌─► G3p ─► outp (C_F 2.18 pF + 1 pF pin) ─┐
+                                                      ┌─► G3p ─► outp (C_F 2.5 pF + 1 pF pin) ──┐
  inp ─┐                                               │                                          ├─► G4 (wlr_servo, 4 nA)
       ├─ in_switch ─► G1 (8 slices) ─► amp, amp_n ────┤                                          │      │
- inn ─┘  (short: vcm)   ▲  (C_A 0.34 pF each,         └─► G3n ─► outn (C_F 2.18 pF + 1 pF pin) ─┘      ▼
+ inn ─┘  (short: vcm)   ▲  (C_A 0.34 pF each,         └─► G3n ─► outn (C_F 2.5 pF + 1 pF pin) ──┘      ▼
                         │   cm_sense's 1 pF Miller)                                          srv (C_S 16 pF)
                         │  G2 (1 slice, wells on amp_n and amp, unity feedback)                       │
                         │  cm_sense (wells on amp, amp_n, vcm) ─► common-mode trim into amp, amp_n    │
