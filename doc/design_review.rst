@@ -28,46 +28,80 @@ differential channel's figures; R12 to R15 were found on revision 2.
        signal (HD2): −35.6 dB THD at tt, −34.4 dB at ss_cold.
      - Blocks thd_0db, thd_18db
      - The differential gain stage: G2's wells sit on amp_n and amp, whose
-       common mode cm_sense holds at vcm; the bump is two stacks with the
-       gate order swapped, since one stack left −44.6 dB of HD2.
-     - ``make r1`` at full scale: @R1@
+       common mode cm_sense holds at vcm; the bump is two stacks with the gate
+       order swapped, since one stack left −44.6 dB of HD2.
+     - ``make r1`` at full scale: THD of outp − outn is −67.4, −60.8 and −70.1
+       dB at tt, ss_cold and ff_hot at 0 dB (tran0; hd2 −81.0, −85.7 and −83.7
+       dB; hd3 −67.7, −60.8 and −70.7 dB) and −57.4, −57.0 and −56.2 dB at 18
+       dB (tran18; hd2 −63.7, −67.3 and −60.7 dB; hd3 −59.2, −57.7 and −59.6
+       dB). The 2 kHz amplitude of G2's well common mode, (amp + amp_n)/2, is
+       1.96, 2.79 and 2.00 mV (tran0) and 2.10, 3.01 and 2.12 mV (tran18). Met,
+       and within the −55 dB aim at every corner. At 18 dB hd2 is 17 to 23 dB
+       above its 0 dB figure: outp − outn still drifts by 0.64, 0.35 and 1.00
+       mV/ms across the window at tt, ss_cold and ff_hot (the servo settling
+       after fast is cleared at 2 ms), and the rectangular window spreads that
+       ramp into every bin. Fitted with a ramp beside the harmonics, the same
+       records give hd2 −71.9, −73.6 and −73.7 dB and THD −61.7, −58.7 and
+       −64.5 dB (a one-off least-squares fit of r1's records, not a project
+       measurement). The row keeps the bench's figure, which includes the
+       drift.
    * - R2
-     - Tail headroom at ss, 1.62 V, −40 C with the wells of G2, G3 and
-       cm_sense at vcm ± 100 mV.
+     - Tail headroom at ss, 1.62 V, −40 C with the wells of G2, G3 and cm_sense
+       at vcm ± 100 mV.
      - Blocks gain, thd_0db, yield at ss_cold
      - W pfet_01v8 20/2 in weak inversion, a res_high_po per arm in place of
-       the diode, 20 um-long tail fingers.
+       the diode, GM 32/8, whose lower gate voltage lowers W's source, and 20
+       um-long tail fingers.
      - ``make r2`` (headroom, ss_cold, codes 0 and 3, outputs at 400 mVpp,
-       least value over the last period): @R2@
+       least value over the last period): vdd − tail is 0.294 V for G1, 0.293 V
+       for G2, 0.234 V for G3, 0.542 V for cm_sense and 0.359 V for G5 at code
+       0, and within 0.45 mV of these at code 3. Over the full-scale period a
+       G1 unit moves by at most 0.008 %, the G2 unit by 0.003 %, a load finger
+       by 0.029 % and a G3 tail by 0.32 %. Held.
    * - R3
      - Inversion level and amp loading depend on the code.
      - Blocks lp_edge or gain at code 3
      - Eight equal G1 slices and one G2 slice, each on a tail unit of three
        fingers and its own load fingers.
      - ``signoff sim signoff/eurygain.toml ac --corner tt,ss_cold,ff_hot --at
-       code=0,1,2,3``: @R3@
+       code=0,1,2,3``: gain error −0.046 to −0.002 dB at tt, −0.045 to −0.003
+       dB at ss_cold and −0.067 to −0.034 dB at ff_hot over codes 0 to 3; f_LP
+       10.78 to 10.79, 11.39 to 11.40 and 8.86 to 8.90 kHz, the −3 dB point at
+       amp 20.6, 21.2 and 17.3 to 17.4 kHz, peaking at most 0.066 dB. The edges
+       move by less than 0.5 % with the code. Held.
    * - R4
-     - Gain-error budget at −40 C with mirror, resistor and unit mismatch,
-       and the common-mode offset of cm_sense, which G2's g_m follows.
+     - Gain-error budget at −40 C with mirror, resistor and unit mismatch, and
+       the common-mode offset of cm_sense, which G2's g_m follows.
      - Blocks yield
-     - GM and its copies 32/8 (256 um²), resistors 28 um², cm_sense's two
-       arm pairs into one mirror, the servo at 4 nA with four times its
-       device area.
-     - ``make r4`` (yield, 40 samples, ss_cold): @R4@
+     - GM and its copies 32/8 (256 um²), resistors 28 um², cm_sense's two arm
+       pairs into one mirror, the servo at 4 nA with four times its device
+       area.
+     - ``make r4`` (yield, 40 samples, ss_cold): 40 of 40 pass. Gain-error σ
+       0.143, 0.131, 0.132 and 0.131 dB at codes 0 to 3, within the 0.15 dB
+       aim; gain error from −0.344 to +0.296 dB over all codes; settled outp −
+       outn σ 19.4 mV (−60.6 to +48.2 mV), output common mode from vcm σ 15.8
+       mV (−23.8 to +39.6 mV). Held.
    * - R5
      - Lowpass edge at the corners and at the crossings of process, supply,
        temperature, res and MIM.
      - Blocks lp_edge at a crossing
-     - Two code-independent poles, G2 on C_A and cm_sense's Miller
-       capacitors, G3 (five fingers) on C_F of about 2.5 pF and the 1 pF pin,
-       centred between ss_cold and ff_hot.
-     - ac (as R3) and ``make crossings``: @R5@
+     - Two code-independent poles, G2 on C_A and cm_sense's Miller capacitors,
+       G3 (five fingers) on C_F of about 2.5 pF and the 1 pF pin, centred
+       between ss_cold and ff_hot.
+     - ac (as R3) and ``make crossings``: f_LP 10.78 to 10.79 kHz at tt, 11.39
+       to 11.40 kHz at ss_cold and 8.86 to 8.90 kHz at ff_hot (ac above). At
+       the crossings the edge spans 7.11 to 14.43 kHz and 10 of 24 figures fall
+       outside the row's window (Section 4); the spread of supply, temperature
+       and MIM is wider than the window, and the case stands in the pending
+       list with its analysis (doc/notes).
    * - R6
      - Noise band differed between plan and bench.
      - Costs margin on noise, model_noise
      - One definition: inoise_total from 100 Hz to 10 kHz.
      - noise bench (``signoff sim signoff/eurygain.toml noise --corner
-       tt,ss_cold,ff_hot``): @R6@
+       tt,ss_cold,ff_hot``): 85.03, 62.85 and 109.32 uVrms at tt, ss_cold and
+       ff_hot, against 120. Met; the 100 uVrms aim is missed at ff_hot and
+       stands in the pending list.
    * - R7
      - Dynamic range band of the stretch row.
      - Costs the stretch row
@@ -78,61 +112,138 @@ differential channel's figures; R12 to R15 were found on revision 2.
      - Blocks tbuf_pm
      - tbuf_stb runs tbuf alone with its selects and enables from bench
        sources, outp's source impedance and 20 pF ∥ 1 MΩ.
-     - ``make r8`` (tbuf_stb, three corners): @R8@
+     - ``make r8`` (tbuf_stb, three corners): phase margin 74.3, 79.1 and 69.2
+       deg at tt, ss_cold and ff_hot, unity gain at 339, 292 and 368 kHz,
+       closed-loop bandwidth 430, 352 and 489 kHz. Held.
    * - R9
-     - A gain-code change leaves outp − outn displaced while the servo
-       settles.
+     - A gain-code change leaves outp − outn displaced while the servo settles.
      - Blocks tester_agree within CI time
      - Fast-settle for 3 ms after each code change.
-     - ``make r9`` (code 0 to 3 at ss_cold, yield samples 1 to 4, sample 4
-       the worst settled offset of r4's 40): @R9@
+     - ``make r9`` (code 0 to 3 at ss_cold, yield samples 1 to 4, sample 4 the
+       worst settled offset of r4's 40): the step's peak from the settled outp
+       − outn is 21.1, 22.6, 21.8 and 30.2 mV for samples 1 to 4 without
+       fast-settle and 21.1, 24.8, 21.8 and 30.0 mV with it. outp − outn is
+       back within 10 mV of its settled value 0.20 to 18.1 ms after the step
+       without fast-settle and 0.22 to 1.26 ms with it, clearing fast at 3 ms
+       included. Held.
    * - R10
      - Tester verdicts near the gain limit flip with the buffer's error.
      - Costs margin on tester_agree
      - Buffer offset and gain removed by two vcm readings.
-     - Tester not built yet (pending). tbuf bench, bus on outp: @R10@
+     - Tester not built yet (pending). tbuf bench, bus on outp: gain of atb
+       against outp −0.0070, −0.0077 and −0.0095 dB at tt, ss_cold and ff_hot.
+       Off, the bus leaks 4.4, 3.2 and 35.8 pA (tbuf_off).
    * - R11
      - Each slice draws its tail and its load fingers.
      - Costs margin on supply_current
      - Budget counts every branch.
-     - ``make r11`` (branches, tt, code 3): @R11@
+     - ``make r11`` (branches, tt, code 3): total 5.094 uA against the 5.2 uA
+       aim: G1 tails 1.682, G2 tail 0.210, G1 loads 1.102, G2 loads 0.138, G3p
+       and G3n tails 0.350 each and mirrors 0.221 each, cm_sense tail 0.283 and
+       fixed sources 0.050, G5 tail 0.070 and loads 0.050, G4 tail 0.0045 and
+       mirror 0.0030, reference 0.100, cascode biases 0.112, G4 divider 0.146,
+       logic and leakage 0.002 uA. Held.
    * - R12
-     - The common mode of amp and amp_n carries a ripple at 2f, which G2's
-       g_m turns into HD3 = |s|·V_cm/2.
+     - The common mode of amp and amp_n carries a ripple at 2f, which G2's g_m
+       turns into HD3 = |s|·V_cm/2.
      - Blocks thd_0db, thd_18db
      - cm_sense's arms degenerated by 0.9 MΩ, one amplifier into a single
-       mirror, a high-impedance trim node with 1 pF Miller capacitors from
-       amp and amp_n; the trim runs at several uS a node.
-     - ``make r12`` (r1's transients and the cmfb bench at codes 0 to 3,
-       three corners): @R12@
+       mirror, a high-impedance trim node with 1 pF Miller capacitors from amp
+       and amp_n; the trim runs at several uS a node.
+     - ``make r12`` (r1's transients and the cmfb bench at codes 0 to 3, three
+       corners): the 2 kHz ripple of (amp + amp_n)/2 at full scale is at most
+       2.79 mV at 0 dB and 3.01 mV at 18 dB, against 9 mV; THD as in R1. The
+       trim's transconductance at 2 kHz is 4.21 to 5.90 uS at tt, 4.10 to 6.07
+       uS at ss_cold and 3.18 to 4.25 uS at ff_hot over codes 0 to 3, and the
+       loop's phase margin 67.5 to 71.8, 64.7 to 70.4 and 65.0 to 69.3 deg
+       (cm_stability, at least 50). Held.
    * - R13
      - The tester calibrates the buffer at DC and reads it at 1 kHz.
      - Blocks tester_agree
      - The buffer's 1 kHz gain equals its DC gain within 0.005 dB.
-     - ``make r8``: @R13@ The tester bench is not built yet (pending).
+     - ``make r8``: the buffer's gain at 1 kHz less its DC gain is 1.0e−05,
+       −6.8e−06 and 1.8e−05 dB at tt, ss_cold and ff_hot. Held. The tester
+       bench is not built yet (pending).
    * - R14
      - The slice's argument is x = 2v/V_L; G5 needs its own load fingers.
      - Corrects the plan's figures
-     - G5 carries two load fingers of a third of its tail each, in bias, so
-       the trim only takes mismatch.
-     - ``make r14`` (cmfb): @R14@ The model's expansion test is not built
-       yet (pending).
+     - G5 carries two load fingers of a third of its tail each, in bias, so the
+       trim only takes mismatch.
+     - ``make r14`` (cmfb): each trim sink carries 30.9, 32.9, 36.9 and 44.9 nA
+       at codes 0 to 3 at tt (24.5 to 38.0 nA at ss_cold, 27.2 to 37.6 nA at
+       ff_hot), of which 6.0 to 20.0 nA at tt is the net mismatch trim beyond
+       its fixed part; the common-mode offset of amp is 2.6 to 5.3 mV. Held.
+       The model's expansion test is not built yet (pending).
    * - R15
      - The tester bench's CPU time.
      - Costs the CI time aim
      - One seed timed first.
-     - Tester bench not built yet (pending). For scale: @R15@
+     - Tester bench not built yet (pending). For scale: the power-up transient,
+       the whole IP over 150 ms with the logic at transistor level, took 115 to
+       145 s of one thread at each corner (``make powerup``, file times of its
+       run folders, with other runs sharing the machine).
 
 2. Slice figures
 ================
 
 The slice bench (``make slice``) runs one wlr_ota slice on a tail unit of three
 fingers with the real bias block, wells at vdd − 0.6 V. V_L = (2/3)·I/g_m,
-s = d ln g_m / dV_CM, N from the white density at 10 kHz, vn_100 the density at
-100 Hz above the white floor, and the resistor check is the ratio of the
-resistors' noise in .noise to 4kTR.
+s = d ln g_m / dV_CM, N from the white density at 10 kHz, the 1/f part at
+100 Hz the density there less the white density in quadrature, and the
+resistor check is the ratio of the resistors' noise in .noise to 4kTR.
 
-@SLICE@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - tail current (nA)
+     - 210.6
+     - 165.4
+     - 235.1
+   * - g_m (nS)
+     - 184.7
+     - 208.5
+     - 168.2
+   * - V_L (V)
+     - 0.760
+     - 0.529
+     - 0.932
+   * - κ of W
+     - 0.785
+     - 0.746
+     - 0.805
+   * - s (1/V)
+     - −0.460
+     - −0.736
+     - −0.328
+   * - N (effective noise devices)
+     - 4.86
+     - 4.20
+     - 5.08
+   * - white density at 10 kHz (nV/√Hz)
+     - 1791
+     - 1306
+     - 2123
+   * - 1/f part at 100 Hz (nV/√Hz)
+     - 1707
+     - 1332
+     - 1888
+   * - vdd − tail (V)
+     - 0.581
+     - 0.269
+     - 0.877
+   * - resistor noise / 4kTR
+     - 1.000
+     - 1.000
+     - 1.000
+
+Run: ``make slice`` (schematic, 2026-12-24). The resistors make thermal
+noise in .noise at every corner. V_L rises from 0.53 V to 0.93 V between
+ss_cold and ff_hot as κ and the temperature rise, which sets the noise at
+ff_hot.
 
 3. Cases from the second review
 ===============================
@@ -152,14 +263,24 @@ resistors' noise in .noise to 4kTR.
      - G4 integrates outp − outn and G5 feeds a differential correction into
        amp and amp_n, so the servo removes every offset inside the loop.
        cm_sense holds the common mode.
-     - ``make r1`` (G2's wells at full scale) and ``make r4``: @S1@
+     - ``make r1`` (G2's wells at full scale) and ``make r4``: G2's wells swing
+       by at most 3.01 mV at 2 kHz at full scale (R1), and every one of the 40
+       yield samples settles with outp − outn within −60.6 to +48.2 mV and each
+       output within 39.6 mV of vcm (R4). Held.
    * - S2
-     - The tester reads 1 ms after clearing fast, while srv still carries
-       part of the fast-mode offset.
-     - The tester settles with short set, clears fast and waits 100 ms
-       before reading; the procedure is not built yet (tester_settle_rule on
-       the pending list).
-     - ``make r9`` and ``make powerup``: @S2@
+     - The tester reads 1 ms after clearing fast, while srv still carries part
+       of the fast-mode offset.
+     - The tester settles with short set, clears fast and waits 100 ms before
+       reading; the procedure is not built yet (tester_settle_rule on the
+       pending list).
+     - ``make r9`` and ``make powerup``: with fast-settle, outp − outn stays
+       within 10 mV of its settled value from 1.26 ms after the code step on,
+       through the clearing of fast (R9). At power-up, with the register in
+       reset, the common-mode loop settles within 5 mV in 1.50, 0.43 and 3.30
+       ms, srv within 5 mV of its operating point in 75.1, 90.4 and 68.6 ms and
+       outp − outn within 10 mV in 49.0, 57.0 and 54.4 ms at tt, ss_cold and
+       ff_hot; the settled outp − outn is 0.88, 1.09 and 4.97 mV and amp's
+       common mode 5.3, 5.1 and 4.8 mV from vcm. Each settles inside 100 ms.
 
 4. Corner crossings
 ===================
@@ -168,4 +289,69 @@ resistors' noise in .noise to 4kTR.
 of review/crossings.toml (ss and ff at −40 and 85 C, 1.62 and 1.98 V, res and
 cap high and low, fast and hot at 1.62 V among them), outside CI.
 
-@CROSS@
+Run: ``make crossings`` (schematic, 2026-12-24): ac at codes 0 and 3, and
+slice, cmfb at codes 0 to 3, tbuf_stb, noise and tran0 at each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Range over the twelve crossings
+     - Worst crossing
+   * - gain error (ac)
+     - −0.104 to +0.017 dB
+     - ff, 1.98 V, 85 C, res and cap high
+   * - f_HP
+     - 7.30 to 11.39 Hz
+     - ff, 1.62 V, 85 C, res and cap low
+   * - f_LP
+     - 7.11 to 14.43 kHz, 10 of 24 outside 8 to 12.5 kHz
+     - ss, 1.62 V, −40 C, res and cap low (high); ff, 1.98 V, 85 C, res and cap
+       high (low)
+   * - peaking
+     - 0.028 to 0.093 dB
+     - ff, 1.98 V, 85 C, res and cap high
+   * - THD at 0 dB (tran0)
+     - −77.3 to −58.0 dB
+     - ss, 1.62 V, −40 C, res and cap low
+   * - gain error at full scale (tran0)
+     - −0.079 to +0.048 dB
+     - ss, 1.62 V, 85 C, res and cap high
+   * - noise
+     - 61.3 to 112.5 uVrms
+     - ff, 1.98 V, 85 C, res and cap high
+   * - cm_stability phase margin
+     - 57.9 to 73.9 deg
+     - ss, 1.62 V, −40 C, res and cap low, code 0
+   * - tbuf phase margin
+     - 63.9 to 85.4 deg
+     - ss, 1.62 V, −40 C, res and cap low
+   * - slice g_m
+     - 164.7 to 212.3 nS
+     - ff, 1.98 V, 85 C (low); ss, 1.62 V, −40 C (high)
+   * - slice vdd − tail
+     - 0.269 to 0.877 V
+     - ss, 1.62 V, −40 C, res high, cap low
+
+Every row but lp_edge holds at every crossing. The lowpass edge moves with
+the supply as the slice's g_m does (which falls by 12 to 18 % from 1.62 to
+1.98 V), by a further factor of 1.24 from −40 to 85 C at ff, 1.98 V that the
+slice does not show (not analysed), and with the MIM spread of about ±11 %;
+doc/notes/crossing_lowpass.md gives the factors, and signoff/pending lists
+the case as crossing_lp_edge.
+
+Before GM went from 8/16 to 32/8, the crossing at ss, 1.62 V, 85 C, res and
+cap high read −47.1 dB THD and −0.40 dB of gain at full scale (tran0), with
+−0.28 dB in ac: W's source-well junction was forward-biased by 0.10 to
+0.14 V, and its parasitic bipolar took part of each arm's current
+(doc/notes/source_well_bipolar.md). With 32/8 the same crossing reads
+−63.1 dB and −0.08 dB, and the sign-off configuration keeps it as a fourth
+corner, ss_hot_1v62, at which every row without a corner list of its own is
+judged.
+
+At that corner tran18 reads −53.6 dB THD, hd3 −54.7 dB (−56.1 dB with the
+servo's drift fitted out as in R1), against −63.1 dB for tran0. At code 3
+G1's wells swing an eighth as far as G2's, so G2's own nonlinearity, with
+what is left of the junction's current, is no longer matched by G1's as it
+is at code 0. The row's −46 dB holds there; the −55 dB aim, set for the three
+locked corners, is not met at this fourth one.

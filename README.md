@@ -43,22 +43,50 @@ depends on the code.
 
 The table gives the worst figure of each row of the specification at each
 corner: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, res and cap high) and
-ff_hot (ff, 1.98 V, 85 C, res and cap low). Every figure is from the
-schematic, with estimated wire loads and the logic as kit cells at transistor
-level; no block is drawn yet. The figures come from `signoff sim` runs made on
-2026-12-24 with the netlists of this release, named in the last column
-(`signoff sim signoff/eurygain.toml BENCH --corner tt,ss_cold,ff_hot`, with
-`--at code=0,1,2,3` for ac); the rows of the design-review runs are in
-doc/design_review.rst.
+ff_hot (ff, 1.98 V, 85 C, res and cap low), the three that the specification
+locks, and ss_hot_1v62 (ss, 1.62 V, 85 C, res and cap high), a corner crossing
+that the project's sign-off adds because W's source-well junction comes
+closest to conducting there. Every figure is from the schematic, with
+estimated wire loads and the logic as kit cells at transistor level; no block
+is drawn yet. The figures come from `signoff sim` runs made on 2026-12-24 with
+the netlists of this release, named in the last column (`signoff sim
+signoff/eurygain.toml BENCH --corner tt,ss_cold,ff_hot`, with `--at
+code=0,1,2,3` for ac and cmfb, and the same benches at ss_hot_1v62); the rows
+of the design-review runs are in doc/design_review.rst.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status | Run |
-|---|---|---|---|---|---|---|
-@RESULTS@
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot_1v62 | Status | Run |
+|---|---|---|---|---|---|---|---|
+| gain | ±0.6 dB, codes 0 to 3 | −0.046 dB | −0.045 dB | −0.067 dB | −0.092 dB | met | ac |
+| thd_0db | ≤ −46 dB | −67.4 dB | −60.8 dB | −70.1 dB | −63.1 dB | met | tran0 (`make r1`) |
+| thd_18db | ≤ −46 dB | −57.4 dB | −57.0 dB | −56.2 dB | −53.6 dB | met | tran18 (`make r1`) |
+| hp_edge | ≤ 25 Hz | 9.71 Hz | 7.58 Hz | 11.11 Hz | 9.12 Hz | met | ac |
+| lp_edge | 8 to 12.5 kHz | 10.79 kHz | 11.40 kHz | 8.86 kHz | 10.63 kHz | met; missed at crossings, pending | ac |
+| noise | ≤ 120 uVrms, code 3 | 85.0 uVrms | 62.9 uVrms | 109.3 uVrms | 86.9 uVrms | met | noise |
+| supply_current | ≤ 6 uA at tt | 5.09 uA | (4.00 uA) | (4.80 uA) | | met | idd |
+| function_tt, function | ±0.6 dB, code 3 | −0.061 dB | −0.078 dB | −0.070 dB | −0.123 dB | met | tran18 (`make r1`) |
+| peaking | ≤ 1 dB | 0.037 dB | 0.042 dB | 0.066 dB | 0.039 dB | met | ac |
+| cm_stability | ≥ 50 deg, codes 0 to 3 | 67.5 deg | 64.7 deg | 65.0 deg | 68.4 deg | met | cmfb (`make cmfb`) |
+| yield | ≥ 95 % at ss_cold, 40 samples | | 40 of 40 | | | met | yield (`make r4`) |
+| tbuf_gain | ±0.1 dB | −0.0070 dB | −0.0077 dB | −0.0095 dB | −0.0078 dB | met | tbuf |
+| tbuf_pm | ≥ 50 deg | 74.3 deg | 79.1 deg | 69.2 deg | 77.5 deg | met | tbuf_stb (`make r8`) |
+| logic_bench | 0 failed checks | 0 | | | | met | logic |
+| tester_agree | verdicts agree | | | | | not built, pending | |
+| model_noise | ±1.5 dB against .noise | | | | | not built, pending | |
+| model_dr | ≥ 58 dB (stretch) | | | | | not built, pending | |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | | | | | not built, pending | |
+
+Figures in brackets are outside the row's corners and given for scale. Each
+gain, edge, peaking and margin figure is the worst of codes 0 to 3.
 
 Beside the limits, the design aims at margin that survives layout: THD at most
 −55 dB, noise at most 100 uVrms at tt and ff_hot, supply current at most
 5.2 uA, f_HP at most 20 Hz, and a gain-error σ of at most 0.15 dB a code at
-ss_cold. @AIMS@
+ss_cold. THD at the three locked corners (worst −56.2 dB,
+tran18 at ff_hot), f_HP (worst 11.11 Hz, ff_hot), supply current (5.09 uA at
+tt), a yield of 40 of 40 and the gain-error σ (0.143, 0.131, 0.132 and
+0.131 dB at codes 0 to 3, ss_cold) meet their aims. Noise at ff_hot
+(109.3 uVrms against 100) misses its aim and stands in signoff/pending with its
+analysis. At ss_hot_1v62, outside the aims' corners, tran18 reads −53.6 dB.
 
 The rows that are missed or not built yet stand in signoff/pending with their
 figures and reasons. The design review's findings and the runs that cover them
