@@ -76,11 +76,12 @@ differential channel's figures; R12 to R15 were found on revision 2.
      - GM and its copies 32/8 (256 um²), resistors 28 um², cm_sense's two arm
        pairs into one mirror, the servo at 4 nA with four times its device
        area.
-     - ``make r4`` (yield, 40 samples, ss_cold): 40 of 40 pass. Gain-error σ
-       0.143, 0.131, 0.132 and 0.131 dB at codes 0 to 3, within the 0.15 dB
-       aim; gain error from −0.344 to +0.296 dB over all codes; settled outp −
-       outn σ 19.4 mV (−60.6 to +48.2 mV), output common mode from vcm σ 15.8
-       mV (−23.8 to +39.6 mV). Held.
+     - ``make r4`` (yield, 40 samples, ss_cold): 40 of 40 pass. Gain-error mean
+       and σ −0.010 and 0.143, −0.014 and 0.131, −0.023 and 0.132, −0.049 and
+       0.131 dB at codes 0 to 3 (means from the run's 40 sample logs), σ within
+       the 0.15 dB aim; gain error from −0.344 to +0.296 dB over all codes;
+       settled outp − outn σ 19.4 mV (−60.6 to +48.2 mV), output common mode
+       from vcm σ 15.8 mV (−23.8 to +39.6 mV). Held.
    * - R5
      - Lowpass edge at the corners and at the crossings of process, supply,
        temperature, res and MIM.
