@@ -45,8 +45,6 @@ def simulate(tmp_path, deck, cell, standin, params=None, overrides=None, edit=No
 
     params go ahead of the deck, overrides after it, where a later .param wins.
     """
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
     for source in (BENCHES / deck, BENCHES / "board.spice"):
         assert source.is_file(), f"{source} is missing"
 

@@ -35,8 +35,6 @@ def simulate(tmp_path, deck, cells, params=None, overrides=None, temp=27, edit=N
     params go ahead of the deck, overrides after it, where a later .param
     wins. edit, if given, changes the stand-in text of every cell.
     """
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
     sources = [BENCHES / deck] + ([BENCHES / "board.spice"] if "eurygain.spice" in cells else [])
     for source in sources:
         assert source.is_file(), f"{source} is missing"

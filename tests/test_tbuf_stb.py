@@ -31,8 +31,6 @@ def simulate(tmp_path, loop, bench=None, standin="standin_tbuf_loop.spice", edit
     Stand-in parameters go ahead of the deck, bench parameters after it, where
     a later .param wins over the deck's own.
     """
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
     assert (BENCHES / deck).is_file(), f"{deck} is missing"
 
     benches = tmp_path / "benches"
