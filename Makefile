@@ -75,7 +75,7 @@ r8: logic pace
 	$(SIM) tbuf_stb --corner $(REVIEW_CORNERS) -j $(JOBS) --out $(REVIEW)/r8
 
 # Samples 1 to 4 of the yield draw; sample 4 has the largest settled
-# outp - outn of r4's 40 (-60.5 mV).
+# outp - outn of r4's 40 (-60.6 mV).
 r9: logic pace
 	$(SIM) codestep --corner ss_cold --samples 4 --at fastsettle=0,1 -j $(JOBS) --out $(REVIEW)/r9
 

@@ -20,8 +20,8 @@ xra   tail  sa   vss         sky130_fd_pr__res_high_po   w=0.35 l=1000          
 xrb   tail  sb   vss         sky130_fd_pr__res_high_po   w=0.35 l=1000                                       $ matched to xra
 xwa   cma   cma  sa  sense_p sky130_fd_pr__pfet_01v8_lvt l=2  w=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58    $ the slice's W, own n-well
 xwb   cma   cma  sb  sense_n sky130_fd_pr__pfet_01v8_lvt l=2  w=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58    $ the slice's W, own n-well
-xda1  cma   cma  vss  vss    sky130_fd_pr__nfet_01v8_lvt l=16 w=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ GM finger, gate degeneration
-xda2  cma   cma  vss  vss    sky130_fd_pr__nfet_01v8_lvt l=16 w=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ GM finger
+xda1  cma   cma  vss  vss    sky130_fd_pr__nfet_01v8_lvt l=16 w=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ diode finger 8/16, gate degeneration; the lvt W here stays reverse-biased
+xda2  cma   cma  vss  vss    sky130_fd_pr__nfet_01v8_lvt l=16 w=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ diode finger
 
 * ---------------------------------------------------------------- reference arms on vcm
 * Their gates share the sense diode, and their drains meet its mirror at
@@ -30,8 +30,8 @@ xrc   tail  sc   vss         sky130_fd_pr__res_high_po   w=0.35 l=1000          
 xrd   tail  sd   vss         sky130_fd_pr__res_high_po   w=0.35 l=1000                                       $ matched to xra
 xwc   cmi   cma  sc   vcm    sky130_fd_pr__pfet_01v8_lvt l=2  w=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58    $ matched to xwa
 xwd   cmi   cma  sd   vcm    sky130_fd_pr__pfet_01v8_lvt l=2  w=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58    $ matched to xwb
-xmi1  cmi   cma  vss  vss    sky130_fd_pr__nfet_01v8_lvt l=16 w=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ GM finger, mirror of xda1
-xmi2  cmi   cma  vss  vss    sky130_fd_pr__nfet_01v8_lvt l=16 w=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ GM finger, mirror of xda2
+xmi1  cmi   cma  vss  vss    sky130_fd_pr__nfet_01v8_lvt l=16 w=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ diode finger, mirror of xda1
+xmi2  cmi   cma  vss  vss    sky130_fd_pr__nfet_01v8_lvt l=16 w=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ diode finger, mirror of xda2
 
 * ---------------------------------------------------------------- compensation
 * cmi rises with the common mode and settles only where the two arm pairs

@@ -10,7 +10,7 @@ The well-input device W has its source above its well. With GM at 8/16 the slice
 
 ## 3. Fix
 
-W's source sits a gate-source voltage above GM's gate, so a GM with a larger W/L lowers both. GM and every device that copies it (bump fingers, output mirrors, and the replicas that set vcn and vcp in bias) went from 8/16 to 32/8, W/L 4 with 256 um² of gate. Three shapes were run on scratch copies at the crossing (tran0) and at ss_cold (yield, 40 samples, gain-error σ at codes 0 to 3):
+W's source sits a gate-source voltage above GM's gate, so a GM with a larger W/L lowers both. GM and every device that copies it (bump fingers, output mirrors, and the replicas that set vcn and vcp in bias) went from 8/16 to 32/8, W/L 4 with 256 um² of gate. Three shapes were run on scratch copies of the schematic at the crossing (tran0) and at ss_cold (yield, 40 samples, gain-error σ at codes 0 to 3):
 
 | GM | THD at the crossing | gain error there | σ at ss_cold, codes 0 to 3 |
 |---|---|---|---|
