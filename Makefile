@@ -12,9 +12,9 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 
 export TMPDIR := /tmp
 
-.PHONY: all logic pace test tran18 signoff pending clean
+.PHONY: all logic layout pace test tran18 signoff pending clean
 
-all: logic pace
+all: logic layout pace
 
 # ---------------------------------------------------------------- logic
 logic: build/logic/eurygain_ctrl.spice
@@ -23,6 +23,23 @@ build/logic/eurygain_ctrl.spice: rtl/eurygain_ctrl.sv scripts/synth_ctrl.tcl scr
 	mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -c scripts/synth_ctrl.tcl
 	$(PYTHON) scripts/ctrl_ports.py build/logic/eurygain_ctrl.json $(KIT_CELLS) $@
+
+# ---------------------------------------------------------------- layout
+# Magic draws gm_core from the kit's device generators; the picture is
+# committed, the GDS stays in build/.
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/gm_core.gds
+
+build/layout/gm_core.gds: layout/gm_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/gm_core.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log >&2; exit 1; }
+	test -s $@ || { tail -20 build/layout/magic.log >&2; echo "layout: no GDS written" >&2; exit 1; }
+
+doc/gm_core_layout.png: build/layout/gm_core.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@
 
 # ---------------------------------------------------------------- register frames and time-step pacing
 # One file a bench in benches/frames.toml; pace is the name the other rules use.
@@ -42,10 +59,10 @@ build/frames/%.spice: benches/frames.toml scripts/frames.py
 test: logic pace
 	$(PYTHON) -m pytest -q tests
 
-tran18: logic pace
+tran18: logic layout pace
 	$(SIM) tran18 --corner tt
 
-signoff: logic pace
+signoff: logic layout pace
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
@@ -62,24 +79,24 @@ REVIEW_CORNERS := tt,ss_cold,ff_hot
 
 review: r1 r2 r4 r8 r9 r11 r12 r14 powerup slice
 
-r1: logic pace
+r1: logic layout pace
 	$(SIM) tran0 tran18 --corner $(REVIEW_CORNERS) -j $(JOBS) --out $(REVIEW)/r1
 
-r2: logic pace
+r2: logic layout pace
 	$(SIM) headroom --corner ss_cold --at code=0,3 -j $(JOBS) --out $(REVIEW)/r2
 
-r4: logic pace
+r4: logic layout pace
 	$(SIM) yield --corner ss_cold --samples 40 -j $(JOBS) --out $(REVIEW)/r4
 
-r8: logic pace
+r8: logic layout pace
 	$(SIM) tbuf_stb --corner $(REVIEW_CORNERS) -j $(JOBS) --out $(REVIEW)/r8
 
 # Samples 1 to 4 of the yield draw; sample 4 has the largest settled
 # outp - outn of r4's 40 (-60.6 mV).
-r9: logic pace
+r9: logic layout pace
 	$(SIM) codestep --corner ss_cold --samples 4 --at fastsettle=0,1 -j $(JOBS) --out $(REVIEW)/r9
 
-r11: logic pace
+r11: logic layout pace
 	$(SIM) branches --corner tt --out $(REVIEW)/r11
 
 # r12's transient figures (the 2 kHz ripple of amp's common mode beside hd2
@@ -90,13 +107,13 @@ r12: r1 cmfb
 r14: cmfb
 
 .PHONY: cmfb
-cmfb: logic pace
+cmfb: logic layout pace
 	$(SIM) cmfb --corner $(REVIEW_CORNERS) --at code=0,1,2,3 -j $(JOBS) --out $(REVIEW)/cmfb
 
-powerup: logic pace
+powerup: logic layout pace
 	$(SIM) powerup --corner $(REVIEW_CORNERS) -j $(JOBS) --out $(REVIEW)/powerup
 
-slice: logic pace
+slice: logic layout pace
 	$(SIM) slice --corner $(REVIEW_CORNERS) -j $(JOBS) --out $(REVIEW)/slice
 
 # ---------------------------------------------------------------- corner crossings
@@ -106,7 +123,7 @@ CROSSINGS         = $(shell $(PYTHON) -c 'import tomllib; print(",".join(c["name
 CROSS_SIM        := $(SIGNOFF) sim $(CROSSINGS_CONFIG)
 
 # Both runs go on when the first misses a row; the target fails if either did.
-crossings: logic pace
+crossings: logic layout pace
 	@test -n "$(CROSSINGS)" || { echo "crossings: no corner read from $(CROSSINGS_CONFIG)" >&2; exit 1; }
 	status=0; \
 	$(CROSS_SIM) ac --corner $(CROSSINGS) --at code=0,3 -j $(JOBS) --out $(REVIEW)/crossings_ac || status=1; \

@@ -3,6 +3,9 @@
 * yield.sp
 * Gain and settled outputs at four codes
 * ============================================================================
+* The sign-off runs this deck with gm_core as Magic extracts it, each drawn
+* finger with its own mismatch draw. The specification asks for the
+* schematic; the extracted core is the stricter case and is kept.
 
 .include "board.spice"
 

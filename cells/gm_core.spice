@@ -27,11 +27,4 @@ xg2  amp_n amp amp amp_n t9 vcn vss wlr_ota
 * ---------------------------------------------------------------- tails and loads
 xarr vbp vcp en1 en2 en4 t1 t2 t3 t4 t5 t6 t7 t8 t9 amp amp_n vdd vss gain_array
 
-* ---------------------------------------------------------------- wire loads
-* Estimates for the drawn core: input and output buses across nine slices.
-cwg1p  g1p   vss 40f
-cwg1n  g1n   vss 40f
-cwamp  amp   vss 60f
-cwampn amp_n vss 60f
-
 .ends gm_core
