@@ -30,8 +30,8 @@ xg3n  amp_n outn itail3n vcn vcp vdd vss follower
 * the lowpass edge between the slow and fast corners. cm_sense's Miller
 * capacitors load amp and amp_n by 1 pF each in differential mode, so C_A
 * only tops them up.
-xcap  amp   vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13                         $ C_A, 0.34 pF
-xcan  amp_n vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13                         $ C_A
+xcap  amp   vss sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5                     $ C_A, 0.22 pF; the drawn core adds about 0.2 pF
+xcan  amp_n vss sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5                     $ C_A
 xcfp  outp  vss sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5                        $ C_F, about 2.5 pF, with the 1 pF pin load
 xcfn  outn  vss sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5                        $ C_F
 

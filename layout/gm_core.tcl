@@ -255,6 +255,7 @@ proc gain_array {} {
         {t7  t3  l7n t1  t8  l9n t6  l3n l8p}
     }
     set gate_of {1 vbp 2 g1 3 g2 4 g2 5 g4 6 g4 7 g4 8 g4 9 vbp}
+    set cascode_of {vbp vcp g1 c1 g2 c2 g4 c4}
 
     # ------------------------------------------------------------ vertical lines
     # Three metal3 lines per finger column, clear of every riser.
@@ -275,26 +276,32 @@ proc gain_array {} {
 
     # ------------------------------------------------------------ switch plan
     # Group origins sit 1.8 um off the line grid, so enable lines fall between.
+    # A group's cascode line rises between two finger columns.
     set switch_x     [dict get $lines vdd]
-    set switch_pitch 10.8
+    set switch_pitch 21.6
     set switch_devices {
         {0.0   pswitch  xi@p  vdd  en@  b@ }
         {3.5   pswitch  xs@   vbp  b@   g@ }
         {7.0   pswitch  xp@   g@   en@  vdd}
+        {10.8  pswitch  xsc@  vcp  b@   c@ }
+        {14.3  pswitch  xpc@  c@   en@  vdd}
         {1.75  nswitch  xi@n  vss  en@  b@ }
         {5.25  nswitch  xn@   vbp  en@  g@ }
+        {12.55 nswitch  xnc@  vcp  en@  c@ }
     }
     set groups {1 2 4}
     foreach group $groups {
         set x0 [expr {$switch_x + [lsearch $groups $group] * $switch_pitch}]
         dict set lines en$group [expr {$x0 + 9.0}]
+        dict set lines c$group  [expr {$x0 + 17.5}]
     }
     dict set lines vss [expr {$switch_x - 5.0}]
 
     # ------------------------------------------------------------ vertical stack
     set nfet_y    3.05
     set switch_y  [expr {$nfet_y + 1.3}]
-    set pfet_y    [expr {$switch_y + 7 * $track + 1.7}]
+    set levels    {vss {en1 en2 en4} {b1 b2 b4} vbp vcp g1 g2 g4 {c1 c2 c4} vdd}
+    set pfet_y    [expr {$switch_y + ([llength $levels] - 1) * $track + 1.7}]
     set rows      [concat [list {}] [lreverse $plan] [list {}]]
     set row_nets  {}
     set tallest   0
@@ -337,12 +344,12 @@ proc gain_array {} {
         dict set track_y land,$net $land_y
     }
     set base [expr {$cascode_y + 2.2}]
-    foreach net {amp vcp amp_n} {
+    foreach net {amp vcp c1 c2 c4 amp_n} {
         dict set track_y cascode,$net $base
         set base [expr {$base + $track}]
     }
     set base $switch_y
-    foreach nets {vss {en1 en2 en4} {b1 b2 b4} vbp g1 g2 g4 vdd} {
+    foreach nets $levels {
         foreach net $nets {
             dict set track_y switch,$net $base
         }
@@ -415,7 +422,8 @@ proc gain_array {} {
         apply $place $cascode xc[string range $net 1 end] $x $cascode_y
         lappend hooks [list land    $net    [expr {$x - 1.32}] $cascode_y 0.19]
         lappend hooks [list cascode $output [expr {$x + 1.32}] $cascode_y 0.19]
-        lappend hooks [list cascode vcp     $x [expr {$cascode_y + 1.205}] 0.19]
+        set gate [dict get $cascode_of [dict get $gate_of [string index $net 1]]]
+        lappend hooks [list cascode $gate   $x [expr {$cascode_y + 1.205}] 0.19]
     }
 
     # ------------------------------------------------------------ gate switches
@@ -445,7 +453,7 @@ proc gain_array {} {
 
     # p-tap under the nFETs
     set x0 [expr {$switch_x - 2.5}]
-    set x1 [expr {$switch_x + 2 * $switch_pitch + 8.0}]
+    set x1 [expr {$switch_x + 2 * $switch_pitch + 16.0}]
     lappend shapes [list psubdiff $x0 [expr {$nfet_y - 1.45}] $x1 [expr {$nfet_y - 0.95}]]
     lappend shapes [list locali [expr {$x0 + 0.1}] [expr {$nfet_y - 1.37}] [expr {$x1 - 0.1}] [expr {$nfet_y - 1.03}]]
     lappend shapes [list psc [expr {$x0 + 0.2}] [expr {$nfet_y - 1.285}] [expr {$x1 - 0.2}] [expr {$nfet_y - 1.115}]]
@@ -588,14 +596,14 @@ proc row {} {
 }
 
 # ---------------------------------------------------------------- array placement
-# gain_array (238 x 112.95 um) sits centred below the row. Its top pads
+# gain_array (238 x 113.95 um) sits centred below the row. Its top pads
 # are met3 at the x below, 1.2 um wide, on its top edge.
 
 set array_x   241.0
-set array_y   -138.95
-set array_top [expr {$array_y + 112.95}]
+set array_y   -139.95
+set array_top [expr {$array_y + 113.95}]
 set pads {t1 11.0 t2 32.6 t3 54.2 t4 75.8 t5 140.6 t6 162.2 t7 183.8 t8 205.4 t9 227.0 amp 229.4 amp_n 231.8}
-set lower_pins {vss 85.2 vdd 90.2 vbp 97.4 en1 99.2 en2 110.0 en4 120.8 vcp 126.2}
+set lower_pins {vss 85.2 vdd 90.2 vbp 97.4 en1 99.2 en2 120.8 en4 142.4 vcp 126.2}
 
 # ---------------------------------------------------------------- channel
 # One metal4 track a net between the row and the array; metal3 drops from

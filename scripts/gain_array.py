@@ -28,6 +28,9 @@ SLICES = [
 ]
 GROUPS = [("1", "en1"), ("2", "en2"), ("4", "en4")]
 
+# Each gate line has its cascode line: vbp with vcp, g1 with c1 and so on.
+CASCODE_GATE = {"vbp": "vcp", "g1": "c1", "g2": "c2", "g4": "c4"}
+
 
 def netlist():
     ports = " ".join(["vbp", "vcp", "en1", "en2", "en4"] + [tail for tail, _, _ in SLICES] + ["amp", "amp_n", "vdd", "vss"])
@@ -51,16 +54,22 @@ def netlist():
             lines.append(f"xu{index}{finger}  {tail:<5} {gate:<4} vdd   vdd {FINGER}  $ {note}")
     lines += ["", "* ---------------------------------------------------------------- load fingers and cascodes",
               "* Cascodes hold the loads' output resistance far above 1/g_m of G2,",
-              "* because nine uncascoded loads on amp cost about 0.7 dB of gain."]
+              "* because nine uncascoded loads on amp cost about 0.7 dB of gain.",
+              "* A switched-off group's cascodes are cut off too: left on vcp, the",
+              "* node between an off load and its cascode floats, and its charge,",
+              "* taken and given back through a cascode that conducts only near the",
+              "* peaks of amp, bent the output (-57.5 dB THD at ff_hot, code 0, with",
+              "* the core extracted, against -70.1 dB with these cascodes off)."]
     for index, (tail, gate, _) in enumerate(SLICES, 1):
         for side, node in (("p", "amp"), ("n", "amp_n")):
             lines.append(f"xl{index}{side}  l{index}{side:<3} {gate:<4} vdd   vdd {FINGER}  $ a third of {tail}")
-            lines.append(f"xc{index}{side}  {node:<5} vcp  l{index}{side:<3} vdd {CASCODE}  $ load cascode")
+            lines.append(f"xc{index}{side}  {node:<5} {CASCODE_GATE[gate]:<4} l{index}{side:<3} vdd {CASCODE}  $ load cascode")
     lines += ["", "* ---------------------------------------------------------------- dummies"]
     for name in ("xd1", "xd2", "xd3", "xd4"):
         lines.append(f"{name}   vdd   vdd  vdd   vdd {FINGER}  $ array end")
     lines += ["", "* ---------------------------------------------------------------- gate switches",
               "* Transmission gates, because at ss, 1.62 V, -40 C vbp sits near 0.7 V",
+              "* (vcp, one per group for the cascode lines, is passed the same way),",
               "* where a lone pFET does not conduct. Pull-ups hold an off line at vdd."]
     for group, enable in GROUPS:
         lines += [
@@ -69,6 +78,9 @@ def netlist():
             f"xs{group}   g{group}    b{group}   vbp   vdd {SWITCH_P}  $ pass, on when {enable} is high",
             f"xn{group}   g{group}    {enable}  vbp   vss {SWITCH_N}  $ pass, nFET half for vbp near 0.7 V",
             f"xp{group}   g{group}    {enable}  vdd   vdd {SWITCH_P}  $ pull-up, on when {enable} is low",
+            f"xsc{group}  c{group}    b{group}   vcp   vdd {SWITCH_P}  $ cascode pass, on when {enable} is high",
+            f"xnc{group}  c{group}    {enable}  vcp   vss {SWITCH_N}  $ cascode pass, nFET half",
+            f"xpc{group}  c{group}    {enable}  vdd   vdd {SWITCH_P}  $ cascode pull-up, cuts the off group's cascodes",
         ]
     lines += ["", ".ends gain_array", ""]
     return "\n".join(lines)
