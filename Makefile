@@ -72,7 +72,7 @@ pending:
 # Each target prints its figures; the results are recorded in doc/design_review.rst.
 # Every run writes its own folder under build/review, because signoff sim
 # empties its folder first and r1 and r12 share benches.
-.PHONY: review r1 r2 r4 r8 r9 r11 r12 r14 powerup slice crossings
+.PHONY: review r1 r2 r4 r8 r9 r11 r12 r14 powerup slice crossings schematic
 
 REVIEW         := build/review
 REVIEW_CORNERS := tt,ss_cold,ff_hot
@@ -115,6 +115,17 @@ powerup: logic layout pace
 
 slice: logic layout pace
 	$(SIM) slice --corner $(REVIEW_CORNERS) -j $(JOBS) --out $(REVIEW)/slice
+
+# The rows that extraction moves, with gm_core from its schematic, beside the
+# sign-off run's extracted figures (doc/design_review.rst, Section 5).
+SCHEMATIC_CORNERS := tt,ss_cold,ff_hot,ss_hot_1v62
+
+schematic: logic pace
+	status=0; \
+	$(SIM) ac --schematic --corner $(SCHEMATIC_CORNERS) --at code=0,1,2,3 -j $(JOBS) --out $(REVIEW)/schematic_ac || status=1; \
+	$(SIM) tran0 tran18 noise --schematic --corner $(SCHEMATIC_CORNERS) -j $(JOBS) --out $(REVIEW)/schematic || status=1; \
+	$(SIM) cmfb --schematic --corner $(SCHEMATIC_CORNERS) --at code=0,1,2,3 -j $(JOBS) --out $(REVIEW)/schematic_cmfb || status=1; \
+	exit $$status
 
 # ---------------------------------------------------------------- corner crossings
 # Every corner of review/crossings.toml, read from the file.

@@ -28,8 +28,9 @@ xg3n  amp_n outn itail3n vcn vcp vdd vss follower
 * ---------------------------------------------------------------- capacitors
 * C_A and C_F with G2's and G3's g_m put two poles near 15 kHz, and centre
 * the lowpass edge between the slow and fast corners. cm_sense's Miller
-* capacitors load amp and amp_n by 1 pF each in differential mode, so C_A
-* only tops them up.
+* capacitors load amp and amp_n by 1 pF each in differential mode and the
+* drawn core's wiring by about 0.2 pF, so C_A only tops them up; it is sized
+* with gm_core extracted.
 xcap  amp   vss sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5                     $ C_A, 0.22 pF; the drawn core adds about 0.2 pF
 xcan  amp_n vss sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5                     $ C_A
 xcfp  outp  vss sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5                        $ C_F, about 2.5 pF, with the 1 pF pin load

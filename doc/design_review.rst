@@ -7,11 +7,16 @@ eurygain design review: findings
 
 The plan and its second revision were reviewed by reading and calculation
 before design work. The table gives each finding, its severity, the fix or the
-reason for none, and the run that covers it. Every figure is from the
-schematic (no block is drawn yet), from the ``signoff sim`` runs that the make
-targets in the last column start, made on 2026-12-24 with the netlists of this
-release. R1 to R11 were found on the first plan and are kept with the
-differential channel's figures; R12 to R15 were found on revision 2.
+reason for none, and the run that covers it. Every figure in this table and in
+Sections 2 to 4 is from the schematic, from the ``signoff sim`` runs that the
+make targets in the last column start, made on 2026-12-24 before gm_core was
+drawn, with the netlists of the release before this one: gain_array's
+cascodes then stayed on vcp in every group and C_A was 13 by 13 um. The same
+targets now simulate gm_core as extracted from its layout and were not run
+again for this table; Section 5 gives every channel row with the core
+extracted and from this release's schematic. R1 to R11 were found on the
+first plan and are kept with the differential channel's figures; R12 to R15
+were found on revision 2.
 
 .. list-table::
    :header-rows: 1
@@ -356,3 +361,112 @@ G1's wells swing an eighth as far as G2's, so G2's own nonlinearity, with
 what is left of the junction's current, is no longer matched by G1's as it
 is at code 0. The row's −46 dB holds there; the −55 dB aim, set for the three
 locked corners, is not met at this fourth one.
+
+5. The extracted core
+=====================
+
+gm_core is drawn by layout/gm_core.tcl (README, Section 4) and extracted by
+``signoff`` with Magic, wiring capacitance only. The table sets each channel
+row with the core extracted (``signoff run signoff/eurygain.toml``, the
+sign-off run of this release, 2026-12-24) beside the same benches with gm_core
+from its schematic (``make schematic``, the same day and netlists). Each figure
+is the worst of codes 0 to 3 where the row has codes; tt, ss_cold, ff_hot and
+ss_hot_1v62 in that order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 24 24 24
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extracted core
+     - Shift against the margin
+   * - gain (ac)
+     - ±0.6 dB
+     - −0.044, −0.043, −0.069, −0.090 dB
+     - −0.047, −0.046, −0.073, −0.081 dB
+     - at most 0.004 dB of 0.53 dB or more
+   * - thd_0db (tran0)
+     - ≤ −46 dB
+     - −68.8, −60.7, −71.6, −62.6 dB
+     - −68.8, −60.4, −71.7, −68.0 dB
+     - 0.3 dB of 14.7 at ss_cold; 5.4 dB better at ss_hot_1v62
+   * - thd_18db (tran18)
+     - ≤ −46 dB
+     - −57.4, −56.9, −56.2, −53.6 dB
+     - −57.4, −57.1, −56.2, −54.5 dB
+     - under 0.9 dB of 7.6 or more
+   * - hp_edge (ac)
+     - ≤ 25 Hz
+     - 9.72, 7.59, 11.12, 9.13 Hz
+     - 9.77, 7.62, 11.15, 9.18 Hz
+     - 0.05 Hz of 13.9
+   * - lp_edge (ac)
+     - 8 to 12.5 kHz
+     - 11.31, 11.97, 9.33, 11.13 kHz (least, or greatest at ss_cold)
+     - 10.72, 11.37, 8.81, 10.60 kHz
+     - 0.52 kHz of 1.33 at ff_hot (39 %): by design, see below
+   * - noise
+     - ≤ 120 uVrms
+     - 84.9, 62.8, 109.0, 86.7 uVrms
+     - 85.5, 63.2, 109.7, 87.3 uVrms
+     - 0.7 uVrms of 11.0 at ff_hot
+   * - function (tran18)
+     - ±0.6 dB
+     - −0.059, −0.076, −0.072, −0.121 dB
+     - −0.061, −0.078, −0.075, −0.107 dB
+     - at most 0.003 dB
+   * - peaking (ac)
+     - ≤ 1 dB
+     - 0.034, 0.040, 0.061, 0.036 dB
+     - 0.037, 0.042, 0.066, 0.038 dB
+     - 0.005 dB
+   * - cm_stability (cmfb)
+     - ≥ 50 deg
+     - 68.9, 66.3, 66.6, 69.8 deg
+     - 67.6, 65.0, 65.0, 68.7 deg
+     - 1.6 deg of 16.6 at ff_hot
+   * - supply_current, tbuf_gain, tbuf_pm, yield
+     - as README
+     - (not run on this release's schematic)
+     - 5.09 uA; −0.0095 dB worst; 69.2 deg worst; 40 of 40
+     - yield: other draws, see below
+
+Rows that moved by more than a third of their margin:
+
+- lp_edge. The core's wiring puts about 0.2 pF on amp and amp_n, so C_A was
+  cut from 13 by 13 um to 10.5 by 10.5 um to centre the edge with the core
+  extracted (8.81 to 11.37 kHz, against 8.86 to 11.40 kHz on the schematic of
+  the release before). On this release's schematic, which lacks that wiring,
+  the edge sits about 5 % higher. doc/notes/extracted_amp_load.md gives the
+  cause and the runs.
+- thd_0db. The first drawing lost 12.6 dB at ff_hot (−57.5 dB against
+  −70.1 dB): the node between an off load finger and its cascode floated and
+  was charged from amp near its peaks. Off groups now cut their cascodes off,
+  and the row holds within 0.3 dB of the schematic at the three locked corners;
+  doc/notes/floating_cascode_node.md gives the bisection of the extracted
+  netlist and the fix. At ss_hot_1v62 the extracted core reads 5.4 dB better
+  than the schematic (hd3 −68.3 against −62.7 dB). The drawn W device is two
+  fingers of 10 um with a shared source, 2.9 um² of source diffusion against
+  5.8 um² in the schematic's one finger, and at this corner the source-well
+  junction's current was what limited THD (doc/notes/source_well_bipolar.md);
+  the smaller junction is the likely cause, not checked by a run of its own.
+
+At the twelve corner crossings (``signoff sim review/crossings.toml ac
+--at code=0,3``, the first half of ``make crossings``, which now simulates the
+extracted core; 2026-12-24) the lowpass edge spans 7.13 to 14.27 kHz and 10 of
+24 figures fall outside 8 to 12.5 kHz, as on the schematic of Section 4
+(7.11 to 14.43 kHz); the gain error spans −0.110 to +0.017 dB, f_HP 7.34 to
+11.43 Hz and peaking 0.028 to 0.093 dB. The rest of ``make crossings`` was not
+run on the extracted core.
+
+The yield row's 40 samples on the extracted core are not the same draws as on
+the schematic: the extracted netlist has other device instances (each GM as a
+two-finger 16/8 device, each arm's resistor as four 20 um segments, W as two
+fingers), so the mismatch draws land elsewhere. With the core extracted, 40 of
+40 pass at ss_cold; the gain-error σ is 0.128, 0.109, 0.101 and 0.102 dB at
+codes 0 to 3 (means −0.009, −0.015, −0.028 and −0.053 dB), gain error from
+−0.292 to +0.263 dB over all codes, and the settled outp − outn lies within
+−34.4 to +36.6 mV (σ 18.1 mV), from the sign-off run's 40 sample logs.
+

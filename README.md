@@ -14,7 +14,9 @@ and amp_n at vcm, the follower-integrators G3p and G3n form the lowpass, and a
 nanoamp slice, G4, integrates outp − outn on C_S as the DC servo, which G5 turns
 back into a differential correction current. A switched Miller buffer copies
 outp, outn or vcm onto the analog test bus, and a serial test register sets
-input short, bus source, gain override and servo fast-settle.
+input short, bus source, gain override and servo fast-settle. The core,
+gm_core (G1, G2 and their tail and load array), is drawn from the kit's device
+generators and every row is signed off with it extracted.
 
 ## 1. Block diagram
 
@@ -22,12 +24,12 @@ input short, bus source, gain override and servo fast-settle.
                                                       ┌─► G3p ─► outp (C_F 2.5 pF + 1 pF pin) ──┐
  inp ─┐                                               │                                          ├─► G4 (wlr_servo, 4 nA)
       ├─ in_switch ─► G1 (8 slices) ─► amp, amp_n ────┤                                          │      │
- inn ─┘  (short: vcm)   ▲  (C_A 0.34 pF each,         └─► G3n ─► outn (C_F 2.5 pF + 1 pF pin) ──┘      ▼
+ inn ─┘  (short: vcm)   ▲  (C_A 0.22 pF each + core,  └─► G3n ─► outn (C_F 2.5 pF + 1 pF pin) ──┘      ▼
                         │   cm_sense's 1 pF Miller)                                          srv (C_S 16 pF)
                         │  G2 (1 slice, wells on amp_n and amp, unity feedback)                       │
                         │  cm_sense (wells on amp, amp_n, vcm) ─► common-mode trim into amp, amp_n    │
                         │  G5 (1 slice, wells on srv and vcm) ─► amp_n, amp  ◄───────────────────────┘
-           gain_array: 9 tail units of 3 fingers, 18 load fingers; groups 1, 1, 2, 4 for G1, G2's always on
+           gain_array: 9 tail units of 3 fingers, 18 cascoded load fingers; groups 1, 1, 2, 4 for G1, G2's always on
  ibias ─► bias ─► vbp, vcn, vcp, G3p and G3n tails, G4 tail (× 32 when fast), G5 tail and loads, buffer bias
  outp, outn, vcm ─► tbuf (one-hot mux and Miller buffer) ─► atb
  rst_n, sclk, csn, sdi, gain0, gain1 ─► eurygain_ctrl ─► short, bus selects, buf_en, fast, en1, en2, en4, sdo
@@ -46,47 +48,53 @@ corner: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, res and cap high) and
 ff_hot (ff, 1.98 V, 85 C, res and cap low), the three that the specification
 locks, and ss_hot_1v62 (ss, 1.62 V, 85 C, res and cap high), a corner crossing
 that the project's sign-off adds because W's source-well junction comes
-closest to conducting there. Every figure is from the schematic, with
-estimated wire loads and the logic as kit cells at transistor level; no block
-is drawn yet. The figures come from `signoff sim` runs made on 2026-12-24 with
-the netlists of this release, named in the last column (`signoff sim
-signoff/eurygain.toml BENCH --corner tt,ss_cold,ff_hot`, with `--at
-code=0,1,2,3` for ac and cmfb, and the same benches at ss_hot_1v62); the rows
-of the design-review runs are in doc/design_review.rst.
+closest to conducting there. Every figure of the channel's rows is from the
+extracted core: gm_core as Magic extracts it from the drawn layout (wiring
+capacitance, no wire resistance), with every other block from its schematic
+with estimated wire loads and the logic as kit cells at transistor level. The
+yield row, which the specification runs on the schematic, is run here with the
+extracted core too, the stricter case. The figures come from one `signoff run
+signoff/eurygain.toml` (`make signoff`) made on 2026-12-24 with the netlists of
+this release; signoff's own table words each row 'met on the schematic', while
+the netlist that it simulated for gm_core is the extraction (its run folders'
+cells.spice say "gm_core, extracted by Magic"). core_gain is from `signoff run
+signoff/gm_core.toml` on the same day. The schematic's figures beside them are
+in doc/design_review.rst, Section 5.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot_1v62 | Status | Run |
 |---|---|---|---|---|---|---|---|
-| gain | ±0.6 dB, codes 0 to 3 | −0.046 dB | −0.045 dB | −0.067 dB | −0.092 dB | met | ac |
-| thd_0db | ≤ −46 dB | −67.4 dB | −60.8 dB | −70.1 dB | −63.1 dB | met | tran0 (`make r1`) |
-| thd_18db | ≤ −46 dB | −57.4 dB | −57.0 dB | −56.2 dB | −53.6 dB | met | tran18 (`make r1`) |
-| hp_edge | ≤ 25 Hz | 9.71 Hz | 7.58 Hz | 11.11 Hz | 9.12 Hz | met | ac |
-| lp_edge | 8 to 12.5 kHz | 10.79 kHz | 11.40 kHz | 8.86 kHz | 10.63 kHz | met; missed at crossings, pending | ac |
-| noise | ≤ 120 uVrms, code 3 | 85.0 uVrms | 62.9 uVrms | 109.3 uVrms | 86.9 uVrms | met | noise |
-| supply_current | ≤ 6 uA at tt | 5.09 uA | (4.00 uA) | (4.80 uA) | | met | idd |
-| function_tt, function | ±0.6 dB, code 3 | −0.061 dB | −0.078 dB | −0.070 dB | −0.123 dB | met | tran18 (`make r1`) |
-| peaking | ≤ 1 dB | 0.037 dB | 0.042 dB | 0.066 dB | 0.039 dB | met | ac |
-| cm_stability | ≥ 50 deg, codes 0 to 3 | 67.5 deg | 64.7 deg | 65.0 deg | 68.4 deg | met | cmfb (`make cmfb`) |
-| yield | ≥ 95 % at ss_cold, 40 samples | | 40 of 40 | | | met | yield (`make r4`) |
-| tbuf_gain | ±0.1 dB | −0.0070 dB | −0.0077 dB | −0.0095 dB | −0.0078 dB | met | tbuf |
-| tbuf_pm | ≥ 50 deg | 74.3 deg | 79.1 deg | 69.2 deg | 77.5 deg | met | tbuf_stb (`make r8`) |
+| gain | ±0.6 dB, codes 0 to 3 | −0.047 dB | −0.046 dB | −0.073 dB | −0.081 dB | met, extracted | ac |
+| core_gain | ±0.6 dB, codes 0 to 3 | −0.047 dB | −0.046 dB | −0.073 dB | | met, extracted | ac (gm_core.toml) |
+| thd_0db | ≤ −46 dB | −68.8 dB | −60.4 dB | −71.7 dB | −68.0 dB | met, extracted | tran0 |
+| thd_18db | ≤ −46 dB | −57.4 dB | −57.1 dB | −56.2 dB | −54.5 dB | met, extracted | tran18 |
+| hp_edge | ≤ 25 Hz | 9.77 Hz | 7.62 Hz | 11.15 Hz | 9.18 Hz | met, extracted | ac |
+| lp_edge | 8 to 12.5 kHz | 10.72 kHz | 11.37 kHz | 8.81 kHz | 10.60 kHz | met, extracted; missed at crossings, pending | ac |
+| noise | ≤ 120 uVrms, code 3 | 85.5 uVrms | 63.2 uVrms | 109.7 uVrms | 87.3 uVrms | met, extracted | noise |
+| supply_current | ≤ 6 uA at tt | 5.09 uA | | | | met, extracted | idd |
+| function_tt, function | ±0.6 dB, code 3 | −0.061 dB | −0.078 dB | −0.075 dB | −0.107 dB | met, extracted | tran18 |
+| peaking | ≤ 1 dB | 0.037 dB | 0.042 dB | 0.066 dB | 0.038 dB | met, extracted | ac |
+| cm_stability | ≥ 50 deg, codes 0 to 3 | 67.6 deg | 65.0 deg | 65.0 deg | 68.7 deg | met, extracted | cmfb |
+| yield | ≥ 95 % at ss_cold, 40 samples | | 40 of 40 | | | met, extracted | yield |
+| tbuf_gain | ±0.1 dB | −0.0069 dB | −0.0077 dB | −0.0095 dB | −0.0079 dB | met, extracted | tbuf |
+| tbuf_pm | ≥ 50 deg | 74.3 deg | 79.1 deg | 69.2 deg | 77.5 deg | met, extracted | tbuf_stb |
 | logic_bench | 0 failed checks | 0 | | | | met | logic |
 | tester_agree | verdicts agree | | | | | not built, pending | |
 | model_noise | ±1.5 dB against .noise | | | | | not built, pending | |
 | model_dr | ≥ 58 dB (stretch) | | | | | not built, pending | |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | | | | | not built, pending | |
 
-Figures in brackets are outside the row's corners and given for scale. Each
-gain, edge, peaking and margin figure is the worst of codes 0 to 3.
+Each gain, edge, peaking and margin figure is the worst of codes 0 to 3.
 
 Beside the limits, the design aims at margin that survives layout: THD at most
 −55 dB, noise at most 100 uVrms at tt and ff_hot, supply current at most
 5.2 uA, f_HP at most 20 Hz, and a gain-error σ of at most 0.15 dB a code at
-ss_cold. THD at the three locked corners (worst −56.2 dB,
-tran18 at ff_hot), f_HP (worst 11.11 Hz, ff_hot), supply current (5.09 uA at
-tt), a yield of 40 of 40 and the gain-error σ (0.143, 0.131, 0.132 and
-0.131 dB at codes 0 to 3, ss_cold) meet their aims. Noise at ff_hot
-(109.3 uVrms against 100) misses its aim and stands in signoff/pending with its
-analysis. At ss_hot_1v62, outside the aims' corners, tran18 reads −53.6 dB.
+ss_cold. With the core extracted, THD at the three locked corners (worst
+−56.2 dB, tran18 at ff_hot), f_HP (worst 11.15 Hz, ff_hot), supply current
+(5.09 uA at tt), a yield of 40 of 40 and the gain-error σ (0.128, 0.109, 0.101
+and 0.102 dB at codes 0 to 3, ss_cold, from the 40 sample logs of the same
+run) meet their aims. Noise at ff_hot (109.7 uVrms against 100) misses its aim
+and stands in signoff/pending with its analysis. At ss_hot_1v62, outside the
+aims' corners, tran18 reads −54.5 dB.
 
 The rows that are missed or not built yet stand in signoff/pending with their
 figures and reasons. The design review's findings and the runs that cover them
@@ -104,17 +112,62 @@ make tran18
 make test
 ```
 
-`make signoff` runs the whole sign-off, `make review` the design-review runs
-(`make r1`, `r2`, `r4`, `r8`, `r9`, `r11`, `r12`, `r14`, `powerup`, `slice`), and
-`make crossings` the corner crossings of review/crossings.toml, outside CI.
+`make layout` draws gm_core into build/layout, `make signoff` runs the whole
+sign-off (`signoff run signoff/eurygain.toml`; `signoff run
+signoff/gm_core.toml` signs off the drawn core alone), `make review` the
+design-review runs (`make r1`, `r2`, `r4`, `r8`, `r9`, `r11`, `r12`, `r14`,
+`powerup`, `slice`), `make schematic` the rows that extraction moves with the
+core from its schematic, and `make crossings` the corner crossings of
+review/crossings.toml, outside CI. Every run of the channel's benches
+simulates gm_core as extracted from build/layout/gm_core.gds, except `make
+schematic`.
 
 The project needs these tools: `signoff` (the sign-off command on this
-machine), ngspice 45, Yosys with the sky130_fd_sc_hd Liberty, Icarus Verilog,
-GNU make and Python 3.11 with numpy, scipy and pytest. The kit is sky130A under
+machine), ngspice 45, Magic 8.3 with the kit's sky130A set-up, KLayout's Python
+module in $PYTHON_EXE (for the layout picture), Yosys with the
+sky130_fd_sc_hd Liberty, Icarus Verilog, GNU make and Python 3.11 with numpy,
+scipy and pytest; `signoff` itself calls netgen and KLayout's DRC deck. The kit is sky130A under
 $PDK_ROOT. `signoff run` ends in one line, and only SIGNOFF PASS is signed off.
 While rows stand on the pending list the run ends in SIGNOFF OPEN.
 
-## 4. Pins
+## 4. Layout of the core
+
+![gm_core layout](doc/gm_core_layout.png)
+
+layout/gm_core.tcl is one Magic script, run in batch by `make layout`, that
+places the kit's generated devices (the `sky130::` draw procedures of the
+sky130A Magic set-up) and draws their wires on metal1 to metal4. It writes
+build/layout/gm_core.mag and gm_core.gds; doc/gm_core_layout.png is made from
+the GDS by scripts/plot_layout.py (`make doc/gm_core_layout.png`).
+
+- The row above holds nine slices of 80 by 78 um, one procedure placed nine
+  times in the order t5 t3 t6 t1 t9 t2 t7 t4 t8: G2's slice sits in the
+  middle, groups 2 and 4 are centred on it, and G1's always-on slice and
+  group 1's slice sit one slice to either side. A column of GM dummies closes
+  each end. The two arms of a slice are mirrored about its axis; each W device
+  (pfet_01v8 20/2 as two fingers of 10) has its own n-well tied to its input
+  net, and the two arms' res_high_po of 80 um are four 20 um segments each,
+  side by side in one row in the order p n n p p n n p with a dummy at both
+  ends.
+- The array below is gain_array: 27 tail fingers and 18 load fingers, each
+  pfet_01v8 6/20, in five matched rows of nine between dummy rows and dummy
+  columns, placed so that every gate group is point-symmetric about the
+  centre finger and all four groups' centroids coincide. The load cascodes
+  sit in a row above, and the gate switches of groups 1, 2 and 4, for the load
+  and tail gate lines and for the cascode gate lines, in two rows below.
+- The MIM capacitors (C_A, C_F, C_S, the Miller and compensation capacitors)
+  stay outside the core. Every port is labelled on metal in the top cell.
+
+| Figure | Value | Run |
+|---|---|---|
+| size | 780.8 by 221.7 um (173,064 um²) | `signoff run signoff/gm_core.toml`, 2026-12-24 |
+| wiring capacitance, extracted | 6,677 fF | same run |
+| DRC, kit's KLayout deck and Magic's full rules | 0 errors | same run |
+| LVS, Magic extraction against cells/gm_core.spice | match | same run |
+| core_gain, codes 0 to 3, tt, ss_cold, ff_hot | −0.073 dB worst (ff_hot, code 3) | same run |
+| planted layout fault (two W devices in one n-well) | caught by lvs | same run |
+
+## 5. Pins
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
@@ -132,7 +185,7 @@ Full scale is 400 mVpp differential at both ends at 0 dB. The settled output
 is nominal when outp − outn is within ±100 mV of zero and each output within
 ±100 mV of vcm.
 
-## 5. Test register
+## 6. Test register
 
 A frame is eight bits, MSB first, taken on rising sclk while csn is low. The
 rising edge of csn copies the frame into the control register only after
@@ -154,27 +207,28 @@ The register frame times of every bench are written once, in
 benches/frames.toml; scripts/frames.py turns them into the pwl sources that
 make writes to build/frames/ and that the tests read.
 
-## 6. Layout of the repository
+## 7. Layout of the repository
 
 | Folder | Content |
 |---|---|
+| layout/ | gm_core.tcl, the Magic script that draws the core |
 | cells/ | one hand-written SPICE subcircuit a block, and the top level eurygain; gain_array.spice is typed out by scripts/gain_array.py |
 | rtl/ | eurygain_ctrl.sv, the test register and gain decode |
-| scripts/ | synthesis to sky130_fd_sc_hd, netlist writer, register frames, gain_array generator |
+| scripts/ | synthesis to sky130_fd_sc_hd, netlist writer, register frames, gain_array generator, layout picture |
 | benches/ | ngspice decks of every row and of the design-review runs, frames.toml |
 | eurygain/ | Python measurements (harmonics, gain and common-mode ripple from a transient; peak and settling time) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | review/ | configuration of the corner crossings run outside CI |
-| tests/ | pytest and Icarus tests, stand-in cells in tests/cases, the planted fault in tests/faults |
-| doc/ | design review table and design notes |
+| tests/ | pytest and Icarus tests, stand-in cells in tests/cases, the planted faults in tests/faults |
+| doc/ | design review table, design notes and the layout picture |
 
 Blocks and their ports:
 
 | Block | Ports | Content |
 |---|---|---|
 | wlr_ota | inp inn outp outn tail vcn vss | one slice: W pfet_01v8 20/2 in its own n-well, res_high_po 0.35/80 per arm, GM nfet_01v8_lvt 32/8, bump pair at w = 2 as two stacks with the gate order swapped, two antiphase nFET mirror outputs with cascodes |
-| gain_array | vbp vcp en1 en2 en4 t1..t9 amp amp_n vdd vss | 9 tail units of three pfet_01v8 6/20 fingers, one load finger a slice side with an lvt cascode, gate switches, dummies |
-| gm_core | g1p g1n amp amp_n vbp vcp vcn en1 en2 en4 vdd vss | G1 (8 slices), G2 (1 slice) and gain_array, the core to be drawn |
+| gain_array | vbp vcp en1 en2 en4 t1..t9 amp amp_n vdd vss | 9 tail units of three pfet_01v8 6/20 fingers, one load finger a slice side with an lvt cascode, gate switches for the load and tail lines and for the cascode lines of groups 1, 2 and 4, dummies |
+| gm_core | g1p g1n amp amp_n vbp vcp vcn en1 en2 en4 vdd vss | G1 (8 slices), G2 (1 slice) and gain_array; drawn in layout/gm_core.tcl |
 | cm_sense | sense_p sense_n amp amp_n vcm vbp vcp vcn vdd vss | degenerated sense and reference arms into one mirror, Miller capacitors, trim sinks on amp and amp_n |
 | follower | in out tail vcn vcp vdd vss | G3: a slice with a cascoded pFET mirror in unity feedback |
 | gain_stage | g1p g1n amp amp_n sense_p sense_n outp outn srv vcm vbp vcp vcn en1 en2 en4 itail3p itail3n itail5 vdd vss | gm_core, cm_sense, G5, G3p, G3n, C_A and C_F; the common-mode loop bench opens it at sense_p and sense_n |
