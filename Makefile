@@ -39,6 +39,7 @@ build/layout/gm_core.gds: layout/gm_core.tcl
 	test -s $@ || { tail -20 build/layout/magic.log >&2; echo "layout: no GDS written" >&2; exit 1; }
 
 doc/gm_core_layout.png: build/layout/gm_core.gds scripts/plot_layout.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE: no Python with KLayout's module is set" >&2; exit 1; }
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@
 
 # ---------------------------------------------------------------- register frames and time-step pacing
