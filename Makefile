@@ -83,8 +83,11 @@ review: r1 r2 r4 r8 r9 r11 r12 r14 powerup slice
 r1: logic layout pace
 	$(SIM) tran0 tran18 --corner $(REVIEW_CORNERS) -j $(JOBS) --out $(REVIEW)/r1
 
-r2: logic layout pace
-	$(SIM) headroom --corner ss_cold --at code=0,3 -j $(JOBS) --out $(REVIEW)/r2
+# headroom and branches read nodes and devices inside gm_core by their
+# schematic names, which the flat extraction does not keep: both run on the
+# schematic.
+r2: logic pace
+	$(SIM) headroom --schematic --corner ss_cold --at code=0,3 -j $(JOBS) --out $(REVIEW)/r2
 
 r4: logic layout pace
 	$(SIM) yield --corner ss_cold --samples 40 -j $(JOBS) --out $(REVIEW)/r4
@@ -92,13 +95,14 @@ r4: logic layout pace
 r8: logic layout pace
 	$(SIM) tbuf_stb --corner $(REVIEW_CORNERS) -j $(JOBS) --out $(REVIEW)/r8
 
-# Samples 1 to 4 of the yield draw; sample 4 has the largest settled
-# outp - outn of r4's 40 (-60.6 mV).
+# Samples 1 to 4 of the yield draw. With the core extracted their settled
+# outp - outn is 4.4, -13.8, 9.4 and -11.8 mV; the largest of r4's 40 is
+# sample 22's 36.6 mV, which this run does not reach.
 r9: logic layout pace
 	$(SIM) codestep --corner ss_cold --samples 4 --at fastsettle=0,1 -j $(JOBS) --out $(REVIEW)/r9
 
-r11: logic layout pace
-	$(SIM) branches --corner tt --out $(REVIEW)/r11
+r11: logic pace
+	$(SIM) branches --schematic --corner tt --out $(REVIEW)/r11
 
 # r12's transient figures (the 2 kHz ripple of amp's common mode beside hd2
 # and hd3) are printed by tran0 and tran18, so they come from r1's run.

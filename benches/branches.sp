@@ -3,6 +3,8 @@
 * branches.sp
 * Supply current by branch at code 3
 * ============================================================================
+* Reads nodes and devices inside gm_core by their schematic names, so it
+* runs on the schematic (make r2, make r11 pass --schematic).
 
 .include "board.spice"
 .param code = 3

@@ -7,16 +7,17 @@ eurygain design review: findings
 
 The plan and its second revision were reviewed by reading and calculation
 before design work. The table gives each finding, its severity, the fix or the
-reason for none, and the run that covers it. Every figure in this table and in
-Sections 2 to 4 is from the schematic, from the ``signoff sim`` runs that the
-make targets in the last column start, made on 2026-12-24 before gm_core was
-drawn, with the netlists of the release before this one: gain_array's
-cascodes then stayed on vcp in every group and C_A was 13 by 13 um. The same
-targets now simulate gm_core as extracted from its layout and were not run
-again for this table; Section 5 gives every channel row with the core
-extracted and from this release's schematic. R1 to R11 were found on the
-first plan and are kept with the differential channel's figures; R12 to R15
-were found on revision 2.
+reason for none, and the run that covers it, from the ``signoff sim`` runs
+that the make targets in the last column start (or the sign-off run, ``make
+signoff``), made on 2026-12-24. Each figure names its netlist. The channel's
+runs simulate gm_core as extracted from its layout. r2 and r11 read nodes and
+devices inside gm_core by name and run on this release's schematic. r8 (R8,
+R13) and tbuf_off run tbuf alone and the slice bench (Section 2) one wlr_ota,
+on schematics that this release did not change. Section 4's corner crossings
+ran on the schematic of the release before, whose gain_array kept every
+group's cascodes on vcp and whose C_A was 13 by 13 um. Section 5 sets every
+channel row with the core extracted beside this release's schematic. R1 to R11 were found on the first plan and are kept with
+the differential channel's figures; R12 to R15 were found on revision 2.
 
 .. list-table::
    :header-rows: 1
@@ -35,21 +36,21 @@ were found on revision 2.
      - The differential gain stage: G2's wells sit on amp_n and amp, whose
        common mode cm_sense holds at vcm; the bump is two stacks with the gate
        order swapped, since one stack left −44.6 dB of HD2.
-     - ``make r1`` at full scale: THD of outp − outn is −67.4, −60.8 and −70.1
-       dB at tt, ss_cold and ff_hot at 0 dB (tran0; hd2 −81.0, −85.7 and −83.7
-       dB; hd3 −67.7, −60.8 and −70.7 dB) and −57.4, −57.0 and −56.2 dB at 18
-       dB (tran18; hd2 −63.7, −67.3 and −60.7 dB; hd3 −59.2, −57.7 and −59.6
-       dB). The 2 kHz amplitude of G2's well common mode, (amp + amp_n)/2, is
-       1.96, 2.79 and 2.00 mV (tran0) and 2.10, 3.01 and 2.12 mV (tran18). Met,
-       and within the −55 dB aim at every corner. At 18 dB hd2 is 17 to 23 dB
-       above its 0 dB figure: outp − outn still drifts by 0.64, 0.35 and 1.00
-       mV/ms across the window at tt, ss_cold and ff_hot (the servo settling
-       after fast is cleared at 2 ms), and the rectangular window spreads that
-       ramp into every bin. Fitted with a ramp beside the harmonics, the same
-       records give hd2 −71.9, −73.6 and −73.7 dB and THD −61.7, −58.7 and
-       −64.5 dB (a one-off least-squares fit of r1's records, not a project
-       measurement). The row keeps the bench's figure, which includes the
-       drift.
+     - ``make r1`` at full scale, core extracted: THD of outp − outn is
+       −68.8, −60.4 and −71.7 dB at tt, ss_cold and ff_hot at 0 dB (tran0; hd2
+       −81.5, −85.9 and −84.6 dB; hd3 −69.2, −60.5 and −72.5 dB) and −57.4,
+       −57.1 and −56.2 dB at 18 dB (tran18; hd2 −63.6, −67.2 and −60.6 dB; hd3
+       −59.3, −57.8 and −59.7 dB). The 2 kHz amplitude of G2's well common
+       mode, (amp + amp_n)/2, is 1.96, 2.79 and 2.00 mV (tran0) and 2.10, 3.01
+       and 2.12 mV (tran18). Met, and within the −55 dB aim at every corner. At
+       18 dB hd2 is 18 to 24 dB above its 0 dB figure: outp − outn still drifts
+       by 0.64, 0.36 and 1.00 mV/ms across the window at tt, ss_cold and ff_hot
+       (the servo settling after fast is cleared at 2 ms), and the rectangular
+       window spreads that ramp into every bin. Fitted with a ramp beside the
+       harmonics, the same records give hd2 −71.9, −73.6 and −73.6 dB and THD
+       −61.8, −58.8 and −64.6 dB (a one-off least-squares fit of r1's records,
+       not a project measurement). The row keeps the bench's figure, which
+       includes the drift.
    * - R2
      - Tail headroom at ss, 1.62 V, −40 C with the wells of G2, G3 and cm_sense
        at vcm ± 100 mV.
@@ -58,7 +59,8 @@ were found on revision 2.
        the diode, GM 32/8, whose lower gate voltage lowers W's source, and 20
        um-long tail fingers.
      - ``make r2`` (headroom, ss_cold, codes 0 and 3, outputs at 400 mVpp,
-       least value over the last period): vdd − tail is 0.294 V for G1, 0.293 V
+       least value over the last period; schematic of this release, since the
+       bench reads gm_core's inner nodes by name): vdd − tail is 0.294 V for G1, 0.293 V
        for G2, 0.234 V for G3, 0.542 V for cm_sense and 0.359 V for G5 at code
        0, and within 0.45 mV of these at code 3. Over the full-scale period a
        G1 unit moves by at most 0.008 %, the G2 unit by 0.003 %, a load finger
@@ -68,12 +70,12 @@ were found on revision 2.
      - Blocks lp_edge or gain at code 3
      - Eight equal G1 slices and one G2 slice, each on a tail unit of three
        fingers and its own load fingers.
-     - ``signoff sim signoff/eurygain.toml ac --corner tt,ss_cold,ff_hot --at
-       code=0,1,2,3``: gain error −0.046 to −0.002 dB at tt, −0.045 to −0.003
-       dB at ss_cold and −0.067 to −0.034 dB at ff_hot over codes 0 to 3; f_LP
-       10.78 to 10.79, 11.39 to 11.40 and 8.86 to 8.90 kHz, the −3 dB point at
-       amp 20.6, 21.2 and 17.3 to 17.4 kHz, peaking at most 0.066 dB. The edges
-       move by less than 0.5 % with the code. Held.
+     - ac at codes 0 to 3 in the sign-off run (``make signoff``), core
+       extracted: gain error −0.047 to −0.001 dB at tt, −0.046 to −0.002 dB at
+       ss_cold and −0.073 to −0.038 dB at ff_hot over codes 0 to 3; f_LP
+       10.72 to 10.73, 11.36 to 11.37 and 8.81 to 8.83 kHz, the −3 dB point at
+       amp 20.2 to 20.3, 21.0 to 21.1 and 16.9 to 17.0 kHz, peaking at most
+       0.066 dB. The edges move by less than 0.5 % with the code. Held.
    * - R4
      - Gain-error budget at −40 C with mirror, resistor and unit mismatch, and
        the common-mode offset of cm_sense, which G2's g_m follows.
@@ -81,12 +83,13 @@ were found on revision 2.
      - GM and its copies 32/8 (256 um²), resistors 28 um², cm_sense's two arm
        pairs into one mirror, the servo at 4 nA with four times its device
        area.
-     - ``make r4`` (yield, 40 samples, ss_cold): 40 of 40 pass. Gain-error mean
-       and σ −0.010 and 0.143, −0.014 and 0.131, −0.023 and 0.132, −0.049 and
-       0.131 dB at codes 0 to 3 (means from the run's 40 sample logs), σ within
-       the 0.15 dB aim; gain error from −0.344 to +0.296 dB over all codes;
-       settled outp − outn σ 19.4 mV (−60.6 to +48.2 mV), output common mode
-       from vcm σ 15.8 mV (−23.8 to +39.6 mV). Held.
+     - ``make r4`` (yield, 40 samples, ss_cold, core extracted): 40 of 40
+       pass. Gain-error mean and σ −0.009 and 0.128, −0.015 and 0.109, −0.028
+       and 0.101, −0.053 and 0.102 dB at codes 0 to 3 (from the run's 40
+       sample logs), σ within the 0.15 dB aim; gain error from −0.292 to
+       +0.263 dB over all codes; settled outp − outn σ 18.1 mV (−34.4 to +36.6
+       mV), output common mode from vcm σ 17.1 mV (−27.0 to +39.4 mV). The
+       draws are not the schematic's (Section 5). Held.
    * - R5
      - Lowpass edge at the corners and at the crossings of process, supply,
        temperature, res and MIM.
@@ -94,20 +97,20 @@ were found on revision 2.
      - Two code-independent poles, G2 on C_A and cm_sense's Miller capacitors,
        G3 (five fingers) on C_F of about 2.5 pF and the 1 pF pin, centred
        between ss_cold and ff_hot.
-     - ac (as R3) and ``make crossings``: f_LP 10.78 to 10.79 kHz at tt, 11.39
-       to 11.40 kHz at ss_cold and 8.86 to 8.90 kHz at ff_hot (ac above). At
-       the crossings the edge spans 7.11 to 14.43 kHz and 10 of 24 figures fall
-       outside the row's window (Section 4); the spread of supply, temperature
-       and MIM is wider than the window, and the case stands in the pending
-       list with its analysis (doc/notes).
+     - ac (as R3, core extracted) and the crossings' ac: f_LP 10.72 to 10.73
+       kHz at tt, 11.36 to 11.37 kHz at ss_cold and 8.81 to 8.83 kHz at ff_hot.
+       At the crossings the edge spans 7.13 to 14.27 kHz with the core
+       extracted and 10 of 24 figures fall outside the row's window (Section
+       5; 7.11 to 14.43 kHz on the schematic, Section 4); the spread of supply,
+       temperature and MIM is wider than the window, and the case stands in the
+       pending list with its analysis (doc/notes).
    * - R6
      - Noise band differed between plan and bench.
      - Costs margin on noise, model_noise
      - One definition: inoise_total from 100 Hz to 10 kHz.
-     - noise bench (``signoff sim signoff/eurygain.toml noise --corner
-       tt,ss_cold,ff_hot``): 85.03, 62.85 and 109.32 uVrms at tt, ss_cold and
-       ff_hot, against 120. Met; the 100 uVrms aim is missed at ff_hot and
-       stands in the pending list.
+     - noise bench in the sign-off run, core extracted: 85.45, 63.17 and
+       109.71 uVrms at tt, ss_cold and ff_hot, against 120. Met; the 100 uVrms
+       aim is missed at ff_hot and stands in the pending list.
    * - R7
      - Dynamic range band of the stretch row.
      - Costs the stretch row
@@ -118,32 +121,40 @@ were found on revision 2.
      - Blocks tbuf_pm
      - tbuf_stb runs tbuf alone with its selects and enables from bench
        sources, outp's source impedance and 20 pF ∥ 1 MΩ.
-     - ``make r8`` (tbuf_stb, three corners): phase margin 74.3, 79.1 and 69.2
-       deg at tt, ss_cold and ff_hot, unity gain at 339, 292 and 368 kHz,
-       closed-loop bandwidth 430, 352 and 489 kHz. Held.
+     - ``make r8`` (tbuf_stb, tbuf alone, schematic, three corners): phase
+       margin 74.3, 79.1 and 69.2 deg at tt, ss_cold and ff_hot, unity gain
+       at 339, 292 and 368 kHz, closed-loop bandwidth 430, 352 and 489 kHz.
+       Held.
    * - R9
      - A gain-code change leaves outp − outn displaced while the servo settles.
      - Blocks tester_agree within CI time
      - Fast-settle for 3 ms after each code change.
-     - ``make r9`` (code 0 to 3 at ss_cold, yield samples 1 to 4, sample 4 the
-       worst settled offset of r4's 40): the step's peak from the settled outp
-       − outn is 21.1, 22.6, 21.8 and 30.2 mV for samples 1 to 4 without
-       fast-settle and 21.1, 24.8, 21.8 and 30.0 mV with it. outp − outn is
-       back within 10 mV of its settled value 0.20 to 18.1 ms after the step
-       without fast-settle and 0.22 to 1.26 ms with it, clearing fast at 3 ms
-       included. Held.
+     - ``make r9`` (code 0 to 3 at ss_cold, yield samples 1 to 4, core
+       extracted): the step's peak from the settled outp − outn is 49.9, 15.1,
+       8.9 and 24.0 mV for samples 1 to 4 without fast-settle and 49.8, 15.4,
+       17.3 and 24.3 mV with it; sample 1's peak is a spike 0.17 ms after the
+       step. outp − outn is back within 10 mV of its settled value 0 to 4.29
+       ms after the step without fast-settle and 0.18 to 6.08 ms with it. With
+       fast-settle sample 1 is within 2.1 mV from 0.3 ms on, but clearing fast
+       at 3 ms moves it from −2.0 to −11.5 mV, the servo's own offset changing
+       between its fast and normal currents, which then settles at the normal
+       rate; this is case S2, and the tester waits 100 ms after clearing fast.
+       Held, with that wait. The samples' draws are not those of the
+       schematic's run (Section 5).
    * - R10
      - Tester verdicts near the gain limit flip with the buffer's error.
      - Costs margin on tester_agree
      - Buffer offset and gain removed by two vcm readings.
-     - Tester not built yet (pending). tbuf bench, bus on outp: gain of atb
-       against outp −0.0070, −0.0077 and −0.0095 dB at tt, ss_cold and ff_hot.
-       Off, the bus leaks 4.4, 3.2 and 35.8 pA (tbuf_off).
+     - Tester not built yet (pending). tbuf bench in the sign-off run, core
+       extracted, bus on outp: gain of atb against outp −0.0069, −0.0077 and
+       −0.0095 dB at tt, ss_cold and ff_hot. Off, the bus leaks 4.4, 3.2 and
+       35.8 pA (tbuf_off, tbuf alone, schematic).
    * - R11
      - Each slice draws its tail and its load fingers.
      - Costs margin on supply_current
      - Budget counts every branch.
-     - ``make r11`` (branches, tt, code 3): total 5.094 uA against the 5.2 uA
+     - ``make r11`` (branches, tt, code 3, schematic of this release): total
+       5.094 uA against the 5.2 uA
        aim: G1 tails 1.682, G2 tail 0.210, G1 loads 1.102, G2 loads 0.138, G3p
        and G3n tails 0.350 each and mirrors 0.221 each, cm_sense tail 0.283 and
        fixed sources 0.050, G5 tail 0.070 and loads 0.050, G4 tail 0.0045 and
@@ -157,37 +168,39 @@ were found on revision 2.
        mirror, a high-impedance trim node with 1 pF Miller capacitors from amp
        and amp_n; the trim runs at several uS a node.
      - ``make r12`` (r1's transients and the cmfb bench at codes 0 to 3, three
-       corners): the 2 kHz ripple of (amp + amp_n)/2 at full scale is at most
-       2.79 mV at 0 dB and 3.01 mV at 18 dB, against 9 mV; THD as in R1. The
-       trim's transconductance at 2 kHz is 4.21 to 5.90 uS at tt, 4.10 to 6.07
-       uS at ss_cold and 3.18 to 4.25 uS at ff_hot over codes 0 to 3, and the
-       loop's phase margin 67.5 to 71.8, 64.7 to 70.4 and 65.0 to 69.3 deg
-       (cm_stability, at least 50). Held.
+       corners, core extracted): the 2 kHz ripple of (amp + amp_n)/2 at full
+       scale is at most 2.79 mV at 0 dB and 3.01 mV at 18 dB, against 9 mV;
+       THD as in R1. The trim's transconductance at 2 kHz is 4.21 to 5.90 uS
+       at tt, 4.09 to 6.07 uS at ss_cold and 3.16 to 4.18 uS at ff_hot over
+       codes 0 to 3, and the loop's phase margin 67.6 to 71.8, 65.0 to 70.5
+       and 65.0 to 69.1 deg (cm_stability, at least 50). Held.
    * - R13
      - The tester calibrates the buffer at DC and reads it at 1 kHz.
      - Blocks tester_agree
      - The buffer's 1 kHz gain equals its DC gain within 0.005 dB.
-     - ``make r8``: the buffer's gain at 1 kHz less its DC gain is 1.0e−05,
-       −6.8e−06 and 1.8e−05 dB at tt, ss_cold and ff_hot. Held. The tester
-       bench is not built yet (pending).
+     - ``make r8`` (tbuf alone, schematic): the buffer's gain at 1 kHz less
+       its DC gain is 1.0e−05, −6.8e−06 and 1.8e−05 dB at tt, ss_cold and
+       ff_hot. Held. The tester bench is not built yet (pending).
    * - R14
      - The slice's argument is x = 2v/V_L; G5 needs its own load fingers.
      - Corrects the plan's figures
      - G5 carries two load fingers of a third of its tail each, in bias, so the
        trim only takes mismatch.
-     - ``make r14`` (cmfb): each trim sink carries 30.9, 32.9, 36.9 and 44.9 nA
-       at codes 0 to 3 at tt (24.5 to 38.0 nA at ss_cold, 27.2 to 37.6 nA at
-       ff_hot), of which 6.0 to 20.0 nA at tt is the net mismatch trim beyond
-       its fixed part; the common-mode offset of amp is 2.6 to 5.3 mV. Held.
+     - ``make r14`` (cmfb, core extracted): each trim sink carries 30.8,
+       32.8, 36.8 and 44.8 nA at codes 0 to 3 at tt (24.5 to 38.0 nA at
+       ss_cold, 27.1 to 36.9 nA at ff_hot), of which 6.0 to 20.0 nA at tt is
+       the net mismatch trim beyond its fixed part; the common-mode offset of
+       amp is 2.6 to 5.3 mV. Held.
        The model's expansion test is not built yet (pending).
    * - R15
      - The tester bench's CPU time.
      - Costs the CI time aim
      - One seed timed first.
      - Tester bench not built yet (pending). For scale: the power-up transient,
-       the whole IP over 150 ms with the logic at transistor level, took 115 to
-       145 s of one thread at each corner (``make powerup``, file times of its
-       run folders, with other runs sharing the machine).
+       the whole IP over 150 ms with the logic at transistor level and the core
+       extracted, took 192 to 209 s of one thread at each corner (``make
+       powerup``, file times of its run folders, three runs at once), against
+       115 to 145 s on the schematic of the release before.
 
 2. Slice figures
 ================
@@ -269,24 +282,27 @@ ff_hot.
      - G4 integrates outp − outn and G5 feeds a differential correction into
        amp and amp_n, so the servo removes every offset inside the loop.
        cm_sense holds the common mode.
-     - ``make r1`` (G2's wells at full scale) and ``make r4``: G2's wells swing
-       by at most 3.01 mV at 2 kHz at full scale (R1), and every one of the 40
-       yield samples settles with outp − outn within −60.6 to +48.2 mV and each
-       output within 39.6 mV of vcm (R4). Held.
+     - ``make r1`` (G2's wells at full scale) and ``make r4``, core
+       extracted: G2's wells swing by at most 3.01 mV at 2 kHz at full scale
+       (R1), and every one of the 40 yield samples settles with outp − outn
+       within −34.4 to +36.6 mV and the outputs' common mode within 39.4 mV of
+       vcm (R4). Held.
    * - S2
      - The tester reads 1 ms after clearing fast, while srv still carries part
        of the fast-mode offset.
      - The tester settles with short set, clears fast and waits 100 ms before
        reading; the procedure is not built yet (tester_settle_rule on the
        pending list).
-     - ``make r9`` and ``make powerup``: with fast-settle, outp − outn stays
-       within 10 mV of its settled value from 1.26 ms after the code step on,
-       through the clearing of fast (R9). At power-up, with the register in
-       reset, the common-mode loop settles within 5 mV in 1.50, 0.43 and 3.30
-       ms, srv within 5 mV of its operating point in 75.1, 90.4 and 68.6 ms and
-       outp − outn within 10 mV in 49.0, 57.0 and 54.4 ms at tt, ss_cold and
-       ff_hot; the settled outp − outn is 0.88, 1.09 and 4.97 mV and amp's
-       common mode 5.3, 5.1 and 4.8 mV from vcm. Each settles inside 100 ms.
+     - ``make r9`` and ``make powerup``: with fast-settle, outp − outn is
+       within 10 mV of its settled value from 0.18 to 6.08 ms after the code
+       step on, clearing fast included, and clearing fast moves it by up to
+       9.5 mV (R9, core extracted). At power-up (core extracted), with the
+       register in reset, the common-mode loop settles within 5 mV in 1.56,
+       0.67 and 3.34 ms, srv within 5 mV of its operating point in 74.7, 90.0
+       and 68.3 ms and outp − outn within 10 mV in 48.9, 56.8 and 54.3 ms at
+       tt, ss_cold and ff_hot; the settled outp − outn is 0.87, 1.08 and 4.97
+       mV and amp's common mode 5.3, 5.1 and 4.7 mV from vcm. Each settles
+       inside 100 ms.
 
 4. Corner crossings
 ===================
@@ -295,8 +311,9 @@ ff_hot.
 of review/crossings.toml (ss and ff at −40 and 85 C, 1.62 and 1.98 V, res and
 cap high and low, fast and hot at 1.62 V among them), outside CI.
 
-Run: ``make crossings`` (schematic, 2026-12-24): ac at codes 0 and 3, and
-slice, cmfb at codes 0 to 3, tbuf_stb, noise and tran0 at each crossing.
+Run: ``make crossings`` (schematic of the release before, 2026-12-24): ac at
+codes 0 and 3, and slice, cmfb at codes 0 to 3, tbuf_stb, noise and tran0 at
+each crossing.
 
 .. list-table::
    :header-rows: 1
