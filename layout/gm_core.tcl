@@ -7,8 +7,12 @@
 
 # ---------------------------------------------------------------- drawing helpers
 
+# Coordinates go to Magic rounded to 1 nm, so that sums such as 3.05 + 1.3
+# reach it as written.
+proc um {v} { format %.3fum $v }
+
 proc shape {layer x1 y1 x2 y2} {
-    box [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
+    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
     paint $layer
 }
 
@@ -36,8 +40,9 @@ proc stack {a b x y} {
 
 proc put {cell name x y} {
     box 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
+    getcell $cell child 0 0 parent [um $x] [um $y]
     identify $name
+    select clear
 }
 
 # substrate tap strip with local interconnect and metal1 on top
@@ -61,7 +66,7 @@ proc ptap {x1 y1 x2 y2} {
 }
 
 proc pin {name layer x1 y1 x2 y2} {
-    box [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
+    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
     label $name c $layer
     port make
 }
@@ -368,11 +373,6 @@ proc gain_array {} {
         w 0.42 l 0.15 nf 1 guard 0 botc 0]
     load gain_array
 
-    set place {{cell name x y} {
-        getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-        identify $name
-        select clear
-    }}
     set square {{layer x y half} {
         list $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }}
@@ -401,7 +401,7 @@ proc gain_array {} {
                     set name x$drain
                 }
             }
-            apply $place $finger $name $x $y
+            put $finger $name $x $y
             lappend hooks [list row$number vdd   [expr {$x - $sd_offset}] $y 0.19]
             lappend hooks [list row$number $drain [expr {$x + $sd_offset}] $y 0.19]
             lappend hooks [list row$number $gate  [expr {$x + $gate_x}] [expr {$y + 3.205}] 0.19]
@@ -419,7 +419,7 @@ proc gain_array {} {
     foreach net [dict keys $lines l*] {
         set x [expr {[dict get $lines $net] + 2.0}]
         set output [expr {[string index $net end] eq "p" ? "amp" : "amp_n"}]
-        apply $place $cascode xc[string range $net 1 end] $x $cascode_y
+        put $cascode xc[string range $net 1 end] $x $cascode_y
         lappend hooks [list land    $net    [expr {$x - 1.32}] $cascode_y 0.19]
         lappend hooks [list cascode $output [expr {$x + 1.32}] $cascode_y 0.19]
         set gate [dict get $cascode_of [dict get $gate_of [string index $net 1]]]
@@ -442,7 +442,7 @@ proc gain_array {} {
                 set pad [expr {$y + 0.215}]
                 set end [expr {$y - 0.365}]
             }
-            apply $place [set $kind] $name $x $y
+            put [set $kind] $name $x $y
             lappend hooks [list switch $left  [expr {$x - 0.48}] $end 0.19]
             lappend hooks [list switch $right [expr {$x + 0.48}] $end 0.19]
             lappend hooks [list switch $gate  $x $pad 0.145]
@@ -521,8 +521,7 @@ proc gain_array {} {
         foreach shape $shapes {
             lassign $shape type x0 y0 x1 y1
             if {$type ne $layer} continue
-            box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-            paint $type
+            shape $type $x0 $y0 $x1 $y1
         }
     }
 
@@ -530,7 +529,7 @@ proc gain_array {} {
     set index 0
     foreach net $ports {
         lassign [dict get $pads $net] x0 y0 x1 y1
-        box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+        box [um $x0] [um $y0] [um $x1] [um $y1]
         label $net c metal3
         port make [incr index]
     }

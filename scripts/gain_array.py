@@ -69,8 +69,8 @@ def netlist():
         lines.append(f"{name}   vdd   vdd  vdd   vdd {FINGER}  $ array end")
     lines += ["", "* ---------------------------------------------------------------- gate switches",
               "* Transmission gates, because at ss, 1.62 V, -40 C vbp sits near 0.7 V",
-              "* (vcp, one per group for the cascode lines, is passed the same way),",
-              "* where a lone pFET does not conduct. Pull-ups hold an off line at vdd."]
+              "* where a lone pFET does not conduct; each group's cascode line takes",
+              "* vcp through one the same way. Pull-ups hold an off line at vdd."]
     for group, enable in GROUPS:
         lines += [
             f"xi{group}p  b{group}    {enable}  vdd   vdd {SWITCH_P}  $ enable inverter",
