@@ -3,8 +3,9 @@
 ## 1. Failure
 
 With gm_core extracted, the lowpass edge at ff_hot fell from 8.86 kHz on the
-schematic to 8.27 kHz in the first drawing (limit at least 8 kHz): more than a
-third of the row's margin. The edge fell by 3 to 7 % at every corner.
+schematic (ac bench before the core was drawn) to 8.27 kHz in the sign-off run
+of the first drawing (limit at least 8 kHz): more than a third of the row's
+margin. The edge fell by 3 to 7 % at every corner.
 
 ## 2. Cause
 
@@ -12,9 +13,11 @@ The extracted core puts about 0.19 pF from amp to ground and 21 fF between amp
 and amp_n (0.21 pF in differential mode), on a node that the schematic loaded
 with C_A (0.34 pF), 80 fF of estimated wiring outside the core and cm_sense's
 Miller capacitors. The first drawing also ran the amp_n bus beside amp for the
-whole row, with 86 fF between them. Moving the buses apart (amp and amp_n 5 um
-apart, g1n between them and the inputs) took the coupling to 21 fF and brought
-the edge at ff_hot back to 8.55 kHz.
+whole row, with 86 fF between them. Moving the buses apart (amp_n at 72.4 um and
+amp at 77.4 um in the slice's top band, 5.8 um above the input buses) took the
+coupling to 21 fF and brought
+the edge at ff_hot back to 8.55 kHz (`signoff run signoff/gm_core.toml`,
+core extracted, 2026-12-24).
 
 ## 3. Fix
 
