@@ -1,0 +1,3 @@
+* a subcircuit with no .ends
+.subckt stage a b
+r1 a b 2k
