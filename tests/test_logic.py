@@ -35,7 +35,24 @@ def test_runner_prints_one_figure():
     result = subprocess.run([sys.executable, str(ROOT / "tests/logic/run_bench.py")],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.strip() == "failures = 0"
+    assert result.stdout.strip().splitlines() == ["rtl_failures = 0", "failures = 0"]
+
+
+def test_runner_prints_failures_of_a_broken_copy_and_exits_0(tmp_path):
+    broken = tmp_path / "eurygain_ctrl.sv"
+    broken.write_text(RTL.read_text().replace("count == FrameBits", "count == FrameBits - 4'd1"))
+    result = subprocess.run([sys.executable, str(ROOT / "tests/logic/run_bench.py"), str(broken), str(BENCH)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.strip().splitlines()
+    assert lines[-1].startswith("failures = ") and int(lines[-1].split("=")[1]) > 0
+
+
+def test_runner_exits_2_when_the_bench_cannot_run(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "tests/logic/run_bench.py"), str(tmp_path / "absent.sv")],
+                            capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "failures" not in result.stdout
 
 
 # Deliberate test bugs: each pair plants one slip in a copy of the RTL, never in the product.

@@ -75,20 +75,31 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the test register testbench in Icarus.")
     parser.add_argument("sources", nargs="*", type=Path, help="sources in place of the default RTL and bench")
     parser.add_argument("--gate", action="store_true", help="run the bench on the synthesised netlist")
+    parser.add_argument("--both", action="store_true", help="run the RTL and the netlist, and add their failures")
     args = parser.parse_args(argv)
 
+    runs = []
+    if args.both or not args.gate:
+        runs.append(("rtl", args.sources or SOURCES, ()))
+    if args.both or args.gate:
+        runs.append(("gate", None, GATE_DEFINES))
+
+    # A bench that ran prints its failure count and exits 0, so the count is
+    # judged as a figure; only a bench that could not run exits non-zero.
+    counts = {}
     try:
-        if args.gate:
-            failures, log = run(gate_sources(), GATE_DEFINES)
-        else:
-            failures, log = run(args.sources or SOURCES)
+        for name, sources, defines in runs:
+            failures, log = run(gate_sources() if sources is None else sources, defines)
+            print(log.rstrip(), file=sys.stderr)
+            counts[name] = failures
     except BenchError as error:
         print(f"run_bench: {error}", file=sys.stderr)
         return 2
 
-    print(log.rstrip(), file=sys.stderr)
-    print(f"failures = {failures}")
-    return 1 if failures else 0
+    for name, failures in counts.items():
+        print(f"{name}_failures = {failures}")
+    print(f"failures = {sum(counts.values())}")
+    return 0
 
 
 if __name__ == "__main__":
