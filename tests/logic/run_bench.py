@@ -86,11 +86,18 @@ def main(argv=None):
 
     # A bench that ran prints its failure count and exits 0, so the count is
     # judged as a figure; only a bench that could not run exits non-zero.
+    # Under signoff the Icarus logs go to files in the run folder, because
+    # the bench's own FATAL line on a failed check would read as a crash.
+    folder = os.environ.get("SIGNOFF_DIR")
     counts = {}
     try:
         for name, sources, defines in runs:
             failures, log = run(gate_sources() if sources is None else sources, defines)
-            print(log.rstrip(), file=sys.stderr)
+            if folder:
+                (Path(folder) / f"logic_{name}.log").write_text(log)
+                print(f"{name}: log in logic_{name}.log", file=sys.stderr)
+            else:
+                print(log.rstrip(), file=sys.stderr)
             counts[name] = failures
     except BenchError as error:
         print(f"run_bench: {error}", file=sys.stderr)
