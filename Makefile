@@ -12,7 +12,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 
 export TMPDIR := /tmp
 
-.PHONY: all logic layout pace test tran18 signoff pending clean
+.PHONY: all logic layout pace test tran18 signoff pending clean flow
 
 all: logic layout pace
 
@@ -68,6 +68,10 @@ signoff: logic layout pace
 
 pending:
 	@cat signoff/pending
+
+# ---------------------------------------------------------------- OpenROAD flow of the logic
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 # ---------------------------------------------------------------- design-review runs
 # Each target prints its figures; the results are recorded in doc/design_review.rst.
