@@ -40,13 +40,13 @@ DRC_TYPE    = re.compile(r"^violation type: \S.*$")
 DRC_SOURCES = re.compile(r"^\tsrcs:.*$")
 DRC_BOX     = re.compile(rf"^\tbbox = \({NUMBER}, {NUMBER}\) - \({NUMBER}, {NUMBER}\) on Layer \S+$")
 
-ANTENNA_NET   = re.compile(r"^Net: \S+$")
-ANTENNA_BODY  = re.compile(
+ANTENNA_NET      = re.compile(r"^Net: \S+$")
+ANTENNA_BODY     = re.compile(
     r"^(?:  Pin: +\S+ \(\S+\)"
     r"|    Layer: \S+"
     rf"|      (?:Partial|Cumulative) area ratio: +{NUMBER}"
     rf"|      Required ratio: +{NUMBER} \((?:Gate|Side|Cumulative|Cumulative side) area\) ?(?:\(VIOLATED\) ?)?)$")
-ANTENNA_MISS  = "(VIOLATED)"
+ANTENNA_VIOLATED = "(VIOLATED)"
 
 
 class FlowReportError(Exception):
@@ -160,7 +160,7 @@ def count_antenna_nets(text, source):
         elif not line.strip():
             continue
         elif ANTENNA_BODY.match(line) and nets:
-            nets[-1][1] |= ANTENNA_MISS in line
+            nets[-1][1] |= ANTENNA_VIOLATED in line
         else:
             raise garbled(source, number, line)
     for header, violated in nets:
@@ -287,7 +287,7 @@ def measure(run):
 def parser():
     arguments = argparse.ArgumentParser(
         prog="python3 -m eurygain.flow_report",
-        description="Worst setup and hold slack over the slow and fast corners, with a 5%% derate, "
+        description="Worst setup and hold slack over the slow and fast corners, with a 5% derate, "
                     "and the violation count of a finished ORFS run of the test register.")
     arguments.add_argument("run", nargs="?", default=str(DEFAULT_RUN),
                            help="run folder of the flow (ORFS's WORK_HOME), default build/flow")
