@@ -81,7 +81,7 @@ in doc/design_review.rst, Section 5.
 | tester_agree | verdicts agree | | | | | not built, pending | |
 | model_noise | ±1.5 dB against .noise | | | | | not built, pending | |
 | model_dr | ≥ 58 dB (stretch) | | | | | not built, pending | |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | | | | | not built, pending | |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 396.10 ns, 0.303 ns, 0 | | | | met, routed logic with OpenRCX parasitics, slow and fast views timed by the flow bench | flow |
 
 Each gain, edge, peaking and margin figure is the worst of codes 0 to 3.
 
@@ -126,8 +126,10 @@ The project needs these tools: `signoff` (the sign-off command on this
 machine), ngspice 45, Magic 8.3 with the kit's sky130A set-up, KLayout's Python
 module in $PYTHON_EXE (for the layout picture), Yosys with the
 sky130_fd_sc_hd Liberty, Icarus Verilog, GNU make and Python 3.11 with numpy,
-scipy and pytest; `signoff` itself calls netgen and KLayout's DRC deck. The kit is sky130A under
-$PDK_ROOT. `signoff run` ends in one line, and only SIGNOFF PASS is signed off.
+scipy and pytest, OpenROAD with the OpenROAD flow scripts in $FLOW_HOME (the
+logic's flow, `make flow`), and matplotlib for the datasheet's plots only
+(`make plots`); `signoff` itself calls netgen and KLayout's DRC deck. The kit
+is sky130A under $PDK_ROOT. `signoff run` ends in one line, and only SIGNOFF PASS is signed off.
 While rows stand on the pending list the run ends in SIGNOFF OPEN.
 
 ## 4. Layout of the core
@@ -219,7 +221,8 @@ make writes to build/frames/ and that the tests read.
 | eurygain/ | Python measurements (harmonics, gain and common-mode ripple from a transient; peak and settling time) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | review/ | configuration of the corner crossings run outside CI |
-| tests/ | pytest and Icarus tests, stand-in cells in tests/cases, the planted faults in tests/faults |
+| flow/ | the OpenROAD flow of the test register on sky130hd: design configuration, SDC and run script |
+| tests/ | pytest and Icarus tests, stand-in cells and self-made inputs in tests/cases, the planted faults in tests/faults |
 | doc/ | design review table, design notes and the layout picture |
 
 Blocks and their ports:
