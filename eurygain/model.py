@@ -256,12 +256,21 @@ class Channel:
         """outp - outn for input tones of each amplitude, over record whole periods.
 
         Integrates the three node equations with the fitted transfers by a
-        fixed-step fourth-order Runge-Kutta, from rest, and drops the first
-        settle periods.
+        fixed-step fourth-order Runge-Kutta and drops the first settle
+        periods. The nodes start at their small-signal steady state, because
+        from rest srv takes an offset that decays with the highpass time
+        constant, tens of periods, and its ramp leaks into the harmonics.
         """
         peaks = np.atleast_1d(np.asarray(amplitudes_pp, float)) / 2.0
         count = self.slices(code)
         step = 1.0 / (f0 * points)
+
+        # Small-signal phasors of amp, out and srv for a unit sine
+        s = 2j * np.pi * f0
+        out = self.gain(code, f0)
+        amp = out * (self.follower.transconductance(f0) + s * self.out_capacitance) / self.follower.transconductance(f0)
+        srv = self.servo_gm * out / (s * self.srv_capacitance)
+        start = np.array([amp.imag, out.imag, srv.imag])[:, None] * peaks[None, :]
 
         def slope(time, state):
             amp, out, srv = state
@@ -273,7 +282,7 @@ class Channel:
                              into_out / self.out_capacitance,
                              self.servo_gm * out / self.srv_capacitance])
 
-        state = np.zeros((3, peaks.size))
+        state = start
         samples = np.empty((peaks.size, points * record))
         for index in range((settle + record) * points):
             time = index * step
@@ -296,6 +305,21 @@ def slice_thd_db(kind, amplitudes_pp, points=4096):
     peaks = np.atleast_1d(np.asarray(amplitudes_pp, float))[:, None] / 2.0
     samples = kind.current(peaks * np.sin(phases(points)))
     return thd_db(amplitude_harmonics(samples))
+
+
+# ---------------------------------------------------------------- records
+
+def channel_from_record(record):
+    """A Channel from the parameters that the model bench writes."""
+    fields = dict(record["channel"])
+    for name in ("core", "follower", "servo_return"):
+        fields[name] = Slice(**fields[name])
+    for name in ("core_loads", "servo_loads", "servo_noise"):
+        fields[name] = Source(**fields[name])
+    fields["trim"] = tuple(Source(**trim) for trim in fields["trim"])
+    if len(fields["trim"]) != 4:
+        raise ValueError(f"{len(fields['trim'])} trim sources, one for each of codes 0 to 3 expected")
+    return Channel(**fields)
 
 
 # ---------------------------------------------------------------- integration

@@ -25,7 +25,7 @@ NOISE_BENCH = ROOT / "benches" / "noise.sp"
 
 # ---------------------------------------------------------------- settings
 
-BLOCK_CELLS     = ["wlr_ota", "bias", "follower", "cm_sense", "wlr_servo", "tbuf", "in_switch"]
+BLOCK_CELLS     = ["wlr_ota", "bias", "follower", "cm_sense", "wlr_servo", "tbuf", "in_switch", "gm_core"]
 MISMATCH_SEEDS  = range(1, 21)
 MISMATCH_SLICES = 9
 FIT_SPAN        = 0.4        # V, the largest well swing of the THD table
@@ -325,6 +325,49 @@ def mismatch_control():
     return "\n".join(lines) + "\n"
 
 
+CORE_LOAD_BODY = SUPPLY + """
+* ---------------------------------------------------------------- the core on its bias lines at codes 0 and 3
+""" + "".join(f"""bibc{code}  ibc{code}   0      i = 100n * (temper+273.15)/300.15
+xbias{code} ibc{code}   0 0 vbp{code} vcn{code} vcp{code} hold hold hold hold hold hold hold vdd 0 bias
+vbs{code}   vbp{code}   vbpc{code}  0
+vps{code}   vcp{code}   vcpc{code}  0
+vns{code}   vcn{code}   vcnc{code}  0
+vap{code}   ampc{code}  0      {{vdd-0.6}}
+van{code}   amnc{code}  0      {{vdd-0.6}}
+xcore{code} hold hold ampc{code} amnc{code} vbpc{code} vcpc{code} vcnc{code} {level} {level} {level} vdd 0 gm_core
+""" for code, level in ((0, "0"), (3, "vdd")))
+
+CORE_LOAD_CONTROL = """op
+let vbp_load0 = i(vbs0)
+let vcp_load0 = i(vps0)
+let vcn_load0 = i(vns0)
+let vbp_load3 = i(vbs3)
+let vcp_load3 = i(vps3)
+let vcn_load3 = i(vns3)
+print vbp_load0 vcp_load0 vcn_load0 vbp_load3 vcp_load3 vcn_load3
+"""
+
+BIAS_INSTANCE = re.compile(r"^(xbias\w*)\s+\S+\s+\S+\s+\S+\s+(\S+)\s+(\S+)\s+(\S+)\s", re.MULTILINE)
+
+
+def with_core_load(body, load):
+    """body with the core's DC load on the lines of each of its bias cells.
+
+    The core's gate switches are short devices that leak into vbp and vcp,
+    by some nA each at ff and 85 C, which moves every bias current. A block
+    run's bias cell carries no core, so each gets the core's measured
+    currents as sources on its lines.
+    """
+    instances = BIAS_INSTANCE.findall(body)
+    if not instances:
+        raise BlockError("a block run has no bias cell to load")
+    lines = ["", "* ---------------------------------------------------------------- the core's load on the bias lines"]
+    for name, vbp, vcn, vcp in instances:
+        for line, node in (("vbp", vbp), ("vcp", vcp), ("vcn", vcn)):
+            lines.append(f"i{line}_{name}  {node:<6} 0      dc {load[line]:.6e}")
+    return body + "\n".join(lines) + "\n"
+
+
 def capacitor_deck(sizes):
     body = ["", "* ---------------------------------------------------------------- one of each size"]
     control = ["ac lin 1 1k 1k"]
@@ -614,9 +657,17 @@ def source_kind(path, current, pair):
                         flicker=flicker, exponent=exponent)
 
 
-def core_block(folder, header, cells):
+def core_load_block(folder, header, cells):
+    """DC currents that gm_core draws from vbp, vcp and vcn at codes 0 and 3."""
+    figures = run_deck(folder, "core_load", deck("the core's load on the bias lines", header, cells,
+                                                CORE_LOAD_BODY, CORE_LOAD_CONTROL))
+    return {code: {line: figures[f"{line}_load{code}"] for line in ("vbp", "vcp", "vcn")}
+            for code in (0, 3)}
+
+
+def core_block(folder, header, cells, load):
     figures = run_deck(folder, "core", deck("G1 or G2 slice on its tail unit, with its load fingers",
-                                           header, cells, CORE_BODY, CORE_CONTROL))
+                                           header, cells, with_core_load(CORE_BODY, load), CORE_CONTROL))
     kind, extra, f, vectors = slice_kind(folder, "core", figures, 4)
     output = -capacitance_at(f, vectors[2])
     load_output = -capacitance_at(f, vectors[3])
@@ -627,17 +678,18 @@ def core_block(folder, header, cells):
     return kind, loads, extra
 
 
-def follower_block(folder, header, cells):
+def follower_block(folder, header, cells, load):
     figures = run_deck(folder, "follower", deck("G3 follower on its bias tail",
-                                               header, cells, FOLLOWER_BODY, FOLLOWER_CONTROL))
+                                               header, cells, with_core_load(FOLLOWER_BODY, load),
+                                               FOLLOWER_CONTROL))
     kind, extra, _, _ = slice_kind(folder, "follower", figures, 2)
     extra.update(kappa=figures["kappa"])
     return kind, extra
 
 
-def servo_return_block(folder, header, cells):
+def servo_return_block(folder, header, cells, load):
     figures = run_deck(folder, "servo_return", deck("G5 on its bias tail, with its load fingers",
-                                                   header, cells, SERVO_RETURN_BODY,
+                                                   header, cells, with_core_load(SERVO_RETURN_BODY, load),
                                                    SERVO_RETURN_CONTROL))
     kind, extra, _, _ = slice_kind(folder, "servo_return", figures, 2)
     loads = source_kind(folder / "servo_return_loads_noise.dat", figures["iload"], pair=True)
@@ -645,19 +697,19 @@ def servo_return_block(folder, header, cells):
     return kind, loads, extra
 
 
-def trim_block(folder, header, cells, excesses):
+def trim_block(folder, header, cells, load, excesses):
     body, control = trim_deck(excesses)
     figures = run_deck(folder, "trim", deck("cm_sense in its loop at each code", header, cells,
-                                           body, control))
+                                           with_core_load(body, load), control))
     f, (into_amp,) = complex_columns(read_table(folder / "trim_ac.dat", 3), 1)
     trims = tuple(source_kind(folder / f"trim{code}_noise.dat", figures[f"itrim{code}"], pair=True)
                   for code in range(len(excesses)))
     return trims, -capacitance_at(f, into_amp, drive=0.5)
 
 
-def servo_block(folder, header, cells):
+def servo_block(folder, header, cells, load):
     figures = run_deck(folder, "servo", deck("G4 on its bias tail, and the test buffer off",
-                                            header, cells, SERVO_BODY, SERVO_CONTROL))
+                                            header, cells, with_core_load(SERVO_BODY, load), SERVO_CONTROL))
     dc = read_table(folder / "servo_dc.dat", 2, least_rows=10)
     gm = abs(slope_at_zero(dc[:, 0], dc[:, 1]))
     if not gm > 0:
@@ -676,7 +728,7 @@ def switch_block(folder, header, cells):
     return resistance
 
 
-def mismatch_block(folder, header, cells, seeds=MISMATCH_SEEDS):
+def mismatch_block(folder, header, cells, load, seeds=MISMATCH_SEEDS):
     """Relative sigma of a slice's g_m against the others of its draw.
 
     The sign-off header holds MC_MM_SWITCH=0 when a bench runs without
@@ -698,7 +750,7 @@ def mismatch_block(folder, header, cells, seeds=MISMATCH_SEEDS):
         path.write_text(copy)
         figures = run_deck(folder, f"mismatch_{seed}",
                            deck(f"slice g_m spread, mismatch seed {seed}", path.name, cells,
-                                mismatch_body(), mismatch_control()))
+                                with_core_load(mismatch_body(), load), mismatch_control()))
         draws.append([figures[f"gm{k}"] for k in range(1, MISMATCH_SLICES + 1)])
     return np.array(draws)
 
@@ -763,12 +815,12 @@ def capacitors(lines):
     return found
 
 
-def node_capacitance(found, values, node, partner=None):
+def node_capacitance(found, values, node, partner=None, excluded=MEASURED_WHOLE):
     """Each side's capacitance of node, a capacitor to partner counted twice."""
     total = 0.0
     seen = False
     for first, second, value, within in found:
-        if within & MEASURED_WHOLE or node not in (first, second) or first == second:
+        if within & excluded or node not in (first, second) or first == second:
             continue
         other = second if first == node else first
         capacitance = values[value] if isinstance(value, tuple) else value
@@ -818,16 +870,18 @@ def build(folder, header, netlist_path, temperature):
         raise BlockError(str(error)) from None
     lines, cells = write_cells(board, folder)
 
-    # Blocks
-    core, core_loads, core_extra = core_block(folder, header, cells)
-    follower, follower_extra = follower_block(folder, header, cells)
-    servo_return, servo_loads, servo_return_extra = servo_return_block(folder, header, cells)
+    # Blocks, their bias lines loaded as the core loads them at code 3
+    loads_by_code = core_load_block(folder, header, cells)
+    load = loads_by_code[3]
+    core, core_loads, core_extra = core_block(folder, header, cells, load)
+    follower, follower_extra = follower_block(folder, header, cells, load)
+    servo_return, servo_loads, servo_return_extra = servo_return_block(folder, header, cells, load)
     excesses = [(model.Channel.slices(code) + 1) * core_extra["excess"] + servo_return_extra["excess"]
                 for code in range(4)]
-    trims, trim_capacitance = trim_block(folder, header, cells, excesses)
-    servo_gm, servo_noise, servo_well, buffer_input, servo_tail = servo_block(folder, header, cells)
+    trims, trim_capacitance = trim_block(folder, header, cells, load, excesses)
+    servo_gm, servo_noise, servo_well, buffer_input, servo_tail = servo_block(folder, header, cells, load)
     switch = switch_block(folder, header, cells)
-    draws = mismatch_block(folder, header, cells)
+    draws = mismatch_block(folder, header, cells, load)
 
     # Capacitors of the netlist, valued at the corner
     found = capacitors(lines)
@@ -858,7 +912,7 @@ def build(folder, header, netlist_path, temperature):
         temperature=temperature + 273.15)
     details = {
         "core": core_extra, "follower": follower_extra, "servo_return": servo_return_extra,
-        "servo_tail": servo_tail, "draws": draws,
+        "servo_tail": servo_tail, "draws": draws, "core_load": loads_by_code,
         "netlist_capacitance": {"amp": amp, "out": out, "srv": srv},
         "device_capacitance": {"amp": amp_devices, "out": out_devices, "srv": srv_devices},
     }
@@ -923,6 +977,8 @@ def figures_of(channel, details, transistors_uvrms, range_db, range_uvrms):
         ("trim_code0_na",         1e9 * channel.trim[0].current),
         ("trim_code3_na",         1e9 * channel.trim[3].current),
         ("trim_n",                channel.trim[3].devices),
+        ("core_load_vbp_code0_na", 1e9 * details["core_load"][0]["vbp"]),
+        ("core_load_vbp_code3_na", 1e9 * details["core_load"][3]["vbp"]),
         ("amp_pf",                1e12 * channel.amp_capacitance),
         ("out_pf",                1e12 * channel.out_capacitance),
         ("srv_pf",                1e12 * channel.srv_capacitance),
