@@ -146,5 +146,31 @@ crossings: logic layout pace
 	$(CROSS_SIM) slice cmfb tbuf_stb noise tran0 --corner $(CROSSINGS) -j $(JOBS) --out $(REVIEW)/crossings || status=1; \
 	exit $$status
 
+# ---------------------------------------------------------------- model tables
+# The model bench fits the model at each corner from its block runs; the
+# tables and the pictures are the model's, from those fitted parameters.
+.PHONY: model model_thd model_noise_density model_plots
+
+MODEL         := build/model
+MODEL_CORNERS := tt,ss_cold,ff_hot
+MODEL_JOBS    ?= 2
+MODEL_SOURCES := eurygain/model.py eurygain/model_bench.py eurygain/netlist.py benches/noise.sp \
+                 benches/board.spice $(wildcard cells/*.spice)
+
+model: $(MODEL)/sim/done
+
+$(MODEL)/sim/done: $(MODEL_SOURCES) build/logic/eurygain_ctrl.spice build/layout/gm_core.gds
+	$(SIM) model --corner $(MODEL_CORNERS) -j $(MODEL_JOBS) --out $(MODEL)/sim
+	touch $@
+
+model_thd: $(MODEL)/sim/done eurygain/model_tables.py
+	$(PYTHON) -m eurygain.model_tables thd $(MODEL)/sim --out $(MODEL)/thd.csv
+
+model_noise_density: $(MODEL)/sim/done eurygain/model_tables.py
+	$(PYTHON) -m eurygain.model_tables noise_density $(MODEL)/sim --out $(MODEL)/noise_density.csv
+
+model_plots: model_thd model_noise_density scripts/plot_model.py
+	$(PYTHON) scripts/plot_model.py $(MODEL)/thd.csv $(MODEL)/noise_density.csv doc
+
 clean:
 	rm -rf build

@@ -58,16 +58,17 @@ class BlockError(Exception):
 
 # ---------------------------------------------------------------- deck text
 
-TAIL   = "sky130_fd_pr__pfet_01v8     l=20 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58"
-LOAD   = "sky130_fd_pr__pfet_01v8     l=20 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58"
+FINGER  = "sky130_fd_pr__pfet_01v8     l=20 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58"
 KASCODE = "sky130_fd_pr__pfet_01v8_lvt l=2  w=2 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58"
 
 SUPPLY = """
 * ---------------------------------------------------------------- supply and references
 vsup   vdd    0      {vdd}
 bibias ibias  0      i = 100n * (temper+273.15)/300.15
-bibia2 ibias2 0      i = 100n * (temper+273.15)/300.15
 vhold  hold   0      {vdd-0.6}
+"""
+
+SECOND_REFERENCE = """bibia2 ibias2 0      i = 100n * (temper+273.15)/300.15
 """
 
 DIFFERENTIAL_WELLS = """
@@ -88,7 +89,7 @@ def held_node(name, node):
 
 
 def tail_unit(name, node):
-    return "".join(f"x{name}{k}  {node:<6} vbp    vdd vdd {TAIL}\n" for k in "abc")
+    return "".join(f"x{name}{k}  {node:<6} vbp    vdd vdd {FINGER}\n" for k in "abc")
 
 
 CORE_BODY = SUPPLY + """xbias  ibias  0 0 vbp vcn vcp hold hold hold hold hold hold hold vdd 0 bias
@@ -108,18 +109,18 @@ vnin   inz    hold   dc 0 ac 1
 """ + tail_unit("z", "tailz") + """xnz    inz hold outpz outnz tailz vcn 0 wlr_ota
 """ + held_node("zp", "outpz") + held_node("zn", "outnz") + f"""
 * ---------------------------------------------------------------- load fingers as in gain_array
-xlp    lpd    vbp    vdd vdd {LOAD}
+xlp    lpd    vbp    vdd vdd {FINGER}
 xkp    lpz    vcp    lpd vdd {KASCODE}
-xln    lnd    vbp    vdd vdd {LOAD}
+xln    lnd    vbp    vdd vdd {FINGER}
 xkn    lnz    vcp    lnd vdd {KASCODE}
 """ + held_node("lp", "lpz") + held_node("ln", "lnz") + f"""ilz    lnz    lpz    dc 0 ac 1
-xlc    lcd    vbp    vdd vdd {LOAD}
+xlc    lcd    vbp    vdd vdd {FINGER}
 xkc    lco    vcp    lcd vdd {KASCODE}
 vlc    lco    0      dc {{vdd-0.6}} ac 1
 """
 
 CORE_CONTROL = f"""op
-let itail = abs(@m.xdut.xwp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xwn.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xba1.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xbb1.msky130_fd_pr__nfet_01v8_lvt[id])
+let itail = abs(@m.xta.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xtb.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xtc.msky130_fd_pr__pfet_01v8[id])
 let kappa = @m.xdut.xwp.msky130_fd_pr__pfet_01v8[gm]/(@m.xdut.xwp.msky130_fd_pr__pfet_01v8[gm] + @m.xdut.xwp.msky130_fd_pr__pfet_01v8[gmbs])
 let iarm = abs(@m.xdut.xwp.msky130_fd_pr__pfet_01v8[id])
 let iload = abs(@m.xlp.msky130_fd_pr__pfet_01v8[id])
@@ -173,7 +174,7 @@ setplot previous
 wrdata follower_noise.dat inoise_spectrum
 """
 
-SERVO_RETURN_BODY = SUPPLY + """xbias  ibias  0 0 vbp  vcn  vcp  hold hold hold t5a l5p l5n hold vdd 0 bias
+SERVO_RETURN_BODY = SUPPLY + SECOND_REFERENCE + """xbias  ibias  0 0 vbp  vcn  vcp  hold hold hold t5a l5p l5n hold vdd 0 bias
 xbias2 ibias2 0 0 vbp2 vcn2 vcp2 hold hold hold t5b hold hold hold vdd 0 bias
 """ + DIFFERENTIAL_WELLS + """
 * ---------------------------------------------------------------- G5 on srv and vcm, outputs held
@@ -250,7 +251,7 @@ icz{code}   amn{code}   amp{code}   dc 0 ac 1
     return "".join(body), "\n".join(control) + "\n"
 
 
-SERVO_BODY = SUPPLY + """xbias  ibias  0 0 vbp  vcn  vcp  hold hold t4a hold hold hold ibuf vdd 0 bias
+SERVO_BODY = SUPPLY + SECOND_REFERENCE + """xbias  ibias  0 0 vbp  vcn  vcp  hold hold t4a hold hold hold ibuf vdd 0 bias
 xbias2 ibias2 0 0 vbp2 vcn2 vcp2 hold hold t4b hold hold hold hold vdd 0 bias
 """ + DIFFERENTIAL_WELLS + """
 * ---------------------------------------------------------------- G4 on outp and outn, srv held
@@ -325,17 +326,16 @@ def mismatch_control():
     return "\n".join(lines) + "\n"
 
 
-CORE_LOAD_BODY = SUPPLY + """
+CORE_LOAD_BODY = SUPPLY + SECOND_REFERENCE + """
 * ---------------------------------------------------------------- the core on its bias lines at codes 0 and 3
-""" + "".join(f"""bibc{code}  ibc{code}   0      i = 100n * (temper+273.15)/300.15
-xbias{code} ibc{code}   0 0 vbp{code} vcn{code} vcp{code} hold hold hold hold hold hold hold vdd 0 bias
+""" + "".join(f"""xbias{code} {reference:<6} 0 0 vbp{code} vcn{code} vcp{code} hold hold hold hold hold hold hold vdd 0 bias
 vbs{code}   vbp{code}   vbpc{code}  0
 vps{code}   vcp{code}   vcpc{code}  0
 vns{code}   vcn{code}   vcnc{code}  0
 vap{code}   ampc{code}  0      {{vdd-0.6}}
 van{code}   amnc{code}  0      {{vdd-0.6}}
 xcore{code} hold hold ampc{code} amnc{code} vbpc{code} vcpc{code} vcnc{code} {level} {level} {level} vdd 0 gm_core
-""" for code, level in ((0, "0"), (3, "vdd")))
+""" for code, reference, level in ((0, "ibias", "0"), (3, "ibias2", "vdd")))
 
 CORE_LOAD_CONTROL = """op
 let vbp_load0 = i(vbs0)

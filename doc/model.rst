@@ -1,0 +1,332 @@
+=====================================
+eurygain channel model
+=====================================
+
+1. Model
+========
+
+The model (eurygain/model.py) describes the differential channel by its
+three nodes: amp and amp_n, outp and outn, and srv. Currents are
+differential (into amp less into amp_n), and capacitances are each side's in
+differential mode. Every transconductor kind is one slice whose output
+current follows Eq. 19 of the paper (Sarpeshkar, Lyon and Mead, "A Low-Power
+Wide-Linear-Range Transconductance Amplifier", Section 2)::
+
+    i = I_B sinh x / (β + cosh x),   x = 2v / V_L,   β = 1 + w/2
+
+so that g_m = 2 I_B / ((1 + β) V_L), which is (2/3) I_B / V_L at w = 2. Each
+slice also has an internal lag, 1/g(s) = (1 + s τ1 + s² τ2) / g_m, from its
+gate and mirror nodes. At code k, with n = 2^k G1 slices on::
+
+    C_A s v_A = n g_1 v_in − g_2 v_A − g_5 v_S + i_A
+    C_F s v_O = g_3 (v_A − v_O) + i_O
+    C_S s v_S = g_4 v_O + i_S
+
+The gain is n g_1 / D with D = (g_2 + s C_A)(g_3 + s C_F) / g_3 + g_4 g_5 / (s
+C_S), so the gain is a count of slices, the lowpass comes from G2 on C_A and
+G3 on C_F, and the highpass is g_4 g_5 / (2π C_S g_2).
+
+Noise is the paper's shot-noise form (Section 5): the output current i_p −
+i_n of a slice has a white density N · 2q · I_tail/3, N sources of one arm's
+current at w = 2, plus a fitted K / f^m. The table lists every source that
+the model counts, and the node where it enters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Form
+     - Node
+   * - G1 (n slices), G2
+     - N, K and m of the core slice
+     - amp
+   * - load fingers of G1 and G2 (n + 1 pairs)
+     - shot form of a finger's current, fitted count, 1/f
+     - amp
+   * - G5 and its load fingers in bias
+     - N, K and m of the G5 slice; the load pair as above
+     - amp
+   * - cm_sense trim
+     - shot form of the trim current at each code, 1/f
+     - amp
+   * - G3p, G3n (slice and pFET mirror)
+     - N, K and m of the follower
+     - outp, outn
+   * - G4
+     - shot form of its tail current, 1/f
+     - srv
+   * - in_switch
+     - 4kT R_on for each input
+     - input
+
+The input-referred figure at code 3 integrates over 100 Hz to 10 kHz, as the
+noise bench does. The dynamic range compares 400 mVpp at the input of code 0,
+times the model's 1 kHz gain, with the output noise over 10 Hz to 100 kHz.
+
+For distortion, the same three node equations are integrated with the fitted
+transfers of each slice by a fixed-step Runge-Kutta method, from their
+small-signal steady state, and the harmonics of outp − outn are taken by FFT
+over whole periods. Mismatch enters as the relative σ of one slice's g_m
+against the other slices of its draw, so the gain-error σ at code k is 8.69 σ
+(1/n + 1)^½ dB.
+
+2. Parameters from block runs
+=============================
+
+The model bench (eurygain/model_bench.py, bench model of
+signoff/eurygain.toml) writes its block decks into the run folder at the
+corner that it is run at, with the header that signoff supplies and the cells
+of the run-time board, and runs them with ngspice in one thread. The table
+gives each block run and what is fitted from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block run
+     - Cells
+     - Gives
+   * - core_load
+     - gm_core (as supplied, extracted), bias; codes 0 and 3
+     - DC currents of the core on vbp, vcp and vcn, carried by every block
+       run below
+   * - core
+     - wlr_ota on three tail fingers, two load fingers, bias
+     - I_tail, κ, Eq. 19 fit over ±0.4 V (I_B, V_L, β), τ1 and τ2, N, K and m,
+       well and output capacitance, the load pair's noise
+   * - follower
+     - follower on bias's G3 tail
+     - the same for G3, wells driven in antiphase
+   * - servo_return
+     - wlr_ota on bias's G5 tail, bias's G5 loads
+     - the same for G5, and its loads' noise
+   * - trim
+     - cm_sense in its loop, bias
+     - trim noise at each code's trim current, differential input capacitance
+   * - servo
+     - wlr_servo on bias's G4 tail, tbuf off
+     - g_4, noise current into srv, its well and the buffer's input capacitance
+   * - switch
+     - in_switch on
+     - R_on
+   * - mismatch_1 to mismatch_20
+     - nine wlr_ota slices on their own tail units, bias
+     - g_m spread, with mismatch on and seeds 1 to 20
+   * - capacitors
+     - each MIM size of the netlist
+     - its value at the corner
+
+The explicit capacitors on amp, amp_n, outp, outn and srv (MIM instances,
+wiring and the extracted core's capacitors, the 1 pF pin loads) are read from
+the run-time board, a capacitor to the other side counted twice. cm_sense's
+Miller capacitors are held by its block run instead. The well, drain and
+cm_sense capacitances from the block runs are added to them.
+
+The trim run needs the current that the trim sinks in the channel. Each
+slice's load finger carries a little more than the arm that it feeds, so the
+trim takes its fixed source plus (n + 1) times that excess and G5's, and the
+run puts each code's excess into amp and amp_n through a noiseless source.
+
+In the same command the bench runs benches/noise.sp's own .noise of the whole
+IP at code 3 on the run-time board, and the same deck at code 0 over 10 Hz to
+100 kHz, so the model is compared with the transistors at the same corner and
+on the same netlists. It prints noise_delta_db (model less transistors),
+dr_0db_db from the model, the fitted parameters and the model's gain at each
+code, and exits non-zero when a run fails or a result is missing or unread.
+
+3. Results
+==========
+
+The table gives the bench's figures at the four sign-off corners, from
+``signoff sim signoff/eurygain.toml model --corner X -j 1`` made one corner
+at a time on 2026-12-24, with gm_core extracted. "Model" figures are the
+model's and "transistors" figures are .noise of the whole IP in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot_1v62
+   * - noise, model (uVrms)
+     - 84.72
+     - 62.69
+     - 108.63
+     - 86.51
+   * - noise, transistors (uVrms)
+     - 85.45
+     - 63.17
+     - 109.71
+     - 87.28
+   * - noise_delta_db (limit ±1.5)
+     - −0.075
+     - −0.067
+     - −0.086
+     - −0.077
+   * - dr_0db_db, model (stretch, at least 58)
+     - 48.92
+     - 51.41
+     - 47.55
+     - 48.74
+   * - dynamic range, transistors (dB)
+     - 48.92
+     - 51.39
+     - 47.53
+     - 48.72
+   * - core slice I_tail (nA)
+     - 210.2
+     - 165.4
+     - 190.0
+     - 244.3
+   * - core slice V_L (V) and β
+     - 0.716, 2.378
+     - 0.481, 2.376
+     - 0.885, 2.367
+     - 0.658, 2.273
+   * - core slice N
+     - 4.81
+     - 4.14
+     - 5.04
+     - 5.13
+   * - follower V_L (V) and N
+     - 0.761, 5.75
+     - 0.502, 4.90
+     - 0.947, 6.05
+     - 0.855, 6.21
+   * - core's current into vbp (nA)
+     - 0.17
+     - 0.01
+     - 21.95
+     - 0.96
+   * - f_LP and f_HP, model
+     - 10.67 kHz, 9.61 Hz
+     - 11.27 kHz, 7.50 Hz
+     - 8.79 kHz, 11.01 Hz
+     - 10.54 kHz, 8.67 Hz
+   * - gain error at 1 kHz, model, every code (dB)
+     - −0.020
+     - −0.019
+     - −0.031
+     - −0.022
+   * - slice g_m spread σ (%)
+     - 0.94
+     - 1.10
+     - 0.83
+     - 0.82
+   * - gain-error σ, codes 0 to 3, model (dB)
+     - 0.115, 0.099, 0.091, 0.086
+     - 0.135, 0.117, 0.107, 0.102
+     - 0.102, 0.088, 0.081, 0.077
+     - 0.101, 0.087, 0.079, 0.075
+   * - CPU time of the run (s)
+     - 86
+     - 76
+     - 73
+     - 72
+
+The CPU time is the user and system time of the whole ``signoff sim`` run.
+Of it, the two .noise runs of the whole IP take about a third (23 s when the
+two decks of the tt run are repeated alone). The dynamic range misses the
+stretch row by 6.6 to 10.5 dB, and the transistors agree with
+the model within 0.03 dB, so the miss is the design's and not the model's.
+At code 0 the output noise over 10 Hz to 100 kHz is shared by G3p and G3n
+(42 % at tt), G1 and G2 (34 %), the load fingers (8 %), cm_sense (7 %), G5
+and its loads (7 %) and G4 (2 %), so no single block closes the gap.
+
+The THD table is from ``make model_thd`` (the model bench at tt, ss_cold and
+ff_hot, then eurygain/model_tables.py, 2026-12-24), at code 0 and 1 kHz. The
+G1 column is the slice's own output current for the same input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - tt, channel and G1
+     - ss_cold, channel and G1
+     - ff_hot, channel and G1
+   * - 100 mVpp
+     - −97.7, −80.9 dB
+     - −90.6, −74.1 dB
+     - −100.1, −84.8 dB
+   * - 400 mVpp
+     - −74.8, −58.1 dB
+     - −69.5, −52.9 dB
+     - −76.8, −61.5 dB
+   * - 800 mVpp
+     - −67.4, −50.8 dB
+     - −66.4, −53.7 dB
+     - −67.7, −52.4 dB
+
+At code 0 G1 and G2 are equal slices, so their odd terms cancel except where
+C_A makes G2 lag G1. What remains is well below the transistors' figure at
+400 mVpp (tran0 in the sign-off run, core extracted: −68.8 dB at tt and
+−60.4 dB at ss_cold), whose distortion comes from the common mode of G2's
+wells and the well's nonlinear κ, which the model does not hold.
+doc/model_thd.png and doc/model_noise_density.png are drawn from the tables
+of ``make model_thd model_noise_density`` by scripts/plot_model.py (``make
+model_plots``).
+
+4. Agreement with the transistors
+=================================
+
+The bench's noise_delta_db was brought to its present figures in four
+attempts. The table lists each attempt, the figure it gave and the cause of the
+difference that it removed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - noise_delta_db
+     - Cause removed
+   * - trim from cm_sense on held amp and amp_n
+     - −0.20 at tt
+     - The held nodes left the trim at 17.5 nA, while in the channel it also
+       sinks the load fingers' excess, 31.7 to 47.0 nA at tt. cm_sense read
+       1.7 % of the code-3 noise, against 3.7 % in a per-device breakdown of
+       .noise on the schematic.
+   * - trim at each code's current
+     - −0.08 at tt, −0.07 at ss_cold, −0.80 at ff_hot, −0.10 at ss_hot_1v62
+     - The block runs' bias cells lacked the core's leakage into vbp, which
+       lowers every current by a fifth at ff_hot
+       (doc/notes/bias_line_leakage.md).
+   * - core's load on every block run's bias lines, both codes' bias cells
+       on one ibias source
+     - −0.19 at ff_hot
+     - Each bias cell had half of ibias, so the core's load was taken at the
+       wrong vbp (19.1 nA against 21.9 nA).
+   * - core's load, a reference for each bias cell
+     - −0.075, −0.067, −0.086, −0.077
+     - (present)
+
+What remains, about −0.08 dB at every corner, is of the size of the
+difference between the extracted core and its schematic in the noise bench
+(85.45 against 84.9 uVrms at tt, doc/design_review.rst, Section 5), since the slices of the block runs are
+wlr_ota's schematic while the channel's core is extracted.
+
+5. Limits
+=========
+
+- The slices are fitted on wlr_ota's schematic. The extracted core draws W as
+  two fingers, GM as two 16/8 fingers and each resistor as four segments, so
+  its g_m, noise and mismatch differ slightly from the fit.
+- Each noise current is white plus 1/f. The slices' internal lag shapes part
+  of their noise from some tens of kHz up (in the tt run's core block, the
+  slice's N reads 4.86 at 6.3 kHz and 4.66 at 40 kHz), and the model counts that part at its
+  low-frequency level.
+- The follower's own capacitance on its output is taken as its well plus two
+  cascode drains, not measured.
+- Distortion is only that of Eq. 19 through the three nodes. Common-mode
+  effects, the well's κ nonlinearity and the servo's drift are absent.
+- Mismatch sets the gain errors only through each slice's g_m. cm_sense's
+  offset and the loads' mismatch are not in it.
+
+6. Use
+======
+
+``signoff sim signoff/eurygain.toml model --corner tt --out DIR -j 1`` runs
+the bench at one corner and leaves model_parameters.json in its run folder.
+``make model_thd`` and ``make model_noise_density`` run it at tt, ss_cold and
+ff_hot into build/model/sim and write build/model/thd.csv and
+build/model/noise_density.csv.
