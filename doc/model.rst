@@ -261,11 +261,40 @@ G1 column is the slice's own output current for the same input.
 At code 0 G1 and G2 are equal slices, so their odd terms cancel except where
 C_A makes G2 lag G1. What remains is well below the transistors' figure at
 400 mVpp (tran0 in the sign-off run, core extracted: −68.8 dB at tt and
-−60.4 dB at ss_cold), whose distortion comes from the common mode of G2's
-wells and the well's nonlinear κ, which the model does not hold.
+−60.4 dB at ss_cold). The model holds neither the 2 kHz common mode of G2's
+wells, which the design review names as a source of third harmonic (R12),
+nor the well's nonlinear κ (the paper, Section 5.2).
 doc/model_thd.png and doc/model_noise_density.png are drawn from the tables
 of ``make model_thd model_noise_density`` by scripts/plot_model.py (``make
 model_plots``).
+
+The input-referred noise of the model at each code is from ``make
+model_noise_density`` (the same runs). The table gives the density at 1 kHz
+and the noise over 100 Hz to 10 kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0
+     - 4175 nV/√Hz, 408.4 uVrms
+     - 3077 nV/√Hz, 299.7 uVrms
+     - 5326 nV/√Hz, 527.8 uVrms
+   * - 1
+     - 2339 nV/√Hz, 228.3 uVrms
+     - 1727 nV/√Hz, 167.9 uVrms
+     - 2979 nV/√Hz, 294.4 uVrms
+   * - 2
+     - 1387 nV/√Hz, 135.1 uVrms
+     - 1027 nV/√Hz, 99.6 uVrms
+     - 1764 nV/√Hz, 173.7 uVrms
+   * - 3
+     - 872 nV/√Hz, 84.7 uVrms
+     - 648 nV/√Hz, 62.7 uVrms
+     - 1107 nV/√Hz, 108.6 uVrms
 
 4. Agreement with the transistors
 =================================

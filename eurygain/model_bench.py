@@ -968,6 +968,7 @@ def figures_of(channel, details, transistors_uvrms, range_db, range_uvrms):
         ("follower_gm_ns",        1e9 * follower.gm),
         ("follower_vl_v",         follower.linear_range),
         ("follower_beta",         follower.beta),
+        ("follower_kappa",        details["follower"]["kappa"]),
         ("follower_n",            follower.devices),
         ("follower_flicker_a2",   follower.flicker),
         ("servo_return_gm_ns",    1e9 * servo_return.gm),

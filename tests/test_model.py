@@ -125,6 +125,8 @@ def test_slice_thd_of_tanh_is_the_cubic_term():
 # ---------------------------------------------------------------- noise scaling
 
 def test_linear_range_doubled_adds_6_db_at_fixed_current():
+    # The capacitances halve with every g_m, so each pole stays and only the
+    # referral of the fixed noise currents to the input moves.
     channel = reference_channel()
     wide = scaled_channel(channel, linear_range=2.0, capacitance=0.5)
     assert noise_db(wide) - noise_db(channel) == pytest.approx(DB_OF_TWO, abs=1e-3)
