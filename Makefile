@@ -138,17 +138,16 @@ schematic: logic pace
 
 # ---------------------------------------------------------------- datasheet curves
 # Gain and noise density at every code and the three locked corners, gm_core
-# extracted, drawn with the model's records by scripts/plot_datasheet.py.
+# extracted, drawn by scripts/plot_datasheet.py.
 .PHONY: curves plots
 CURVES_CONFIG := review/curves.toml
 CURVES        := $(REVIEW)/curves
-MODEL_RECORDS ?= build/model
 
 curves: logic layout pace
 	$(SIGNOFF) sim $(CURVES_CONFIG) curves_ac curves_noise --corner $(REVIEW_CORNERS) --at code=0,1,2,3 -j $(JOBS) --out $(CURVES)
 
 plots:
-	$(PYTHON) scripts/plot_datasheet.py --curves $(CURVES)/spec --model $(MODEL_RECORDS) --out doc
+	$(PYTHON) scripts/plot_datasheet.py --curves $(CURVES)/spec --out doc
 
 # ---------------------------------------------------------------- corner crossings
 # Every corner of review/crossings.toml, read from the file.

@@ -89,7 +89,7 @@ def gain_figure(curves, output):
     plt.close(figure)
 
 
-def noise_figure(curves, model_density, output):
+def noise_figure(curves, output):
     figure, axes = plt.subplots(figsize=SIZE)
     for (corner, code), path in sorted(runs(curves, "curves_noise", "density.dat").items()):
         if corner != "tt":
@@ -97,33 +97,12 @@ def noise_figure(curves, model_density, output):
         frequency, density = read_columns(path, 2)
         band = (frequency >= 10) & (frequency <= 20e3)
         axes.loglog(frequency[band], density[band], "-", color=COLOUR[code], linewidth=1.2,
-                    label=f"code {code}, .noise")
-    if model_density is not None:
-        table = read_columns(model_density, 1 + len(CODES))
-        for index, code in enumerate(CODES):
-            band = (table[0] >= 10) & (table[0] <= 20e3)
-            axes.loglog(table[0][band], table[index + 1][band], "--", color=COLOUR[code],
-                        linewidth=1.0, label=f"code {code}, model")
+                    label=f"code {code}")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input-referred noise (nV/√Hz)")
     axes.set_title("Input-referred noise density at tt, extracted core", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
-    plt.close(figure)
-
-
-def thd_figure(model_thd, output):
-    amplitude, thd = read_columns(model_thd, 2)
-    figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(amplitude, thd, "-", color="tab:blue", linewidth=1.2)
-    axes.axhline(-46, color="grey", linewidth=0.8, linestyle="--")
-    axes.axvline(400, color="grey", linewidth=0.8, linestyle=":")
-    axes.set_xlabel("input amplitude (mVpp differential)")
-    axes.set_ylabel("THD (dB)")
-    axes.set_title("THD at 1 kHz, code 0, tt, from the model", fontsize=9)
-    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=DPI)
     plt.close(figure)
@@ -132,19 +111,12 @@ def thd_figure(model_thd, output):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet's typical curves.")
     parser.add_argument("--curves", type=Path, required=True, help="spec folder of make curves")
-    parser.add_argument("--model", type=Path, help="folder of the model's records")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args(argv)
 
     try:
         gain_figure(args.curves, args.out / "gain_frequency.png")
-        density = thd = None
-        if args.model is not None:
-            density = args.model / "noise_density.txt"
-            thd = args.model / "thd_amplitude.txt"
-        noise_figure(args.curves, density, args.out / "noise_density.png")
-        if thd is not None:
-            thd_figure(thd, args.out / "thd_amplitude.png")
+        noise_figure(args.curves, args.out / "noise_density.png")
     except PlotError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
