@@ -21,3 +21,9 @@ The supply term is the well-input device's: W's well sits at vdd − 0.6 V while
 ## 3. Disposition
 
 C_F (about 2.5 pF) and G3's five tail fingers centre the edge between ss_cold and ff_hot with 9 to 11 % to each bound. Closing the crossings would take a G3 bias that tracks the supply and temperature terms (for instance a tail current drawn through a replica slice held at a constant g_m) and still leaves the MIM spread of about ±11 %, or a trimmed C_F. Neither is built; the case stands in signoff/pending as crossing_lp_edge with these figures.
+
+Later finding: the model bench showed that at ff_hot the off gate switches
+and pull-ups of gain_array and the bias cell's buffer switch leak about 29 nA
+into vbp, which lowers G3's tail by a factor of 1.24 (bias_line_leakage.md).
+That is the size of the unexplained factor from −40 to 85 C at ff, 1.98 V
+above; it has not been checked at the crossings.
