@@ -13,5 +13,5 @@ in one command, prints `rtl_failures`, `gate_failures` and their sum
 bench cannot run. Under signoff the Icarus logs go to logic_rtl.log and
 logic_gate.log in the run folder. With the fault applied, `signoff sim
 signoff/eurygain.toml logic --corner tt` on a patched copy now reads
-370 failures (185 of 333 checks in each bench) and the row is missed; on the
+370 failures (185 of 333 checks on the RTL, 185 of 332 on the netlist) and the row is missed; on the
 product it reads 0.
