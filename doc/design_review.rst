@@ -115,7 +115,13 @@ the differential channel's figures; R12 to R15 were found on revision 2.
      - Dynamic range band of the stretch row.
      - Costs the stretch row
      - Band fixed at 10 Hz to 100 kHz with every source counted.
-     - Model bench, not built yet (pending).
+     - Model bench (``signoff sim signoff/eurygain.toml model``, one corner
+       at a time, core extracted): the dynamic range at code 0, 400 mVpp
+       against the output noise from 10 Hz to 100 kHz with every source
+       counted, is 48.92, 51.41, 47.55 and 48.74 dB at tt, ss_cold, ff_hot and
+       ss_hot_1v62 from the model, and 48.92, 51.39, 47.53 and 48.72 dB from
+       the same run's .noise of the whole IP. Missed against the stretch 58 dB,
+       as the plan expected; listed (model_dr).
    * - R8
      - The buffer's phase margin cannot come from a whole-IP deck.
      - Blocks tbuf_pm
@@ -191,7 +197,9 @@ the differential channel's figures; R12 to R15 were found on revision 2.
        ss_cold, 27.1 to 36.9 nA at ff_hot), of which 6.0 to 20.0 nA at tt is
        the net mismatch trim beyond its fixed part; the common-mode offset of
        amp is 2.6 to 5.3 mV. Held.
-       The model's expansion test is not built yet (pending).
+       The model uses x = 2v/V_L: tests/test_model.py fits the harmonics of
+       a small tone through the model's own transfer and finds the cubic term
+       zero at w = 2 and the fifth-order term at −x⁵/180 of the linear one.
    * - R15
      - The tester bench's CPU time.
      - Costs the CI time aim
