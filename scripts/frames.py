@@ -31,6 +31,8 @@ BITS           = 8
 PACE_STEP_NS   = 0.5
 PACE_WINDOW_NS = 30.0
 PACE_LEVEL     = 1e-3
+PACE_STEP_MAX_NS   = 1.0     # longest step allowed while the register is clocked
+PACE_WINDOW_MAX_NS = 100.0   # well inside the 500 ns between sclk edges
 
 TIME_RESOLUTION_NS = 0.1
 POINTS_PER_LINE    = 6
@@ -59,6 +61,8 @@ class Bench:
     name:       str
     frames:     list
     data_scale: str | None
+    pace_step_ns:   float = PACE_STEP_NS
+    pace_window_ns: float = PACE_WINDOW_NS
 
 
 # ---------------------------------------------------------------- table
@@ -87,7 +91,7 @@ def read_bench(name, entry):
         raise FrameError(f"bench name '{name}' is not a SPICE-safe name")
     if not isinstance(entry, dict):
         raise FrameError(f"{name}: not a table")
-    unknown = set(entry) - {"frames", "data_scale"}
+    unknown = set(entry) - {"frames", "data_scale", "pace_step_ns", "pace_window_ns"}
     if unknown:
         raise FrameError(f"{name}: unknown keys {', '.join(sorted(unknown))}")
     frames = entry.get("frames")
@@ -97,6 +101,7 @@ def read_bench(name, entry):
     scale = entry.get("data_scale")
     if scale is not None and (not isinstance(scale, str) or not NAME.match(scale)):
         raise FrameError(f"{name}: data_scale must name a parameter")
+    step, window = read_pacing(name, entry)
 
     # Order and spacing
     if frames[0].start_us < RESET_US + FRAME_GAP_US:
@@ -106,7 +111,29 @@ def read_bench(name, entry):
         if later.start_us < earlier.end_us() + FRAME_GAP_US:
             raise FrameError(f"{name}: frame {index} starts at {later.start_us:g} us, "
                              f"before frame {index - 1} has ended and idled {FRAME_GAP_US:g} us")
-    return Bench(name, frames, scale)
+    return Bench(name, frames, scale, step, window)
+
+
+def read_pacing(name, entry):
+    """Pacing step and window in ns, the module's defaults where the entry gives none."""
+    values = []
+    for key, default in (("pace_step_ns", PACE_STEP_NS), ("pace_window_ns", PACE_WINDOW_NS)):
+        value = entry.get(key, default)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise FrameError(f"{name}: {key} is not a number")
+        if not whole_tenths_ns(value * 1e-3) or value <= 0:
+            raise FrameError(f"{name}: {key} {value} is not a positive whole number of 0.1 ns")
+        values.append(float(value))
+    step, window = values
+    if step > PACE_STEP_MAX_NS:
+        raise FrameError(f"{name}: pace_step_ns {step:g} is longer than {PACE_STEP_MAX_NS:g} ns")
+    if window < EDGE_NS or window > PACE_WINDOW_MAX_NS:
+        raise FrameError(f"{name}: pace_window_ns {window:g} must cover the {EDGE_NS:g} ns edge "
+                         f"and stay within {PACE_WINDOW_MAX_NS:g} ns")
+    count = window / step
+    if abs(count - round(count)) > 1e-9:
+        raise FrameError(f"{name}: pace_window_ns {window:g} is not a whole number of steps")
+    return step, window
 
 
 def load(path=TABLE):
@@ -178,8 +205,8 @@ def waveforms(bench):
 
 
 def pacing_points(bench):
-    count = int(round(PACE_WINDOW_NS / PACE_STEP_NS))
-    return [(edge * 1e3 + k * PACE_STEP_NS, PACE_LEVEL * (k % 2))
+    count = int(round(bench.pace_window_ns / bench.pace_step_ns))
+    return [(edge * 1e3 + k * bench.pace_step_ns, PACE_LEVEL * (k % 2))
             for edge in pacing_edges(bench) for k in range(count + 1)]
 
 
@@ -218,8 +245,8 @@ def render(bench):
 
     lines += ["", "* " + "-" * 64 + " time-step pacing",
               "* ngspice steps over the kit's flops when it strides across a clock edge,",
-              f"* so every corner of this source is a breakpoint, {PACE_STEP_NS:g} ns apart for "
-              f"{PACE_WINDOW_NS:g} ns after each edge."]
+              f"* so every corner of this source is a breakpoint, {bench.pace_step_ns:g} ns apart for "
+              f"{bench.pace_window_ns:g} ns after each edge."]
     lines += pwl_lines("vpace  pace 0", [(time, f"{level:g}") for time, level in pacing_points(bench)])
     lines.append("rpace  pace 0 1meg")
     return "\n".join(lines) + "\n"

@@ -106,16 +106,20 @@ def test_table_benches_listed():
                           timeout=60)
     assert done.returncode == 0, done.stderr
     assert done.stdout.split() == list(table())
-    assert set(table()) == {"tran18", "tbuf", "codestep"}
+    assert set(table()) == {"tran18", "tbuf", "codestep", "tester"}
 
 
 def test_tran18_frames_known():
     assert expected("tran18") == [(5, 0xF0), (2005, 0x70)]
     assert expected("tbuf") == [(5, 0x04)]
     assert expected("codestep") == [(500, 0x80), (3500, 0x00)]
+    tester = expected("tester")
+    assert len(tester) == 21
+    assert tester[:5] == [(10, 0x96), (3010, 0x16), (104110, 0x1A), (105710, 0x18), (109010, 0x14)]
+    assert tester[15] == (336010, 0xF6) and tester[-1] == (448010, 0x7E)
 
 
-@pytest.mark.parametrize("bench", ["tran18", "tbuf", "codestep"])
+@pytest.mark.parametrize("bench", ["tran18", "tbuf", "codestep", "tester"])
 def test_frames_decode_to_table(tmp_path, bench):
     assert decode(write(tmp_path, bench)) == expected(bench)
 
@@ -126,7 +130,7 @@ def test_scaled_data_sends_zeros(tmp_path):
     assert decode(text, scale=0.0) == [(500, 0x00), (3500, 0x00)]
 
 
-@pytest.mark.parametrize("bench", ["tran18", "tbuf", "codestep"])
+@pytest.mark.parametrize("bench", ["tran18", "tbuf", "codestep", "tester"])
 def test_data_changes_on_falling_sclk(tmp_path, bench):
     waves = sources(write(tmp_path, bench))
     sdi_changes = crossings(waves["vsdi"], True) + crossings(waves["vsdi"], False)
@@ -139,7 +143,7 @@ def test_data_changes_on_falling_sclk(tmp_path, bench):
         assert min(abs(change - edge) for edge in rising) >= 490e-9
 
 
-@pytest.mark.parametrize("bench", ["tran18", "tbuf", "codestep"])
+@pytest.mark.parametrize("bench", ["tran18", "tbuf", "codestep", "tester"])
 def test_edges_and_series_resistors(tmp_path, bench):
     text = write(tmp_path, bench)
     waves = sources(text)
@@ -171,11 +175,14 @@ def pace_times_ns(text):
     return times * 1e9
 
 
-@pytest.mark.parametrize("bench", ["tran18", "tbuf", "codestep"])
-def test_pace_points_rise_strictly(tmp_path, bench):
+@pytest.mark.parametrize("bench, step, points", [
+    ("tran18", 0.5, PACE_POINTS), ("tbuf", 0.5, PACE_POINTS), ("codestep", 0.5, PACE_POINTS),
+    ("tester", 1.0, 21)])
+def test_pace_points_rise_strictly(tmp_path, bench, step, points):
     times = pace_times_ns(write(tmp_path, bench))
     assert np.all(np.diff(times) > 0)
-    assert np.allclose(np.diff(times)[:PACE_POINTS - 1], 0.5, rtol=0, atol=1e-6)
+    assert np.allclose(np.diff(times)[:points - 1], step, rtol=0, atol=1e-6)
+    assert np.diff(times)[points - 1] > 400
 
 
 def test_each_edge_is_paced(tmp_path):
@@ -184,6 +191,16 @@ def test_each_edge_is_paced(tmp_path):
     sclk = [5500.0 + 500.0 * half for half in range(16)]
     assert starts == pytest.approx([2000.0, 5000.0] + sclk + [14000.0], abs=1e-6)
     assert len(times) == PACE_POINTS * len(starts)
+
+
+def test_tester_paces_each_edge_at_one_ns(tmp_path):
+    text = write(tmp_path, "tester")
+    times = pace_times_ns(text)
+    starts = [time for index, time in enumerate(times) if index == 0 or time - times[index - 1] > 1.1]
+    assert len(starts) == 1 + 21 * 18
+    assert len(times) == 21 * len(starts)
+    assert times[-1] == pytest.approx(448010e3 + 9000 + 20, abs=1e-6)
+    assert "1 ns apart for 20 ns after each edge" in text
 
 
 def test_late_frame_keeps_resolution(tmp_path):
@@ -250,6 +267,13 @@ def test_missing_output_argument():
     ("[bench]\ndata_scale = \"2x\"\nframes = [{start_us = 5, byte = 1}]\n", "data_scale"),
     ("[bench]\nframes = [{start_us = 5, byte = 1}\n", "frames.toml"),
     ("", "no benches"),
+    ("[bench]\npace_step_ns = 2\nframes = [{start_us = 5, byte = 1}]\n", "longer than 1 ns"),
+    ("[bench]\npace_step_ns = 0\nframes = [{start_us = 5, byte = 1}]\n", "positive"),
+    ("[bench]\npace_step_ns = 0.25\nframes = [{start_us = 5, byte = 1}]\n", "0.1 ns"),
+    ("[bench]\npace_window_ns = 10\nframes = [{start_us = 5, byte = 1}]\n", "cover the 20 ns edge"),
+    ("[bench]\npace_window_ns = 200\nframes = [{start_us = 5, byte = 1}]\n", "within 100 ns"),
+    ("[bench]\npace_step_ns = 0.7\nframes = [{start_us = 5, byte = 1}]\n", "whole number of steps"),
+    ("[bench]\npace_step_ns = \"1\"\nframes = [{start_us = 5, byte = 1}]\n", "not a number"),
 ])
 def test_bad_table(tmp_path, text, message):
     fails(tmp_path, text, message=message)

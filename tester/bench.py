@@ -1,0 +1,476 @@
+# ============================================================================
+# bench.py
+# Tester against direct verdict, one mismatch sample
+# ============================================================================
+
+import argparse
+import importlib.util
+import json
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from eurygain import netlist
+from eurygain.harmonics import MeasurementError, read_wrdata
+from tester import procedure
+from tester.procedure import CodeReadings, ReadingError, ReadingSet, Record
+
+ROOT = Path(__file__).resolve().parents[1]
+BODY = ROOT / "benches" / "tester.sp"
+TABLE = ROOT / "benches" / "frames.toml"
+
+# ---------------------------------------------------------------- procedure timing
+
+FAST_LEAST_S     = 3e-3      # fast set this long at each code
+WAIT_LEAST_S     = 100e-3    # from clearing fast to the first reading
+GUARD_S          = 10e-6     # a window ends this long before the next frame
+DC_WINDOW_S      = 1e-3
+TONE_PERIODS     = 2
+BUS_SETTLE_S     = 0.5e-3    # least time from a frame's end to its window
+TONE_SETTLE_S    = 1e-3      # least time from the tone's start to a tone window
+GATE_EDGE_S      = 1e-6
+TONE_STEP_S      = 50e-6     # breakpoint spacing while the tone is on
+TONE_OUTPUT_PEAK = 0.02      # V, differential: 40 mVpp, a tenth of full scale
+VCM_BELOW_VDD_V  = 0.6       # nominal vcm, the board's level
+VCM_SHIFT_V      = -0.05     # second vcm level, from nominal
+
+# ---------------------------------------------------------------- run checks
+
+LOGIC_HIGH       = 0.8       # of vdd
+LOGIC_LOW        = 0.2
+SAME_DRAW_UV     = 10.0      # direct and transient operating points at code 0
+COLUMNS = ["atb", "outp", "outn", "vcmsrc", "fast", "short", "sel_outp", "sel_outn", "sel_vcm",
+           "en1", "en2", "en4"]
+BUSES = {1: "outp", 2: "outn", 3: "vcm"}
+DIRECT = re.compile(r"^direct_(gain_db|diff_v|outp_v|outn_v)_code([0-3]) = (\S+)\s*$")
+ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def load_frames_module():
+    spec = importlib.util.spec_from_file_location("frames", ROOT / "scripts" / "frames.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+frames = load_frames_module()
+
+
+# ---------------------------------------------------------------- plan from the frame table
+
+@dataclass
+class Window:
+    kind:     str              # dc, tone or vcm
+    bus:      str
+    code:     int
+    start:    float
+    stop:     float
+    expected: dict
+    level:    int = 0          # vcm windows: 0 nominal, 1 shifted
+
+
+@dataclass
+class Plan:
+    windows:  list
+    gates:    list             # (on, off, peak per pin) in s, s, V
+    shift_at: float
+    stop:     float
+    frames:   list = field(default_factory=list)
+
+
+def fields_of(byte):
+    return {"fast": byte >> 7 & 1, "code": byte >> 5 & 3, "override": byte >> 4 & 1,
+            "bus": byte >> 2 & 3, "short": byte >> 1 & 1}
+
+
+def expected_logic(state):
+    code, bus = state["code"], state["bus"]
+    return {"fast": state["fast"], "short": state["short"], "sel_outp": int(bus == 1),
+            "sel_outn": int(bus == 2), "sel_vcm": int(bus == 3), "en1": int(code != 0),
+            "en2": code >> 1 & 1, "en4": int(code == 3)}
+
+
+def pin_peak(code):
+    return TONE_OUTPUT_PEAK / 2 / 2 ** code
+
+
+def plan(bench):
+    """Reading windows and tone gates from the tester's frames, with the settle rule checked."""
+    entries = bench.frames
+    windows, gates = [], []
+    done = {}
+    code, fast_end, clear_end, previous = None, None, None, None
+    gate_on, gate_peak, gate_off = None, None, None
+    period = 1 / procedure.TONE_HZ
+    shift_at = stop = None
+
+    for index, frame in enumerate(entries):
+        state = fields_of(frame.byte)
+        end = frame.end_us() * 1e-6
+        label = f"frame {index + 1} (0x{frame.byte:02X} at {frame.start_us:g} us)"
+        last = index == len(entries) - 1
+        following = None if last else entries[index + 1].start_us * 1e-6
+        if not state["override"]:
+            raise BenchError(f"{label}: the tester sets every code by the override")
+
+        # Tone gate
+        if gate_on is not None and state["short"]:
+            gates.append((gate_on, gate_off, gate_peak))
+            gate_on = None
+
+        # Settle: fast and short set with the new code, then fast cleared
+        if state["fast"]:
+            if not state["short"]:
+                raise BenchError(f"{label}: fast is set without the input short")
+            if previous is None or not previous["fast"]:
+                code = state["code"]
+                if code in done:
+                    raise BenchError(f"{label}: code {code} is settled twice")
+                done[code] = set()
+                fast_end = end
+            elif state["code"] != code:
+                raise BenchError(f"{label}: the code changes while fast is set")
+            if last:
+                raise BenchError(f"{label}: the sequence ends with fast set")
+            previous = state
+            continue
+        if previous is not None and previous["fast"]:
+            if end - fast_end < FAST_LEAST_S - 1e-12:
+                raise BenchError(f"{label}: fast was set for {1e3 * (end - fast_end):.4g} ms, "
+                                 f"less than {1e3 * FAST_LEAST_S:g} ms")
+            if not state["short"]:
+                raise BenchError(f"{label}: fast is cleared together with the input short")
+            clear_end = end
+        if code is None or state["code"] != code:
+            raise BenchError(f"{label}: code {state['code']} was not settled with fast and short")
+        if state["bus"] == 0:
+            raise BenchError(f"{label}: the bus is off")
+        bus = BUSES[state["bus"]]
+        expected = expected_logic(state)
+
+        # Buffer calibration, the last frame
+        if bus == "vcm":
+            if not last:
+                raise BenchError(f"{label}: vcm is read in the last frame only")
+            nominal = (end + BUS_SETTLE_S, end + BUS_SETTLE_S + DC_WINDOW_S)
+            shift_at = nominal[1] + GUARD_S
+            shifted = (shift_at + BUS_SETTLE_S, shift_at + BUS_SETTLE_S + DC_WINDOW_S)
+            windows.append(Window("vcm", bus, code, *nominal, expected, 0))
+            windows.append(Window("vcm", bus, code, *shifted, expected, 1))
+            stop = shifted[1] + GUARD_S
+            previous = state
+            continue
+        if last:
+            raise BenchError(f"{label}: the sequence must end with the vcm calibration")
+
+        # Reading at the end of the state
+        kind = "dc" if state["short"] else "tone"
+        length = DC_WINDOW_S if kind == "dc" else TONE_PERIODS * period
+        window_stop = following - GUARD_S
+        window_start = window_stop - length
+        if window_start < clear_end + WAIT_LEAST_S - 1e-12:
+            raise BenchError(f"{label}: the reading starts {1e3 * (window_start - clear_end):.4g} ms "
+                             f"after fast was cleared, less than {1e3 * WAIT_LEAST_S:g} ms")
+        if window_start < end + BUS_SETTLE_S - 1e-12:
+            raise BenchError(f"{label}: the reading starts "
+                             f"{1e3 * (window_start - end):.4g} ms after the frame")
+        if kind == "tone":
+            if previous["short"]:
+                gate_on = math.ceil(end / period - 1e-9) * period
+                gate_peak = pin_peak(code)
+            if window_start < gate_on + TONE_SETTLE_S - 1e-12:
+                raise BenchError(f"{label}: the tone reading starts "
+                                 f"{1e3 * (window_start - gate_on):.4g} ms after the tone")
+            gate_off = window_stop
+        name = f"{bus} {kind}"
+        if name in done[code]:
+            raise BenchError(f"{label}: code {code} reads {name} twice")
+        done[code].add(name)
+        windows.append(Window(kind, bus, code, window_start, window_stop, expected))
+        previous = state
+
+    if gate_on is not None:
+        gates.append((gate_on, gate_off, gate_peak))
+    needed = {"outp dc", "outn dc", "outp tone", "outn tone"}
+    for value in procedure.CODES:
+        if done.get(value) != needed:
+            missing = sorted(needed - done.get(value, set()))
+            raise BenchError(f"code {value} lacks readings: {', '.join(missing) or 'the settle'}")
+    if shift_at is None:
+        raise BenchError("no vcm calibration")
+    return Plan(windows, gates, shift_at, stop, entries)
+
+
+# ---------------------------------------------------------------- deck
+
+def ns(time):
+    return f"{time * 1e9:.1f}n"
+
+
+def pwl(head, points):
+    fields = [f"{ns(time)} {level:.6g}" for time, level in points]
+    lines = [f"{head} pwl("]
+    for index in range(0, len(fields), 6):
+        lines.append("+ " + "  ".join(fields[index:index + 6]))
+    return lines + ["+ )"]
+
+
+def sources(run):
+    gate = [(0.0, 0.0)]
+    for on, off, peak in run.gates:
+        gate += [(on, 0.0), (on + GATE_EDGE_S, peak), (off, peak), (off + GATE_EDGE_S, 0.0)]
+    edges = {round(edge, 10) for window in run.windows for edge in (window.start, window.stop)}
+    for on, off, _ in run.gates:
+        count = int(math.floor((off - on) / TONE_STEP_S + 1e-9))
+        edges |= {round(on + index * TONE_STEP_S, 10) for index in range(count + 1)}
+    marks = sorted(edges)
+    mark = [(0.0, 0.0)] + [(time, 1e-3 * (index % 2)) for index, time in enumerate(marks, start=1)]
+    lines = ["* Tone gate, window marks and run length, written by tester.bench from benches/frames.toml",
+             f".param tester_stop  = {run.stop:.9g}",
+             f".param vcm_shift    = {VCM_SHIFT_V:g}",
+             f".param vcm_shift_at = {run.shift_at:.9g}"]
+    lines += pwl("vgate  tonegate 0", gate) + ["rgate  tonegate 0 1meg"]
+    lines += ["* Every window edge is a breakpoint, so the records start and end on a time point.",
+              "* While the tone is on, breakpoints every "
+              f"{TONE_STEP_S * 1e6:g} us hold the step short: left to itself, the",
+              "* step control takes three points a period of the tone."]
+    lines += pwl("vmark  mark 0", mark) + ["rmark  mark 0 1meg"]
+    return "\n".join(lines) + "\n"
+
+
+def write_deck(folder, header, board_text, bench):
+    run = plan(bench)
+    (folder / "board.spice").write_text(board_text)
+    (folder / "frames.spice").write_text(frames.render(bench))
+    (folder / "tone.spice").write_text(sources(run))
+    title = f"* tester run, {os.environ.get('SIGNOFF_CORNER', 'no corner')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}"
+    text = "\n".join([title, f".include {Path(header).resolve()}",
+                      f".include {(folder / 'board.spice').resolve()}",
+                      f".include {(folder / 'frames.spice').resolve()}",
+                      f".include {(folder / 'tone.spice').resolve()}", ""])
+    text += BODY.read_text()
+    (folder / "run.sp").write_text(text)
+    return run
+
+
+# ---------------------------------------------------------------- results of the run
+
+def direct_figures(log):
+    found = {}
+    for line in log.splitlines():
+        match = DIRECT.match(line)
+        if match:
+            key = (match.group(1), int(match.group(2)))
+            if key in found:
+                raise BenchError(f"direct {key[0]} at code {key[1]} is printed twice")
+            try:
+                value = float(match.group(3))
+            except ValueError:
+                raise BenchError(f"direct {key[0]} at code {key[1]} reads '{match.group(3)}'") from None
+            if not math.isfinite(value):
+                raise BenchError(f"direct {key[0]} at code {key[1]} is not finite")
+            found[key] = value
+    missing = [f"{name} at code {code}" for code in procedure.CODES
+               for name in ("gain_db", "diff_v", "outp_v", "outn_v") if (name, code) not in found]
+    if missing:
+        raise BenchError("the direct analyses gave no " + ", ".join(missing))
+    return found
+
+
+def cut(time, values, start, stop):
+    """Samples in [start, stop] with both edges interpolated in."""
+    if start < time[0] or stop > time[-1]:
+        raise BenchError(f"window {start:.6g} to {stop:.6g} s lies outside the record")
+    inside = (time > start + 1e-12) & (time < stop - 1e-12)
+    times = np.concatenate(([start], time[inside], [stop]))
+    return times, np.interp(times, time, values)
+
+
+def check_logic(data, window, vdd):
+    middle = (window.start + window.stop) / 2
+    for name, level in window.expected.items():
+        value = float(np.interp(middle, data["time"], data[name]))
+        good = value > LOGIC_HIGH * vdd if level else value < LOGIC_LOW * vdd
+        if not good:
+            raise BenchError(f"{window.bus} {window.kind} reading at code {window.code}: {name} is "
+                             f"{value:.3g} V, expected {'high' if level else 'low'}; a frame was lost")
+
+
+def readings_from(data, run, vdd, source):
+    time = data["time"]
+    records, true_tones = {}, {}
+    vcm_levels, vcm_records = [None, None], [None, None]
+    for window in run.windows:
+        check_logic(data, window, vdd)
+        times, values = cut(time, data["atb"], window.start, window.stop)
+        if window.kind == "vcm":
+            _, level = cut(time, data["vcmsrc"], window.start, window.stop)
+            vcm_levels[window.level] = float(np.mean(level))
+            vcm_records[window.level] = Record(times, values)
+            continue
+        records[(window.code, window.bus, window.kind)] = Record(times, values)
+        if window.kind == "tone":
+            true_tones[(window.code, window.bus)] = Record(*cut(time, data[window.bus], window.start,
+                                                                window.stop))
+
+    # The tester knows its own vcm levels: the nominal level and the shift it applies.
+    levels = (vdd - VCM_BELOW_VDD_V, vdd - VCM_BELOW_VDD_V + VCM_SHIFT_V)
+    for index, (known, seen) in enumerate(zip(levels, vcm_levels)):
+        if abs(known - seen) > 1e-4:
+            raise BenchError(f"vcm level {index + 1} reads {seen:.6g} V at the board, "
+                             f"the tester set {known:.6g} V")
+    codes = [CodeReadings(code, records[(code, "outp", "dc")], records[(code, "outn", "dc")],
+                          records[(code, "outp", "tone")], records[(code, "outn", "tone")],
+                          2 * pin_peak(code)) for code in procedure.CODES]
+    return ReadingSet(levels, tuple(vcm_records), codes, source=source), true_tones
+
+
+def buffer_error_db(verdict, readings, true_tones):
+    """Calibrated tone amplitude at atb against the amplitude on the output itself."""
+    errors = []
+    for item in readings.codes:
+        for bus, record in (("outp", item.outp_tone), ("outn", item.outn_tone)):
+            seen = procedure.tone_phasor(record, bus, readings.tone_hz, readings.tone_origin)
+            true = procedure.tone_phasor(true_tones[(item.code, bus)], bus, readings.tone_hz,
+                                         readings.tone_origin)
+            errors.append(20 * math.log10(abs(seen / verdict.buffer_gain) / abs(true)))
+    return procedure.worst(errors)
+
+
+# ---------------------------------------------------------------- bench
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + ", ".join(missing))
+    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+            Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]))
+
+
+def run_ngspice(folder):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise BenchError("ngspice is not on PATH")
+    with open(folder / "tester.log", "w") as log:
+        done = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
+    text = (folder / "tester.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if ERROR_LINE.match(line)]
+    if done.returncode != 0 or errors:
+        shown = "; ".join(errors[:3]) or f"exit status {done.returncode}"
+        raise BenchError(f"ngspice failed ({shown}), see {folder / 'tester.log'}")
+    return text
+
+
+def read_record(folder):
+    try:
+        data = read_wrdata(folder / "tester.dat", least_vectors=len(COLUMNS), needs="the tester's vectors")
+    except MeasurementError as error:
+        raise BenchError(str(error)) from None
+    if data.vectors.shape[0] != len(COLUMNS):
+        raise BenchError(f"tester.dat holds {data.vectors.shape[0]} vectors, expected {len(COLUMNS)}")
+    record = {"time": data.time}
+    record.update(zip(COLUMNS, data.vectors))
+    return record
+
+
+def evaluate(folder, run, vdd, log):
+    direct = direct_figures(log)
+    data = read_record(folder)
+    if data["time"][-1] < run.stop * (1 - 1e-9):
+        raise BenchError(f"the transient stopped at {data['time'][-1]:.6g} s, before {run.stop:.6g} s")
+    source = (f"tester bench, {os.environ.get('SIGNOFF_CORNER', 'no corner')} "
+              f"seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
+    readings, true_tones = readings_from(data, run, vdd, source)
+    (folder / "readings.json").write_text(json.dumps(procedure.to_dict(readings)))
+    verdict = procedure.evaluate(readings)
+
+    # Direct verdict with the same limits
+    direct_err = {code: direct[("gain_db", code)] - procedure.STEP_DB * code for code in procedure.CODES}
+    direct_pass = all(procedure.judge_code(direct_err[code], direct[("diff_v", code)],
+                                           direct[("outp_v", code)], direct[("outn_v", code)])
+                      for code in procedure.CODES)
+
+    # Same draw: the transient starts from the operating point of the direct code 0
+    start_diff = data["outp"][0] - data["outn"][0]
+    same_draw_uv = 1e6 * (start_diff - direct[("diff_v", 0)])
+    if abs(same_draw_uv) > SAME_DRAW_UV:
+        raise BenchError(f"the transient's operating point differs from the direct one at code 0 "
+                         f"by {same_draw_uv:.4g} uV in outp - outn")
+
+    by_code = {result.code: result for result in verdict.codes}
+    gain_less = [by_code[code].gain_db - direct[("gain_db", code)] for code in procedure.CODES]
+    offset_less = [value for code in procedure.CODES for value in (
+        by_code[code].diff_v - direct[("diff_v", code)],
+        by_code[code].outp_v - direct[("outp_v", code)],
+        by_code[code].outn_v - direct[("outn_v", code)])]
+    direct_offsets = [direct[(name, code)] for code in procedure.CODES
+                      for name in ("diff_v", "outp_v", "outn_v")]
+
+    margins = [procedure.GAIN_LIMIT_DB - abs(value) for value in direct_err.values()]
+    lines = [("agree", int(verdict.passed == direct_pass)),
+             ("tester_pass", int(verdict.passed)),
+             ("direct_pass", int(direct_pass))]
+    for code in procedure.CODES:
+        lines += [(f"direct_gain_err_code{code}_db", f"{direct_err[code]:.5f}"),
+                  (f"tester_gain_err_code{code}_db", f"{by_code[code].gain_err_db:.5f}")]
+    lines += [("direct_gain_err_worst_db", f"{procedure.worst(list(direct_err.values())):.5f}"),
+              ("tester_gain_err_worst_db", f"{verdict.worst_gain_err_db():.5f}"),
+              ("tester_less_direct_db", f"{procedure.worst(gain_less):.5f}"),
+              ("direct_gain_margin_db", f"{min(margins):.5f}"),
+              ("direct_offset_worst_mv", f"{1e3 * procedure.worst(direct_offsets):.4f}"),
+              ("tester_offset_worst_mv", f"{1e3 * procedure.worst([verdict.worst_diff_v(), verdict.worst_output_v()]):.4f}"),
+              ("offset_less_direct_mv", f"{1e3 * procedure.worst(offset_less):.4f}"),
+              ("buffer_gain", f"{verdict.buffer_gain:.6f}"),
+              ("buffer_offset_mv", f"{1e3 * verdict.buffer_offset_v:.4f}"),
+              ("buffer_error_db", f"{buffer_error_db(verdict, readings, true_tones):.5f}"),
+              ("gain_error_stated_db", f"{verdict.gain_error_db:g}"),
+              ("same_draw_uv", f"{same_draw_uv:.3f}"),
+              ("ngspice_cpu_s", f"{resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")]
+    return lines, verdict.notes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tester.bench",
+                                     description="Production test of one sample against its direct verdict.")
+    parser.add_argument("--table", default=str(TABLE), help="register frame table")
+    parser.add_argument("--deck-only", action="store_true", help="write the deck and stop")
+    options = parser.parse_args(argv)
+    try:
+        folder, header, cells, vdd = environment()
+        bench = frames.load(options.table).get("tester")
+        if bench is None:
+            raise BenchError(f"{options.table} has no tester entry")
+        run = write_deck(folder, header, netlist.board(cells), bench)
+        if options.deck_only:
+            return 0
+        log = run_ngspice(folder)
+        lines, notes = evaluate(folder, run, vdd, log)
+
+        # The record is mostly the frames' time steps; readings.json keeps every window.
+        (folder / "tester.dat").unlink()
+    except (BenchError, ReadingError, frames.FrameError, netlist.NetlistError, OSError) as error:
+        print(f"tester: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in lines:
+        print(f"{name} = {value}")
+    for note in notes:
+        print(f"tester: note: {note}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,417 @@
+# ============================================================================
+# test_tester.py
+# Tester procedure and plan against known readings
+# ============================================================================
+
+import json
+import math
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tester import bench, procedure
+from tester.procedure import CodeReadings, ReadingError, ReadingSet, Record
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "tester"
+VCM = 1.02
+SHIFT = -0.05
+PERIOD = 1e-3
+
+
+# ---------------------------------------------------------------- synthetic readings
+
+def grid(start, periods=2, per_period=64, jitter=0.0, seed=1):
+    count = periods * per_period
+    times = start + np.arange(count + 1) * PERIOD / per_period
+    if jitter:
+        moves = np.random.default_rng(seed).uniform(-jitter, jitter, count - 1) * PERIOD / per_period
+        times[1:-1] += moves
+    return times
+
+
+def reading_set(gain_err_db=(0.0, 0.0, 0.0, 0.0), outp_v=(0.0,) * 4, outn_v=(0.0,) * 4,
+                buffer_gain=1.0, buffer_offset=0.0, tone_buffer_gain=None, drift=0.0,
+                skew_deg=0.0, jitter=0.0, amplitude=0.02):
+    """Readings of a channel with known gain errors and offsets through a known buffer."""
+    tone_gain = buffer_gain if tone_buffer_gain is None else tone_buffer_gain
+
+    def atb(values, gain=buffer_gain):
+        return gain * values + buffer_offset
+
+    vcm_records = []
+    for index, level in enumerate((VCM, VCM + SHIFT)):
+        times = grid(0.5 + index * 0.01, periods=1, per_period=20)
+        vcm_records.append(Record(times, atb(np.full_like(times, level))))
+
+    codes = []
+    for code in procedure.CODES:
+        start = 0.1 * (code + 1)
+        source = amplitude / 2 ** code
+        out = source * 10 ** ((procedure.STEP_DB * code + gain_err_db[code]) / 20)
+        dc = {}
+        for name, offset in (("outp", outp_v[code]), ("outn", outn_v[code])):
+            times = grid(start, periods=1, per_period=10)
+            dc[name] = Record(times, atb(VCM + offset + 0 * times))
+        tones = {}
+        for index, (name, sign, offset, skew) in enumerate(
+                (("outp", 1, outp_v[code], skew_deg / 2), ("outn", -1, outn_v[code], -skew_deg / 2))):
+            times = grid(start + 0.01 + 0.005 * index, jitter=jitter, seed=code + 1)
+            phase = 2 * math.pi * times / PERIOD + math.radians(-5 + skew)
+            values = VCM + offset + sign * out / 2 * np.sin(phase) + drift * (times - times[0])
+            tones[name] = Record(times, atb(values, tone_gain))
+        codes.append(CodeReadings(code, dc["outp"], dc["outn"], tones["outp"], tones["outn"], source))
+    return ReadingSet((VCM, VCM + SHIFT), tuple(vcm_records), codes)
+
+
+KNOWN_ERR = (0.12, -0.31, 0.05, -0.2)
+KNOWN_OUTP = (0.030, -0.012, 0.041, 0.0)
+KNOWN_OUTN = (0.010, 0.025, -0.044, 0.0)
+
+
+# ---------------------------------------------------------------- known answers
+
+def test_known_readings_give_known_verdict():
+    verdict = procedure.evaluate(reading_set(KNOWN_ERR, KNOWN_OUTP, KNOWN_OUTN))
+    assert verdict.passed
+    for result, err, outp, outn in zip(verdict.codes, KNOWN_ERR, KNOWN_OUTP, KNOWN_OUTN):
+        assert result.gain_err_db == pytest.approx(err, abs=1e-6)
+        assert result.gain_db == pytest.approx(procedure.STEP_DB * result.code + err, abs=1e-6)
+        assert result.outp_v == pytest.approx(outp, abs=1e-9)
+        assert result.outn_v == pytest.approx(outn, abs=1e-9)
+        assert result.diff_v == pytest.approx(outp - outn, abs=1e-9)
+    assert verdict.worst_gain_err_db() == pytest.approx(-0.31, abs=1e-6)
+    assert verdict.worst_output_v() == pytest.approx(-0.044, abs=1e-9)
+    assert verdict.worst_diff_v() == pytest.approx(0.085, abs=1e-9)
+
+
+def test_known_failing_readings():
+    errors = list(KNOWN_ERR)
+    errors[2] = 0.8
+    assert not procedure.evaluate(reading_set(tuple(errors))).passed
+    outn = list(KNOWN_OUTN)
+    outn[1] = -0.15
+    assert not procedure.evaluate(reading_set(KNOWN_ERR, KNOWN_OUTP, tuple(outn))).passed
+
+
+def test_stated_error():
+    verdict = procedure.evaluate(reading_set())
+    assert verdict.gain_error_db == procedure.GAIN_ERROR_DB == 0.01
+    assert verdict.least_margin_db() == pytest.approx(0.6, abs=1e-6)
+    assert not verdict.marginal() and not verdict.notes
+    near = procedure.evaluate(reading_set((0.595, 0.0, 0.0, 0.0)))
+    assert near.passed and near.marginal() and near.notes
+
+
+# ---------------------------------------------------------------- buffer calibration
+
+def test_buffer_gain_and_offset_removed():
+    planted = 10 ** (0.05 / 20)
+    clean = procedure.evaluate(reading_set(KNOWN_ERR, KNOWN_OUTP, KNOWN_OUTN))
+    verdict = procedure.evaluate(reading_set(KNOWN_ERR, KNOWN_OUTP, KNOWN_OUTN,
+                                             buffer_gain=planted, buffer_offset=0.007))
+    assert verdict.buffer_gain == pytest.approx(planted, rel=1e-9)
+    assert verdict.buffer_offset_v == pytest.approx(0.007, abs=1e-9)
+    for result, reference in zip(verdict.codes, clean.codes):
+        assert result.gain_err_db == pytest.approx(reference.gain_err_db, abs=1e-6)
+        assert result.outp_v == pytest.approx(reference.outp_v, abs=1e-9)
+        assert result.outn_v == pytest.approx(reference.outn_v, abs=1e-9)
+
+
+def test_uncalibrated_buffer_error_shows():
+    # The tone passes a buffer 0.05 dB high while vcm reads ideal, so the
+    # reading moves by exactly the planted error.
+    verdict = procedure.evaluate(reading_set(KNOWN_ERR, tone_buffer_gain=10 ** (0.05 / 20)))
+    for result, err in zip(verdict.codes, KNOWN_ERR):
+        assert result.gain_err_db == pytest.approx(err + 0.05, abs=1e-6)
+
+
+def test_inverted_calibration_levels():
+    readings = reading_set(KNOWN_ERR, KNOWN_OUTP, KNOWN_OUTN, buffer_gain=0.999, buffer_offset=-0.004)
+    swapped = replace(readings, vcm_levels=readings.vcm_levels[::-1],
+                      vcm_readings=readings.vcm_readings[::-1])
+    verdict = procedure.evaluate(swapped)
+    assert verdict.buffer_gain == pytest.approx(0.999, rel=1e-9)
+    # The outputs are then taken against the shifted level.
+    assert verdict.codes[0].outp_v == pytest.approx(KNOWN_OUTP[0] - SHIFT, abs=1e-9)
+
+
+# ---------------------------------------------------------------- readings the fit must bear
+
+def test_drift_during_tone_is_not_gain():
+    verdict = procedure.evaluate(reading_set(KNOWN_ERR, drift=0.5))
+    for result, err in zip(verdict.codes, KNOWN_ERR):
+        assert result.gain_err_db == pytest.approx(err, abs=1e-6)
+
+
+def test_uneven_sample_times():
+    verdict = procedure.evaluate(reading_set(KNOWN_ERR, jitter=0.4))
+    for result, err in zip(verdict.codes, KNOWN_ERR):
+        assert result.gain_err_db == pytest.approx(err, abs=1e-6)
+
+
+def test_outputs_off_antiphase():
+    # 10 degrees off antiphase: the phasors still subtract exactly.
+    verdict = procedure.evaluate(reading_set(skew_deg=10.0))
+    expected = 20 * math.log10(math.cos(math.radians(5)))
+    for result in verdict.codes:
+        assert result.gain_err_db == pytest.approx(expected, abs=1e-6)
+
+
+# ---------------------------------------------------------------- limits from both sides
+
+@pytest.mark.parametrize("value, passes", [
+    (0.599, True), (0.601, False), (-0.599, True), (-0.601, False)])
+@pytest.mark.parametrize("code", [0, 3])
+def test_gain_limit_both_sides(value, passes, code):
+    errors = [0.0] * 4
+    errors[code] = value
+    readings = reading_set(tuple(errors), buffer_gain=0.994, buffer_offset=0.003)
+    assert procedure.evaluate(readings).passed is passes
+
+
+@pytest.mark.parametrize("value, passes", [
+    (0.0999, True), (0.1001, False), (-0.0999, True), (-0.1001, False)])
+@pytest.mark.parametrize("output", ["outp", "outn"])
+def test_output_limit_both_sides(value, passes, output):
+    offsets = [0.0] * 4
+    offsets[1] = value
+    kwargs = {f"{output}_v": tuple(offsets)}
+    readings = reading_set(buffer_gain=1.006, buffer_offset=-0.002, **kwargs)
+    assert procedure.evaluate(readings).passed is passes
+
+
+@pytest.mark.parametrize("outp, outn, passes", [
+    (0.0499, -0.05, True), (0.0501, -0.05, False), (-0.0499, 0.05, True), (-0.0501, 0.05, False)])
+def test_diff_limit_both_sides(outp, outn, passes):
+    readings = reading_set(outp_v=(0.0, 0.0, outp, 0.0), outn_v=(0.0, 0.0, outn, 0.0),
+                           buffer_gain=0.997, buffer_offset=0.005)
+    verdict = procedure.evaluate(readings)
+    assert verdict.codes[2].diff_v == pytest.approx(outp - outn, abs=1e-9)
+    assert verdict.passed is passes
+
+
+@pytest.mark.parametrize("values", [(-0.3, 0.2), (0.2, -0.3)])
+def test_worst_keeps_sign_in_either_order(values):
+    assert procedure.worst(list(values)) == -0.3
+
+
+# ---------------------------------------------------------------- missing and garbled readings
+
+def broken_tone(readings, **changes):
+    codes = list(readings.codes)
+    codes[1] = replace(codes[1], **changes)
+    return replace(readings, codes=codes)
+
+
+def test_missing_code_fails():
+    readings = reading_set()
+    with pytest.raises(ReadingError, match="codes"):
+        procedure.evaluate(replace(readings, codes=readings.codes[:3]))
+    doubled = readings.codes[:3] + [replace(readings.codes[0])]
+    with pytest.raises(ReadingError, match="codes"):
+        procedure.evaluate(replace(readings, codes=doubled))
+
+
+def test_missing_record_fails():
+    with pytest.raises(ReadingError, match="no record"):
+        procedure.evaluate(broken_tone(reading_set(), outn_tone=None))
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda r: Record(r.time, np.where(np.arange(r.time.size) == 7, np.nan, r.value)), "not finite"),
+    (lambda r: Record(r.time[::-1], r.value), "do not rise"),
+    (lambda r: Record(r.time[:-10], r.value[:-10]), "periods"),
+    (lambda r: Record(r.time[::16], r.value[::16]), "samples over"),
+    (lambda r: Record(r.time, r.value[:-1]), "shape"),
+    (lambda r: Record(r.time[:1], r.value[:1]), "1 samples"),
+])
+def test_garbled_tone_fails(garble, message):
+    readings = reading_set()
+    with pytest.raises(ReadingError, match=message):
+        procedure.evaluate(broken_tone(readings, outp_tone=garble(readings.codes[1].outp_tone)))
+
+
+def test_no_tone_fails():
+    readings = reading_set()
+    flat = readings.codes[1].outp_tone
+    codes = list(readings.codes)
+    codes[1] = replace(codes[1], outp_tone=Record(flat.time, np.full_like(flat.value, VCM)),
+                       outn_tone=Record(flat.time, np.full_like(flat.value, VCM)))
+    with pytest.raises(ReadingError, match="no tone"):
+        procedure.evaluate(replace(readings, codes=codes))
+
+
+@pytest.mark.parametrize("amplitude", [0.0, -0.01, math.nan, "0.01", None])
+def test_bad_input_amplitude_fails(amplitude):
+    with pytest.raises(ReadingError, match="input amplitude"):
+        procedure.evaluate(broken_tone(reading_set(), input_amplitude=amplitude))
+
+
+def test_bad_calibration_fails():
+    readings = reading_set()
+    with pytest.raises(ReadingError, match="too close"):
+        procedure.evaluate(replace(readings, vcm_levels=(VCM, VCM + 0.001)))
+    stuck = tuple(Record(record.time, np.zeros_like(record.value)) for record in readings.vcm_readings)
+    with pytest.raises(ReadingError, match="buffer gain"):
+        procedure.evaluate(replace(readings, vcm_readings=stuck))
+    with pytest.raises(ReadingError, match="exactly two"):
+        procedure.evaluate(replace(readings, vcm_levels=(VCM,), vcm_readings=readings.vcm_readings[:1]))
+    with pytest.raises(ReadingError, match="not a number"):
+        procedure.evaluate(replace(readings, vcm_levels=(VCM, "1.07")))
+
+
+# ---------------------------------------------------------------- files and command line
+
+def test_file_round_trip(tmp_path):
+    readings = reading_set(KNOWN_ERR, KNOWN_OUTP, KNOWN_OUTN, buffer_gain=1.003, buffer_offset=0.002)
+    path = tmp_path / "readings.json"
+    path.write_text(json.dumps(procedure.to_dict(readings)))
+    verdict = procedure.evaluate(procedure.load(path))
+    assert [result.gain_err_db for result in verdict.codes] == pytest.approx(list(KNOWN_ERR), abs=1e-6)
+
+
+def run_cli(path):
+    return subprocess.run([sys.executable, "-m", "tester.procedure", str(path)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_cli_prints_verdict(tmp_path):
+    path = tmp_path / "readings.json"
+    path.write_text(json.dumps(procedure.to_dict(reading_set(KNOWN_ERR))))
+    done = run_cli(path)
+    assert done.returncode == 0, done.stderr
+    assert "pass = 1" in done.stdout.splitlines()
+    assert "gain_err_code1_db = -0.31000" in done.stdout.splitlines()
+
+
+@pytest.mark.parametrize("name, message", [
+    ("not_json.json", "not JSON"),
+    ("no_codes.json", "keys"),
+    ("text_sample.json", "not a list of numbers"),
+    ("code_keys.json", "needs exactly"),
+    ("absent.json", "no such file"),
+])
+def test_garbled_file_fails(name, message):
+    with pytest.raises(ReadingError, match=message):
+        procedure.load(CASES / name)
+    done = run_cli(CASES / name)
+    assert done.returncode == 1
+    assert message in done.stderr
+    assert "pass" not in done.stdout
+
+
+# ---------------------------------------------------------------- plan from the frame table
+
+def table_plan(tmp_path, text):
+    path = tmp_path / "frames.toml"
+    path.write_text(text)
+    return bench.plan(bench.frames.load(path)["tester"])
+
+
+def frame_lines(entries):
+    return "[tester]\nframes = [\n" + "".join(
+        f"    {{start_us = {start}, byte = 0x{byte:02X}}},\n" for start, byte in entries) + "]\n"
+
+
+def sequence(fast_us=3000, wait_us=101100, codes=procedure.CODES, calibration=True):
+    entries = []
+    for index, code in enumerate(codes):
+        start = 10 + 112000 * index
+        entries += [(start, 0x96 | code << 5), (start + fast_us, 0x16 | code << 5),
+                    (start + fast_us + wait_us, 0x1A | code << 5),
+                    (start + 105700, 0x18 | code << 5), (start + 109000, 0x14 | code << 5)]
+    if calibration:
+        entries.append((10 + 112000 * len(codes), 0x1E | codes[-1] << 5))
+    return entries
+
+
+def test_table_plan():
+    run = bench.plan(bench.frames.load(bench.TABLE)["tester"])
+    kinds = [(window.code, window.bus, window.kind) for window in run.windows]
+    assert kinds[:4] == [(0, "outp", "dc"), (0, "outn", "dc"), (0, "outn", "tone"), (0, "outp", "tone")]
+    assert len(kinds) == 18 and kinds[-2:] == [(3, "vcm", "vcm"), (3, "vcm", "vcm")]
+    first = run.windows[0]
+    assert first.start == pytest.approx(103.1e-3) and first.stop == pytest.approx(104.1e-3)
+    assert first.expected == {"fast": 0, "short": 1, "sel_outp": 1, "sel_outn": 0, "sel_vcm": 0,
+                              "en1": 0, "en2": 0, "en4": 0}
+    assert run.windows[15].expected["en4"] == 1 and run.windows[15].expected["short"] == 0
+    assert [gate[2] for gate in run.gates] == pytest.approx([0.01, 0.005, 0.0025, 0.00125])
+    assert run.gates[0][:2] == pytest.approx((106e-3, 110e-3 + 2e-3))
+    tone = run.windows[2]
+    assert tone.stop - tone.start == pytest.approx(2e-3)
+
+
+def test_sequence_helper_matches_table(tmp_path):
+    run = table_plan(tmp_path, frame_lines(sequence()))
+    assert len(run.windows) == 18
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"fast_us": 2000}, "fast was set for"),
+    ({"wait_us": 100500}, "after fast was cleared"),
+    ({"codes": (0, 1, 2)}, "code 3 lacks"),
+    ({"codes": (0, 1, 2, 2)}, "settled twice"),
+    ({"calibration": False}, "must end with the vcm calibration"),
+])
+def test_plan_refuses_a_broken_sequence(tmp_path, options, message):
+    with pytest.raises(bench.BenchError, match=message):
+        table_plan(tmp_path, frame_lines(sequence(**options)))
+
+
+def test_plan_refuses_code_without_settle(tmp_path):
+    entries = sequence()
+    entries[3] = (entries[3][0], 0x18 | 2 << 5)
+    with pytest.raises(bench.BenchError, match="was not settled"):
+        table_plan(tmp_path, frame_lines(entries))
+
+
+# ---------------------------------------------------------------- bench results
+
+def direct_log(skip=None, text=None):
+    lines = []
+    for code in procedure.CODES:
+        for name, value in (("gain_db", 6.0206 * code), ("diff_v", 0.001), ("outp_v", 0.01),
+                            ("outn_v", 0.009)):
+            if (name, code) == skip:
+                continue
+            lines.append(f"direct_{name}_code{code} = {text if text and code == 2 else value}")
+    return "\n".join(lines) + "\n"
+
+
+def test_direct_figures_read():
+    found = bench.direct_figures(direct_log())
+    assert found[("gain_db", 3)] == pytest.approx(18.0618)
+    assert len(found) == 16
+
+
+def test_direct_figure_missing_or_garbled():
+    with pytest.raises(bench.BenchError, match="diff_v at code 1"):
+        bench.direct_figures(direct_log(skip=("diff_v", 1)))
+    with pytest.raises(bench.BenchError, match="not finite"):
+        bench.direct_figures(direct_log(text="nan"))
+    with pytest.raises(bench.BenchError, match="printed twice"):
+        bench.direct_figures(direct_log() + "direct_gain_db_code0 = 0.1\n")
+
+
+def test_lost_frame_is_caught():
+    run = bench.plan(bench.frames.load(bench.TABLE)["tester"])
+    window = run.windows[0]
+    time = np.array([0.0, 1.0])
+    data = {"time": time}
+    data.update({name: np.full(2, 1.62 * level) for name, level in window.expected.items()})
+    bench.check_logic(data, window, 1.62)
+    data["sel_outp"] = np.zeros(2)
+    with pytest.raises(bench.BenchError, match="sel_outp .* expected high"):
+        bench.check_logic(data, window, 1.62)
+
+
+def test_window_outside_record():
+    with pytest.raises(bench.BenchError, match="outside the record"):
+        bench.cut(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 0.5, 1.5)
+    times, values = bench.cut(np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0, 2.0]), 0.25, 1.5)
+    assert times.tolist() == [0.25, 1.0, 1.5] and values.tolist() == [0.25, 1.0, 1.5]
