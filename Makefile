@@ -149,6 +149,15 @@ curves: logic layout pace
 plots:
 	$(PYTHON) scripts/plot_datasheet.py --curves $(CURVES)/spec --out doc
 
+# ---------------------------------------------------------------- production test
+# The tester_agree row's 40 samples at ss_cold, outside CI (about 40 minutes
+# of one core a sample); TESTER_SAMPLES runs the first N of them.
+.PHONY: tester
+TESTER_SAMPLES ?= 40
+
+tester: logic layout pace
+	$(SIGNOFF) sim review/tester.toml tester --corner ss_cold --samples $(TESTER_SAMPLES) -j $(JOBS) --out $(REVIEW)/tester
+
 # ---------------------------------------------------------------- corner crossings
 # Every corner of review/crossings.toml, read from the file.
 CROSSINGS_CONFIG := review/crossings.toml
