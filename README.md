@@ -78,12 +78,14 @@ in doc/design_review.rst, Section 5.
 | tbuf_gain | ±0.1 dB | −0.0069 dB | −0.0077 dB | −0.0095 dB | −0.0079 dB | met, extracted | tbuf |
 | tbuf_pm | ≥ 50 deg | 74.3 deg | 79.1 deg | 69.2 deg | 77.5 deg | met, extracted | tbuf_stb |
 | logic_bench | 0 failed checks | 0 | | | | met | logic |
-| tester_agree | verdicts agree | | | | | not built, pending | |
-| model_noise | ±1.5 dB against .noise | | | | | not built, pending | |
-| model_dr | ≥ 58 dB (stretch) | | | | | not built, pending | |
+| tester_agree | verdicts agree, 40 samples at ss_cold | | @@TESTERFIG@@ | | | pending: outside CI, about 40 CPU minutes a sample | tester (make tester) |
+| model_noise | ±1.5 dB against .noise | −0.075 dB | −0.067 dB | −0.086 dB | −0.077 dB | met, model against extracted | model |
+| model_dr | ≥ 58 dB (stretch) | 48.92 dB | 51.41 dB | 47.55 dB | 48.74 dB | missed (stretch), model; the transistors agree within 0.03 dB | model |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 396.10 ns, 0.303 ns, 0 | | | | met, routed logic with OpenRCX parasitics, slow and fast views timed by the flow bench | flow |
 
-Each gain, edge, peaking and margin figure is the worst of codes 0 to 3.
+Each gain, edge, peaking and margin figure is the worst of codes 0 to 3. The
+datasheet, doc/datasheet.md, gives the same figures with the test procedure,
+the model and the typical curves.
 
 Beside the limits, the design aims at margin that survives layout: THD at most
 −55 dB, noise at most 100 uVrms at tt and ff_hot, supply current at most
@@ -95,6 +97,15 @@ and 0.102 dB at codes 0 to 3, ss_cold, from the 40 sample logs of the same
 run) meet their aims. Noise at ff_hot (109.7 uVrms against 100) misses its aim
 and stands in signoff/pending with its analysis. At ss_hot_1v62, outside the
 aims' corners, tran18 reads −54.5 dB.
+
+Four planted faults, each a patch to a copy of the project whose first
+lines say that it is a deliberate test bug, are run by every sign-off and
+must each fail their row: group_wrong_tail (one tail finger on G2's line, in
+the schematic and the drawing) and bump_one_stack (the bump pair at w = 1,
+which moves the model's β from 2.38 to 1.75) fail the gain row,
+frame_seven_bits (the register loads seven-bit frames) fails logic_bench,
+and in the gm_core configuration shared_input_well (two W devices in one
+n-well) fails LVS.
 
 The rows that are missed or not built yet stand in signoff/pending with their
 figures and reasons. The design review's findings and the runs that cover them
@@ -118,7 +129,12 @@ signoff/gm_core.toml` signs off the drawn core alone), `make review` the
 design-review runs (`make r1`, `r2`, `r4`, `r8`, `r9`, `r11`, `r12`, `r14`,
 `powerup`, `slice`), `make schematic` the rows that extraction moves with the
 core from its schematic, and `make crossings` the corner crossings of
-review/crossings.toml, outside CI. Every run of the channel's benches
+review/crossings.toml, outside CI. `make flow` takes the test register
+through the OpenROAD flow, `make tester` runs the production-test bench of
+review/tester.toml (TESTER_SAMPLES of the 40 samples, outside CI), `make
+model_thd`, `make model_noise_density` and `make model_plots` run the model's
+long records at three corners (doc/model.rst), and `make curves` and `make
+plots` make the datasheet's typical curves. Every run of the channel's benches
 simulates gm_core as extracted from build/layout/gm_core.gds, except `make
 schematic`.
 
@@ -218,12 +234,13 @@ make writes to build/frames/ and that the tests read.
 | rtl/ | eurygain_ctrl.sv, the test register and gain decode |
 | scripts/ | synthesis to sky130_fd_sc_hd, netlist writer, register frames, gain_array generator, layout picture |
 | benches/ | ngspice decks of every row and of the design-review runs, frames.toml |
-| eurygain/ | Python measurements (harmonics, gain and common-mode ripple from a transient; peak and settling time) |
+| eurygain/ | Python measurements (harmonics, gain and common-mode ripple from a transient; peak and settling time; the flow's slack and violations), the channel model and its bench, and the run-time board of command benches |
+| tester/ | the production-test procedure and its bench |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| review/ | configuration of the corner crossings run outside CI |
+| review/ | configurations run outside CI: the corner crossings, the datasheet curves and the tester bench |
 | flow/ | the OpenROAD flow of the test register on sky130hd: design configuration, SDC and run script |
 | tests/ | pytest and Icarus tests, stand-in cells and self-made inputs in tests/cases, the planted faults in tests/faults |
-| doc/ | design review table, design notes and the layout picture |
+| doc/ | datasheet, design review table, model and production-test documents, design notes and plots |
 
 Blocks and their ports:
 

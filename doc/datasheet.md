@@ -1,0 +1,255 @@
+# eurygain datasheet
+
+Microwatt programmable-gain channel, 0 to 18 dB, for SKY130
+
+## 1. Description
+
+eurygain amplifies a differential sensor signal by 0, 6.02, 12.04 or 18.06 dB
+and band-limits it to about 10 Hz to 10 kHz, from a single supply of 1.62 to
+1.98 V at −40 to 85 C, on 5.1 uA at 1.8 V. It takes 400 mVpp differential at
+0 dB with THD below −60 dB. Every analog function is a copy of one cell, the
+bump-linearized well-input transconductor (Sarpeshkar, Lyon and Mead, "A
+Low-Power Wide-Linear-Range Transconductance Amplifier", Section 2), with a
+res_high_po resistor as each arm's source degeneration. The gain is the ratio
+of two counts of equal slices, so it needs no trim. A DC servo removes the
+offsets inside the loop, and a follower-integrator pair forms the lowpass. A
+serial test register selects an input short, a test-bus source, a gain
+override and a servo fast-settle, and a switched Miller buffer drives the
+analog test bus, through which a production tester reads gain and offset.
+
+Features:
+
+- gain 2^k at code k, by count, untrimmed error within 0.11 dB at every
+  corner (extracted core)
+- input-referred noise 63 to 110 uVrms from 100 Hz to 10 kHz at 18 dB
+- high-pass edge 7.6 to 11.2 Hz and low-pass edge 8.8 to 11.4 kHz at every
+  code
+- 5.09 uA at 1.8 V, 27 C, 18 dB, test buffer off
+- test mode through a four-wire serial port, with a tester procedure and a
+  Python model of the channel
+
+## 2. Block diagram
+
+```
+ inp ─┐                                   ┌─► G3p ─► outp (C_F) ─┐
+      ├─ in_switch ─► G1 (8 slices) ─► amp, amp_n (C_A each)      ├─► G4 ─► srv (C_S) ─► G5 ─► amp, amp_n
+ inn ─┘  (short → vcm)   ▲    G2 (1 slice, wells on amp and amp_n)└─► G3n ─► outn (C_F) ─┘
+                         │    cm_sense (wells on amp, amp_n and vcm) ─► trim into amp, amp_n
+              gain_array: tail units and 1/3 loads, groups 1, 1, 2, 4 for G1, G2's always on
+ ibias ─► bias ─► every tail and cascode bias, G4 tail × 32 when fast, buffer bias
+ outp, outn, vcm ─► tbuf (mux and Miller buffer) ─► atb
+ rst_n, sclk, csn, sdi, gain1:0 ─► eurygain_ctrl ─► short, bus selects, buf_en, fast, slice enables, sdo
+```
+
+G1 converts the input to a differential current into amp and amp_n, and G2
+in unity feedback across them loads it, so the in-band gain is the number of
+G1 slices turned on (1, 2, 4 or 8) over G2's one. cm_sense holds the common
+mode of amp and amp_n at vcm. G3p and G3n copy amp and amp_n onto outp and
+outn through the lowpass. G4 integrates outp − outn on C_S at about 4 nA, and
+G5 turns srv − vcm back into a differential current into amp and amp_n, which
+sets the highpass edge at (g4/2πC_S)(g5/g2) at every code. gm_core (G1, G2
+and their tail and load array) is drawn and every channel figure below is
+simulated with it extracted.
+
+## 3. Pins
+
+The IP has the following pins.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | single supply for analog and logic |
+| inp, inn | input | vcm ± 100 mV at 0 dB | channel input, the n-wells of G1's input devices |
+| vcm | input | vdd − 0.6 V | common-mode reference, servo target, short level |
+| ibias | input | 100 nA PTAT, sunk | the only bias reference |
+| gain0, gain1 | input | CMOS | gain code k |
+| outp, outn | output | vcm ± 100 mV each at full scale | differential output, each into 1 pF |
+| atb | output | high impedance when off | analog test bus, into 20 pF ∥ 1 MΩ |
+| rst_n | input | CMOS | asynchronous reset of the test register |
+| sclk, csn, sdi, sdo | in, in, in, out | CMOS | serial test port |
+
+Full scale is 400 mVpp differential at both ends at 0 dB. The settled output
+is nominal when outp − outn is within ±100 mV of zero and each output is
+within ±100 mV of vcm.
+
+## 4. Test register
+
+A frame is eight bits, MSB first, taken on rising sclk while csn is low. The
+rising edge of csn copies the frame into the control register only after
+exactly eight bits, and any other frame is discarded. sdo shifts out the
+control register during the next frame, and rst_n clears both registers. The
+control register holds the following fields.
+
+| Bit | Name | Function |
+|---|---|---|
+| 7 | fast | servo fast-settle, G4 tail × 32 |
+| 6:5 | ovr_code | gain code used when ovr_en is set |
+| 4 | ovr_en | gain override |
+| 3:2 | bus_sel | 0 off (buffer off, atb high impedance), 1 outp, 2 outn, 3 vcm |
+| 1 | short | input short, the pins open and both G1 inputs go to vcm |
+| 0 | spare | reads back, drives nothing |
+
+## 5. Operating conditions
+
+The figures of Section 6 hold under these conditions. The three corners are
+those of the specification; ss_hot_1v62 is a crossing that the sign-off adds
+because W's source-well junction comes closest to conducting there.
+
+| Corner | Process | vdd | Temperature | res_high_po, MIM |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | typical |
+| ss_cold | slow | 1.62 V | −40 C | high |
+| ff_hot | fast | 1.98 V | 85 C | low |
+| ss_hot_1v62 | slow | 1.62 V | 85 C | high |
+
+vcm is vdd − 0.6 V through 10 kΩ, ibias is 100 nA PTAT (at 27 C), the source
+impedance is 1 kΩ on each input, and each output drives 1 pF.
+
+## 6. Electrical characteristics
+
+The table gives the worst figure of each row at each corner, over codes 0 to
+3 where the row has codes. Source says where the figure comes from: extracted
+(transistors with gm_core as Magic extracts it, wiring capacitance only, every
+other block from its schematic with estimated wire loads and the logic as kit
+cells at transistor level), schematic, or model. The run is named in the last
+column.
+
+| Parameter | Limit | tt | ss_cold | ff_hot | ss_hot_1v62 | Source | Run |
+|---|---|---|---|---|---|---|---|
+| gain error at 1 kHz, codes 0 to 3 | ±0.6 dB | −0.047 dB | −0.046 dB | −0.073 dB | −0.081 dB | extracted | sign-off, ac |
+| gain error of the core bench | ±0.6 dB | −0.047 dB | −0.046 dB | −0.073 dB | | extracted | gm_core sign-off, ac |
+| THD, 400 mVpp, code 0 | ≤ −46 dB | −68.8 dB | −60.4 dB | −71.7 dB | −68.0 dB | extracted | sign-off, tran0 |
+| THD, 50 mVpp, code 3 | ≤ −46 dB | −57.4 dB | −57.1 dB | −56.2 dB | −54.5 dB | extracted | sign-off, tran18 |
+| high-pass edge | ≤ 25 Hz | 9.77 Hz | 7.62 Hz | 11.15 Hz | 9.18 Hz | extracted | sign-off, ac |
+| low-pass edge | 8 to 12.5 kHz | 10.72 kHz | 11.37 kHz | 8.81 kHz | 10.60 kHz | extracted | sign-off, ac |
+| peaking above the 1 kHz gain | ≤ 1 dB | 0.037 dB | 0.042 dB | 0.066 dB | 0.038 dB | extracted | sign-off, ac |
+| input-referred noise, 100 Hz to 10 kHz, code 3 | ≤ 120 uVrms | 85.5 uVrms | 63.2 uVrms | 109.7 uVrms | 87.3 uVrms | extracted | sign-off, noise |
+| supply current, 1.8 V, 27 C, code 3, buffer off | ≤ 6 uA | 5.09 uA | | | | extracted | sign-off, idd |
+| transient gain error with the logic, code 3 | ±0.6 dB | −0.061 dB | −0.078 dB | −0.075 dB | −0.107 dB | extracted | sign-off, tran18 |
+| common-mode loop phase margin, codes 0 to 3 | ≥ 50 deg | 67.6 deg | 65.0 deg | 65.0 deg | 68.7 deg | extracted | sign-off, cmfb |
+| yield, 40 mismatch samples | ≥ 38 of 40 | | 40 of 40 | | | extracted | sign-off, yield |
+| gain-error σ, codes 0 to 3 | | | 0.128, 0.109, 0.101, 0.102 dB | | | extracted | sign-off, yield |
+| test-bus gain less output-node gain | ±0.1 dB | −0.0069 dB | −0.0077 dB | −0.0095 dB | −0.0079 dB | extracted | sign-off, tbuf |
+| test buffer phase margin into 20 pF ∥ 1 MΩ | ≥ 50 deg | 74.3 deg | 79.1 deg | 69.2 deg | 77.5 deg | schematic | sign-off, tbuf_stb |
+| test buffer gain at 1 kHz less its DC gain | 0.005 dB | 1.0e−5 dB | −6.8e−6 dB | 1.8e−5 dB | | schematic | make r8, tbuf_stb |
+@@TABLE2@@
+
+## 7. Typical curves
+
+The gain against frequency at each code, at the three corners, with the core
+extracted (`make curves`, curves_ac, 2026-12-24):
+
+![Gain against frequency](gain_frequency.png)
+
+The input-referred noise density at each code at tt, from .noise with the
+core extracted (`make curves`, curves_noise) and from the model (`make
+model_noise_density`):
+
+![Input-referred noise density](noise_density.png)
+
+THD against input amplitude at code 0, at tt, from the model (`make
+model_thd`):
+
+![THD against amplitude](thd_amplitude.png)
+
+The figures are drawn by scripts/plot_datasheet.py (`make plots`) from those
+runs' records.
+
+## 8. Layout
+
+gm_core is 780.8 by 221.7 um (173,064 um²), drawn on metal1 to metal4 by
+layout/gm_core.tcl from the kit's device generators. Its DRC is clean in the
+kit's KLayout deck and Magic's full rules, and its extraction matches
+cells/gm_core.spice (`signoff run signoff/gm_core.toml`, 2026-12-24). The MIM
+capacitors (C_A, C_F, C_S and the Miller capacitors) lie outside the core.
+
+![gm_core layout](gm_core_layout.png)
+
+## 9. Test procedure
+
+A production tester reads every gain code and the settled outputs through
+atb alone, into its own 20 pF ∥ 1 MΩ, with the gain pins at code 0 and each
+code set through the register's override. The procedure is the Python
+package tester (tester/procedure.py), and doc/production_test.md gives the
+sequence, the calculation and the accuracy in full. Each code takes five
+frames, listed below with times from the code's first frame.
+
+| Frame | Time | Byte | Register state | Reading before the next frame |
+|---|---|---|---|---|
+| 1 | 0 | 0x96 + 32k | fast, override to k, outp on atb, short | none |
+| 2 | 3 ms | 0x16 + 32k | override to k, outp on atb, short | outp, DC, after 100 ms |
+| 3 | 104.1 ms | 0x1A + 32k | outn on atb, short | outn, DC |
+| 4 | 105.7 ms | 0x18 + 32k | outn on atb | outn, 1 kHz tone |
+| 5 | 109.0 ms | 0x14 + 32k | outp on atb | outp, 1 kHz tone |
+
+After the last code the tester selects vcm (0x7E) and reads it at its
+nominal level and 50 mV lower, which gives the buffer's gain and offset, and
+every reading is corrected by them. The tone is 20 mV peak differential over
+2^k at the input, so each code's outputs carry a tenth of full scale, and it
+is read over two whole periods by a least-squares fit of a sine, a cosine,
+an offset and a ramp. The differential gain is the magnitude of the
+difference of the two outputs' phasors over the source amplitude. A part
+passes when every gain lies within ±0.6 dB of 6.0206·k dB and, with the
+input short, outp − outn lies within ±100 mV of zero and each output within
+±100 mV of vcm. The procedure's own worst gain error is 0.01 dB (0.005 dB for
+the buffer's 1 kHz gain against its DC calibration, 0.005 dB for the
+calibration, the fit and the tone level).
+
+@@TESTRESULT@@
+
+
+## 10. Model
+
+eurygain/model.py describes the channel by its three node pairs (amp and
+amp_n, outp and outn, srv) and one transfer for every slice kind, i/I_B =
+sinh x/(β + cosh x) with x = 2v/V_L (the reference paper's Eq. 19). Noise is
+the effective device count N of each slice with a fitted 1/f term, referred
+through the channel's own transfer functions, and the gain errors come from
+the per-slice g_m spread of a 20-seed mismatch run. Every parameter is fitted
+at the corner from block runs made by the model bench, in the same command as
+the whole IP's .noise that it is compared with (doc/model.rst). The table gives
+the bench's main figures, from `signoff sim signoff/eurygain.toml model`, one
+corner at a time, 2026-12-24, gm_core extracted.
+
+| Figure | Limit | tt | ss_cold | ff_hot | ss_hot_1v62 | Source |
+|---|---|---|---|---|---|---|
+| input-referred noise, code 3, model | | 84.72 uVrms | 62.69 uVrms | 108.63 uVrms | 86.51 uVrms | model |
+| the same from .noise | ≤ 120 uVrms | 85.45 uVrms | 63.17 uVrms | 109.71 uVrms | 87.28 uVrms | extracted |
+| model less transistors | ±1.5 dB | −0.075 dB | −0.067 dB | −0.086 dB | −0.077 dB | model, extracted |
+| dynamic range, code 0, 10 Hz to 100 kHz | ≥ 58 dB (stretch) | 48.92 dB | 51.41 dB | 47.55 dB | 48.74 dB | model |
+| core slice V_L and β | | 0.716 V, 2.378 | 0.481 V, 2.376 | 0.885 V, 2.367 | 0.658 V, 2.273 | model fit |
+| core slice N | | 4.81 | 4.14 | 5.04 | 5.13 | model fit |
+| gain-error σ, codes 0 to 3 | | | 0.135, 0.117, 0.107, 0.102 dB | | | model |
+
+THD at 400 mVpp, code 0, is −74.8, −69.5 and −76.8 dB at tt, ss_cold and
+ff_hot from the model (`make model_thd`), better than the transistors'
+−68.8, −60.4 and −71.7 dB because the model has no common-mode ripple on
+G2's wells and a constant κ. The model's noise and dynamic range are its
+figures to rely on, and its THD is a lower bound.
+
+
+## 11. Logic implementation
+
+The test register (rtl/eurygain_ctrl.sv) is synthesised to sky130_fd_sc_hd
+for the channel's transistor-level netlist (scripts/synth_ctrl.tcl), and
+taken separately through the kit's stock OpenROAD flow on sky130hd by
+flow/run.py (`make flow`) to show that it routes and times. The flow repairs
+and is timed at a slow view (ss, −40 C, 1.60 V) and a fast view (ff, −40 C,
+1.95 V) with a 5 % derate, sclk at 1 MHz and csn drawn with the real frame
+timing. The flow's own `make lvs` fails as installed (KLayout's LVS deck stops
+on conb_1's resistors in the kit's CDL) and is left out. The table gives the
+flow bench's figures (`signoff sim signoff/eurygain.toml flow`, 2026-12-24,
+routed database with OpenRCX parasitics).
+
+| Figure | Limit | Value |
+|---|---|---|
+| worst setup slack, slow and fast views | ≥ 0 ns | 396.10 ns (slow) |
+| worst hold slack, slow and fast views | ≥ 0 ns | 0.303 ns (fast) |
+| routing DRC, antenna and unrouted nets | 0 | 0 |
+| Icarus bench and reset test, RTL and synthesised netlist | 0 failed | 0 of 333 checks (RTL), 0 of 332 (netlist) |
+| die | | 70 by 70 um |
+
+The kit has no ff view above 1.95 V, against the 1.98 V supply maximum, and
+both views use the flow's one nominal extraction.
+
+
+@@OPEN@@
