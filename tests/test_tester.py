@@ -415,3 +415,40 @@ def test_window_outside_record():
         bench.cut(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 0.5, 1.5)
     times, values = bench.cut(np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0, 2.0]), 0.25, 1.5)
     assert times.tolist() == [0.25, 1.0, 1.5] and values.tolist() == [0.25, 1.0, 1.5]
+
+
+# ---------------------------------------------------------------- deck sources
+
+def pwl_points(text, name):
+    body = text.split(f"{name} ", 1)[1].split("pwl(", 1)[1].split("+ )", 1)[0]
+    fields = body.replace("+", " ").split()
+    return [(float(time[:-1]) * 1e-9, float(level)) for time, level in zip(fields[0::2], fields[1::2])]
+
+
+def test_tone_gate_and_breakpoints():
+    run = bench.plan(bench.frames.load(bench.TABLE)["tester"])
+    text = bench.sources(run)
+    gate = pwl_points(text, "vgate")
+    levels = sorted({level for _, level in gate} - {0.0}, reverse=True)
+    assert levels == pytest.approx([0.01, 0.005, 0.0025, 0.00125])
+    rising = [time for (time, level), (_, after) in zip(gate, gate[1:]) if level == 0 and after > 0]
+    assert rising == pytest.approx([0.106, 0.218, 0.330, 0.442])
+
+    marks = [time for time, _ in pwl_points(text, "vmark")]
+    assert np.all(np.diff(marks) > 0)
+    for window in run.windows:
+        assert min(abs(np.array(marks) - window.start)) < 1e-10
+        assert min(abs(np.array(marks) - window.stop)) < 1e-10
+    during = [time for time in marks if 0.106 <= time <= 0.112]
+    assert np.allclose(np.diff(during), 50e-6, atol=1e-10)
+    assert f".param tester_stop  = {run.stop:.9g}" in text
+    assert ".param vcm_shift    = -0.05" in text
+
+
+def test_deck_body_settings():
+    body = bench.BODY.read_text()
+    assert body.splitlines()[0].startswith("* tester:")
+    assert ".option chgtol=1e-16 klu" in body
+    assert "set num_threads=1" in body
+    assert ".tran 10u {tester_stop} 0 1m" in body
+    assert "foreach code 0 1 2 3" in body

@@ -1,0 +1,124 @@
+# eurygain production test
+
+The production test reads every gain code and the settled outputs of a part
+through its analog test bus alone. The tester holds the gain pins at code 0,
+sets each code through the test register's override and reads atb into its
+own 20 pF ∥ 1 MΩ load. A two-level reading of vcm calibrates the test
+buffer, so its offset and gain drop out of every result. The procedure is
+the Python package tester (tester/procedure.py), and the command bench
+tester (tester/bench.py, deck body benches/tester.sp) checks its verdict
+against a direct simulation of each sample of the yield row.
+
+## 1. Test sequence
+
+Each code is settled with the input short and fast-settle set. Fast is
+cleared 3 ms later, and the first reading is taken 100 ms after that, so the
+step that clearing fast leaves in the servo's offset has decayed (design
+review, case S2). The tester then reads outp and outn with the input short,
+clears the short and reads a 1 kHz tone on outn and then on outp. After the
+last code it selects vcm and reads it at two levels of its own vcm source.
+
+The frames of code k follow in the table below, with times from the code's
+first frame. Codes start 112 ms apart, code 0 at 10 us, and the calibration
+frame 0x7E follows at 448.01 ms. The frame times are kept in the tester's
+entry of benches/frames.toml, from which the bench also takes its reading
+windows.
+
+| Frame | Time | Byte | Register state | Reading before the next frame |
+|---|---|---|---|---|
+| 1 | 0 | 0x96 + 32k | fast, override to k, outp on atb, short | none |
+| 2 | 3 ms | 0x16 + 32k | override to k, outp on atb, short | outp, DC, 103.09 to 104.09 ms |
+| 3 | 104.1 ms | 0x1A + 32k | outn on atb, short | outn, DC, 104.69 to 105.69 ms |
+| 4 | 105.7 ms | 0x18 + 32k | outn on atb | outn, tone, 106.99 to 108.99 ms |
+| 5 | 109.0 ms | 0x14 + 32k | outp on atb | outp, tone, 109.99 to 111.99 ms |
+
+The tone is a 1 kHz sine from a source with 1 kΩ in each input, started at
+one of its zero crossings 1 ms before the first tone window of the code and
+stopped at the end of the second. Its amplitude is 20 mV peak differential
+divided by 2^k, so the outputs carry 40 mVpp differential at every code, a
+tenth of full scale. The calibration reads vcm at its nominal level,
+vdd − 0.6 V, and again after the tester has moved it 50 mV lower.
+
+## 2. Calculation
+
+Every reading is a digitizer record of atb, taken as the table below
+describes.
+
+| Reading | Record | Result |
+|---|---|---|
+| vcm at two levels | 1 ms each, time average | buffer gain g and offset o |
+| outp, outn with the input short | 1 ms, time average | output level (atb − o)/g |
+| outp, outn tone | two whole periods, fit | output phasor at 1 kHz, divided by g |
+
+The buffer gain is the change of atb over the change of vcm, and the offset
+is atb at the nominal level less g times that level. Each output's offset is
+its level less the nominal vcm, and the differential offset is outp − outn.
+
+The tone fit is a least-squares fit of a sine and a cosine at 1 kHz, an
+offset and a ramp over whole periods, in the phase of the tester's own
+source. The ramp takes up the servo's slow recovery after the short is
+cleared, which would otherwise leak into the amplitude. The differential
+gain at code k is |P_outp − P_outn| over the source amplitude, where P are the
+two outputs' phasors, and for antiphase outputs this is the sum of their
+amplitudes. The gain error is that gain less 6.0206·k dB.
+
+## 3. Verdict
+
+A part passes when every reading in the table below is within its limit,
+the limit itself included. The limits are those of the specification's
+yield row.
+
+| Reading | Limit |
+|---|---|
+| gain error at each code k = 0 to 3 | ±0.6 dB |
+| outp − outn, input short, each code | ±100 mV |
+| outp − vcm and outn − vcm, input short, each code | ±100 mV |
+
+A reading that is missing, not finite, has sample times that do not rise,
+spans fewer than two or not a whole number of periods, or holds fewer than 16
+samples a period on average fails the test with an error and never gives a
+verdict. The same holds for a buffer gain outside 0.9 to 1.1 and for vcm
+levels less than 10 mV apart.
+
+## 4. Accuracy
+
+The procedure's worst gain error is 0.01 dB, made up as the table below
+shows. The verdict uses the limits as they stand, and a part whose gain
+error lies within 0.01 dB of a limit is passed or failed with a note.
+
+| Source | Bound | Evidence |
+|---|---|---|
+| buffer gain at 1 kHz against its DC calibration | 0.005 dB | the tbuf_stb bench reads −6.8e−6 dB at ss_cold (`signoff sim signoff/eurygain.toml tbuf_stb --corner ss_cold`, tbuf schematic) |
+| calibration chord, tone fit and tone level | 0.005 dB | buffer_error_db and tester_less_direct_db of the tester bench, Section 6 |
+
+## 5. Command bench
+
+The sign-off row tester_agree runs the bench once for each of the yield
+row's 40 mismatch samples at ss_cold. For each sample one ngspice session
+first runs the direct measurement of the yield deck (register in reset, gain
+pins driven, .op and .ac at codes 0 to 3) and then the test sequence above
+as one transient of 451 ms, on transistors with gm_core extracted and the
+logic as kit cells. Both analyses share one circuit, so they see one
+mismatch draw. The transient starts from the operating point of code 0, and
+its outp − outn there is compared with that of the direct .op at code 0
+(same_draw_uv). The bench checks the register's outputs (fast, short, the
+three bus selects and en1, en2, en4) in every reading window, so a lost
+frame fails the run.
+
+The bench prints the figures in the table below. It exits with an error
+when ngspice fails, when a reading or a direct figure is missing, or when the
+frame table breaks the settle rule.
+
+| Figure | Meaning |
+|---|---|
+| agree | 1 when the tester's verdict equals the direct verdict |
+| tester_pass, direct_pass | the two verdicts |
+| direct_gain_err_worst_db | largest direct gain error over the codes |
+| direct_gain_margin_db | least distance of a direct gain error from ±0.6 dB |
+| tester_less_direct_db | tester gain less direct gain, worst over the codes |
+| offset_less_direct_mv | tester offset less direct offset, worst over the three offsets and codes |
+| buffer_error_db | calibrated tone amplitude at atb less the amplitude on the output itself |
+| same_draw_uv | transient less direct outp − outn at the code 0 operating point |
+| ngspice_cpu_s | CPU time of the sample's ngspice run |
+
+## 6. Results
