@@ -111,7 +111,9 @@ The table gives the worst figure of each row at each corner, over codes 0 to
 (transistors with gm_core as Magic extracts it, wiring capacitance only, every
 other block from its schematic with estimated wire loads and the logic as kit
 cells at transistor level), schematic, or model. The run is named in the last
-column.
+column: 'sign-off' is `signoff run signoff/eurygain.toml` (`make signoff`) of
+2026-12-24 and the word after it the bench, 'signoff sim' a run of one bench of
+that configuration, and a make target a run of review/ outside CI.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | ss_hot_1v62 | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -131,7 +133,13 @@ column.
 | test-bus gain less output-node gain | ±0.1 dB | −0.0069 dB | −0.0077 dB | −0.0095 dB | −0.0079 dB | extracted | sign-off, tbuf |
 | test buffer phase margin into 20 pF ∥ 1 MΩ | ≥ 50 deg | 74.3 deg | 79.1 deg | 69.2 deg | 77.5 deg | schematic | sign-off, tbuf_stb |
 | test buffer gain at 1 kHz less its DC gain | 0.005 dB | 1.0e−5 dB | −6.8e−6 dB | 1.8e−5 dB | | schematic | make r8, tbuf_stb |
-@@TABLE2@@
+| tester verdict equals the direct verdict | 40 of 40 samples | | @@T1@@ | | | extracted | make tester, tester |
+| model noise less transistors, code 3 | ±1.5 dB | −0.075 dB | −0.067 dB | −0.086 dB | −0.077 dB | model, extracted | signoff sim, model |
+| dynamic range, code 0, 10 Hz to 100 kHz | ≥ 58 dB (stretch) | 48.92 dB | 51.41 dB | 47.55 dB | 48.74 dB | model | signoff sim, model |
+
+The low-pass edge meets its limit at the four corners above but not at every
+crossing of supply, temperature and resistor and capacitor spread, and noise
+at ff_hot misses the design's own aim of 100 uVrms; Section 12 gives both.
 
 ## 7. Typical curves
 
@@ -141,18 +149,23 @@ extracted (`make curves`, curves_ac, 2026-12-24):
 ![Gain against frequency](gain_frequency.png)
 
 The input-referred noise density at each code at tt, from .noise with the
-core extracted (`make curves`, curves_noise) and from the model (`make
-model_noise_density`):
+core extracted (`make curves`, curves_noise, 2026-12-24):
 
 ![Input-referred noise density](noise_density.png)
 
-THD against input amplitude at code 0, at tt, from the model (`make
-model_thd`):
+The same density from the model at tt, up to 100 kHz, its parameters fitted
+from the block runs at tt (`make model_noise_density`, 2026-12-24):
 
-![THD against amplitude](thd_amplitude.png)
+![Model noise density](model_noise_density.png)
 
-The figures are drawn by scripts/plot_datasheet.py (`make plots`) from those
-runs' records.
+THD against input amplitude at code 0, 1 kHz, from the model, for the whole
+channel and for one G1 slice alone (`make model_thd`, 2026-12-24):
+
+![THD against amplitude](model_thd.png)
+
+The first two figures are drawn by scripts/plot_datasheet.py (`make plots`)
+from the curves run's records, the last two by scripts/plot_model.py (`make
+model_plots`).
 
 ## 8. Layout
 
@@ -252,4 +265,18 @@ The kit has no ff view above 1.95 V, against the 1.98 V supply maximum, and
 both views use the flow's one nominal extraction.
 
 
-@@OPEN@@
+## 12. Unmet and stretch rows
+
+The rows below are not met, or met only at the sign-off corners, and stand in
+signoff/pending, which every sign-off run prints. Each gives its best figure,
+the run that made it and the reason.
+
+| Row | Limit | Best figure | Source and run | Reason |
+|---|---|---|---|---|
+| tester_agree | verdicts agree on 40 samples at ss_cold | @@T2@@ | extracted, make tester | a sample costs 35 to 45 minutes of one core (21 register frames at transistor level), so the 40 samples take about a day of one core and run outside CI, which aims at 30 minutes; three attempts at the time a frame costs are recorded in signoff/pending |
+| model_dr (stretch) | ≥ 58 dB | 51.41 dB at ss_cold, 47.55 dB at ff_hot | model, signoff sim, model | the model and the transistors' .noise at code 0 agree within 0.03 dB; G3p and G3n give 42 % of the output noise, G1 and G2 34 %, so no one block closes 7 to 10 dB; it needs a low-noise mode at low codes |
+| lp_edge at the corner crossings | 8 to 12.5 kHz | 7.13 to 14.27 kHz over twelve crossings, 10 of 24 outside | extracted, make crossings, ac | the edge moves by 1.15 to 1.25 with supply, 1.24 with temperature at ff and 1.23 with the MIM spread, a span of about 2.0 against the window's 1.56; it needs a G3 bias that tracks supply and temperature, or a trimmed C_F |
+| noise aim at ff_hot | 100 uVrms (the design's aim; the row's 120 is met) | 109.7 uVrms (108.5 on an earlier netlist) | extracted, sign-off, noise | the slice's V_L/√I grows with temperature and κ; leakage of the minimum-length gate switches into vbp lowers every bias current by about 19 % at ff_hot (doc/notes/bias_line_leakage.md), and longer or stacked switches are the next attempt |
+
+@@RELEASE@@
+
