@@ -151,10 +151,18 @@ the differential channel's figures; R12 to R15 were found on revision 2.
      - Tester verdicts near the gain limit flip with the buffer's error.
      - Costs margin on tester_agree
      - Buffer offset and gain removed by two vcm readings.
-     - Tester not built yet (pending). tbuf bench in the sign-off run, core
+     - The procedure (tester/procedure.py) takes the buffer's gain and offset
+       from vcm read at two levels; tests/test_tester.py plants a buffer 0.05
+       dB high with 7 mV of offset and finds every code's gain error within
+       1e−6 dB of the clean readings' once calibrated, and 0.05 dB off when
+       only the tone passes the error. The tester bench, ``make tester
+       TESTER_SAMPLES=12 JOBS=6`` (samples 1 to 12 of 40 at ss_cold, core
+       extracted; 13 to 40 not run): the calibrated tone at atb equals the tone
+       on the output itself within 0.00005 dB (buffer_error_db), and every
+       verdict equals the direct one. The tbuf bench in the sign-off run, core
        extracted, bus on outp: gain of atb against outp −0.0069, −0.0077 and
        −0.0095 dB at tt, ss_cold and ff_hot. Off, the bus leaks 4.4, 3.2 and
-       35.8 pA (tbuf_off, tbuf alone, schematic).
+       35.8 pA (tbuf_off, tbuf alone, schematic). Held.
    * - R11
      - Each slice draws its tail and its load fingers.
      - Costs margin on supply_current
@@ -184,9 +192,13 @@ the differential channel's figures; R12 to R15 were found on revision 2.
      - The tester calibrates the buffer at DC and reads it at 1 kHz.
      - Blocks tester_agree
      - The buffer's 1 kHz gain equals its DC gain within 0.005 dB.
-     - ``make r8`` (tbuf alone, schematic): the buffer's gain at 1 kHz less
-       its DC gain is 1.0e−05, −6.8e−06 and 1.8e−05 dB at tt, ss_cold and
-       ff_hot. Held. The tester bench is not built yet (pending).
+     - ``make r8`` (tbuf alone, schematic): the buffer's gain at 1 kHz less its
+       DC gain is 1.0e−05, −6.8e−06 and 1.8e−05 dB at tt, ss_cold and ff_hot.
+       Held. The tester bench, ``make tester TESTER_SAMPLES=12 JOBS=6``
+       (samples 1 to 12 of 40 at ss_cold, core extracted; 13 to 40 not run),
+       reads 0.0020 to 0.0023 dB below the direct gain, and 0.0021 dB below on
+       the sample nearest a limit (sample 10, 0.377 dB inside it), inside the
+       procedure's stated 0.01 dB.
    * - R14
      - The slice's argument is x = 2v/V_L; G5 needs its own load fingers.
      - Corrects the plan's figures
@@ -204,11 +216,17 @@ the differential channel's figures; R12 to R15 were found on revision 2.
      - The tester bench's CPU time.
      - Costs the CI time aim
      - One seed timed first.
-     - Tester bench not built yet (pending). For scale: the power-up transient,
-       the whole IP over 150 ms with the logic at transistor level and the core
-       extracted, took 192 to 209 s of one thread at each corner (``make
-       powerup``, file times of its run folders, three runs at once), against
-       115 to 145 s on the schematic of the release before.
+     - On the one seed timed first the 21-frame sequence took 2745 s of one
+       thread alone (doc/notes/tester_frame_cost.md, three attempts at a
+       frame's cost), against the aim of about 90 s; ``make tester
+       TESTER_SAMPLES=12 JOBS=6`` (samples 1 to 12 of 40 at ss_cold, core
+       extracted; 13 to 40 not run) took 3371 to 3850 s a sample with six at
+       once. Missed: tester_agree stays pending and runs outside CI. For scale:
+       the power-up transient, the whole IP over 150 ms with the logic at
+       transistor level and the core extracted, took 192 to 209 s of one thread
+       at each corner (``make powerup``, file times of its run folders, three
+       runs at once), against 115 to 145 s on the schematic of the release
+       before.
 
 2. Slice figures
 ================
@@ -299,8 +317,10 @@ ff_hot.
      - The tester reads 1 ms after clearing fast, while srv still carries part
        of the fast-mode offset.
      - The tester settles with short set, clears fast and waits 100 ms before
-       reading; the procedure is not built yet (tester_settle_rule on the
-       pending list).
+       reading. Built: the tester's frame table (benches/frames.toml, read
+       by scripts/frames.py for every register bench) sets short and fast, holds 3 ms,
+       clears fast and waits 100 ms before each reading, and the bench refuses
+       a table that breaks the rule (tests/test_tester.py).
      - ``make r9`` and ``make powerup``: with fast-settle, outp − outn is
        within 10 mV of its settled value from 0.18 to 6.08 ms after the code
        step on, clearing fast included, and clearing fast moves it by up to

@@ -78,7 +78,7 @@ in doc/design_review.rst, Section 5.
 | tbuf_gain | ±0.1 dB | −0.0069 dB | −0.0077 dB | −0.0095 dB | −0.0079 dB | met, extracted | tbuf |
 | tbuf_pm | ≥ 50 deg | 74.3 deg | 79.1 deg | 69.2 deg | 77.5 deg | met, extracted | tbuf_stb |
 | logic_bench | 0 failed checks | 0 | | | | met | logic |
-| tester_agree | verdicts agree, 40 samples at ss_cold | | @@TESTERFIG@@ | | | pending: outside CI, about 40 CPU minutes a sample | tester (make tester) |
+| tester_agree | verdicts agree, 40 samples at ss_cold | | 12 of 12 agree (samples 1 to 12 run) | | | pending: outside CI, 46 to 64 CPU minutes a sample | tester (make tester) |
 | model_noise | ±1.5 dB against .noise | −0.075 dB | −0.067 dB | −0.086 dB | −0.077 dB | met, model against extracted | model |
 | model_dr | ≥ 58 dB (stretch) | 48.92 dB | 51.41 dB | 47.55 dB | 48.74 dB | missed (stretch), model; the transistors agree within 0.03 dB | model |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 396.10 ns, 0.303 ns, 0 | | | | met, routed logic with OpenRCX parasitics, slow and fast views timed by the flow bench | flow |
@@ -107,7 +107,7 @@ frame_seven_bits (the register loads seven-bit frames) fails logic_bench,
 and in the gm_core configuration shared_input_well (two W devices in one
 n-well) fails LVS.
 
-The rows that are missed or not built yet stand in signoff/pending with their
+The rows that are missed or run outside CI stand in signoff/pending with their
 figures and reasons. The design review's findings and the runs that cover them
 are in doc/design_review.rst, and each design failure met so far has a note in
 doc/notes/.

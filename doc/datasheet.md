@@ -133,7 +133,7 @@ that configuration, and a make target a run of review/ outside CI.
 | test-bus gain less output-node gain | ±0.1 dB | −0.0069 dB | −0.0077 dB | −0.0095 dB | −0.0079 dB | extracted | sign-off, tbuf |
 | test buffer phase margin into 20 pF ∥ 1 MΩ | ≥ 50 deg | 74.3 deg | 79.1 deg | 69.2 deg | 77.5 deg | schematic | sign-off, tbuf_stb |
 | test buffer gain at 1 kHz less its DC gain | 0.005 dB | 1.0e−5 dB | −6.8e−6 dB | 1.8e−5 dB | | schematic | make r8, tbuf_stb |
-| tester verdict equals the direct verdict | 40 of 40 samples | | @@T1@@ | | | extracted | make tester, tester |
+| tester verdict equals the direct verdict | 40 of 40 samples | | 12 of 12 (samples 1 to 12 run, 13 to 40 not) | | | extracted | make tester, tester |
 | model noise less transistors, code 3 | ±1.5 dB | −0.075 dB | −0.067 dB | −0.086 dB | −0.077 dB | model, extracted | signoff sim, model |
 | dynamic range, code 0, 10 Hz to 100 kHz | ≥ 58 dB (stretch) | 48.92 dB | 51.41 dB | 47.55 dB | 48.74 dB | model | signoff sim, model |
 
@@ -207,7 +207,14 @@ input short, outp − outn lies within ±100 mV of zero and each output within
 the buffer's 1 kHz gain against its DC calibration, 0.005 dB for the
 calibration, the fit and the tone level).
 
-@@TESTRESULT@@
+The procedure was run on samples 1 to 12 of the yield row's 40 at ss_cold
+(`make tester TESTER_SAMPLES=12 JOBS=6`, 2026-12-24, gm_core extracted);
+samples 13 to 40 were not run. The tester's verdict equals the direct verdict
+on all 12, each a pass. The tester reads 0.0020 to 0.0023 dB below the
+direct gain, and on the sample nearest a limit (sample 10, direct gain error
++0.223 dB, 0.377 dB inside the limit) 0.0021 dB below it; its offsets lie
+within 0.21 mV of the direct ones. The production test document gives the
+table of every sample run.
 
 
 ## 10. Model
@@ -273,7 +280,7 @@ the run that made it and the reason.
 
 | Row | Limit | Best figure | Source and run | Reason |
 |---|---|---|---|---|
-| tester_agree | verdicts agree on 40 samples at ss_cold | @@T2@@ | extracted, make tester | a sample costs 35 to 45 minutes of one core (21 register frames at transistor level), so the 40 samples take about a day of one core and run outside CI, which aims at 30 minutes; three attempts at the time a frame costs are recorded in signoff/pending |
+| tester_agree | verdicts agree on 40 samples at ss_cold | 12 of 12 samples run agree (samples 13 to 40 not run); the tester reads 0.0020 to 0.0023 dB below the direct gain | extracted, make tester | a sample costs 46 to 64 minutes of one core (21 register frames at transistor level), so the 40 samples take 30 to 43 hours of one core and run outside CI, which aims at 30 minutes; three attempts at the time a frame costs are recorded in signoff/pending |
 | model_dr (stretch) | ≥ 58 dB | 51.41 dB at ss_cold, 47.55 dB at ff_hot | model, signoff sim, model | the model and the transistors' .noise at code 0 agree within 0.03 dB; G3p and G3n give 42 % of the output noise, G1 and G2 34 %, so no one block closes 7 to 10 dB; it needs a low-noise mode at low codes |
 | lp_edge at the corner crossings | 8 to 12.5 kHz | 7.13 to 14.27 kHz over twelve crossings, 10 of 24 outside | extracted, make crossings, ac | the edge moves by 1.15 to 1.25 with supply, 1.24 with temperature at ff and 1.23 with the MIM spread, a span of about 2.0 against the window's 1.56; it needs a G3 bias that tracks supply and temperature, or a trimmed C_F |
 | noise aim at ff_hot | 100 uVrms (the design's aim; the row's 120 is met) | 109.7 uVrms (108.5 on an earlier netlist) | extracted, sign-off, noise | the slice's V_L/√I grows with temperature and κ; leakage of the minimum-length gate switches into vbp lowers every bias current by about 19 % at ff_hot (doc/notes/bias_line_leakage.md), and longer or stacked switches are the next attempt |

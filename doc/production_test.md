@@ -122,3 +122,38 @@ frame table breaks the settle rule.
 | ngspice_cpu_s | CPU time of the sample's ngspice run |
 
 ## 6. Results
+
+The table below is from `make tester TESTER_SAMPLES=12 JOBS=6`, that is
+`signoff sim review/tester.toml tester --corner ss_cold --samples 12 -j 6`,
+run on 2026-12-24 with gm_core extracted and the other cells as schematic.
+It ran samples 1 to 12 of the yield row's 40; samples 13 to 40 were not run
+(Section 5 and signoff/pending give the CPU time that keeps them outside CI).
+Six ngspice sessions ran at once, one thread each.
+
+| Sample | agree | tester | direct | direct worst gain error (dB) | margin to ±0.6 dB | tester less direct (dB) | offset less direct (mV) | buffer_error_db | same_draw_uv | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1 | pass | pass | +0.034 | 0.566 | −0.0022 | −0.055 | +0.00005 | +0.001 | 3371 |
+| 2 | 1 | pass | pass | +0.070 | 0.529 | −0.0022 | −0.134 | +0.00003 | +0.043 | 3506 |
+| 3 | 1 | pass | pass | −0.096 | 0.504 | −0.0023 | −0.206 | −0.00002 | −0.003 | 3489 |
+| 4 | 1 | pass | pass | −0.220 | 0.380 | −0.0020 | +0.097 | +0.00005 | +0.020 | 3500 |
+| 5 | 1 | pass | pass | +0.166 | 0.434 | −0.0021 | −0.077 | +0.00004 | +0.048 | 3501 |
+| 6 | 1 | pass | pass | −0.046 | 0.554 | −0.0022 | −0.097 | −0.00003 | +0.002 | 3418 |
+| 7 | 1 | pass | pass | −0.062 | 0.537 | −0.0022 | −0.094 | +0.00004 | −0.004 | 3692 |
+| 8 | 1 | pass | pass | −0.176 | 0.424 | −0.0020 | +0.082 | +0.00001 | −0.016 | 3746 |
+| 9 | 1 | pass | pass | −0.153 | 0.447 | −0.0021 | −0.113 | +0.00001 | −0.034 | 3850 |
+| 10 | 1 | pass | pass | +0.223 | 0.377 | −0.0021 | +0.074 | −0.00003 | +0.002 | 3827 |
+| 11 | 1 | pass | pass | +0.194 | 0.406 | −0.0022 | +0.116 | +0.00001 | +0.000 | 3805 |
+| 12 | 1 | pass | pass | +0.064 | 0.536 | −0.0021 | −0.073 | +0.00004 | −0.001 | 3763 |
+
+The tester's verdict equals the direct verdict on all 12 samples run, every
+one a pass. The sample nearest a gain limit is sample 10, whose direct gain
+error of +0.223 dB lies 0.377 dB inside ±0.6 dB; there the tester reads
+0.0021 dB below the direct gain. Over the 12 samples the tester reads 0.0020
+to 0.0023 dB below the direct gain, inside the stated 0.01 dB of Section 4,
+and its offsets lie within 0.21 mV of the direct ones. The calibrated buffer
+reproduces the tone on the output itself within 0.00005 dB. No sample lay
+near enough to a limit to test a verdict there; the procedure's tests
+(tests/test_tester.py) judge readings on both sides of each limit.
+
+A sample took 3371 to 3850 s of CPU with six sessions at once; one sample
+alone took 2745 s (doc/notes/tester_frame_cost.md).
