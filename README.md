@@ -146,7 +146,10 @@ scipy and pytest, OpenROAD with the OpenROAD flow scripts in $FLOW_HOME (the
 logic's flow, `make flow`), and matplotlib for the datasheet's plots only
 (`make plots`); `signoff` itself calls netgen and KLayout's DRC deck. The kit
 is sky130A under $PDK_ROOT. `signoff run` ends in one line, and only SIGNOFF PASS is signed off.
-While rows stand on the pending list the run ends in SIGNOFF OPEN.
+While rows stand on the pending list the run ends in SIGNOFF OPEN. Run once
+with `--release` on 2026-12-25, signoff/gm_core.toml ended in SIGNOFF PASS and
+signoff/eurygain.toml in SIGNOFF FAIL, on tester_agree alone (datasheet
+Section 13).
 
 ## 4. Layout of the core
 

@@ -285,5 +285,16 @@ the run that made it and the reason.
 | lp_edge at the corner crossings | 8 to 12.5 kHz | 7.13 to 14.27 kHz over twelve crossings, 10 of 24 outside | extracted, make crossings, ac | the edge moves by 1.15 to 1.25 with supply, 1.24 with temperature at ff and 1.23 with the MIM spread, a span of about 2.0 against the window's 1.56; it needs a G3 bias that tracks supply and temperature, or a trimmed C_F |
 | noise aim at ff_hot | 100 uVrms (the design's aim; the row's 120 is met) | 109.7 uVrms (108.5 on an earlier netlist) | extracted, sign-off, noise | the slice's V_L/√I grows with temperature and κ; leakage of the minimum-length gate switches into vbp lowers every bias current by about 19 % at ff_hot (doc/notes/bias_line_leakage.md), and longer or stacked switches are the next attempt |
 
-@@RELEASE@@
+## 13. Release
+
+`signoff run --release` was run once on each configuration on 2026-12-25,
+on the netlists and layout of this release, with the locked limits compared:
+
+| Configuration | Last line | What it says |
+|---|---|---|
+| signoff/gm_core.toml | SIGNOFF PASS gm_core: 6 passed | lock, pex, lvs, drc, spec (2 of 2) and faults (1 of 1) pass |
+| signoff/eurygain.toml | SIGNOFF FAIL eurygain (not signed off): 2 passed; failed: spec | lock and faults (3 of 3) pass; spec passes 19 of 20 items and fails tester_agree, whose bench runs outside CI (Section 12), since a release admits no open row |
+
+Only SIGNOFF PASS is signed off: the drawn core gm_core is, and the channel as
+a whole is not, until tester_agree is run on its 40 samples.
 
