@@ -215,16 +215,9 @@ def plan(bench):
 
 # ---------------------------------------------------------------- deck
 
-def ns(time):
-    return f"{time * 1e9:.1f}n"
-
-
 def pwl(head, points):
-    fields = [f"{ns(time)} {level:.6g}" for time, level in points]
-    lines = [f"{head} pwl("]
-    for index in range(0, len(fields), 6):
-        lines.append("+ " + "  ".join(fields[index:index + 6]))
-    return lines + ["+ )"]
+    """A PWL source from (time in s, level in V) points, in the frame table's format."""
+    return frames.pwl_lines(head, [(1e9 * time, f"{level:.6g}") for time, level in points])
 
 
 def sources(run):
