@@ -116,11 +116,32 @@ def kit_cells(names, pdk_root):
 
 # ---------------------------------------------------------------- board
 
-def board(netlist, top=BOARD, pdk_root=None):
+def ports(lines):
+    """Port names of a subcircuit's first line, parameters left out."""
+    return [word.lower() for word in lines[0].split()[2:] if "=" not in word]
+
+
+def substitutes(paths):
+    """{name: lines} of the one subcircuit in each replacement file."""
+    found = {}
+    for path in paths:
+        named = [(name, lines) for name, lines in blocks(flatten(path)) if name]
+        if len(named) != 1:
+            raise NetlistError(f"{path} must define exactly one subcircuit, it defines {len(named)}")
+        name, lines = named[0]
+        if name in found:
+            raise NetlistError(f"subcircuit {name} is replaced twice")
+        found[name] = lines
+    return found
+
+
+def board(netlist, top=BOARD, pdk_root=None, replace=()):
     """The bench board with every cell that netlist defines taken from it.
 
     The cells that signoff supplies come first and the project's own copies
     of them are dropped, so the drawn core is the extraction in every deck.
+    Each file in replace holds one subcircuit that stands in the board for
+    the project's own of that name, with the same ports.
     """
     netlist = Path(netlist)
     if not netlist.is_file():
@@ -128,14 +149,25 @@ def board(netlist, top=BOARD, pdk_root=None):
     supplied = {name for name, _ in blocks(joined_lines(netlist.read_text())) if name}
     if not supplied:
         raise NetlistError(f"{netlist} defines no subcircuit")
+    swapped = substitutes(replace)
+    clash = sorted(set(swapped) & supplied)
+    if clash:
+        raise NetlistError("signoff supplies the replaced subcircuits " + ", ".join(clash))
 
     kept = []
     defined = set(supplied)
     for name, lines in blocks(flatten(top)):
+        if name in swapped:
+            if ports(lines) != ports(swapped[name]):
+                raise NetlistError(f"the replacement of {name} has ports {' '.join(ports(swapped[name]))}, "
+                                   f"the board's has {' '.join(ports(lines))}")
+            lines = swapped.pop(name)
         if name is None or name not in supplied:
             kept += lines
             if name is not None:
                 defined.add(name)
+    if swapped:
+        raise NetlistError("the board has no subcircuit " + ", ".join(sorted(swapped)) + " to replace")
 
     used = instanced(kept) | instanced(joined_lines(netlist.read_text()))
     wanted = {name for name in used - defined if KIT_CELL.match(name)}

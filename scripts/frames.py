@@ -38,6 +38,13 @@ TIME_RESOLUTION_NS = 0.1
 POINTS_PER_LINE    = 6
 NAME = re.compile(r"^[a-z_][a-z0-9_]*$")
 
+# ---------------------------------------------------------------- register models
+# cells: the kit-cell netlist at transistor level, pins driven through
+# SERIES_OHM with EDGE_NS edges and the step paced. event: the register's
+# Verilog in ngspice's d_cosim, pins driven by a digital source.
+REGISTERS = ("cells", "event")
+EVENT_PINS = ("rst_n", "sclk", "csn", "sdi")
+
 
 class FrameError(Exception):
     pass
@@ -63,6 +70,10 @@ class Bench:
     data_scale: str | None
     pace_step_ns:   float = PACE_STEP_NS
     pace_window_ns: float = PACE_WINDOW_NS
+    register:   str = "cells"
+
+    def event_driven(self):
+        return self.register == "event"
 
 
 # ---------------------------------------------------------------- table
@@ -91,9 +102,17 @@ def read_bench(name, entry):
         raise FrameError(f"bench name '{name}' is not a SPICE-safe name")
     if not isinstance(entry, dict):
         raise FrameError(f"{name}: not a table")
-    unknown = set(entry) - {"frames", "data_scale", "pace_step_ns", "pace_window_ns"}
+    unknown = set(entry) - {"frames", "data_scale", "pace_step_ns", "pace_window_ns", "register"}
     if unknown:
         raise FrameError(f"{name}: unknown keys {', '.join(sorted(unknown))}")
+    register = entry.get("register", "cells")
+    if register not in REGISTERS:
+        raise FrameError(f"{name}: register must be one of {', '.join(REGISTERS)}, not {register!r}")
+    if register == "event":
+        if {"pace_step_ns", "pace_window_ns"} & set(entry):
+            raise FrameError(f"{name}: an event-driven register takes no pacing")
+        if "data_scale" in entry:
+            raise FrameError(f"{name}: an event-driven register's sdi has no level to scale")
     frames = entry.get("frames")
     if not isinstance(frames, list) or not frames:
         raise FrameError(f"{name}: no frames")
@@ -111,7 +130,7 @@ def read_bench(name, entry):
         if later.start_us < earlier.end_us() + FRAME_GAP_US:
             raise FrameError(f"{name}: frame {index} starts at {later.start_us:g} us, "
                              f"before frame {index - 1} has ended and idled {FRAME_GAP_US:g} us")
-    return Bench(name, frames, scale, step, window)
+    return Bench(name, frames, scale, step, window, register)
 
 
 def read_pacing(name, entry):
@@ -225,7 +244,48 @@ def pwl_lines(head, points):
     return lines
 
 
-def render(bench):
+def vectors(bench):
+    """d_source stimulus of the event-driven register's pins: time in s and a state each.
+
+    Each pin changes where the pin of a kit-cell bench crosses half the supply.
+    """
+    changes = {}
+    for column, pin in enumerate(("rst", "sclk", "csn", "sdi")):
+        points = waveforms(bench)[pin]
+        events = [points[0]] + [((start + end) / 2, level)
+                                for (start, _), (end, level) in zip(points[1::2], points[2::2])]
+        for time, level in events:
+            changes.setdefault(round(time * 1e3 / TIME_RESOLUTION_NS), {})[column] = level
+    state = [None] * len(EVENT_PINS)
+    lines = ["* time        " + "  ".join(EVENT_PINS)]
+    for tenths in sorted(changes):
+        for column, level in changes[tenths].items():
+            state[column] = level
+        if None in state:
+            raise FrameError(f"{bench.name}: a pin has no level at {tenths * TIME_RESOLUTION_NS:g} ns")
+        lines.append(f"{tenths * TIME_RESOLUTION_NS * 1e-9:<13.7e} " + "  ".join(f"{level}s" for level in state))
+    return "\n".join(lines) + "\n"
+
+
+def render_event(bench, vector_file):
+    shown = ", ".join(f"0x{frame.byte:02X} at {frame.start_us:g} us" for frame in bench.frames)
+    rule = "* " + "=" * 76
+    lines = [rule, f"* {bench.name}.spice", f"* Register pins of {bench.name}, event-driven", rule,
+             "* Written by scripts/frames.py from benches/frames.toml; edit the table, not this file.",
+             f"* Frames: {shown}.",
+             "", "* " + "-" * 64 + " register pins",
+             "* The register runs as its Verilog in d_cosim, so its serial pins are",
+             "* digital nodes driven from the vector file beside this one.",
+             f"aframes [{' '.join(EVENT_PINS)}] framepins",
+             f'.model framepins d_source input_file="{vector_file}"']
+    return "\n".join(lines) + "\n"
+
+
+def render(bench, vector_file=None):
+    if bench.event_driven():
+        if vector_file is None:
+            raise FrameError(f"{bench.name}: an event-driven register needs its vector file named")
+        return render_event(bench, vector_file)
     high = f"{{vdd*{bench.data_scale}}}" if bench.data_scale else "{vdd}"
     shown = ", ".join(f"0x{frame.byte:02X} at {frame.start_us:g} us" for frame in bench.frames)
     rule = "* " + "=" * 76
@@ -277,7 +337,13 @@ def main(argv=None):
         print(f"frames: error: no bench '{options.bench}' in {options.table} "
               f"(it holds {', '.join(benches)})", file=sys.stderr)
         return 1
-    Path(options.output).write_text(render(benches[options.bench]))
+    bench, output = benches[options.bench], Path(options.output)
+    if bench.event_driven():
+        stimulus = output.with_suffix(".vec")
+        stimulus.write_text(vectors(bench))
+        output.write_text(render(bench, stimulus.resolve()))
+    else:
+        output.write_text(render(bench))
     return 0
 
 

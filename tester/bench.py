@@ -25,7 +25,12 @@ from tester.procedure import CodeReadings, ReadingError, ReadingSet, Record
 
 ROOT = Path(__file__).resolve().parents[1]
 BODY = ROOT / "benches" / "tester.sp"
+DIRECT_BODY = ROOT / "benches" / "tester_direct.sp"
 TABLE = ROOT / "benches" / "frames.toml"
+REGISTER = ROOT / "benches" / "ctrl_cosim.spice"
+RESET_REGISTER = ROOT / "benches" / "ctrl_reset.spice"
+REGISTER_SOURCES = [ROOT / "benches" / "ctrl_cosim.sv", ROOT / "rtl" / "eurygain_ctrl.sv"]
+REGISTER_IMAGE = "ctrl_cosim.vvp"
 
 # ---------------------------------------------------------------- procedure timing
 
@@ -37,7 +42,7 @@ TONE_PERIODS     = 2
 BUS_SETTLE_S     = 0.5e-3    # least time from a frame's end to its window
 TONE_SETTLE_S    = 1e-3      # least time from the tone's start to a tone window
 GATE_EDGE_S      = 1e-6
-TONE_STEP_S      = 50e-6     # breakpoint spacing while the tone is on
+TONE_STEP_S      = 200e-6    # breakpoint spacing while the tone is on
 TONE_OUTPUT_PEAK = 0.02      # V, differential: 40 mVpp, a tenth of full scale
 VCM_BELOW_VDD_V  = 0.6       # nominal vcm, the board's level
 VCM_SHIFT_V      = -0.05     # second vcm level, from nominal
@@ -47,10 +52,18 @@ VCM_SHIFT_V      = -0.05     # second vcm level, from nominal
 LOGIC_HIGH       = 0.8       # of vdd
 LOGIC_LOW        = 0.2
 SAME_DRAW_UV     = 10.0      # direct and transient operating points at code 0
+
+# A live channel at rest: vbp at least this far below vdd, amp's common mode
+# this near vcm and the vdd current inside this range.
+LIVE_VBP_HEADROOM_V = 0.3
+LIVE_CM_V           = 0.1
+LIVE_IDD_UA         = (1.0, 20.0)
+START = re.compile(r"^(start_vbp_v|start_cm_v|start_idd_ua) = (\S+)\s*$")
 COLUMNS = ["atb", "outp", "outn", "vcmsrc", "fast", "short", "sel_outp", "sel_outn", "sel_vcm",
            "en1", "en2", "en4"]
 BUSES = {1: "outp", 2: "outn", 3: "vcm"}
-DIRECT = re.compile(r"^direct_(gain_db|diff_v|outp_v|outn_v)_code([0-3]) = (\S+)\s*$")
+DIRECT_NAMES = ("gain_db", "diff_v", "outp_v", "outn_v", "vbp_headroom_v", "amp_cm_v", "idd_ua")
+DIRECT = re.compile(rf"^direct_({'|'.join(DIRECT_NAMES)})_code([0-3]) = (\S+)\s*$")
 ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
 
 
@@ -220,11 +233,17 @@ def pwl(head, points):
     return frames.pwl_lines(head, [(1e9 * time, f"{level:.6g}") for time, level in points])
 
 
+def latch_times(run):
+    """Where csn rises in each frame, at half the supply, and the register's outputs change."""
+    return [1e-6 * (frame.start_us + frames.CSN_HIGH_US) + 0.5e-9 * frames.EDGE_NS for frame in run.frames]
+
+
 def sources(run):
     gate = [(0.0, 0.0)]
     for on, off, peak in run.gates:
         gate += [(on, 0.0), (on + GATE_EDGE_S, peak), (off, peak), (off + GATE_EDGE_S, 0.0)]
     edges = {round(edge, 10) for window in run.windows for edge in (window.start, window.stop)}
+    edges |= {round(time, 10) for time in latch_times(run)}
     for on, off, _ in run.gates:
         count = int(math.floor((off - on) / TONE_STEP_S + 1e-9))
         edges |= {round(on + index * TONE_STEP_S, 10) for index in range(count + 1)}
@@ -235,32 +254,55 @@ def sources(run):
              f".param vcm_shift    = {VCM_SHIFT_V:g}",
              f".param vcm_shift_at = {run.shift_at:.9g}"]
     lines += pwl("vgate  tonegate 0", gate) + ["rgate  tonegate 0 1meg"]
-    lines += ["* Every window edge is a breakpoint, so the records start and end on a time point.",
-              "* While the tone is on, breakpoints every "
-              f"{TONE_STEP_S * 1e6:g} us hold the step short: left to itself, the",
-              "* step control takes three points a period of the tone."]
+    lines += ["* Every window edge is a breakpoint, so the records start and end on a time point,",
+              "* and so is each rising csn, so Icarus changes the register's outputs at a",
+              "* time point and never ahead of a step that ngspice may reject. While the",
+              f"* tone is on, breakpoints every {TONE_STEP_S * 1e6:g} us give about "
+              f"{round(4e-3 / TONE_STEP_S)} points a period: left to",
+              "* itself, the step control takes three."]
     lines += pwl("vmark  mark 0", mark) + ["rmark  mark 0 1meg"]
     return "\n".join(lines) + "\n"
 
 
-def write_deck(folder, header, board_text, bench):
+def deck(folder, name, header, includes, body):
+    title = (f"* tester {name}, {os.environ.get('SIGNOFF_CORNER', 'no corner')}, "
+             f"seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
+    lines = [title, f".include {Path(header).resolve()}"]
+    lines += [f".include {(folder / include).resolve()}" for include in includes]
+    (folder / f"{name}.sp").write_text("\n".join(lines + [""]) + body.read_text())
+
+
+def compile_register(folder):
+    iverilog = shutil.which("iverilog")
+    if iverilog is None:
+        raise BenchError("iverilog is not on PATH")
+    done = subprocess.run([iverilog, "-g2012", "-o", str(folder / REGISTER_IMAGE)]
+                          + [str(path) for path in REGISTER_SOURCES],
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not (folder / REGISTER_IMAGE).is_file():
+        raise BenchError(f"iverilog failed on the register: {(done.stderr or done.stdout).strip()[:300]}")
+
+
+def write_decks(folder, header, cells, bench):
+    """The direct deck on the register held in reset and the test-mode deck on the event-driven one."""
+    if not bench.event_driven():
+        raise BenchError("the tester's frames must drive the event-driven register (register = \"event\")")
     run = plan(bench)
-    (folder / "board.spice").write_text(board_text)
-    (folder / "frames.spice").write_text(frames.render(bench))
+    (folder / "direct_board.spice").write_text(netlist.board(cells, replace=[RESET_REGISTER]))
+    deck(folder, "direct", header, ["direct_board.spice"], DIRECT_BODY)
+
+    compile_register(folder)
+    (folder / "board.spice").write_text(netlist.board(cells, replace=[REGISTER]))
+    (folder / "frames.vec").write_text(frames.vectors(bench))
+    (folder / "frames.spice").write_text(frames.render(bench, (folder / "frames.vec").resolve()))
     (folder / "tone.spice").write_text(sources(run))
-    title = f"* tester run, {os.environ.get('SIGNOFF_CORNER', 'no corner')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}"
-    text = "\n".join([title, f".include {Path(header).resolve()}",
-                      f".include {(folder / 'board.spice').resolve()}",
-                      f".include {(folder / 'frames.spice').resolve()}",
-                      f".include {(folder / 'tone.spice').resolve()}", ""])
-    text += BODY.read_text()
-    (folder / "run.sp").write_text(text)
+    deck(folder, "run", header, ["board.spice", "frames.spice", "tone.spice"], BODY)
     return run
 
 
 # ---------------------------------------------------------------- results of the run
 
-def direct_figures(log):
+def direct_figures(log, vdd):
     found = {}
     for line in log.splitlines():
         match = DIRECT.match(line)
@@ -276,9 +318,15 @@ def direct_figures(log):
                 raise BenchError(f"direct {key[0]} at code {key[1]} is not finite")
             found[key] = value
     missing = [f"{name} at code {code}" for code in procedure.CODES
-               for name in ("gain_db", "diff_v", "outp_v", "outn_v") if (name, code) not in found]
+               for name in DIRECT_NAMES if (name, code) not in found]
     if missing:
         raise BenchError("the direct analyses gave no " + ", ".join(missing))
+    for code in procedure.CODES:
+        dead = dead_signs(vdd - found[("vbp_headroom_v", code)], found[("amp_cm_v", code)],
+                          found[("idd_ua", code)], vdd)
+        if dead:
+            raise BenchError(f"the direct ac at code {code} ran from a dead operating point: "
+                             + ", ".join(dead))
     return found
 
 
@@ -353,19 +401,54 @@ def environment():
             Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]))
 
 
-def run_ngspice(folder):
+def run_ngspice(folder, name):
+    """ngspice on folder/NAME.sp, its log in folder/NAME.log; fails on any error line."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise BenchError("ngspice is not on PATH")
-    with open(folder / "tester.log", "w") as log:
-        done = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, stdout=log,
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log:
+        done = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT)
-    text = (folder / "tester.log").read_text(errors="replace")
+    text = log_path.read_text(errors="replace")
     errors = [line for line in text.splitlines() if ERROR_LINE.match(line)]
     if done.returncode != 0 or errors:
         shown = "; ".join(errors[:3]) or f"exit status {done.returncode}"
-        raise BenchError(f"ngspice failed ({shown}), see {folder / 'tester.log'}")
+        raise BenchError(f"ngspice failed ({shown}), see {log_path}")
     return text
+
+
+def dead_signs(vbp, cm, idd_ua, vdd):
+    """What marks an operating point as dead: vbp near vdd, amp's common mode off vcm, no current."""
+    dead = []
+    if vdd - vbp < LIVE_VBP_HEADROOM_V:
+        dead.append(f"vbp {vbp:.4g} V at vdd {vdd:g} V")
+    if abs(cm) > LIVE_CM_V:
+        dead.append(f"amp's common mode {1e3 * cm:.4g} mV from vcm")
+    if not LIVE_IDD_UA[0] <= idd_ua <= LIVE_IDD_UA[1]:
+        dead.append(f"vdd current {idd_ua:.4g} uA")
+    return dead
+
+
+def start_state(log, vdd):
+    """The test-mode transient's first point, which must be the live operating point."""
+    found = {}
+    for line in log.splitlines():
+        match = START.match(line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{match.group(1)} reads '{match.group(2)}'") from None
+    missing = sorted({"start_vbp_v", "start_cm_v", "start_idd_ua"} - set(found))
+    if missing:
+        raise BenchError("the transient printed no " + ", ".join(missing))
+    if not all(math.isfinite(value) for value in found.values()):
+        raise BenchError("the transient's starting point is not finite")
+    dead = dead_signs(found["start_vbp_v"], found["start_cm_v"], found["start_idd_ua"], vdd)
+    if dead:
+        raise BenchError("the transient does not start from the live operating point: " + ", ".join(dead))
+    return found
 
 
 def read_record(folder):
@@ -380,8 +463,9 @@ def read_record(folder):
     return record
 
 
-def evaluate(folder, run, vdd, log):
-    direct = direct_figures(log)
+def evaluate(folder, run, vdd, direct_log, event_log):
+    direct = direct_figures(direct_log, vdd)
+    start_state(event_log, vdd)
     data = read_record(folder)
     if data["time"][-1] < run.stop * (1 - 1e-9):
         raise BenchError(f"the transient stopped at {data['time'][-1]:.6g} s, before {run.stop:.6g} s")
@@ -440,20 +524,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tester.bench",
                                      description="Production test of one sample against its direct verdict.")
     parser.add_argument("--table", default=str(TABLE), help="register frame table")
-    parser.add_argument("--deck-only", action="store_true", help="write the deck and stop")
+    parser.add_argument("--deck-only", action="store_true", help="write both decks and stop")
     options = parser.parse_args(argv)
     try:
         folder, header, cells, vdd = environment()
         bench = frames.load(options.table).get("tester")
         if bench is None:
             raise BenchError(f"{options.table} has no tester entry")
-        run = write_deck(folder, header, netlist.board(cells), bench)
+        run = write_decks(folder, header, cells, bench)
         if options.deck_only:
             return 0
-        log = run_ngspice(folder)
-        lines, notes = evaluate(folder, run, vdd, log)
+        direct_log = run_ngspice(folder, "direct")
+        event_log = run_ngspice(folder, "run")
+        lines, notes = evaluate(folder, run, vdd, direct_log, event_log)
 
-        # The record is mostly the frames' time steps; readings.json keeps every window.
+        # The record holds every time point; readings.json keeps every window.
         (folder / "tester.dat").unlink()
     except (BenchError, ReadingError, frames.FrameError, netlist.NetlistError, OSError) as error:
         print(f"tester: error: {error}", file=sys.stderr)

@@ -119,7 +119,10 @@ def test_tran18_frames_known():
     assert tester[15] == (336010, 0xF6) and tester[-1] == (448010, 0x7E)
 
 
-@pytest.mark.parametrize("bench", ["tran18", "tbuf", "codestep", "tester"])
+CELL_BENCHES = ["tran18", "tbuf", "codestep"]
+
+
+@pytest.mark.parametrize("bench", CELL_BENCHES)
 def test_frames_decode_to_table(tmp_path, bench):
     assert decode(write(tmp_path, bench)) == expected(bench)
 
@@ -130,7 +133,7 @@ def test_scaled_data_sends_zeros(tmp_path):
     assert decode(text, scale=0.0) == [(500, 0x00), (3500, 0x00)]
 
 
-@pytest.mark.parametrize("bench", ["tran18", "tbuf", "codestep", "tester"])
+@pytest.mark.parametrize("bench", CELL_BENCHES)
 def test_data_changes_on_falling_sclk(tmp_path, bench):
     waves = sources(write(tmp_path, bench))
     sdi_changes = crossings(waves["vsdi"], True) + crossings(waves["vsdi"], False)
@@ -143,7 +146,7 @@ def test_data_changes_on_falling_sclk(tmp_path, bench):
         assert min(abs(change - edge) for edge in rising) >= 490e-9
 
 
-@pytest.mark.parametrize("bench", ["tran18", "tbuf", "codestep", "tester"])
+@pytest.mark.parametrize("bench", CELL_BENCHES)
 def test_edges_and_series_resistors(tmp_path, bench):
     text = write(tmp_path, bench)
     waves = sources(text)
@@ -176,8 +179,7 @@ def pace_times_ns(text):
 
 
 @pytest.mark.parametrize("bench, step, points", [
-    ("tran18", 0.5, PACE_POINTS), ("tbuf", 0.5, PACE_POINTS), ("codestep", 0.5, PACE_POINTS),
-    ("tester", 1.0, 21)])
+    ("tran18", 0.5, PACE_POINTS), ("tbuf", 0.5, PACE_POINTS), ("codestep", 0.5, PACE_POINTS)])
 def test_pace_points_rise_strictly(tmp_path, bench, step, points):
     times = pace_times_ns(write(tmp_path, bench))
     assert np.all(np.diff(times) > 0)
@@ -193,13 +195,16 @@ def test_each_edge_is_paced(tmp_path):
     assert len(times) == PACE_POINTS * len(starts)
 
 
-def test_tester_paces_each_edge_at_one_ns(tmp_path):
-    text = write(tmp_path, "tester")
+def test_pacing_comb_from_the_table(tmp_path):
+    table = tmp_path / "frames.toml"
+    table.write_text("[bench]\npace_step_ns = 1\npace_window_ns = 20\n"
+                     "frames = [{start_us = 5, byte = 1}, {start_us = 20, byte = 2}]\n")
+    text = write(tmp_path, "bench", table)
     times = pace_times_ns(text)
     starts = [time for index, time in enumerate(times) if index == 0 or time - times[index - 1] > 1.1]
-    assert len(starts) == 1 + 21 * 18
+    assert len(starts) == 1 + 2 * 18
     assert len(times) == 21 * len(starts)
-    assert times[-1] == pytest.approx(448010e3 + 9000 + 20, abs=1e-6)
+    assert times[-1] == pytest.approx(20e3 + 9000 + 20, abs=1e-6)
     assert "1 ns apart for 20 ns after each edge" in text
 
 
@@ -274,6 +279,11 @@ def test_missing_output_argument():
     ("[bench]\npace_window_ns = 200\nframes = [{start_us = 5, byte = 1}]\n", "within 100 ns"),
     ("[bench]\npace_step_ns = 0.7\nframes = [{start_us = 5, byte = 1}]\n", "whole number of steps"),
     ("[bench]\npace_step_ns = \"1\"\nframes = [{start_us = 5, byte = 1}]\n", "not a number"),
+    ("[bench]\nregister = \"gates\"\nframes = [{start_us = 5, byte = 1}]\n", "register must be one of"),
+    ("[bench]\nregister = \"event\"\npace_step_ns = 1\nframes = [{start_us = 5, byte = 1}]\n",
+     "takes no pacing"),
+    ("[bench]\nregister = \"event\"\ndata_scale = \"x\"\nframes = [{start_us = 5, byte = 1}]\n",
+     "no level to scale"),
 ])
 def test_bad_table(tmp_path, text, message):
     fails(tmp_path, text, message=message)
@@ -283,3 +293,78 @@ def test_frames_far_enough_apart(tmp_path):
     table = tmp_path / "frames.toml"
     table.write_text("[bench]\nframes = [{start_us = 5, byte = 1}, {start_us = 15.02, byte = 2}]\n")
     assert decode(write(tmp_path, "bench", table)) == [(5, 1), (15.02, 2)]
+
+
+# ---------------------------------------------------------------- event-driven register
+
+STATE = re.compile(r"^([01])s$")
+
+
+def vector_waves(text):
+    """{pin: [(time in s, level)]} of a d_source file, each pin's changes only."""
+    rows = [line.split() for line in text.splitlines() if line.strip() and not line.startswith("*")]
+    pins = ("rst_n", "sclk", "csn", "sdi")
+    waves = {pin: [] for pin in pins}
+    last = None
+    for row in rows:
+        assert len(row) == 1 + len(pins), row
+        time = float(row[0])
+        assert last is None or time > last
+        last = time
+        for pin, state in zip(pins, row[1:]):
+            level = int(STATE.match(state).group(1))
+            if not waves[pin] or waves[pin][-1][1] != level:
+                waves[pin].append((time, level))
+    return waves
+
+
+def decode_vectors(text):
+    """Frames as (csn falling start in us, byte) from the vector file."""
+    waves = vector_waves(text)
+    falls = [time for time, level in waves["csn"] if level == 0]
+    rises = [time for time, level in waves["csn"][1:] if level == 1]
+    clocks = [time for time, level in waves["sclk"] if level == 1]
+    frames = []
+    for low, high in zip(falls, rises):
+        inside = [time for time in clocks if low < time < high]
+        assert len(inside) == 8
+        byte = 0
+        for clock in inside:
+            level = [value for time, value in waves["sdi"] if time <= clock][-1]
+            byte = (byte << 1) | level
+        frames.append((round((low - EDGE_S / 2) * 1e6, 6), byte))
+    return frames
+
+
+def test_tester_register_is_event_driven(tmp_path):
+    text = write(tmp_path, "tester")
+    assert table()["tester"]["register"] == "event"
+    assert "pwl(" not in text and "vpace" not in text
+    assert "aframes [rst_n sclk csn sdi] framepins" in text
+    stimulus = tmp_path / "tester.vec"
+    assert f'input_file="{stimulus.resolve()}"' in text
+    assert decode_vectors(stimulus.read_text()) == expected("tester")
+
+
+def test_vector_events_sit_at_the_half_supply_crossings(tmp_path):
+    table = tmp_path / "frames.toml"
+    table.write_text("[cells]\nframes = [{start_us = 5, byte = 0x96}, {start_us = 20, byte = 0x41}]\n"
+                     "[event]\nregister = \"event\"\n"
+                     "frames = [{start_us = 5, byte = 0x96}, {start_us = 20, byte = 0x41}]\n")
+    analog = sources(write(tmp_path, "cells", table))
+    write(tmp_path, "event", table)
+    events = vector_waves((tmp_path / "event.vec").read_text())
+    for pin, source in (("rst_n", "vrst"), ("sclk", "vsclk"), ("csn", "vcsn"), ("sdi", "vsdi")):
+        crossing = sorted(crossings(analog[source], True) + crossings(analog[source], False))
+        assert [time for time, _ in events[pin][1:]] == pytest.approx(crossing, abs=1e-12), pin
+    assert events["rst_n"] == [(0.0, 0), (pytest.approx(2.01e-6, abs=1e-12), 1)]
+    assert events["csn"][0] == (0.0, 1)
+    assert decode_vectors((tmp_path / "event.vec").read_text()) == [(5, 0x96), (20, 0x41)]
+
+
+def test_event_render_needs_its_vector_file():
+    sys.path.insert(0, str(SCRIPT.parent))
+    import frames
+    bench = frames.load(TABLE)["tester"]
+    with pytest.raises(frames.FrameError, match="needs its vector file"):
+        frames.render(bench)

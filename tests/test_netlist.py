@@ -90,3 +90,42 @@ def test_missing_include_fails(kit, tmp_path):
     top.write_text('.include "absent.spice"\n')
     with pytest.raises(netlist.NetlistError, match="missing netlist"):
         netlist.board(CASES / "supplied.spice", top, kit)
+
+
+# ---------------------------------------------------------------- replaced subcircuits
+
+def test_replacement_stands_in_for_the_project_cell(kit):
+    text = netlist.board(CASES / "supplied.spice", CASES / "top.spice", kit,
+                         replace=[CASES / "chain_swap.spice"])
+    board = cells(text)
+    assert board["chain"] == [".subckt chain a b", "r9     a b 5k", ".ends chain"]
+    assert "sky130_fd_sc_hd__conb_1_stub" not in board
+    assert text.count(".subckt chain") == 1
+
+
+def test_replacement_with_other_ports_fails(kit, tmp_path):
+    swap = tmp_path / "swap.spice"
+    swap.write_text(".subckt chain b a\nr1 a b 1k\n.ends\n")
+    with pytest.raises(netlist.NetlistError, match="has ports b a, the board's has a b"):
+        netlist.board(CASES / "supplied.spice", CASES / "top.spice", kit, replace=[swap])
+
+
+def test_replacement_of_an_absent_cell_fails(kit, tmp_path):
+    swap = tmp_path / "swap.spice"
+    swap.write_text(".subckt nowhere a b\nr1 a b 1k\n.ends\n")
+    with pytest.raises(netlist.NetlistError, match="no subcircuit nowhere to replace"):
+        netlist.board(CASES / "supplied.spice", CASES / "top.spice", kit, replace=[swap])
+
+
+def test_replacement_of_a_supplied_cell_fails(kit, tmp_path):
+    swap = tmp_path / "swap.spice"
+    swap.write_text(".subckt stage a b\nr1 a b 1k\n.ends\n")
+    with pytest.raises(netlist.NetlistError, match="supplies the replaced subcircuits stage"):
+        netlist.board(CASES / "supplied.spice", CASES / "top.spice", kit, replace=[swap])
+
+
+def test_replacement_file_with_two_cells_fails(kit, tmp_path):
+    swap = tmp_path / "swap.spice"
+    swap.write_text(".subckt chain a b\nr1 a b 1k\n.ends\n.subckt other a\nr1 a 0 1k\n.ends\n")
+    with pytest.raises(netlist.NetlistError, match="exactly one subcircuit, it defines 2"):
+        netlist.board(CASES / "supplied.spice", CASES / "top.spice", kit, replace=[swap])

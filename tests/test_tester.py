@@ -5,6 +5,7 @@
 
 import json
 import math
+import re
 import subprocess
 import sys
 from dataclasses import replace
@@ -372,30 +373,46 @@ def test_plan_refuses_code_without_settle(tmp_path):
 
 # ---------------------------------------------------------------- bench results
 
-def direct_log(skip=None, text=None):
+def direct_log(skip=None, text=None, dead=None):
     lines = []
     for code in procedure.CODES:
         for name, value in (("gain_db", 6.0206 * code), ("diff_v", 0.001), ("outp_v", 0.01),
-                            ("outn_v", 0.009)):
+                            ("outn_v", 0.009), ("vbp_headroom_v", 1.19), ("amp_cm_v", -0.0015),
+                            ("idd_ua", 2.1 + 0.6 * code)):
             if (name, code) == skip:
                 continue
+            if dead and dead[0] == name and code == 2:
+                value = dead[1]
             lines.append(f"direct_{name}_code{code} = {text if text and code == 2 else value}")
     return "\n".join(lines) + "\n"
 
 
 def test_direct_figures_read():
-    found = bench.direct_figures(direct_log())
+    found = bench.direct_figures(direct_log(), 1.62)
     assert found[("gain_db", 3)] == pytest.approx(18.0618)
-    assert len(found) == 16
+    assert found[("idd_ua", 3)] == pytest.approx(3.9)
+    assert len(found) == 28
 
 
 def test_direct_figure_missing_or_garbled():
     with pytest.raises(bench.BenchError, match="diff_v at code 1"):
-        bench.direct_figures(direct_log(skip=("diff_v", 1)))
+        bench.direct_figures(direct_log(skip=("diff_v", 1)), 1.62)
+    with pytest.raises(bench.BenchError, match="idd_ua at code 0"):
+        bench.direct_figures(direct_log(skip=("idd_ua", 0)), 1.62)
     with pytest.raises(bench.BenchError, match="not finite"):
-        bench.direct_figures(direct_log(text="nan"))
+        bench.direct_figures(direct_log(text="nan"), 1.62)
     with pytest.raises(bench.BenchError, match="printed twice"):
-        bench.direct_figures(direct_log() + "direct_gain_db_code0 = 0.1\n")
+        bench.direct_figures(direct_log() + "direct_gain_db_code0 = 0.1\n", 1.62)
+
+
+@pytest.mark.parametrize("dead, message", [
+    (("vbp_headroom_v", 0.02), "code 2 ran from a dead operating point: vbp 1.6 V"),
+    (("amp_cm_v", -0.88), "common mode -880 mV"),
+    (("idd_ua", 0.05), "vdd current 0.05 uA"),
+])
+def test_direct_dead_operating_point_fails(dead, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.direct_figures(direct_log(dead=dead), 1.62)
 
 
 def test_lost_frame_is_caught():
@@ -440,7 +457,12 @@ def test_tone_gate_and_breakpoints():
         assert min(abs(np.array(marks) - window.start)) < 1e-10
         assert min(abs(np.array(marks) - window.stop)) < 1e-10
     during = [time for time in marks if 0.106 <= time <= 0.112]
-    assert np.allclose(np.diff(during), 50e-6, atol=1e-10)
+    latches = [time for time in bench.latch_times(run) if 0.106 <= time <= 0.112]
+    assert latches == pytest.approx([0.109010 + 9.01e-6])
+    comb = [time for time in during if abs(time - latches[0]) > 1e-9]
+    assert np.allclose(np.diff(comb), 200e-6, atol=1e-10)
+    for latch in bench.latch_times(run):
+        assert min(abs(np.array(marks) - latch)) < 1e-10
     assert f".param tester_stop  = {run.stop:.9g}" in text
     assert ".param vcm_shift    = -0.05" in text
 
@@ -448,7 +470,60 @@ def test_tone_gate_and_breakpoints():
 def test_deck_body_settings():
     body = bench.BODY.read_text()
     assert body.splitlines()[0].startswith("* tester:")
-    assert ".option chgtol=1e-16 klu" in body
+    assert ".option klu" in body and "chgtol" not in body
     assert "set num_threads=1" in body
     assert ".tran 10u {tester_stop} 0 1m" in body
-    assert "foreach code 0 1 2 3" in body
+    assert "foreach" not in body and "\nop\n" not in body and "\nac " not in body
+    direct = bench.DIRECT_BODY.read_text()
+    assert direct.splitlines()[0].startswith("* tester_direct:")
+    assert "set num_threads=1" in direct
+    assert "foreach code 0 1 2 3" in direct and ".option keepopinfo" in direct
+    assert ".tran" not in direct and "vrst   rst_n  0      0" in direct
+    assert "\n  op\n" not in direct and "setplot previous" in direct
+
+
+def test_register_wrapper_matches_the_netlist():
+    wrapper = bench.REGISTER_SOURCES[0].read_text()
+    cell = bench.REGISTER.read_text()
+    assert "input  wire [5:0]  pins" in wrapper and "output wire [12:0] drives" in wrapper
+    assert 'sim_args=["ctrl_cosim.vvp"]' in cell
+    inverted = re.findall(r"assign drives\[(\d+)\]\s*=\s*~(\w+);", wrapper)
+    assert sorted(name for _, name in inverted) == ["buf_en_n", "sel_outn_n", "sel_outp_n", "sel_vcm_n"]
+    outputs = re.search(r"\+\s+\[(dshort[^\]]*)\] register", cell).group(1).split()
+    assert len(outputs) == 13
+    assert sorted(name[1:] for name in outputs if name.startswith("~")) == [
+        "dbufn", "dselnn", "dselpn", "dselvn"]
+    # the first node of the vector is its highest bit
+    for bit, name in inverted:
+        assert outputs[12 - int(bit)].startswith("~"), name
+    assert ".sdo        ()" in wrapper
+
+
+# ---------------------------------------------------------------- start of the transient
+
+def start_log(vbp=0.43, cm=0.002, idd=4.1):
+    return f"start_vbp_v = {vbp}\nstart_cm_v = {cm}\nstart_idd_ua = {idd}\n"
+
+
+def test_live_start_is_accepted():
+    found = bench.start_state(start_log(), 1.62)
+    assert found == {"start_vbp_v": 0.43, "start_cm_v": 0.002, "start_idd_ua": 4.1}
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"vbp": 1.50}, "vbp 1.5 V at vdd 1.62 V"),
+    ({"cm": -0.88}, "common mode -880 mV"),
+    ({"cm": 0.15}, "common mode 150 mV"),
+    ({"idd": 0.3}, "vdd current 0.3 uA"),
+    ({"idd": 45.0}, "vdd current 45 uA"),
+])
+def test_dead_start_fails(values, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.start_state(start_log(**values), 1.62)
+
+
+def test_start_missing_or_garbled_fails():
+    with pytest.raises(bench.BenchError, match="printed no start_idd_ua"):
+        bench.start_state(start_log().replace("start_idd_ua", "idd"), 1.62)
+    with pytest.raises(bench.BenchError, match="not finite"):
+        bench.start_state(start_log(vbp="nan"), 1.62)

@@ -1,0 +1,57 @@
+* ============================================================================
+* ctrl_cosim.spice
+* Event-driven test register for the tester bench
+* ============================================================================
+* Stands in for the kit-cell eurygain_ctrl in the tester bench only. Icarus
+* runs ctrl_cosim.sv around the register's RTL, which tester.bench compiles
+* into the run folder as ctrl_cosim.vvp. rst_n, sclk, csn and sdi are
+* digital nodes from the frame table's vector source.
+
+.subckt eurygain_ctrl rst_n sclk csn sdi gain0 gain1 sdo short sel_outp sel_outp_n sel_outn sel_outn_n
++ sel_vcm sel_vcm_n buf_en buf_en_n fast en1 en2 en4 vdd vss
+
+* ---------------------------------------------------------------- gain pins
+again  [gain1 gain0] [dgain1 dgain0] gainpins
+.model gainpins adc_bridge in_low={vdd/2} in_high={vdd/2}
+
+* ---------------------------------------------------------------- register
+* The reset-high outputs arrive inverted from the wrapper (~), so the
+* operating point before Icarus starts is the reset state at code 0.
+alogic [rst_n sclk csn sdi dgain1 dgain0]
++      [dshort dselp ~dselpn dseln ~dselnn dselv ~dselvn dbuf ~dbufn dfast den1 den2 den4] register
+.model register d_cosim simulation="ivlng" sim_args=["ctrl_cosim.vvp"]
+
+* ---------------------------------------------------------------- outputs
+* The register's outputs all change on rising csn, where tester.bench puts
+* a breakpoint, so Icarus never runs ahead of a time step that ngspice may
+* still reject. sdo is not read in this bench and holds its board load at vss.
+* Each bridge ramps over its output's 10 to 90 % edge / 0.8, as the kit
+* cells drive the channel's switch gates at ss, 1.62 V, -40 C
+* (doc/notes/tester_event_register.md).
+ashort [dshort]  [short]      edge260p
+asp    [dselp]   [sel_outp]   edge30p
+aspn   [dselpn]  [sel_outp_n] edge145p80p
+asn    [dseln]   [sel_outn]   edge30p
+asnn   [dselnn]  [sel_outn_n] edge145p80p
+asv    [dselv]   [sel_vcm]    edge30p
+asvn   [dselvn]  [sel_vcm_n]  edge145p80p
+abuf   [dbuf]    [buf_en]     edge350p
+abufn  [dbufn]   [buf_en_n]   edge590p
+afast  [dfast]   [fast]       edge280p120p
+aen1   [den1]    [en1]        edge280p
+aen2   [den2]    [en2]        edge360p
+aen4   [den4]    [en4]        edge1090p
+
+.model edge30p     dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p   t_fall=30p
+.model edge145p80p dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=145p  t_fall=80p
+.model edge260p    dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=260p  t_fall=260p
+.model edge280p    dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=280p  t_fall=280p
+.model edge280p120p dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=280p t_fall=120p
+.model edge350p    dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=350p  t_fall=350p
+.model edge360p    dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=360p  t_fall=360p
+.model edge590p    dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=590p  t_fall=590p
+.model edge1090p   dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1090p t_fall=1090p
+
+rsdo   sdo    vss    1meg
+
+.ends eurygain_ctrl
