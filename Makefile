@@ -158,6 +158,19 @@ TESTER_SAMPLES ?= 40
 tester: logic layout pace
 	$(SIGNOFF) sim review/tester.toml tester --corner ss_cold --samples $(TESTER_SAMPLES) -j $(JOBS) --out $(REVIEW)/tester
 
+# ---------------------------------------------------------------- production-test noise
+# Output noise of outp and outn at 1 kHz at every code, and the test buffer's
+# own, at the four sign-off corners with gm_core extracted. The procedure
+# states its gain error from the table that tester/noise_table.py writes.
+.PHONY: bus_noise
+BUS_NOISE         := $(REVIEW)/bus_noise
+BUS_NOISE_CORNERS := tt,ss_cold,ff_hot,ss_hot_1v62
+
+bus_noise: logic layout pace
+	$(SIM) bus_noise --corner $(BUS_NOISE_CORNERS) --at code=0,1,2,3 -j 2 --out $(BUS_NOISE)/channel
+	$(SIM) tbuf_noise --corner $(BUS_NOISE_CORNERS) -j 2 --out $(BUS_NOISE)/buffer
+	$(PYTHON) -m tester.noise_table $(BUS_NOISE) --out tester/noise_density.toml
+
 # ---------------------------------------------------------------- corner crossings
 # Every corner of review/crossings.toml, read from the file.
 CROSSINGS_CONFIG := review/crossings.toml

@@ -140,7 +140,7 @@ def ramp_lag_ms(tau, final, band):
 # ---------------------------------------------------------------- decks
 
 DECKS = ["board.spice", "ac.sp", "noise.sp", "tran0.sp", "tran18.sp", "idd.sp", "yield.sp",
-         "tbuf.sp", "codestep.sp", "powerup.sp", "tbuf_stb.sp"]
+         "tbuf.sp", "codestep.sp", "powerup.sp", "tbuf_stb.sp", "bus_noise.sp", "tbuf_noise.sp"]
 
 
 @pytest.mark.parametrize("deck", DECKS)
@@ -286,6 +286,88 @@ def test_noise(tmp_path, r_noise, gain_k):
 def test_noise_missing_cell(tmp_path):
     run = simulate(tmp_path, "noise.sp", "eurygain.spice", None)
     run.assert_fails("vin_uvrms")
+
+
+# ---------------------------------------------------------------- bus_noise.sp
+
+def bus_noise_params(gain_k=1.0, r_noise=200e3, r_outp=1e6, r_outn=3e6, vbp_drop=1.0, amp_cm=0.005):
+    return {"gain_k": gain_k, "r_noise": r_noise, "r_outp": r_outp, "r_outn": r_outn,
+            "vbp_drop": vbp_drop, "amp_cm": amp_cm}
+
+
+def thermal(resistance):
+    return 4 * BOLTZMANN * KELVIN_27C * resistance
+
+
+@pytest.mark.parametrize("code, gain_k", [(0, 1.06), (3, 0.93)])
+def test_bus_noise(tmp_path, code, gain_k):
+    params = bus_noise_params(gain_k)
+    run = simulate(tmp_path, "bus_noise.sp", "eurygain.spice", "standin_eurygain_bus_noise.spice",
+                   params, {"code": code})
+    run.assert_clean()
+
+    # The input carries r_noise and the bench's two 1 kOhm resistors, each
+    # output its own resistor and the board's 10 kOhm into vcm.
+    gain = 2 ** code * gain_k
+    common = (gain / 2) ** 2 * thermal(params["r_noise"] + 2e3) + thermal(10e3)
+    expected = {"outp_nv": common + thermal(params["r_outp"]),
+                "outn_nv": common + thermal(params["r_outn"]),
+                "diff_nv": gain ** 2 * thermal(params["r_noise"] + 2e3)
+                           + thermal(params["r_outp"] + params["r_outn"])}
+    for name, density in expected.items():
+        assert run.value(name) == pytest.approx(1e9 * math.sqrt(density), rel=1e-3), name
+    assert run.value("input_nv") == pytest.approx(1e9 * math.sqrt(expected["diff_nv"]) / gain, rel=1e-3)
+    for name in ("outp", "outn", "diff"):
+        assert run.value(f"{name}_gain_less_nominal_db") == pytest.approx(20 * math.log10(gain_k), abs=1e-3)
+    assert run.value("vbp_below_vdd_v") == pytest.approx(1.0, abs=1e-6)
+    assert run.value("amp_cm_mv") == pytest.approx(5.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"vbp_drop": 0.1}, "the bias is dead"), ({"amp_cm": 0.15}, "common mode is 150 mV"),
+    ({"amp_cm": -0.15}, "common mode is -150 mV"), ({"gain_k": 0.5}, "off its gain")],
+    ids=["dead_bias", "amp_high", "amp_low", "gain_off"])
+def test_bus_noise_refuses_a_dead_operating_point(tmp_path, change, message):
+    run = simulate(tmp_path, "bus_noise.sp", "eurygain.spice", "standin_eurygain_bus_noise.spice",
+                   {**bus_noise_params(), **change})
+    assert len(run.errors) == 1 and message in run.errors[0], run.log
+
+
+def test_bus_noise_missing_cell(tmp_path):
+    run = simulate(tmp_path, "bus_noise.sp", "eurygain.spice", None)
+    run.assert_fails("outp_nv")
+
+
+# ---------------------------------------------------------------- tbuf_noise.sp
+
+def tbuf_noise_params(r_outp=1e6, r_outn=4e6, follow_gain=1.0, follow_off=0.0, r_bias=3e6):
+    return {"r_outp": r_outp, "r_outn": r_outn, "follow_gain": follow_gain,
+            "follow_off": follow_off, "r_bias": r_bias}
+
+
+def test_tbuf_noise(tmp_path):
+    params = tbuf_noise_params()
+    run = simulate(tmp_path, "tbuf_noise.sp", "tbuf.spice", "standin_tbuf_noise.spice", params)
+    run.assert_clean()
+
+    # Referred to the source, through the bench's 600 kOhm and 4 pF
+    source = abs(1 / (1 + 2j * math.pi * 1e3 * 600e3 * 4e-12))
+    for name in ("outp", "outn"):
+        density = thermal(params[f"r_{name}"])
+        assert run.value(f"tbuf_{name}_nv") == pytest.approx(1e9 * math.sqrt(density) / source, rel=1e-4)
+        assert run.value(f"tbuf_{name}_gain_db") == pytest.approx(20 * math.log10(source), abs=1e-4)
+        assert run.value(f"tbuf_{name}_follow_mv") == pytest.approx(0.0, abs=1e-6)
+
+
+# The last case follows at DC, 1.2 V, and has a gain of 0.9 at 1 kHz.
+@pytest.mark.parametrize("change, message, count", [
+    ({"follow_off": 0.05}, "atb 50 mV from outp", 2), ({"r_bias": 0.5e6}, "ibuf at 0.1 V", 2),
+    ({"follow_gain": 0.9, "follow_off": 0.12}, "off unity gain", 1)],
+    ids=["not_following", "no_bias", "gain_off"])
+def test_tbuf_noise_refuses_a_dead_operating_point(tmp_path, change, message, count):
+    run = simulate(tmp_path, "tbuf_noise.sp", "tbuf.spice", "standin_tbuf_noise.spice",
+                   {**tbuf_noise_params(), **change})
+    assert len(run.errors) == count and message in run.errors[0], run.log
 
 
 # ---------------------------------------------------------------- yield.sp

@@ -25,7 +25,7 @@ PERIOD = 1e-3
 
 # ---------------------------------------------------------------- synthetic readings
 
-def grid(start, periods=2, per_period=64, jitter=0.0, seed=1):
+def grid(start, periods=procedure.TONE_PERIODS, per_period=64, jitter=0.0, seed=1):
     count = periods * per_period
     times = start + np.arange(count + 1) * PERIOD / per_period
     if jitter:
@@ -36,9 +36,16 @@ def grid(start, periods=2, per_period=64, jitter=0.0, seed=1):
 
 def reading_set(gain_err_db=(0.0, 0.0, 0.0, 0.0), outp_v=(0.0,) * 4, outn_v=(0.0,) * 4,
                 buffer_gain=1.0, buffer_offset=0.0, tone_buffer_gain=None, drift=0.0,
-                skew_deg=0.0, jitter=0.0, amplitude=0.02):
-    """Readings of a channel with known gain errors and offsets through a known buffer."""
+                skew_deg=0.0, jitter=0.0, amplitude=procedure.TONE_OUTPUT_PEAK_V,
+                periods=procedure.TONE_PERIODS, per_period=64, densities=None, seed=0):
+    """Readings of a channel with known gain errors and offsets through a known buffer.
+
+    densities, {code: (outp, outn)} in V^2/Hz, adds white noise of that
+    one-sided density to each tone record at the records' own rate.
+    """
     tone_gain = buffer_gain if tone_buffer_gain is None else tone_buffer_gain
+    noise = np.random.default_rng(seed)
+    rate = per_period / PERIOD
 
     def atb(values, gain=buffer_gain):
         return gain * values + buffer_offset
@@ -60,9 +67,13 @@ def reading_set(gain_err_db=(0.0, 0.0, 0.0, 0.0), outp_v=(0.0,) * 4, outn_v=(0.0
         tones = {}
         for index, (name, sign, offset, skew) in enumerate(
                 (("outp", 1, outp_v[code], skew_deg / 2), ("outn", -1, outn_v[code], -skew_deg / 2))):
-            times = grid(start + 0.01 + 0.005 * index, jitter=jitter, seed=code + 1)
+            times = grid(start + 0.05 + 0.05 * index, periods=periods, per_period=per_period,
+                         jitter=jitter, seed=code + 1)
             phase = 2 * math.pi * times / PERIOD + math.radians(-5 + skew)
             values = VCM + offset + sign * out / 2 * np.sin(phase) + drift * (times - times[0])
+            if densities is not None:
+                values = values + noise.normal(0.0, math.sqrt(densities[code][index] * rate / 2),
+                                               times.size)
             tones[name] = Record(times, atb(values, tone_gain))
         codes.append(CodeReadings(code, dc["outp"], dc["outn"], tones["outp"], tones["outn"], source))
     return ReadingSet((VCM, VCM + SHIFT), tuple(vcm_records), codes)
@@ -99,12 +110,49 @@ def test_known_failing_readings():
 
 
 def test_stated_error():
+    # Noiseless records: the stated error is the worst corner's noise over the
+    # records' own length and level, plus the fixed terms.
+    densities = procedure.load_densities()
     verdict = procedure.evaluate(reading_set())
-    assert verdict.gain_error_db == procedure.GAIN_ERROR_DB == 0.01
+    length = procedure.TONE_PERIODS * PERIOD
+    for result in verdict.codes:
+        outp, outn = procedure.bus_densities(densities, result.code)
+        rough = 20 / math.log(10) * math.sqrt(outp / length + outn / length) / procedure.TONE_OUTPUT_PEAK_V
+        assert result.sigma_db == pytest.approx(rough, rel=0.02)
+        assert result.stated_error_db == pytest.approx(
+            procedure.NOISE_SIGMAS * result.sigma_db + procedure.FIXED_ERROR_DB, rel=1e-12)
+        assert procedure.NOISE_SIGMAS * result.sigma_db <= 0.05
+    assert verdict.gain_error_db == max(result.stated_error_db for result in verdict.codes)
     assert verdict.least_margin_db() == pytest.approx(0.6, abs=1e-6)
     assert not verdict.marginal() and not verdict.notes
+
+    # Inside the guard band: rejected with a note (0.595 dB passed before the guard band).
     near = procedure.evaluate(reading_set((0.595, 0.0, 0.0, 0.0)))
-    assert near.passed and near.marginal() and near.notes
+    assert not near.passed and near.marginal()
+    assert len(near.notes) == 1 and "code 0" in near.notes[0] and "guard band" in near.notes[0]
+
+
+def test_stated_error_at_a_corner():
+    densities = {"quiet": {code: (1e-12, 1e-12) for code in procedure.CODES},
+                 "loud": {code: (4e-12, 4e-12) for code in procedure.CODES}}
+    readings = reading_set()
+    quiet = procedure.evaluate(readings, "quiet", densities)
+    loud = procedure.evaluate(readings, "loud", densities)
+    for low, high in zip(quiet.codes, loud.codes):
+        assert high.sigma_db == pytest.approx(2 * low.sigma_db, rel=1e-9)
+    assert loud.corner == "loud"
+    with pytest.raises(ReadingError, match="no corner nokit_corner"):
+        procedure.evaluate(readings, "nokit_corner", densities)
+
+
+@pytest.mark.parametrize("order", [("quiet", "loud"), ("loud", "quiet")])
+def test_worst_corner_in_either_order(order):
+    levels = {"quiet": (1e-12, 2e-12), "loud": (3e-12, 1e-12)}
+    densities = {name: {code: levels[name] for code in procedure.CODES} for name in order}
+    assert procedure.bus_densities(densities, 2) == (3e-12, 1e-12)
+    worst = procedure.evaluate(reading_set(), densities=densities)
+    loud = procedure.evaluate(reading_set(), "loud", densities)
+    assert [result.sigma_db for result in worst.codes] == [result.sigma_db for result in loud.codes]
 
 
 # ---------------------------------------------------------------- buffer calibration
@@ -162,16 +210,123 @@ def test_outputs_off_antiphase():
         assert result.gain_err_db == pytest.approx(expected, abs=1e-6)
 
 
+# ---------------------------------------------------------------- readings with the channel's noise
+
+NOISE_SEEDS   = 300
+VERDICT_SEEDS = 100
+
+
+def worst_densities():
+    table = procedure.load_densities()
+    return {code: procedure.bus_densities(table, code) for code in procedure.CODES}
+
+
+def test_noise_spread_matches_stated_sigma():
+    densities, table = worst_densities(), procedure.load_densities()
+    readings = [procedure.evaluate(reading_set(densities=densities, seed=seed), densities=table)
+                for seed in range(NOISE_SEEDS)]
+    for code in procedure.CODES:
+        errors = [verdict.codes[code].gain_err_db for verdict in readings]
+        stated = readings[0].codes[code].sigma_db
+        spread = float(np.std(errors, ddof=1))
+        assert 1 / 1.5 < spread / stated < 1.5, f"code {code}: spread {spread:.5f}, stated {stated:.5f}"
+        assert abs(float(np.mean(errors))) < 4 * stated / math.sqrt(NOISE_SEEDS) + 1e-4
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_noisy_verdict_a_tenth_of_a_db_from_the_limit(sign):
+    # Every code of the part at once, so each reading judges four codes.
+    densities, table = worst_densities(), procedure.load_densities()
+    for offset, passes in ((-0.1, True), (0.1, False)):
+        errors = (sign * (procedure.GAIN_LIMIT_DB + offset),) * 4
+        for seed in range(VERDICT_SEEDS):
+            verdict = procedure.evaluate(reading_set(errors, densities=densities, seed=seed),
+                                         densities=table)
+            by_code = [result.passed() for result in verdict.codes]
+            assert by_code == [passes] * 4, f"gain error {errors[0]:+.2f} dB, seed {seed}"
+            assert verdict.passed is passes
+
+
+def test_short_or_small_record_states_more():
+    base = procedure.evaluate(reading_set())
+    long = procedure.evaluate(reading_set(periods=4 * procedure.TONE_PERIODS))
+    small = procedure.evaluate(reading_set(amplitude=procedure.TONE_OUTPUT_PEAK_V / 2))
+    for short, longer, smaller in zip(base.codes, long.codes, small.codes):
+        assert short.sigma_db == pytest.approx(2 * longer.sigma_db, rel=0.03)
+        assert smaller.sigma_db == pytest.approx(2 * short.sigma_db, rel=1e-6)
+        assert longer.stated_error_db < short.stated_error_db < smaller.stated_error_db
+
+
+def test_shorter_tone_than_the_procedure_fails():
+    with pytest.raises(ReadingError, match="periods"):
+        procedure.evaluate(reading_set(periods=procedure.TONE_PERIODS - 1))
+
+
+# ---------------------------------------------------------------- density table
+
+def test_committed_density_table():
+    table = procedure.load_densities()
+    assert set(table) == {"tt", "ss_cold", "ff_hot", "ss_hot_1v62"}
+    text = procedure.DENSITY_TABLE.read_text()
+    assert "make bus_noise" in text and "extracted by Magic" in text
+    for corner in table.values():
+        for outp, outn in corner.values():
+            # 0.3 to 30 uV/sqrt(Hz) on each output
+            assert 1e-13 < outp < 1e-9 and 1e-13 < outn < 1e-9
+
+
+def density_text(corner="tt", outp="[3000.0, 3200.0, 3500.0, 4100.0]", buffer="150.0", unit="nV/sqrt(Hz)"):
+    return (f'unit = "{unit}"\ncodes = [0, 1, 2, 3]\n[corner.{corner}]\n'
+            f"outp_nv = {outp}\noutn_nv = [3000.0, 3200.0, 3500.0, 4100.0]\n"
+            f"tbuf_outp_nv = {buffer}\ntbuf_outn_nv = 150.0\n")
+
+
+def test_density_table_adds_buffer(tmp_path):
+    path = tmp_path / "densities.toml"
+    path.write_text(density_text())
+    outp, outn = procedure.load_densities(path)["tt"][3]
+    assert outp == pytest.approx((4100e-9) ** 2 + (150e-9) ** 2, rel=1e-12)
+    assert outn == pytest.approx(outp, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, message", [
+    (density_text(outp="[3000.0, 3200.0, 3500.0]"), "one density a code"),
+    (density_text(outp="[3000.0, -3200.0, 3500.0, 4100.0]"), "not a positive density"),
+    (density_text(outp='[3000.0, "3200", 3500.0, 4100.0]'), "not a positive density"),
+    (density_text(buffer="nan"), "not a positive density"),
+    (density_text(unit="uV/sqrt(Hz)"), "unit"),
+    ('unit = "nV/sqrt(Hz)"\ncodes = [0, 1, 2, 3]\n', "no corner"),
+    ("unit = [", "not a TOML table"),
+])
+def test_garbled_density_table_fails(tmp_path, text, message):
+    path = tmp_path / "densities.toml"
+    path.write_text(text)
+    with pytest.raises(ReadingError, match=message):
+        procedure.load_densities(path)
+
+
+def test_missing_density_table_fails(tmp_path):
+    with pytest.raises(ReadingError, match="no such density table"):
+        procedure.load_densities(tmp_path / "absent.toml")
+
+
 # ---------------------------------------------------------------- limits from both sides
 
-@pytest.mark.parametrize("value, passes", [
-    (0.599, True), (0.601, False), (-0.599, True), (-0.601, False)])
+# Inside the guard band a part fails: 0.599 dB passed before the guard band.
+@pytest.mark.parametrize("edge, step, passes, guarded", [
+    ("guard", -0.001, True, False), ("guard", 0.001, False, True),
+    ("limit", -0.001, False, True), ("limit", 0.001, False, False)])
+@pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("code", [0, 3])
-def test_gain_limit_both_sides(value, passes, code):
+def test_gain_limit_both_sides(edge, step, passes, guarded, sign, code):
+    stated = procedure.evaluate(reading_set()).codes[code].stated_error_db
+    magnitude = procedure.GAIN_LIMIT_DB - (stated if edge == "guard" else 0.0) + step
     errors = [0.0] * 4
-    errors[code] = value
-    readings = reading_set(tuple(errors), buffer_gain=0.994, buffer_offset=0.003)
-    assert procedure.evaluate(readings).passed is passes
+    errors[code] = sign * magnitude
+    verdict = procedure.evaluate(reading_set(tuple(errors), buffer_gain=0.994, buffer_offset=0.003))
+    assert verdict.codes[code].stated_error_db == pytest.approx(stated, rel=1e-6)
+    assert verdict.passed is passes
+    assert verdict.marginal() is guarded and bool(verdict.notes) is guarded
 
 
 @pytest.mark.parametrize("value, passes", [
@@ -275,8 +430,8 @@ def test_file_round_trip(tmp_path):
     assert [result.gain_err_db for result in verdict.codes] == pytest.approx(list(KNOWN_ERR), abs=1e-6)
 
 
-def run_cli(path):
-    return subprocess.run([sys.executable, "-m", "tester.procedure", str(path)], cwd=ROOT,
+def run_cli(path, *options):
+    return subprocess.run([sys.executable, "-m", "tester.procedure", str(path), *options], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
 
 
@@ -287,6 +442,23 @@ def test_cli_prints_verdict(tmp_path):
     assert done.returncode == 0, done.stderr
     assert "pass = 1" in done.stdout.splitlines()
     assert "gain_err_code1_db = -0.31000" in done.stdout.splitlines()
+
+
+def test_cli_states_error_at_a_corner(tmp_path):
+    path = tmp_path / "readings.json"
+    path.write_text(json.dumps(procedure.to_dict(reading_set(KNOWN_ERR))))
+    stated = {}
+    for corner in ("ss_cold", None):
+        done = run_cli(path, *(("--corner", corner) if corner else ()))
+        assert done.returncode == 0, done.stderr
+        lines = dict(line.split(" = ") for line in done.stdout.splitlines())
+        stated[corner] = float(lines["gain_error_stated_code3_db"])
+        assert float(lines["gain_error_stated_db"]) == max(
+            float(lines[f"gain_error_stated_code{code}_db"]) for code in procedure.CODES)
+    # ff_hot is the loudest corner of the committed table
+    assert stated["ss_cold"] < stated[None]
+    done = run_cli(path, "--corner", "nokit_corner")
+    assert done.returncode == 1 and "no corner nokit_corner" in done.stderr
 
 
 @pytest.mark.parametrize("name, message", [

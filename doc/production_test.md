@@ -48,7 +48,7 @@ describes.
 |---|---|---|
 | vcm at two levels | 1 ms each, time average | buffer gain g and offset o |
 | outp, outn with the input short | 1 ms, time average | output level (atb − o)/g |
-| outp, outn tone | two whole periods, fit | output phasor at 1 kHz, divided by g |
+| outp, outn tone | ten whole periods or more, fit | output phasor at 1 kHz, divided by g |
 
 The buffer gain is the change of atb over the change of vcm, and the offset
 is atb at the nominal level less g times that level. Each output's offset is
@@ -66,30 +66,136 @@ amplitudes. The gain error is that gain less 6.0206·k dB.
 
 A part passes when every reading in the table below is within its limit,
 the limit itself included. The limits are those of the specification's
-yield row.
+yield row, and the gain limit at each code is narrowed by the error that
+the procedure states for that code's reading (Section 4). A part is passed
+only when its gain would be within ±0.6 dB with the reading at its worst.
 
 | Reading | Limit |
 |---|---|
-| gain error at each code k = 0 to 3 | ±0.6 dB |
+| gain error at each code k = 0 to 3 | ±(0.6 dB − stated error at code k) |
 | outp − outn, input short, each code | ±100 mV |
 | outp − vcm and outn − vcm, input short, each code | ±100 mV |
 
+A gain error between the narrowed limit and ±0.6 dB lies in the guard band.
+Such a part fails and is rejected, not read again, and the verdict carries a
+note that names the code, its gain error and its stated error.
+
+The offsets are judged against the yield row's limits as they stand,
+because their noise is small. A 1 ms average of one output at the loudest
+density of Section 4 (5.13 uV/√Hz at 1 kHz, ff_hot, code 3, taken flat
+down to the servo's 10 Hz edge) has σ = √(S/2T) = 0.11 mV, so 3σ of
+outp − outn, read from two averages, is 0.49 mV, half a percent of the
+100 mV limit.
+
 A reading that is missing, not finite, has sample times that do not rise,
-spans fewer than two or not a whole number of periods, or holds fewer than 16
-samples a period on average fails the test with an error and never gives a
-verdict. The same holds for a buffer gain outside 0.9 to 1.1 and for vcm
-levels less than 10 mV apart.
+spans fewer than ten or not a whole number of periods, or holds fewer than
+16 samples a period on average fails the test with an error and never gives
+a verdict. The same holds for a buffer gain outside 0.9 to 1.1, for vcm
+levels less than 10 mV apart, and for a noise density table that is
+missing, unreadable or short of a density at any code.
 
 ## 4. Accuracy
 
-The procedure's worst gain error is 0.01 dB, made up as the table below
-shows. The verdict uses the limits as they stand, and a part whose gain
-error lies within 0.01 dB of a limit is passed or failed with a note.
+### 4.1 Noise of the gain reading
+
+The gain reading carries the noise of the channel's outputs. Each output
+is read through the buffer as a record of its own, so the density on it is
+the channel's output noise at that pin plus the buffer's own noise, and
+the noise of the two records is independent whatever its correlation on
+the part. For white noise of one-sided density S, each quadrature of the
+fitted phasor has a σ of about √(S/T) over a record T long. The procedure
+takes the exact figure from the normal matrix of its own fit, which holds
+the record's sample times and the offset and ramp terms. Only the
+quadrature along the phasor of outp − outn moves the gain, so the σ of the
+gain reading is
+
+σ_G = (20 / ln 10) · √(S_p·k_p + S_n·k_n) / A
+
+where k_p and k_n are that quadrature's variance per unit density for the
+two records (close to 1/T each), and A is the tone's differential amplitude
+at nominal gain, the source amplitude times 2^k. A shorter record or a
+smaller tone therefore states a larger error. A is taken at nominal gain
+rather than from the reading, so the guard band of a code does not move
+with the part's own gain.
+
+The densities in the table below are from `make bus_noise` (`signoff sim
+signoff/eurygain.toml bus_noise --at code=0,1,2,3` and `tbuf_noise`, at
+tt, ss_cold, ff_hot and ss_hot_1v62), run on 2026-12-25 with gm_core
+extracted by Magic, the other cells as schematic and the logic as kit
+cells. The bus_noise bench runs .noise of the whole IP with the register in
+reset and reads outp and outn single-ended at 1 kHz. The tbuf_noise bench
+runs .noise of the buffer alone, biased with 200 nA PTAT as in the tbuf_stb
+bench and fed through noiseless 600 kΩ sources, into the tester's
+20 pF ∥ 1 MΩ, and refers its output noise to the selected input. The table
+is committed as tester/noise_density.toml. The densities are in uV/√Hz,
+and outn lies within 0.4 % of outp at every point.
+
+| Corner | Code | outp | outn | outp − outn | buffer |
+|---|---|---|---|---|---|
+| tt | 0 | 3.031 | 3.030 | 4.190 | 0.148 |
+| tt | 1 | 3.210 | 3.208 | 4.692 | 0.148 |
+| tt | 2 | 3.540 | 3.538 | 5.559 | 0.148 |
+| tt | 3 | 4.117 | 4.114 | 6.968 | 0.148 |
+| ss_cold | 0 | 2.231 | 2.229 | 3.088 | 0.144 |
+| ss_cold | 1 | 2.365 | 2.363 | 3.465 | 0.144 |
+| ss_cold | 2 | 2.614 | 2.611 | 4.115 | 0.144 |
+| ss_cold | 3 | 3.049 | 3.046 | 5.175 | 0.144 |
+| ff_hot | 0 | 3.723 | 3.714 | 5.332 | 0.158 |
+| ff_hot | 1 | 3.956 | 3.946 | 5.962 | 0.158 |
+| ff_hot | 2 | 4.383 | 4.370 | 7.051 | 0.158 |
+| ff_hot | 3 | 5.125 | 5.108 | 8.819 | 0.158 |
+| ss_hot_1v62 | 0 | 3.204 | 3.197 | 4.265 | 0.165 |
+| ss_hot_1v62 | 1 | 3.378 | 3.370 | 4.770 | 0.165 |
+| ss_hot_1v62 | 2 | 3.701 | 3.692 | 5.644 | 0.165 |
+| ss_hot_1v62 | 3 | 4.272 | 4.261 | 7.069 | 0.165 |
+
+The procedure uses the loudest corner at each code, ff_hot at every code,
+unless it is told a corner (`python3 -m tester.procedure READINGS --corner
+CORNER`). The buffer adds at most 0.21 % to an output's density (ss_cold,
+code 0).
+
+### 4.2 Stated error
+
+The stated error at each code is 3σ_G plus the fixed terms of the table
+below, added linearly.
 
 | Source | Bound | Evidence |
 |---|---|---|
 | buffer gain at 1 kHz against its DC calibration | 0.005 dB | the tbuf_stb bench reads −6.8e−6 dB at ss_cold (`signoff sim signoff/eurygain.toml tbuf_stb --corner ss_cold`, tbuf schematic) |
-| calibration chord, tone fit and tone level | 0.005 dB | buffer_error_db and tester_less_direct_db of the tester bench, Section 6 |
+| calibration chord and tone fit | 0.005 dB | tester_less_direct_db of the tester bench, −0.0020 to −0.0023 dB at a tenth of full scale (Section 6) |
+| tone level, half full scale | 0.013 dB | an estimate, since a cubic's compression at half scale is 3/4 of its hd3 at full scale, which the thd_18db row's −54.5 dB at ss_hot_1v62 bounds (datasheet results, `make signoff`, 2026-12-24, core extracted) |
+
+The tone is set so that 3σ_G is at most 0.05 dB at every code and corner.
+It is 100 mV peak differential at the outputs (200 mVpp, half of full
+scale) and is read over 10 periods of 1 kHz, the fewest that the reading
+accepts. The sequence of Section 1 still applies the earlier tone, so the
+reading refuses the command bench's records until the bench moves to this
+one. The table below gives the stated error at the new tone, with 3σ_G in
+parentheses, in dB. Its figures are the procedure's own, computed for
+noiseless records of the tone at 64 samples a period with the densities
+above, and 20 samples a period give the same figures to 0.0001 dB.
+
+| Corner | Code 0 | Code 1 | Code 2 | Code 3 |
+|---|---|---|---|---|
+| tt | 0.0342 (0.0112) | 0.0349 (0.0119) | 0.0361 (0.0131) | 0.0382 (0.0152) |
+| ss_cold | 0.0313 (0.0083) | 0.0318 (0.0088) | 0.0327 (0.0097) | 0.0343 (0.0113) |
+| ff_hot | 0.0368 (0.0138) | 0.0376 (0.0146) | 0.0392 (0.0162) | 0.0419 (0.0189) |
+| ss_hot_1v62 | 0.0348 (0.0118) | 0.0355 (0.0125) | 0.0367 (0.0137) | 0.0388 (0.0158) |
+
+With no corner named the guard band is therefore 0.037 to 0.042 dB, and a
+part passes with gain errors within ±0.558 dB at code 3. Two periods of the
+same tone would give 3σ_G of 0.046 dB at code 3. The earlier tone, a tenth
+of full scale over two periods, gives 3σ_G of 0.17 to 0.23 dB, which the
+earlier statement of 0.01 dB left out.
+
+The transient bench of Section 5 is noiseless, because ngspice's devices
+make no noise in a transient analysis. Its readings carry none of the
+noise above, and its agreement with the direct verdict tests the sequence,
+the calibration and the fit, never the stated error. The procedure's tests
+(tests/test_tester.py) add white noise of the committed densities to
+synthetic records and check that the spread of the gain reading over 300
+seeds matches σ_G, and that parts 0.1 dB inside and outside ±0.6 dB get the
+right verdict on every seed.
 
 ## 5. Command bench
 
