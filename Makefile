@@ -150,13 +150,13 @@ plots:
 	$(PYTHON) scripts/plot_datasheet.py --curves $(CURVES)/spec --out doc
 
 # ---------------------------------------------------------------- production test
-# The tester_agree row's 40 samples at ss_cold, outside CI (about 40 minutes
-# of one core a sample); TESTER_SAMPLES runs the first N of them.
+# The tester_agree row's samples at ss_cold, as signoff run takes them;
+# TESTER_SAMPLES runs the first N of the 40.
 .PHONY: tester
 TESTER_SAMPLES ?= 40
 
 tester: logic layout pace
-	$(SIGNOFF) sim review/tester.toml tester --corner ss_cold --samples $(TESTER_SAMPLES) -j $(JOBS) --out $(REVIEW)/tester
+	$(SIM) tester --corner ss_cold --samples $(TESTER_SAMPLES) -j $(JOBS) --out $(REVIEW)/tester
 
 # ---------------------------------------------------------------- production-test noise
 # Output noise of outp and outn at 1 kHz at every code, and the test buffer's

@@ -27,8 +27,11 @@ rgain1 g1src  gain1  100
 .option klu
 .tran 10u {tester_stop} 0 1m
 
+* ngspice lowers trtol to 1 wherever an XSPICE device is present. xtrtol
+* gives back the default of 7 that the channel's other benches run at.
 .control
 set num_threads=1
+set xtrtol=7
 save v(atb) v(outp) v(outn) v(vcm) v(vcmsrc) v(xdut.fast) v(xdut.short) v(xdut.sel_outp) v(xdut.sel_outn) v(xdut.sel_vcm) v(xdut.en1) v(xdut.en2) v(xdut.en4) v(xdut.vbp) v(xdut.amp) v(xdut.amp_n) i(vsup)
 run
 wrdata tester.dat v(atb) v(outp) v(outn) v(vcmsrc) v(xdut.fast) v(xdut.short) v(xdut.sel_outp) v(xdut.sel_outn) v(xdut.sel_vcm) v(xdut.en1) v(xdut.en2) v(xdut.en4)

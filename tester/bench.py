@@ -38,12 +38,12 @@ FAST_LEAST_S     = 3e-3      # fast set this long at each code
 WAIT_LEAST_S     = 100e-3    # from clearing fast to the first reading
 GUARD_S          = 10e-6     # a window ends this long before the next frame
 DC_WINDOW_S      = 1e-3
-TONE_PERIODS     = 2
+TONE_PERIODS     = procedure.TONE_PERIODS
 BUS_SETTLE_S     = 0.5e-3    # least time from a frame's end to its window
 TONE_SETTLE_S    = 1e-3      # least time from the tone's start to a tone window
 GATE_EDGE_S      = 1e-6
-TONE_STEP_S      = 200e-6    # breakpoint spacing while the tone is on
-TONE_OUTPUT_PEAK = 0.02      # V, differential: 40 mVpp, a tenth of full scale
+TONE_STEP_S      = 250e-6    # breakpoint spacing while the tone is on
+TONE_OUTPUT_PEAK = procedure.TONE_OUTPUT_PEAK_V
 VCM_BELOW_VDD_V  = 0.6       # nominal vcm, the board's level
 VCM_SHIFT_V      = -0.05     # second vcm level, from nominal
 
@@ -503,7 +503,9 @@ def evaluate(folder, run, vdd, direct_log, event_log):
              ("direct_pass", int(direct_pass))]
     for code in procedure.CODES:
         lines += [(f"direct_gain_err_code{code}_db", f"{direct_err[code]:.5f}"),
-                  (f"tester_gain_err_code{code}_db", f"{by_code[code].gain_err_db:.5f}")]
+                  (f"tester_gain_err_code{code}_db", f"{by_code[code].gain_err_db:.5f}"),
+                  (f"gain_sigma_code{code}_db", f"{by_code[code].sigma_db:.5f}"),
+                  (f"gain_error_stated_code{code}_db", f"{by_code[code].stated_error_db:.5f}")]
     lines += [("direct_gain_err_worst_db", f"{procedure.worst(list(direct_err.values())):.5f}"),
               ("tester_gain_err_worst_db", f"{verdict.worst_gain_err_db():.5f}"),
               ("tester_less_direct_db", f"{procedure.worst(gain_less):.5f}"),
@@ -514,7 +516,8 @@ def evaluate(folder, run, vdd, direct_log, event_log):
               ("buffer_gain", f"{verdict.buffer_gain:.6f}"),
               ("buffer_offset_mv", f"{1e3 * verdict.buffer_offset_v:.4f}"),
               ("buffer_error_db", f"{buffer_error_db(verdict, readings, true_tones):.5f}"),
-              ("gain_error_stated_db", f"{verdict.gain_error_db:g}"),
+              ("gain_error_stated_db", f"{verdict.gain_error_db:.5f}"),
+              ("guard_band", int(verdict.marginal())),
               ("same_draw_uv", f"{same_draw_uv:.3f}"),
               ("ngspice_cpu_s", f"{resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")]
     return lines, verdict.notes

@@ -23,7 +23,7 @@ OFFSET_LIMIT_V     = 0.1
 # tone
 TONE_HZ            = 1000.0
 TONE_OUTPUT_PEAK_V = 0.1       # V, differential at the outputs: 200 mVpp, half full scale
-TONE_PERIODS       = 10
+TONE_PERIODS       = 5         # 3 sigma within 0.027 dB at every code and corner; each period costs CPU
 
 # stated gain error
 # The tone level term is the gain compression at half full scale, taken as a

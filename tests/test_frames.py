@@ -115,8 +115,8 @@ def test_tran18_frames_known():
     assert expected("codestep") == [(500, 0x80), (3500, 0x00)]
     tester = expected("tester")
     assert len(tester) == 21
-    assert tester[:5] == [(10, 0x96), (3010, 0x16), (104110, 0x1A), (105710, 0x18), (109010, 0x14)]
-    assert tester[15] == (336010, 0xF6) and tester[-1] == (448010, 0x7E)
+    assert tester[:5] == [(10, 0x96), (3010, 0x16), (104110, 0x1A), (105710, 0x18), (112010, 0x14)]
+    assert tester[15] == (354010, 0xF6) and tester[-1] == (472010, 0x7E)
 
 
 CELL_BENCHES = ["tran18", "tbuf", "codestep"]

@@ -491,15 +491,16 @@ def frame_lines(entries):
         f"    {{start_us = {start}, byte = 0x{byte:02X}}},\n" for start, byte in entries) + "]\n"
 
 
-def sequence(fast_us=3000, wait_us=101100, codes=procedure.CODES, calibration=True):
+def sequence(fast_us=3000, wait_us=101100, outp_tone_us=112000, codes=procedure.CODES,
+             calibration=True):
     entries = []
     for index, code in enumerate(codes):
-        start = 10 + 112000 * index
+        start = 10 + 118000 * index
         entries += [(start, 0x96 | code << 5), (start + fast_us, 0x16 | code << 5),
                     (start + fast_us + wait_us, 0x1A | code << 5),
-                    (start + 105700, 0x18 | code << 5), (start + 109000, 0x14 | code << 5)]
+                    (start + 105700, 0x18 | code << 5), (start + outp_tone_us, 0x14 | code << 5)]
     if calibration:
-        entries.append((10 + 112000 * len(codes), 0x1E | codes[-1] << 5))
+        entries.append((10 + 118000 * len(codes), 0x1E | codes[-1] << 5))
     return entries
 
 
@@ -513,10 +514,12 @@ def test_table_plan():
     assert first.expected == {"fast": 0, "short": 1, "sel_outp": 1, "sel_outn": 0, "sel_vcm": 0,
                               "en1": 0, "en2": 0, "en4": 0}
     assert run.windows[15].expected["en4"] == 1 and run.windows[15].expected["short"] == 0
-    assert [gate[2] for gate in run.gates] == pytest.approx([0.01, 0.005, 0.0025, 0.00125])
-    assert run.gates[0][:2] == pytest.approx((106e-3, 110e-3 + 2e-3))
+    assert [gate[2] for gate in run.gates] == pytest.approx([0.05, 0.025, 0.0125, 0.00625])
+    assert run.gates[0][:2] == pytest.approx((106e-3, 118e-3))
     tone = run.windows[2]
-    assert tone.stop - tone.start == pytest.approx(2e-3)
+    assert (tone.start, tone.stop) == pytest.approx((107e-3, 112e-3))
+    assert run.windows[3].stop - run.windows[3].start == pytest.approx(5e-3)
+    assert run.windows[-1].stop < run.stop
 
 
 def test_sequence_helper_matches_table(tmp_path):
@@ -527,6 +530,7 @@ def test_sequence_helper_matches_table(tmp_path):
 @pytest.mark.parametrize("options, message", [
     ({"fast_us": 2000}, "fast was set for"),
     ({"wait_us": 100500}, "after fast was cleared"),
+    ({"outp_tone_us": 111500}, "tone reading starts"),
     ({"codes": (0, 1, 2)}, "code 3 lacks"),
     ({"codes": (0, 1, 2, 2)}, "settled twice"),
     ({"calibration": False}, "must end with the vcm calibration"),
@@ -619,20 +623,20 @@ def test_tone_gate_and_breakpoints():
     text = bench.sources(run)
     gate = pwl_points(text, "vgate")
     levels = sorted({level for _, level in gate} - {0.0}, reverse=True)
-    assert levels == pytest.approx([0.01, 0.005, 0.0025, 0.00125])
+    assert levels == pytest.approx([0.05, 0.025, 0.0125, 0.00625])
     rising = [time for (time, level), (_, after) in zip(gate, gate[1:]) if level == 0 and after > 0]
-    assert rising == pytest.approx([0.106, 0.218, 0.330, 0.442])
+    assert rising == pytest.approx([0.106, 0.224, 0.342, 0.460])
 
     marks = [time for time, _ in pwl_points(text, "vmark")]
     assert np.all(np.diff(marks) > 0)
     for window in run.windows:
         assert min(abs(np.array(marks) - window.start)) < 1e-10
         assert min(abs(np.array(marks) - window.stop)) < 1e-10
-    during = [time for time in marks if 0.106 <= time <= 0.112]
-    latches = [time for time in bench.latch_times(run) if 0.106 <= time <= 0.112]
-    assert latches == pytest.approx([0.109010 + 9.01e-6])
+    during = [time for time in marks if 0.106 <= time <= 0.118]
+    latches = [time for time in bench.latch_times(run) if 0.106 <= time <= 0.118]
+    assert latches == pytest.approx([0.112010 + 9.01e-6])
     comb = [time for time in during if abs(time - latches[0]) > 1e-9]
-    assert np.allclose(np.diff(comb), 200e-6, atol=1e-10)
+    assert np.allclose(np.diff(comb), 250e-6, atol=1e-10)
     for latch in bench.latch_times(run):
         assert min(abs(np.array(marks) - latch)) < 1e-10
     assert f".param tester_stop  = {run.stop:.9g}" in text
