@@ -60,18 +60,22 @@ xt4    itail4 d4p    vdd  vdd  sky130_fd_pr__pfet_01v8     l=8  w=1   nf=1  ad=0
 xt4f   itail4 g4f    vdd  vdd  sky130_fd_pr__pfet_01v8     l=8  w=31  nf=31 ad=4.50 as=4.79 pd=40.0  ps=42.6    $ 31 fingers, fast-settle x 32
 
 * ---------------------------------------------------------------- fast-settle switch
+* Pass devices and pull-ups here and in the buffer bias are 0.42/1 and
+* carry no DC current. At ff, 1.98 V, 85 C an off pfet_01v8 of 0.15 um
+* leaked 7.3 nA into vbp from the buffer bias and 4.6 nA into d4p, whose
+* diode carries 0.4 ibias. At 1 um the leak is a few fA.
 xfip   fastb  fast   vdd  vdd  sky130_fd_pr__pfet_01v8     l=0.15 w=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ inverter
 xfin   fastb  fast   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ inverter
-xfs    g4f    fastb  d4p  vdd  sky130_fd_pr__pfet_01v8     l=0.15 w=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pass
-xfn    g4f    fast   d4p  vss  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ pass, nFET half
-xfp    g4f    fast   vdd  vdd  sky130_fd_pr__pfet_01v8     l=0.15 w=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pull-up
+xfs    g4f    fastb  d4p  vdd  sky130_fd_pr__pfet_01v8     l=1    w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ pass, long against leakage
+xfn    g4f    fast   d4p  vss  sky130_fd_pr__nfet_01v8_lvt l=1    w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ pass, nFET half, long as the pFET half
+xfp    g4f    fast   vdd  vdd  sky130_fd_pr__pfet_01v8     l=1    w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ pull-up, long against leakage
 
 * ---------------------------------------------------------------- buffer bias
 xbip   bufb   buf_en vdd  vdd  sky130_fd_pr__pfet_01v8     l=0.15 w=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ inverter
 xbin   bufb   buf_en vss  vss  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ inverter
-xbs    gbuf   bufb   vbp  vdd  sky130_fd_pr__pfet_01v8     l=0.15 w=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pass
-xbn    gbuf   buf_en vbp  vss  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ pass, nFET half
-xbp    gbuf   buf_en vdd  vdd  sky130_fd_pr__pfet_01v8     l=0.15 w=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pull-up
+xbs    gbuf   bufb   vbp  vdd  sky130_fd_pr__pfet_01v8     l=1    w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ pass, long against leakage
+xbn    gbuf   buf_en vbp  vss  sky130_fd_pr__nfet_01v8_lvt l=1    w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ pass, nFET half, long as the pFET half
+xbp    gbuf   buf_en vdd  vdd  sky130_fd_pr__pfet_01v8     l=1    w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ pull-up, long against leakage
 xtb    ibuf   gbuf   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=18  nf=3  ad=3.48 as=3.48 pd=25.16 ps=25.16   $ one unit, 2 x ibias
 
 .ends bias

@@ -353,10 +353,10 @@ BIAS_INSTANCE = re.compile(r"^(xbias\w*)\s+\S+\s+\S+\s+\S+\s+(\S+)\s+(\S+)\s+(\S
 def with_core_load(body, load):
     """body with the core's DC load on the lines of each of its bias cells.
 
-    The core's gate switches are short devices that leak into vbp and vcp,
-    by some nA each at ff and 85 C, which moves every bias current. A block
-    run's bias cell carries no core, so each gets the core's measured
-    currents as sources on its lines.
+    The core's gate switches and pull-ups leak into vbp and vcp. At the
+    kit's minimum length they put some nA each into vbp at ff and 85 C,
+    which moved every bias current. A block run's bias cell carries no
+    core, so each gets the core's measured currents as sources on its lines.
     """
     instances = BIAS_INSTANCE.findall(body)
     if not instances:

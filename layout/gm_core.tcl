@@ -284,15 +284,17 @@ proc gain_array {} {
     # A group's cascode line rises between two finger columns.
     set switch_x     [dict get $lines vdd]
     set switch_pitch 21.6
+    # Devices alternate between the rows so that no two risers of different
+    # nets share a column.
     set switch_devices {
-        {0.0   pswitch  xi@p  vdd  en@  b@ }
-        {3.5   pswitch  xs@   vbp  b@   g@ }
-        {7.0   pswitch  xp@   g@   en@  vdd}
-        {10.8  pswitch  xsc@  vcp  b@   c@ }
-        {14.3  pswitch  xpc@  c@   en@  vdd}
-        {1.75  nswitch  xi@n  vss  en@  b@ }
-        {5.25  nswitch  xn@   vbp  en@  g@ }
-        {12.55 nswitch  xnc@  vcp  en@  c@ }
+        {0.0   pinverter  xi@p  vdd  en@  b@ }
+        {1.75  ninverter  xi@n  vss  en@  b@ }
+        {3.75  pswitch    xs@   vbp  b@   g@ }
+        {6.1   nswitch    xn@   vbp  en@  g@ }
+        {8.45  pswitch    xp@   g@   en@  vdd}
+        {10.8  pswitch    xsc@  vcp  b@   c@ }
+        {13.15 nswitch    xnc@  vcp  en@  c@ }
+        {15.5  pswitch    xpc@  c@   en@  vdd}
     }
     set groups {1 2 4}
     foreach group $groups {
@@ -367,10 +369,16 @@ proc gain_array {} {
         w 6 l 20 nf 1 guard 0]
     set cascode [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
         w 2 l 2 nf 1 guard 0]
-    set pswitch [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+    # Pass devices and pull-ups are 0.42/1 against leakage into the bias
+    # lines, as in the schematic. The enable inverters keep 0.15 um.
+    set pinverter [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
         w 1 l 0.15 nf 1 guard 0 topc 0]
-    set nswitch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
+    set ninverter [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
         w 0.42 l 0.15 nf 1 guard 0 botc 0]
+    set pswitch [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+        w 0.42 l 1 nf 1 guard 0 topc 0]
+    set nswitch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
+        w 0.42 l 1 nf 1 guard 0 botc 0]
     load gain_array
 
     set square {{layer x y half} {
@@ -427,25 +435,27 @@ proc gain_array {} {
     }
 
     # ------------------------------------------------------------ gate switches
+    # Hooks from the cell origin: row, source and drain riser offset, riser
+    # end and gate pad. With one gate contact the generator shifts the
+    # device off the cell origin. A long device's risers stand clear of its
+    # wide gate contact.
+    set hook_of {
+        pinverter {pfet 0.48  0.68   -0.525}
+        ninverter {nfet 0.48  -0.365 0.215}
+        pswitch   {pfet 0.825 0.39   -0.235}
+        nswitch   {nfet 0.825 -0.365 0.215}
+    }
     foreach group $groups {
         set x0 [expr {$switch_x + [lsearch $groups $group] * $switch_pitch}]
         foreach device $switch_devices {
             lassign [string map [list @ $group] $device] dx kind name left gate right
+            lassign [dict get $hook_of $kind] row sd end pad
             set x [expr {$x0 + $dx}]
-            # With one gate contact the generator shifts the device off the cell origin.
-            if {$kind eq "pswitch"} {
-                set y $pfet_y
-                set pad [expr {$y - 0.525}]
-                set end [expr {$y + 0.68}]
-            } else {
-                set y $nfet_y
-                set pad [expr {$y + 0.215}]
-                set end [expr {$y - 0.365}]
-            }
+            set y [expr {$row eq "pfet" ? $pfet_y : $nfet_y}]
             put [set $kind] $name $x $y
-            lappend hooks [list switch $left  [expr {$x - 0.48}] $end 0.19]
-            lappend hooks [list switch $right [expr {$x + 0.48}] $end 0.19]
-            lappend hooks [list switch $gate  $x $pad 0.145]
+            lappend hooks [list switch $left  [expr {$x - $sd}] [expr {$y + $end}] 0.19]
+            lappend hooks [list switch $right [expr {$x + $sd}] [expr {$y + $end}] 0.19]
+            lappend hooks [list switch $gate  $x [expr {$y + $pad}] 0.145]
         }
         lappend hooks [list switch vss [expr {$x0 - 1.9}] [expr {$nfet_y - 1.35}] 0.19]
         lappend shapes [apply $square mcon [expr {$x0 - 1.9}] [expr {$nfet_y - 1.2}] 0.085]

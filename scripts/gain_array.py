@@ -10,8 +10,10 @@ import sys
 # ---------------------------------------------------------------- devices
 FINGER  = "sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58"
 CASCODE = "sky130_fd_pr__pfet_01v8_lvt l=2  w=2   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58"
-SWITCH_P = "sky130_fd_pr__pfet_01v8     l=0.15 w=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
-SWITCH_N = "sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42"
+INVERTER_P = "sky130_fd_pr__pfet_01v8     l=0.15 w=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+INVERTER_N = "sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42"
+SWITCH_P   = "sky130_fd_pr__pfet_01v8     l=1    w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42"
+SWITCH_N   = "sky130_fd_pr__nfet_01v8_lvt l=1    w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 
 # ---------------------------------------------------------------- slices
 # Tail t1 to t8 feed G1, t9 feeds G2. Each group has one gate line.
@@ -68,19 +70,24 @@ def netlist():
     for name in ("xd1", "xd2", "xd3", "xd4"):
         lines.append(f"{name}   vdd   vdd  vdd   vdd {FINGER}  $ array end")
     lines += ["", "* ---------------------------------------------------------------- gate switches",
-              "* Transmission gates, because at ss, 1.62 V, -40 C vbp sits near 0.7 V",
+              "* Transmission gates, because at ss, 1.62 V, -40 C vbp sits near 0.43 V",
               "* where a lone pFET does not conduct; each group's cascode line takes",
-              "* vcp through one the same way. Pull-ups hold an off line at vdd."]
+              "* vcp through one the same way. Pull-ups hold an off line at vdd.",
+              "* Every pass device and pull-up is 0.42/1 and carries no DC current. At",
+              "* ff, 1.98 V, 85 C an off pfet_01v8 of 0.15 um leaks about 7.5 nA from vdd",
+              "* into its line, and the core's 21.9 nA into vbp cut every current on vbp by",
+              "* a fifth. At 1 um the leak is a few fA. The nFET halves pass the lines",
+              "* at 15 to 130 kOhm over the corners."]
     for group, enable in GROUPS:
         lines += [
-            f"xi{group}p  b{group}    {enable}  vdd   vdd {SWITCH_P}  $ enable inverter",
-            f"xi{group}n  b{group}    {enable}  vss   vss {SWITCH_N}  $ enable inverter",
-            f"xs{group}   g{group}    b{group}   vbp   vdd {SWITCH_P}  $ pass, on when {enable} is high",
-            f"xn{group}   g{group}    {enable}  vbp   vss {SWITCH_N}  $ pass, nFET half for vbp near 0.7 V",
-            f"xp{group}   g{group}    {enable}  vdd   vdd {SWITCH_P}  $ pull-up, on when {enable} is low",
-            f"xsc{group}  c{group}    b{group}   vcp   vdd {SWITCH_P}  $ cascode pass, on when {enable} is high",
-            f"xnc{group}  c{group}    {enable}  vcp   vss {SWITCH_N}  $ cascode pass, nFET half",
-            f"xpc{group}  c{group}    {enable}  vdd   vdd {SWITCH_P}  $ cascode pull-up, cuts the off group's cascodes",
+            f"xi{group}p  b{group}    {enable}  vdd   vdd {INVERTER_P}  $ enable inverter",
+            f"xi{group}n  b{group}    {enable}  vss   vss {INVERTER_N}  $ enable inverter",
+            f"xs{group}   g{group}    b{group}   vbp   vdd {SWITCH_P}  $ pass, on when {enable} is high, long against leakage",
+            f"xn{group}   g{group}    {enable}  vbp   vss {SWITCH_N}  $ pass, nFET half for vbp near 0.43 V, long as the pFET half",
+            f"xp{group}   g{group}    {enable}  vdd   vdd {SWITCH_P}  $ pull-up, on when {enable} is low, long against leakage",
+            f"xsc{group}  c{group}    b{group}   vcp   vdd {SWITCH_P}  $ cascode pass, on when {enable} is high, long against leakage",
+            f"xnc{group}  c{group}    {enable}  vcp   vss {SWITCH_N}  $ cascode pass, nFET half, long as the pFET half",
+            f"xpc{group}  c{group}    {enable}  vdd   vdd {SWITCH_P}  $ cascode pull-up, cuts the off group's cascodes, long against leakage",
         ]
     lines += ["", ".ends gain_array", ""]
     return "\n".join(lines)

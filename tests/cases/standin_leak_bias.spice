@@ -1,0 +1,49 @@
+* ============================================================================
+* standin_leak_bias.spice
+* Bias cell on level 1 devices with set line leaks
+* ============================================================================
+
+* The devices that the switch leakage bench reads carry their kit names.
+* Parameters from the test wrapper: standin_vto, the pFETs' threshold, and
+* the currents into each line in A, bias_vbp_off and bias_vbp_on with
+* buf_en low and high, bias_vcp, d4p_off and d4p_on with fast low and high.
+
+.model standin_pmos pmos level=1 vto={standin_vto} kp=100u lambda=0
+.model standin_nmos nmos level=1 vto=0.5 kp=200u lambda=0
+
+.subckt sky130_fd_pr__pfet_01v8 d g s b l=1 w=1 nf=1 ad=0 as=0 pd=0 ps=0
+msky130_fd_pr__pfet_01v8 d g s b standin_pmos l={l*1e-6} w={w*1e-6}
+.ends sky130_fd_pr__pfet_01v8
+
+.subckt sky130_fd_pr__pfet_01v8_lvt d g s b l=1 w=1 nf=1 ad=0 as=0 pd=0 ps=0
+msky130_fd_pr__pfet_01v8_lvt d g s b standin_pmos l={l*1e-6} w={w*1e-6}
+.ends sky130_fd_pr__pfet_01v8_lvt
+
+.subckt sky130_fd_pr__nfet_01v8_lvt d g s b l=1 w=1 nf=1 ad=0 as=0 pd=0 ps=0
+msky130_fd_pr__nfet_01v8_lvt d g s b standin_nmos l={l*1e-6} w={w*1e-6}
+.ends sky130_fd_pr__nfet_01v8_lvt
+
+.subckt bias ibias fast buf_en vbp vcn vcp itail3p itail3n itail4 itail5 iload5p iload5n ibuf vdd vss
+
+* ---------------------------------------------------------------- reference
+xref   vbp    vbp    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=9
+rpin   ibias  vbp    10k
+bvbp   vdd    vbp    i = {bias_vbp_off} + ({bias_vbp_on} - {bias_vbp_off}) * v(buf_en,vss)/v(vdd,vss)
+
+* ---------------------------------------------------------------- cascode biases, 125 nA sink
+vcnb   vcn    vss    0.8
+vnmid  nmid   vss    0.6
+xcpk   vcp    nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=1
+xcpd   vcp    vcp    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8  w=0.5
+bvcp   vdd    vcp    i = {bias_vcp}
+
+* ---------------------------------------------------------------- G4 divider, four 125 nA sinks
+vd4n   d4n    vss    0.6
+xdn1a  d4p    d4n    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=1
+xdn1b  d4p    d4n    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=1
+xdn1c  d4p    d4n    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=1
+xdn1d  d4p    d4n    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=1
+xdp10  d4p    d4p    vdd  vdd  sky130_fd_pr__pfet_01v8     l=8  w=10
+bd4p   vdd    d4p    i = {d4p_off} + ({d4p_on} - {d4p_off}) * v(fast,vss)/v(vdd,vss)
+
+.ends bias
