@@ -28,29 +28,29 @@ alogic [rst_n sclk csn sdi dgain1 dgain0]
 * Each bridge ramps over its output's 10 to 90 % edge / 0.8, as the kit
 * cells drive the channel's switch gates at ss, 1.62 V, -40 C
 * (doc/notes/tester_event_register.md).
-ashort [dshort]  [short]      edge260p
+ashort [dshort]  [short]      edge250p
 asp    [dselp]   [sel_outp]   edge30p
-aspn   [dselpn]  [sel_outp_n] edge145p80p
+aspn   [dselpn]  [sel_outp_n] edge65p80p
 asn    [dseln]   [sel_outn]   edge30p
-asnn   [dselnn]  [sel_outn_n] edge145p80p
+asnn   [dselnn]  [sel_outn_n] edge65p80p
 asv    [dselv]   [sel_vcm]    edge30p
-asvn   [dselvn]  [sel_vcm_n]  edge145p80p
-abuf   [dbuf]    [buf_en]     edge350p
-abufn  [dbufn]   [buf_en_n]   edge590p
-afast  [dfast]   [fast]       edge280p120p
-aen1   [den1]    [en1]        edge280p
-aen2   [den2]    [en2]        edge360p
-aen4   [den4]    [en4]        edge1090p
+asvn   [dselvn]  [sel_vcm_n]  edge65p80p
+abuf   [dbuf]    [buf_en]     edge430p
+abufn  [dbufn]   [buf_en_n]   edge680p
+afast  [dfast]   [fast]       edge300p110p
+aen1   [den1]    [en1]        edge360p
+aen2   [den2]    [en2]        edge410p
+aen4   [den4]    [en4]        edge1370p
 
-.model edge30p     dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p   t_fall=30p
-.model edge145p80p dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=145p  t_fall=80p
-.model edge260p    dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=260p  t_fall=260p
-.model edge280p    dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=280p  t_fall=280p
-.model edge280p120p dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=280p t_fall=120p
-.model edge350p    dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=350p  t_fall=350p
-.model edge360p    dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=360p  t_fall=360p
-.model edge590p    dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=590p  t_fall=590p
-.model edge1090p   dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1090p t_fall=1090p
+.model edge30p      dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p   t_fall=30p
+.model edge65p80p   dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=65p   t_fall=80p
+.model edge250p     dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=250p  t_fall=250p
+.model edge300p110p dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=300p  t_fall=110p
+.model edge360p     dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=360p  t_fall=360p
+.model edge410p     dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=410p  t_fall=410p
+.model edge430p     dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=430p  t_fall=430p
+.model edge680p     dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=680p  t_fall=680p
+.model edge1370p    dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1370p t_fall=1370p
 
 rsdo   sdo    vss    1meg
 
