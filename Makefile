@@ -77,12 +77,12 @@ flow:
 # Each target prints its figures; the results are recorded in doc/design_review.rst.
 # Every run writes its own folder under build/review, because signoff sim
 # empties its folder first and r1 and r12 share benches.
-.PHONY: review r1 r2 r4 r8 r9 r11 r12 r14 powerup slice crossings schematic
+.PHONY: review r1 r2 r4 r8 r9 r11 r12 r14 r19 powerup slice crossings schematic
 
 REVIEW         := build/review
 REVIEW_CORNERS := tt,ss_cold,ff_hot
 
-review: r1 r2 r4 r8 r9 r11 r12 r14 powerup slice
+review: r1 r2 r4 r8 r9 r11 r12 r14 r19 powerup slice
 
 r1: logic layout pace
 	$(SIM) tran0 tran18 --corner $(REVIEW_CORNERS) -j $(JOBS) --out $(REVIEW)/r1
@@ -95,6 +95,12 @@ r2: logic pace
 
 r4: logic layout pace
 	$(SIM) yield --corner ss_cold --samples 40 -j $(JOBS) --out $(REVIEW)/r4
+
+# The yield row with gm_core from its schematic, as the specification runs
+# it. Its mismatch falls on other device instances than r4's, so the two
+# runs are other draws of the same design.
+r19: logic pace
+	$(SIM) yield --schematic --corner ss_cold --samples 40 -j $(JOBS) --out $(REVIEW)/yield_schematic
 
 r8: logic layout pace
 	$(SIM) tbuf_stb --corner $(REVIEW_CORNERS) -j $(JOBS) --out $(REVIEW)/r8

@@ -41,9 +41,22 @@ vinj   inj    0      dc 0 ac 1
 iinjp  0      amp    dc 0 ac 0
 iinjn  0      amp_n  dc 0 ac 0
 
+* ac solves the operating point again, and keepopinfo leaves the state that
+* it used for the check.
+.option keepopinfo
+
 .control
+set num_threads=1
+set op_vbp = vbp
+set op_amp = amp
+set op_amp_n = amp_n
+set op_vcm = vcm
+set op_idd_min_ua = 1
+set op_idd_max_ua = 12
+
 save all @m.xstage.xcm.xmp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xstage.xcm.xsp3.msky130_fd_pr__pfet_01v8[id]
 op
+.include "op_check.inc"
 let trim_sink_na = 1e9*@m.xstage.xcm.xmp.msky130_fd_pr__nfet_01v8_lvt[id]
 let trim_source_na = 1e9*abs(@m.xstage.xcm.xsp3.msky130_fd_pr__pfet_01v8[id])
 let trim_net_na = trim_sink_na - trim_source_na
@@ -53,6 +66,9 @@ print trim_sink_na trim_net_na cm_offset_mv
 * Loop gain T = -(amp + amp_n) / (sense_p + sense_n), from 1 mHz so that
 * its sign at DC is read before the dominant pole.
 ac dec 50 1m 10meg
+setplot previous
+.include "op_check.inc"
+setplot next
 let loop = -(v(amp)+v(amp_n))/(v(sense_p)+v(sense_n))
 let loop_mag = mag(loop)
 let loop_deg = 180/pi*cph(loop)
@@ -72,6 +88,9 @@ alter vinj acmag = 0
 alter iinjp acmag = 1
 alter iinjn acmag = 1
 ac lin 1 2k 2k
+setplot previous
+.include "op_check.inc"
+setplot next
 let znode = mag((v(amp)+v(amp_n))/2)
 let trim_gm_2k_ns = 1e9*$loop_2k_now/znode
 print trim_gm_2k_ns

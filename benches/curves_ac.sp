@@ -23,10 +23,23 @@ vsclk  sclk   0      0
 vcsn   csn    0      {vdd}
 vsdi   sdi    0      0
 
+* ac solves its own operating point, and keepopinfo leaves it for the check.
+.option keepopinfo
+
 .control
 set num_threads=1
-save v(outp) v(outn)
+set op_vbp = xdut.vbp
+set op_amp = xdut.amp
+set op_amp_n = xdut.amp_n
+set op_vcm = vcm
+set op_idd_min_ua = 1
+set op_idd_max_ua = 12
+
+save v(outp) v(outn) v(vdd) v(xdut.vbp) v(xdut.amp) v(xdut.amp_n) v(vcm) vsup#branch
 ac dec 20 1 1meg
+setplot previous
+.include "op_check.inc"
+setplot next
 let gain_db = db(v(outp)-v(outn))
 wrdata gain.dat gain_db
 meas ac gain_1k_db find gain_db at=1e3

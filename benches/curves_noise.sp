@@ -20,14 +20,28 @@ vsclk  sclk   0      0
 vcsn   csn    0      {vdd}
 vsdi   sdi    0      0
 
-* As in the noise bench: reltol 3e-3 for the repeated operating point, and
-* the default sparse solver because .noise is wrong with KLU.
+* As in the noise bench: reltol 3e-3 for the repeated operating point, the
+* default sparse solver because .noise is wrong with KLU, a nodeset on vbp
+* that keeps the operating point off the dead bias, and keepopinfo for the
+* check of the state that the analysis used.
 .option reltol=3e-3
+.option keepopinfo
+.nodeset v(xdut.vbp) = {vdd-1}
 
 .control
 set num_threads=1
+set op_vbp = xdut.vbp
+set op_amp = xdut.amp
+set op_amp_n = xdut.amp_n
+set op_vcm = vcm
+set op_idd_min_ua = 1
+set op_idd_max_ua = 12
+
 noise v(outp,outn) vsig dec 20 10 100k
-setplot noise1
+setplot previous
+setplot previous
+.include "op_check.inc"
+setplot next
 let density_nv = 1e9*inoise_spectrum
 wrdata density.dat density_nv
 

@@ -26,9 +26,31 @@ vsdi   sdi    0      0
 * .noise gives wrong results with KLU.
 .option reltol=3e-3
 
+* At sf the noise analysis's own operating point failed every stepping and
+* fell back to a transient one with the bias dead, even after a converged
+* op, which it does not reuse. A nodeset on vbp alone brings it to the live
+* state, and keepopinfo leaves the state that it used for the check.
+.option keepopinfo
+.nodeset v(xdut.vbp) = {vdd-1}
+
 .control
+set num_threads=1
+set op_vbp = xdut.vbp
+set op_amp = xdut.amp
+set op_amp_n = xdut.amp_n
+set op_vcm = vcm
+set op_idd_min_ua = 1
+set op_idd_max_ua = 12
+
 noise v(outp,outn) vsig dec 50 100 10k
-setplot noise2
+
+* ---------------------------------------------------------------- the noise analysis's operating point
+setplot previous
+setplot previous
+.include "op_check.inc"
+setplot next
+setplot next
+
 let vin_uvrms = 1e6*inoise_total
 let vout_uvrms = 1e6*onoise_total
 print vin_uvrms vout_uvrms

@@ -5,7 +5,8 @@
 * ============================================================================
 * The sign-off runs this deck with gm_core as Magic extracts it, each drawn
 * finger with its own mismatch draw. The specification asks for the
-* schematic; the extracted core is the stricter case and is kept.
+* schematic, which make r19 runs; the two netlists draw their mismatch on
+* different device instances.
 
 .include "board.spice"
 
@@ -27,7 +28,19 @@ vsclk  sclk   0      0
 vcsn   csn    0      {vdd}
 vsdi   sdi    0      0
 
+* ac repeats the operating point; keepopinfo leaves the state that it used
+* for the check.
+.option keepopinfo
+
 .control
+set num_threads=1
+set op_vbp = xdut.vbp
+set op_amp = xdut.amp
+set op_amp_n = xdut.amp_n
+set op_vcm = vcm
+set op_idd_min_ua = 1
+set op_idd_max_ua = 12
+
 set worst_err = 0
 set worst_diff = 0
 set worst_cm = 0
@@ -45,6 +58,9 @@ foreach code 0 1 2 3
   op
   let points = length(v(outp))
   set op_points = $&points
+  if $op_points > 0
+    .include "op_check.inc"
+  end
   let diff = 1000*(v(outp)-v(outn))
   let cm = 1000*(v(outp)-v(vcm))
   if abs(v(outn)-v(vcm)) > abs(v(outp)-v(vcm))
@@ -59,6 +75,11 @@ foreach code 0 1 2 3
   ac lin 1 1k 1k
   let points = length(v(outp))
   set ac_points = $&points
+  if $ac_points > 0
+    setplot previous
+    .include "op_check.inc"
+    setplot next
+  end
   let err = db(v(outp)-v(outn)) - 6.0206*$code
   set err_now = $&err
 

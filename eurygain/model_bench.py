@@ -22,6 +22,7 @@ from eurygain import model, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 NOISE_BENCH = ROOT / "benches" / "noise.sp"
+OP_CHECK    = ROOT / "benches" / "op_check.inc"
 
 # ---------------------------------------------------------------- settings
 
@@ -379,12 +380,61 @@ def capacitor_deck(sizes):
     return "\n".join(body) + "\n", "\n".join(control) + "\n"
 
 
-def deck(title, header, cells, body, control):
+# Bounds of the vdd current of each block run through vsup (uA), a factor of
+# 2 beyond the live runs at tt, ss_cold, ff_hot and ss_hot_1v62 (signoff sim
+# of the model bench, gm_core extracted), whose range is in the comment.
+SUPPLY_UA = {
+    "core_load":    (2.4,  15),      # 4.87 to 7.21
+    "core":         (0.79, 4.7),     # 1.59 to 2.35
+    "follower":     (0.58, 3.8),     # 1.16 to 1.89 over the dc sweep
+    "servo_return": (0.93, 5.5),     # 1.85 to 2.75
+    "trim":         (1.1,  6.6),     # 2.24 to 3.30
+    "servo":        (0.93, 5.5),     # 1.86 to 2.76
+    "mismatch":     (1.2,  7.2),     # 2.35 to 3.62 over the 20 draws
+}
+
+# Where the operating point of each analysis stands once it has run:
+# keepopinfo writes the plot of an ac or noise analysis's own operating
+# point just before the analysis's plots.
+OP_PLOT_STEPS = {"op": 0, "dc": 0, "ac": 1, "noise": 2}
+
+
+def with_op_check(body, control, supply):
+    """control with benches/op_check.inc on the operating point of every analysis."""
+    lines = [vbp for _, vbp, _, _ in BIAS_INSTANCE.findall(body)]
+    if not lines:
+        raise BlockError("a checked block run has no bias cell")
+    low, high = supply
+    checked = [f"set op_vbp = ( {' '.join(lines)} )",
+               f"set op_idd_min_ua = {low:g}",
+               f"set op_idd_max_ua = {high:g}"]
+    for line in control.splitlines():
+        checked.append(line)
+        words = line.split()
+        steps = OP_PLOT_STEPS.get(words[0].lower()) if words else None
+        if steps is not None:
+            checked += ["setplot previous"] * steps + [f'.include "{OP_CHECK}"'] + ["setplot next"] * steps
+    return "\n".join(checked) + "\n"
+
+
+def deck(title, header, cells, body, control, supply=None):
+    """A block run's deck; one with a bias cell checks each analysis's operating point.
+
+    The input switch and the capacitors have no bias cell and no state other
+    than the one their figures show, so they run unchecked.
+    """
+    options = []
+    if BIAS_INSTANCE.search(body):
+        if supply is None:
+            raise BlockError(f"{title}: a block run with a bias cell has no supply range")
+        control = with_op_check(body, control, supply)
+        options = [".option keepopinfo"]
     return "\n".join([
         f"* model block run: {title}",
         f".include {header}",
         f".include {cells}",
         body,
+        *options,
         ".control",
         "set num_threads=1",
         control.rstrip(),
@@ -400,10 +450,12 @@ def noise_bench_body(board):
     if len(include) != 1:
         raise BlockError(f"{NOISE_BENCH}: no single .include of board.spice")
     lines[include[0]] = f".include {board}"
-    start = lines.index(".control") if ".control" in lines else None
-    if start is None:
+    check = [k for k, line in enumerate(lines) if re.match(r'^\s*\.include\s+"?op_check\.inc"?\s*$', line)]
+    if len(check) != 1:
+        raise BlockError(f"{NOISE_BENCH}: no single .include of op_check.inc")
+    lines[check[0]] = f'.include "{OP_CHECK}"'
+    if ".control" not in lines:
         raise BlockError(f"{NOISE_BENCH}: no .control section")
-    lines.insert(start + 1, "set num_threads=1")
     return lines
 
 
@@ -417,14 +469,20 @@ def ip_range_deck(board, header):
     lines = noise_bench_body(board)
     start = lines.index(".control")
     body = [line for line in lines[1:start] if not line.strip().startswith(".param code")]
+    settings = [line for line in lines[start:] if line.startswith("set op_")]
+    if not settings:
+        raise BlockError(f"{NOISE_BENCH}: no operating-point settings in its control section")
     low, high = model.RANGE_BAND
     return "\n".join(
         ["* model: output noise of the channel at code 0, 10 Hz to 100 kHz",
          f".include {header}"] + body + [".param code = 0",
          ".control",
-         "set num_threads=1",
+         "set num_threads=1"] + settings + [
          f"noise v(outp,outn) vsig dec 50 {low:g} {high:g}",
          "setplot previous",
+         "setplot previous",
+         f'.include "{OP_CHECK}"',
+         "setplot next",
          "wrdata ip_range_noise.dat onoise_spectrum inoise_spectrum",
          "setplot next",
          "let vout_uvrms = 1e6*onoise_total",
@@ -660,14 +718,15 @@ def source_kind(path, current, pair):
 def core_load_block(folder, header, cells):
     """DC currents that gm_core draws from vbp, vcp and vcn at codes 0 and 3."""
     figures = run_deck(folder, "core_load", deck("the core's load on the bias lines", header, cells,
-                                                CORE_LOAD_BODY, CORE_LOAD_CONTROL))
+                                                CORE_LOAD_BODY, CORE_LOAD_CONTROL, SUPPLY_UA["core_load"]))
     return {code: {line: figures[f"{line}_load{code}"] for line in ("vbp", "vcp", "vcn")}
             for code in (0, 3)}
 
 
 def core_block(folder, header, cells, load):
     figures = run_deck(folder, "core", deck("G1 or G2 slice on its tail unit, with its load fingers",
-                                           header, cells, with_core_load(CORE_BODY, load), CORE_CONTROL))
+                                           header, cells, with_core_load(CORE_BODY, load), CORE_CONTROL,
+                                           SUPPLY_UA["core"]))
     kind, extra, f, vectors = slice_kind(folder, "core", figures, 4)
     output = -capacitance_at(f, vectors[2])
     load_output = -capacitance_at(f, vectors[3])
@@ -681,7 +740,7 @@ def core_block(folder, header, cells, load):
 def follower_block(folder, header, cells, load):
     figures = run_deck(folder, "follower", deck("G3 follower on its bias tail",
                                                header, cells, with_core_load(FOLLOWER_BODY, load),
-                                               FOLLOWER_CONTROL))
+                                               FOLLOWER_CONTROL, SUPPLY_UA["follower"]))
     kind, extra, _, _ = slice_kind(folder, "follower", figures, 2)
     extra.update(kappa=figures["kappa"])
     return kind, extra
@@ -690,7 +749,7 @@ def follower_block(folder, header, cells, load):
 def servo_return_block(folder, header, cells, load):
     figures = run_deck(folder, "servo_return", deck("G5 on its bias tail, with its load fingers",
                                                    header, cells, with_core_load(SERVO_RETURN_BODY, load),
-                                                   SERVO_RETURN_CONTROL))
+                                                   SERVO_RETURN_CONTROL, SUPPLY_UA["servo_return"]))
     kind, extra, _, _ = slice_kind(folder, "servo_return", figures, 2)
     loads = source_kind(folder / "servo_return_loads_noise.dat", figures["iload"], pair=True)
     extra.update(excess=figures["iload"] - figures["iarm"])
@@ -700,7 +759,7 @@ def servo_return_block(folder, header, cells, load):
 def trim_block(folder, header, cells, load, excesses):
     body, control = trim_deck(excesses)
     figures = run_deck(folder, "trim", deck("cm_sense in its loop at each code", header, cells,
-                                           with_core_load(body, load), control))
+                                           with_core_load(body, load), control, SUPPLY_UA["trim"]))
     f, (into_amp,) = complex_columns(read_table(folder / "trim_ac.dat", 3), 1)
     trims = tuple(source_kind(folder / f"trim{code}_noise.dat", figures[f"itrim{code}"], pair=True)
                   for code in range(len(excesses)))
@@ -709,7 +768,8 @@ def trim_block(folder, header, cells, load, excesses):
 
 def servo_block(folder, header, cells, load):
     figures = run_deck(folder, "servo", deck("G4 on its bias tail, and the test buffer off",
-                                            header, cells, with_core_load(SERVO_BODY, load), SERVO_CONTROL))
+                                            header, cells, with_core_load(SERVO_BODY, load), SERVO_CONTROL,
+                                            SUPPLY_UA["servo"]))
     dc = read_table(folder / "servo_dc.dat", 2, least_rows=10)
     gm = abs(slope_at_zero(dc[:, 0], dc[:, 1]))
     if not gm > 0:
@@ -750,7 +810,8 @@ def mismatch_block(folder, header, cells, load, seeds=MISMATCH_SEEDS):
         path.write_text(copy)
         figures = run_deck(folder, f"mismatch_{seed}",
                            deck(f"slice g_m spread, mismatch seed {seed}", path.name, cells,
-                                with_core_load(mismatch_body(), load), mismatch_control()))
+                                with_core_load(mismatch_body(), load), mismatch_control(),
+                                SUPPLY_UA["mismatch"]))
         draws.append([figures[f"gm{k}"] for k in range(1, MISMATCH_SLICES + 1)])
     return np.array(draws)
 

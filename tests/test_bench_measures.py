@@ -37,23 +37,32 @@ VDD = 1.8
 VCM = VDD - 0.6
 RAMP_S = 10e-6
 
+# The bias state of the channel stand-ins: vbp under vdd, the current from
+# vdd, amp's common mode from vcm. A live state unless a test says otherwise.
+LIVE_BIAS = {"standin_vbp_drop": 0.9, "standin_idd": 5e-6, "standin_amp_cm": 0.0}
+
+# Cells that a deck holds beside its device, as stand-ins
+OTHER_CELLS = {"tbuf_stb.sp": {"bias.spice": "standin_tbuf_bias.spice",
+                               "gain_array.spice": "standin_tbuf_array.spice"}}
+
 
 # ---------------------------------------------------------------- running a deck
 
 def simulate(tmp_path, deck, cell, standin, params=None, overrides=None, edit=None):
     """Run a copy of a bench deck on a stand-in cell with .param vdd=1.8 and .temp 27.
 
-    params go ahead of the deck, overrides after it, where a later .param wins.
+    params go ahead of the deck, overrides after it, where a later .param
+    wins. The channel stand-ins get a live bias state unless params set it.
     """
-    for source in (BENCHES / deck, BENCHES / "board.spice"):
+    for source in (BENCHES / deck, BENCHES / "board.spice", BENCHES / "op_check.inc"):
         assert source.is_file(), f"{source} is missing"
 
     benches = tmp_path / "benches"
     cells = tmp_path / "cells"
     benches.mkdir()
     cells.mkdir()
-    shutil.copy(BENCHES / deck, benches / deck)
-    shutil.copy(BENCHES / "board.spice", benches / "board.spice")
+    for source in (BENCHES / deck, BENCHES / "board.spice", BENCHES / "op_check.inc"):
+        shutil.copy(source, benches / source.name)
 
     # Register frames from the table, as make builds them
     for name in re.findall(r'\.include\s+"\.\./build/frames/(\w+)\.spice"', (BENCHES / deck).read_text()):
@@ -67,8 +76,11 @@ def simulate(tmp_path, deck, cell, standin, params=None, overrides=None, edit=No
             text = edit(text)
         (cells / cell).write_text(text)
         shutil.copy(CASES / REGISTER, cells / REGISTER)
+        for other, case in OTHER_CELLS.get(deck, {}).items():
+            shutil.copy(CASES / case, cells / other)
 
-    return run_deck(benches, "bench on an ideal stand-in", deck, VDD, params=params, overrides=overrides)
+    return run_deck(benches, "bench on an ideal stand-in", deck, VDD, params={**LIVE_BIAS, **(params or {})},
+                    overrides=overrides)
 
 
 def post(run, bench):
@@ -141,6 +153,9 @@ def ramp_lag_ms(tau, final, band):
 
 DECKS = ["board.spice", "ac.sp", "noise.sp", "tran0.sp", "tran18.sp", "idd.sp", "yield.sp",
          "tbuf.sp", "codestep.sp", "powerup.sp", "tbuf_stb.sp"]
+INCLUDES = {"board.spice", "../cells/eurygain.spice", "../cells/tbuf.spice", "../cells/bias.spice",
+            "../cells/gain_array.spice"}
+INSTANCES = {("xdut", "eurygain"), ("xdut", "tbuf"), ("xbias", "bias"), ("xarray", "gain_array")}
 
 
 @pytest.mark.parametrize("deck", DECKS)
@@ -156,12 +171,11 @@ def test_deck_needs_no_kit_model(deck):
             continue
         assert word not in (".lib", ".model"), line
         if word == ".include":
-            assert line.split()[1].strip('"') in ("board.spice", "../cells/eurygain.spice",
-                                                  "../cells/tbuf.spice", f"../build/frames/{Path(deck).stem}.spice"), line
+            assert line.split()[1].strip('"') in INCLUDES | {f"../build/frames/{Path(deck).stem}.spice"}, line
         elif not word.startswith("."):
             first = word[0]
             if first == "x":
-                assert line.split()[-1] in ("eurygain", "tbuf") and word == "xdut", line
+                assert (word, line.split()[-1]) in INSTANCES, line
             else:
                 assert first in IDEAL_ELEMENTS, line
 
@@ -361,7 +375,8 @@ def test_yield_missing_cell(tmp_path):
 # ---------------------------------------------------------------- tbuf_stb.sp
 
 def loop_params(gain, pole1, pole2, sign=1):
-    return {"loop_gain": gain, "loop_pole1": pole1, "loop_pole2": pole2, "loop_sign": sign}
+    return {"loop_gain": gain, "loop_pole1": pole1, "loop_pole2": pole2, "loop_sign": sign,
+            "loop_tilt": 0, "loop_bus_tilt": 0}
 
 
 @pytest.mark.parametrize("pole2", [400e3, 70e3], ids=["pm75", "pm45"])
@@ -567,3 +582,42 @@ def test_powerup_common_mode_unsettled_fails(tmp_path):
 def test_powerup_missing_cell(tmp_path):
     run = simulate(tmp_path, "powerup.sp", "eurygain.spice", None)
     run.assert_fails("offset_diff_mv")
+
+
+# ---------------------------------------------------------------- operating-point check
+
+# Each deck on a live stand-in, with the figure that a failed check must take away
+CHECKED = {
+    "ac.sp":           ("standin_eurygain_band.spice", band_params(), "gain_err_db", 2),
+    "curves_ac.sp":    ("standin_eurygain_band.spice", band_params(), "gain_1k_db", 1),
+    "noise.sp":        ("standin_eurygain_noise.spice", {"r_noise": 1e6, "gain_k": 1.0}, "vin_uvrms", 1),
+    "curves_noise.sp": ("standin_eurygain_noise.spice", {"r_noise": 1e6, "gain_k": 1.0}, "density_1k_nv", 1),
+    "yield.sp":        ("standin_eurygain_yield.spice", yield_params([0.1] * 4, [5] * 4, [5] * 4), "pass", 8),
+}
+
+# The dead state that .noise once fell onto at sf, one symptom at a time
+DEAD_STATES = {
+    "vbp_at_vdd":          {"standin_vbp_drop": 0.0},
+    "supply_current_low":  {"standin_idd": 0.5e-6},
+    "supply_current_high": {"standin_idd": 25e-6},
+    "amp_below_vcm":       {"standin_amp_cm": -1.07},
+}
+
+
+@pytest.mark.parametrize("deck", CHECKED)
+def test_live_state_passes_the_check(tmp_path, deck):
+    standin, params, figure, checks = CHECKED[deck]
+    run = simulate(tmp_path, deck, "eurygain.spice", standin, params)
+    run.assert_clean()
+    assert run.figures.get(figure), run.log
+    assert run.log.count("op_check:") == checks, run.log
+
+
+@pytest.mark.parametrize("state", DEAD_STATES)
+@pytest.mark.parametrize("deck", CHECKED)
+def test_dead_state_fails(tmp_path, deck, state):
+    standin, params, figure, _ = CHECKED[deck]
+    run = simulate(tmp_path, deck, "eurygain.spice", standin, {**params, **DEAD_STATES[state]})
+    assert run.returncode != 0, run.log
+    assert any("operating point is not live" in line for line in run.errors), run.log
+    assert figure not in run.figures, run.log

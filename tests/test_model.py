@@ -394,6 +394,71 @@ def test_ngspice_figures_are_read(tmp_path):
     assert model_bench.run_deck(tmp_path, "divider", text)["half"] == pytest.approx(0.75)
 
 
+# ---------------------------------------------------------------- operating-point check of the block runs
+
+BIAS_STANDIN = Path(__file__).resolve().parent / "cases" / "standin_review_bias.spice"
+
+CHECK_BODY = """vsup   vdd    0      1.8
+bibias ibias  0      i = 100n
+vhold  hold   0      1.2
+xbias  ibias  0 0 vbp vcn vcp hold hold hold hold hold hold hold vdd 0 bias
+xbias2 ibias2 0 0 vbp2 vcn2 vcp2 hold hold hold hold hold hold hold vdd 0 bias
+ribia2 ibias2 0      1meg
+vac    drive  0      dc 0 ac 1
+rac    drive  0      1k
+"""
+
+
+def test_op_check_follows_every_analysis():
+    control = "op\nlet a = 1\ndc vac -1m 1m 1m\nac lin 1 1k 1k\nnoise v(drive) vac dec 2 10 100\nprint a\n"
+    checked = model_bench.with_op_check(CHECK_BODY, control, (1, 20)).splitlines()
+    include = f'.include "{model_bench.OP_CHECK}"'
+    assert checked[:3] == ["set op_vbp = ( vbp vbp2 )", "set op_idd_min_ua = 1", "set op_idd_max_ua = 20"]
+    assert checked[3:] == [
+        "op", include, "let a = 1",
+        "dc vac -1m 1m 1m", include,
+        "ac lin 1 1k 1k", "setplot previous", include, "setplot next",
+        "noise v(drive) vac dec 2 10 100", "setplot previous", "setplot previous", include,
+        "setplot next", "setplot next",
+        "print a"]
+
+
+def test_block_run_with_a_bias_cell_needs_its_supply_range():
+    with pytest.raises(BlockError, match="no supply range"):
+        model_bench.deck("bias without range", "header.spice", "cells.spice", CHECK_BODY, "op\n")
+
+
+def check_run(tmp_path, edit=None):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    (tmp_path / "header.spice").write_text("* no kit\n")
+    text = BIAS_STANDIN.read_text()
+    (tmp_path / "cells.spice").write_text(edit(text) if edit else text)
+    control = "op\nlet headroom = v(vdd) - v(vbp)\nprint headroom\nac lin 1 1k 1k\n"
+    return model_bench.run_deck(tmp_path, "check", model_bench.deck(
+        "two bias cells", "header.spice", "cells.spice", CHECK_BODY, control, (2, 20)))
+
+
+def test_live_block_run_passes_the_check(tmp_path):
+    assert check_run(tmp_path)["headroom"] == pytest.approx(0.5 + math.sqrt(70e-9 / 15e-6), rel=1e-6)
+    assert (tmp_path / "check.log").read_text().count("op_check:") == 2
+
+
+@pytest.mark.parametrize("old, new", [("v(vdd) - 0.5 - sqrt(70n/15u)", "v(vdd)"), ("vss  5u", "vss  0.5u")],
+                         ids=["vbp_at_vdd", "supply_current_low"])
+def test_dead_block_run_fails(tmp_path, old, new):
+    with pytest.raises(BlockError, match="operating point is not live"):
+        check_run(tmp_path, lambda text: text.replace(old, new))
+
+
+def test_whole_ip_decks_check_the_noise_operating_point(tmp_path):
+    board = tmp_path / "board.spice"
+    for text in (model_bench.ip_noise_deck(board, "header.spice"), model_bench.ip_range_deck(board, "header.spice")):
+        assert text.count(f'.include "{model_bench.OP_CHECK}"') == 1
+        assert '.include "op_check.inc"' not in text
+        assert ".option keepopinfo" in text and "set op_vbp = xdut.vbp" in text
+
+
 # ---------------------------------------------------------------- capacitors of a netlist
 
 def walk_case():

@@ -35,7 +35,7 @@ def simulate(tmp_path, deck, cells, params=None, overrides=None, temp=27, edit=N
     params go ahead of the deck, overrides after it, where a later .param
     wins. edit, if given, changes the stand-in text of every cell.
     """
-    sources = [BENCHES / deck] + ([BENCHES / "board.spice"] if "eurygain.spice" in cells else [])
+    sources = [BENCHES / deck, BENCHES / "op_check.inc"] + ([BENCHES / "board.spice"] if "eurygain.spice" in cells else [])
     for source in sources:
         assert source.is_file(), f"{source} is missing"
 
@@ -268,3 +268,30 @@ def test_cmfb_missing_trim_device_fails(tmp_path):
     run = simulate(tmp_path, "cmfb.sp", CMFB_CELLS, cmfb_params(100.0, 100.0, 20e3),
                    edit=lambda text: text.replace("xmp ", "xmq "))
     run.assert_fails("trim_sink_na")
+
+
+# The open loop leaves amp and amp_n at the stand-in's offset, 0.2 V above vcm.
+CMFB_DEAD = {
+    "vbp_at_vdd":         [("v(vdd) - 0.5 - sqrt(70n/15u)", "v(vdd)")],
+    "supply_current_low": [("vss  5u", "vss  0.2u")],
+    "amp_off_vcm":        [("v(vcm) + {cm_off}", "v(vcm) + 0.2"), ("{cm_sign*cm_ax}", "0")],
+}
+
+
+@pytest.mark.parametrize("state", CMFB_DEAD)
+def test_cmfb_dead_state_fails(tmp_path, state):
+    def dead(text):
+        for old, new in CMFB_DEAD[state]:
+            text = text.replace(old, new)
+        return text
+
+    run = simulate(tmp_path, "cmfb.sp", CMFB_CELLS, cmfb_params(100.0, 100.0, 20e3), edit=dead)
+    assert any("operating point is not live" in line for line in run.errors), run.log
+    for name in ("trim_sink_na", "pm_deg", "trim_gm_2k_ns"):
+        run.assert_fails_with_error(name)
+
+
+def test_cmfb_checks_each_analysis(tmp_path):
+    run = simulate(tmp_path, "cmfb.sp", CMFB_CELLS, cmfb_params(100.0, 100.0, 20e3))
+    run.assert_clean()
+    assert run.log.count("op_check:") == 3

@@ -7,6 +7,10 @@
 * lowpass edge at amp - amp_n), off_diff and off_cm (V, DC offsets of the
 * outputs).
 
+* standin_vbp_drop (V under vdd), standin_idd (A from vdd) and
+* standin_amp_cm (V, amp's common mode from vcm) set the bias state that the
+* benches check.
+
 .subckt eurygain vdd vss inp inn vcm ibias gain0 gain1 outp outn atb rst_n sclk csn sdi sdo
 
 * ---------------------------------------------------------------- code from the gain pins
@@ -30,8 +34,12 @@ boutn  outn   vss  v = v(vcm) + {off_cm} - 0.5*({off_diff} + v(low))
 * ---------------------------------------------------------------- first-order lowpass at the gain-stage nodes
 ramp   bufhi  lowamp {1/(6.283185307179586*f_amp)}
 camp   lowamp vss  1
-bamp   amp    vss  v = v(vcm) + 0.5*v(lowamp)
-bampn  amp_n  vss  v = v(vcm) - 0.5*v(lowamp)
+bamp   amp    vss  v = v(vcm) + {standin_amp_cm} + 0.5*v(lowamp)
+bampn  amp_n  vss  v = v(vcm) + {standin_amp_cm} - 0.5*v(lowamp)
+
+* ---------------------------------------------------------------- bias state that the bench checks
+bvbp   vbp    vss  v = v(vdd) - {standin_vbp_drop}
+idraw  vdd    vss  {standin_idd}
 
 * ---------------------------------------------------------------- pins the bench leaves floating
 ratb   atb    vss  1meg

@@ -7,6 +7,10 @@
 * offp_mv3 and offn_mv0 to offn_mv3 (mV, outp and outn against vcm) and
 * broken_code.
 
+* standin_vbp_drop (V under vdd), standin_idd (A from vdd) and
+* standin_amp_cm (V, amp's common mode from vcm) set the bias state that the
+* benches check.
+
 .subckt eurygain vdd vss inp inn vcm ibias gain0 gain1 outp outn atb rst_n sclk csn sdi sdo
 
 * ---------------------------------------------------------------- code from the gain pins
@@ -30,6 +34,12 @@ boutn  outn   vss  v = v(vcm) + 1m*v(offn) - 0.5*v(diff)
 * fails at that code alone.
 bguard guard  vss  v = sqrt(abs(v(code) - {broken_code}) - 0.5)
 rguard guard  vss  1meg
+
+* ---------------------------------------------------------------- bias state that the bench checks
+bvbp   vbp    vss  v = v(vdd) - {standin_vbp_drop}
+idraw  vdd    vss  {standin_idd}
+bamp   amp    vss  v = v(vcm) + {standin_amp_cm}
+bampn  amp_n  vss  v = v(vcm) + {standin_amp_cm}
 
 * ---------------------------------------------------------------- pins the bench leaves floating
 ratb   atb    vss  1meg

@@ -3,8 +3,9 @@
 * Ideal bias and kit device stand-ins for the slice bench
 * ============================================================================
 
-* vbp sets 70 nA in a 6/20 finger of the level 1 pFET below, and vcn sits
-* at vdd - 0.6 V. The resistor stand-in makes thermal noise in all but
+* vbp sets 70 nA in a 6/20 finger of the level 1 pFET below, vcn sits at
+* vdd - 0.6 V, and the cell draws 5 uA from vdd, a live state for the
+* operating-point check. The resistor stand-in makes thermal noise in all but
 * standin_quiet of its value, so its noise reads sqrt(1 - standin_quiet)
 * of sqrt(4kTR).
 
@@ -24,4 +25,5 @@ bvbp   vbp    vss  v = v(vdd) - 0.5 - sqrt(70n/15u)
 bvcn   vcn    vss  v = v(vdd) - 0.6
 bvcp   vcp    vss  v = v(vdd) - 0.6
 ribias ibias  vss  1meg
+idraw  vdd    vss  5u
 .ends bias

@@ -1,0 +1,50 @@
+* ============================================================================
+* op_check.inc
+* Fails a run whose operating point is not live
+* ============================================================================
+* Included in a control section while the current plot holds an operating
+* point: the plot of op or dc, or the one that .option keepopinfo writes
+* ahead of each ac and noise analysis. Those two analyses solve their own
+* operating point, which can fall back to a transient one and land on a dead
+* bias, so each is checked on its own plot. The deck sets op_vbp (its bias
+* lines), op_idd_min_ua and op_idd_max_ua (vdd current through vsup) and,
+* where the gain stage is in the deck, op_amp, op_amp_n and op_vcm.
+
+* ---------------------------------------------------------------- bias lines below vdd
+* Each figure starts at a failing value, because a let that fails keeps the
+* old one.
+set op_live = 1
+foreach op_line $op_vbp
+  let op_headroom = -1
+  let op_headroom = vecmin(v(vdd) - v($op_line))
+  if op_headroom < 0.3
+    echo "error: operating point is not live: vdd - $op_line is $&op_headroom V, at least 0.3 V expected"
+    set op_live = 0
+  end
+end
+
+* ---------------------------------------------------------------- supply current
+let op_idd_low = -1
+let op_idd_high = 1e12
+let op_idd_low = -1e6*vecmax(i(vsup))
+let op_idd_high = -1e6*vecmin(i(vsup))
+if op_idd_low < $op_idd_min_ua or op_idd_high > $op_idd_max_ua
+  echo "error: operating point is not live: vdd current $&op_idd_low to $&op_idd_high uA, $op_idd_min_ua to $op_idd_max_ua uA expected"
+  set op_live = 0
+end
+
+* ---------------------------------------------------------------- amp's common mode at vcm
+let op_amp_cm_mv = 0
+if $?op_amp
+  let op_amp_cm_mv = 1e6
+  let op_amp_cm_mv = 1e3*vecmax(abs((v($op_amp) + v($op_amp_n))/2 - v($op_vcm)))
+  if op_amp_cm_mv > 100
+    echo "error: operating point is not live: amp's common mode is $&op_amp_cm_mv mV from vcm, at most 100 mV expected"
+    set op_live = 0
+  end
+end
+
+echo "op_check: $curplot, vdd - vbp $&op_headroom V, vdd current $&op_idd_low uA, amp common mode $&op_amp_cm_mv mV from vcm"
+if $op_live = 0
+  quit 1
+end
