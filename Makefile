@@ -186,7 +186,7 @@ crossings: logic layout pace
 MODEL         := build/model
 MODEL_CORNERS := tt,ss_cold,ff_hot
 MODEL_JOBS    ?= 2
-MODEL_SOURCES := eurygain/model.py eurygain/model_bench.py eurygain/netlist.py benches/noise.sp \
+MODEL_SOURCES := eurygain/model.py eurygain/model_bench.py eurygain/netlist.py benches/noise.sp benches/op_check.inc \
                  benches/board.spice $(wildcard cells/*.spice)
 
 model: $(MODEL)/sim/done

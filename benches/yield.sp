@@ -28,8 +28,8 @@ vsclk  sclk   0      0
 vcsn   csn    0      {vdd}
 vsdi   sdi    0      0
 
-* ac repeats the operating point; keepopinfo leaves the state that it used
-* for the check.
+* ac solves the operating point again, and keepopinfo leaves the state that
+* it used for the check.
 .option keepopinfo
 
 .control

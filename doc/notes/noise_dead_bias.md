@@ -29,7 +29,7 @@ Every bench that starts from an operating point now checks it with benches/op_ch
 | vdd − vbp, each bias line | at least 0.3 V | 0.975 to 1.188 V |
 | vdd current, channel on the board (ac, noise, yield, both curves benches) and cmfb | 1 to 12 uA | 2.08 to 5.93 uA, codes 0 to 3 |
 | vdd current, tbuf_stb | 2.5 to 15 uA | 5.21 to 7.44 uA, all nine cases |
-| amp's common mode from vcm, where the gain stage is in the deck | at most 100 mV | at most 6.5 mV; at most 26.2 mV in two yield samples at ss_cold |
+| amp's common mode from vcm, where the gain stage is in the deck | at most 100 mV | at most 6.5 mV; at most 23.8 mV over the yield row's 40 samples at ss_cold, core extracted or schematic |
 
 Each current bound is a factor of about 2 beyond the live range, which comes from op runs of the same decks at tt, ss_cold, ff_hot and ss_hot_1v62 with gm_core extracted (2026-12-25). The model bench's block runs carry the same check with bounds of their own, set in eurygain/model_bench.py from that bench's runs at the same corners.
 
