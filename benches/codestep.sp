@@ -33,11 +33,19 @@ rfast  fastv  0      1meg
 .option chgtol=1e-16
 .tran 10u {150m - 120m*fastsettle} 0 20u
 .control
+set op_vbp = xdut.vbp
+set op_amp = xdut.amp
+set op_amp_n = xdut.amp_n
+set op_vcm = vcm
+set op_idd_min_ua = 1
+set op_idd_max_ua = 12
+
 * ---------------------------------------------------------------- settled state before the step
 * The transient starts from this operating point at code 0. Its outp - outn
 * is the servo's own offset, which the code step leaves unchanged, so the
 * tail is measured against it.
 op
+.include "op_check.inc"
 let diff_op = v(outp)-v(outn)
 set diff_settled = $&diff_op
 let diff_op_mv = 1000*diff_op
@@ -45,6 +53,8 @@ print diff_op_mv
 
 * ---------------------------------------------------------------- code step
 run
+set op_first
+.include "op_check.inc"
 meas tran fastsettle find v(fastv) at=0
 meas tran fast_max max v(xdut.fast)
 let fast_now = v(xdut.fast)

@@ -24,7 +24,15 @@ vsdi   sdi    0      0
 * is averaged over the second half of the run.
 .tran 1u 400u
 .control
+set op_first
+set op_vbp = xdut.vbp
+set op_amp = xdut.amp
+set op_amp_n = xdut.amp_n
+set op_vcm = vcm
+set op_idd_min_ua = 1
+set op_idd_max_ua = 12
 run
+.include "op_check.inc"
 meas tran isup avg i(vsup) from=200u to=400u
 let idd_ua = -1e6*isup
 print idd_ua

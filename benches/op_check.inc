@@ -8,7 +8,9 @@
 * operating point, which can fall back to a transient one and land on a dead
 * bias, so each is checked on its own plot. The deck sets op_vbp (its bias
 * lines), op_idd_min_ua and op_idd_max_ua (vdd current through vsup) and,
-* where the gain stage is in the deck, op_amp, op_amp_n and op_vcm.
+* where the gain stage is in the deck, op_amp, op_amp_n and op_vcm. A
+* transient deck sets op_first, and its first time point, the operating
+* point it started from, is checked alone.
 
 * ---------------------------------------------------------------- bias lines below vdd
 * Each figure starts at a failing value, because a let that fails keeps the
@@ -16,7 +18,12 @@
 set op_live = 1
 foreach op_line $op_vbp
   let op_headroom = -1
-  let op_headroom = vecmin(v(vdd) - v($op_line))
+  if $?op_first
+    let op_trace = v(vdd) - v($op_line)
+    let op_headroom = op_trace[0]
+  else
+    let op_headroom = vecmin(v(vdd) - v($op_line))
+  end
   if op_headroom < 0.3
     echo "error: operating point is not live: vdd - $op_line is $&op_headroom V, at least 0.3 V expected"
     set op_live = 0
@@ -26,8 +33,14 @@ end
 * ---------------------------------------------------------------- supply current
 let op_idd_low = -1
 let op_idd_high = 1e12
-let op_idd_low = -1e6*vecmax(i(vsup))
-let op_idd_high = -1e6*vecmin(i(vsup))
+if $?op_first
+  let op_trace = -1e6*i(vsup)
+  let op_idd_low = op_trace[0]
+  let op_idd_high = op_idd_low
+else
+  let op_idd_low = -1e6*vecmax(i(vsup))
+  let op_idd_high = -1e6*vecmin(i(vsup))
+end
 if op_idd_low < $op_idd_min_ua or op_idd_high > $op_idd_max_ua
   echo "error: operating point is not live: vdd current $&op_idd_low to $&op_idd_high uA, $op_idd_min_ua to $op_idd_max_ua uA expected"
   set op_live = 0
@@ -37,7 +50,12 @@ end
 let op_amp_cm_mv = 0
 if $?op_amp
   let op_amp_cm_mv = 1e6
-  let op_amp_cm_mv = 1e3*vecmax(abs((v($op_amp) + v($op_amp_n))/2 - v($op_vcm)))
+  if $?op_first
+    let op_trace = 1e3*abs((v($op_amp) + v($op_amp_n))/2 - v($op_vcm))
+    let op_amp_cm_mv = op_trace[0]
+  else
+    let op_amp_cm_mv = 1e3*vecmax(abs((v($op_amp) + v($op_amp_n))/2 - v($op_vcm)))
+  end
   if op_amp_cm_mv > 100
     echo "error: operating point is not live: amp's common mode is $&op_amp_cm_mv mV from vcm, at most 100 mV expected"
     set op_live = 0

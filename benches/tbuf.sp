@@ -24,7 +24,15 @@ vgain1 gain1  0      0
 .option chgtol=1e-16
 .tran 1u 4m 0 2u
 .control
+set op_first
+set op_vbp = xdut.vbp
+set op_amp = xdut.amp
+set op_amp_n = xdut.amp_n
+set op_vcm = vcm
+set op_idd_min_ua = 1
+set op_idd_max_ua = 12
 run
+.include "op_check.inc"
 meas tran out_pp pp v(outp) from=2m to=4m
 meas tran atb_pp pp v(atb) from=2m to=4m
 meas tran buf_on find v(xdut.buf_en) at=1m

@@ -24,7 +24,15 @@ vsdi   sdi    0      0
 
 .tran 1u 6m 0 2u
 .control
+set op_first
+set op_vbp = xdut.vbp
+set op_amp = xdut.amp
+set op_amp_n = xdut.amp_n
+set op_vcm = vcm
+set op_idd_min_ua = 1
+set op_idd_max_ua = 12
 run
+.include "op_check.inc"
 wrdata tran.dat v(outp)-v(outn) v(inp)-v(inn) (v(xdut.amp)+v(xdut.amp_n))/2
 .endc
 .end

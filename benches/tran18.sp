@@ -26,7 +26,15 @@ vgain1 gain1  0      0
 .option chgtol=1e-16
 .tran 1u 8m 0 2u
 .control
+set op_first
+set op_vbp = xdut.vbp
+set op_amp = xdut.amp
+set op_amp_n = xdut.amp_n
+set op_vcm = vcm
+set op_idd_min_ua = 1
+set op_idd_max_ua = 12
 run
+.include "op_check.inc"
 meas tran en4_late find v(xdut.en4) at=7m
 meas tran fast_late find v(xdut.fast) at=7m
 wrdata tran.dat v(outp)-v(outn) v(inp)-v(inn) (v(xdut.amp)+v(xdut.amp_n))/2

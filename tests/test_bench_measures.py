@@ -676,6 +676,11 @@ CHECKED = {
     "noise.sp":        ("standin_eurygain_noise.spice", {"r_noise": 1e6, "gain_k": 1.0}, "vin_uvrms", 1),
     "curves_noise.sp": ("standin_eurygain_noise.spice", {"r_noise": 1e6, "gain_k": 1.0}, "density_1k_nv", 1),
     "yield.sp":        ("standin_eurygain_yield.spice", yield_params([0.1] * 4, [5] * 4, [5] * 4), "pass", 8),
+    "tran0.sp":        ("standin_eurygain_tran.spice", tran_params(1.0, 0.1, 0.2), None, 1),
+    "tran18.sp":       ("standin_eurygain_tran.spice", tran_params(0.95, 0.2, 0.5), "en4_late", 1),
+    "tbuf.sp":         ("standin_eurygain_tran.spice", tran_params(out_share=0.6), "gain_delta_db", 1),
+    "idd.sp":          ("standin_eurygain_supply.spice", {}, "idd_ua", 1),
+    "codestep.sp":     ("standin_eurygain_step.spice", step_params(5e-3), "fast_end", 2),
 }
 
 # The dead state that .noise once fell onto at sf, one symptom at a time
@@ -692,7 +697,10 @@ def test_live_state_passes_the_check(tmp_path, deck):
     standin, params, figure, checks = CHECKED[deck]
     run = simulate(tmp_path, deck, "eurygain.spice", standin, params)
     run.assert_clean()
-    assert run.figures.get(figure), run.log
+    if figure is None:
+        assert (run.folder / "tran.dat").is_file(), run.log
+    else:
+        assert figure in run.figures, run.log
     assert run.log.count("op_check:") == checks, run.log
 
 
@@ -703,4 +711,7 @@ def test_dead_state_fails(tmp_path, deck, state):
     run = simulate(tmp_path, deck, "eurygain.spice", standin, {**params, **DEAD_STATES[state]})
     assert run.returncode != 0, run.log
     assert any("operating point is not live" in line for line in run.errors), run.log
-    assert figure not in run.figures, run.log
+    if figure is None:
+        assert not (run.folder / "tran.dat").is_file(), run.log
+    else:
+        assert figure not in run.figures, run.log

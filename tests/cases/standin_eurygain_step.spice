@@ -10,6 +10,10 @@
 
 .include "standin_register.spice"
 
+* standin_vbp_drop (V under vdd), standin_idd (A from vdd) and
+* standin_amp_cm (V, amp's common mode from vcm) set the bias state that the
+* bench checks.
+
 .subckt eurygain vdd vss inp inn vcm ibias gain0 gain1 outp outn atb rst_n sclk csn sdi sdo
 
 * ---------------------------------------------------------------- register and code
@@ -27,8 +31,12 @@ csrv   srv    vss  1
 bdiff  diff   vss  v = v(raw) - v(srv) + {vres}
 boutp  outp   vss  v = v(vcm) + 0.5*v(diff)
 boutn  outn   vss  v = v(vcm) - 0.5*v(diff)
-bamp   amp    vss  v = v(vcm) + 0.5*v(diff)
-bampn  amp_n  vss  v = v(vcm) - 0.5*v(diff)
+bamp   amp    vss  v = v(vcm) + {standin_amp_cm} + 0.5*v(diff)
+bampn  amp_n  vss  v = v(vcm) + {standin_amp_cm} - 0.5*v(diff)
+
+* ---------------------------------------------------------------- bias state that the bench checks
+bvbp   vbp    vss  v = v(vdd) - {standin_vbp_drop}
+idraw  vdd    vss  {standin_idd}
 
 * ---------------------------------------------------------------- nodes and pins the bench leaves floating
 rpins  pins   vss  1meg

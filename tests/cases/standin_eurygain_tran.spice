@@ -10,6 +10,10 @@
 
 .include "standin_register.spice"
 
+* standin_vbp_drop (V under vdd), standin_idd (A from vdd) and
+* standin_amp_cm (V, amp's common mode from vcm) set the bias state that the
+* bench checks.
+
 .subckt eurygain vdd vss inp inn vcm ibias gain0 gain1 outp outn atb rst_n sclk csn sdi sdo
 
 * ---------------------------------------------------------------- register and code
@@ -26,12 +30,16 @@ bgain  y      vss  v = pwr(2, v(code)) * {gain_k} * v(inp,inn)
 bdiff  diff   vss  v = v(y) + {c2} * v(y) * v(y)
 boutp  outp   vss  v = v(vcm) + {out_share} * v(diff)
 boutn  outn   vss  v = v(vcm) - (1 - {out_share}) * v(diff)
-bamp   amp    vss  v = v(vcm) + {m2} * v(y) * v(y) + 0.5 * v(y)
-bampn  amp_n  vss  v = v(vcm) + {m2} * v(y) * v(y) - 0.5 * v(y)
+bamp   amp    vss  v = v(vcm) + {standin_amp_cm} + {m2} * v(y) * v(y) + 0.5 * v(y)
+bampn  amp_n  vss  v = v(vcm) + {standin_amp_cm} + {m2} * v(y) * v(y) - 0.5 * v(y)
 
 * ---------------------------------------------------------------- test bus: off, outp, outn, vcm
 batb   atb    vss  v = v(bus) < 0.5 ? 0 : v(bus) < 1.5 ? v(vcm) + {atb_ratio}*v(outp,vcm)
 +                    : v(bus) < 2.5 ? v(vcm) + {atb_ratio}*v(outn,vcm) : v(vcm)
+
+* ---------------------------------------------------------------- bias state that the bench checks
+bvbp   vbp    vss  v = v(vdd) - {standin_vbp_drop}
+idraw  vdd    vss  {standin_idd}
 
 * ---------------------------------------------------------------- nodes and pins the bench leaves floating
 rpins  pins   vss  1meg
