@@ -25,8 +25,8 @@ vsdi   sdi    0      0
 vcode  codev  0      {code}
 rcode  codev  0      1meg
 
-* ac solves the operating point again, and keepopinfo leaves the state that
-* it used for the check.
+* keepopinfo leaves the operating point that ac solved, so the check and
+* the offsets read the state that the gain came from.
 .option keepopinfo
 
 .control
@@ -38,17 +38,14 @@ set op_vcm = vcm
 set op_idd_min_ua = 1
 set op_idd_max_ua = 12
 
-op
+ac dec 50 0.5 2meg
+setplot previous
 .include "op_check.inc"
 let codenow = v(codev)
 let offset_diff_mv = 1000*(v(outp)-v(outn))
 let offset_cm_mv = 1000*((v(outp)+v(outn))/2-v(vcm))
 print offset_diff_mv offset_cm_mv
 set code = $&codenow
-
-ac dec 50 0.5 2meg
-setplot previous
-.include "op_check.inc"
 setplot next
 let gout = db(v(outp)-v(outn))
 let gamp = db(v(xdut.amp)-v(xdut.amp_n))

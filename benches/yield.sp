@@ -28,8 +28,8 @@ vsclk  sclk   0      0
 vcsn   csn    0      {vdd}
 vsdi   sdi    0      0
 
-* ac solves the operating point again, and keepopinfo leaves the state that
-* it used for the check.
+* keepopinfo leaves the operating point that ac solved, so the check and
+* the settled outputs read the state that the gain came from.
 .option keepopinfo
 
 .control
@@ -48,26 +48,9 @@ set valid = 0
 
 * A failed analysis leaves its vectors empty and every later let on them
 * keeps its old value, so each result is counted only when its vectors hold
-* data, and a sample passes only with all eight analyses counted.
+* data, and a sample passes only with all four analyses counted.
 foreach code 0 1 2 3
   alter vcode dc = $code
-
-  * ---------------------------------------------------------------- settled outputs
-  destroy all
-  set op_points = 0
-  op
-  let points = length(v(outp))
-  set op_points = $&points
-  if $op_points > 0
-    .include "op_check.inc"
-  end
-  let diff = 1000*(v(outp)-v(outn))
-  let cm = 1000*(v(outp)-v(vcm))
-  if abs(v(outn)-v(vcm)) > abs(v(outp)-v(vcm))
-    let cm = 1000*(v(outn)-v(vcm))
-  end
-  set diff_now = $&diff
-  set cm_now = $&cm
 
   * ---------------------------------------------------------------- gain at 1 kHz
   destroy all
@@ -75,13 +58,24 @@ foreach code 0 1 2 3
   ac lin 1 1k 1k
   let points = length(v(outp))
   set ac_points = $&points
-  if $ac_points > 0
-    setplot previous
-    .include "op_check.inc"
-    setplot next
-  end
   let err = db(v(outp)-v(outn)) - 6.0206*$code
   set err_now = $&err
+
+  * ---------------------------------------------------------------- settled outputs
+  set op_points = 0
+  if $ac_points > 0
+    setplot previous
+    let points = length(v(outp))
+    set op_points = $&points
+    .include "op_check.inc"
+    let diff = 1000*(v(outp)-v(outn))
+    let cm = 1000*(v(outp)-v(vcm))
+    if abs(v(outn)-v(vcm)) > abs(v(outp)-v(vcm))
+      let cm = 1000*(v(outn)-v(vcm))
+    end
+    set diff_now = $&diff
+    set cm_now = $&cm
+  end
 
   if $op_points > 0 and $ac_points > 0
     echo "gain_err_code$code = $err_now"

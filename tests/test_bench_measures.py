@@ -671,11 +671,11 @@ def test_powerup_missing_cell(tmp_path):
 
 # Each deck on a live stand-in, with the figure that a failed check must take away
 CHECKED = {
-    "ac.sp":           ("standin_eurygain_band.spice", band_params(), "gain_err_db", 2),
+    "ac.sp":           ("standin_eurygain_band.spice", band_params(), "gain_err_db", 1),
     "curves_ac.sp":    ("standin_eurygain_band.spice", band_params(), "gain_1k_db", 1),
     "noise.sp":        ("standin_eurygain_noise.spice", {"r_noise": 1e6, "gain_k": 1.0}, "vin_uvrms", 1),
     "curves_noise.sp": ("standin_eurygain_noise.spice", {"r_noise": 1e6, "gain_k": 1.0}, "density_1k_nv", 1),
-    "yield.sp":        ("standin_eurygain_yield.spice", yield_params([0.1] * 4, [5] * 4, [5] * 4), "pass", 8),
+    "yield.sp":        ("standin_eurygain_yield.spice", yield_params([0.1] * 4, [5] * 4, [5] * 4), "pass", 4),
     "tran0.sp":        ("standin_eurygain_tran.spice", tran_params(1.0, 0.1, 0.2), None, 1),
     "tran18.sp":       ("standin_eurygain_tran.spice", tran_params(0.95, 0.2, 0.5), "en4_late", 1),
     "tbuf.sp":         ("standin_eurygain_tran.spice", tran_params(out_share=0.6), "gain_delta_db", 1),
