@@ -1,4 +1,4 @@
-* codestep: output after the gain pins step from code 0 to code 3, input at rest
+* codestep: output after the gain pins step from code 0 to code 3, kit-cell register, input at rest
 * ============================================================================
 * codestep.sp
 * Output tail after a gain code step

@@ -1,4 +1,4 @@
-* tbuf: gain at atb against gain at outp, buffer enabled through the register
+* tbuf: gain at atb against gain at outp, buffer enabled through the kit-cell register
 * ============================================================================
 * tbuf.sp
 * Test bus gain against outp

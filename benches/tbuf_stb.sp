@@ -11,7 +11,9 @@
 .include "../cells/gain_array.spice"
 
 * bus is the register's bus_sel code (1 outp, 2 outn, 3 vcm), and shift
-* moves outp up and outn down from vcm. The control section sweeps both.
+* moves outp up and outn down from vcm, and with bus 3 vcm itself, as the
+* tester moves it for the buffer's calibration. The control section sweeps
+* both.
 .param bus   = 1
 .param shift = 0
 
@@ -53,7 +55,7 @@ voutn    outn_src   0 {vdd - 0.6 - shift} ac {bus == 2 ? 1 : 0}
 routn    outn_src   outn 600k
 coutn    outn       0    4p
 
-vvcm     vcm_src    0 {vdd - 0.6} ac {bus == 3 ? 1 : 0}
+vvcm     vcm_src    0 {vdd - 0.6 + (bus == 3 ? shift : 0)} ac {bus == 3 ? 1 : 0}
 rvcm     vcm_src    vcm  10k
 cvcm     vcm        0    1p
 

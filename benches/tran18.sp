@@ -1,4 +1,4 @@
-* tran18: the channel at code 3 set through the test register, 50 mVpp at 1 kHz
+* tran18: the channel at code 3 set through the kit-cell register, 50 mVpp at 1 kHz
 * ============================================================================
 * tran18.sp
 * Whole channel at code 3 through the register
