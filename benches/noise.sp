@@ -28,9 +28,10 @@ vsdi   sdi    0      0
 
 * At sf the noise analysis's own operating point failed every stepping and
 * fell back to a transient one with the bias dead, even after a converged
-* op, which it does not reuse. A nodeset on vbp alone brings it to the live
-* state, and keepopinfo leaves the state that it used for the check.
-.option keepopinfo
+* op, which it does not reuse. A nodeset on vbp, and gmin stepped down by
+* 30 at a time rather than 10, bring it to the live state, and keepopinfo
+* leaves the state that it used for the check.
+.option keepopinfo gminfactor=30
 .nodeset v(xdut.vbp) = {vdd-1}
 
 .control
