@@ -22,8 +22,11 @@ vcsn   csn    0      {vdd}
 vsdi   sdi    0      0
 
 * As in the noise bench: reltol 3e-3 for the operating point that .noise
-* repeats, and the default sparse solver because .noise is wrong with KLU.
-.option reltol=3e-3
+* repeats, the default sparse solver because .noise is wrong with KLU, and a
+* nodeset on vbp and a gmin factor of 30 that keep the operating point off
+* the dead bias.
+.option reltol=3e-3 gminfactor=30
+.nodeset v(xdut.vbp) = {vdd-1}
 
 .control
 set num_threads=1

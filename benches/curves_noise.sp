@@ -22,10 +22,10 @@ vsdi   sdi    0      0
 
 * As in the noise bench: reltol 3e-3 for the repeated operating point, the
 * default sparse solver because .noise is wrong with KLU, a nodeset on vbp
-* that keeps the operating point off the dead bias, and keepopinfo for the
-* check of the state that the analysis used.
+* and a gmin factor of 30 that keep the operating point off the dead bias,
+* and keepopinfo for the check of the state that the analysis used.
 .option reltol=3e-3
-.option keepopinfo
+.option keepopinfo gminfactor=30
 .nodeset v(xdut.vbp) = {vdd-1}
 
 .control

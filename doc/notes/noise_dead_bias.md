@@ -22,6 +22,8 @@ The bench read the figure without looking at the operating point, so nothing but
 
 The noise bench and the curves bench's noise deck set a nodeset of vbp at vdd − 1 V. With it the noise analysis at sf converges by true gmin stepping onto the live state and reads 85.06 uVrms, and fs still reads 86.26 uVrms (same command, 2026-12-25). The four sign-off corners read 85.45, 63.17, 109.71 and 87.28 uVrms as before (`signoff sim signoff/eurygain.toml noise --corner tt,ss_cold,ff_hot,ss_hot_1v62`, gm_core extracted). A nodeset of vbp together with amp, amp_n, outp, outn and srv at vcm was also tried in a scratch deck, and it fell onto the dead state again, so only vbp is set. reltol stays at 3e-3 and the default sparse solver is kept.
 
+The nodeset did not hold once the bias-line switches were made long (doc/notes/bias_line_leakage.md) and the register moved to the end of the channel. At sf the noise analysis fell onto the same dead state again, and the check stopped the run on the vdd current (−21.7 uA) and amp's common mode (1.067 V from vcm) (`signoff sim review/crossings.toml noise --corner sf_room_1v8,fs_room_1v8`, 2026-12-25). Scratch decks at sf then tried the nodeset of vbp at vdd − 1.12 V, vbp with ibias, vbp with vcn and vcp, vbp with srv, noopiter, a gmin factor of 3, 200 source steps and 500 first iterations, and all fell onto the dead state or failed. A gmin factor of 30 in place of 10 (`.option gminfactor=30`) lets true gmin stepping complete on the live state, so the noise bench sets it beside the nodeset. With both, the noise analysis reads 85.38, 63.17, 98.45 and 86.93 uVrms at tt, ss_cold, ff_hot and ss_hot_1v62 and 85.05 and 85.70 uVrms at sf and fs (`signoff sim review/crossings.toml noise --corner tt,ss_cold,ff_hot,ss_hot_1v62,sf_room_1v8,fs_room_1v8`, gm_core extracted, 2026-12-25). Neither aid is a guarantee, and the check stays the guard: a dead state fails its run and never gives a figure.
+
 Every bench that starts from an operating point now checks it with benches/op_check.inc, on the plot of op or dc and, through `.option keepopinfo`, on the operating point that each ac and noise analysis wrote for itself. A run whose state fails a check prints a line beginning "error: operating point is not live" and stops. The checks are the following.
 
 | Check | Bound | Live, four sign-off corners |
