@@ -27,7 +27,7 @@ rcode  codev  0      1meg
 
 * keepopinfo leaves the operating point that ac solved, so the check and
 * the offsets read the state that the gain came from.
-.option keepopinfo
+.option keepopinfo klu
 
 .control
 set num_threads=1

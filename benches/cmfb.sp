@@ -43,7 +43,7 @@ iinjn  0      amp_n  dc 0 ac 0
 
 * ac solves the operating point again, and keepopinfo leaves the state that
 * it used for the check.
-.option keepopinfo
+.option keepopinfo klu
 
 .control
 set num_threads=1

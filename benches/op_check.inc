@@ -1,6 +1,6 @@
 * ============================================================================
 * op_check.inc
-* Fails a run whose operating point is not live
+* Prints whether a run's operating point is live
 * ============================================================================
 * Included in a control section while the current plot holds an operating
 * point: the plot of op or dc, or the one that .option keepopinfo writes
@@ -11,6 +11,11 @@
 * where the gain stage is in the deck, op_amp, op_amp_n and op_vcm. A
 * transient deck sets op_first, and its first time point, the operating
 * point it started from, is checked alone.
+*
+* Each check prints op_live = 1 or 0, which a row of the sign-off holds at
+* 1, with a line that names what failed. The run goes on and prints its
+* figures, so a circuit fault that leaves the bias off fails its own rows
+* too, and a false operating point of the simulator fails op_live beside them.
 
 * ---------------------------------------------------------------- bias lines below vdd
 * Each figure starts at a failing value, because a let that fails keeps the
@@ -25,7 +30,7 @@ foreach op_line $op_vbp
     let op_headroom = vecmin(v(vdd) - v($op_line))
   end
   if op_headroom < 0.3
-    echo "error: operating point is not live: vdd - $op_line is $&op_headroom V, at least 0.3 V expected"
+    echo "op_check: not live: vdd - $op_line is $&op_headroom V, at least 0.3 V expected"
     set op_live = 0
   end
 end
@@ -42,7 +47,7 @@ else
   let op_idd_high = -1e6*vecmin(i(vsup))
 end
 if op_idd_low < $op_idd_min_ua or op_idd_high > $op_idd_max_ua
-  echo "error: operating point is not live: vdd current $&op_idd_low to $&op_idd_high uA, $op_idd_min_ua to $op_idd_max_ua uA expected"
+  echo "op_check: not live: vdd current $&op_idd_low to $&op_idd_high uA, $op_idd_min_ua to $op_idd_max_ua uA expected"
   set op_live = 0
 end
 
@@ -57,12 +62,10 @@ if $?op_amp
     let op_amp_cm_mv = 1e3*vecmax(abs((v($op_amp) + v($op_amp_n))/2 - v($op_vcm)))
   end
   if op_amp_cm_mv > 100
-    echo "error: operating point is not live: amp's common mode is $&op_amp_cm_mv mV from vcm, at most 100 mV expected"
+    echo "op_check: not live: amp's common mode is $&op_amp_cm_mv mV from vcm, at most 100 mV expected"
     set op_live = 0
   end
 end
 
 echo "op_check: $curplot, vdd - vbp $&op_headroom V, vdd current $&op_idd_low uA, amp common mode $&op_amp_cm_mv mV from vcm"
-if $op_live = 0
-  quit 1
-end
+echo "op_live = $op_live"

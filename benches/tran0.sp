@@ -22,6 +22,7 @@ vsclk  sclk   0      0
 vcsn   csn    0      {vdd}
 vsdi   sdi    0      0
 
+.option klu
 .tran 1u 6m 0 2u
 .control
 set op_first

@@ -22,8 +22,9 @@ vgain1 gain1  0      0
 
 * The kit's cell netlists have no junction areas, so their flops switch
 * less charge than ngspice's default chgtol and the step control would stride
-* over them.
-.option chgtol=1e-16
+* over them. KLU solves the frames about a seventh faster than the default
+* solver.
+.option chgtol=1e-16 klu
 .tran 1u 8m 0 2u
 .control
 set op_first

@@ -30,7 +30,7 @@ vsdi   sdi    0      0
 
 * keepopinfo leaves the operating point that ac solved, so the check and
 * the settled outputs read the state that the gain came from.
-.option keepopinfo
+.option keepopinfo klu
 
 .control
 set num_threads=1

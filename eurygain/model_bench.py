@@ -512,7 +512,12 @@ def run_deck(folder, name, text):
         raise BlockError(f"{name}: ngspice failed ({shown}); see {folder / (name + '.log')}")
     if TRANSIENT_OP.search(log):
         raise BlockError(f"{name}: the operating point fell back to a transient; see {name}.log")
-    return read_figures(result.stdout, name)
+    figures = read_figures(result.stdout, name)
+    dead = [line.strip() for line in log.splitlines() if line.startswith("op_check: not live")]
+    if dead or any(value != "1" for value in figures.values.get("op_live", [])):
+        shown = dead[0] if dead else "op_live is not 1"
+        raise BlockError(f"{name}: the operating point is not live ({shown}); see {name}.log")
+    return figures
 
 
 # ---------------------------------------------------------------- reading results

@@ -55,6 +55,28 @@ class Run:
         assert self.returncode != 0 or self.errors, self.log
         assert self.number(name) is None, self.log
 
+    def live_checks(self):
+        """The op_live values that benches/op_check.inc printed, in order."""
+        values = self.figures.get("op_live", [])
+        assert all(value in ("0", "1") for value in values), self.log
+        return [int(value) for value in values]
+
+    def assert_live(self, checks):
+        assert self.live_checks() == [1] * checks, self.log
+        assert "op_check: not live" not in self.log, self.log
+
+    def assert_not_live(self, message="op_check: not live", clean=True):
+        """A check found the operating point dead, said why, and the run went on.
+
+        clean asks that nothing else failed, for a state whose figures can
+        still be measured.
+        """
+        if clean:
+            assert self.returncode == 0 and not self.errors, self.log
+        assert 0 in self.live_checks(), self.log
+        assert any(line.startswith("op_check: not live") for line in self.log.splitlines()), self.log
+        assert message in self.log, self.log
+
 
 def read_figures(text):
     figures = {}

@@ -692,6 +692,14 @@ DEAD_STATES = {
 }
 
 
+DEAD_MESSAGES = {
+    "vbp_at_vdd":          "vdd - xdut.vbp is 0 V",
+    "supply_current_low":  "vdd current 0.5 to 0.5 uA",
+    "supply_current_high": "vdd current 25 to 25 uA",
+    "amp_below_vcm":       "amp's common mode is 1070 mV from vcm",
+}
+
+
 @pytest.mark.parametrize("deck", CHECKED)
 def test_live_state_passes_the_check(tmp_path, deck):
     standin, params, figure, checks = CHECKED[deck]
@@ -701,7 +709,7 @@ def test_live_state_passes_the_check(tmp_path, deck):
         assert (run.folder / "tran.dat").is_file(), run.log
     else:
         assert figure in run.figures, run.log
-    assert run.log.count("op_check:") == checks, run.log
+    run.assert_live(checks)
 
 
 @pytest.mark.parametrize("state", DEAD_STATES)
@@ -709,9 +717,10 @@ def test_live_state_passes_the_check(tmp_path, deck):
 def test_dead_state_fails(tmp_path, deck, state):
     standin, params, figure, _ = CHECKED[deck]
     run = simulate(tmp_path, deck, "eurygain.spice", standin, {**params, **DEAD_STATES[state]})
-    assert run.returncode != 0, run.log
-    assert any("operating point is not live" in line for line in run.errors), run.log
+    run.assert_not_live(DEAD_MESSAGES[state])
+
+    # The figures are still printed, so a circuit fault fails its own rows.
     if figure is None:
-        assert not (run.folder / "tran.dat").is_file(), run.log
+        assert (run.folder / "tran.dat").is_file(), run.log
     else:
-        assert figure not in run.figures, run.log
+        assert figure in run.figures, run.log

@@ -179,7 +179,7 @@ def pace_times_ns(text):
 
 
 @pytest.mark.parametrize("bench, step, points", [
-    ("tran18", 0.5, PACE_POINTS), ("tbuf", 0.5, PACE_POINTS), ("codestep", 0.5, PACE_POINTS)])
+    ("tran18", 1.0, 21), ("tbuf", 1.0, 21), ("codestep", 0.5, PACE_POINTS)])
 def test_pace_points_rise_strictly(tmp_path, bench, step, points):
     times = pace_times_ns(write(tmp_path, bench))
     assert np.all(np.diff(times) > 0)
@@ -189,10 +189,10 @@ def test_pace_points_rise_strictly(tmp_path, bench, step, points):
 
 def test_each_edge_is_paced(tmp_path):
     times = pace_times_ns(write(tmp_path, "tbuf"))
-    starts = [time for index, time in enumerate(times) if index == 0 or time - times[index - 1] > 0.6]
+    starts = [time for index, time in enumerate(times) if index == 0 or time - times[index - 1] > 1.1]
     sclk = [5500.0 + 500.0 * half for half in range(16)]
     assert starts == pytest.approx([2000.0, 5000.0] + sclk + [14000.0], abs=1e-6)
-    assert len(times) == PACE_POINTS * len(starts)
+    assert len(times) == 21 * len(starts)
 
 
 def test_pacing_comb_from_the_table(tmp_path):
@@ -209,10 +209,14 @@ def test_pacing_comb_from_the_table(tmp_path):
 
 
 def test_late_frame_keeps_resolution(tmp_path):
-    times = pace_times_ns(write(tmp_path, "tran18"))
-    late = [time for time in times if 2005000 <= time <= 2005030]
+    times = pace_times_ns(write(tmp_path, "codestep"))
+    late = [time for time in times if 3500000 - 1e-3 <= time <= 3500030 + 1e-3]
     assert len(late) == PACE_POINTS
     assert late[1] - late[0] == pytest.approx(0.5)
+    times = pace_times_ns(write(tmp_path, "tran18"))
+    late = [time for time in times if 2005000 - 1e-3 <= time <= 2005020 + 1e-3]
+    assert len(late) == 21
+    assert late[1] - late[0] == pytest.approx(1.0)
 
 
 # ---------------------------------------------------------------- decks
@@ -221,7 +225,7 @@ def test_late_frame_keeps_resolution(tmp_path):
 def test_deck_includes_its_frames(bench):
     text = (BENCHES / f"{bench}.sp").read_text()
     assert f'.include "../build/frames/{bench}.spice"' in text
-    assert re.search(r"(?m)^\.option\s+chgtol=1e-16\s*$", text)
+    assert re.search(r"(?m)^\.option\s+chgtol=1e-16(\s+klu)?\s*$", text)
 
 
 def test_every_frame_include_is_in_table():

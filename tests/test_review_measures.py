@@ -285,13 +285,13 @@ def test_cmfb_dead_state_fails(tmp_path, state):
             text = text.replace(old, new)
         return text
 
+    # amp off vcm here also opens the stand-in's loop, so pm_deg has no crossing.
     run = simulate(tmp_path, "cmfb.sp", CMFB_CELLS, cmfb_params(100.0, 100.0, 20e3), edit=dead)
-    assert any("operating point is not live" in line for line in run.errors), run.log
-    for name in ("trim_sink_na", "pm_deg", "trim_gm_2k_ns"):
-        run.assert_fails_with_error(name)
+    run.assert_not_live(clean=state != "amp_off_vcm")
+    assert run.live_checks() == [0, 0, 0], run.log
 
 
 def test_cmfb_checks_each_analysis(tmp_path):
     run = simulate(tmp_path, "cmfb.sp", CMFB_CELLS, cmfb_params(100.0, 100.0, 20e3))
     run.assert_clean()
-    assert run.log.count("op_check:") == 3
+    run.assert_live(3)

@@ -203,15 +203,14 @@ def test_dead_bias_fails(tmp_path, old, new):
         return text.replace(old, new)
 
     run = simulate(tmp_path, loop_params(1000, 100, 400e3), bias_edit=dead)
-    assert any("operating point is not live" in line for line in run.errors), run.log
-    for name in ("pm_deg", "gain_1k_less_dc_db", "pm_deg_outp_m100"):
-        run.assert_fails_with_error(name)
+    run.assert_not_live()
+    assert run.live_checks() == [0] * len(TAGS), run.log
 
 
 def test_live_bias_passes_the_check(tmp_path):
     run = simulate(tmp_path, loop_params(1000, 100, 400e3))
     run.assert_clean()
-    assert run.log.count("op_check:") == len(TAGS)
+    run.assert_live(len(TAGS))
 
 
 # ---------------------------------------------------------------- tbuf_off.sp

@@ -19,8 +19,8 @@ clears the short and reads a 1 kHz tone on outn and then on outp. After the
 last code it selects vcm and reads it at two levels of its own vcm source.
 
 The frames of code k follow in the table below, with times from the code's
-first frame. Codes start 112 ms apart, code 0 at 10 us, and the calibration
-frame 0x7E follows at 448.01 ms. The frame times are kept in the tester's
+first frame. Codes start 118 ms apart, code 0 at 10 us, and the calibration
+frame 0x7E follows at 472.01 ms. The frame times are kept in the tester's
 entry of benches/frames.toml, from which the bench also takes its reading
 windows.
 
@@ -29,15 +29,16 @@ windows.
 | 1 | 0 | 0x96 + 32k | fast, override to k, outp on atb, short | none |
 | 2 | 3 ms | 0x16 + 32k | override to k, outp on atb, short | outp, DC, 103.09 to 104.09 ms |
 | 3 | 104.1 ms | 0x1A + 32k | outn on atb, short | outn, DC, 104.69 to 105.69 ms |
-| 4 | 105.7 ms | 0x18 + 32k | outn on atb | outn, tone, 106.99 to 108.99 ms |
-| 5 | 109.0 ms | 0x14 + 32k | outp on atb | outp, tone, 109.99 to 111.99 ms |
+| 4 | 105.7 ms | 0x18 + 32k | outn on atb | outn, tone, 106.99 to 111.99 ms |
+| 5 | 112.0 ms | 0x14 + 32k | outp on atb | outp, tone, 112.99 to 117.99 ms |
 
 The tone is a 1 kHz sine from a source with 1 kΩ in each input, started at
 one of its zero crossings 1 ms before the first tone window of the code and
-stopped at the end of the second. Its amplitude is 20 mV peak differential
-divided by 2^k, so the outputs carry 40 mVpp differential at every code, a
-tenth of full scale. The calibration reads vcm at its nominal level,
-vdd − 0.6 V, and again after the tester has moved it 50 mV lower.
+stopped at the end of the second. Its amplitude is 100 mV peak differential
+divided by 2^k, so the outputs carry 200 mVpp differential at every code,
+half of full scale, and each window holds five whole periods. The
+calibration reads vcm at its nominal level, vdd − 0.6 V, and again after the
+tester has moved it 50 mV lower.
 
 ## 2. Calculation
 
@@ -48,7 +49,7 @@ describes.
 |---|---|---|
 | vcm at two levels | 1 ms each, time average | buffer gain g and offset o |
 | outp, outn with the input short | 1 ms, time average | output level (atb − o)/g |
-| outp, outn tone | ten whole periods or more, fit | output phasor at 1 kHz, divided by g |
+| outp, outn tone | five whole periods or more, fit | output phasor at 1 kHz, divided by g |
 
 The buffer gain is the change of atb over the change of vcm, and the offset
 is atb at the nominal level less g times that level. Each output's offset is
@@ -167,26 +168,25 @@ below, added linearly.
 
 The tone is set so that 3σ_G is at most 0.05 dB at every code and corner.
 It is 100 mV peak differential at the outputs (200 mVpp, half of full
-scale) and is read over 10 periods of 1 kHz, the fewest that the reading
-accepts. The sequence of Section 1 still applies the earlier tone, so the
-reading refuses the command bench's records until the bench moves to this
-one. The table below gives the stated error at the new tone, with 3σ_G in
+scale) and is read over 5 periods of 1 kHz, the fewest that the reading
+accepts. The table below gives the stated error at this tone, with 3σ_G in
 parentheses, in dB. Its figures are the procedure's own, computed for
 noiseless records of the tone at 64 samples a period with the densities
-above, and 20 samples a period give the same figures to 0.0001 dB.
+above.
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 |
 |---|---|---|---|---|
-| tt | 0.0342 (0.0112) | 0.0349 (0.0119) | 0.0361 (0.0131) | 0.0382 (0.0152) |
-| ss_cold | 0.0313 (0.0083) | 0.0318 (0.0088) | 0.0327 (0.0097) | 0.0343 (0.0113) |
-| ff_hot | 0.0368 (0.0138) | 0.0376 (0.0146) | 0.0392 (0.0162) | 0.0419 (0.0189) |
-| ss_hot_1v62 | 0.0348 (0.0118) | 0.0355 (0.0125) | 0.0367 (0.0137) | 0.0388 (0.0158) |
+| tt | 0.0390 (0.0160) | 0.0399 (0.0169) | 0.0417 (0.0187) | 0.0447 (0.0217) |
+| ss_cold | 0.0348 (0.0118) | 0.0355 (0.0125) | 0.0368 (0.0138) | 0.0391 (0.0161) |
+| ff_hot | 0.0416 (0.0186) | 0.0427 (0.0197) | 0.0447 (0.0217) | 0.0482 (0.0252) |
+| ss_hot_1v62 | 0.0399 (0.0169) | 0.0408 (0.0178) | 0.0425 (0.0195) | 0.0455 (0.0225) |
 
-With no corner named the guard band is therefore 0.037 to 0.042 dB, and a
-part passes with gain errors within ±0.558 dB at code 3. Two periods of the
-same tone would give 3σ_G of 0.046 dB at code 3. The earlier tone, a tenth
-of full scale over two periods, gives 3σ_G of 0.17 to 0.23 dB, which the
-earlier statement of 0.01 dB left out.
+With no corner named the guard band is therefore 0.042 to 0.048 dB, and a
+part passes with gain errors within ±0.552 dB at code 3. Ten periods of the
+same tone would give 3σ_G of 0.018 dB at code 3, at twice the tone's share
+of the command bench's CPU time (Section 5). The earlier tone, a tenth of
+full scale over two periods, gives 3σ_G of 0.15 to 0.20 dB at ff_hot, which
+the earlier statement of 0.01 dB left out.
 
 The transient bench of Section 5 is noiseless, because ngspice's devices
 make no noise in a transient analysis. Its readings carry none of the
@@ -200,16 +200,32 @@ right verdict on every seed.
 ## 5. Command bench
 
 The sign-off row tester_agree runs the bench once for each of the yield
-row's 40 mismatch samples at ss_cold. For each sample one ngspice session
-first runs the direct measurement of the yield deck (register in reset, gain
-pins driven, .op and .ac at codes 0 to 3) and then the test sequence above
-as one transient of 451 ms, on transistors with gm_core extracted and the
-logic as kit cells. Both analyses share one circuit, so they see one
-mismatch draw. The transient starts from the operating point of code 0, and
-its outp − outn there is compared with that of the direct .op at code 0
-(same_draw_uv). The bench checks the register's outputs (fast, short, the
-three bus selects and en1, en2, en4) in every reading window, so a lost
-frame fails the run.
+row's 40 mismatch samples at ss_cold, in every sign-off run. For each
+sample the bench makes two ngspice runs on the same netlists, with gm_core
+extracted and the other cells from their schematics.
+
+| Run | Register | Analyses |
+|---|---|---|
+| direct (benches/tester_direct.sp) | held in reset, as its output levels (benches/ctrl_reset.spice): the gain decode of gain0 and gain1 and the reset values | .ac at 1 kHz at codes 0 to 3, gain pins driven; the offsets come from the operating point that each ac solved and kept (keepopinfo) |
+| test mode (benches/tester.sp) | its RTL in ngspice's d_cosim on Icarus (benches/ctrl_cosim.sv), the serial pins a digital source written from the frame table, the outputs through bridges with the kit cells' edges | the sequence of Section 1 as one transient of 475 ms, the gain pins at code 0 |
+
+Icarus runs once a process, so the transient is the only analysis of its
+run. Neither register model holds a device that draws mismatch, and the
+register is the last instance of the channel, so both runs draw the same
+sample as the yield bench does. The transient starts from the operating
+point of code 0, and its outp − outn there is compared with that of the
+direct run at code 0 (same_draw_uv). Both runs check that their operating
+point is live (vbp at least 0.3 V below vdd, the vdd current between 1 and
+20 uA, amp's common mode within 100 mV of vcm), and the bench fails on a
+dead one. The bench checks the register's outputs (fast, short, the three
+bus selects and en1, en2, en4) in every reading window, so a lost frame
+fails the run. Every other bench that clocks the register, tran18 and tbuf
+among them, runs it as kit cells at transistor level. The faults met on the
+way to this bench and their fixes are in doc/notes/tester_event_register.md.
+
+The transient is noiseless (Section 4.2). Its step is held by breakpoints
+every 250 us while the tone is on, about 20 points a period, and at every
+rising csn, where the register's outputs change.
 
 The bench prints the figures in the table below. It exits with an error
 when ngspice fails, when a reading or a direct figure is missing, or when the
@@ -224,8 +240,11 @@ frame table breaks the settle rule.
 | tester_less_direct_db | tester gain less direct gain, worst over the codes |
 | offset_less_direct_mv | tester offset less direct offset, worst over the three offsets and codes |
 | buffer_error_db | calibrated tone amplitude at atb less the amplitude on the output itself |
+| gain_sigma_code{k}_db, gain_error_stated_code{k}_db | σ_G and the stated error at code k (Section 4.2) |
+| gain_error_stated_db | largest stated error over the codes |
+| guard_band | 1 when a gain reading lies inside the guard band |
 | same_draw_uv | transient less direct outp − outn at the code 0 operating point |
-| ngspice_cpu_s | CPU time of the sample's ngspice run |
+| ngspice_cpu_s | CPU time of the sample's two ngspice runs |
 
 ## 6. Results
 
