@@ -16,8 +16,13 @@ R13) and tbuf_off run tbuf alone and the slice bench (Section 2) one wlr_ota,
 on schematics that this release did not change. Section 4's corner crossings
 ran on the schematic of the release before, whose gain_array kept every
 group's cascodes on vcp and whose C_A was 13 by 13 um. Section 5 sets every
-channel row with the core extracted beside this release's schematic. R1 to R11 were found on the first plan and are kept with
-the differential channel's figures; R12 to R15 were found on revision 2.
+channel row with the core extracted beside the schematic of 2026-12-24,
+before the bias-line switches were made long. R1 to R11 were found on the
+first plan and are kept with the differential channel's figures; R12 to R15
+were found on revision 2, and R16 to R21 on the release candidate (Section
+6), whose repairs ran on 2026-12-25. Where a row of this table names the
+sign-off run of 2026-12-25, that is the clean-clone CI run of commit
+3db7f89.
 
 .. list-table::
    :header-rows: 1
@@ -108,19 +113,19 @@ the differential channel's figures; R12 to R15 were found on revision 2.
      - Noise band differed between plan and bench.
      - Costs margin on noise, model_noise
      - One definition: inoise_total from 100 Hz to 10 kHz.
-     - noise bench in the sign-off run, core extracted: 85.45, 63.17 and
-       109.71 uVrms at tt, ss_cold and ff_hot, against 120. Met; the 100 uVrms
-       aim is missed at ff_hot and stands in the pending list.
+     - noise bench in the sign-off run of 2026-12-25, core extracted: 85.38,
+       63.17 and 98.45 uVrms at tt, ss_cold and ff_hot, against 120. Met, and
+       the 100 uVrms aim at ff_hot is met since the bias-line switches are long
+       (R17).
    * - R7
      - Dynamic range band of the stretch row.
      - Costs the stretch row
      - Band fixed at 10 Hz to 100 kHz with every source counted.
-     - Model bench (``signoff sim signoff/eurygain.toml model``, one corner
-       at a time, core extracted): the dynamic range at code 0, 400 mVpp
-       against the output noise from 10 Hz to 100 kHz with every source
-       counted, is 48.92, 51.41, 47.55 and 48.74 dB at tt, ss_cold, ff_hot and
-       ss_hot_1v62 from the model, and 48.92, 51.39, 47.53 and 48.72 dB from
-       the same run's .noise of the whole IP. Missed against the stretch 58 dB,
+     - Model bench in the sign-off run of 2026-12-25, core extracted: the
+       dynamic range at code 0, 400 mVpp against the output noise from 10 Hz
+       to 100 kHz with every source counted, is 48.92, 51.41, 47.47 and 48.74
+       dB at tt, ss_cold, ff_hot and ss_hot_1v62 from the model, and 48.92,
+       51.39, 47.45 and 48.71 dB from the same run's .noise of the whole IP. Missed against the stretch 58 dB,
        as the plan expected; listed (model_dr).
    * - R8
      - The buffer's phase margin cannot come from a whole-IP deck.
@@ -130,7 +135,8 @@ the differential channel's figures; R12 to R15 were found on revision 2.
      - ``make r8`` (tbuf_stb, tbuf alone, schematic, three corners): phase
        margin 74.3, 79.1 and 69.2 deg at tt, ss_cold and ff_hot, unity gain
        at 339, 292 and 368 kHz, closed-loop bandwidth 430, 352 and 489 kHz.
-       Held.
+       Held. Since R18 the bench biases the buffer from the bias cell and
+       sweeps nine cases (Section 6).
    * - R9
      - A gain-code change leaves outp − outn displaced while the servo settles.
      - Blocks tester_agree within CI time
@@ -155,11 +161,10 @@ the differential channel's figures; R12 to R15 were found on revision 2.
        from vcm read at two levels; tests/test_tester.py plants a buffer 0.05
        dB high with 7 mV of offset and finds every code's gain error within
        1e−6 dB of the clean readings' once calibrated, and 0.05 dB off when
-       only the tone passes the error. The tester bench, ``make tester
-       TESTER_SAMPLES=12 JOBS=6`` (samples 1 to 12 of 40 at ss_cold, core
-       extracted; 13 to 40 not run): the calibrated tone at atb equals the tone
-       on the output itself within 0.00005 dB (buffer_error_db), and every
-       verdict equals the direct one. The tbuf bench in the sign-off run, core
+       only the tone passes the error. The tester bench in the sign-off run
+       of 2026-12-25 (40 samples at ss_cold, core extracted): the calibrated
+       tone at atb equals the tone on the output itself within 0.00024 dB
+       (buffer_error_db), and every verdict equals the direct one. The tbuf bench in the sign-off run, core
        extracted, bus on outp: gain of atb against outp −0.0069, −0.0077 and
        −0.0095 dB at tt, ss_cold and ff_hot. Off, the bus leaks 4.4, 3.2 and
        35.8 pA (tbuf_off, tbuf alone, schematic). Held.
@@ -176,7 +181,7 @@ the differential channel's figures; R12 to R15 were found on revision 2.
        logic and leakage 0.002 uA. Held.
    * - R12
      - The common mode of amp and amp_n carries a ripple at 2f, which G2's g_m
-       turns into HD3 = |s|·V_cm/2.
+       turns into HD3 = \|s\|·V_cm/2.
      - Blocks thd_0db, thd_18db
      - cm_sense's arms degenerated by 0.9 MΩ, one amplifier into a single
        mirror, a high-impedance trim node with 1 pF Miller capacitors from amp
@@ -194,11 +199,12 @@ the differential channel's figures; R12 to R15 were found on revision 2.
      - The buffer's 1 kHz gain equals its DC gain within 0.005 dB.
      - ``make r8`` (tbuf alone, schematic): the buffer's gain at 1 kHz less its
        DC gain is 1.0e−05, −6.8e−06 and 1.8e−05 dB at tt, ss_cold and ff_hot.
-       Held. The tester bench, ``make tester TESTER_SAMPLES=12 JOBS=6``
-       (samples 1 to 12 of 40 at ss_cold, core extracted; 13 to 40 not run),
-       reads 0.0020 to 0.0023 dB below the direct gain, and 0.0021 dB below on
-       the sample nearest a limit (sample 10, 0.377 dB inside it), inside the
-       procedure's stated 0.01 dB.
+       Held. The tester bench in the sign-off run of 2026-12-25 (40 samples at
+       ss_cold, core extracted, tone at half of full scale) reads 0.016 to
+       0.024 dB below the direct gain, and 0.019 dB below on the sample
+       nearest a limit (sample 28, 0.201 dB inside it), inside the stated
+       0.048 dB; its buffer error stays within the 0.005 dB chord-and-fit
+       bound.
    * - R14
      - The slice's argument is x = 2v/V_L; G5 needs its own load fingers.
      - Corrects the plan's figures
@@ -221,7 +227,10 @@ the differential channel's figures; R12 to R15 were found on revision 2.
        frame's cost), against the aim of about 90 s; ``make tester
        TESTER_SAMPLES=12 JOBS=6`` (samples 1 to 12 of 40 at ss_cold, core
        extracted; 13 to 40 not run) took 3371 to 3850 s a sample with six at
-       once. Missed: tester_agree stays pending and runs outside CI. For scale:
+       once. Since then the register runs event-driven in the tester bench
+       (R16 to R21, Section 6): in the sign-off run of 2026-12-25 a sample took
+       43 to 88 s, 59 s on average with eight at once, and the 40 samples run
+       inside CI. Held. For scale:
        the power-up transient, the whole IP over 150 ms with the logic at
        transistor level and the core extracted, took 192 to 209 s of one thread
        at each corner (``make powerup``, file times of its run folders, three
@@ -413,8 +422,10 @@ locked corners, is not met at this fourth one.
 gm_core is drawn by layout/gm_core.tcl (README, Section 4) and extracted by
 ``signoff`` with Magic, wiring capacitance only. The table sets each channel
 row with the core extracted (``signoff run signoff/eurygain.toml``, the
-sign-off run of this release, 2026-12-24) beside the same benches with gm_core
-from its schematic (``make schematic``, the same day and netlists). Each figure
+sign-off run of 2026-12-24) beside the same benches with gm_core from its
+schematic (``make schematic``, the same day and netlists), both before the
+bias-line switches were made long (R17); ``make schematic`` was not rerun on
+this release, whose extracted figures are in the README's results. Each figure
 is the worst of codes 0 to 3 where the row has codes; tt, ss_cold, ff_hot and
 ss_hot_1v62 in that order.
 
@@ -506,12 +517,110 @@ extracted core; 2026-12-24) the lowpass edge spans 7.13 to 14.27 kHz and 10 of
 11.43 Hz and peaking 0.028 to 0.093 dB. The rest of ``make crossings`` was not
 run on the extracted core.
 
-The yield row's 40 samples on the extracted core are not the same draws as on
-the schematic: the extracted netlist has other device instances (each GM as a
+The paragraph below is from the sign-off run of 2026-12-24, with the short
+switches and the register first in the channel; R19 in Section 6 gives both
+runs on this release. The yield row's 40 samples on the extracted core are
+not the same draws as on the schematic: the extracted netlist has other device instances (each GM as a
 two-finger 16/8 device, each arm's resistor as four 20 um segments, W as two
 fingers), so the mismatch draws land elsewhere. With the core extracted, 40 of
 40 pass at ss_cold; the gain-error σ is 0.128, 0.109, 0.101 and 0.102 dB at
 codes 0 to 3 (means −0.009, −0.015, −0.028 and −0.053 dB), gain error from
 −0.292 to +0.263 dB over all codes, and the settled outp − outn lies within
 −34.4 to +36.6 mV (σ 18.1 mV), from the sign-off run's 40 sample logs.
+
+6. Findings on the release candidate
+=====================================
+
+The release candidate was read by one fresh reviewer against the
+specification, and a sixth finding came from runs at process corners
+outside the sign-off set. The table gives each finding, its fix and the run
+that covers it. The runs were made on 2026-12-25 with gm_core extracted
+unless a row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - R16
+     - The tester's stated gain error of 0.01 dB leaves out the channel's
+       noise: at a tenth of full scale over 2 ms, σ of the gain reading is
+       near 0.1 dB at code 3.
+     - Breaks the production-test claim near the limits
+     - The procedure states its error at each code from the output noise
+       densities of ``make bus_noise`` (committed in
+       tester/noise_density.toml), the record's length and the tone's level;
+       the tone is half of full scale over five periods; the verdict is
+       guard-banded by the stated error (doc/production_test.md, Section 4).
+     - ``make bus_noise``: 3σ_G of 0.012 to 0.025 dB and a stated error of
+       0.035 to 0.048 dB over the codes and the four corners (3σ_G at most 0.05
+       dB). tests/test_tester.py: seeded noisy records at the committed
+       density give a spread within a factor of 1.5 of the stated σ, and parts
+       0.1 dB inside and outside ±0.6 dB get the right verdict on every seed.
+       The tester bench prints the stated error, 0.0482 dB at code 3 on every
+       sample of the sign-off run. The transient bench is noiseless. Held.
+   * - R17
+     - Minimum-length switches and pull-ups on vbp and the group lines leak
+       29 nA of 119 nA into vbp at ff_hot.
+     - Costs the noise aim at ff_hot, a term of R20
+     - Every switch and pull-up on a bias, group or cascode line, and the
+       bias cell's buffer and fast-settle switches, is 0.42/1 um, drawn in
+       layout/gm_core.tcl with the schematic (doc/notes/bias_line_leakage.md).
+     - switch_leak row in the sign-off run: 0.0084 to 0.0120 nA into vbp at
+       the four corners (at most 1 nA; 29.27 nA at ff_hot before).
+       ``signoff run signoff/gm_core.toml``: DRC clean, LVS match, the layout
+       fault caught. Noise in the sign-off run: 85.38, 63.17, 98.45 and 86.93
+       uVrms, so the ff_hot aim of 100 uVrms is met at its third attempt.
+       The lowpass edge at ff_hot rose from 8.81 to 11.24 kHz. Held.
+   * - R18
+     - tbuf_stb biases the buffer from an ideal current and runs one bus at
+       one level.
+     - Breaks the rule against ideal sources between blocks
+     - tbuf_stb biases tbuf from the bias cell fed by the 100 nA PTAT
+       reference, with gain_array at code 3 on vbp, and sweeps bus 1 to 3 at
+       −100, 0 and +100 mV (vcm itself in the bus-3 cases); its figures are
+       the schematic's.
+     - tbuf_pm in the sign-off run, worst of the nine cases: 73.0, 77.4, 68.3
+       and 76.2 deg at tt, ss_cold, ff_hot and ss_hot_1v62 (at least 50).
+       tests/test_tbuf_stb.py checks the worst case picked in both orders.
+       Held.
+   * - R19
+     - Yield runs on the extracted core only, called the stricter case with
+       no run to show it.
+     - A record fault
+     - The yield bench runs on the schematic too (``make r19``), and the
+       claim is removed.
+     - ``make r19`` (schematic, 40 samples at ss_cold): 40 of 40, gain-error
+       σ 0.150, 0.140, 0.124 and 0.117 dB at codes 0 to 3, worst gain error
+       −0.316 to +0.279 dB, outp − outn −36.1 to +32.5 mV. Sign-off run
+       (extracted): 40 of 40, σ 0.124, 0.105, 0.104 and 0.104 dB, worst gain
+       error −0.399 to +0.243 dB, outp − outn −42.8 to +45.8 mV. Neither is
+       the stricter at every figure; the schematic's σ at code 0 misses the
+       0.15 dB aim by 0.0002 dB and is listed (aim_gain_sigma_schematic).
+   * - R20
+     - The lowpass edge leaves its window at corner crossings (7.13 to 14.27
+       kHz).
+     - Fails a binding row at legitimate operating points
+     - R17 removes the temperature term at ff; the lowpass setting and its
+       production trim follow in the next release.
+     - Not rerun on this release; listed (crossing_lp_edge).
+   * - R21
+     - At sf the noise bench's .noise falls onto a dead bias and prints 19.6
+       Vrms.
+     - A false figure at any corner
+     - Every bench that starts from an operating point checks it
+       (benches/op_check.inc, the tester's and the model's own checks) and
+       prints op_live, held at 1 by a row of each bench; the noise benches
+       set a nodeset on vbp and a gmin factor of 30 (doc/notes/
+       noise_dead_bias.md, doc/notes/op_check_hides_fault.md).
+     - Every op_live row reads 1 in the sign-off run, and all three planted
+       faults are caught. ``signoff sim review/crossings.toml noise``: 85.05
+       uVrms at sf and 85.70 uVrms at fs; before the gmin factor the check
+       flagged the dead state at sf (vdd current −21.7 uA, amp 1.067 V from
+       vcm). tests/test_bench_measures.py and its neighbours run each checked
+       deck on a live and on a dead stand-in. Held.
 

@@ -137,8 +137,8 @@ code, and exits non-zero when a run fails or a result is missing or unread.
 ==========
 
 The table gives the bench's figures at the four sign-off corners, from
-``signoff sim signoff/eurygain.toml model --corner X -j 1`` made one corner
-at a time on 2026-12-24, with gm_core extracted. "Model" figures are the
+the sign-off run of the clean-clone CI run of 2026-12-25 (commit 3db7f89),
+with gm_core extracted. "Model" figures are the
 model's and "transistors" figures are .noise of the whole IP in the same run.
 
 .. list-table::
@@ -150,82 +150,86 @@ model's and "transistors" figures are .noise of the whole IP in the same run.
      - ff_hot
      - ss_hot_1v62
    * - noise, model (uVrms)
-     - 84.72
+     - 84.64
      - 62.69
-     - 108.63
-     - 86.51
+     - 97.64
+     - 86.17
    * - noise, transistors (uVrms)
-     - 85.45
+     - 85.38
      - 63.17
-     - 109.71
-     - 87.28
+     - 98.45
+     - 86.93
    * - noise_delta_db (limit ±1.5)
      - −0.075
      - −0.067
-     - −0.086
-     - −0.077
+     - −0.072
+     - −0.076
    * - dr_0db_db, model (stretch, at least 58)
      - 48.92
      - 51.41
-     - 47.55
+     - 47.47
      - 48.74
    * - dynamic range, transistors (dB)
      - 48.92
      - 51.39
-     - 47.53
-     - 48.72
+     - 47.45
+     - 48.71
    * - core slice I_tail (nA)
-     - 210.2
+     - 210.7
      - 165.4
-     - 190.0
-     - 244.3
+     - 250.8
+     - 246.9
    * - core slice V_L (V) and β
-     - 0.716, 2.378
+     - 0.717, 2.378
      - 0.481, 2.376
-     - 0.885, 2.367
+     - 0.915, 2.375
      - 0.658, 2.273
    * - core slice N
      - 4.81
      - 4.14
-     - 5.04
+     - 5.03
      - 5.13
    * - follower V_L (V) and N
      - 0.761, 5.75
      - 0.502, 4.90
-     - 0.947, 6.05
-     - 0.855, 6.21
+     - 0.991, 6.08
+     - 0.856, 6.21
    * - core's current into vbp (nA)
-     - 0.17
-     - 0.01
-     - 21.95
-     - 0.96
+     - −0.005
+     - −0.008
+     - −0.004
+     - −0.006
    * - f_LP and f_HP, model
-     - 10.67 kHz, 9.61 Hz
+     - 10.69 kHz, 9.64 Hz
      - 11.27 kHz, 7.50 Hz
-     - 8.79 kHz, 11.01 Hz
-     - 10.54 kHz, 8.67 Hz
+     - 11.22 kHz, 15.03 Hz
+     - 10.64 kHz, 8.80 Hz
    * - gain error at 1 kHz, model, every code (dB)
      - −0.020
      - −0.019
-     - −0.031
-     - −0.022
+     - −0.011
+     - −0.021
    * - slice g_m spread σ (%)
      - 0.94
      - 1.10
-     - 0.83
+     - 0.81
      - 0.82
    * - gain-error σ, codes 0 to 3, model (dB)
      - 0.115, 0.099, 0.091, 0.086
      - 0.135, 0.117, 0.107, 0.102
-     - 0.102, 0.088, 0.081, 0.077
-     - 0.101, 0.087, 0.079, 0.075
-   * - CPU time of the run (s)
-     - 86
-     - 76
-     - 73
-     - 72
+     - 0.100, 0.087, 0.079, 0.075
+     - 0.100, 0.087, 0.079, 0.075
+   * - CPU time of the model bench (s)
+     - 60
+     - 96
+     - 70
+     - 65
 
-The CPU time is the user and system time of the whole ``signoff sim`` run.
+The CPU time is the bench's own figure cpu_s, with seven other runs at once.
+The core's current into vbp is the net DC current of gm_core's vbp port at
+code 3; with the long switches it is junction current, against 21.95 nA at
+ff_hot with the short ones.
+
 Of it, the two .noise runs of the whole IP take about a third (23 s when the
 two decks of the tt run are repeated alone). The dynamic range misses the
 stretch row by 6.6 to 10.5 dB, and the transistors agree with

@@ -302,21 +302,33 @@ def write_decks(folder, header, cells, bench):
 
 # ---------------------------------------------------------------- results of the run
 
-def direct_figures(log, vdd):
+def printed_figures(log, pattern, label):
+    """{key: value} of the lines of log that pattern matches, its last group the value.
+
+    label(key) names a figure in a message; a figure printed twice, or one
+    that is not a finite number, fails.
+    """
     found = {}
     for line in log.splitlines():
-        match = DIRECT.match(line)
-        if match:
-            key = (match.group(1), int(match.group(2)))
-            if key in found:
-                raise BenchError(f"direct {key[0]} at code {key[1]} is printed twice")
-            try:
-                value = float(match.group(3))
-            except ValueError:
-                raise BenchError(f"direct {key[0]} at code {key[1]} reads '{match.group(3)}'") from None
-            if not math.isfinite(value):
-                raise BenchError(f"direct {key[0]} at code {key[1]} is not finite")
-            found[key] = value
+        match = pattern.match(line)
+        if not match:
+            continue
+        groups = match.groups()
+        key = groups[0] if len(groups) == 2 else (groups[0], int(groups[1]))
+        if key in found:
+            raise BenchError(f"{label(key)} is printed twice")
+        try:
+            value = float(groups[-1])
+        except ValueError:
+            raise BenchError(f"{label(key)} reads '{groups[-1]}'") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{label(key)} is not finite")
+        found[key] = value
+    return found
+
+
+def direct_figures(log, vdd):
+    found = printed_figures(log, DIRECT, lambda key: f"direct {key[0]} at code {key[1]}")
     missing = [f"{name} at code {code}" for code in procedure.CODES
                for name in DIRECT_NAMES if (name, code) not in found]
     if missing:
@@ -432,19 +444,10 @@ def dead_signs(vbp, cm, idd_ua, vdd):
 
 def start_state(log, vdd):
     """The test-mode transient's first point, which must be the live operating point."""
-    found = {}
-    for line in log.splitlines():
-        match = START.match(line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"{match.group(1)} reads '{match.group(2)}'") from None
+    found = printed_figures(log, START, lambda key: f"the transient's {key}")
     missing = sorted({"start_vbp_v", "start_cm_v", "start_idd_ua"} - set(found))
     if missing:
         raise BenchError("the transient printed no " + ", ".join(missing))
-    if not all(math.isfinite(value) for value in found.values()):
-        raise BenchError("the transient's starting point is not finite")
     dead = dead_signs(found["start_vbp_v"], found["start_cm_v"], found["start_idd_ua"], vdd)
     if dead:
         raise BenchError("the transient does not start from the live operating point: " + ", ".join(dead))

@@ -51,52 +51,62 @@ that the project's sign-off adds because W's source-well junction comes
 closest to conducting there. Every figure of the channel's rows is from the
 extracted core: gm_core as Magic extracts it from the drawn layout (wiring
 capacitance, no wire resistance), with every other block from its schematic
-with estimated wire loads and the logic as kit cells at transistor level. The
-yield row, which the specification runs on the schematic, is run here with the
-extracted core too, the stricter case. The figures come from one `signoff run
-signoff/eurygain.toml` (`make signoff`) made on 2026-12-24 with the netlists of
-this release; signoff's own table words each row 'met on the schematic', while
-the netlist that it simulated for gm_core is the extraction (its run folders'
-cells.spice say "gm_core, extracted by Magic"). core_gain is from `signoff run
-signoff/gm_core.toml` on the same day. The schematic's figures beside them are
-in doc/design_review.rst, Section 5.
+with estimated wire loads and, except in the tester bench, the logic as kit
+cells at transistor level. The tester bench runs the test register as its
+RTL in ngspice's d_cosim on Icarus for the test sequence and as its reset
+levels for the direct verdict (doc/production_test.md, Section 5). The
+figures come from the clean-clone run of .ci/run of 2026-12-25 (commit
+3db7f89), whose `signoff run signoff/eurygain.toml` ended SIGNOFF PASS;
+signoff's own table words each row 'met on the schematic', while the netlist
+that it simulated for gm_core is the extraction (its run folders'
+cells.spice say "gm_core, extracted by Magic"). core_gain is from `signoff
+run signoff/gm_core.toml` in the same run. tbuf_stb holds no extracted cell,
+so its row is the schematic's.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot_1v62 | Status | Run |
 |---|---|---|---|---|---|---|---|
-| gain | ±0.6 dB, codes 0 to 3 | −0.047 dB | −0.046 dB | −0.073 dB | −0.081 dB | met, extracted | ac |
-| core_gain | ±0.6 dB, codes 0 to 3 | −0.047 dB | −0.046 dB | −0.073 dB | | met, extracted | ac (gm_core.toml) |
-| thd_0db | ≤ −46 dB | −68.8 dB | −60.4 dB | −71.7 dB | −68.0 dB | met, extracted | tran0 |
-| thd_18db | ≤ −46 dB | −57.4 dB | −57.1 dB | −56.2 dB | −54.5 dB | met, extracted | tran18 |
-| hp_edge | ≤ 25 Hz | 9.77 Hz | 7.62 Hz | 11.15 Hz | 9.18 Hz | met, extracted | ac |
-| lp_edge | 8 to 12.5 kHz | 10.72 kHz | 11.37 kHz | 8.81 kHz | 10.60 kHz | met, extracted; missed at crossings, pending | ac |
-| noise | ≤ 120 uVrms, code 3 | 85.5 uVrms | 63.2 uVrms | 109.7 uVrms | 87.3 uVrms | met, extracted | noise |
-| supply_current | ≤ 6 uA at tt | 5.09 uA | | | | met, extracted | idd |
-| function_tt, function | ±0.6 dB, code 3 | −0.061 dB | −0.078 dB | −0.075 dB | −0.107 dB | met, extracted | tran18 |
-| peaking | ≤ 1 dB | 0.037 dB | 0.042 dB | 0.066 dB | 0.038 dB | met, extracted | ac |
-| cm_stability | ≥ 50 deg, codes 0 to 3 | 67.6 deg | 65.0 deg | 65.0 deg | 68.7 deg | met, extracted | cmfb |
+| gain | ±0.6 dB, codes 0 to 3 | −0.047 dB | −0.046 dB | −0.036 dB | −0.080 dB | met, extracted | ac |
+| core_gain | ±0.6 dB, codes 0 to 3 | −0.047 dB | −0.046 dB | −0.036 dB | | met, extracted | ac (gm_core.toml) |
+| thd_0db | ≤ −46 dB | −68.8 dB | −60.4 dB | −71.2 dB | −67.8 dB | met, extracted | tran0 |
+| thd_18db | ≤ −46 dB | −57.4 dB | −57.1 dB | −54.1 dB | −54.4 dB | met, extracted | tran18 |
+| hp_edge | ≤ 25 Hz | 9.79 Hz | 7.62 Hz | 15.24 Hz | 9.32 Hz | met, extracted | ac |
+| lp_edge | 8 to 12.5 kHz | 10.74 kHz | 11.37 kHz | 11.24 kHz | 10.70 kHz | met, extracted; crossings pending | ac |
+| noise | ≤ 120 uVrms, code 3 | 85.4 uVrms | 63.2 uVrms | 98.4 uVrms | 86.9 uVrms | met, extracted | noise |
+| supply_current | ≤ 6 uA at tt | 5.11 uA | | | | met, extracted | idd |
+| function_tt, function | ±0.6 dB, code 3 | −0.060 dB | −0.078 dB | −0.035 dB | −0.106 dB | met, extracted | tran18 |
+| peaking | ≤ 1 dB | 0.037 dB | 0.042 dB | 0.034 dB | 0.037 dB | met, extracted | ac |
+| cm_stability | ≥ 50 deg, codes 0 to 3 | 67.7 deg | 65.0 deg | 67.6 deg | 68.7 deg | met, extracted | cmfb |
 | yield | ≥ 95 % at ss_cold, 40 samples | | 40 of 40 | | | met, extracted | yield |
-| tbuf_gain | ±0.1 dB | −0.0069 dB | −0.0077 dB | −0.0095 dB | −0.0079 dB | met, extracted | tbuf |
-| tbuf_pm | ≥ 50 deg | 74.3 deg | 79.1 deg | 69.2 deg | 77.5 deg | met, extracted | tbuf_stb |
+| tbuf_gain | ±0.1 dB | −0.0070 dB | −0.0076 dB | −0.0089 dB | −0.0078 dB | met, extracted | tbuf |
+| tbuf_pm | ≥ 50 deg, worst of 9 bus cases | 73.0 deg | 77.4 deg | 68.3 deg | 76.2 deg | met, schematic | tbuf_stb |
+| tester_agree | verdicts agree, 40 samples at ss_cold | | 40 of 40 | | | met, extracted | tester |
+| model_noise | ±1.5 dB against .noise | −0.075 dB | −0.067 dB | −0.072 dB | −0.076 dB | met, model against extracted | model |
+| model_dr | ≥ 58 dB (stretch) | 48.92 dB | 51.41 dB | 47.47 dB | 48.74 dB | missed (stretch), model | model |
 | logic_bench | 0 failed checks | 0 | | | | met | logic |
-| tester_agree | verdicts agree, 40 samples at ss_cold | | 12 of 12 agree (samples 1 to 12 run) | | | pending: outside CI, 46 to 64 CPU minutes a sample | tester (make tester) |
-| model_noise | ±1.5 dB against .noise | −0.075 dB | −0.067 dB | −0.086 dB | −0.077 dB | met, model against extracted | model |
-| model_dr | ≥ 58 dB (stretch) | 48.92 dB | 51.41 dB | 47.55 dB | 48.74 dB | missed (stretch), model; the transistors agree within 0.03 dB | model |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 396.10 ns, 0.303 ns, 0 | | | | met, routed logic with OpenRCX parasitics, slow and fast views timed by the flow bench | flow |
 
 Each gain, edge, peaking and margin figure is the worst of codes 0 to 3. The
-datasheet, doc/datasheet.md, gives the same figures with the test procedure,
-the model and the typical curves.
+project adds rows of its own in the same run: switch_leak, the current that
+switches put into vbp (0.0084 to 0.0120 nA against ±1 nA), and one op_live
+row a bench, which holds each bench's operating-point check at 1 (every one
+met). The datasheet, doc/datasheet.md, gives the same figures with the test
+procedure, the model and the typical curves.
+
+The yield row, which the specification runs on the schematic, runs in the
+sign-off with the core extracted; `make r19` runs it on the schematic. Both
+pass 40 of 40. The gain-error σ at codes 0 to 3 is 0.124, 0.105, 0.104 and
+0.104 dB extracted (the sign-off run's 40 sample logs) and 0.150, 0.140,
+0.124 and 0.117 dB on the schematic (`make r19`, 2026-12-25), so neither
+netlist is the stricter at every figure.
 
 Beside the limits, the design aims at margin that survives layout: THD at most
-−55 dB, noise at most 100 uVrms at tt and ff_hot, supply current at most
-5.2 uA, f_HP at most 20 Hz, and a gain-error σ of at most 0.15 dB a code at
-ss_cold. With the core extracted, THD at the three locked corners (worst
-−56.2 dB, tran18 at ff_hot), f_HP (worst 11.15 Hz, ff_hot), supply current
-(5.09 uA at tt), a yield of 40 of 40 and the gain-error σ (0.128, 0.109, 0.101
-and 0.102 dB at codes 0 to 3, ss_cold, from the 40 sample logs of the same
-run) meet their aims. Noise at ff_hot (109.7 uVrms against 100) misses its aim
-and stands in signoff/pending with its analysis. At ss_hot_1v62, outside the
-aims' corners, tran18 reads −54.5 dB.
+−55 dB at the three locked corners, noise at most 100 uVrms at tt and ff_hot,
+supply current at most 5.2 uA, f_HP at most 20 Hz, and a gain-error σ of at
+most 0.15 dB a code at ss_cold. With the core extracted the noise (98.4 uVrms
+at ff_hot, since the bias-line switches are long), f_HP (15.24 Hz at ff_hot),
+the supply current and the σ meet their aims. thd_18db at ff_hot (−54.1 dB)
+misses its aim by 0.9 dB since the switches changed, and the schematic's σ at
+code 0 (0.1502 dB) misses by 0.0002 dB; both stand in signoff/pending.
 
 Four planted faults, each a patch to a copy of the project whose first
 lines say that it is a deliberate test bug, are run by every sign-off and
@@ -105,12 +115,14 @@ the schematic and the drawing) and bump_one_stack (the bump pair at w = 1,
 which moves the model's β from 2.38 to 1.75) fail the gain row,
 frame_seven_bits (the register loads seven-bit frames) fails logic_bench,
 and in the gm_core configuration shared_input_well (two W devices in one
-n-well) fails LVS.
+n-well) fails LVS. All four were caught in the run above.
 
-The rows that are missed or run outside CI stand in signoff/pending with their
-figures and reasons. The design review's findings and the runs that cover them
-are in doc/design_review.rst, and each design failure met so far has a note in
-doc/notes/.
+The clean-clone run of .ci/run took 23 min 31 s and 9,531 s of user CPU on
+eight cores (commit 3db7f89, 2026-12-25); the 40 tester samples took 59 s of
+CPU each on average. The rows that are missed stand in signoff/pending with
+their figures and reasons. The design review's findings and the runs that
+cover them are in doc/design_review.rst, and each design failure met so far
+has a note in doc/notes/.
 
 ## 3. Use
 
@@ -127,11 +139,13 @@ make test
 sign-off (`signoff run signoff/eurygain.toml`; `signoff run
 signoff/gm_core.toml` signs off the drawn core alone), `make review` the
 design-review runs (`make r1`, `r2`, `r4`, `r8`, `r9`, `r11`, `r12`, `r14`,
-`powerup`, `slice`), `make schematic` the rows that extraction moves with the
-core from its schematic, and `make crossings` the corner crossings of
+`powerup`, `slice`), `make r19` the yield row with gm_core from its
+schematic, `make schematic` the rows that extraction moves with the core from
+its schematic, and `make crossings` the corner crossings of
 review/crossings.toml, outside CI. `make flow` takes the test register
-through the OpenROAD flow, `make tester` runs the production-test bench of
-review/tester.toml (TESTER_SAMPLES of the 40 samples, outside CI), `make
+through the OpenROAD flow, `make tester` runs the production-test bench on
+TESTER_SAMPLES of the 40 samples that the sign-off runs, `make bus_noise`
+rewrites the tester's noise table tester/noise_density.toml, `make
 model_thd`, `make model_noise_density` and `make model_plots` run the model's
 long records at three corners (doc/model.rst), and `make curves` and `make
 plots` make the datasheet's typical curves. Every run of the channel's benches
@@ -141,15 +155,18 @@ schematic`.
 The project needs these tools: `signoff` (the sign-off command on this
 machine), ngspice 45, Magic 8.3 with the kit's sky130A set-up, KLayout's Python
 module in $PYTHON_EXE (for the layout picture), Yosys with the
-sky130_fd_sc_hd Liberty, Icarus Verilog, GNU make and Python 3.11 with numpy,
+sky130_fd_sc_hd Liberty, Icarus Verilog (also run by ngspice's d_cosim
+through its ivlng library in the tester bench), GNU make and Python 3.11 with numpy,
 scipy and pytest, OpenROAD with the OpenROAD flow scripts in $FLOW_HOME (the
 logic's flow, `make flow`), and matplotlib for the datasheet's plots only
 (`make plots`); `signoff` itself calls netgen and KLayout's DRC deck. The kit
 is sky130A under $PDK_ROOT. `signoff run` ends in one line, and only SIGNOFF PASS is signed off.
-While rows stand on the pending list the run ends in SIGNOFF OPEN. Run once
-with `--release` on 2026-12-25, signoff/gm_core.toml ended in SIGNOFF PASS and
-signoff/eurygain.toml in SIGNOFF FAIL, on tester_agree alone (datasheet
-Section 13).
+While a failing row stands on the pending list the run ends in SIGNOFF OPEN.
+Run with `--release` on 2026-12-25 from the checkout at commit 3db7f89, with
+the locked limits compared, signoff/eurygain.toml ended in SIGNOFF PASS
+eurygain (lock, spec 30 of 30, faults 3 of 3) and signoff/gm_core.toml in
+SIGNOFF PASS gm_core (lock, lvs, pex, drc, spec 2 of 2, faults 1 of 1)
+(datasheet Section 13).
 
 ## 4. Layout of the core
 
@@ -174,18 +191,19 @@ the GDS by scripts/plot_layout.py (`make doc/gm_core_layout.png`).
   pfet_01v8 6/20, in five matched rows of nine between dummy rows and dummy
   columns, placed so that every gate group is point-symmetric about the
   centre finger and all four groups' centroids coincide. The load cascodes
-  sit in a row above, and the gate switches of groups 1, 2 and 4, for the load
-  and tail gate lines and for the cascode gate lines, in two rows below.
+  sit in a row above, and the gate switches and pull-ups of groups 1, 2 and 4
+  (0.42/1 um each), for the load and tail gate lines and for the cascode gate
+  lines, in two rows below.
 - The MIM capacitors (C_A, C_F, C_S, the Miller and compensation capacitors)
   stay outside the core. Every port is labelled on metal in the top cell.
 
 | Figure | Value | Run |
 |---|---|---|
-| size | 780.8 by 221.7 um (173,064 um²) | `signoff run signoff/gm_core.toml`, 2026-12-24 |
+| size | 780.8 by 221.7 um (173,064 um²) | `signoff run signoff/gm_core.toml` in the clean-clone run of 2026-12-25 |
 | wiring capacitance, extracted | 6,677 fF | same run |
 | DRC, kit's KLayout deck and Magic's full rules | 0 errors | same run |
 | LVS, Magic extraction against cells/gm_core.spice | match | same run |
-| core_gain, codes 0 to 3, tt, ss_cold, ff_hot | −0.073 dB worst (ff_hot, code 3) | same run |
+| core_gain, codes 0 to 3, tt, ss_cold, ff_hot | −0.047 dB worst (tt, code 3) | same run |
 | planted layout fault (two W devices in one n-well) | caught by lvs | same run |
 
 ## 5. Pins
@@ -238,9 +256,9 @@ make writes to build/frames/ and that the tests read.
 | scripts/ | synthesis to sky130_fd_sc_hd, netlist writer, register frames, gain_array generator, layout picture |
 | benches/ | ngspice decks of every row and of the design-review runs, frames.toml |
 | eurygain/ | Python measurements (harmonics, gain and common-mode ripple from a transient; peak and settling time; the flow's slack and violations), the channel model and its bench, and the run-time board of command benches |
-| tester/ | the production-test procedure and its bench |
+| tester/ | the production-test procedure, its bench and its noise table |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| review/ | configurations run outside CI: the corner crossings, the datasheet curves and the tester bench |
+| review/ | configurations run outside CI: the corner crossings and the datasheet curves |
 | flow/ | the OpenROAD flow of the test register on sky130hd: design configuration, SDC and run script |
 | tests/ | pytest and Icarus tests, stand-in cells and self-made inputs in tests/cases, the planted faults in tests/faults |
 | doc/ | datasheet, design review table, model and production-test documents, design notes and plots |
@@ -250,13 +268,13 @@ Blocks and their ports:
 | Block | Ports | Content |
 |---|---|---|
 | wlr_ota | inp inn outp outn tail vcn vss | one slice: W pfet_01v8 20/2 in its own n-well, res_high_po 0.35/80 per arm, GM nfet_01v8_lvt 32/8, bump pair at w = 2 as two stacks with the gate order swapped, two antiphase nFET mirror outputs with cascodes |
-| gain_array | vbp vcp en1 en2 en4 t1..t9 amp amp_n vdd vss | 9 tail units of three pfet_01v8 6/20 fingers, one load finger a slice side with an lvt cascode, gate switches for the load and tail lines and for the cascode lines of groups 1, 2 and 4, dummies |
+| gain_array | vbp vcp en1 en2 en4 t1..t9 amp amp_n vdd vss | 9 tail units of three pfet_01v8 6/20 fingers, one load finger a slice side with an lvt cascode, gate switches and pull-ups of 0.42/1 um for the load and tail lines and for the cascode lines of groups 1, 2 and 4, dummies |
 | gm_core | g1p g1n amp amp_n vbp vcp vcn en1 en2 en4 vdd vss | G1 (8 slices), G2 (1 slice) and gain_array; drawn in layout/gm_core.tcl |
 | cm_sense | sense_p sense_n amp amp_n vcm vbp vcp vcn vdd vss | degenerated sense and reference arms into one mirror, Miller capacitors, trim sinks on amp and amp_n |
 | follower | in out tail vcn vcp vdd vss | G3: a slice with a cascoded pFET mirror in unity feedback |
 | gain_stage | g1p g1n amp amp_n sense_p sense_n outp outn srv vcm vbp vcp vcn en1 en2 en4 itail3p itail3n itail5 vdd vss | gm_core, cm_sense, G5, G3p, G3n, C_A and C_F; the common-mode loop bench opens it at sense_p and sense_n |
 | wlr_servo | inp inn out tail vcn vcp vdd vss | G4, the slice with diode degeneration at 4 nA |
-| bias | ibias fast buf_en vbp vcn vcp itail3p itail3n itail4 itail5 iload5p iload5n ibuf vdd vss | reference, cascode biases, tails of G3, G4 (fast-settle switch), G5 and its loads, buffer bias |
+| bias | ibias fast buf_en vbp vcn vcp itail3p itail3n itail4 itail5 iload5p iload5n ibuf vdd vss | reference, cascode biases, tails of G3, G4 (fast-settle switch), G5 and its loads, buffer bias; every switch on a bias line 0.42/1 um |
 | in_switch | inp inn vcm short g1p g1n vdd vss | transmission gates of the input short |
 | tbuf | outp outn vcm sel_outp sel_outp_n sel_outn sel_outn_n sel_vcm sel_vcm_n buf_en buf_en_n ibuf atb vdd vss | mux and two-stage Miller buffer, high impedance when off |
 | eurygain | vdd vss inp inn vcm ibias gain0 gain1 outp outn atb rst_n sclk csn sdi sdo | top level with G4, C_S and the logic netlist |

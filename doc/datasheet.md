@@ -110,41 +110,45 @@ The table gives the worst figure of each row at each corner, over codes 0 to
 3 where the row has codes. Source says where the figure comes from: extracted
 (transistors with gm_core as Magic extracts it, wiring capacitance only, every
 other block from its schematic with estimated wire loads and the logic as kit
-cells at transistor level), schematic, or model. The run is named in the last
-column: 'sign-off' is `signoff run signoff/eurygain.toml` (`make signoff`) of
-2026-12-24 and the word after it the bench, 'signoff sim' a run of one bench of
-that configuration, and a make target a run of review/ outside CI.
+cells at transistor level, or in the tester bench as its RTL and its reset
+levels), schematic, or model. The run is named in the last column: 'sign-off'
+is `signoff run signoff/eurygain.toml` in the clean-clone run of .ci/run of
+2026-12-25 (commit 3db7f89) and the word after it the bench, and a make target
+a run outside CI.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | ss_hot_1v62 | Source | Run |
 |---|---|---|---|---|---|---|---|
-| gain error at 1 kHz, codes 0 to 3 | ±0.6 dB | −0.047 dB | −0.046 dB | −0.073 dB | −0.081 dB | extracted | sign-off, ac |
-| gain error of the core bench | ±0.6 dB | −0.047 dB | −0.046 dB | −0.073 dB | | extracted | gm_core sign-off, ac |
-| THD, 400 mVpp, code 0 | ≤ −46 dB | −68.8 dB | −60.4 dB | −71.7 dB | −68.0 dB | extracted | sign-off, tran0 |
-| THD, 50 mVpp, code 3 | ≤ −46 dB | −57.4 dB | −57.1 dB | −56.2 dB | −54.5 dB | extracted | sign-off, tran18 |
-| high-pass edge | ≤ 25 Hz | 9.77 Hz | 7.62 Hz | 11.15 Hz | 9.18 Hz | extracted | sign-off, ac |
-| low-pass edge | 8 to 12.5 kHz | 10.72 kHz | 11.37 kHz | 8.81 kHz | 10.60 kHz | extracted | sign-off, ac |
-| peaking above the 1 kHz gain | ≤ 1 dB | 0.037 dB | 0.042 dB | 0.066 dB | 0.038 dB | extracted | sign-off, ac |
-| input-referred noise, 100 Hz to 10 kHz, code 3 | ≤ 120 uVrms | 85.5 uVrms | 63.2 uVrms | 109.7 uVrms | 87.3 uVrms | extracted | sign-off, noise |
-| supply current, 1.8 V, 27 C, code 3, buffer off | ≤ 6 uA | 5.09 uA | | | | extracted | sign-off, idd |
-| transient gain error with the logic, code 3 | ±0.6 dB | −0.061 dB | −0.078 dB | −0.075 dB | −0.107 dB | extracted | sign-off, tran18 |
-| common-mode loop phase margin, codes 0 to 3 | ≥ 50 deg | 67.6 deg | 65.0 deg | 65.0 deg | 68.7 deg | extracted | sign-off, cmfb |
+| gain error at 1 kHz, codes 0 to 3 | ±0.6 dB | −0.047 dB | −0.046 dB | −0.036 dB | −0.080 dB | extracted | sign-off, ac |
+| gain error of the core bench | ±0.6 dB | −0.047 dB | −0.046 dB | −0.036 dB | | extracted | gm_core sign-off, ac |
+| THD, 400 mVpp, code 0 | ≤ −46 dB | −68.8 dB | −60.4 dB | −71.2 dB | −67.8 dB | extracted | sign-off, tran0 |
+| THD, 50 mVpp, code 3 | ≤ −46 dB | −57.4 dB | −57.1 dB | −54.1 dB | −54.4 dB | extracted | sign-off, tran18 |
+| high-pass edge | ≤ 25 Hz | 9.79 Hz | 7.62 Hz | 15.24 Hz | 9.32 Hz | extracted | sign-off, ac |
+| low-pass edge | 8 to 12.5 kHz | 10.74 kHz | 11.36 to 11.37 kHz | 11.24 to 11.27 kHz | 10.70 to 10.75 kHz | extracted | sign-off, ac |
+| peaking above the 1 kHz gain | ≤ 1 dB | 0.037 dB | 0.042 dB | 0.034 dB | 0.037 dB | extracted | sign-off, ac |
+| input-referred noise, 100 Hz to 10 kHz, code 3 | ≤ 120 uVrms | 85.4 uVrms | 63.2 uVrms | 98.4 uVrms | 86.9 uVrms | extracted | sign-off, noise |
+| supply current, 1.8 V, 27 C, code 3, buffer off | ≤ 6 uA | 5.11 uA | | | | extracted | sign-off, idd |
+| transient gain error with the logic, code 3 | ±0.6 dB | −0.060 dB | −0.078 dB | −0.035 dB | −0.106 dB | extracted | sign-off, tran18 |
+| common-mode loop phase margin, codes 0 to 3 | ≥ 50 deg | 67.7 deg | 65.0 deg | 67.6 deg | 68.7 deg | extracted | sign-off, cmfb |
 | yield, 40 mismatch samples | ≥ 38 of 40 | | 40 of 40 | | | extracted | sign-off, yield |
-| gain-error σ, codes 0 to 3 | | | 0.128, 0.109, 0.101, 0.102 dB | | | extracted | sign-off, yield |
-| test-bus gain less output-node gain | ±0.1 dB | −0.0069 dB | −0.0077 dB | −0.0095 dB | −0.0079 dB | extracted | sign-off, tbuf |
-| test buffer phase margin into 20 pF ∥ 1 MΩ | ≥ 50 deg | 74.3 deg | 79.1 deg | 69.2 deg | 77.5 deg | schematic | sign-off, tbuf_stb |
-| test buffer gain at 1 kHz less its DC gain | 0.005 dB | 1.0e−5 dB | −6.8e−6 dB | 1.8e−5 dB | | schematic | make r8, tbuf_stb |
-| tester verdict equals the direct verdict | 40 of 40 samples | | 12 of 12 (samples 1 to 12 run, 13 to 40 not) | | | extracted | make tester, tester |
-| model noise less transistors, code 3 | ±1.5 dB | −0.075 dB | −0.067 dB | −0.086 dB | −0.077 dB | model, extracted | signoff sim, model |
-| dynamic range, code 0, 10 Hz to 100 kHz | ≥ 58 dB (stretch) | 48.92 dB | 51.41 dB | 47.55 dB | 48.74 dB | model | signoff sim, model |
+| gain-error σ, codes 0 to 3 | | | 0.124, 0.105, 0.104, 0.104 dB | | | extracted | sign-off, yield |
+| yield, 40 mismatch samples, gm_core from its schematic | ≥ 38 of 40 | | 40 of 40 (σ 0.150, 0.140, 0.124, 0.117 dB) | | | schematic | make r19 |
+| test-bus gain less output-node gain | ±0.1 dB | −0.0070 dB | −0.0076 dB | −0.0089 dB | −0.0078 dB | extracted | sign-off, tbuf |
+| test buffer phase margin into 20 pF ∥ 1 MΩ, worst of 9 bus cases | ≥ 50 deg | 73.0 deg | 77.4 deg | 68.3 deg | 76.2 deg | schematic | sign-off, tbuf_stb |
+| tester verdict equals the direct verdict | 40 of 40 samples | | 40 of 40 | | | extracted | sign-off, tester |
+| current that switches put into vbp | ±1 nA (project's own) | 0.0084 nA | 0.0120 nA | 0.0086 nA | 0.0119 nA | extracted | sign-off, switch_leak |
+| model noise less transistors, code 3 | ±1.5 dB | −0.075 dB | −0.067 dB | −0.072 dB | −0.076 dB | model, extracted | sign-off, model |
+| dynamic range, code 0, 10 Hz to 100 kHz | ≥ 58 dB (stretch) | 48.92 dB | 51.41 dB | 47.47 dB | 48.74 dB | model | sign-off, model |
 
-The low-pass edge meets its limit at the four corners above but not at every
-crossing of supply, temperature and resistor and capacitor spread, and noise
-at ff_hot misses the design's own aim of 100 uVrms; Section 12 gives both.
+The low-pass edge meets its limit at the four corners above but was not met
+at every crossing of supply, temperature and resistor and capacitor spread
+when last run, before the bias-line switches were made long; Section 12
+gives it with the two aims that are missed.
 
 ## 7. Typical curves
 
 The gain against frequency at each code, at the three corners, with the core
-extracted (`make curves`, curves_ac, 2026-12-24):
+extracted (`make curves`, curves_ac, 2026-12-24, before the bias-line
+switches were made long, so ff_hot's edge lies lower than in Section 6):
 
 ![Gain against frequency](gain_frequency.png)
 
@@ -172,7 +176,8 @@ model_plots`).
 gm_core is 780.8 by 221.7 um (173,064 um²), drawn on metal1 to metal4 by
 layout/gm_core.tcl from the kit's device generators. Its DRC is clean in the
 kit's KLayout deck and Magic's full rules, and its extraction matches
-cells/gm_core.spice (`signoff run signoff/gm_core.toml`, 2026-12-24). The MIM
+cells/gm_core.spice (`signoff run signoff/gm_core.toml`, 2026-12-25). Every
+switch and pull-up on a gate or cascode line of gain_array is 0.42/1 um. The MIM
 capacitors (C_A, C_F, C_S and the Miller capacitors) lie outside the core.
 
 ![gm_core layout](gm_core_layout.png)
@@ -184,37 +189,45 @@ atb alone, into its own 20 pF ∥ 1 MΩ, with the gain pins at code 0 and each
 code set through the register's override. The procedure is the Python
 package tester (tester/procedure.py), and doc/production_test.md gives the
 sequence, the calculation and the accuracy in full. Each code takes five
-frames, listed below with times from the code's first frame.
+frames, listed below with times from the code's first frame; codes start
+118 ms apart.
 
 | Frame | Time | Byte | Register state | Reading before the next frame |
 |---|---|---|---|---|
 | 1 | 0 | 0x96 + 32k | fast, override to k, outp on atb, short | none |
 | 2 | 3 ms | 0x16 + 32k | override to k, outp on atb, short | outp, DC, after 100 ms |
 | 3 | 104.1 ms | 0x1A + 32k | outn on atb, short | outn, DC |
-| 4 | 105.7 ms | 0x18 + 32k | outn on atb | outn, 1 kHz tone |
-| 5 | 109.0 ms | 0x14 + 32k | outp on atb | outp, 1 kHz tone |
+| 4 | 105.7 ms | 0x18 + 32k | outn on atb | outn, 1 kHz tone, 5 periods |
+| 5 | 112.0 ms | 0x14 + 32k | outp on atb | outp, 1 kHz tone, 5 periods |
 
 After the last code the tester selects vcm (0x7E) and reads it at its
 nominal level and 50 mV lower, which gives the buffer's gain and offset, and
-every reading is corrected by them. The tone is 20 mV peak differential over
-2^k at the input, so each code's outputs carry a tenth of full scale, and it
-is read over two whole periods by a least-squares fit of a sine, a cosine,
-an offset and a ramp. The differential gain is the magnitude of the
-difference of the two outputs' phasors over the source amplitude. A part
-passes when every gain lies within ±0.6 dB of 6.0206·k dB and, with the
-input short, outp − outn lies within ±100 mV of zero and each output within
-±100 mV of vcm. The procedure's own worst gain error is 0.01 dB (0.005 dB for
-the buffer's 1 kHz gain against its DC calibration, 0.005 dB for the
-calibration, the fit and the tone level).
+every reading is corrected by them. The tone is 100 mV peak differential
+over 2^k at the input, so each code's outputs carry half of full scale, and
+it is read over five whole periods by a least-squares fit of a sine, a
+cosine, an offset and a ramp. The differential gain is the magnitude of the
+difference of the two outputs' phasors over the source amplitude. The
+procedure states its gain error at each code from the channel's output
+noise at the bus (`make bus_noise`, tester/noise_density.toml), the record's
+length and the tone's level, plus fixed terms of 0.023 dB: 0.042 to 0.048
+dB over the codes at the loudest corner, ff_hot. A part passes when every
+gain lies within ±(0.6 dB less that stated error) of 6.0206·k dB and, with
+the input short, outp − outn lies within ±100 mV of zero and each output
+within ±100 mV of vcm. A part whose gain lies between the guard band's edge
+and ±0.6 dB is rejected.
 
-The procedure was run on samples 1 to 12 of the yield row's 40 at ss_cold
-(`make tester TESTER_SAMPLES=12 JOBS=6`, 2026-12-24, gm_core extracted);
-samples 13 to 40 were not run. The tester's verdict equals the direct verdict
-on all 12, each a pass. The tester reads 0.0020 to 0.0023 dB below the
-direct gain, and on the sample nearest a limit (sample 10, direct gain error
-+0.223 dB, 0.377 dB inside the limit) 0.0021 dB below it; its offsets lie
-within 0.21 mV of the direct ones. The production test document gives the
-table of every sample run.
+The test register holds no memory across power cycles, so a host that uses
+the test mode writes the register after every power-up; rst_n clears it.
+
+The sign-off runs the procedure on the yield row's 40 samples at ss_cold
+(clean-clone run of 2026-12-25, gm_core extracted, the register as its RTL
+in ngspice's d_cosim for the test sequence). The tester's verdict equals the
+direct verdict on all 40, each a pass. The tester reads 0.016 to 0.024 dB
+below the direct gain, and on the sample nearest a limit (sample 28, direct
+gain error −0.399 dB, 0.201 dB inside the limit) 0.019 dB below it; its
+offsets lie within 0.33 mV of the direct ones. The production test document
+gives the table of every sample. The bench is noiseless, so its agreement
+tests the sequence, the calibration and the fit, not the stated error.
 
 
 ## 10. Model
@@ -227,17 +240,17 @@ through the channel's own transfer functions, and the gain errors come from
 the per-slice g_m spread of a 20-seed mismatch run. Every parameter is fitted
 at the corner from block runs made by the model bench, in the same command as
 the whole IP's .noise that it is compared with (doc/model.rst). The table gives
-the bench's main figures, from `signoff sim signoff/eurygain.toml model`, one
-corner at a time, 2026-12-24, gm_core extracted.
+the bench's main figures, from the sign-off run of 2026-12-25 (model bench),
+gm_core extracted.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_hot_1v62 | Source |
 |---|---|---|---|---|---|---|
-| input-referred noise, code 3, model | | 84.72 uVrms | 62.69 uVrms | 108.63 uVrms | 86.51 uVrms | model |
-| the same from .noise | ≤ 120 uVrms | 85.45 uVrms | 63.17 uVrms | 109.71 uVrms | 87.28 uVrms | extracted |
-| model less transistors | ±1.5 dB | −0.075 dB | −0.067 dB | −0.086 dB | −0.077 dB | model, extracted |
-| dynamic range, code 0, 10 Hz to 100 kHz | ≥ 58 dB (stretch) | 48.92 dB | 51.41 dB | 47.55 dB | 48.74 dB | model |
-| core slice V_L and β | | 0.716 V, 2.378 | 0.481 V, 2.376 | 0.885 V, 2.367 | 0.658 V, 2.273 | model fit |
-| core slice N | | 4.81 | 4.14 | 5.04 | 5.13 | model fit |
+| input-referred noise, code 3, model | | 84.64 uVrms | 62.69 uVrms | 97.64 uVrms | 86.17 uVrms | model |
+| the same from .noise | ≤ 120 uVrms | 85.38 uVrms | 63.17 uVrms | 98.45 uVrms | 86.93 uVrms | extracted |
+| model less transistors | ±1.5 dB | −0.075 dB | −0.067 dB | −0.072 dB | −0.076 dB | model, extracted |
+| dynamic range, code 0, 10 Hz to 100 kHz | ≥ 58 dB (stretch) | 48.92 dB | 51.41 dB | 47.47 dB | 48.74 dB | model |
+| core slice V_L and β | | 0.717 V, 2.378 | 0.481 V, 2.376 | 0.915 V, 2.375 | 0.658 V, 2.273 | model fit |
+| core slice N | | 4.81 | 4.14 | 5.03 | 5.13 | model fit |
 | gain-error σ, codes 0 to 3 | | | 0.135, 0.117, 0.107, 0.102 dB | | | model |
 
 THD at 400 mVpp, code 0, is −74.8, −69.5 and −76.8 dB at tt, ss_cold and
@@ -257,7 +270,7 @@ and is timed at a slow view (ss, −40 C, 1.60 V) and a fast view (ff, −40 C,
 1.95 V) with a 5 % derate, sclk at 1 MHz and csn drawn with the real frame
 timing. The flow's own `make lvs` fails as installed (KLayout's LVS deck stops
 on conb_1's resistors in the kit's CDL) and is left out. The table gives the
-flow bench's figures (`signoff sim signoff/eurygain.toml flow`, 2026-12-24,
+flow bench's figures (sign-off run of 2026-12-25, flow bench,
 routed database with OpenRCX parasitics).
 
 | Figure | Limit | Value |
@@ -280,21 +293,21 @@ the run that made it and the reason.
 
 | Row | Limit | Best figure | Source and run | Reason |
 |---|---|---|---|---|
-| tester_agree | verdicts agree on 40 samples at ss_cold | 12 of 12 samples run agree (samples 13 to 40 not run); the tester reads 0.0020 to 0.0023 dB below the direct gain | extracted, make tester | a sample costs 46 to 64 minutes of one core (21 register frames at transistor level), so the 40 samples take 30 to 43 hours of one core and run outside CI, which aims at 30 minutes; three attempts at the time a frame costs are recorded in signoff/pending |
-| model_dr (stretch) | ≥ 58 dB | 51.41 dB at ss_cold, 47.55 dB at ff_hot | model, signoff sim, model | the model and the transistors' .noise at code 0 agree within 0.03 dB; G3p and G3n give 42 % of the output noise, G1 and G2 34 %, so no one block closes 7 to 10 dB; it needs a low-noise mode at low codes |
-| lp_edge at the corner crossings | 8 to 12.5 kHz | 7.13 to 14.27 kHz over twelve crossings, 10 of 24 outside | extracted, make crossings, ac | the edge moves by 1.15 to 1.25 with supply, 1.24 with temperature at ff and 1.23 with the MIM spread, a span of about 2.0 against the window's 1.56; it needs a G3 bias that tracks supply and temperature, or a trimmed C_F |
-| noise aim at ff_hot | 100 uVrms (the design's aim; the row's 120 is met) | 109.7 uVrms (108.5 on an earlier netlist) | extracted, sign-off, noise | the slice's V_L/√I grows with temperature and κ; leakage of the minimum-length gate switches into vbp lowers every bias current by about 19 % at ff_hot (doc/notes/bias_line_leakage.md), and longer or stacked switches are the next attempt |
+| model_dr (stretch) | ≥ 58 dB | 51.41 dB at ss_cold, 47.47 dB at ff_hot | model, sign-off, model | the model and the transistors' .noise at code 0 agree within 0.03 dB; G3p and G3n give 42 % of the output noise, G1 and G2 34 %, so no one block closes 7 to 10 dB; it needs a low-noise mode at low codes |
+| lp_edge at the corner crossings | 8 to 12.5 kHz | 7.13 to 14.27 kHz over twelve crossings, 10 of 24 outside | extracted, make crossings, ac, 2026-12-24, before the switches were long | the edge moved by 1.15 to 1.25 with supply and 1.23 with the MIM spread; the temperature term at ff was the switches' leakage, now gone; the next release adds lowpass settings and a production trim |
+| THD aim at ff_hot, code 3 | −55 dB (the design's aim; the row's −46 is met) | −54.1 dB | extracted, sign-off, tran18 | moved from −56.2 dB when the switches were made long and G3's and G4's tails rose at ff_hot; the cause is not yet checked |
+| gain-error σ aim on the schematic | 0.15 dB a code | 0.1502 dB at code 0 | schematic, make r19 | no design change tried; the extracted core gives 0.124 dB |
 
 ## 13. Release
 
 `signoff run --release` was run once on each configuration on 2026-12-25,
-on the netlists and layout of this release, with the locked limits compared:
+from the checkout at commit 3db7f89 with the locked limits compared:
 
 | Configuration | Last line | What it says |
 |---|---|---|
-| signoff/gm_core.toml | SIGNOFF PASS gm_core: 6 passed | lock, pex, lvs, drc, spec (2 of 2) and faults (1 of 1) pass |
-| signoff/eurygain.toml | SIGNOFF FAIL eurygain (not signed off): 2 passed; failed: spec | lock and faults (3 of 3) pass; spec passes 19 of 20 items and fails tester_agree, whose bench runs outside CI (Section 12), since a release admits no open row |
+| signoff/gm_core.toml | SIGNOFF PASS gm_core: 6 passed | lock, lvs, pex, drc, spec (2 of 2) and faults (1 of 1) pass |
+| signoff/eurygain.toml | SIGNOFF PASS eurygain: 3 passed | lock, spec (30 of 30 items, tester_agree on its 40 samples among them) and faults (3 of 3) pass |
 
-Only SIGNOFF PASS is signed off: the drawn core gm_core is, and the channel as
-a whole is not, until tester_agree is run on its 40 samples.
-
+Only SIGNOFF PASS is signed off, and both configurations are. The rows of
+Section 12 are the project's own aims, the crossings and the stretch row,
+which a release run does not judge.

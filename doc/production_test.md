@@ -125,30 +125,30 @@ tt, ss_cold, ff_hot and ss_hot_1v62), run on 2026-12-25 with gm_core
 extracted by Magic, the other cells as schematic and the logic as kit
 cells. The bus_noise bench runs .noise of the whole IP with the register in
 reset and reads outp and outn single-ended at 1 kHz. The tbuf_noise bench
-runs .noise of the buffer alone, biased with 200 nA PTAT as in the tbuf_stb
-bench and fed through noiseless 600 kΩ sources, into the tester's
+runs .noise of the buffer alone, biased by an ideal 200 nA PTAT current
+into ibuf rather than by the bias cell, and fed through noiseless 600 kΩ sources, into the tester's
 20 pF ∥ 1 MΩ, and refers its output noise to the selected input. The table
 is committed as tester/noise_density.toml. The densities are in uV/√Hz,
 and outn lies within 0.4 % of outp at every point.
 
 | Corner | Code | outp | outn | outp − outn | buffer |
 |---|---|---|---|---|---|
-| tt | 0 | 3.031 | 3.030 | 4.190 | 0.148 |
-| tt | 1 | 3.210 | 3.208 | 4.692 | 0.148 |
-| tt | 2 | 3.540 | 3.538 | 5.559 | 0.148 |
-| tt | 3 | 4.117 | 4.114 | 6.968 | 0.148 |
-| ss_cold | 0 | 2.231 | 2.229 | 3.088 | 0.144 |
-| ss_cold | 1 | 2.365 | 2.363 | 3.465 | 0.144 |
-| ss_cold | 2 | 2.614 | 2.611 | 4.115 | 0.144 |
-| ss_cold | 3 | 3.049 | 3.046 | 5.175 | 0.144 |
-| ff_hot | 0 | 3.723 | 3.714 | 5.332 | 0.158 |
-| ff_hot | 1 | 3.956 | 3.946 | 5.962 | 0.158 |
-| ff_hot | 2 | 4.383 | 4.370 | 7.051 | 0.158 |
-| ff_hot | 3 | 5.125 | 5.108 | 8.819 | 0.158 |
-| ss_hot_1v62 | 0 | 3.204 | 3.197 | 4.265 | 0.165 |
-| ss_hot_1v62 | 1 | 3.378 | 3.370 | 4.770 | 0.165 |
-| ss_hot_1v62 | 2 | 3.701 | 3.692 | 5.644 | 0.165 |
-| ss_hot_1v62 | 3 | 4.272 | 4.261 | 7.069 | 0.165 |
+| tt | 0 | 3.030 | 3.028 | 4.187 | 0.148 |
+| tt | 1 | 3.209 | 3.207 | 4.689 | 0.148 |
+| tt | 2 | 3.538 | 3.536 | 5.555 | 0.148 |
+| tt | 3 | 4.115 | 4.112 | 6.962 | 0.148 |
+| ss_cold | 0 | 2.231 | 2.229 | 3.088 | 0.143 |
+| ss_cold | 1 | 2.365 | 2.363 | 3.465 | 0.143 |
+| ss_cold | 2 | 2.614 | 2.611 | 4.115 | 0.143 |
+| ss_cold | 3 | 3.049 | 3.046 | 5.175 | 0.143 |
+| ff_hot | 0 | 3.534 | 3.528 | 4.852 | 0.158 |
+| ff_hot | 1 | 3.737 | 3.731 | 5.426 | 0.158 |
+| ff_hot | 2 | 4.113 | 4.105 | 6.417 | 0.158 |
+| ff_hot | 3 | 4.771 | 4.761 | 8.030 | 0.158 |
+| ss_hot_1v62 | 0 | 3.200 | 3.193 | 4.250 | 0.165 |
+| ss_hot_1v62 | 1 | 3.373 | 3.365 | 4.753 | 0.165 |
+| ss_hot_1v62 | 2 | 3.694 | 3.685 | 5.624 | 0.165 |
+| ss_hot_1v62 | 3 | 4.262 | 4.251 | 7.045 | 0.165 |
 
 The procedure uses the loudest corner at each code, ff_hot at every code,
 unless it is told a corner (`python3 -m tester.procedure READINGS --corner
@@ -163,8 +163,8 @@ below, added linearly.
 | Source | Bound | Evidence |
 |---|---|---|
 | buffer gain at 1 kHz against its DC calibration | 0.005 dB | the tbuf_stb bench reads −6.8e−6 dB at ss_cold (`signoff sim signoff/eurygain.toml tbuf_stb --corner ss_cold`, tbuf schematic) |
-| calibration chord and tone fit | 0.005 dB | tester_less_direct_db of the tester bench, −0.0020 to −0.0023 dB at a tenth of full scale (Section 6) |
-| tone level, half full scale | 0.013 dB | an estimate, since a cubic's compression at half scale is 3/4 of its hd3 at full scale, which the thd_18db row's −54.5 dB at ss_hot_1v62 bounds (datasheet results, `make signoff`, 2026-12-24, core extracted) |
+| calibration chord and tone fit | 0.005 dB | buffer_error_db of the tester bench, −0.00024 to −0.00006 dB over the 40 samples (Section 6) |
+| tone level, half full scale | 0.013 dB | an estimate, a cubic's compression at half scale being 3/4 of its hd3 at full scale, which the thd_18db row bounds; a scratch rerun of sample 28's transient at a 50 us comb and trtol 1 read the tester's gain −0.012 to +0.007 dB from the direct ac over codes 0 to 3, inside it |
 
 The tone is set so that 3σ_G is at most 0.05 dB at every code and corner.
 It is 100 mV peak differential at the outputs (200 mVpp, half of full
@@ -248,37 +248,65 @@ frame table breaks the settle rule.
 
 ## 6. Results
 
-The table below is from `make tester TESTER_SAMPLES=12 JOBS=6`, that is
-`signoff sim review/tester.toml tester --corner ss_cold --samples 12 -j 6`,
-run on 2026-12-24 with gm_core extracted and the other cells as schematic.
-It ran samples 1 to 12 of the yield row's 40; samples 13 to 40 were not run
-(Section 5 and signoff/pending give the CPU time that keeps them outside CI).
-Six ngspice sessions ran at once, one thread each.
+The table below is from the clean-clone CI run of 2026-12-25 (commit
+3db7f89), whose `signoff run signoff/eurygain.toml` ran the bench on the
+yield row's 40 samples at ss_cold with gm_core extracted and the other cells
+from their schematics, eight ngspice runs at once, one thread each. The CPU
+column is the sample's two ngspice runs.
 
 | Sample | agree | tester | direct | direct worst gain error (dB) | margin to ±0.6 dB | tester less direct (dB) | offset less direct (mV) | buffer_error_db | same_draw_uv | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 1 | pass | pass | +0.034 | 0.566 | −0.0022 | −0.055 | +0.00005 | +0.001 | 3371 |
-| 2 | 1 | pass | pass | +0.070 | 0.529 | −0.0022 | −0.134 | +0.00003 | +0.043 | 3506 |
-| 3 | 1 | pass | pass | −0.096 | 0.504 | −0.0023 | −0.206 | −0.00002 | −0.003 | 3489 |
-| 4 | 1 | pass | pass | −0.220 | 0.380 | −0.0020 | +0.097 | +0.00005 | +0.020 | 3500 |
-| 5 | 1 | pass | pass | +0.166 | 0.434 | −0.0021 | −0.077 | +0.00004 | +0.048 | 3501 |
-| 6 | 1 | pass | pass | −0.046 | 0.554 | −0.0022 | −0.097 | −0.00003 | +0.002 | 3418 |
-| 7 | 1 | pass | pass | −0.062 | 0.537 | −0.0022 | −0.094 | +0.00004 | −0.004 | 3692 |
-| 8 | 1 | pass | pass | −0.176 | 0.424 | −0.0020 | +0.082 | +0.00001 | −0.016 | 3746 |
-| 9 | 1 | pass | pass | −0.153 | 0.447 | −0.0021 | −0.113 | +0.00001 | −0.034 | 3850 |
-| 10 | 1 | pass | pass | +0.223 | 0.377 | −0.0021 | +0.074 | −0.00003 | +0.002 | 3827 |
-| 11 | 1 | pass | pass | +0.194 | 0.406 | −0.0022 | +0.116 | +0.00001 | +0.000 | 3805 |
-| 12 | 1 | pass | pass | +0.064 | 0.536 | −0.0021 | −0.073 | +0.00004 | −0.001 | 3763 |
+| 1 | 1 | pass | pass | -0.109 | 0.491 | -0.0201 | +0.120 | -0.00008 | +0.024 | 51.3 |
+| 2 | 1 | pass | pass | -0.141 | 0.459 | -0.0176 | +0.129 | -0.00011 | +0.019 | 50.8 |
+| 3 | 1 | pass | pass | -0.101 | 0.499 | -0.0209 | -0.080 | -0.00012 | +0.006 | 55.3 |
+| 4 | 1 | pass | pass | +0.148 | 0.452 | -0.0234 | -0.192 | -0.00012 | +0.021 | 52.5 |
+| 5 | 1 | pass | pass | -0.146 | 0.454 | -0.0205 | +0.077 | -0.00007 | +0.029 | 69.3 |
+| 6 | 1 | pass | pass | -0.193 | 0.407 | -0.0202 | -0.074 | -0.00016 | +0.010 | 74.5 |
+| 7 | 1 | pass | pass | -0.217 | 0.383 | -0.0206 | -0.084 | -0.00014 | +0.016 | 87.5 |
+| 8 | 1 | pass | pass | -0.081 | 0.519 | -0.0225 | +0.155 | -0.00024 | -0.054 | 77.1 |
+| 9 | 1 | pass | pass | +0.243 | 0.357 | -0.0232 | +0.070 | -0.00013 | +0.025 | 60.1 |
+| 10 | 1 | pass | pass | +0.222 | 0.378 | -0.0209 | -0.103 | -0.00011 | -0.001 | 51.3 |
+| 11 | 1 | pass | pass | -0.193 | 0.407 | -0.0193 | -0.075 | -0.00007 | -0.028 | 72.0 |
+| 12 | 1 | pass | pass | -0.089 | 0.511 | -0.0200 | -0.059 | -0.00014 | +0.023 | 82.9 |
+| 13 | 1 | pass | pass | -0.071 | 0.529 | -0.0206 | -0.058 | -0.00006 | +0.000 | 53.0 |
+| 14 | 1 | pass | pass | +0.169 | 0.431 | -0.0236 | -0.052 | -0.00013 | -0.010 | 66.7 |
+| 15 | 1 | pass | pass | +0.165 | 0.435 | -0.0215 | +0.325 | -0.00013 | -0.030 | 64.6 |
+| 16 | 1 | pass | pass | +0.080 | 0.520 | -0.0229 | +0.059 | -0.00012 | +0.005 | 59.0 |
+| 17 | 1 | pass | pass | +0.205 | 0.395 | -0.0212 | -0.207 | -0.00017 | -0.015 | 68.7 |
+| 18 | 1 | pass | pass | -0.065 | 0.535 | -0.0196 | -0.045 | -0.00016 | +0.036 | 57.6 |
+| 19 | 1 | pass | pass | -0.169 | 0.431 | -0.0193 | +0.041 | -0.00010 | -0.034 | 56.9 |
+| 20 | 1 | pass | pass | -0.051 | 0.549 | -0.0227 | -0.101 | -0.00014 | +0.006 | 51.2 |
+| 21 | 1 | pass | pass | -0.174 | 0.426 | -0.0225 | -0.131 | -0.00013 | +0.039 | 52.0 |
+| 22 | 1 | pass | pass | +0.067 | 0.533 | -0.0216 | -0.049 | -0.00017 | +0.019 | 50.2 |
+| 23 | 1 | pass | pass | -0.125 | 0.475 | -0.0189 | +0.195 | -0.00015 | +0.033 | 73.5 |
+| 24 | 1 | pass | pass | +0.167 | 0.433 | -0.0213 | +0.046 | -0.00023 | +0.008 | 69.1 |
+| 25 | 1 | pass | pass | -0.155 | 0.445 | -0.0176 | -0.099 | -0.00014 | +0.005 | 58.6 |
+| 26 | 1 | pass | pass | -0.063 | 0.537 | -0.0211 | -0.060 | -0.00015 | +0.018 | 59.6 |
+| 27 | 1 | pass | pass | -0.111 | 0.489 | -0.0205 | -0.089 | -0.00010 | -0.009 | 50.6 |
+| 28 | 1 | pass | pass | -0.399 | 0.201 | -0.0187 | -0.081 | -0.00016 | +0.017 | 61.5 |
+| 29 | 1 | pass | pass | -0.161 | 0.439 | -0.0212 | +0.099 | -0.00008 | +0.074 | 50.9 |
+| 30 | 1 | pass | pass | -0.183 | 0.417 | -0.0200 | -0.031 | -0.00012 | -0.007 | 57.0 |
+| 31 | 1 | pass | pass | -0.172 | 0.428 | -0.0203 | -0.036 | -0.00010 | +0.037 | 51.0 |
+| 32 | 1 | pass | pass | -0.134 | 0.466 | -0.0193 | +0.241 | -0.00009 | +0.010 | 57.6 |
+| 33 | 1 | pass | pass | -0.047 | 0.553 | -0.0188 | -0.110 | -0.00011 | +0.013 | 52.0 |
+| 34 | 1 | pass | pass | -0.125 | 0.475 | -0.0203 | -0.099 | -0.00010 | +0.029 | 52.1 |
+| 35 | 1 | pass | pass | +0.095 | 0.505 | -0.0162 | -0.053 | -0.00014 | -0.056 | 58.4 |
+| 36 | 1 | pass | pass | +0.119 | 0.481 | -0.0160 | +0.063 | -0.00007 | +0.022 | 55.0 |
+| 37 | 1 | pass | pass | -0.211 | 0.389 | -0.0207 | +0.099 | -0.00011 | +0.008 | 50.4 |
+| 38 | 1 | pass | pass | -0.204 | 0.396 | -0.0205 | -0.084 | -0.00006 | +0.002 | 47.1 |
+| 39 | 1 | pass | pass | -0.143 | 0.457 | -0.0206 | +0.233 | -0.00008 | +0.023 | 43.5 |
+| 40 | 1 | pass | pass | -0.062 | 0.538 | -0.0206 | -0.103 | -0.00010 | +0.036 | 43.4 |
 
-The tester's verdict equals the direct verdict on all 12 samples run, every
-one a pass. The sample nearest a gain limit is sample 10, whose direct gain
-error of +0.223 dB lies 0.377 dB inside ±0.6 dB; there the tester reads
-0.0021 dB below the direct gain. Over the 12 samples the tester reads 0.0020
-to 0.0023 dB below the direct gain, inside the stated 0.01 dB of Section 4,
-and its offsets lie within 0.21 mV of the direct ones. The calibrated buffer
-reproduces the tone on the output itself within 0.00005 dB. No sample lay
-near enough to a limit to test a verdict there; the procedure's tests
-(tests/test_tester.py) judge readings on both sides of each limit.
+The tester's verdict equals the direct verdict on all 40 samples, every one
+a pass, and no gain reading lies in its guard band. The sample nearest a
+gain limit is sample 28, whose direct gain error of −0.399 dB lies 0.201 dB
+inside ±0.6 dB; there the tester reads 0.019 dB below the direct gain. Over
+the 40 samples the tester reads 0.016 to 0.024 dB below the direct gain,
+inside the stated error of 0.048 dB, and its offsets lie within 0.33 mV of
+the direct ones. The calibrated buffer reproduces the tone on the output
+itself within 0.00024 dB. The stated error at code 3 was 0.0482 dB on every
+sample, with σ_G of 0.0084 dB.
 
-A sample took 3371 to 3850 s of CPU with six sessions at once; one sample
-alone took 2745 s (doc/notes/tester_frame_cost.md).
+A sample took 43 to 88 s of CPU, 59 s on average, with eight at once, and
+57 s alone (sample 1, scratch run). doc/notes/tester_event_register.md gives
+how the bench came down from 46 to 64 minutes a sample.

@@ -25,4 +25,4 @@ libvvp keeps one simulation a process. d_cosim sets its outputs at 0 until the t
 - The comb in the tone is 250 us apart, about 20 points a period of 1 kHz, above the 16 that the procedure asks.
 - The pins rst_n, sclk, csn and sdi are a d_source stimulus written from the frame table (scripts/frames.py, register = "event"), each change at the time where a kit-cell bench's 20 ns edge crosses half the supply. The output bridges ramp over each output's 10 to 90 % edge of the kit cells at ss_cold divided by 0.8 (30 ps for sel_outp to 1.37 ns for en4), from a transistor-level run of two frames on the board with the long bias-line switches (sample 1, gm_core extracted, 29 minutes of CPU for 40 us).
 
-A sample then costs about 2,900 time points, most of them in the fast-settle transients after each code change (about 220 a code) and the eight tone windows (about 100 each).
+A sample then costs about 2,900 time points, most of them in the fast-settle transients after each code change (about 220 a code) and the eight tone windows (about 100 each). Sample 1 took 57 s of CPU alone (9 s the direct run, 48 s the transient). In the clean-clone CI run of 2026-12-25 (commit 3db7f89) the 40 samples took 43 to 88 s each, 59 s on average, with eight runs at once, and the whole .ci/run took 23 min 31 s and 9,531 s of user CPU (doc/notes/ci_cpu_time.md).

@@ -20,3 +20,7 @@ Each of a frame's 18 sclk and csn edges costs about 300 time points. The pacing 
 ## 3. Fix
 
 The tester's entry in the frame table sets its own comb, 1 ns apart over the 20 ns edge (scripts/frames.py reads pace_step_ns and pace_window_ns and refuses a step longer than 1 ns), which halves the comb's share, and the deck uses the KLU solver. The flops' own points are set by chgtol and stay. The five frames a code are the least that the procedure allows: fast set with the code, fast cleared, and one change of bus or short for each of the three further readings. The first 40-sample run stopped at signoff's default limit of 30 minutes a run with no figure from its first two samples, so the bench entry in review/tester.toml sets minutes = 120. A sample therefore takes 2745 s of CPU alone, and 3371 to 3850 s with six sessions at once (`make tester TESTER_SAMPLES=12 JOBS=6`, 2026-12-24), rather than 90 s, and the 40 samples of tester_agree 30 to 43 hours of one core. Closing the gap would need fewer time points a frame, which chgtol and the 1 ns rule fix, or fewer frames, which the procedure fixes.
+
+## 4. Later fix
+
+The tester bench now runs the register event-driven in d_cosim, and a sample takes about 60 s of CPU inside CI (doc/notes/tester_event_register.md).

@@ -31,8 +31,9 @@ bus_noise bench plus the buffer's from the tbuf_noise bench) and the tone's
 level. It uses the loudest corner at each code unless told one. The fixed
 terms of 0.023 dB are added to it, including an estimated 0.013 dB of gain
 compression at the new tone's level. The tone is now half of full scale
-(200 mVpp differential at the outputs) over ten periods, which gives 3σ of
-0.014 to 0.019 dB and a stated error of 0.037 to 0.042 dB at ff_hot. The
+(200 mVpp differential at the outputs) over five periods, which gives 3σ of
+0.019 to 0.025 dB and a stated error of 0.042 to 0.048 dB at ff_hot with
+the densities of this release. The
 verdict narrows the ±0.6 dB limit by the stated error, and a part in that
 guard band is rejected with a note. The production test document, Section 4,
 gives the densities and the stated error at each corner.
