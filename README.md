@@ -162,8 +162,10 @@ logic's flow, `make flow`), and matplotlib for the datasheet's plots only
 (`make plots`); `signoff` itself calls netgen and KLayout's DRC deck. The kit
 is sky130A under $PDK_ROOT. `signoff run` ends in one line, and only SIGNOFF PASS is signed off.
 While a failing row stands on the pending list the run ends in SIGNOFF OPEN.
-Run with `--release` on 2026-12-25 from the checkout at commit 3db7f89, with
-the locked limits compared, signoff/eurygain.toml ended in SIGNOFF PASS
+Run with `--release` on 2026-12-25 from the working checkout at commit
+3db7f89, with the locked limits compared (the documents were being edited
+and tester/bench.py took its one figure reader during the run, a change
+with no effect on its figures), signoff/eurygain.toml ended in SIGNOFF PASS
 eurygain (lock, spec 30 of 30, faults 3 of 3) and signoff/gm_core.toml in
 SIGNOFF PASS gm_core (lock, lvs, pex, drc, spec 2 of 2, faults 1 of 1)
 (datasheet Section 13).

@@ -301,7 +301,9 @@ the run that made it and the reason.
 ## 13. Release
 
 `signoff run --release` was run once on each configuration on 2026-12-25,
-from the checkout at commit 3db7f89 with the locked limits compared:
+from the working checkout at commit 3db7f89 with the locked limits compared
+(the documents were being edited and tester/bench.py took its one figure
+reader during the run, a change with no effect on its figures):
 
 | Configuration | Last line | What it says |
 |---|---|---|
