@@ -250,8 +250,9 @@ def vectors(bench):
     Each pin changes where the pin of a kit-cell bench crosses half the supply.
     """
     changes = {}
+    pins = waveforms(bench)
     for column, pin in enumerate(("rst", "sclk", "csn", "sdi")):
-        points = waveforms(bench)[pin]
+        points = pins[pin]
         events = [points[0]] + [((start + end) / 2, level)
                                 for (start, _), (end, level) in zip(points[1::2], points[2::2])]
         for time, level in events:
@@ -267,12 +268,17 @@ def vectors(bench):
     return "\n".join(lines) + "\n"
 
 
-def render_event(bench, vector_file):
+def heading(bench, description):
+    """The file's banner and the frames it sends."""
     shown = ", ".join(f"0x{frame.byte:02X} at {frame.start_us:g} us" for frame in bench.frames)
     rule = "* " + "=" * 76
-    lines = [rule, f"* {bench.name}.spice", f"* Register pins of {bench.name}, event-driven", rule,
-             "* Written by scripts/frames.py from benches/frames.toml; edit the table, not this file.",
-             f"* Frames: {shown}.",
+    return [rule, f"* {bench.name}.spice", f"* {description}", rule,
+            "* Written by scripts/frames.py from benches/frames.toml; edit the table, not this file.",
+            f"* Frames: {shown}."]
+
+
+def render_event(bench, vector_file):
+    lines = heading(bench, f"Register pins of {bench.name}, event-driven") + [
              "", "* " + "-" * 64 + " register pins",
              "* The register runs as its Verilog in d_cosim, so its serial pins are",
              "* digital nodes driven from the vector file beside this one.",
@@ -287,11 +293,7 @@ def render(bench, vector_file=None):
             raise FrameError(f"{bench.name}: an event-driven register needs its vector file named")
         return render_event(bench, vector_file)
     high = f"{{vdd*{bench.data_scale}}}" if bench.data_scale else "{vdd}"
-    shown = ", ".join(f"0x{frame.byte:02X} at {frame.start_us:g} us" for frame in bench.frames)
-    rule = "* " + "=" * 76
-    lines = [rule, f"* {bench.name}.spice", f"* Register pins and step pacing of {bench.name}", rule,
-             "* Written by scripts/frames.py from benches/frames.toml; edit the table, not this file.",
-             f"* Frames: {shown}."]
+    lines = heading(bench, f"Register pins and step pacing of {bench.name}")
     if bench.data_scale:
         lines.append(f"* The sdi level is scaled by the parameter {bench.data_scale}.")
 
