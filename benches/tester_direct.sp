@@ -8,6 +8,10 @@
 * of the same sample. The register is the last instance of the channel, so
 * both runs draw the same mismatch for every analog device.
 
+* ---------------------------------------------------------------- register fields, reset values
+.param lp   = 0
+.param trim = 0
+
 * ---------------------------------------------------------------- input, 1 V differential ac
 vacp   sigp   vcmsrc dc 0 ac 0.5
 vacn   sign   vcmsrc dc 0 ac -0.5

@@ -6,7 +6,7 @@
 * ibias sets vbp on a diode of one and a half fingers, so a finger carries
 * two thirds of ibias and a tail unit of three fingers twice ibias.
 
-.subckt bias ibias fast buf_en vbp vcn vcp itail3p itail3n itail4 itail5 iload5p iload5n ibuf vdd vss
+.subckt bias ibias fast buf_en lp1 lp2 lp3 trim0 trim1 trim2 vbp vcn vcp itail3p itail3n itail4 itail5 iload5p iload5n ibuf vdd vss
 
 * ---------------------------------------------------------------- reference
 xref   vbp    vbp    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=9   nf=1  ad=2.61 as=2.61 pd=18.58 ps=18.58   $ one and a half fingers
@@ -25,15 +25,82 @@ xcnb   nmid   nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=
 xcpk   vcp    nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=32  nf=1  ad=9.28 as=9.28 pd=64.58 ps=64.58   $ one finger's current
 xcpd   vcp    vcp    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8  w=0.5 nf=1  ad=0.15 as=0.15 pd=1.58  ps=1.58    $ narrow, leaves the load fingers 0.2 V
 
+* ---------------------------------------------------------------- lowpass setting and trim
+* G3's tails sit on their own line vb3. Trim units of the nFET bias sink
+* K = 4 to 11 units into D diode fingers on vb3, and each tail is five
+* fingers, so a tail carries 5 K / D units. The setting picks D (1, 3, 6
+* or 12), the trim picks K (8 at reset, 12.5 % a unit).
+
+* trim units, 4 fixed and groups of 4, 2 and 1
+xkf0   vb3     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58    $ about 8.8 nA, 0.4 of xcnb
+xkf1   vb3     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58    $ fixed unit
+xkf2   vb3     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58    $ fixed unit
+xkf3   vb3     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58    $ fixed unit
+xk4a   kd4     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58    $ group of 4
+xk4b   kd4     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58 
+xk4c   kd4     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58 
+xk4d   kd4     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58 
+xk2a   kd2     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58    $ group of 2
+xk2b   kd2     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58 
+xk1a   kd1     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58    $ group of 1
+
+* diode fingers on vb3, 1 fixed and groups of 2, 3 and 6
+xd0    vb3     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ the 10 kHz setting's one finger
+xd1a   dd1     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ group of 2
+xd1b   dd1     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xd2a   dd2     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ group of 3
+xd2b   dd2     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xd2c   dd2     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xd3a   dd3     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ group of 6
+xd3b   dd3     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xd3c   dd3     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xd3d   dd3     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xd3e   dd3     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xd3f   dd3     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* Every group switch is a transmission gate: at ss_cold vb3 sits near 0.7 V,
+* where a lone pFET does not conduct. They carry no signal and are long
+* against leakage.
+xsd1p  dd1     lp1b   vb3  vdd  sky130_fd_pr__pfet_01v8     l=1    w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ diode group 1, on at lp1
+xsd1n  dd1     lp1    vb3  vss  sky130_fd_pr__nfet_01v8_lvt l=1    w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsd2p  dd2     lp2b   vb3  vdd  sky130_fd_pr__pfet_01v8     l=1    w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ diode group 2, on at lp2
+xsd2n  dd2     lp2    vb3  vss  sky130_fd_pr__nfet_01v8_lvt l=1    w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsd3p  dd3     lp3b   vb3  vdd  sky130_fd_pr__pfet_01v8     l=1    w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ diode group 3, on at lp3
+xsd3n  dd3     lp3    vb3  vss  sky130_fd_pr__nfet_01v8_lvt l=1    w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsk4p  kd4     trim2  vb3  vdd  sky130_fd_pr__pfet_01v8     l=1    w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ on at trim2 low, the reset value
+xsk4n  kd4     trim2b vb3  vss  sky130_fd_pr__nfet_01v8_lvt l=1    w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsk2p  kd2     trim1b vb3  vdd  sky130_fd_pr__pfet_01v8     l=1    w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ on at trim1
+xsk2n  kd2     trim1  vb3  vss  sky130_fd_pr__nfet_01v8_lvt l=1    w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsk1p  kd1     trim0b vb3  vdd  sky130_fd_pr__pfet_01v8     l=1    w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ on at trim0
+xsk1n  kd1     trim0  vb3  vss  sky130_fd_pr__nfet_01v8_lvt l=1    w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* switch inverters
+xil1p  lp1b    lp1    vdd  vdd  sky130_fd_pr__pfet_01v8     l=0.15 w=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xil1n  lp1b    lp1    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xil2p  lp2b    lp2    vdd  vdd  sky130_fd_pr__pfet_01v8     l=0.15 w=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xil2n  lp2b    lp2    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xil3p  lp3b    lp3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=0.15 w=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xil3n  lp3b    lp3    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xit0p  trim0b trim0  vdd  vdd  sky130_fd_pr__pfet_01v8     l=0.15 w=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xit0n  trim0b trim0  vss  vss  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xit1p  trim1b trim1  vdd  vdd  sky130_fd_pr__pfet_01v8     l=0.15 w=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xit1n  trim1b trim1  vss  vss  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xit2p  trim2b trim2  vdd  vdd  sky130_fd_pr__pfet_01v8     l=0.15 w=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xit2n  trim2b trim2  vss  vss  sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * ---------------------------------------------------------------- G3 tails, five fingers each
 * Five fingers with C_F at about 2.5 pF centre the lowpass edge between
-* ss_cold and ff_hot (11.4 and 8.9 kHz); six fingers drew 0.23 uA more.
-xt3pa  itail3p vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=18  nf=3  ad=3.48 as=3.48 pd=25.16 ps=25.16   $ three fingers
-xt3pb  itail3p vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ fourth finger
-xt3pc  itail3p vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ fifth finger, 0.35 uA in all
-xt3na  itail3n vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=18  nf=3  ad=3.48 as=3.48 pd=25.16 ps=25.16   $ three fingers
-xt3nb  itail3n vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ fourth finger
-xt3nc  itail3n vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ fifth finger, 0.35 uA in all
+* ss_cold and ff_hot.
+xt3pa  itail3p vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt3pb  itail3p vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt3pc  itail3p vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt3pd  itail3p vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt3pe  itail3p vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 0.35 uA in all at reset
+xt3na  itail3n vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt3nb  itail3n vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt3nc  itail3n vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt3nd  itail3n vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt3ne  itail3n vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 0.35 uA in all at reset
 
 * ---------------------------------------------------------------- G5 tail and loads
 xt5    itail5  vbp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ one finger

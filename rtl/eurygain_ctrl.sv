@@ -24,19 +24,26 @@ module eurygain_ctrl (
     output logic       fast,
     output logic       en1,
     output logic       en2,
-    output logic       en4
+    output logic       en4,
+    output logic       lp1,
+    output logic       lp2,
+    output logic       lp3,
+    output logic       trim0,
+    output logic       trim1,
+    output logic       trim2
 );
 
-    localparam logic [3:0] FrameBits = 4'd8;
-    localparam logic [3:0] CountMax  = 4'd9;
+    localparam logic [3:0] FrameBits = 4'd12;
+    localparam logic [3:0] CountMax  = 4'd13;
 
-    logic [7:0] shift;
-    logic [7:0] control;
+    logic [11:0] shift;
+    logic [11:0] control;
     logic [3:0] count;
     logic       armed;
     logic       idle_n;
     logic [1:0] code;
     logic [1:0] bus_sel;
+    logic [1:0] lp;
 
     // ------------------------------------------------------------ shift in
 
@@ -56,7 +63,7 @@ module eurygain_ctrl (
             shift <= '0;
             count <= '0;
         end else if (!csn) begin
-            shift <= {shift[6:0], sdi};
+            shift <= {shift[10:0], sdi};
             if (armed)                  count <= 4'd1;
             else if (count != CountMax) count <= count + 4'd1;
         end
@@ -65,7 +72,7 @@ module eurygain_ctrl (
     // ------------------------------------------------------------ capture
 
     // A frame without sclk edges keeps count from the frame before. When that
-    // was 8, shift still equals control, so the reload changes nothing.
+    // was 12, shift still equals control, so the reload changes nothing.
     always_ff @(posedge csn or negedge rst_n) begin
         if (!rst_n)                  control <= '0;
         else if (count == FrameBits) control <= shift;
@@ -73,21 +80,32 @@ module eurygain_ctrl (
 
     // ------------------------------------------------------------ readback
 
-    // Bit 7 sits on sdo from the falling csn, and each rising sclk moves on
+    // Bit 11 sits on sdo from the falling csn, and each rising sclk moves on
     // one bit, to be sampled at the next rising edge.
-    assign sdo = armed    ? control[7] :
-                 count[3] ? 1'b0       : control[3'd7 - count[2:0]];
+    assign sdo = armed                ? control[11] :
+                 count >= FrameBits   ? 1'b0        : control[4'd11 - count];
 
     // ------------------------------------------------------------ decode
 
-    assign fast    = control[7];
-    assign code    = control[4] ? control[6:5] : gain;
-    assign bus_sel = control[3:2];
-    assign short   = control[1];
+    assign fast    = control[11];
+    assign code    = control[8] ? control[10:9] : gain;
+    assign bus_sel = control[7:6];
+    assign short   = control[5];
+    assign lp      = control[4:3];
 
     assign en1 = |code;
     assign en2 = code[1];
     assign en4 = &code;
+
+    // ------------------------------------------------------------ lowpass setting and trim
+
+    // The setting adds diode groups on G3's bias line, so its decode is a
+    // thermometer code. The trim field drives its switches as it is.
+    assign lp1 = |lp;
+    assign lp2 = lp[1];
+    assign lp3 = &lp;
+
+    assign {trim2, trim1, trim0} = control[2:0];
 
     // ------------------------------------------------------------ test bus selects
 

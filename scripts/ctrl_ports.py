@@ -19,6 +19,7 @@ PORTS = [
     "sel_outp", "sel_outp_n", "sel_outn", "sel_outn_n", "sel_vcm", "sel_vcm_n",
     "buf_en", "buf_en_n",
     "fast", "en1", "en2", "en4",
+    "lp1", "lp2", "lp3", "trim0", "trim1", "trim2",
     "vdd", "vss",
 ]
 

@@ -28,7 +28,7 @@ BODY = ROOT / "benches" / "tester.sp"
 DIRECT_BODY = ROOT / "benches" / "tester_direct.sp"
 TABLE = ROOT / "benches" / "frames.toml"
 REGISTER = ROOT / "benches" / "ctrl_cosim.spice"
-RESET_REGISTER = ROOT / "benches" / "ctrl_reset.spice"
+RESET_REGISTER = ROOT / "benches" / "ctrl_static.spice"
 REGISTER_SOURCES = [ROOT / "benches" / "ctrl_cosim.sv", ROOT / "rtl" / "eurygain_ctrl.sv"]
 REGISTER_IMAGE = "ctrl_cosim.vvp"
 
