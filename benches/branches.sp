@@ -76,9 +76,13 @@ save all
 + @m.xdut.xbias.xt3pa.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xt3pb.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xt3pc.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbias.xt3pd.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbias.xt3pe.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xt3na.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xt3nb.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xt3nc.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbias.xt3nd.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbias.xt3ne.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xstage.xg3p.xpd.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xstage.xg3p.xpo.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xstage.xg3n.xpd.msky130_fd_pr__pfet_01v8[id]
@@ -101,6 +105,18 @@ save all
 + @m.xdut.xbias.xcpd.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xbias.xdsrc.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xdp10.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbias.xd0.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbias.xd1a.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbias.xd1b.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbias.xd2a.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbias.xd2b.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbias.xd2c.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbias.xd3a.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbias.xd3b.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbias.xd3c.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbias.xd3d.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbias.xd3e.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbias.xd3f.msky130_fd_pr__pfet_01v8[id]
 run
 
 * ---------------------------------------------------------------- supply
@@ -124,9 +140,9 @@ let g1_load = abs(@m.xdut.xstage.xcore.xarr.xl1p.msky130_fd_pr__pfet_01v8[id]) +
 + + abs(@m.xdut.xstage.xcore.xarr.xl8n.msky130_fd_pr__pfet_01v8[id])
 let g2_load = abs(@m.xdut.xstage.xcore.xarr.xl9p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstage.xcore.xarr.xl9n.msky130_fd_pr__pfet_01v8[id])
 let g3p_tail = abs(@m.xdut.xbias.xt3pa.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xt3pb.msky130_fd_pr__pfet_01v8[id])
-+ + abs(@m.xdut.xbias.xt3pc.msky130_fd_pr__pfet_01v8[id])
++ + abs(@m.xdut.xbias.xt3pc.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xt3pd.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xt3pe.msky130_fd_pr__pfet_01v8[id])
 let g3n_tail = abs(@m.xdut.xbias.xt3na.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xt3nb.msky130_fd_pr__pfet_01v8[id])
-+ + abs(@m.xdut.xbias.xt3nc.msky130_fd_pr__pfet_01v8[id])
++ + abs(@m.xdut.xbias.xt3nc.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xt3nd.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xt3ne.msky130_fd_pr__pfet_01v8[id])
 let g3p_mirror = abs(@m.xdut.xstage.xg3p.xpd.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstage.xg3p.xpo.msky130_fd_pr__pfet_01v8[id])
 let g3n_mirror = abs(@m.xdut.xstage.xg3n.xpd.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstage.xg3n.xpo.msky130_fd_pr__pfet_01v8[id])
 let cm_tail = abs(@m.xdut.xstage.xcm.xt1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstage.xcm.xt2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstage.xcm.xt3.msky130_fd_pr__pfet_01v8[id])
@@ -138,11 +154,14 @@ let g4_tail = abs(@m.xdut.xbias.xt4.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.
 let g4_mirror = abs(@m.xdut.xg4.xpd.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xg4.xpo.msky130_fd_pr__pfet_01v8[id])
 let reference = abs(@m.xdut.xbias.xref.msky130_fd_pr__pfet_01v8[id])
 let cascode_bias = abs(@m.xdut.xbias.xcsc.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xcpd.msky130_fd_pr__pfet_01v8_lvt[id])
+let g3_bias = abs(@m.xdut.xbias.xd0.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xd1a.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xd1b.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xd2a.msky130_fd_pr__pfet_01v8[id])
++ + abs(@m.xdut.xbias.xd2b.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xd2c.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xd3a.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xd3b.msky130_fd_pr__pfet_01v8[id])
++ + abs(@m.xdut.xbias.xd3c.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xd3d.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xd3e.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xd3f.msky130_fd_pr__pfet_01v8[id])
 let g4_divider = abs(@m.xdut.xbias.xdsrc.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xdp10.msky130_fd_pr__pfet_01v8[id])
 
 * ---------------------------------------------------------------- averages over the second half
 linearize supply g1_tail g2_tail g1_load g2_load g3p_tail g3n_tail g3p_mirror g3n_mirror
-+ cm_tail cm_fixed g5_tail g5_load g4_tail g4_mirror reference cascode_bias g4_divider
++ cm_tail cm_fixed g5_tail g5_load g4_tail g4_mirror reference cascode_bias g3_bias g4_divider
 let last = length(time) - 1
 let first = floor(last/2)
 set first = $&first
@@ -164,16 +183,17 @@ let g4_tail_ua = 1e6*mean(g4_tail[$first,$last])
 let g4_mirror_ua = 1e6*mean(g4_mirror[$first,$last])
 let reference_ua = 1e6*mean(reference[$first,$last])
 let cascode_bias_ua = 1e6*mean(cascode_bias[$first,$last])
+let g3_bias_ua = 1e6*mean(g3_bias[$first,$last])
 let g4_divider_ua = 1e6*mean(g4_divider[$first,$last])
 
 * ---------------------------------------------------------------- logic and leakage
 let listed_ua = g1_tail_ua + g2_tail_ua + g1_load_ua + g2_load_ua + g3p_tail_ua + g3n_tail_ua
 + + g3p_mirror_ua + g3n_mirror_ua + cm_tail_ua + cm_fixed_ua + g5_tail_ua + g5_load_ua
-+ + g4_tail_ua + g4_mirror_ua + reference_ua + cascode_bias_ua + g4_divider_ua
++ + g4_tail_ua + g4_mirror_ua + reference_ua + cascode_bias_ua + g3_bias_ua + g4_divider_ua
 let rest_ua = idd_ua - listed_ua
 print idd_ua
 print g1_tail_ua g2_tail_ua g1_load_ua g2_load_ua g3p_tail_ua g3n_tail_ua g3p_mirror_ua g3n_mirror_ua
-print cm_tail_ua cm_fixed_ua g5_tail_ua g5_load_ua g4_tail_ua g4_mirror_ua reference_ua cascode_bias_ua g4_divider_ua
+print cm_tail_ua cm_fixed_ua g5_tail_ua g5_load_ua g4_tail_ua g4_mirror_ua reference_ua cascode_bias_ua g3_bias_ua g4_divider_ua
 print rest_ua
 .endc
 .end

@@ -13,7 +13,7 @@ vsup   vdd    0      {vdd}
 vref   vcmsrc 0      {vdd-0.6}
 rvcm   vcmsrc vcm    10k
 bibias ibias  0      i='100n*(temper+273.15)/300.15'
-xbias  ibias  0 0 vbp vcn vcp itail3p itail3n itail4 itail5 amp amp_n ibuf vdd 0 bias
+xbias  ibias  0 0 0 0 0 0 0 0 vbp vcn vcp itail3p itail3n itail4 itail5 amp amp_n ibuf vdd 0 bias
 rl4    itail4 0      1g
 rlb    ibuf   0      1meg
 

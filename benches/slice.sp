@@ -11,7 +11,7 @@
 vsup   vdd    0      {vdd}
 bibias ibias  0      i = 100n * (temper+273.15)/300.15
 vhold  hold   0      {vdd-0.6}
-xbias  ibias  0 0 vbp vcn vcp hold hold hold hold hold hold hold vdd 0 bias
+xbias  ibias  0 0 0 0 0 0 0 0 vbp vcn vcp hold hold hold hold hold hold hold vdd 0 bias
 
 * ---------------------------------------------------------------- wells, differential drive vd
 vcm    cm     0      {vdd-0.6}

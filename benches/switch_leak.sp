@@ -17,7 +17,7 @@ vhold  hold   0      {vdd-0.6}
 .subckt leak_state vbp vcp en buf vdd hold
 vib    ibias  ibs    0
 bib    ibs    0      i = 100n * (temper+273.15)/300.15
-xbias  ibias  buf    buf  vbp vcn vcp hold hold hold hold hold hold hold vdd 0 bias
+xbias  ibias  buf buf 0 0 0 0 0 0 vbp vcn vcp hold hold hold hold hold hold hold vdd 0 bias
 vbs    vbp    vbpc   0
 vps    vcp    vcpc   0
 xcore  hold   hold   hold hold vbpc vcpc vcn en en en vdd 0 gm_core

@@ -41,7 +41,7 @@ cibias   ibias      0 2p
 vhold    hold       0 {vdd-0.6}
 vfast    fast       0 0
 
-xbias    ibias fast buf_en vbp vcn vcp hold hold hold hold hold hold ibuf vdd 0 bias
+xbias    ibias fast buf_en 0 0 0 0 0 0 vbp vcn vcp hold hold hold hold hold hold ibuf vdd 0 bias
 xarray   vbp vcp vdd vdd vdd hold hold hold hold hold hold hold hold hold hold hold vdd 0 gain_array
 
 * ---------------------------------------------------------------- sources through the channel's impedances

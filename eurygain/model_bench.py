@@ -93,7 +93,7 @@ def tail_unit(name, node):
     return "".join(f"x{name}{k}  {node:<6} vbp    vdd vdd {FINGER}\n" for k in "abc")
 
 
-CORE_BODY = SUPPLY + """xbias  ibias  0 0 vbp vcn vcp hold hold hold hold hold hold hold vdd 0 bias
+CORE_BODY = SUPPLY + """xbias  ibias  0 0 0 0 0 0 0 0 vbp vcn vcp hold hold hold hold hold hold hold vdd 0 bias
 """ + DIFFERENTIAL_WELLS + """
 * ---------------------------------------------------------------- slice with its outputs held
 """ + tail_unit("t", "tail") + """voutp  outp   0      {vdd-0.6}
@@ -143,7 +143,7 @@ setplot previous
 wrdata core_loads_noise.dat inoise_spectrum
 """
 
-FOLLOWER_BODY = SUPPLY + """xbias  ibias  0 0 vbp  vcn  vcp  t3a t3b hold hold hold hold hold vdd 0 bias
+FOLLOWER_BODY = SUPPLY + """xbias  ibias  0 0 0 0 0 0 0 0 vbp  vcn  vcp  t3a t3b hold hold hold hold hold vdd 0 bias
 
 * ---------------------------------------------------------------- follower with in and out driven in antiphase
 vd     vdn    0      dc 0 ac 1
@@ -175,8 +175,8 @@ setplot previous
 wrdata follower_noise.dat inoise_spectrum
 """
 
-SERVO_RETURN_BODY = SUPPLY + SECOND_REFERENCE + """xbias  ibias  0 0 vbp  vcn  vcp  hold hold hold t5a l5p l5n hold vdd 0 bias
-xbias2 ibias2 0 0 vbp2 vcn2 vcp2 hold hold hold t5b hold hold hold vdd 0 bias
+SERVO_RETURN_BODY = SUPPLY + SECOND_REFERENCE + """xbias  ibias  0 0 0 0 0 0 0 0 vbp  vcn  vcp  hold hold hold t5a l5p l5n hold vdd 0 bias
+xbias2 ibias2 0 0 0 0 0 0 0 0 vbp2 vcn2 vcp2 hold hold hold t5b hold hold hold vdd 0 bias
 """ + DIFFERENTIAL_WELLS + """
 * ---------------------------------------------------------------- G5 on srv and vcm, outputs held
 vst    t5a    tail5  0
@@ -214,7 +214,7 @@ setplot previous
 wrdata servo_return_loads_noise.dat inoise_spectrum
 """
 
-TRIM_HEAD = SUPPLY + """xbias  ibias  0 0 vbp vcn vcp hold hold hold hold hold hold hold vdd 0 bias
+TRIM_HEAD = SUPPLY + """xbias  ibias  0 0 0 0 0 0 0 0 vbp vcn vcp hold hold hold hold hold hold hold vdd 0 bias
 
 * ---------------------------------------------------------------- amp and amp_n driven in antiphase
 vca    ca     hold   dc 0 ac 0.5
@@ -252,8 +252,8 @@ icz{code}   amn{code}   amp{code}   dc 0 ac 1
     return "".join(body), "\n".join(control) + "\n"
 
 
-SERVO_BODY = SUPPLY + SECOND_REFERENCE + """xbias  ibias  0 0 vbp  vcn  vcp  hold hold t4a hold hold hold ibuf vdd 0 bias
-xbias2 ibias2 0 0 vbp2 vcn2 vcp2 hold hold t4b hold hold hold hold vdd 0 bias
+SERVO_BODY = SUPPLY + SECOND_REFERENCE + """xbias  ibias  0 0 0 0 0 0 0 0 vbp  vcn  vcp  hold hold t4a hold hold hold ibuf vdd 0 bias
+xbias2 ibias2 0 0 0 0 0 0 0 0 vbp2 vcn2 vcp2 hold hold t4b hold hold hold hold vdd 0 bias
 """ + DIFFERENTIAL_WELLS + """
 * ---------------------------------------------------------------- G4 on outp and outn, srv held
 vst    t4a    tail4  0
@@ -303,7 +303,7 @@ let rswitch = 1/real(i(vsg))
 print rswitch
 """
 
-MISMATCH_BODY_HEAD = SUPPLY + """xbias  ibias  0 0 vbp vcn vcp hold hold hold hold hold hold hold vdd 0 bias
+MISMATCH_BODY_HEAD = SUPPLY + """xbias  ibias  0 0 0 0 0 0 0 0 vbp vcn vcp hold hold hold hold hold hold hold vdd 0 bias
 """ + DIFFERENTIAL_WELLS + """
 * ---------------------------------------------------------------- slices on their own tail units, shared wells
 """
@@ -329,7 +329,7 @@ def mismatch_control():
 
 CORE_LOAD_BODY = SUPPLY + SECOND_REFERENCE + """
 * ---------------------------------------------------------------- the core on its bias lines at codes 0 and 3
-""" + "".join(f"""xbias{code} {reference:<6} 0 0 vbp{code} vcn{code} vcp{code} hold hold hold hold hold hold hold vdd 0 bias
+""" + "".join(f"""xbias{code} {reference:<6} 0 0 0 0 0 0 0 0 vbp{code} vcn{code} vcp{code} hold hold hold hold hold hold hold vdd 0 bias
 vbs{code}   vbp{code}   vbpc{code}  0
 vps{code}   vcp{code}   vcpc{code}  0
 vns{code}   vcn{code}   vcnc{code}  0
@@ -348,7 +348,7 @@ let vcn_load3 = i(vns3)
 print vbp_load0 vcp_load0 vcn_load0 vbp_load3 vcp_load3 vcn_load3
 """
 
-BIAS_INSTANCE = re.compile(r"^(xbias\w*)\s+\S+\s+\S+\s+\S+\s+(\S+)\s+(\S+)\s+(\S+)\s", re.MULTILINE)
+BIAS_INSTANCE = re.compile(r"^(xbias\w*)\s+\S+\s+\S+\s+\S+(?:\s+\S+){6}\s+(\S+)\s+(\S+)\s+(\S+)\s", re.MULTILINE)
 
 
 def with_core_load(body, load):

@@ -401,8 +401,8 @@ BIAS_STANDIN = Path(__file__).resolve().parent / "cases" / "standin_review_bias.
 CHECK_BODY = """vsup   vdd    0      1.8
 bibias ibias  0      i = 100n
 vhold  hold   0      1.2
-xbias  ibias  0 0 vbp vcn vcp hold hold hold hold hold hold hold vdd 0 bias
-xbias2 ibias2 0 0 vbp2 vcn2 vcp2 hold hold hold hold hold hold hold vdd 0 bias
+xbias  ibias  0 0 0 0 0 0 0 0 vbp vcn vcp hold hold hold hold hold hold hold vdd 0 bias
+xbias2 ibias2 0 0 0 0 0 0 0 0 vbp2 vcn2 vcp2 hold hold hold hold hold hold hold vdd 0 bias
 ribia2 ibias2 0      1meg
 vac    drive  0      dc 0 ac 1
 rac    drive  0      1k

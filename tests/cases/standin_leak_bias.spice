@@ -23,7 +23,7 @@ msky130_fd_pr__pfet_01v8_lvt d g s b standin_pmos l={l*1e-6} w={w*1e-6}
 msky130_fd_pr__nfet_01v8_lvt d g s b standin_nmos l={l*1e-6} w={w*1e-6}
 .ends sky130_fd_pr__nfet_01v8_lvt
 
-.subckt bias ibias fast buf_en vbp vcn vcp itail3p itail3n itail4 itail5 iload5p iload5n ibuf vdd vss
+.subckt bias ibias fast buf_en lp1 lp2 lp3 trim0 trim1 trim2 vbp vcn vcp itail3p itail3n itail4 itail5 iload5p iload5n ibuf vdd vss
 
 * ---------------------------------------------------------------- reference
 xref   vbp    vbp    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=9

@@ -20,7 +20,7 @@ rquiet r0     mid  {standin_quiet*l/w*1k + 1m} noisy=0
 rnoisy mid    r1   {(1 - standin_quiet)*l/w*1k}
 .ends sky130_fd_pr__res_high_po
 
-.subckt bias ibias fast buf_en vbp vcn vcp itail3p itail3n itail4 itail5 iload5p iload5n ibuf vdd vss
+.subckt bias ibias fast buf_en lp1 lp2 lp3 trim0 trim1 trim2 vbp vcn vcp itail3p itail3n itail4 itail5 iload5p iload5n ibuf vdd vss
 bvbp   vbp    vss  v = v(vdd) - 0.5 - sqrt(70n/15u)
 bvcn   vcn    vss  v = v(vdd) - 0.6
 bvcp   vcp    vss  v = v(vdd) - 0.6
