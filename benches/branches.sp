@@ -117,6 +117,7 @@ save all
 + @m.xdut.xbias.xd3d.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xd3e.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xd3f.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbias.xd3g.msky130_fd_pr__pfet_01v8[id]
 run
 
 * ---------------------------------------------------------------- supply
@@ -157,6 +158,7 @@ let cascode_bias = abs(@m.xdut.xbias.xcsc.msky130_fd_pr__pfet_01v8[id]) + abs(@m
 let g3_bias = abs(@m.xdut.xbias.xd0.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xd1a.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xd1b.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xd2a.msky130_fd_pr__pfet_01v8[id])
 + + abs(@m.xdut.xbias.xd2b.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xd2c.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xd3a.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xd3b.msky130_fd_pr__pfet_01v8[id])
 + + abs(@m.xdut.xbias.xd3c.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xd3d.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xd3e.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xd3f.msky130_fd_pr__pfet_01v8[id])
++ + abs(@m.xdut.xbias.xd3g.msky130_fd_pr__pfet_01v8[id])
 let g4_divider = abs(@m.xdut.xbias.xdsrc.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xdp10.msky130_fd_pr__pfet_01v8[id])
 
 * ---------------------------------------------------------------- averages over the second half

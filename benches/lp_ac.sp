@@ -80,7 +80,9 @@ let gref = gref_db - 3.0103
 meas ac fhp_hz when gout=gref rise=1
 meas ac flp_hz when gout=gref fall=1
 let lp_ratio = flp_hz / $nominal
-print gain_err_db lp_ratio
+meas ac gnominal_db find gout at=$nominal
+let nominal_drop_db = gref_db - gnominal_db
+print gain_err_db lp_ratio nominal_drop_db
 
 meas ac gmax max gout from=1 to=1e6
 meas ac amax max gamp from=1 to=1e6

@@ -1,4 +1,4 @@
-* switch_leak: current that the bias-line switches put into vbp and vcp
+* switch_leak: current that the bias-line switches put into vbp, vcp and vb3
 * ============================================================================
 * switch_leak.sp
 * Switch leakage into the bias lines
@@ -17,14 +17,16 @@ vhold  hold   0      {vdd-0.6}
 .subckt leak_state vbp vcp en buf vdd hold
 vib    ibias  ibs    0
 bib    ibs    0      i = 100n * (temper+273.15)/300.15
-xbias  ibias  buf buf 0 0 0 0 0 0 vbp vcn vcp hold hold hold hold hold hold hold vdd 0 bias
+xbias  ibias  buf buf buf buf buf en en buf vbp vcn vcp hold hold hold hold hold hold hold vdd 0 bias
 vbs    vbp    vbpc   0
 vps    vcp    vcpc   0
 xcore  hold   hold   hold hold vbpc vcpc vcn en en en vdd 0 gm_core
 .ends leak_state
 
 * State 0o is code 0 with the test buffer off, 3b code 3 with it on. fast
-* follows buf_en, so every switch is met both on and off.
+* and the lowpass setting follow buf_en (lp 0 or 3), and the trim's low
+* bits follow the code (trim 0, 3, -4 and -1 in the four states), so every
+* switch is met both on and off.
 ven0   en0    0      0
 ven3   en3    0      {vdd}
 vbufo  bufo   0      0
@@ -105,9 +107,37 @@ foreach state 0o 3o 0b 3b
     let d4p_na = into_d4p
   end
 end
+* ---------------------------------------------------------------- current through the off switches of vb3
+* An off group's transmission gate carries only leakage, into vb3 from an
+* off diode group and out of it into an off trim group.
+let vb3_na = 0
+let into_vb3_0o = 0
+let into_vb3_0o = into_vb3_0o + 1e9*(abs(@m.x0o.xbias.xsd1p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x0o.xbias.xsd1n.msky130_fd_pr__nfet_01v8_lvt[id]))
+let into_vb3_0o = into_vb3_0o + 1e9*(abs(@m.x0o.xbias.xsd2p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x0o.xbias.xsd2n.msky130_fd_pr__nfet_01v8_lvt[id]))
+let into_vb3_0o = into_vb3_0o + 1e9*(abs(@m.x0o.xbias.xsd3p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x0o.xbias.xsd3n.msky130_fd_pr__nfet_01v8_lvt[id]))
+let into_vb3_0o = into_vb3_0o - 1e9*(abs(@m.x0o.xbias.xsk2p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x0o.xbias.xsk2n.msky130_fd_pr__nfet_01v8_lvt[id]))
+let into_vb3_0o = into_vb3_0o - 1e9*(abs(@m.x0o.xbias.xsk1p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x0o.xbias.xsk1n.msky130_fd_pr__nfet_01v8_lvt[id]))
+let into_vb3_3o = 0
+let into_vb3_3o = into_vb3_3o + 1e9*(abs(@m.x3o.xbias.xsd1p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x3o.xbias.xsd1n.msky130_fd_pr__nfet_01v8_lvt[id]))
+let into_vb3_3o = into_vb3_3o + 1e9*(abs(@m.x3o.xbias.xsd2p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x3o.xbias.xsd2n.msky130_fd_pr__nfet_01v8_lvt[id]))
+let into_vb3_3o = into_vb3_3o + 1e9*(abs(@m.x3o.xbias.xsd3p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x3o.xbias.xsd3n.msky130_fd_pr__nfet_01v8_lvt[id]))
+let into_vb3_0b = 0
+let into_vb3_0b = into_vb3_0b - 1e9*(abs(@m.x0b.xbias.xsk4p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x0b.xbias.xsk4n.msky130_fd_pr__nfet_01v8_lvt[id]))
+let into_vb3_0b = into_vb3_0b - 1e9*(abs(@m.x0b.xbias.xsk2p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x0b.xbias.xsk2n.msky130_fd_pr__nfet_01v8_lvt[id]))
+let into_vb3_0b = into_vb3_0b - 1e9*(abs(@m.x0b.xbias.xsk1p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x0b.xbias.xsk1n.msky130_fd_pr__nfet_01v8_lvt[id]))
+let into_vb3_3b = 0
+let into_vb3_3b = into_vb3_3b - 1e9*(abs(@m.x3b.xbias.xsk4p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x3b.xbias.xsk4n.msky130_fd_pr__nfet_01v8_lvt[id]))
+foreach state 0o 3o 0b 3b
+  let into_vb3 = into_vb3_{$state}
+  echo "state $state: vb3 $&into_vb3 nA through the off switches"
+  if abs(into_vb3) > abs(vb3_na)
+    let vb3_na = into_vb3
+  end
+end
+
 let vbp_v = v(vbp3o)
 if live > 0.5
-  print vbp_na vcp_na core_vbp_na core_vcp_na bias_vbp_na d4p_na vbp_v
+  print vbp_na vcp_na core_vbp_na core_vcp_na bias_vbp_na d4p_na vb3_na vbp_v
 end
 .endc
 .end

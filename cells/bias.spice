@@ -29,7 +29,9 @@ xcpd   vcp    vcp    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8  w=0.5 nf=1  ad=0
 * G3's tails sit on their own line vb3. Trim units of the nFET bias sink
 * K = 4 to 11 units into D diode fingers on vb3, and each tail is five
 * fingers, so a tail carries 5 K / D units. The setting picks D (1, 3, 6
-* or 12), the trim picks K (8 at reset, 12.5 % a unit).
+* or 13), the trim picks K (8 at reset, 12.5 % a unit). D of 13 rather
+* than 12 centres the 1.25 kHz edge, which follows G3 alone, between
+* ss_cold and ff_hot.
 
 * trim units, 4 fixed and groups of 4, 2 and 1
 xkf0   vb3     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58    $ about 8.8 nA, 0.4 of xcnb
@@ -44,19 +46,20 @@ xk2a   kd2     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=
 xk2b   kd2     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58 
 xk1a   kd1     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58    $ group of 1
 
-* diode fingers on vb3, 1 fixed and groups of 2, 3 and 6
+* diode fingers on vb3, 1 fixed and groups of 2, 3 and 7
 xd0    vb3     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ the 10 kHz setting's one finger
 xd1a   dd1     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ group of 2
 xd1b   dd1     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
 xd2a   dd2     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ group of 3
 xd2b   dd2     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
 xd2c   dd2     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
-xd3a   dd3     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ group of 6
+xd3a   dd3     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ group of 7
 xd3b   dd3     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
 xd3c   dd3     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
 xd3d   dd3     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
 xd3e   dd3     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
 xd3f   dd3     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xd3g   dd3     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Every group switch is a transmission gate: at ss_cold vb3 sits near 0.7 V,
 * where a lone pFET does not conduct. They carry no signal and are long

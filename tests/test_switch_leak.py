@@ -16,7 +16,11 @@ CASES = ROOT / "tests" / "cases"
 CELLS = {"bias.spice": "standin_leak_bias.spice", "gm_core.spice": "standin_leak_core.spice"}
 VDD = 1.8
 TOLERANCE_NA = 0.05
-FIGURES = ["vbp_na", "vcp_na", "core_vbp_na", "core_vcp_na", "bias_vbp_na", "d4p_na"]
+FIGURES = ["vbp_na", "vcp_na", "core_vbp_na", "core_vcp_na", "bias_vbp_na", "d4p_na", "vb3_na"]
+
+# Off groups of vb3's switches in the bench's states 0o, 3o, 0b and 3b:
+# (diode groups off, trim groups off)
+VB3_OFF = {"0o": (3, 2), "3o": (3, 0), "0b": (0, 3), "3b": (0, 1)}
 
 
 def simulate(tmp_path, leaks_na, cells=CELLS, standin_vto=-0.5):
@@ -35,12 +39,13 @@ def simulate(tmp_path, leaks_na, cells=CELLS, standin_vto=-0.5):
     return run_deck(benches, "switch leakage bench on stand-ins", DECK.name, VDD, params=params)
 
 
-def leaks(core_vbp=(0, 0), bias_vbp=(0, 0), core_vcp=(0, 0), bias_vcp=0, d4p=(0, 0)):
-    """Stand-in currents: (code 0, code 3) for the core, (off, on) for buf_en and fast."""
+def leaks(core_vbp=(0, 0), bias_vbp=(0, 0), core_vcp=(0, 0), bias_vcp=0, d4p=(0, 0), vb3=(0, 0)):
+    """Stand-in currents: (code 0, code 3) for the core, (off, on) for buf_en and fast,
+    (diode group, trim group) for a vb3 switch."""
     return {"core_vbp0": core_vbp[0], "core_vbp3": core_vbp[1],
             "bias_vbp_off": bias_vbp[0], "bias_vbp_on": bias_vbp[1],
             "core_vcp0": core_vcp[0], "core_vcp3": core_vcp[1], "bias_vcp": bias_vcp,
-            "d4p_off": d4p[0], "d4p_on": d4p[1]}
+            "d4p_off": d4p[0], "d4p_on": d4p[1], "vb3_diode": vb3[0], "vb3_trim": vb3[1]}
 
 
 def worst(values):
@@ -51,8 +56,8 @@ def worst(values):
 
 # Each case puts the worst of every figure in another state, in both orders.
 CASES_NA = {
-    "worst_code3_buffer_off": leaks((2.0, 5.0), (1.0, 0.5), (1.5, -3.0), 0.4, (0.7, -1.2)),
-    "worst_code0_buffer_on":  leaks((5.0, 2.0), (0.5, 1.0), (-3.0, 1.5), 0.4, (-1.2, 0.7)),
+    "worst_code3_buffer_off": leaks((2.0, 5.0), (1.0, 0.5), (1.5, -3.0), 0.4, (0.7, -1.2), (0.6, 0.2)),
+    "worst_code0_buffer_on":  leaks((5.0, 2.0), (0.5, 1.0), (-3.0, 1.5), 0.4, (-1.2, 0.7), (0.3, 0.5)),
     "out_of_vbp":             leaks((1.0, -4.0), (0.5, 0.2), (0.0, 0.0), -0.6, (0.3, 0.3)),
 }
 
@@ -71,6 +76,8 @@ def test_leak_figures(tmp_path, case):
         "vcp_na": worst([core + case["bias_vcp"] for core in core_vcp]),
         "core_vcp_na": worst(core_vcp),
         "d4p_na": worst([case["d4p_off"], case["d4p_on"]]),
+        "vb3_na": worst([diodes * case["vb3_diode"] - trims * case["vb3_trim"]
+                         for diodes, trims in VB3_OFF.values()]),
     }
     for name, value in expected.items():
         assert run.value(name) == pytest.approx(value, abs=TOLERANCE_NA), name

@@ -6,7 +6,9 @@
 * The devices that the switch leakage bench reads carry their kit names.
 * Parameters from the test wrapper: standin_vto, the pFETs' threshold, and
 * the currents into each line in A, bias_vbp_off and bias_vbp_on with
-* buf_en low and high, bias_vcp, d4p_off and d4p_on with fast low and high.
+* buf_en low and high, bias_vcp, d4p_off and d4p_on with fast low and high,
+* and the current of each pFET half of vb3's group switches, vb3_diode on
+* the diode groups and vb3_trim on the trim groups, in every state.
 
 .model standin_pmos pmos level=1 vto={standin_vto} kp=100u lambda=0
 .model standin_nmos nmos level=1 vto=0.5 kp=200u lambda=0
@@ -45,5 +47,21 @@ xdn1c  d4p    d4n    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=1
 xdn1d  d4p    d4n    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=1
 xdp10  d4p    d4p    vdd  vdd  sky130_fd_pr__pfet_01v8     l=8  w=10
 bd4p   vdd    d4p    i = {d4p_off} + ({d4p_on} - {d4p_off}) * v(fast,vss)/v(vdd,vss)
+
+* ---------------------------------------------------------------- vb3 group switches at set currents
+bsd    gsd    vss    v = v(vdd) + {standin_vto} - sqrt({vb3_diode}/50u)
+bsk    gsk    vss    v = v(vdd) + {standin_vto} - sqrt({vb3_trim}/50u)
+xsd1p  vss    gsd    vdd  vdd  sky130_fd_pr__pfet_01v8     l=1  w=1
+xsd1n  vss    vss    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=1  w=1
+xsd2p  vss    gsd    vdd  vdd  sky130_fd_pr__pfet_01v8     l=1  w=1
+xsd2n  vss    vss    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=1  w=1
+xsd3p  vss    gsd    vdd  vdd  sky130_fd_pr__pfet_01v8     l=1  w=1
+xsd3n  vss    vss    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=1  w=1
+xsk4p  vss    gsk    vdd  vdd  sky130_fd_pr__pfet_01v8     l=1  w=1
+xsk4n  vss    vss    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=1  w=1
+xsk2p  vss    gsk    vdd  vdd  sky130_fd_pr__pfet_01v8     l=1  w=1
+xsk2n  vss    vss    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=1  w=1
+xsk1p  vss    gsk    vdd  vdd  sky130_fd_pr__pfet_01v8     l=1  w=1
+xsk1n  vss    vss    vss  vss  sky130_fd_pr__nfet_01v8_lvt l=1  w=1
 
 .ends bias

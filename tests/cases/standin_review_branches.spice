@@ -99,12 +99,16 @@ xg3n   vdd vss standin_follower_n
 
 * ---------------------------------------------------------------- bias and servo
 .subckt standin_bias vdd vss
-xt3pa  vdd vss standin_branch     level=210n
-xt3pb  vdd vss standin_branch     level=209n
-xt3pc  vdd vss standin_branch     level=71n
-xt3na  vdd vss standin_branch     level=205n
-xt3nb  vdd vss standin_branch     level=204n
+xt3pa  vdd vss standin_branch     level=70n
+xt3pb  vdd vss standin_branch     level=69n
+xt3pc  vdd vss standin_branch     level=68n
+xt3pd  vdd vss standin_branch     level=67n
+xt3pe  vdd vss standin_branch     level=66n
+xt3na  vdd vss standin_branch     level=71n
+xt3nb  vdd vss standin_branch     level=70n
 xt3nc  vdd vss standin_branch     level=69n
+xt3nd  vdd vss standin_branch     level=68n
+xt3ne  vdd vss standin_branch     level=67n
 xt5    vdd vss standin_branch     level=66n
 xl5pc  vdd vss standin_branch     level=25n
 xl5nc  vdd vss standin_branch     level=26n
@@ -115,6 +119,19 @@ xcsc   vdd vss standin_branch     level=75n
 xcpd   vdd vss standin_branch_lvt level=73n
 xdsrc  vdd vss standin_branch     level=101n
 xdp10  vdd vss standin_branch     level=12n
+xd0    vdd vss standin_branch     level=72n
+xd1a   vdd vss standin_branch     level=1n
+xd1b   vdd vss standin_branch     level=1n
+xd2a   vdd vss standin_branch     level=1n
+xd2b   vdd vss standin_branch     level=1n
+xd2c   vdd vss standin_branch     level=1n
+xd3a   vdd vss standin_branch     level=1n
+xd3b   vdd vss standin_branch     level=1n
+xd3c   vdd vss standin_branch     level=1n
+xd3d   vdd vss standin_branch     level=1n
+xd3e   vdd vss standin_branch     level=1n
+xd3f   vdd vss standin_branch     level=1n
+xd3g   vdd vss standin_branch     level=1n
 .ends standin_bias
 
 .subckt standin_servo vdd vss
