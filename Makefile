@@ -191,6 +191,13 @@ crossings: logic layout pace
 	$(CROSS_SIM) slice cmfb tbuf_stb noise tran0 --corner $(CROSSINGS) -j $(JOBS) --out $(REVIEW)/crossings || status=1; \
 	exit $$status
 
+# ---------------------------------------------------------------- lowpass settings
+# Edge, noise and THD at the lower settings, trim at reset, for the mode
+# table; the reset setting's figures are the sign-off run's.
+.PHONY: lp_modes
+lp_modes: logic layout pace
+	$(SIM) lp_ac lp_noise lp_tran0 --corner $(REVIEW_CORNERS) --at lp=1,2,3 -j $(JOBS) --out $(REVIEW)/lp_modes
+
 # ---------------------------------------------------------------- model tables
 # The model bench fits the model at each corner from its block runs; the
 # tables and the pictures are the model's, from those fitted parameters.

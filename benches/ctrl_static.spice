@@ -13,9 +13,12 @@
 + sel_vcm sel_vcm_n buf_en buf_en_n fast en1 en2 en4 lp1 lp2 lp3 trim0 trim1 trim2 vdd vss
 
 * ---------------------------------------------------------------- gain decode
-ben1   en1        vss    v = {vdd} * u(v(gain0, vss) + v(gain1, vss) - {vdd/2})
-ben2   en2        vss    v = {vdd} * u(v(gain1, vss) - {vdd/2})
-ben4   en4        vss    v = {vdd} * u(v(gain0, vss) - {vdd/2}) * u(v(gain1, vss) - {vdd/2})
+* Logistic steps 20 mV wide rather than u(): a step's jump stops dynamic
+* gmin stepping in a transient's operating point. At the pins' rail levels
+* each step is exact to far below a microvolt.
+ben1   en1        vss    v = {vdd} / (1 + exp(({vdd/2} - v(gain0, vss) - v(gain1, vss)) / 0.02))
+ben2   en2        vss    v = {vdd} / (1 + exp(({vdd/2} - v(gain1, vss)) / 0.02))
+ben4   en4        vss    v = {vdd} / (1 + exp(({1.5*vdd} - v(gain0, vss) - v(gain1, vss)) / 0.02))
 
 * ---------------------------------------------------------------- lowpass setting, thermometer
 vlp1   lp1        vss    {(lp >= 1) ? vdd : 0}

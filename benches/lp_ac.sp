@@ -6,8 +6,7 @@
 * The register does not act during an ac analysis, so it stands here as
 * the static levels of its outputs with lp and trim loaded. ngspice keeps
 * the first definition of a subcircuit and ignores the kit-cell one that
-* board.spice brings, so ctrl_static.spice must come first; the control
-* section checks the register's output levels against lp and trim.
+* board.spice brings, so ctrl_static.spice must come first.
 
 .param lp   = 1
 .param trim = 0
@@ -32,10 +31,10 @@ vcsn   csn    0      {vdd}
 vsdi   sdi    0      0
 
 * ---------------------------------------------------------------- setting, as numbers for the control section
-vlpset  lpv    0     {lp}
-rlpset  lpv    0     1meg
-vtrimset trimv 0     {trim}
-rtrimset trimv 0     1meg
+vlpset   lpv    0    {lp}
+rlpset   lpv    0    1meg
+vtrimset trimv  0    {trim}
+rtrimset trimv  0    1meg
 vcode  codev  0      {code}
 rcode  codev  0      1meg
 
@@ -54,16 +53,8 @@ ac dec 50 0.5 2meg
 setplot previous
 .include "op_check.inc"
 
-* ---------------------------------------------------------------- register levels against lp and trim
-let lpnow = v(lpv)
-let trimnow = v(trimv)
-let lp_read = (v(xdut.lp1) + v(xdut.lp2) + v(xdut.lp3)) / v(vdd)
-let trim_unsigned = (4*v(xdut.trim2) + 2*v(xdut.trim1) + v(xdut.trim0)) / v(vdd)
-let trim_read = trim_unsigned - 8*(trim_unsigned gt 3.5)
-if abs(lp_read - lpnow) gt 0.01 or abs(trim_read - trimnow) gt 0.01
-  echo "error: the register reads lp $&lp_read and trim $&trim_read, the deck loads $&lpnow and $&trimnow"
-end
-let nominal_hz = 1e4 / 2^lpnow
+.include "static_check.inc"
+let nominal_hz = 1e4 / 2^static_lp
 set nominal = $&nominal_hz
 let reference_hz = nominal_hz / 10
 set reference = $&reference_hz
