@@ -198,6 +198,22 @@ crossings: logic layout pace
 lp_modes: logic layout pace
 	$(SIM) lp_ac lp_noise lp_tran0 --corner $(REVIEW_CORNERS) --at lp=1,2,3 -j $(JOBS) --out $(REVIEW)/lp_modes
 
+# The tester's trim table: lp_ac at every trim code at tt, written into
+# tester/trim_table.toml by scripts/trim_runs.py.
+.PHONY: trim_table crossings_trim
+TRIM_RUNS := $(REVIEW)/trim_table
+
+trim_table: logic layout pace
+	$(SIM) lp_ac --corner tt --at lp=0 --at code=0 --at trim=-4,-3,-2,-1,0,1,2,3 -j $(JOBS) --out $(TRIM_RUNS)
+	$(PYTHON) scripts/trim_runs.py table $(TRIM_RUNS) tester/trim_table.toml \
+		--source "make trim_table, $$(date +%Y-%m-%d)"
+
+# Each process and res/cap setting of the crossings is trimmed at 1.8 V and
+# 27 C from its lp_ac reading, as the tester's procedure picks the code, and
+# every crossing's edge is then read with that code at codes 0 and 3.
+crossings_trim: logic layout pace
+	$(PYTHON) scripts/trim_runs.py crossings $(CROSSINGS_CONFIG) $(REVIEW)/crossings_trim -j $(JOBS)
+
 # ---------------------------------------------------------------- model tables
 # The model bench fits the model at each corner from its block runs; the
 # tables and the pictures are the model's, from those fitted parameters.

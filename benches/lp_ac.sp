@@ -60,6 +60,10 @@ let reference_hz = nominal_hz / 10
 set reference = $&reference_hz
 let codenow = v(codev)
 set code = $&codenow
+let setting_lp = static_lp
+let setting_trim = static_trim
+let setting_code = codenow
+print setting_lp setting_trim setting_code
 setplot next
 
 * ---------------------------------------------------------------- edges against the gain at a tenth of the nominal edge
