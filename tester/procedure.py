@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 # ---------------------------------------------------------------- limits and settings
 
@@ -37,6 +38,28 @@ TONE_LEVEL_DB      = 0.013
 FIXED_ERROR_DB     = BUFFER_AC_DB + CHORD_FIT_DB + TONE_LEVEL_DB
 DENSITY_TABLE      = Path(__file__).resolve().with_name("noise_density.toml")
 
+# lowpass trim
+EDGE_LOW_HZ        = 1000.0
+EDGE_HIGH_HZ       = 10000.0
+EDGE_TARGET_HZ     = 10000.0
+EDGE_WINDOW_HZ     = (8000.0, 12500.0)
+TRIM_CODES         = tuple(range(-4, 4))
+TRIM_UNITS_RESET   = 8
+OUTPUT_POLE_HZ     = (100.0, 1e7)  # search range of the shape's output pole
+TRIM_TABLE         = Path(__file__).resolve().with_name("trim_table.toml")
+BUS_TABLE          = Path(__file__).resolve().with_name("bus_response.toml")
+
+# stated edge error
+# The density table holds 1 kHz only, and its density stands for the 10 kHz
+# one too. Every channel source reaches the outputs through the output pole
+# at least, so this is a bound.
+# The shape is two real poles at the table's pole ratio, scaled to the
+# table's edge at trim 0. From the design table it put the extracted edges
+# of the four corners at code 0 within -0.38 to +0.06 % of their ac runs.
+SHAPE_ERROR        = 0.005     # of the edge
+SHAPE_LIMIT        = 0.03      # the table's edge at trim 0 against the shape
+BUS_LIMIT_DB       = 0.5       # largest bus response the table may hold
+
 # reading checks
 LEAST_PERIODS      = TONE_PERIODS
 PERIOD_TOLERANCE   = 1e-3      # of a period
@@ -44,6 +67,7 @@ LEAST_PER_PERIOD   = 16        # samples a period, on average
 LEAST_DC_POINTS    = 2
 LEAST_VCM_SPAN_V   = 0.01
 BUFFER_GAIN_RANGE  = (0.9, 1.1)
+EDGE_RATIO_RANGE   = (0.2, 1.2)
 
 
 class ReadingError(Exception):
@@ -74,6 +98,19 @@ class CodeReadings:
 
 
 @dataclass
+class EdgeReadings:
+    code:        int               # gain code, lp = 0 and trim 0
+    outp_low:    Record
+    outn_low:    Record
+    outp_high:   Record
+    outn_high:   Record
+    low_hz:      float = EDGE_LOW_HZ
+    high_hz:     float = EDGE_HIGH_HZ
+    low_origin:  float = 0.0       # s, where each tone's sine crosses zero rising
+    high_origin: float = 0.0
+
+
+@dataclass
 class ReadingSet:
     vcm_levels:   tuple            # (level during the code readings, second level), V
     vcm_readings: tuple            # atb at those levels
@@ -81,6 +118,7 @@ class ReadingSet:
     tone_hz:      float = TONE_HZ
     tone_origin:  float = 0.0      # s, where the source's sine crosses zero rising
     source:       str = ""
+    edge:         EdgeReadings = None
 
 
 # ---------------------------------------------------------------- results
@@ -141,6 +179,41 @@ class Verdict:
     def marginal(self):
         """True when a gain reading lies inside the guard band of its code."""
         return any(result.in_guard_band() for result in self.codes)
+
+
+@dataclass
+class TrimResult:
+    gain_code:    int
+    ratio_read:   float         # 10 kHz over 1 kHz of outp - outn at atb
+    bus_db:       float         # the bus's own 10 kHz over 1 kHz, taken out
+    ratio:        float         # the channel's
+    untrimmed_hz: float
+    trim:         int
+    trimmed_hz:   float         # predicted at that trim code
+    sigma:        float         # of the edge, relative, from the channel's noise
+    stated_error: float         # relative, NOISE_SIGMAS sigma plus the fixed terms
+    reason:       str = ""      # why the part fails, empty when it passes
+
+    def passed(self):
+        return not self.reason
+
+    def field(self):
+        """The lp_trim field that holds the code, bits 2:0 in two's complement."""
+        return self.trim & 0b111
+
+
+@dataclass
+class PartVerdict:
+    gains: Verdict
+    trim:  TrimResult
+
+    @property
+    def passed(self):
+        return self.gains.passed and self.trim.passed()
+
+    @property
+    def notes(self):
+        return self.gains.notes + ([f"lowpass trim: {self.trim.reason}"] if self.trim.reason else [])
 
 
 def worst(values):
@@ -226,19 +299,26 @@ def tone_phasor(record, what, frequency, origin):
     return tone_fit(record, what, frequency, origin)[0]
 
 
-def gain_sigma_db(tone_p, tone_n, shape_p, shape_n, density_p, density_n, level):
-    """Sigma of the gain reading in dB from the two tone fits.
+def amplitude_sigma(tone_p, tone_n, shape_p, shape_n, density_p, density_n):
+    """Sigma of |outp - outn| in V from the two tone fits.
 
     The two outputs are read at different times, so their noise adds in
     power whatever its correlation on the part. Only the noise along the
-    phasor of outp - outn moves its magnitude. level is the tone's
-    differential amplitude at nominal gain, so the guard band does not move
-    with the part's own gain.
+    phasor of outp - outn moves its magnitude.
     """
     differential = tone_p - tone_n
     direction = np.array([differential.real, differential.imag]) / abs(differential)
-    variance = direction @ (density_p * shape_p + density_n * shape_n) @ direction
-    return 20 / math.log(10) * math.sqrt(variance) / level
+    return math.sqrt(direction @ (density_p * shape_p + density_n * shape_n) @ direction)
+
+
+def gain_sigma_db(tone_p, tone_n, shape_p, shape_n, density_p, density_n, level):
+    """Sigma of the gain reading in dB from the two tone fits.
+
+    level is the tone's differential amplitude at nominal gain, so the guard
+    band does not move with the part's own gain.
+    """
+    sigma = amplitude_sigma(tone_p, tone_n, shape_p, shape_n, density_p, density_n)
+    return 20 / math.log(10) * sigma / level
 
 
 # ---------------------------------------------------------------- densities
@@ -249,13 +329,7 @@ def load_densities(path=DENSITY_TABLE):
     Each output's density is the channel's own at the pin plus the buffer's
     own, referred to its input with that output selected.
     """
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise ReadingError(f"{path}: no such density table") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ReadingError(f"{path}: not a TOML table ({error})") from None
+    data = read_toml(path, "density table")
     if data.get("unit") != "nV/sqrt(Hz)" or data.get("codes") != list(CODES):
         raise ReadingError(f"{path}: needs unit nV/sqrt(Hz) and codes {list(CODES)}")
     corners = data.get("corner")
@@ -375,6 +449,278 @@ def evaluate(readings, corner=None, densities=None):
     return verdict
 
 
+# ---------------------------------------------------------------- lowpass shape
+
+def shape_power(frequency, output_pole, pole_ratio):
+    """|H|^2 of two real poles, the gain-stage pole at pole_ratio times the output pole."""
+    gain_stage_pole = pole_ratio * output_pole
+    return 1 / ((1 + (frequency / output_pole) ** 2) * (1 + (frequency / gain_stage_pole) ** 2))
+
+
+def shape_ratio(output_pole, pole_ratio, low=EDGE_LOW_HZ, high=EDGE_HIGH_HZ):
+    """Gain at high over gain at low."""
+    return math.sqrt(shape_power(high, output_pole, pole_ratio) / shape_power(low, output_pole, pole_ratio))
+
+
+def shape_edge(output_pole, pole_ratio, low=EDGE_LOW_HZ):
+    """Where the gain is 3.01 dB below the gain at low."""
+    half = shape_power(low, output_pole, pole_ratio) / 2
+    top = low + 10 * max(output_pole, pole_ratio * output_pole)
+    return brentq(lambda frequency: shape_power(frequency, output_pole, pole_ratio) - half,
+                  low, top, xtol=1e-9, rtol=1e-13)
+
+
+def edge_from_ratio(ratio, pole_ratio, low=EDGE_LOW_HZ, high=EDGE_HIGH_HZ):
+    """Edge of the shape whose gain at high is ratio times that at low.
+
+    Both poles scale together, so only the output pole is solved for. A
+    ratio beyond the shape's reach over OUTPUT_POLE_HZ gives 0 or inf.
+    """
+    bottom, top = (math.log(pole) for pole in OUTPUT_POLE_HZ)
+
+    def miss(scale):
+        return shape_ratio(math.exp(scale), pole_ratio, low, high) - ratio
+
+    if miss(top) <= 0:
+        return math.inf
+    if miss(bottom) >= 0:
+        return 0.0
+    return shape_edge(math.exp(brentq(miss, bottom, top, xtol=1e-13)), pole_ratio, low)
+
+
+# ---------------------------------------------------------------- trim and bus tables
+
+@dataclass
+class TrimTable:
+    gain_code:   int
+    low_hz:      float
+    high_hz:     float
+    pole_ratio:  float         # gain-stage pole over output pole at trim 0
+    units:       dict          # trim code: K
+    edge_hz:     dict
+    ratio:       dict
+    correction:  float         # the run's edge at trim 0 over the shape's at its ratio
+    source:      str
+
+    def factor(self, trim):
+        return self.edge_hz[trim] / self.edge_hz[0]
+
+    def edge(self, ratio):
+        return self.correction * edge_from_ratio(ratio, self.pole_ratio, self.low_hz, self.high_hz)
+
+
+@dataclass
+class BusResponse:
+    low_hz:  float
+    high_hz: float
+    corners: dict              # {corner: (least, most)}, dB, 10 kHz over 1 kHz
+
+
+def read_toml(path, what):
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise ReadingError(f"{path}: no such {what}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ReadingError(f"{path}: not a TOML table ({error})") from None
+
+
+def number(value, what, positive=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or (positive and value <= 0):
+        raise ReadingError(f"{what} is {value!r}, not a {'positive ' if positive else ''}number")
+    return float(value)
+
+
+def column(data, key, path, rising=True):
+    values = data.get(key)
+    if not isinstance(values, list) or len(values) != len(TRIM_CODES):
+        raise ReadingError(f"{path}: {key} needs one entry for each of the {len(TRIM_CODES)} trim codes")
+    values = [number(value, f"{path}: {key} at trim {code:+d}", positive=True)
+              for code, value in zip(TRIM_CODES, values)]
+    if rising and any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise ReadingError(f"{path}: {key} does not rise with the trim code")
+    return dict(zip(TRIM_CODES, values))
+
+
+def load_trim_table(path=TRIM_TABLE):
+    """Edges and 10 kHz ratios of a design run at every trim code, checked against the shape."""
+    data = read_toml(path, "trim table")
+    if data.get("codes") != list(TRIM_CODES):
+        raise ReadingError(f"{path}: needs codes {list(TRIM_CODES)}")
+    if data.get("lp") != 0:
+        raise ReadingError(f"{path}: the trim is set at lp = 0, the table has lp = {data.get('lp')!r}")
+    source = data.get("source")
+    if not isinstance(source, str) or not source.strip():
+        raise ReadingError(f"{path}: names no source")
+    gain_code = data.get("gain_code")
+    if isinstance(gain_code, bool) or gain_code not in CODES:
+        raise ReadingError(f"{path}: gain_code {gain_code!r} is not one of {list(CODES)}")
+    low = number(data.get("low_hz"), f"{path}: low_hz", positive=True)
+    high = number(data.get("high_hz"), f"{path}: high_hz", positive=True)
+    if high <= low:
+        raise ReadingError(f"{path}: high_hz is not above low_hz")
+    pole_ratio = number(data.get("pole_ratio"), f"{path}: pole_ratio", positive=True)
+
+    units = data.get("units")
+    expected = [TRIM_UNITS_RESET + code for code in TRIM_CODES]
+    if units != expected:
+        raise ReadingError(f"{path}: units {units!r}, the trim field gives {expected}")
+    edges = column(data, "edge_hz", path)
+    ratios = column(data, "ratio", path)
+    if ratios[TRIM_CODES[-1]] >= 1:
+        raise ReadingError(f"{path}: a ratio is not below 1")
+
+    # Shape scaled to meet the run at trim 0
+    shape = edge_from_ratio(ratios[0], pole_ratio, low, high)
+    if not 0 < shape < math.inf:
+        raise ReadingError(f"{path}: the ratio at trim 0 lies beyond the shape's reach")
+    correction = edges[0] / shape
+    if abs(correction - 1) > SHAPE_LIMIT:
+        raise ReadingError(f"{path}: the edge at trim 0 lies {100 * (correction - 1):+.2f} % from the "
+                           f"two-pole shape at its ratio, more than {100 * SHAPE_LIMIT:g} %")
+    return TrimTable(gain_code, low, high, pole_ratio, dict(zip(TRIM_CODES, units)), edges, ratios,
+                     correction, source.strip())
+
+
+def load_bus_response(path=BUS_TABLE):
+    """{corner: (least, most)} of the bus's 10 kHz over 1 kHz in dB: the buffer and its load."""
+    data = read_toml(path, "bus response table")
+    if data.get("unit") != "dB":
+        raise ReadingError(f"{path}: needs unit dB")
+    low = number(data.get("low_hz"), f"{path}: low_hz", positive=True)
+    high = number(data.get("high_hz"), f"{path}: high_hz", positive=True)
+    corners = data.get("corner")
+    if not isinstance(corners, dict) or not corners:
+        raise ReadingError(f"{path}: no corner")
+    table = {}
+    for corner, entry in corners.items():
+        if not isinstance(entry, dict):
+            raise ReadingError(f"{path}: corner {corner} is not a table")
+        bounds = []
+        for key in ("buffer_db", "load_db"):
+            pair = entry.get(key)
+            if not isinstance(pair, list) or len(pair) != 2:
+                raise ReadingError(f"{path}: {corner} {key} needs its least and most value")
+            least, most = (number(value, f"{path}: {corner} {key}") for value in pair)
+            if least > most or max(abs(least), abs(most)) > BUS_LIMIT_DB:
+                raise ReadingError(f"{path}: {corner} {key} {pair} is not a range within "
+                                   f"±{BUS_LIMIT_DB:g} dB")
+            bounds.append((least, most))
+        table[corner] = (bounds[0][0] + bounds[1][0], bounds[0][1] + bounds[1][1])
+    return BusResponse(low, high, table)
+
+
+def bus_correction(bus, corner=None):
+    """The middle of the bus response at the corner, or over every corner, and half its width, dB."""
+    if corner is not None:
+        if corner not in bus.corners:
+            raise ReadingError(f"the bus response table has no corner {corner}")
+        least, most = bus.corners[corner]
+    else:
+        least = min(pair[0] for pair in bus.corners.values())
+        most = max(pair[1] for pair in bus.corners.values())
+    return (least + most) / 2, (most - least) / 2
+
+
+# ---------------------------------------------------------------- lowpass trim
+
+def best_trim(untrimmed_hz, table):
+    """The trim code whose predicted edge lies nearest EDGE_TARGET_HZ in log terms."""
+    if untrimmed_hz == math.inf:
+        return TRIM_CODES[0]
+    if untrimmed_hz <= 0:
+        return TRIM_CODES[-1]
+    return min(TRIM_CODES, key=lambda code: (
+        abs(math.log(untrimmed_hz * table.factor(code) / EDGE_TARGET_HZ)), abs(code)))
+
+
+def edge_slope(ratio, table):
+    """d ln f_e / d ln r at the reading."""
+    step = 1e-4
+    above = table.edge(ratio * math.exp(step))
+    below = table.edge(ratio * math.exp(-step))
+    if not 0 < below < above < math.inf:
+        return math.inf
+    return math.log(above / below) / (2 * step)
+
+
+def trim_step(edge, buffer_gain, table, bus, densities, corner=None):
+    """Edge at trim 0 from the edge readings, the trim code that centres it, and its verdict."""
+    if not isinstance(edge, EdgeReadings):
+        raise ReadingError("no edge readings")
+    if isinstance(edge.code, bool) or edge.code != table.gain_code:
+        raise ReadingError(f"edge readings at gain code {edge.code!r}, the trim table's run is at "
+                           f"code {table.gain_code}")
+    for name, value, known in (("low", edge.low_hz, table.low_hz), ("high", edge.high_hz, table.high_hz)):
+        number(value, f"edge {name} tone frequency", positive=True)
+        if not math.isclose(value, known, rel_tol=1e-9):
+            raise ReadingError(f"edge {name} tone at {value:g} Hz, the trim table's at {known:g} Hz")
+    if not (math.isclose(bus.low_hz, table.low_hz, rel_tol=1e-9)
+            and math.isclose(bus.high_hz, table.high_hz, rel_tol=1e-9)):
+        raise ReadingError(f"the bus response is at {bus.low_hz:g} and {bus.high_hz:g} Hz, the trim "
+                           f"table at {table.low_hz:g} and {table.high_hz:g} Hz")
+    density_p, density_n = bus_densities(densities, edge.code, corner)
+
+    # Differential amplitude and its spread at each tone
+    amplitudes, spreads = [], []
+    for name, frequency, origin, record_p, record_n in (
+            ("low", edge.low_hz, edge.low_origin, edge.outp_low, edge.outn_low),
+            ("high", edge.high_hz, edge.high_origin, edge.outp_high, edge.outn_high)):
+        label = f"edge {frequency:g} Hz"
+        number(origin, f"{label} tone origin")
+        fit_p, shape_p = tone_fit(record_p, f"{label} outp tone", frequency, origin)
+        fit_n, shape_n = tone_fit(record_n, f"{label} outn tone", frequency, origin)
+        tone_p, tone_n = fit_p / buffer_gain, fit_n / buffer_gain
+        amplitude = abs(tone_p - tone_n)
+        if not amplitude > 0:
+            raise ReadingError(f"{label}: no tone at the outputs")
+        amplitudes.append(amplitude)
+        spreads.append(amplitude_sigma(tone_p, tone_n, shape_p, shape_n, density_p, density_n) / amplitude)
+    ratio_read = amplitudes[1] / amplitudes[0]
+    low, high = EDGE_RATIO_RANGE
+    if not low <= ratio_read <= high:
+        raise ReadingError(f"the {edge.high_hz:g} Hz tone reads {ratio_read:.4g} of the "
+                           f"{edge.low_hz:g} Hz one, outside {low:g} to {high:g}")
+
+    # Edge at trim 0
+    bus_db, bus_half_db = bus_correction(bus, corner)
+    ratio = ratio_read / 10 ** (bus_db / 20)
+    untrimmed = table.edge(ratio)
+    slope = edge_slope(ratio, table)
+    sigma = slope * math.hypot(*spreads)
+    stated = NOISE_SIGMAS * sigma + slope * bus_half_db * math.log(10) / 20 + SHAPE_ERROR
+
+    # Code and verdict
+    trim = best_trim(untrimmed, table)
+    trimmed = untrimmed * table.factor(trim)
+    bottom, top = EDGE_WINDOW_HZ
+    window = f"{bottom:g} to {top:g} Hz"
+    reason = ""
+    if not 0 < untrimmed < math.inf:
+        reason = (f"the {edge.high_hz:g} Hz tone reads {ratio:.4f} of the {edge.low_hz:g} Hz one, "
+                  f"an edge beyond the two-pole shape's reach and so beyond the trim's")
+    elif not bottom <= trimmed <= top:
+        reason = (f"edge {untrimmed:.0f} Hz at trim 0 and {trimmed:.0f} Hz at the nearest trim code "
+                  f"{trim:+d}, outside {window}")
+    elif trimmed * (1 - stated) < bottom or trimmed * (1 + stated) > top:
+        reason = (f"edge {trimmed:.0f} Hz at trim code {trim:+d} lies within its stated error of "
+                  f"{100 * stated:.2f} % of the {window} window; the part is rejected")
+    return TrimResult(edge.code, ratio_read, bus_db, ratio, untrimmed, trim, trimmed, sigma, stated, reason)
+
+
+def evaluate_part(readings, corner=None, densities=None, trims=None, bus=None):
+    """Gain and offset verdict and the lowpass trim of one part. Raises ReadingError on any bad reading."""
+    table = load_densities() if densities is None else densities
+    gains = evaluate(readings, corner, table)
+    if readings.edge is None:
+        raise ReadingError("the reading set holds no edge readings for the lowpass trim")
+    trims = load_trim_table() if trims is None else trims
+    bus = load_bus_response() if bus is None else bus
+    return PartVerdict(gains, trim_step(readings.edge, gains.buffer_gain, trims, bus, table, corner))
+
+
 # ---------------------------------------------------------------- files
 
 def record_from(entry, what):
@@ -403,8 +749,21 @@ def load(path):
         raise ReadingError(f"{path}: {error}") from None
 
 
+EDGE_KEYS = {"code", "low_hz", "high_hz", "low_origin", "high_origin",
+             "outp_low", "outn_low", "outp_high", "outn_high"}
+EDGE_RECORDS = ("outp_low", "outn_low", "outp_high", "outn_high")
+
+
+def edge_from(entry):
+    if not isinstance(entry, dict) or set(entry) != EDGE_KEYS:
+        raise ReadingError(f"the edge entry needs exactly {', '.join(sorted(EDGE_KEYS))}")
+    records = {key: record_from(entry[key], f"edge {key}") for key in EDGE_RECORDS}
+    return EdgeReadings(entry["code"], **records, low_hz=entry["low_hz"], high_hz=entry["high_hz"],
+                        low_origin=entry["low_origin"], high_origin=entry["high_origin"])
+
+
 def from_dict(data):
-    known = {"vcm_levels", "vcm_readings", "codes", "tone_hz", "tone_origin", "source"}
+    known = {"vcm_levels", "vcm_readings", "codes", "tone_hz", "tone_origin", "source", "edge"}
     if not isinstance(data, dict):
         raise ReadingError("not a reading set")
     if set(data) - known or not {"vcm_levels", "vcm_readings", "codes"} <= set(data):
@@ -429,12 +788,17 @@ def from_dict(data):
     return ReadingSet(tuple(levels), tuple(record_from(item, f"vcm reading {index + 1}")
                                            for index, item in enumerate(records)),
                       codes, data.get("tone_hz", TONE_HZ), data.get("tone_origin", 0.0),
-                      data.get("source", ""))
+                      data.get("source", ""), edge_from(data["edge"]) if "edge" in data else None)
 
 
 def to_dict(readings):
     def record(item):
         return {"time": item.time.tolist(), "value": item.value.tolist()}
+    edge = readings.edge
+    extra = {} if edge is None else {"edge": {
+        "code": edge.code, "low_hz": edge.low_hz, "high_hz": edge.high_hz,
+        "low_origin": edge.low_origin, "high_origin": edge.high_origin,
+        **{key: record(getattr(edge, key)) for key in EDGE_RECORDS}}}
     return {
         "source":       readings.source,
         "tone_hz":      readings.tone_hz,
@@ -445,12 +809,14 @@ def to_dict(readings):
                    "outp_dc": record(item.outp_dc), "outn_dc": record(item.outn_dc),
                    "outp_tone": record(item.outp_tone), "outn_tone": record(item.outn_tone)}
                   for item in readings.codes],
+        **extra,
     }
 
 
 # ---------------------------------------------------------------- command line
 
-def figures(verdict):
+def figures(part):
+    verdict, trim = part.gains, part.trim
     lines = [("buffer_gain", f"{verdict.buffer_gain:.6f}"),
              ("buffer_offset_mv", f"{1e3 * verdict.buffer_offset_v:.4f}")]
     for result in verdict.codes:
@@ -461,26 +827,39 @@ def figures(verdict):
                   (f"outp_code{result.code}_mv", f"{1e3 * result.outp_v:.4f}"),
                   (f"outn_code{result.code}_mv", f"{1e3 * result.outn_v:.4f}")]
     lines += [("gain_error_stated_db", f"{verdict.gain_error_db:.5f}"),
-              ("pass", "1" if verdict.passed else "0")]
+              ("edge_ratio_read", f"{trim.ratio_read:.6f}"),
+              ("edge_bus_db", f"{trim.bus_db:.5f}"),
+              ("edge_untrimmed_hz", f"{trim.untrimmed_hz:.1f}"),
+              ("edge_sigma_pct", f"{100 * trim.sigma:.3f}"),
+              ("edge_error_stated_pct", f"{100 * trim.stated_error:.3f}"),
+              ("lp_trim", f"{trim.trim}"),
+              ("lp_trim_field", f"{trim.field()}"),
+              ("edge_trimmed_hz", f"{trim.trimmed_hz:.1f}"),
+              ("gain_offset_pass", "1" if verdict.passed else "0"),
+              ("trim_pass", "1" if trim.passed() else "0"),
+              ("pass", "1" if part.passed else "0")]
     return lines
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tester.procedure",
-                                     description="Verdict of the production test from a reading set.")
+                                     description="Verdict and lowpass trim of a part from a reading set.")
     parser.add_argument("readings", help="reading set, JSON")
-    parser.add_argument("--corner", help="state the gain error from this corner's densities "
-                                         "(default: the worst corner at each code)")
+    parser.add_argument("--corner", help="state the errors from this corner's densities and bus response "
+                                         "(default: the worst corner at each code, every corner's bus)")
     parser.add_argument("--densities", default=str(DENSITY_TABLE), help="noise density table")
+    parser.add_argument("--trim-table", default=str(TRIM_TABLE), help="lowpass trim table")
+    parser.add_argument("--bus-response", default=str(BUS_TABLE), help="bus response table")
     options = parser.parse_args(argv)
     try:
-        verdict = evaluate(load(options.readings), options.corner, load_densities(options.densities))
+        part = evaluate_part(load(options.readings), options.corner, load_densities(options.densities),
+                             load_trim_table(options.trim_table), load_bus_response(options.bus_response))
     except ReadingError as error:
         print(f"tester: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures(verdict):
+    for name, value in figures(part):
         print(f"{name} = {value}")
-    for note in verdict.notes:
+    for note in part.notes:
         print(f"tester: note: {note}", file=sys.stderr)
     return 0
 

@@ -13,9 +13,10 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from tester import bench, procedure
-from tester.procedure import CodeReadings, ReadingError, ReadingSet, Record
+from tester.procedure import BusResponse, CodeReadings, EdgeReadings, ReadingError, ReadingSet, Record
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "tester"
@@ -38,7 +39,7 @@ def grid(start, periods=procedure.TONE_PERIODS, per_period=64, jitter=0.0, seed=
 def reading_set(gain_err_db=(0.0, 0.0, 0.0, 0.0), outp_v=(0.0,) * 4, outn_v=(0.0,) * 4,
                 buffer_gain=1.0, buffer_offset=0.0, tone_buffer_gain=None, drift=0.0,
                 skew_deg=0.0, jitter=0.0, amplitude=procedure.TONE_OUTPUT_PEAK_V,
-                periods=procedure.TONE_PERIODS, per_period=64, densities=None, seed=0):
+                periods=procedure.TONE_PERIODS, per_period=64, densities=None, seed=0, edge=None):
     """Readings of a channel with known gain errors and offsets through a known buffer.
 
     densities, {code: (outp, outn)} in V^2/Hz, adds white noise of that
@@ -77,7 +78,7 @@ def reading_set(gain_err_db=(0.0, 0.0, 0.0, 0.0), outp_v=(0.0,) * 4, outn_v=(0.0
                                                times.size)
             tones[name] = Record(times, atb(values, tone_gain))
         codes.append(CodeReadings(code, dc["outp"], dc["outn"], tones["outp"], tones["outn"], source))
-    return ReadingSet((VCM, VCM + SHIFT), tuple(vcm_records), codes)
+    return ReadingSet((VCM, VCM + SHIFT), tuple(vcm_records), codes, edge=edge)
 
 
 KNOWN_ERR = (0.12, -0.31, 0.05, -0.2)
@@ -421,6 +422,409 @@ def test_bad_calibration_fails():
         procedure.evaluate(replace(readings, vcm_levels=(VCM, "1.07")))
 
 
+# ---------------------------------------------------------------- lowpass trim
+
+TRIM_CASE = CASES / "trim_design.toml"
+FLAT_BUS = BusResponse(1000.0, 10000.0, {"flat": (0.0, 0.0)})
+LOW_HZ, HIGH_HZ = 1000.0, 10000.0
+
+
+def two_pole_gain(frequency, output_pole, pole_ratio):
+    gain_stage_pole = pole_ratio * output_pole
+    return 1 / math.sqrt((1 + (frequency / output_pole) ** 2) * (1 + (frequency / gain_stage_pole) ** 2))
+
+
+def two_pole_edge(output_pole, pole_ratio):
+    level = two_pole_gain(LOW_HZ, output_pole, pole_ratio) / math.sqrt(2)
+    return brentq(lambda f: two_pole_gain(f, output_pole, pole_ratio) - level, LOW_HZ, 1e8, xtol=1e-9)
+
+
+def two_pole_ratio(edge_hz, pole_ratio):
+    """10 kHz over 1 kHz of the two-pole lowpass whose edge is edge_hz."""
+    pole = brentq(lambda p: two_pole_edge(p, pole_ratio) - edge_hz, 1.0, 1e8, xtol=1e-9)
+    return two_pole_gain(HIGH_HZ, pole, pole_ratio) / two_pole_gain(LOW_HZ, pole, pole_ratio)
+
+
+def two_pole_edge_of(ratio, pole_ratio):
+    """Edge of the two-pole lowpass whose 10 kHz over 1 kHz is ratio."""
+    def miss(pole):
+        return two_pole_gain(HIGH_HZ, pole, pole_ratio) / two_pole_gain(LOW_HZ, pole, pole_ratio) - ratio
+    return two_pole_edge(brentq(miss, 10.0, 1e8, xtol=1e-9), pole_ratio)
+
+
+def trim_case():
+    return procedure.load_trim_table(TRIM_CASE)
+
+
+def edge_readings(edge_hz=None, ratio=None, bus_db=0.0, buffer_gain=1.0, buffer_offset=0.0,
+                  amplitude=procedure.TONE_OUTPUT_PEAK_V, low_periods=5, high_periods=50,
+                  density=None, seed=0):
+    """Tones at 1 and 10 kHz on each output of a channel with a known edge, through a known buffer.
+
+    bus_db is added to the 10 kHz tone as the bus would add it, and density,
+    (outp, outn) in V^2/Hz, adds white noise to every record.
+    """
+    if ratio is None:
+        ratio = two_pole_ratio(edge_hz, trim_case().pole_ratio)
+    noise = np.random.default_rng(seed)
+    records = {}
+    for name, frequency, level, periods, per_period, lag in (
+            ("low", LOW_HZ, amplitude, low_periods, 64, -5.0),
+            ("high", HIGH_HZ, amplitude * ratio * 10 ** (bus_db / 20), high_periods, 32, -60.0)):
+        rate = per_period * frequency
+        for index, (output, sign) in enumerate((("outp", 1), ("outn", -1))):
+            start = 1.0 + 0.01 * len(records)
+            times = start + np.arange(periods * per_period + 1) / rate
+            values = VCM + sign * level / 2 * np.sin(2 * math.pi * frequency * times + math.radians(lag))
+            if density is not None:
+                values = values + noise.normal(0.0, math.sqrt(density[index] * rate / 2), times.size)
+            records[f"{output}_{name}"] = Record(times, buffer_gain * values + buffer_offset)
+    return EdgeReadings(0, **records)
+
+
+def trim(edge, bus=FLAT_BUS, table=None, densities=None, corner=None, buffer_gain=1.0):
+    return procedure.trim_step(edge, buffer_gain, table or trim_case(), bus,
+                               densities or procedure.load_densities(), corner)
+
+
+# Expected codes by hand from the design table's edge factors. At 10351.6 Hz
+# code -1 would give 9654.7 Hz and code 0 leaves 10351.6 Hz: nearer in log
+# terms, farther in hertz.
+@pytest.mark.parametrize("edge_hz, code", [
+    (10280.0, 0), (13000.0, -3), (11000.0, -1), (9000.0, 2), (8800.0, 3), (15000.0, -4),
+    (10351.6, 0)])
+def test_known_edge_gives_known_code(edge_hz, code):
+    table = trim_case()
+    result = trim(edge_readings(edge_hz))
+    assert result.untrimmed_hz == pytest.approx(edge_hz, rel=1e-4)
+    assert result.trim == code
+    assert result.trimmed_hz == pytest.approx(edge_hz * table.edge_hz[code] / table.edge_hz[0], rel=1e-4)
+    assert result.passed() and not result.reason
+
+
+@pytest.mark.parametrize("low, high", [(9200.0, 12600.0), (12600.0, 9200.0)])
+def test_high_edge_trims_down_and_low_edge_up(low, high):
+    first, second = (trim(edge_readings(value)) for value in (low, high))
+    lower, higher = (first, second) if low < high else (second, first)
+    assert lower.trim > 0 > higher.trim
+    assert lower.untrimmed_hz < higher.untrimmed_hz
+    for result in (first, second):
+        assert abs(math.log(result.trimmed_hz / procedure.EDGE_TARGET_HZ)) < 0.05
+
+
+def test_lp_trim_field():
+    result = trim(edge_readings(10280.0))
+    assert [replace(result, trim=code).field() for code in (-4, -1, 0, 3)] == [0b100, 0b111, 0b000, 0b011]
+
+
+def test_buffer_scale_and_offset_drop_out():
+    plain = trim(edge_readings(11000.0))
+    scaled = trim(edge_readings(11000.0, buffer_gain=0.95, buffer_offset=0.01), buffer_gain=0.95)
+    assert scaled.untrimmed_hz == pytest.approx(plain.untrimmed_hz, rel=1e-9)
+    assert scaled.sigma == pytest.approx(plain.sigma, rel=1e-6)
+
+
+@pytest.mark.parametrize("planted", [0.2, -0.2])
+def test_bus_response_taken_out(planted):
+    # The bus adds planted dB at 10 kHz: a table that holds it gives the
+    # true edge, a flat one reads the edge off in the planted direction.
+    bus = BusResponse(1000.0, 10000.0, {"planted": (planted, planted)})
+    readings = edge_readings(10500.0, bus_db=planted)
+    corrected = trim(readings, bus=bus)
+    uncorrected = trim(readings)
+    assert corrected.untrimmed_hz == pytest.approx(10500.0, rel=1e-4)
+    assert corrected.bus_db == pytest.approx(planted)
+    assert corrected.ratio_read == pytest.approx(corrected.ratio * 10 ** (planted / 20), rel=1e-12)
+    assert math.copysign(1, uncorrected.untrimmed_hz - 10500.0) == math.copysign(1, planted)
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_bus_correction_over_corners_in_either_order(order):
+    ranges = {"slow": (-0.1, 0.0), "fast": (0.05, 0.2)}
+    bus = BusResponse(1000.0, 10000.0, {name: ranges[name] for name in order})
+    assert procedure.bus_correction(bus) == pytest.approx((0.05, 0.15))
+    assert procedure.bus_correction(bus, "slow") == pytest.approx((-0.05, 0.05))
+    with pytest.raises(ReadingError, match="no corner nokit_corner"):
+        procedure.bus_correction(bus, "nokit_corner")
+
+
+def test_committed_tables():
+    table = procedure.load_trim_table()
+    assert sorted(table.edge_hz) == list(procedure.TRIM_CODES)
+    assert table.gain_code in procedure.CODES and table.source
+    assert abs(table.correction - 1) <= procedure.SHAPE_LIMIT
+    bus = procedure.load_bus_response()
+    assert set(bus.corners) == {"tt", "ss_cold", "ff_hot", "ss_hot_1v62"}
+    for least, most in bus.corners.values():
+        # the buffer's input lowers the output pole it reads by a few hundredths of a dB
+        assert -0.1 < least <= most < 0.0
+
+
+def test_design_table_follows_the_design_equations():
+    # Gain-stage pole fixed at 16 kHz, output pole K/8 of the one that puts
+    # the edge at 10.28 kHz with trim 0
+    table = trim_case()
+    reset = brentq(lambda pole: two_pole_edge(pole, 16e3 / pole) - 10280.0, 5e3, 5e4, xtol=1e-6)
+    assert table.pole_ratio == pytest.approx(16e3 / reset, rel=1e-5)
+    for code in procedure.TRIM_CODES:
+        pole = reset * table.units[code] / 8
+        assert table.edge_hz[code] == pytest.approx(two_pole_edge(pole, 16e3 / pole), abs=0.06)
+        ratio = two_pole_gain(HIGH_HZ, pole, 16e3 / pole) / two_pole_gain(LOW_HZ, pole, 16e3 / pole)
+        assert table.ratio[code] == pytest.approx(ratio, abs=6e-6)
+    assert table.correction == pytest.approx(1.0, abs=1e-4)
+
+
+# ---------------------------------------------------------------- trim verdict at the window
+
+@pytest.mark.parametrize("edge_hz, code, message", [
+    (20000.0, -4, "outside 8000 to 12500 Hz"), (6000.0, 3, "outside 8000 to 12500 Hz")])
+def test_edge_beyond_the_trim_fails(edge_hz, code, message):
+    result = trim(edge_readings(edge_hz))
+    assert not result.passed() and message in result.reason and f"{code:+d}" in result.reason
+    assert result.trim == code
+
+
+def test_edge_beyond_the_shape_fails():
+    result = trim(edge_readings(ratio=1.1))
+    assert result.untrimmed_hz == math.inf and result.trim == -4
+    assert not result.passed() and "beyond the two-pole shape's reach" in result.reason
+
+
+@pytest.mark.parametrize("end", ["high", "low"])
+@pytest.mark.parametrize("place, passes, word", [
+    ("inside", True, ""), ("guard", False, "guard"), ("outside", False, "outside")])
+def test_trim_window_both_ends(end, place, passes, word):
+    table = trim_case()
+    code, limit, sign = (-4, 12500.0, 1) if end == "high" else (3, 8000.0, -1)
+    # The stated error grows with the edge, so it is taken at the limit.
+    stated = trim(edge_readings(limit / table.factor(code))).stated_error
+    trimmed = {"inside": limit * (1 - sign * stated * 1.2),
+               "guard": limit * (1 - sign * stated * 0.5),
+               "outside": limit * (1 + sign * 0.002)}[place]
+    result = trim(edge_readings(trimmed / table.factor(code)))
+    assert result.trim == code
+    assert result.passed() is passes
+    if word == "guard":
+        assert "within its stated error" in result.reason
+    elif word:
+        assert word in result.reason
+
+
+# ---------------------------------------------------------------- stated edge error
+
+def test_stated_edge_error():
+    densities = procedure.load_densities()
+    outp, outn = procedure.bus_densities(densities, 0)
+    table = trim_case()
+    edge_hz = 10500.0
+    ratio = two_pole_ratio(edge_hz, table.pole_ratio)
+    # Relative spread of each amplitude over its own record, about sqrt(S/T) a quadrature
+    low = math.sqrt((outp + outn) / 5e-3) / procedure.TONE_OUTPUT_PEAK_V
+    high = math.sqrt((outp + outn) / 5e-3) / (procedure.TONE_OUTPUT_PEAK_V * ratio)
+    step = 1e-3
+    slope = math.log(two_pole_edge_of(ratio * math.exp(step), table.pole_ratio)
+                     / two_pole_edge_of(ratio * math.exp(-step), table.pole_ratio)) / (2 * step)
+    rough = slope * math.hypot(low, high)
+
+    bus = BusResponse(1000.0, 10000.0, {"wide": (-0.04, 0.0)})
+    result = trim(edge_readings(edge_hz, bus_db=-0.02), bus=bus)
+    assert result.sigma == pytest.approx(rough, rel=0.03)
+    assert result.stated_error == pytest.approx(
+        procedure.NOISE_SIGMAS * result.sigma + slope * 0.02 * math.log(10) / 20 + procedure.SHAPE_ERROR,
+        rel=1e-3)
+    assert 1.5 < slope < 2.2
+
+
+def test_longer_tone_states_less():
+    short = trim(edge_readings(10500.0))
+    long = trim(edge_readings(10500.0, low_periods=20, high_periods=200))
+    assert short.sigma == pytest.approx(2 * long.sigma, rel=0.03)
+    quiet = {"quiet": {code: (1e-12, 1e-12) for code in procedure.CODES}}
+    loud = {"loud": {code: (4e-12, 4e-12) for code in procedure.CODES}}
+    bus = BusResponse(1000.0, 10000.0, {"quiet": (0.0, 0.0), "loud": (0.0, 0.0)})
+    readings = edge_readings(10500.0)
+    assert trim(readings, bus, densities=loud, corner="loud").sigma == pytest.approx(
+        2 * trim(readings, bus, densities=quiet, corner="quiet").sigma, rel=1e-9)
+
+
+EDGE_SEEDS = 300
+
+
+def test_noisy_edge_spread_matches_stated_sigma():
+    densities = procedure.load_densities()
+    worst = procedure.bus_densities(densities, 0)
+    results = [trim(edge_readings(10280.0, density=worst, seed=seed), densities=densities)
+               for seed in range(EDGE_SEEDS)]
+    errors = [math.log(result.untrimmed_hz / 10280.0) for result in results]
+    stated = results[0].sigma
+    spread = float(np.std(errors, ddof=1))
+    assert 1 / 1.5 < spread / stated < 1.5, f"spread {spread:.5f}, stated {stated:.5f}"
+    assert abs(float(np.mean(errors))) < 4 * stated / math.sqrt(EDGE_SEEDS)
+    assert {result.trim for result in results} == {0}
+
+
+@pytest.mark.parametrize("end", ["high", "low"])
+def test_noisy_trim_verdict_near_the_window(end):
+    densities = procedure.load_densities()
+    worst = procedure.bus_densities(densities, 0)
+    table = trim_case()
+    code, limit, sign = (-4, 12500.0, 1) if end == "high" else (3, 8000.0, -1)
+    at_limit = trim(edge_readings(limit / table.factor(code)))
+    stated, step = at_limit.stated_error, 5 * at_limit.sigma
+    for offset, passes in ((-step, True), (step, False)):
+        trimmed = limit * (1 + sign * offset) * (1 - sign * stated)
+        for seed in range(30):
+            result = trim(edge_readings(trimmed / table.factor(code), density=worst, seed=seed),
+                          densities=densities)
+            assert result.passed() is passes, f"{end} end, offset {offset:+.2f}, seed {seed}"
+
+
+# ---------------------------------------------------------------- missing and garbled edge readings
+
+def test_part_without_edge_readings_fails():
+    with pytest.raises(ReadingError, match="no edge readings"):
+        procedure.evaluate_part(reading_set(), trims=trim_case(), bus=FLAT_BUS)
+
+
+def test_part_verdict_joins_both_steps():
+    part = procedure.evaluate_part(reading_set(KNOWN_ERR, edge=edge_readings(9000.0)),
+                                   trims=trim_case(), bus=FLAT_BUS)
+    assert part.passed and part.trim.trim == 2 and part.gains.passed
+    failing = procedure.evaluate_part(reading_set(KNOWN_ERR, edge=edge_readings(20000.0)),
+                                      trims=trim_case(), bus=FLAT_BUS)
+    assert failing.gains.passed and not failing.passed
+    assert len(failing.notes) == 1 and failing.notes[0].startswith("lowpass trim: edge")
+    gain_fails = procedure.evaluate_part(reading_set((0.8, 0, 0, 0), edge=edge_readings(9000.0)),
+                                         trims=trim_case(), bus=FLAT_BUS)
+    assert gain_fails.trim.passed() and not gain_fails.passed
+
+
+def edge_with(**changes):
+    return replace(edge_readings(10280.0), **changes)
+
+
+@pytest.mark.parametrize("changes, message", [
+    (lambda e: {"outp_high": Record(e.outp_high.time, np.where(np.arange(e.outp_high.time.size) == 9,
+                                                                np.nan, e.outp_high.value))}, "not finite"),
+    (lambda e: {"outn_low": None}, "no record"),
+    (lambda e: {"outp_high": Record(e.outp_high.time[:-7], e.outp_high.value[:-7])}, "periods"),
+    (lambda e: {"outp_low": Record(e.outp_low.time, np.full_like(e.outp_low.value, VCM)),
+                "outn_low": Record(e.outn_low.time, np.full_like(e.outn_low.value, VCM))},
+     "outside 0.2 to 1.2"),
+    (lambda e: {"outp_high": Record(e.outp_high.time, np.full_like(e.outp_high.value, VCM)),
+                "outn_high": Record(e.outn_high.time, np.full_like(e.outn_high.value, VCM))},
+     "outside 0.2 to 1.2"),
+    (lambda e: {"high_hz": 5000.0}, "trim table's at 10000 Hz"),
+    (lambda e: {"low_hz": math.nan}, "not a positive number"),
+    (lambda e: {"high_origin": "0"}, "tone origin"),
+    (lambda e: {"code": 1}, "gain code 1"),
+    (lambda e: {"code": True}, "gain code True"),
+])
+def test_garbled_edge_reading_fails(changes, message):
+    readings = edge_readings(10280.0)
+    with pytest.raises(ReadingError, match=message):
+        trim(replace(readings, **changes(readings)))
+
+
+@pytest.mark.parametrize("ratio", [1.25, 0.15])
+def test_ratio_outside_reading_range_fails(ratio):
+    with pytest.raises(ReadingError, match="outside 0.2 to 1.2"):
+        trim(edge_readings(ratio=ratio))
+
+
+def test_bus_and_table_frequencies_must_agree():
+    with pytest.raises(ReadingError, match="bus response is at 1000 and 20000 Hz"):
+        trim(edge_readings(10280.0), bus=BusResponse(1000.0, 20000.0, {"flat": (0.0, 0.0)}))
+
+
+def table_text(**changes):
+    entries = {
+        "source": '"design equations"', "lp": "0", "gain_code": "0", "low_hz": "1000.0",
+        "high_hz": "10000.0", "pole_ratio": "1.01692",
+        "codes": "[-4, -3, -2, -1, 0, 1, 2, 3]", "units": "[4, 5, 6, 7, 8, 9, 10, 11]",
+        "edge_hz": "[6735.7, 7840.8, 8782.9, 9588.4, 10280.0, 10876.8, 11394.2, 11844.8]",
+        "ratio": "[0.52956, 0.59881, 0.65053, 0.68925, 0.71852, 0.74094, 0.75835, 0.77207]"}
+    entries.update(changes)
+    return "".join(f"{key} = {value}\n" for key, value in entries.items() if value is not None)
+
+
+def test_trim_table_text_matches_the_case(tmp_path):
+    path = tmp_path / "trim.toml"
+    path.write_text(table_text())
+    assert procedure.load_trim_table(path) == replace(trim_case(), source="design equations")
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"codes": "[-3, -2, -1, 0, 1, 2, 3]"}, "needs codes"),
+    ({"edge_hz": "[7840.8, 8782.9, 9588.4, 10280.0, 10876.8, 11394.2, 11844.8]"}, "one entry for each"),
+    ({"ratio": "[0.52956, 0.59881, 0.65053, 0.68925, 0.71852, 0.74094, 0.75835]"}, "one entry for each"),
+    ({"units": "[4, 5, 6, 7, 8, 9, 10, 12]"}, "the trim field gives"),
+    ({"edge_hz": "[6735.7, 7840.8, 8782.9, 9588.4, 10280.0, 10876.8, 11844.8, 11394.2]"}, "does not rise"),
+    ({"ratio": "[0.52956, 0.59881, 0.65053, 0.68925, 0.71852, 0.74094, 0.75835, nan]"}, "not a positive"),
+    ({"ratio": "[0.52956, 0.59881, 0.65053, 0.68925, 0.71852, 0.74094, 0.75835, 1.02]"}, "not below 1"),
+    ({"edge_hz": "[6735.7, 7840.8, 8782.9, 9588.4, 10800.0, 10876.8, 11394.2, 11844.8]"}, "two-pole shape"),
+    ({"pole_ratio": "-1.0"}, "pole_ratio"),
+    ({"source": None}, "names no source"),
+    ({"lp": "1"}, "lp = 1"),
+    ({"gain_code": "4"}, "gain_code 4"),
+    ({"high_hz": "900.0"}, "not above low_hz"),
+])
+def test_garbled_trim_table_fails(tmp_path, changes, message):
+    path = tmp_path / "trim.toml"
+    path.write_text(table_text(**changes))
+    with pytest.raises(ReadingError, match=message):
+        procedure.load_trim_table(path)
+
+
+def test_missing_or_unreadable_trim_table_fails(tmp_path):
+    with pytest.raises(ReadingError, match="no such trim table"):
+        procedure.load_trim_table(tmp_path / "absent.toml")
+    path = tmp_path / "trim.toml"
+    path.write_text("codes = [")
+    with pytest.raises(ReadingError, match="not a TOML table"):
+        procedure.load_trim_table(path)
+
+
+def bus_text(buffer="[0.0005, 0.0015]", load="[-0.029, -0.028]", unit="dB", corner="tt"):
+    lines = [f'unit = "{unit}"', "low_hz = 1000.0", "high_hz = 10000.0"]
+    if corner:
+        lines += [f"[corner.{corner}]", f"buffer_db = {buffer}", f"load_db = {load}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_bus_table_adds_buffer_and_load(tmp_path):
+    path = tmp_path / "bus.toml"
+    path.write_text(bus_text())
+    assert procedure.load_bus_response(path).corners["tt"] == pytest.approx((-0.0285, -0.0265))
+
+
+@pytest.mark.parametrize("text, message", [
+    (bus_text(buffer="[0.0015, 0.0005]"), "is not a range"),
+    (bus_text(load="[-0.029]"), "least and most"),
+    (bus_text(load="[-0.8, -0.7]"), "is not a range"),
+    (bus_text(buffer='["0.0", 0.001]'), "not a number"),
+    (bus_text(unit="V"), "unit dB"),
+    (bus_text(corner=None), "no corner"),
+    ("unit = [", "not a TOML table"),
+])
+def test_garbled_bus_table_fails(tmp_path, text, message):
+    path = tmp_path / "bus.toml"
+    path.write_text(text)
+    with pytest.raises(ReadingError, match=message):
+        procedure.load_bus_response(path)
+
+
+def test_missing_bus_table_fails(tmp_path):
+    with pytest.raises(ReadingError, match="no such bus response table"):
+        procedure.load_bus_response(tmp_path / "absent.toml")
+
+
+def test_trim_corner_must_be_in_both_tables():
+    densities = {"tt": {code: (1e-11, 1e-11) for code in procedure.CODES}}
+    with pytest.raises(ReadingError, match="bus response table has no corner tt"):
+        trim(edge_readings(10280.0), densities=densities, corner="tt")
+
+
 # ---------------------------------------------------------------- files and command line
 
 def test_file_round_trip(tmp_path):
@@ -429,6 +833,18 @@ def test_file_round_trip(tmp_path):
     path.write_text(json.dumps(procedure.to_dict(readings)))
     verdict = procedure.evaluate(procedure.load(path))
     assert [result.gain_err_db for result in verdict.codes] == pytest.approx(list(KNOWN_ERR), abs=1e-6)
+    assert "edge" not in json.loads(path.read_text())
+
+
+def test_file_round_trip_with_edge(tmp_path):
+    readings = reading_set(KNOWN_ERR, edge=replace(edge_readings(11000.0), high_origin=2e-5))
+    path = tmp_path / "readings.json"
+    path.write_text(json.dumps(procedure.to_dict(readings)))
+    loaded = procedure.load(path)
+    assert loaded.edge.high_origin == 2e-5
+    direct = procedure.evaluate_part(readings, trims=trim_case(), bus=FLAT_BUS)
+    again = procedure.evaluate_part(loaded, trims=trim_case(), bus=FLAT_BUS)
+    assert again.trim == direct.trim
 
 
 def run_cli(path, *options):
@@ -438,19 +854,49 @@ def run_cli(path, *options):
 
 def test_cli_prints_verdict(tmp_path):
     path = tmp_path / "readings.json"
-    path.write_text(json.dumps(procedure.to_dict(reading_set(KNOWN_ERR))))
-    done = run_cli(path)
+    path.write_text(json.dumps(procedure.to_dict(reading_set(KNOWN_ERR, edge=edge_readings(13000.0)))))
+    done = run_cli(path, "--trim-table", str(TRIM_CASE))
     assert done.returncode == 0, done.stderr
-    assert "pass = 1" in done.stdout.splitlines()
-    assert "gain_err_code1_db = -0.31000" in done.stdout.splitlines()
+    lines = done.stdout.splitlines()
+    assert "pass = 1" in lines and "gain_offset_pass = 1" in lines and "trim_pass = 1" in lines
+    assert "gain_err_code1_db = -0.31000" in lines
+    assert "lp_trim = -3" in lines and "lp_trim_field = 5" in lines
+    figures = dict(line.split(" = ") for line in lines)
+    # the committed bus response is taken out, about -0.03 dB
+    assert float(figures["edge_untrimmed_hz"]) == pytest.approx(13000.0, rel=0.01)
+
+
+def test_cli_fails_a_part_beyond_the_trim(tmp_path):
+    path = tmp_path / "readings.json"
+    path.write_text(json.dumps(procedure.to_dict(reading_set(KNOWN_ERR, edge=edge_readings(6000.0)))))
+    done = run_cli(path, "--trim-table", str(TRIM_CASE))
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert "pass = 0" in lines and "gain_offset_pass = 1" in lines and "lp_trim = 3" in lines
+    assert "tester: note: lowpass trim: edge" in done.stderr and "outside 8000 to 12500 Hz" in done.stderr
+
+
+def test_cli_without_edge_readings_fails(tmp_path):
+    path = tmp_path / "readings.json"
+    path.write_text(json.dumps(procedure.to_dict(reading_set(KNOWN_ERR))))
+    done = run_cli(path, "--trim-table", str(TRIM_CASE))
+    assert done.returncode == 1 and "no edge readings" in done.stderr and not done.stdout
+
+
+def test_cli_with_a_missing_table_fails(tmp_path):
+    path = tmp_path / "readings.json"
+    path.write_text(json.dumps(procedure.to_dict(reading_set(KNOWN_ERR, edge=edge_readings(10280.0)))))
+    for option in ("--trim-table", "--bus-response"):
+        done = run_cli(path, option, str(tmp_path / "absent.toml"))
+        assert done.returncode == 1 and "no such" in done.stderr and not done.stdout
 
 
 def test_cli_states_error_at_a_corner(tmp_path):
     path = tmp_path / "readings.json"
-    path.write_text(json.dumps(procedure.to_dict(reading_set(KNOWN_ERR))))
+    path.write_text(json.dumps(procedure.to_dict(reading_set(KNOWN_ERR, edge=edge_readings(10280.0)))))
     stated = {}
     for corner in ("ss_cold", None):
-        done = run_cli(path, *(("--corner", corner) if corner else ()))
+        done = run_cli(path, "--trim-table", str(TRIM_CASE), *(("--corner", corner) if corner else ()))
         assert done.returncode == 0, done.stderr
         lines = dict(line.split(" = ") for line in done.stdout.splitlines())
         stated[corner] = float(lines["gain_error_stated_code3_db"])
@@ -458,7 +904,7 @@ def test_cli_states_error_at_a_corner(tmp_path):
             float(lines[f"gain_error_stated_code{code}_db"]) for code in procedure.CODES)
     # ff_hot is the loudest corner of the committed table
     assert stated["ss_cold"] < stated[None]
-    done = run_cli(path, "--corner", "nokit_corner")
+    done = run_cli(path, "--trim-table", str(TRIM_CASE), "--corner", "nokit_corner")
     assert done.returncode == 1 and "no corner nokit_corner" in done.stderr
 
 
@@ -467,6 +913,7 @@ def test_cli_states_error_at_a_corner(tmp_path):
     ("no_codes.json", "keys"),
     ("text_sample.json", "not a list of numbers"),
     ("code_keys.json", "needs exactly"),
+    ("edge_keys.json", "edge entry needs exactly"),
     ("absent.json", "no such file"),
 ])
 def test_garbled_file_fails(name, message):

@@ -54,7 +54,7 @@ capacitance, no wire resistance), with every other block from its schematic
 with estimated wire loads and, except in the tester bench, the logic as kit
 cells at transistor level. The tester bench runs the test register as its
 RTL in ngspice's d_cosim on Icarus for the test sequence and as its reset
-levels for the direct verdict (doc/production_test.md, Section 5). The
+levels for the direct verdict (doc/production_test.md, Section 6). The
 figures come from the clean-clone run of .ci/run of 2026-12-25 (commit
 3db7f89), whose `signoff run signoff/eurygain.toml` ended SIGNOFF PASS;
 signoff's own table words each row 'met on the schematic', while the netlist

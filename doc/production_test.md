@@ -4,7 +4,8 @@ The production test reads every gain code and the settled outputs of a part
 through its analog test bus alone. The tester holds the gain pins at code 0,
 sets each code through the test register's override and reads atb into its
 own 20 pF ∥ 1 MΩ load. A two-level reading of vcm calibrates the test
-buffer, so its offset and gain drop out of every result. The procedure is
+buffer, so its offset and gain drop out of every result. A reading of the
+lowpass edge at 1 and 10 kHz gives the lowpass trim code. The procedure is
 the Python package tester (tester/procedure.py), and the command bench
 tester (tester/bench.py, deck body benches/tester.sp) checks its verdict
 against a direct simulation of each sample of the yield row.
@@ -89,7 +90,7 @@ outp − outn, read from two averages, is 0.49 mV, half a percent of the
 100 mV limit.
 
 A reading that is missing, not finite, has sample times that do not rise,
-spans fewer than ten or not a whole number of periods, or holds fewer than
+spans fewer than five or not a whole number of periods, or holds fewer than
 16 samples a period on average fails the test with an error and never gives
 a verdict. The same holds for a buffer gain outside 0.9 to 1.1, for vcm
 levels less than 10 mV apart, and for a noise density table that is
@@ -163,7 +164,7 @@ below, added linearly.
 | Source | Bound | Evidence |
 |---|---|---|
 | buffer gain at 1 kHz against its DC calibration | 0.005 dB | the tbuf_stb bench reads −6.8e−6 dB at ss_cold (`signoff sim signoff/eurygain.toml tbuf_stb --corner ss_cold`, tbuf schematic) |
-| calibration chord and tone fit | 0.005 dB | buffer_error_db of the tester bench, −0.00024 to −0.00006 dB over the 40 samples (Section 6) |
+| calibration chord and tone fit | 0.005 dB | buffer_error_db of the tester bench, −0.00024 to −0.00006 dB over the 40 samples (Section 7) |
 | tone level, half full scale | 0.013 dB | an estimate, a cubic's compression at half scale being 3/4 of its hd3 at full scale, which the thd_18db row bounds; a scratch rerun of sample 28's transient at a 50 us comb and trtol 1 read the tester's gain −0.012 to +0.007 dB from the direct ac over codes 0 to 3, inside it |
 
 The tone is set so that 3σ_G is at most 0.05 dB at every code and corner.
@@ -184,11 +185,11 @@ above.
 With no corner named the guard band is therefore 0.042 to 0.048 dB, and a
 part passes with gain errors within ±0.552 dB at code 3. Ten periods of the
 same tone would give 3σ_G of 0.018 dB at code 3, at twice the tone's share
-of the command bench's CPU time (Section 5). The earlier tone, a tenth of
+of the command bench's CPU time (Section 6). The earlier tone, a tenth of
 full scale over two periods, gives 3σ_G of 0.15 to 0.20 dB at ff_hot, which
 the earlier statement of 0.01 dB left out.
 
-The transient bench of Section 5 is noiseless, because ngspice's devices
+The transient bench of Section 6 is noiseless, because ngspice's devices
 make no noise in a transient analysis. Its readings carry none of the
 noise above, and its agreement with the direct verdict tests the sequence,
 the calibration and the fit, never the stated error. The procedure's tests
@@ -197,7 +198,222 @@ synthetic records and check that the spread of the gain reading over 300
 seeds matches σ_G, and that parts 0.1 dB inside and outside ±0.6 dB get the
 right verdict on every seed.
 
-## 5. Command bench
+## 5. Lowpass trim
+
+The lowpass is two real poles, one of G2's g_m on C_A at amp and amp_n and
+one of G3's g_m on C_F at each output. The trim moves only the output pole,
+because G3's tails draw K/8 of their reset current, with K = 8 + t trim
+units at trim code t (−4 to +3). The tester reads the edge at trim 0,
+picks the code that brings it nearest 10 kHz and reports the code beside
+the gain and offset verdict. The code is held in the test register
+(lp_trim field, bits 2:0, two's complement, reset 0), which rst_n clears,
+so the host must write it after every power-up. A part passes the
+production test when it passes Section 3 and this step.
+
+### 5.1 Readings
+
+With lp = 0 and lp_trim = 0, the reset values, and gain code 0 set through
+the override, the tester reads a 1 kHz tone and a 10 kHz tone on outp and on
+outn through the test buffer. Both tones come from the same source at the
+same level, 100 mV peak differential as at code 0 in Section 1, and each
+is started at one of its zero crossings. The four records are taken and checked as in
+the table below.
+
+| Reading | Record | Result |
+|---|---|---|
+| outp, outn, 1 kHz tone | five whole periods or more, 16 samples a period or more, fit | phasors at 1 kHz, divided by g |
+| outp, outn, 10 kHz tone | five whole periods or more, 16 samples a period or more (160 kS/s), fit | phasors at 10 kHz, divided by g |
+
+The fit and the buffer calibration are those of Section 2. A(f) is
+|P_outp − P_outn| at each tone, and the edge reading is
+
+r = A(10 kHz) / A(1 kHz) / B
+
+where B is the bus's own gain at 10 kHz over 1 kHz (Section 5.3). The
+buffer gain and the source level drop out of the ratio. The frames of these
+readings are not yet in the tester's entry of the frame table, and the
+command bench of Section 6 does not run this step.
+
+### 5.2 Trim table
+
+The procedure takes the edge at every trim code from a design run, kept as
+tester/trim_table.toml with the keys in the table below. The table is
+refused when it is missing or unreadable, when a list does not hold exactly
+one entry for each of the eight codes, when the units are not 8 + t, when
+the edges or the ratios do not rise with the code, when a ratio is 1 or
+more, when it names no source, or when its edge at trim 0 lies more than
+3 % from the shape of Section 5.3 at its own ratio.
+
+| Key | Meaning |
+|---|---|
+| source, netlist | where the figures come from |
+| lp, gain_code | the run's setting (lp must be 0) and gain code |
+| low_hz, high_hz | the two tones, 1000 and 10000 Hz |
+| pole_ratio | gain-stage pole over output pole at trim 0 |
+| codes | −4 to 3 |
+| units | K at each code, 4 to 11 |
+| edge_hz | the edge, 3.01 dB below the gain at low_hz, at each code |
+| ratio | gain at high_hz over gain at low_hz at each code |
+
+The committed table is from the design equations and not from a
+simulation. It holds the gain-stage pole at 16 kHz and scales an output
+pole of 15.73 kHz at reset by K/8, which puts the edge at 10.28 kHz with
+trim 0, the schematic edge of the lp_ac deck at tt, 1.8 V, 27 C and lp = 0
+(2026-12-25). The table below
+gives its figures, with the edge factor s(t) = edge(t)/edge(0). A table of
+schematic ac runs at every code will replace it.
+
+| Trim code | K | Edge (Hz) | s(t) | r(t) |
+|---|---|---|---|---|
+| −4 | 4 | 6735.7 | 0.6552 | 0.52956 |
+| −3 | 5 | 7840.8 | 0.7627 | 0.59881 |
+| −2 | 6 | 8782.9 | 0.8544 | 0.65053 |
+| −1 | 7 | 9588.4 | 0.9327 | 0.68925 |
+| 0 | 8 | 10280.0 | 1.0000 | 0.71852 |
+| 1 | 9 | 10876.8 | 1.0581 | 0.74094 |
+| 2 | 10 | 11394.2 | 1.1084 | 0.75835 |
+| 3 | 11 | 11844.8 | 1.1522 | 0.77207 |
+
+One trim unit moves the edge by 16.4 % from code −4 to −3 and by 4.0 % from
+code 2 to 3, which is 0.66 to 0.40 times the unit's share of the tail
+current, because the gain-stage pole does not move.
+
+### 5.3 Edge estimate
+
+The procedure reads the edge at trim 0 from r with the two-pole shape
+
+|H(f)|² = 1 / ((1 + (f/p)²) (1 + (f/(a·p))²))
+
+where a is the table's pole ratio. Across process both poles follow the
+same bias, so a is held and only the output pole p is solved for
+(brentq, p from 100 Hz to 10 MHz). The edge f_e(0) is then where |H| lies
+3.01 dB below its value at 1 kHz, the specification's definition. It is
+scaled by the table's edge at trim 0 over the shape's edge at the table's
+own ratio, which is 1.00001 for the committed table. At the ratio of the
+committed table, halving or doubling a moves the estimate by 0.12 %.
+
+The bus's own response B at 10 kHz against 1 kHz has two parts. The buffer
+itself gains slightly at 10 kHz. The buffer's input also loads the output
+that it reads and lowers that output's pole, which would put the edge read
+through the bus about 0.6 % low if it were not taken out (note "Lowpass
+edge read through the test bus"). The table below gives both parts at
+code 0 as tester/bus_response.toml holds them, in dB, each the least and
+most over the cases named.
+
+| Corner | Buffer, outp and outn at −100, 0, +100 mV | Load on outp and outn | B |
+|---|---|---|---|
+| tt | +0.00046 to +0.00151 | −0.02893 to −0.02891 | −0.02847 to −0.02740 |
+| ss_cold | −0.00147 to +0.00060 | −0.03157 to −0.03156 | −0.03304 to −0.03096 |
+| ff_hot | +0.00133 to +0.00203 | −0.02566 to −0.02564 | −0.02433 to −0.02361 |
+| ss_hot_1v62 | −0.00030 to +0.00109 | −0.02758 to −0.02754 | −0.02788 to −0.02645 |
+
+The buffer column is from the tbuf_stb deck as `signoff sim
+signoff/eurygain.toml tbuf_stb --corner CORNER` wrote it on 2026-12-25,
+rerun with ngspice with closed_db also read at 10 kHz (tbuf and the bias
+cell from their schematics). The load column is from the bus_noise deck of
+`signoff sim signoff/eurygain.toml bus_noise --corner CORNER --at code=0`
+of the same day, rerun with the register as static levels with the bus off,
+on outp and on outn, and an ac sweep from 100 Hz to 100 kHz in place of the
+noise analyses (gm_core extracted by Magic, the other cells from their
+schematics). Both were scratch runs. The procedure divides by the middle of
+B at the corner named, or of the range over every corner (−0.0283 dB), and
+adds half its width to the stated error.
+
+The same ac runs check the shape. Read from the mean of outp's and outn's
+own ratios with the bus off, the committed table puts the extracted edges
+at code 0 within −0.38 to +0.06 % of the runs' own, as the table below
+gives.
+
+| Corner | Edge of the ac run (Hz) | Edge from its ratio (Hz) | Difference |
+|---|---|---|---|
+| tt | 10256.2 | 10249.3 | −0.07 % |
+| ss_cold | 9801.6 | 9808.0 | +0.06 % |
+| ff_hot | 11357.1 | 11313.5 | −0.38 % |
+| ss_hot_1v62 | 10108.1 | 10105.4 | −0.03 % |
+
+### 5.4 Code and verdict
+
+The trim code is the one whose predicted edge f_e(0)·s(t) lies nearest
+10 kHz in log terms, the smaller |t| on a tie, and the procedure reports
+that code, its field value (t & 7) and the predicted trimmed edge beside
+f_e(0). With the committed table the code brings every edge from 8.68 to
+15.26 kHz at trim 0 within half a step of 10 kHz.
+
+The part fails the step when the trimmed edge, widened by its stated error
+e on either side, leaves 8 to 12.5 kHz, the specification's lowpass window.
+The verdict then carries the reason, as the table below lists. With the
+committed table an edge at trim 0 below 6.94 kHz or above 19.08 kHz cannot
+be trimmed into the window at all.
+
+| Case | Verdict |
+|---|---|
+| 8 kHz ≤ f_t·(1 − e) and f_t·(1 + e) ≤ 12.5 kHz | pass |
+| f_t inside the window but within e of an end | fail, guard band |
+| f_t outside the window at the best code | fail, beyond the trim's reach |
+| r beyond the shape's reach (no finite edge) | fail, beyond the trim's reach |
+
+Here f_t is the predicted trimmed edge. A missing or garbled reading gives
+an error and no verdict, as in Section 3. This holds for a reading set
+without the edge readings, for a record that fails the checks of Section 3,
+for r outside 0.2 to 1.2, for tones or a gain code other than the trim
+table's, and for a trim table or bus response table that is missing,
+unreadable or refused.
+
+The command `python3 -m tester.procedure READINGS` prints the figures of
+Section 3 and those in the table below.
+
+| Figure | Meaning |
+|---|---|
+| edge_ratio_read | A(10 kHz)/A(1 kHz) before the bus correction |
+| edge_bus_db | the bus correction divided out, dB |
+| edge_untrimmed_hz | f_e(0) |
+| edge_sigma_pct, edge_error_stated_pct | σ_e and e (Section 5.5) |
+| lp_trim, lp_trim_field | the trim code and its value in bits 2:0 |
+| edge_trimmed_hz | f_t |
+| gain_offset_pass, trim_pass, pass | the verdicts of Section 3, of this step and of the part |
+
+### 5.5 Stated error
+
+The edge reading carries the noise of both amplitudes. Each amplitude's
+relative σ is taken from its own fit as in Section 4.1, along the phasor of
+outp − outn, and divided by the amplitude read. The density table holds
+1 kHz only, so its density stands for 10 kHz too. This is a bound, because
+every channel source reaches the outputs through the output pole at least,
+and a scratch .noise at 10 kHz of the same bus_noise decks read 0.72 to 0.77
+times the 1 kHz density of each output at the four corners. The σ of the
+edge is
+
+σ_e = |d ln f_e / d ln r| · √(σ₁² + σ₁₀²)
+
+where σ₁ and σ₁₀ are the two amplitudes' relative σ. The slope is 1.76 at
+the committed table's edge and grows as r approaches 1, to 3.3 at 15 kHz.
+The stated error e is 3σ_e, plus the slope times half the width of B, plus
+0.5 % for the shape (Section 5.3), added linearly.
+
+The table below gives e for noiseless records of 5 ms at each tone, at
+three edges at trim 0, with 3σ_e in parentheses. Its figures are the
+procedure's own, for records that carry the middle of B, with the densities
+of Section 4.1 at code 0 and the bus response above.
+
+| Corner | 8.8 kHz | 10.28 kHz | 15 kHz |
+|---|---|---|---|
+| tt | 0.98 % (0.47 %) | 1.06 % (0.55 %) | 1.43 % (0.91 %) |
+| ss_cold | 0.87 % (0.35 %) | 0.93 % (0.41 %) | 1.21 % (0.67 %) |
+| ff_hot | 1.06 % (0.55 %) | 1.15 % (0.64 %) | 1.58 % (1.06 %) |
+| ss_hot_1v62 | 1.01 % (0.50 %) | 1.10 % (0.58 %) | 1.49 % (0.96 %) |
+| none named | 1.13 % (0.55 %) | 1.24 % (0.64 %) | 1.74 % (1.06 %) |
+
+A trim step is 4 to 16 % of the edge. Noise of this size changes the chosen
+code only for a part near the middle between two codes, where either code
+leaves the edge about half a step from 10 kHz. Records of 10 ms would bring
+3σ_e at 10.28 kHz down from 0.64 to 0.45 %. The procedure's tests
+(tests/test_tester.py) build r from known edges with the two-pole shape
+and check the chosen codes on both sides of 10 kHz, add white noise of the
+committed densities and check that the spread of f_e over 300 seeds matches
+σ_e, and check that parts 5σ_e inside and outside each end of the guarded
+window get the right verdict on every seed.
+
+## 6. Command bench
 
 The sign-off row tester_agree runs the bench once for each of the yield
 row's 40 mismatch samples at ss_cold, in every sign-off run. For each
@@ -246,7 +462,7 @@ frame table breaks the settle rule.
 | same_draw_uv | transient less direct outp − outn at the code 0 operating point |
 | ngspice_cpu_s | CPU time of the sample's two ngspice runs |
 
-## 6. Results
+## 7. Results
 
 The table below is from the clean-clone CI run of 2026-12-25 (commit
 3db7f89), whose `signoff run signoff/eurygain.toml` ran the bench on the
