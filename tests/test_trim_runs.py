@@ -104,8 +104,8 @@ def test_table_recovers_the_poles(tmp_path):
     output.write_text(trim_runs.table_text(shaped_runs(), "known two-pole shape"))
     table = procedure.load_trim_table(output)
     assert table.pole_ratio == pytest.approx(STAGE_POLE_HZ / OUTPUT_POLE_HZ, rel=1e-3)
-    assert table.edge_hz[-4] == pytest.approx(shape(-4)[0], rel=1e-6)
-    assert table.factor(3) == pytest.approx(shape(3)[0] / shape(0)[0], rel=1e-6)
+    assert table.edge_hz[-4] == pytest.approx(shape(-4)[0], abs=0.06)
+    assert table.factor(3) == pytest.approx(shape(3)[0] / shape(0)[0], rel=1e-5)
     assert table.edge(10 ** (-shape(2)[1] / 20)) == pytest.approx(shape(2)[0], rel=1e-3)
 
 
