@@ -106,7 +106,9 @@ def test_table_recovers_the_poles(tmp_path):
     assert table.pole_ratio == pytest.approx(STAGE_POLE_HZ / OUTPUT_POLE_HZ, rel=1e-3)
     assert table.edge_hz[-4] == pytest.approx(shape(-4)[0], abs=0.06)
     assert table.factor(3) == pytest.approx(shape(3)[0] / shape(0)[0], rel=1e-5)
-    assert table.edge(10 ** (-shape(2)[1] / 20)) == pytest.approx(shape(2)[0], rel=1e-3)
+    # Both poles 10 % higher, as a low MIM corner gives, move the edge 10 %
+    scaled = procedure.shape_ratio(1.1 * OUTPUT_POLE_HZ, STAGE_POLE_HZ / OUTPUT_POLE_HZ)
+    assert table.edge(scaled) == pytest.approx(1.1 * shape(0)[0], rel=1e-4)
 
 
 def test_table_needs_every_code():
