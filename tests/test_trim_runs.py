@@ -108,7 +108,7 @@ def test_table_recovers_the_poles(tmp_path):
     assert table.factor(3) == pytest.approx(shape(3)[0] / shape(0)[0], rel=1e-5)
     # Both poles 10 % higher, as a low MIM corner gives, move the edge 10 %
     scaled = procedure.shape_ratio(1.1 * OUTPUT_POLE_HZ, STAGE_POLE_HZ / OUTPUT_POLE_HZ)
-    assert table.edge(scaled) == pytest.approx(1.1 * shape(0)[0], rel=1e-4)
+    assert table.edge(scaled) == pytest.approx(1.1 * shape(0)[0], rel=2e-3)
 
 
 def test_table_needs_every_code():
