@@ -196,15 +196,16 @@ crossings: logic layout pace
 # table; the reset setting's figures are the sign-off run's.
 .PHONY: lp_modes
 lp_modes: logic layout pace
-	$(SIM) lp_ac lp_noise lp_tran0 --corner $(REVIEW_CORNERS) --at lp=1,2,3 -j $(JOBS) --out $(REVIEW)/lp_modes
+	$(SIM) lp_ac --corner $(REVIEW_CORNERS) -j $(JOBS) --out $(REVIEW)/lp_modes_ac
+	$(SIM) lp_noise lp_tran0 --corner $(REVIEW_CORNERS) --at lp=1,2,3 -j $(JOBS) --out $(REVIEW)/lp_modes
 
-# The tester's trim table: lp_ac at every trim code at tt, written into
+# The tester's trim table: lp_trim at every trim code at tt, written into
 # tester/trim_table.toml by scripts/trim_runs.py.
 .PHONY: trim_table crossings_trim
 TRIM_RUNS := $(REVIEW)/trim_table
 
 trim_table: logic layout pace
-	$(SIM) lp_ac --corner tt --at lp=0 --at code=0 --at trim=-4,-3,-2,-1,0,1,2,3 -j $(JOBS) --out $(TRIM_RUNS)
+	$(SIM) lp_trim --corner tt --at lp=0 --at code=0 --at trim=-4,-3,-2,-1,0,1,2,3 -j $(JOBS) --out $(TRIM_RUNS)
 	$(PYTHON) scripts/trim_runs.py table $(TRIM_RUNS) tester/trim_table.toml \
 		--source "make trim_table, $$(date +%Y-%m-%d)"
 

@@ -28,7 +28,7 @@ def log_text(lp=0, trim=0, code=0, edge=10278.0, drop=2.85, live=1, extra=""):
 
 
 def write_run(folder, name, text):
-    path = folder / "spec" / "lp_ac" / name / "run.log"
+    path = folder / "spec" / trim_runs.BENCH / name / "run.log"
     path.parent.mkdir(parents=True)
     path.write_text(text)
     return path
@@ -71,7 +71,7 @@ def test_garbled_run_fails(tmp_path, text, words):
 def test_missing_run_fails(tmp_path):
     with pytest.raises(trim_runs.RunError, match="no run log"):
         trim_runs.read_run(tmp_path / "run.log", "tt")
-    with pytest.raises(trim_runs.RunError, match="no lp_ac run"):
+    with pytest.raises(trim_runs.RunError, match="no lp_trim run"):
         trim_runs.read_runs(tmp_path, ["tt"])
 
 
