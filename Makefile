@@ -151,9 +151,10 @@ CURVES        := $(REVIEW)/curves
 
 curves: logic layout pace
 	$(SIGNOFF) sim $(CURVES_CONFIG) curves_ac curves_noise --corner $(REVIEW_CORNERS) --at code=0,1,2,3 -j $(JOBS) --out $(CURVES)
+	$(SIGNOFF) sim $(CURVES_CONFIG) curves_lp --corner $(REVIEW_CORNERS) --at code=0 --at lp=0,1,2,3 -j $(JOBS) --out $(CURVES)_lp
 
 plots:
-	$(PYTHON) scripts/plot_datasheet.py --curves $(CURVES)/spec --out doc
+	$(PYTHON) scripts/plot_datasheet.py --curves $(CURVES)/spec --settings $(CURVES)_lp/spec --out doc
 
 # ---------------------------------------------------------------- production test
 # The tester_agree row's samples at ss_cold, as signoff run takes them;
