@@ -17,9 +17,16 @@ export TMPDIR := /tmp
 all: logic layout pace
 
 # ---------------------------------------------------------------- logic
+# The field positions of the RTL are written from the register map and
+# committed; tests/test_register_map.py fails when they differ.
+REGISTER_MAP := rtl/register_map.toml eurygain/register_map.py
+
 logic: build/logic/eurygain_ctrl.spice
 
-build/logic/eurygain_ctrl.spice: rtl/eurygain_ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_ports.py
+rtl/eurygain_ctrl_map.svh: $(REGISTER_MAP) scripts/ctrl_map.py
+	$(PYTHON) scripts/ctrl_map.py $@
+
+build/logic/eurygain_ctrl.spice: rtl/eurygain_ctrl.sv rtl/eurygain_ctrl_map.svh scripts/synth_ctrl.tcl scripts/ctrl_ports.py
 	mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -c scripts/synth_ctrl.tcl
 	$(PYTHON) scripts/ctrl_ports.py build/logic/eurygain_ctrl.json $(KIT_CELLS) $@
@@ -52,7 +59,7 @@ pace: frames
 frames: $(FRAME_BENCHES:%=build/frames/%.spice)
 	@test -n "$(FRAME_BENCHES)" || { echo "frames: no bench read from benches/frames.toml" >&2; exit 1; }
 
-build/frames/%.spice: benches/frames.toml scripts/frames.py
+build/frames/%.spice: benches/frames.toml scripts/frames.py $(REGISTER_MAP)
 	mkdir -p build/frames
 	$(PYTHON) scripts/frames.py $* $@
 

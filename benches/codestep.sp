@@ -24,7 +24,7 @@ rfast  fastv  0      1meg
 
 * ---------------------------------------------------------------- register frames, benches/frames.toml
 * With fastsettle = 1 a frame sets fast with the step and a second clears it
-* 3 ms later. With fastsettle = 0 both frames carry 0x00.
+* 3 ms later. With fastsettle = 0 both frames carry all zeros.
 .include "../build/frames/codestep.spice"
 
 * The kit's cell netlists have no junction areas, so their flops switch

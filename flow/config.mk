@@ -8,13 +8,14 @@ PROJECT_ROOT := $(patsubst %/,%,$(dir $(FLOW_DIR)))
 KIT_LIB_DIR  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # ---------------------------------------------------------------- design
-export DESIGN_NAME        = eurygain_ctrl
-export DESIGN_NICKNAME    = eurygain_ctrl
-export PLATFORM           = sky130hd
+export DESIGN_NAME          = eurygain_ctrl
+export DESIGN_NICKNAME      = eurygain_ctrl
+export PLATFORM             = sky130hd
 
-export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/eurygain_ctrl.sv
-export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE           = $(FLOW_DIR)/eurygain_ctrl.sdc
+export VERILOG_FILES        = $(PROJECT_ROOT)/rtl/eurygain_ctrl.sv
+export VERILOG_INCLUDE_DIRS = $(PROJECT_ROOT)/rtl
+export SYNTH_HDL_FRONTEND   = slang
+export SDC_FILE             = $(FLOW_DIR)/eurygain_ctrl.sdc
 
 # ORFS drops SDC_FILE before clock tree synthesis, and the post-tree
 # repair sources the SDC again, so it is passed on under a name of its own.

@@ -12,15 +12,15 @@ source /opt/signoff/sdc.tcl
 # than 1 us later to open the next one, sclk rises 0.5 us after that and then
 # every 1 us, and sdi and csn move with falling sclk. csn also reaches the
 # shift enables and the set of armed through logic, where it is timed as
-# data against sclk.
+# data against sclk. A frame of twelve bits holds csn low for 13 us.
 create_clock -name sclk -period 1000  -waveform {500 1000} [get_ports sclk]
-create_clock -name csn  -period 10000 -waveform {0 1000}   [get_ports csn]
+create_clock -name csn  -period 14000 -waveform {0 1000}   [get_ports csn]
 
 # ---------------------------------------------------------------- drivers and loads
 # Each output is loaded with 20 fF, an estimate of the switch gates and
 # wiring that it drives.
 set static_outputs [get_ports {short sel_outp sel_outp_n sel_outn sel_outn_n sel_vcm sel_vcm_n
-                               buf_en buf_en_n fast en1 en2 en4}]
+                               buf_en buf_en_n fast en1 en2 en4 lp1 lp2 lp3 trim0 trim1 trim2}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.02 [all_outputs]

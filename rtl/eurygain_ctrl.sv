@@ -33,17 +33,22 @@ module eurygain_ctrl (
     output logic       trim2
 );
 
-    localparam logic [3:0] FrameBits = 4'd12;
-    localparam logic [3:0] CountMax  = 4'd13;
+    `include "eurygain_ctrl_map.svh"
 
-    logic [11:0] shift;
-    logic [11:0] control;
-    logic [3:0] count;
-    logic       armed;
-    logic       idle_n;
-    logic [1:0] code;
-    logic [1:0] bus_sel;
-    logic [1:0] lp;
+    // count runs to one past a full frame and stops there
+    localparam int CountBits = $clog2(ControlBits + 2);
+
+    localparam logic [CountBits-1:0] FrameBits = CountBits'(ControlBits);
+    localparam logic [CountBits-1:0] CountMax  = CountBits'(ControlBits + 1);
+
+    logic [ControlBits-1:0] shift;
+    logic [ControlBits-1:0] control;
+    logic [CountBits-1:0]   count;
+    logic                   armed;
+    logic                   idle_n;
+    logic [1:0]             code;
+    logic [1:0]             bus_sel;
+    logic [1:0]             lp;
 
     // ------------------------------------------------------------ shift in
 
@@ -63,16 +68,17 @@ module eurygain_ctrl (
             shift <= '0;
             count <= '0;
         end else if (!csn) begin
-            shift <= {shift[10:0], sdi};
-            if (armed)                  count <= 4'd1;
-            else if (count != CountMax) count <= count + 4'd1;
+            shift <= {shift[ControlBits-2:0], sdi};
+            if (armed)                  count <= CountBits'(1);
+            else if (count != CountMax) count <= count + 1'b1;
         end
     end
 
     // ------------------------------------------------------------ capture
 
     // A frame without sclk edges keeps count from the frame before. When that
-    // was 12, shift still equals control, so the reload changes nothing.
+    // was a full frame, shift still equals control, so the reload changes
+    // nothing.
     always_ff @(posedge csn or negedge rst_n) begin
         if (!rst_n)                  control <= '0;
         else if (count == FrameBits) control <= shift;
@@ -80,18 +86,18 @@ module eurygain_ctrl (
 
     // ------------------------------------------------------------ readback
 
-    // Bit 11 sits on sdo from the falling csn, and each rising sclk moves on
+    // The MSB sits on sdo from the falling csn, and each rising sclk moves on
     // one bit, to be sampled at the next rising edge.
-    assign sdo = armed                ? control[11] :
-                 count >= FrameBits   ? 1'b0        : control[4'd11 - count];
+    assign sdo = armed              ? control[ControlBits-1] :
+                 count >= FrameBits ? 1'b0                   : control[FrameBits - 1'b1 - count];
 
     // ------------------------------------------------------------ decode
 
-    assign fast    = control[11];
-    assign code    = control[8] ? control[10:9] : gain;
-    assign bus_sel = control[7:6];
-    assign short   = control[5];
-    assign lp      = control[4:3];
+    assign fast    = control[FastMsb];
+    assign code    = control[OvrEnMsb] ? control[OvrCodeMsb:OvrCodeLsb] : gain;
+    assign bus_sel = control[BusSelMsb:BusSelLsb];
+    assign short   = control[ShortMsb];
+    assign lp      = control[LpMsb:LpLsb];
 
     assign en1 = |code;
     assign en2 = code[1];
@@ -105,7 +111,7 @@ module eurygain_ctrl (
     assign lp2 = lp[1];
     assign lp3 = &lp;
 
-    assign {trim2, trim1, trim0} = control[2:0];
+    assign {trim2, trim1, trim0} = control[LpTrimMsb:LpTrimLsb];
 
     // ------------------------------------------------------------ test bus selects
 

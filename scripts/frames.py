@@ -14,17 +14,26 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "benches" / "frames.toml"
+sys.path.insert(0, str(ROOT))
+
+from eurygain import register_map                                  # noqa: E402
+from eurygain.register_map import MapError                         # noqa: E402
+
+try:
+    MAP = register_map.load()
+except MapError as error:
+    sys.exit(f"frames: error: {error}")
 
 # ---------------------------------------------------------------- frame timing
 
-RESET_US       = 2.0      # rst_n released
-SCLK_DELAY_US  = 0.5      # first rising sclk after csn falls
+BITS           = MAP.width
+RESET_US       = 2.0                            # rst_n released
+SCLK_DELAY_US  = 0.5                            # first rising sclk after csn falls
 SCLK_PERIOD_US = 1.0
-CSN_HIGH_US    = 9.0      # csn rises this long after it fell
-FRAME_GAP_US   = 1.0      # least idle time between frames
+CSN_HIGH_US    = (BITS + 1) * SCLK_PERIOD_US    # csn rises a period after the last falling sclk
+FRAME_GAP_US   = 1.0                            # least idle time between frames
 EDGE_NS        = 20.0
 SERIES_OHM     = 100
-BITS           = 8
 
 # ---------------------------------------------------------------- pacing
 
@@ -53,11 +62,17 @@ class FrameError(Exception):
 @dataclass
 class Frame:
     start_us: float
-    byte:     int
+    word:     int
 
     def bits(self):
         """Bit values in the order sent, MSB first."""
-        return [(self.byte >> (BITS - 1 - index)) & 1 for index in range(BITS)]
+        return [(self.word >> (BITS - 1 - index)) & 1 for index in range(BITS)]
+
+    def fields(self):
+        return MAP.decode(self.word)
+
+    def text(self):
+        return MAP.word_text(self.word)
 
     def end_us(self):
         return self.start_us + CSN_HIGH_US + EDGE_NS * 1e-3
@@ -84,17 +99,21 @@ def whole_tenths_ns(value_us):
 
 
 def read_frame(name, index, entry):
+    """A frame from its start and the register fields that it sets by name."""
     where = f"{name} frame {index + 1}"
-    if not isinstance(entry, dict) or set(entry) != {"start_us", "byte"}:
-        raise FrameError(f"{where}: needs exactly start_us and byte")
-    start, byte = entry["start_us"], entry["byte"]
+    if not isinstance(entry, dict) or "start_us" not in entry:
+        raise FrameError(f"{where}: needs start_us and the fields it sets")
+    start = entry["start_us"]
     if isinstance(start, bool) or not isinstance(start, (int, float)) or not math.isfinite(start):
         raise FrameError(f"{where}: start_us is not a number")
-    if isinstance(byte, bool) or not isinstance(byte, int) or not 0 <= byte <= 255:
-        raise FrameError(f"{where}: byte must be a whole number from 0 to 255")
     if not whole_tenths_ns(start):
         raise FrameError(f"{where}: start_us {start} is not a whole number of 0.1 ns")
-    return Frame(float(start), byte)
+    values = {key: value for key, value in entry.items() if key != "start_us"}
+    try:
+        word = MAP.encode(values)
+    except MapError as error:
+        raise FrameError(f"{where}: {error}") from None
+    return Frame(float(start), word)
 
 
 def read_bench(name, entry):
@@ -270,7 +289,7 @@ def vectors(bench):
 
 def heading(bench, description):
     """The file's banner and the frames it sends."""
-    shown = ", ".join(f"0x{frame.byte:02X} at {frame.start_us:g} us" for frame in bench.frames)
+    shown = ", ".join(f"{frame.text()} at {frame.start_us:g} us" for frame in bench.frames)
     rule = "* " + "=" * 76
     return [rule, f"* {bench.name}.spice", f"* {description}", rule,
             "* Written by scripts/frames.py from benches/frames.toml; edit the table, not this file.",

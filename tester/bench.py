@@ -30,6 +30,7 @@ TABLE = ROOT / "benches" / "frames.toml"
 REGISTER = ROOT / "benches" / "ctrl_cosim.spice"
 RESET_REGISTER = ROOT / "benches" / "ctrl_static.spice"
 REGISTER_SOURCES = [ROOT / "benches" / "ctrl_cosim.sv", ROOT / "rtl" / "eurygain_ctrl.sv"]
+REGISTER_INCLUDES = [ROOT / "rtl"]
 REGISTER_IMAGE = "ctrl_cosim.vvp"
 
 # ---------------------------------------------------------------- procedure timing
@@ -103,13 +104,8 @@ class Plan:
     frames:   list = field(default_factory=list)
 
 
-def fields_of(byte):
-    return {"fast": byte >> 7 & 1, "code": byte >> 5 & 3, "override": byte >> 4 & 1,
-            "bus": byte >> 2 & 3, "short": byte >> 1 & 1}
-
-
 def expected_logic(state):
-    code, bus = state["code"], state["bus"]
+    code, bus = state["ovr_code"], state["bus_sel"]
     return {"fast": state["fast"], "short": state["short"], "sel_outp": int(bus == 1),
             "sel_outn": int(bus == 2), "sel_vcm": int(bus == 3), "en1": int(code != 0),
             "en2": code >> 1 & 1, "en4": int(code == 3)}
@@ -130,13 +126,18 @@ def plan(bench):
     shift_at = stop = None
 
     for index, frame in enumerate(entries):
-        state = fields_of(frame.byte)
+        state = frame.fields()
         end = frame.end_us() * 1e-6
-        label = f"frame {index + 1} (0x{frame.byte:02X} at {frame.start_us:g} us)"
+        label = f"frame {index + 1} ({frame.text()} at {frame.start_us:g} us)"
         last = index == len(entries) - 1
         following = None if last else entries[index + 1].start_us * 1e-6
-        if not state["override"]:
+        if not state["ovr_en"]:
             raise BenchError(f"{label}: the tester sets every code by the override")
+
+        # The direct run holds the register's lowpass fields at reset
+        if state["lp"] or state["lp_trim"]:
+            raise BenchError(f"{label}: lp {state['lp']} and lp_trim {state['lp_trim']} differ from "
+                             "the direct run's reset values")
 
         # Tone gate
         if gate_on is not None and state["short"]:
@@ -148,12 +149,12 @@ def plan(bench):
             if not state["short"]:
                 raise BenchError(f"{label}: fast is set without the input short")
             if previous is None or not previous["fast"]:
-                code = state["code"]
+                code = state["ovr_code"]
                 if code in done:
                     raise BenchError(f"{label}: code {code} is settled twice")
                 done[code] = set()
                 fast_end = end
-            elif state["code"] != code:
+            elif state["ovr_code"] != code:
                 raise BenchError(f"{label}: the code changes while fast is set")
             if last:
                 raise BenchError(f"{label}: the sequence ends with fast set")
@@ -166,11 +167,11 @@ def plan(bench):
             if not state["short"]:
                 raise BenchError(f"{label}: fast is cleared together with the input short")
             clear_end = end
-        if code is None or state["code"] != code:
-            raise BenchError(f"{label}: code {state['code']} was not settled with fast and short")
-        if state["bus"] == 0:
+        if code is None or state["ovr_code"] != code:
+            raise BenchError(f"{label}: code {state['ovr_code']} was not settled with fast and short")
+        if state["bus_sel"] == 0:
             raise BenchError(f"{label}: the bus is off")
-        bus = BUSES[state["bus"]]
+        bus = BUSES[state["bus_sel"]]
         expected = expected_logic(state)
 
         # Buffer calibration, the last frame
@@ -277,6 +278,7 @@ def compile_register(folder):
     if iverilog is None:
         raise BenchError("iverilog is not on PATH")
     done = subprocess.run([iverilog, "-g2012", "-o", str(folder / REGISTER_IMAGE)]
+                          + [f"-I{path}" for path in REGISTER_INCLUDES]
                           + [str(path) for path in REGISTER_SOURCES],
                           capture_output=True, text=True)
     if done.returncode != 0 or not (folder / REGISTER_IMAGE).is_file():

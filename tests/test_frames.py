@@ -16,9 +16,13 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 TABLE = BENCHES / "frames.toml"
 SCRIPT = ROOT / "scripts" / "frames.py"
+sys.path.insert(0, str(SCRIPT.parent))
+
+import frames  # noqa: E402
 
 VDD = 1.8
 EDGE_S = 20e-9
+BITS = 12
 PACE_POINTS = 61
 PWL = re.compile(r"(?ms)^(v\w+)\s+(\w+)\s+0\s+pwl\((.*?)^\+ \)")
 SERIES = re.compile(r"(?m)^r(\w+)\s+(\w+src)\s+(\w+)\s+(\S+)$")
@@ -77,18 +81,18 @@ def level_at(wave, time):
 
 
 def decode(text, scale=1.0):
-    """Frames as (csn falling start in us, byte) from the written sources."""
+    """Frames as (csn falling start in us, word) from the written sources."""
     waves = sources(text, scale)
     csn, sclk, sdi = waves["vcsn"], waves["vsclk"], waves["vsdi"]
-    frames = []
+    found = []
     for low, high in zip(crossings(csn, False), crossings(csn, True)):
         clocks = [time for time in crossings(sclk, True) if low < time < high]
-        assert len(clocks) == 8, f"{len(clocks)} rising sclk edges in the frame at {low:.9g} s"
-        byte = 0
+        assert len(clocks) == BITS, f"{len(clocks)} rising sclk edges in the frame at {low:.9g} s"
+        word = 0
         for clock in clocks:
-            byte = (byte << 1) | (level_at(sdi, clock) > VDD / 2)
-        frames.append((round((low - EDGE_S / 2) * 1e6, 6), byte))
-    return frames
+            word = (word << 1) | (level_at(sdi, clock) > VDD / 2)
+        found.append((round((low - EDGE_S / 2) * 1e6, 6), word))
+    return found
 
 
 def table():
@@ -96,7 +100,7 @@ def table():
 
 
 def expected(bench):
-    return [(entry["start_us"], entry["byte"]) for entry in table()[bench]["frames"]]
+    return [(frame.start_us, frame.word) for frame in frames.load(TABLE)[bench].frames]
 
 
 # ---------------------------------------------------------------- frames from the table
@@ -110,13 +114,38 @@ def test_table_benches_listed():
 
 
 def test_tran18_frames_known():
-    assert expected("tran18") == [(5, 0xF0), (2005, 0x70)]
-    assert expected("tbuf") == [(5, 0x04)]
-    assert expected("codestep") == [(500, 0x80), (3500, 0x00)]
+    assert expected("tran18") == [(5, 0xF00), (2005, 0x700)]
+    assert expected("tbuf") == [(5, 0x040)]
+    assert expected("codestep") == [(500, 0x800), (3500, 0x000)]
     tester = expected("tester")
     assert len(tester) == 21
-    assert tester[:5] == [(10, 0x96), (3010, 0x16), (104110, 0x1A), (105710, 0x18), (112010, 0x14)]
-    assert tester[15] == (354010, 0xF6) and tester[-1] == (472010, 0x7E)
+    assert tester[:5] == [(10, 0x960), (3010, 0x160), (104110, 0x1A0), (105710, 0x180), (112010, 0x140)]
+    assert tester[15] == (354010, 0xF60) and tester[-1] == (472010, 0x7E0)
+
+
+def test_flow_clocks_follow_the_frame_timing():
+    sdc = (ROOT / "flow" / "eurygain_ctrl.sdc").read_text()
+    csn = re.search(r"(?m)^create_clock -name csn\s+-period (\d+)\s+-waveform \{0 (\d+)\}", sdc)
+    sclk = re.search(r"(?m)^create_clock -name sclk\s+-period (\d+)\s+-waveform \{(\d+) (\d+)\}", sdc)
+    assert csn and sclk
+    assert int(csn.group(2)) == 1e3 * frames.FRAME_GAP_US
+    assert int(csn.group(1)) == 1e3 * (frames.FRAME_GAP_US + frames.CSN_HIGH_US) == 14000
+    assert int(sclk.group(1)) == 1e3 * frames.SCLK_PERIOD_US
+    assert int(sclk.group(2)) == 1e3 * frames.SCLK_DELAY_US
+
+
+def test_every_frame_keeps_the_lowpass_fields_at_reset():
+    for bench in table():
+        for frame in frames.load(TABLE)[bench].frames:
+            assert frame.fields()["lp"] == 0 and frame.fields()["lp_trim"] == 0, bench
+
+
+def test_frame_timing_fits_twelve_bits():
+    assert frames.BITS == BITS
+    assert frames.CSN_HIGH_US == 13.0
+    last_falling = frames.sclk_edges(frames.Frame(5.0, 0))[-1][1]
+    assert last_falling == pytest.approx(5.0 + BITS)
+    assert frames.Frame(5.0, 0).end_us() == pytest.approx(5.0 + 13.02)
 
 
 CELL_BENCHES = ["tran18", "tbuf", "codestep"]
@@ -130,7 +159,7 @@ def test_frames_decode_to_table(tmp_path, bench):
 def test_scaled_data_sends_zeros(tmp_path):
     text = write(tmp_path, "codestep")
     assert "{vdd*fastsettle}" in text
-    assert decode(text, scale=0.0) == [(500, 0x00), (3500, 0x00)]
+    assert decode(text, scale=0.0) == [(500, 0x000), (3500, 0x000)]
 
 
 @pytest.mark.parametrize("bench", CELL_BENCHES)
@@ -190,21 +219,21 @@ def test_pace_points_rise_strictly(tmp_path, bench, step, points):
 def test_each_edge_is_paced(tmp_path):
     times = pace_times_ns(write(tmp_path, "tbuf"))
     starts = [time for index, time in enumerate(times) if index == 0 or time - times[index - 1] > 1.1]
-    sclk = [5500.0 + 500.0 * half for half in range(16)]
-    assert starts == pytest.approx([2000.0, 5000.0] + sclk + [14000.0], abs=1e-6)
+    sclk = [5500.0 + 500.0 * half for half in range(2 * BITS)]
+    assert starts == pytest.approx([2000.0, 5000.0] + sclk + [18000.0], abs=1e-6)
     assert len(times) == 21 * len(starts)
 
 
 def test_pacing_comb_from_the_table(tmp_path):
     table = tmp_path / "frames.toml"
     table.write_text("[bench]\npace_step_ns = 1\npace_window_ns = 20\n"
-                     "frames = [{start_us = 5, byte = 1}, {start_us = 20, byte = 2}]\n")
+                     "frames = [{start_us = 5, lp_trim = 1}, {start_us = 20, lp_trim = 2}]\n")
     text = write(tmp_path, "bench", table)
     times = pace_times_ns(text)
     starts = [time for index, time in enumerate(times) if index == 0 or time - times[index - 1] > 1.1]
-    assert len(starts) == 1 + 2 * 18
+    assert len(starts) == 1 + 2 * 26
     assert len(times) == 21 * len(starts)
-    assert times[-1] == pytest.approx(20e3 + 9000 + 20, abs=1e-6)
+    assert times[-1] == pytest.approx(20e3 + 13000 + 20, abs=1e-6)
     assert "1 ns apart for 20 ns after each edge" in text
 
 
@@ -261,32 +290,40 @@ def test_missing_output_argument():
 
 
 @pytest.mark.parametrize("text, message", [
-    ("[bench]\nframes = [{start_us = 5, byte = 256}]\n", "from 0 to 255"),
-    ("[bench]\nframes = [{start_us = 5, byte = -1}]\n", "from 0 to 255"),
-    ("[bench]\nframes = [{start_us = 5, byte = 1.5}]\n", "from 0 to 255"),
-    ("[bench]\nframes = [{start_us = 5}]\n", "exactly start_us and byte"),
-    ("[bench]\nframes = [{start_us = 5, byte = 1, bits = 8}]\n", "exactly start_us and byte"),
-    ("[bench]\nframes = [{start_us = 2, byte = 1}]\n", "before rst_n is released"),
-    ("[bench]\nframes = [{start_us = 5, byte = 1}, {start_us = 14, byte = 2}]\n", "frame 2 starts"),
-    ("[bench]\nframes = [{start_us = 50, byte = 1}, {start_us = 5, byte = 2}]\n", "frame 2 starts"),
-    ("[bench]\nframes = [{start_us = 5.00001, byte = 1}]\n", "0.1 ns"),
-    ("[bench]\nframes = [{start_us = \"5\", byte = 1}]\n", "not a number"),
+    ("[bench]\nframes = [{start_us = 5, byte = 1}]\n", "no field 'byte'"),
+    ("[bench]\nframes = [{start_us = 5, spare = 1}]\n", "no field 'spare'"),
+    ("[bench]\nframes = [{start_us = 5, bus_sel = 4}]\n", "bus_sel 4 lies outside 0 to 3"),
+    ("[bench]\nframes = [{start_us = 5, fast = 2}]\n", "fast 2 lies outside 0 to 1"),
+    ("[bench]\nframes = [{start_us = 5, short = -1}]\n", "short -1 lies outside 0 to 1"),
+    ("[bench]\nframes = [{start_us = 5, lp = 4}]\n", "lp 4 lies outside 0 to 3"),
+    ("[bench]\nframes = [{start_us = 5, lp_trim = 4}]\n", "lp_trim 4 lies outside -4 to 3"),
+    ("[bench]\nframes = [{start_us = 5, lp_trim = -5}]\n", "lp_trim -5 lies outside -4 to 3"),
+    ("[bench]\nframes = [{start_us = 5, ovr_code = 1.0}]\n", "ovr_code must be a whole number"),
+    ("[bench]\nframes = [{start_us = 5, ovr_en = true}]\n", "ovr_en must be a whole number"),
+    ("[bench]\nframes = [{short = 1}]\n", "needs start_us"),
+    ("[bench]\nframes = [5]\n", "needs start_us"),
+    ("[bench]\nframes = [{start_us = 2, short = 1}]\n", "before rst_n is released"),
+    ("[bench]\nframes = [{start_us = 5, short = 1}, {start_us = 14, short = 0}]\n", "frame 2 starts"),
+    ("[bench]\nframes = [{start_us = 5, short = 1}, {start_us = 19, short = 0}]\n", "frame 2 starts"),
+    ("[bench]\nframes = [{start_us = 50, short = 1}, {start_us = 5, short = 0}]\n", "frame 2 starts"),
+    ("[bench]\nframes = [{start_us = 5.00001, short = 1}]\n", "0.1 ns"),
+    ("[bench]\nframes = [{start_us = \"5\", short = 1}]\n", "not a number"),
     ("[bench]\nframes = []\n", "no frames"),
-    ("[bench]\nframe = [{start_us = 5, byte = 1}]\n", "unknown keys"),
-    ("[bench]\ndata_scale = \"2x\"\nframes = [{start_us = 5, byte = 1}]\n", "data_scale"),
-    ("[bench]\nframes = [{start_us = 5, byte = 1}\n", "frames.toml"),
+    ("[bench]\nframe = [{start_us = 5, short = 1}]\n", "unknown keys"),
+    ("[bench]\ndata_scale = \"2x\"\nframes = [{start_us = 5, short = 1}]\n", "data_scale"),
+    ("[bench]\nframes = [{start_us = 5, short = 1}\n", "frames.toml"),
     ("", "no benches"),
-    ("[bench]\npace_step_ns = 2\nframes = [{start_us = 5, byte = 1}]\n", "longer than 1 ns"),
-    ("[bench]\npace_step_ns = 0\nframes = [{start_us = 5, byte = 1}]\n", "positive"),
-    ("[bench]\npace_step_ns = 0.25\nframes = [{start_us = 5, byte = 1}]\n", "0.1 ns"),
-    ("[bench]\npace_window_ns = 10\nframes = [{start_us = 5, byte = 1}]\n", "cover the 20 ns edge"),
-    ("[bench]\npace_window_ns = 200\nframes = [{start_us = 5, byte = 1}]\n", "within 100 ns"),
-    ("[bench]\npace_step_ns = 0.7\nframes = [{start_us = 5, byte = 1}]\n", "whole number of steps"),
-    ("[bench]\npace_step_ns = \"1\"\nframes = [{start_us = 5, byte = 1}]\n", "not a number"),
-    ("[bench]\nregister = \"gates\"\nframes = [{start_us = 5, byte = 1}]\n", "register must be one of"),
-    ("[bench]\nregister = \"event\"\npace_step_ns = 1\nframes = [{start_us = 5, byte = 1}]\n",
+    ("[bench]\npace_step_ns = 2\nframes = [{start_us = 5, short = 1}]\n", "longer than 1 ns"),
+    ("[bench]\npace_step_ns = 0\nframes = [{start_us = 5, short = 1}]\n", "positive"),
+    ("[bench]\npace_step_ns = 0.25\nframes = [{start_us = 5, short = 1}]\n", "0.1 ns"),
+    ("[bench]\npace_window_ns = 10\nframes = [{start_us = 5, short = 1}]\n", "cover the 20 ns edge"),
+    ("[bench]\npace_window_ns = 200\nframes = [{start_us = 5, short = 1}]\n", "within 100 ns"),
+    ("[bench]\npace_step_ns = 0.7\nframes = [{start_us = 5, short = 1}]\n", "whole number of steps"),
+    ("[bench]\npace_step_ns = \"1\"\nframes = [{start_us = 5, short = 1}]\n", "not a number"),
+    ("[bench]\nregister = \"gates\"\nframes = [{start_us = 5, short = 1}]\n", "register must be one of"),
+    ("[bench]\nregister = \"event\"\npace_step_ns = 1\nframes = [{start_us = 5, short = 1}]\n",
      "takes no pacing"),
-    ("[bench]\nregister = \"event\"\ndata_scale = \"x\"\nframes = [{start_us = 5, byte = 1}]\n",
+    ("[bench]\nregister = \"event\"\ndata_scale = \"x\"\nframes = [{start_us = 5, short = 1}]\n",
      "no level to scale"),
 ])
 def test_bad_table(tmp_path, text, message):
@@ -295,8 +332,20 @@ def test_bad_table(tmp_path, text, message):
 
 def test_frames_far_enough_apart(tmp_path):
     table = tmp_path / "frames.toml"
-    table.write_text("[bench]\nframes = [{start_us = 5, byte = 1}, {start_us = 15.02, byte = 2}]\n")
-    assert decode(write(tmp_path, "bench", table)) == [(5, 1), (15.02, 2)]
+    table.write_text("[bench]\nframes = [{start_us = 5, lp_trim = 1}, {start_us = 19.02, lp_trim = -2}]\n")
+    assert decode(write(tmp_path, "bench", table)) == [(5, 0x001), (19.02, 0x006)]
+
+
+@pytest.mark.parametrize("values, word", [
+    ({"fast": 1}, 0x800), ({"ovr_code": 3}, 0x600), ({"ovr_code": 1}, 0x200), ({"ovr_en": 1}, 0x100),
+    ({"bus_sel": 2}, 0x080), ({"short": 1}, 0x020), ({"lp": 3}, 0x018), ({"lp": 1}, 0x008),
+    ({"lp_trim": 3}, 0x003), ({"lp_trim": -1}, 0x007), ({"lp_trim": -4}, 0x004), ({}, 0x000),
+])
+def test_fields_by_name_give_known_words(tmp_path, values, word):
+    entry = ", ".join(["start_us = 5"] + [f"{name} = {value}" for name, value in values.items()])
+    table = tmp_path / "frames.toml"
+    table.write_text(f"[bench]\nframes = [{{{entry}}}]\n")
+    assert decode(write(tmp_path, "bench", table)) == [(5, word)]
 
 
 # ---------------------------------------------------------------- event-driven register
@@ -323,21 +372,21 @@ def vector_waves(text):
 
 
 def decode_vectors(text):
-    """Frames as (csn falling start in us, byte) from the vector file."""
+    """Frames as (csn falling start in us, word) from the vector file."""
     waves = vector_waves(text)
     falls = [time for time, level in waves["csn"] if level == 0]
     rises = [time for time, level in waves["csn"][1:] if level == 1]
     clocks = [time for time, level in waves["sclk"] if level == 1]
-    frames = []
+    found = []
     for low, high in zip(falls, rises):
         inside = [time for time in clocks if low < time < high]
-        assert len(inside) == 8
-        byte = 0
+        assert len(inside) == BITS
+        word = 0
         for clock in inside:
             level = [value for time, value in waves["sdi"] if time <= clock][-1]
-            byte = (byte << 1) | level
-        frames.append((round((low - EDGE_S / 2) * 1e6, 6), byte))
-    return frames
+            word = (word << 1) | level
+        found.append((round((low - EDGE_S / 2) * 1e6, 6), word))
+    return found
 
 
 def test_tester_register_is_event_driven(tmp_path):
@@ -352,9 +401,9 @@ def test_tester_register_is_event_driven(tmp_path):
 
 def test_vector_events_sit_at_the_half_supply_crossings(tmp_path):
     table = tmp_path / "frames.toml"
-    table.write_text("[cells]\nframes = [{start_us = 5, byte = 0x96}, {start_us = 20, byte = 0x41}]\n"
-                     "[event]\nregister = \"event\"\n"
-                     "frames = [{start_us = 5, byte = 0x96}, {start_us = 20, byte = 0x41}]\n")
+    pair = ("frames = [{start_us = 5, fast = 1, ovr_en = 1, bus_sel = 1, short = 1},"
+            " {start_us = 20, ovr_code = 2, lp = 1, lp_trim = -3}]\n")
+    table.write_text(f"[cells]\n{pair}[event]\nregister = \"event\"\n{pair}")
     analog = sources(write(tmp_path, "cells", table))
     write(tmp_path, "event", table)
     events = vector_waves((tmp_path / "event.vec").read_text())
@@ -363,12 +412,10 @@ def test_vector_events_sit_at_the_half_supply_crossings(tmp_path):
         assert [time for time, _ in events[pin][1:]] == pytest.approx(crossing, abs=1e-12), pin
     assert events["rst_n"] == [(0.0, 0), (pytest.approx(2.01e-6, abs=1e-12), 1)]
     assert events["csn"][0] == (0.0, 1)
-    assert decode_vectors((tmp_path / "event.vec").read_text()) == [(5, 0x96), (20, 0x41)]
+    assert decode_vectors((tmp_path / "event.vec").read_text()) == [(5, 0x960), (20, 0x40D)]
 
 
 def test_event_render_needs_its_vector_file():
-    sys.path.insert(0, str(SCRIPT.parent))
-    import frames
     bench = frames.load(TABLE)["tester"]
     with pytest.raises(frames.FrameError, match="needs its vector file"):
         frames.render(bench)

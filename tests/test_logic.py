@@ -40,7 +40,7 @@ def test_runner_prints_one_figure():
 
 def test_runner_prints_failures_of_a_broken_copy_and_exits_0(tmp_path):
     broken = tmp_path / "eurygain_ctrl.sv"
-    broken.write_text(RTL.read_text().replace("count == FrameBits", "count == FrameBits - 4'd1"))
+    broken.write_text(RTL.read_text().replace("count == FrameBits", "count == FrameBits - 1'b1"))
     result = subprocess.run([sys.executable, str(ROOT / "tests/logic/run_bench.py"), str(broken), str(BENCH)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
@@ -58,16 +58,24 @@ def test_runner_exits_2_when_the_bench_cannot_run(tmp_path):
 # Deliberate test bugs: each pair plants one slip in a copy of the RTL, never in the product.
 @pytest.mark.parametrize("original, planted", [
     ("count == FrameBits", "count == CountMax"),
-    ("else if (count != CountMax) count <= count + 4'd1;", "else count <= count + 4'd1;"),
+    ("else if (count != CountMax) count <= count + 1'b1;", "else count <= count + 1'b1;"),
     ("assign en2 = code[1];\n    assign en4 = &code;", "assign en4 = code[1];\n    assign en2 = &code;"),
-    ("control[3'd7 - count[2:0]]", "control[count[2:0]]"),
+    ("control[FrameBits - 1'b1 - count]", "control[count]"),
+    ("shift <= {shift[ControlBits-2:0], sdi};", "shift <= {sdi, shift[ControlBits-1:1]};"),
     ("if (!rst_n)                  control <= '0;", "if (1'b0)                  control <= '0;"),
     ("assign sel_outp   = bus_sel == 2'd1;\n    assign sel_outn   = bus_sel == 2'd2;",
      "assign sel_outp   = bus_sel == 2'd2;\n    assign sel_outn   = bus_sel == 2'd1;"),
-    ("assign sel_vcm    = bus_sel == 2'd3;", "assign sel_vcm    = &control[3:1];"),
+    ("assign sel_vcm    = bus_sel == 2'd3;", "assign sel_vcm    = &control[BusSelMsb:BusSelLsb-1];"),
     ("assign sel_vcm_n  = ~sel_vcm;", "assign sel_vcm_n  = ~sel_outn;"),
     ("assign buf_en     = bus_sel != 2'd0;", "assign buf_en     = bus_sel[0];"),
     ("assign buf_en_n   = ~buf_en;", "assign buf_en_n   = 1'bz;"),
+    ("assign lp1 = |lp;", "assign lp1 = lp[0];"),
+    ("assign lp2 = lp[1];", "assign lp2 = ^lp;"),
+    ("assign lp3 = &lp;", "assign lp3 = lp[1];"),
+    ("assign lp      = control[LpMsb:LpLsb];", "assign lp      = control[LpMsb+1:LpLsb+1];"),
+    ("assign {trim2, trim1, trim0}", "assign {trim0, trim1, trim2}"),
+    ("control[LpTrimMsb:LpTrimLsb]", "control[LpTrimMsb:LpTrimLsb] & 3'b011"),
+    ("assign short   = control[ShortMsb];", "assign short   = control[ShortMsb] & ~control[LpTrimLsb];"),
 ])
 def test_bench_catches_planted_bug(tmp_path, original, planted):
     source = RTL.read_text()
@@ -196,7 +204,8 @@ def test_synthesis_writes_kit_cells(synthesised, tmp_path):
     for words in instances:
         assert len(words) - 2 == len(kit[words[-1]])
     flops = [words for words in instances if "__df" in words[-1]]
-    assert len(flops) == 21
+    # shift 12, control 12, count 4, armed 1
+    assert len(flops) == 29
 
     # Clock pins see only the buffered sclk and csn
     buffers = {words[1]: words[6] for words in instances if words[-1] == "sky130_fd_sc_hd__clkbuf_4"}

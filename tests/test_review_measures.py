@@ -120,8 +120,8 @@ BRANCHES = {
     "g2_tail_ua":      3 * 0.071,
     "g1_load_ua":      16 * 0.068,
     "g2_load_ua":      2 * 0.069,
-    "g3p_tail_ua":     0.210 + 0.209 + 0.071,
-    "g3n_tail_ua":     0.205 + 0.204 + 0.069,
+    "g3p_tail_ua":     0.210 + 0.209 + 0.071 + 0.070 + 0.072,
+    "g3n_tail_ua":     0.205 + 0.204 + 0.069 + 0.068 + 0.067,
     "g3p_mirror_ua":   0.130 + 0.131,
     "g3n_mirror_ua":   0.135 + 0.136,
     "cm_tail_ua":      4 * 0.072,
@@ -132,6 +132,8 @@ BRANCHES = {
     "g4_mirror_ua":    0.0004 + 0.0003,
     "reference_ua":    0.100,
     "cascode_bias_ua": 0.075 + 0.073,
+    "g3_bias_ua":      0.065 + 0.0002 + 0.0003 + 0.0004 + 0.0005 + 0.0006 + 0.0007 + 0.0008 + 0.0009
+                       + 0.0011 + 0.0012 + 0.0013,
     "g4_divider_ua":   0.101 + 0.012,
 }
 REST_UA = VDD / 3.6e6 * 1e6
@@ -147,9 +149,10 @@ def test_branches_known_currents(tmp_path):
     assert run.value("idd_ua") == pytest.approx(sum(BRANCHES.values()) + REST_UA, abs=5e-4)
 
 
-def test_branches_missing_device_fails(tmp_path):
+@pytest.mark.parametrize("device", ["xl9n ", "xt3pe ", "xd3f "])
+def test_branches_missing_device_fails(tmp_path, device):
     run = simulate(tmp_path, "branches.sp", BRANCH_CELLS,
-                   edit=lambda text: drop_line(text, "xl9n "))
+                   edit=lambda text: drop_line(text, device))
     run.assert_fails("rest_ua")
 
 

@@ -488,7 +488,12 @@ def table_plan(tmp_path, text):
 
 def frame_lines(entries):
     return "[tester]\nframes = [\n" + "".join(
-        f"    {{start_us = {start}, byte = 0x{byte:02X}}},\n" for start, byte in entries) + "]\n"
+        "    {" + ", ".join([f"start_us = {start}"] + [f"{name} = {value}" for name, value in fields.items()])
+        + "},\n" for start, fields in entries) + "]\n"
+
+
+def state(code, bus, short, fast=0, **others):
+    return {"fast": fast, "ovr_code": code, "ovr_en": 1, "bus_sel": bus, "short": short, **others}
 
 
 def sequence(fast_us=3000, wait_us=101100, outp_tone_us=112000, codes=procedure.CODES,
@@ -496,11 +501,11 @@ def sequence(fast_us=3000, wait_us=101100, outp_tone_us=112000, codes=procedure.
     entries = []
     for index, code in enumerate(codes):
         start = 10 + 118000 * index
-        entries += [(start, 0x96 | code << 5), (start + fast_us, 0x16 | code << 5),
-                    (start + fast_us + wait_us, 0x1A | code << 5),
-                    (start + 105700, 0x18 | code << 5), (start + outp_tone_us, 0x14 | code << 5)]
+        entries += [(start, state(code, 1, 1, fast=1)), (start + fast_us, state(code, 1, 1)),
+                    (start + fast_us + wait_us, state(code, 2, 1)),
+                    (start + 105700, state(code, 2, 0)), (start + outp_tone_us, state(code, 1, 0))]
     if calibration:
-        entries.append((10 + 118000 * len(codes), 0x1E | codes[-1] << 5))
+        entries.append((10 + 118000 * len(codes), state(codes[-1], 3, 1)))
     return entries
 
 
@@ -525,6 +530,9 @@ def test_table_plan():
 def test_sequence_helper_matches_table(tmp_path):
     run = table_plan(tmp_path, frame_lines(sequence()))
     assert len(run.windows) == 18
+    table = bench.frames.load(bench.TABLE)["tester"].frames
+    assert [(frame.start_us, frame.word) for frame in run.frames] == [
+        (frame.start_us, frame.word) for frame in table]
 
 
 @pytest.mark.parametrize("options, message", [
@@ -542,9 +550,35 @@ def test_plan_refuses_a_broken_sequence(tmp_path, options, message):
 
 def test_plan_refuses_code_without_settle(tmp_path):
     entries = sequence()
-    entries[3] = (entries[3][0], 0x18 | 2 << 5)
+    entries[3] = (entries[3][0], state(2, 2, 0))
     with pytest.raises(bench.BenchError, match="was not settled"):
         table_plan(tmp_path, frame_lines(entries))
+
+
+@pytest.mark.parametrize("others, message", [
+    ({"lp": 1}, "lp 1 and lp_trim 0 differ"),
+    ({"lp_trim": -1}, "lp 0 and lp_trim -1 differ"),
+])
+def test_plan_refuses_a_lowpass_setting(tmp_path, others, message):
+    entries = sequence()
+    entries[7] = (entries[7][0], {**entries[7][1], **others})
+    with pytest.raises(bench.BenchError, match=message):
+        table_plan(tmp_path, frame_lines(entries))
+
+
+def test_plan_refuses_a_code_without_override(tmp_path):
+    entries = sequence()
+    entries[0] = (entries[0][0], {**entries[0][1], "ovr_en": 0})
+    with pytest.raises(bench.BenchError, match="by the override"):
+        table_plan(tmp_path, frame_lines(entries))
+
+
+def test_plan_reads_fields_from_the_map(tmp_path):
+    entries = sequence()
+    run = table_plan(tmp_path, frame_lines(entries))
+    assert run.frames[0].word == 0x960 and run.frames[5].word == 0xB60 and run.frames[-1].word == 0x7E0
+    assert [window.expected["sel_outn"] for window in run.windows[:4]] == [0, 1, 1, 0]
+    assert [window.code for window in run.windows[:16:4]] == [0, 1, 2, 3]
 
 
 # ---------------------------------------------------------------- bench results
@@ -634,7 +668,7 @@ def test_tone_gate_and_breakpoints():
         assert min(abs(np.array(marks) - window.stop)) < 1e-10
     during = [time for time in marks if 0.106 <= time <= 0.118]
     latches = [time for time in bench.latch_times(run) if 0.106 <= time <= 0.118]
-    assert latches == pytest.approx([0.112010 + 9.01e-6])
+    assert latches == pytest.approx([0.112010 + 13.01e-6])
     comb = [time for time in during if abs(time - latches[0]) > 1e-9]
     assert np.allclose(np.diff(comb), 250e-6, atol=1e-10)
     for latch in bench.latch_times(run):
@@ -661,17 +695,28 @@ def test_deck_body_settings():
 def test_register_wrapper_matches_the_netlist():
     wrapper = bench.REGISTER_SOURCES[0].read_text()
     cell = bench.REGISTER.read_text()
-    assert "input  wire [5:0]  pins" in wrapper and "output wire [12:0] drives" in wrapper
+    assert "input  wire [5:0]  pins" in wrapper and "output wire [18:0] drives" in wrapper
     assert 'sim_args=["ctrl_cosim.vvp"]' in cell
     inverted = re.findall(r"assign drives\[(\d+)\]\s*=\s*~(\w+);", wrapper)
     assert sorted(name for _, name in inverted) == ["buf_en_n", "sel_outn_n", "sel_outp_n", "sel_vcm_n"]
-    outputs = re.search(r"\+\s+\[(dshort[^\]]*)\] register", cell).group(1).split()
-    assert len(outputs) == 13
+    joined = cell.replace("\n+", " ")
+    outputs = re.search(r"(?m)^alogic\s+\[[^\]]*\]\s+\[(dshort[^\]]*)\] register", joined).group(1).split()
+    assert len(outputs) == 19
     assert sorted(name[1:] for name in outputs if name.startswith("~")) == [
         "dbufn", "dselnn", "dselpn", "dselvn"]
     # the first node of the vector is its highest bit
     for bit, name in inverted:
-        assert outputs[12 - int(bit)].startswith("~"), name
+        assert outputs[18 - int(bit)].startswith("~"), name
+    direct = dict(re.findall(r"\.(\w+)\s+\(drives\[(\d+)\]\)", wrapper))
+    assert {name: outputs[18 - int(bit)] for name, bit in direct.items()} == {
+        "short": "dshort", "sel_outp": "dselp", "sel_outn": "dseln", "sel_vcm": "dselv", "buf_en": "dbuf",
+        "fast": "dfast", "en1": "den1", "en2": "den2", "en4": "den4", "lp1": "dlp1", "lp2": "dlp2",
+        "lp3": "dlp3", "trim0": "dtrim0", "trim1": "dtrim1", "trim2": "dtrim2"}
+
+    # every digital output reaches its pin through a bridge
+    bridges = dict(re.findall(r"(?m)^a\w+\s+\[(d\w+)\]\s+\[(\w+)\]\s+edge\w+$", cell))
+    assert {name[1:] if name.startswith("~") else name for name in outputs} == set(bridges)
+    assert bridges["dlp1"] == "lp1" and bridges["dtrim2"] == "trim2"
     assert ".sdo        ()" in wrapper
 
 

@@ -102,9 +102,25 @@ xg3n   vdd vss standin_follower_n
 xt3pa  vdd vss standin_branch     level=210n
 xt3pb  vdd vss standin_branch     level=209n
 xt3pc  vdd vss standin_branch     level=71n
+xt3pd  vdd vss standin_branch     level=70n
+xt3pe  vdd vss standin_branch     level=72n
 xt3na  vdd vss standin_branch     level=205n
 xt3nb  vdd vss standin_branch     level=204n
 xt3nc  vdd vss standin_branch     level=69n
+xt3nd  vdd vss standin_branch     level=68n
+xt3ne  vdd vss standin_branch     level=67n
+xd0    vdd vss standin_branch     level=65n
+xd1a   vdd vss standin_branch     level=0.2n
+xd1b   vdd vss standin_branch     level=0.3n
+xd2a   vdd vss standin_branch     level=0.4n
+xd2b   vdd vss standin_branch     level=0.5n
+xd2c   vdd vss standin_branch     level=0.6n
+xd3a   vdd vss standin_branch     level=0.7n
+xd3b   vdd vss standin_branch     level=0.8n
+xd3c   vdd vss standin_branch     level=0.9n
+xd3d   vdd vss standin_branch     level=1.1n
+xd3e   vdd vss standin_branch     level=1.2n
+xd3f   vdd vss standin_branch     level=1.3n
 xt5    vdd vss standin_branch     level=66n
 xl5pc  vdd vss standin_branch     level=25n
 xl5nc  vdd vss standin_branch     level=26n

@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "tests" / "logic" / "tb_eurygain_ctrl.sv"
 SOURCES = [ROOT / "rtl" / "eurygain_ctrl.sv", BENCH]
 NETLIST = ROOT / "build" / "logic" / "eurygain_ctrl.v"
+INCLUDES = [ROOT / "rtl"]
 
 # The PDK's cell models run as plain functional gates with unit delays
 GATE_DEFINES = ["FUNCTIONAL", "UNIT_DELAY=#1", "GATE_LEVEL"]
@@ -49,6 +50,7 @@ def run(sources=SOURCES, defines=()):
         image = Path(work) / "bench.vvp"
         build = subprocess.run(
             ["iverilog", "-g2012", "-Wall", *(f"-D{define}" for define in defines),
+             *(f"-I{folder}" for folder in INCLUDES),
              "-o", str(image), *map(str, sources)],
             capture_output=True, text=True,
         )

@@ -7,7 +7,12 @@
 
 module tb_eurygain_ctrl;
 
+    `include "eurygain_ctrl_map.svh"
+
     localparam real HalfPeriod = 500.0;
+    localparam int  Bits       = ControlBits;
+
+    typedef logic [ControlBits-1:0] word_t;
 
     logic       rst_n;
     logic       sclk;
@@ -18,12 +23,13 @@ module tb_eurygain_ctrl;
     logic       sdo, short, fast, en1, en2, en4;
     logic       sel_outp, sel_outp_n, sel_outn, sel_outn_n, sel_vcm, sel_vcm_n;
     logic       buf_en, buf_en_n;
+    logic       lp1, lp2, lp3, trim0, trim1, trim2;
 
     int failures = 0;
     int checks   = 0;
 
-    logic [7:0] expected = 8'h00;
-    logic [7:0] readback;
+    word_t expected = '0;
+    word_t readback;
 
     eurygain_ctrl dut (
         .rst_n     (rst_n),
@@ -44,7 +50,13 @@ module tb_eurygain_ctrl;
         .fast      (fast),
         .en1       (en1),
         .en2       (en2),
-        .en4       (en4)
+        .en4       (en4),
+        .lp1       (lp1),
+        .lp2       (lp2),
+        .lp3       (lp3),
+        .trim0     (trim0),
+        .trim1     (trim1),
+        .trim2     (trim2)
     );
 
     // ------------------------------------------------------------ helpers
@@ -59,17 +71,33 @@ module tb_eurygain_ctrl;
 
     // XOR reduction instead of $isunknown, which Icarus 13 gets wrong when
     // its operand holds a function call.
-    function automatic logic known(input logic [15:0] value);
+    function automatic logic known(input logic [31:0] value);
         return (^value) !== 1'bx;
     endfunction
 
-    function automatic logic [12:0] outputs_word();
+    function automatic logic [18:0] outputs_word();
         return {fast, sel_outp, sel_outp_n, sel_outn, sel_outn_n, sel_vcm, sel_vcm_n,
-                buf_en, buf_en_n, short, en4, en2, en1};
+                buf_en, buf_en_n, short, lp3, lp2, lp1, trim2, trim1, trim0, en4, en2, en1};
     endfunction
 
-    // Bus selects written out per code rather than decoded, so that a slip in
-    // the RTL's decode cannot repeat here.
+    // Word of the given field values, each placed at its position in the map
+    function automatic word_t fields(input logic fast_bit, input logic [1:0] ovr_code,
+                                     input logic ovr_en, input logic [1:0] bus_sel,
+                                     input logic short_bit, input logic [1:0] lp,
+                                     input logic [2:0] lp_trim);
+        word_t value = '0;
+        value[FastMsb]                = fast_bit;
+        value[OvrCodeMsb:OvrCodeLsb]  = ovr_code;
+        value[OvrEnMsb]               = ovr_en;
+        value[BusSelMsb:BusSelLsb]    = bus_sel;
+        value[ShortMsb]               = short_bit;
+        value[LpMsb:LpLsb]            = lp;
+        value[LpTrimMsb:LpTrimLsb]    = lp_trim;
+        return value;
+    endfunction
+
+    // Bus selects and the lowpass thermometer written out per value rather
+    // than decoded, so that a slip in the RTL's decode cannot repeat here.
     function automatic logic [7:0] bus_word(input logic [1:0] bus_sel);
         case (bus_sel)
             2'd0:    return 8'b0101_0101;
@@ -79,10 +107,20 @@ module tb_eurygain_ctrl;
         endcase
     endfunction
 
-    function automatic logic [12:0] decoded(input logic [7:0] control, input logic [1:0] pins);
+    function automatic logic [2:0] lowpass_word(input logic [1:0] lp);
+        case (lp)
+            2'd0:    return 3'b000;
+            2'd1:    return 3'b001;
+            2'd2:    return 3'b011;
+            default: return 3'b111;
+        endcase
+    endfunction
+
+    function automatic logic [18:0] decoded(input word_t control, input logic [1:0] pins);
         logic [1:0] code;
-        code = control[4] ? control[6:5] : pins;
-        return {control[7], bus_word(control[3:2]), control[1],
+        code = control[OvrEnMsb] ? control[OvrCodeMsb:OvrCodeLsb] : pins;
+        return {control[FastMsb], bus_word(control[BusSelMsb:BusSelLsb]), control[ShortMsb],
+                lowpass_word(control[LpMsb:LpLsb]), control[LpTrimMsb:LpTrimLsb],
                 code == 2'd3, code >= 2'd2, code >= 2'd1};
     endfunction
 
@@ -100,18 +138,18 @@ module tb_eurygain_ctrl;
         for (int i = bits - 1; i >= 0; i--) begin
             sdi = value[i];
             #(HalfPeriod) sclk = 1'b1;
-            if (bits - 1 - i < 8) readback[7 - (bits - 1 - i)] = sdo;
+            if (bits - 1 - i < Bits) readback[Bits - 1 - (bits - 1 - i)] = sdo;
             #(HalfPeriod) sclk = 1'b0;
         end
         #(HalfPeriod) csn = 1'b1;
-        if (bits == 8) expected = value[7:0];
+        if (bits == Bits) expected = value[Bits-1:0];
         #(HalfPeriod);
     endtask
 
-    task automatic write_and_read(input logic [7:0] value, input string what);
-        logic [7:0] previous;
+    task automatic write_and_read(input word_t value, input string what);
+        word_t previous;
         previous = expected;
-        frame(value, 8);
+        frame(value, Bits);
         check(readback === previous,
               $sformatf("%s: sdo read %h during the write, expected %h", what, readback, previous));
         check_outputs(what);
@@ -120,7 +158,7 @@ module tb_eurygain_ctrl;
     // ------------------------------------------------------------ watchdog
 
     initial begin
-        #(2_000_000);
+        #(5_000_000);
         $display("failures = %0d", failures + 1);
         $fatal(1, "watchdog: sequence did not finish");
     end
@@ -140,6 +178,7 @@ module tb_eurygain_ctrl;
         #(90);
         check_outputs("in reset");
         check(sdo === 1'b0, "sdo in reset");
+        check({lp3, lp2, lp1, trim2, trim1, trim0} === 6'b000000, "lowpass outputs in reset");
         #(HalfPeriod) rst_n = 1'b1;
         #(HalfPeriod);
         check_outputs("after reset");
@@ -148,19 +187,22 @@ module tb_eurygain_ctrl;
 `endif
 
         // Good frame
-        write_and_read(8'hD6, "frame D6");
+        write_and_read(12'hD6A, "frame D6A");
         check(fast === 1'b1 && sel_outp === 1'b1 && short === 1'b1 && buf_en === 1'b1,
-              "frame D6 control bits");
-        check({en4, en2, en1} === 3'b011, "frame D6 decodes ovr_code 2");
+              "frame D6A control bits");
+        check({en4, en2, en1} === 3'b011, "frame D6A decodes ovr_code 2");
+        check({lp3, lp2, lp1} === 3'b001 && {trim2, trim1, trim0} === 3'b010,
+              "frame D6A sets lp 1 and trim 2");
 
         // Frames of the wrong length
-        frame(32'h002A, 7);
-        check_outputs("7-bit frame discarded");
-        check(readback[7:1] === 7'b1101011, $sformatf("sdo during 7-bit frame %b", readback[7:1]));
+        frame(32'h02A5, 11);
+        check_outputs("11-bit frame discarded");
+        check(readback[11:1] === 11'b1101_0110_101,
+              $sformatf("sdo during 11-bit frame %b", readback[11:1]));
 
-        frame(32'h0155, 9);
-        check_outputs("9-bit frame discarded");
-        check(readback === 8'hD6, $sformatf("sdo during 9-bit frame %h", readback));
+        frame(32'h1555, 13);
+        check_outputs("13-bit frame discarded");
+        check(readback === 12'hD6A, $sformatf("sdo during 13-bit frame %h", readback));
 
         frame(32'h0000, 1);
         check_outputs("1-bit frame discarded");
@@ -168,33 +210,38 @@ module tb_eurygain_ctrl;
         frame(32'hFFFF, 16);
         check_outputs("16-bit frame discarded");
 
-        // 24 bits would wrap a 4-bit counter back to 8
-        frame(32'h0000_0000, 24);
-        check_outputs("24-bit frame discarded");
+        // 28 bits would wrap a 4-bit counter back to 12
+        frame(32'h0000_0000, 28);
+        check_outputs("28-bit frame discarded");
 
         frame(32'h0000, 0);
         check_outputs("empty frame");
 
         // Readback of distinct patterns
-        write_and_read(8'h5A, "frame 5A");
-        write_and_read(8'hA5, "frame A5");
-        write_and_read(8'h01, "frame 01");
-        write_and_read(8'h80, "frame 80");
+        write_and_read(12'h5A5, "frame 5A5");
+        write_and_read(12'hA5A, "frame A5A");
+        write_and_read(12'h001, "frame 001");
+        write_and_read(12'h800, "frame 800");
         frame(32'h0000, 0);
         check_outputs("empty frame after a good one");
-        frame(32'h0000, 8);
-        check(readback === 8'h80, $sformatf("sdo read %h, expected 80", readback));
+        frame(32'h0000, Bits);
+        check(readback === 12'h800, $sformatf("sdo read %h, expected 800", readback));
+
+        // Each bit alone
+        for (int bit_index = 0; bit_index < Bits; bit_index++) begin
+            write_and_read(word_t'(1) << bit_index, $sformatf("bit %0d alone", bit_index));
+        end
 
         // Override and decode at every code
         for (int pins = 0; pins < 4; pins++) begin
             gain = pins[1:0];
             for (int override = 0; override < 4; override++) begin
-                write_and_read({1'b0, override[1:0], 1'b1, 4'b0000},
+                write_and_read(fields(1'b0, override[1:0], 1'b1, 2'd0, 1'b0, 2'd0, 3'd0),
                                $sformatf("override %0d over pins %0d", override, pins));
                 check({en4, en2, en1} === (override == 3 ? 3'b111 : override == 2 ? 3'b011 :
                                            override == 1 ? 3'b001 : 3'b000),
                       $sformatf("override %0d enables %b", override, {en4, en2, en1}));
-                write_and_read({1'b0, override[1:0], 1'b0, 4'b0000},
+                write_and_read(fields(1'b0, override[1:0], 1'b0, 2'd0, 1'b0, 2'd0, 3'd0),
                                $sformatf("pins %0d under unused override %0d", pins, override));
                 check({en4, en2, en1} === (pins == 3 ? 3'b111 : pins == 2 ? 3'b011 :
                                            pins == 1 ? 3'b001 : 3'b000),
@@ -211,8 +258,9 @@ module tb_eurygain_ctrl;
         // Test bus select, each code from every other
         for (int from = 0; from < 4; from++) begin
             for (int select = 0; select < 4; select++) begin
-                write_and_read({4'b0000, from[1:0], 2'b00}, $sformatf("bus_sel %0d", from));
-                write_and_read({4'b0000, select[1:0], 2'b00},
+                write_and_read(fields(1'b0, 2'd0, 1'b0, from[1:0], 1'b0, 2'd0, 3'd0),
+                               $sformatf("bus_sel %0d", from));
+                write_and_read(fields(1'b0, 2'd0, 1'b0, select[1:0], 1'b0, 2'd0, 3'd0),
                                $sformatf("bus_sel %0d after %0d", select, from));
                 check(buf_en === (select != 0) && buf_en_n === (select == 0),
                       $sformatf("buf_en at bus_sel %0d", select));
@@ -224,12 +272,37 @@ module tb_eurygain_ctrl;
             end
         end
 
-        // Spare bit drives nothing
-        write_and_read(8'h01, "spare set");
-        check(outputs_word() === decoded(8'h00, gain), "spare bit reaches an output");
+        // Lowpass setting, each value from every other
+        for (int from = 0; from < 4; from++) begin
+            for (int setting = 0; setting < 4; setting++) begin
+                write_and_read(fields(1'b0, 2'd0, 1'b0, 2'd0, 1'b0, from[1:0], 3'd0),
+                               $sformatf("lp %0d", from));
+                write_and_read(fields(1'b0, 2'd0, 1'b0, 2'd0, 1'b0, setting[1:0], 3'd0),
+                               $sformatf("lp %0d after %0d", setting, from));
+                check({lp3, lp2, lp1} === (setting == 3 ? 3'b111 : setting == 2 ? 3'b011 :
+                                           setting == 1 ? 3'b001 : 3'b000),
+                      $sformatf("thermometer %b at lp %0d", {lp3, lp2, lp1}, setting));
+            end
+        end
+
+        // Trim at every value, -4 to +3, beside each lowpass setting
+        for (int trim = -4; trim < 4; trim++) begin
+            for (int setting = 0; setting < 4; setting++) begin
+                write_and_read(fields(1'b0, 2'd0, 1'b0, 2'd0, 1'b0, setting[1:0], trim[2:0]),
+                               $sformatf("trim %0d at lp %0d", trim, setting));
+                check($signed({trim2, trim1, trim0}) == trim,
+                      $sformatf("trim bits %b at trim %0d", {trim2, trim1, trim0}, trim));
+            end
+        end
+
+        // Every field at once
+        write_and_read(fields(1'b1, 2'd1, 1'b1, 2'd3, 1'b1, 2'd2, 3'b101), "every field set");
+        check(fast === 1'b1 && sel_vcm === 1'b1 && short === 1'b1 && {en4, en2, en1} === 3'b001
+              && {lp3, lp2, lp1} === 3'b011 && {trim2, trim1, trim0} === 3'b101,
+              "every field set, outputs");
 
         // Reset in mid-frame
-        write_and_read(8'hFF, "frame FF");
+        write_and_read(12'hFFF, "frame FFF");
         #(HalfPeriod) csn = 1'b0;
         for (int i = 0; i < 4; i++) begin
             sdi = 1'b1;
@@ -237,11 +310,12 @@ module tb_eurygain_ctrl;
             #(HalfPeriod) sclk = 1'b0;
         end
         rst_n = 1'b0;
-        expected = 8'h00;
+        expected = '0;
         #(100);
         check_outputs("reset in mid-frame");
         check(sdo === 1'b0, "sdo after reset in mid-frame");
-        for (int i = 0; i < 4; i++) begin
+        check({lp3, lp2, lp1, trim2, trim1, trim0} === 6'b000000, "lowpass outputs after reset");
+        for (int i = 0; i < Bits - 4; i++) begin
             #(HalfPeriod) sclk = 1'b1;
             #(HalfPeriod) sclk = 1'b0;
         end
@@ -252,7 +326,7 @@ module tb_eurygain_ctrl;
 
         frame(32'h0000, 0);
         check_outputs("empty frame after reset");
-        write_and_read(8'h3C, "first frame after reset");
+        write_and_read(12'h3C5, "first frame after reset");
 
         // Result
         $display("checks = %0d", checks);

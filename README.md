@@ -113,9 +113,10 @@ lines say that it is a deliberate test bug, are run by every sign-off and
 must each fail their row: group_wrong_tail (one tail finger on G2's line, in
 the schematic and the drawing) and bump_one_stack (the bump pair at w = 1,
 which moves the model's β from 2.38 to 1.75) fail the gain row,
-frame_seven_bits (the register loads seven-bit frames) fails logic_bench,
+frame_eleven_bits (the register loads eleven-bit frames) fails logic_bench,
 and in the gm_core configuration shared_input_well (two W devices in one
-n-well) fails LVS. All four were caught in the run above.
+n-well) fails LVS. All four were caught in the run above, the register's
+fault then in its form for the 8-bit register (frame_seven_bits).
 
 The clean-clone run of .ci/run took 23 min 31 s and 9,531 s of user CPU on
 eight cores (commit 3db7f89, 2026-12-25); the 40 tester samples took 59 s of
@@ -228,25 +229,31 @@ is nominal when outp − outn is within ±100 mV of zero and each output within
 
 ## 6. Test register
 
-A frame is eight bits, MSB first, taken on rising sclk while csn is low. The
-rising edge of csn copies the frame into the control register only after
-exactly eight bits, and any other frame is discarded. sdo shifts out the
+A frame is twelve bits, MSB first, taken on rising sclk while csn is low.
+The rising edge of csn copies the frame into the control register only after
+exactly twelve bits, and any other frame is discarded. sdo shifts out the
 control register during the next frame. rst_n clears both registers, which is
 normal operation. The register's decode gives tbuf one-hot selects and their
-complements, so tbuf holds only the mux and the buffer.
+complements, so tbuf holds only the mux and the buffer, and gives the bias
+cell the lowpass setting as a thermometer code (lp1 to lp3) and the trim as
+it is (trim0 to trim2).
 
 | Bit | Name | Function |
 |---|---|---|
-| 7 | fast | servo fast-settle, G4 tail × 32 |
-| 6:5 | ovr_code | gain code used when ovr_en is set |
-| 4 | ovr_en | gain override |
-| 3:2 | bus_sel | 0 off (buffer off, atb high impedance), 1 outp, 2 outn, 3 vcm |
-| 1 | short | input short: the pins open and both G1 inputs go to vcm |
-| 0 | spare | reads back, drives nothing |
+| 11 | fast | servo fast-settle, G4 tail × 32 |
+| 10:9 | ovr_code | gain code used when ovr_en is set |
+| 8 | ovr_en | gain override |
+| 7:6 | bus_sel | 0 off (buffer off, atb high impedance), 1 outp, 2 outn, 3 vcm |
+| 5 | short | input short: the pins open and both G1 inputs go to vcm |
+| 4:3 | lp | lowpass setting, nominal edge 10, 5, 2.5 and 1.25 kHz at 0 to 3 |
+| 2:0 | lp_trim | lowpass edge trim, two's complement, −4 to +3, 0 at the centre |
 
-The register frame times of every bench are written once, in
-benches/frames.toml; scripts/frames.py turns them into the pwl sources that
-make writes to build/frames/ and that the tests read.
+The field map is written once, in rtl/register_map.toml. scripts/ctrl_map.py
+writes the RTL's field positions from it (rtl/eurygain_ctrl_map.svh, which
+is committed and checked by the tests). The register frames of every bench
+are written once, field by field, in benches/frames.toml, and
+scripts/frames.py turns them into the pwl sources that make writes to
+build/frames/ and that the tests read.
 
 ## 7. Layout of the repository
 
@@ -254,10 +261,10 @@ make writes to build/frames/ and that the tests read.
 |---|---|
 | layout/ | gm_core.tcl, the Magic script that draws the core |
 | cells/ | one hand-written SPICE subcircuit a block, and the top level eurygain; gain_array.spice is typed out by scripts/gain_array.py |
-| rtl/ | eurygain_ctrl.sv, the test register and gain decode |
-| scripts/ | synthesis to sky130_fd_sc_hd, netlist writer, register frames, gain_array generator, layout picture |
+| rtl/ | eurygain_ctrl.sv, the test register and gain decode; register_map.toml, its field map; eurygain_ctrl_map.svh, the field positions written from the map |
+| scripts/ | synthesis to sky130_fd_sc_hd, netlist writer, register field positions, register frames, gain_array generator, layout picture |
 | benches/ | ngspice decks of every row and of the design-review runs, frames.toml |
-| eurygain/ | Python measurements (harmonics, gain and common-mode ripple from a transient; peak and settling time; the flow's slack and violations), the channel model and its bench, and the run-time board of command benches |
+| eurygain/ | Python measurements (harmonics, gain and common-mode ripple from a transient; peak and settling time; the flow's slack and violations), the channel model and its bench, the run-time board of command benches and the reader of the register map |
 | tester/ | the production-test procedure, its bench and its noise table |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | review/ | configurations run outside CI: the corner crossings and the datasheet curves |

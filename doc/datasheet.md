@@ -73,20 +73,24 @@ within ±100 mV of vcm.
 
 ## 4. Test register
 
-A frame is eight bits, MSB first, taken on rising sclk while csn is low. The
-rising edge of csn copies the frame into the control register only after
-exactly eight bits, and any other frame is discarded. sdo shifts out the
+A frame is twelve bits, MSB first, taken on rising sclk while csn is low.
+The rising edge of csn copies the frame into the control register only after
+exactly twelve bits, and any other frame is discarded. sdo shifts out the
 control register during the next frame, and rst_n clears both registers. The
-control register holds the following fields.
+control register holds the following fields, each 0 after reset.
 
 | Bit | Name | Function |
 |---|---|---|
-| 7 | fast | servo fast-settle, G4 tail × 32 |
-| 6:5 | ovr_code | gain code used when ovr_en is set |
-| 4 | ovr_en | gain override |
-| 3:2 | bus_sel | 0 off (buffer off, atb high impedance), 1 outp, 2 outn, 3 vcm |
-| 1 | short | input short, the pins open and both G1 inputs go to vcm |
-| 0 | spare | reads back, drives nothing |
+| 11 | fast | servo fast-settle, G4 tail × 32 |
+| 10:9 | ovr_code | gain code used when ovr_en is set |
+| 8 | ovr_en | gain override |
+| 7:6 | bus_sel | 0 off (buffer off, atb high impedance), 1 outp, 2 outn, 3 vcm |
+| 5 | short | input short, the pins open and both G1 inputs go to vcm |
+| 4:3 | lp | lowpass setting, nominal edge 10, 5, 2.5 and 1.25 kHz at 0 to 3 |
+| 2:0 | lp_trim | lowpass edge trim, two's complement, −4 to +3, 0 at the centre |
+
+The bias cell receives lp as a thermometer code, lp1 set at lp ≥ 1, lp2 at
+lp ≥ 2 and lp3 at lp = 3, and lp_trim bit by bit (trim0 to trim2).
 
 ## 5. Operating conditions
 
@@ -192,15 +196,15 @@ sequence, the calculation and the accuracy in full. Each code takes five
 frames, listed below with times from the code's first frame; codes start
 118 ms apart.
 
-| Frame | Time | Byte | Register state | Reading before the next frame |
+| Frame | Time | Word | Register state | Reading before the next frame |
 |---|---|---|---|---|
-| 1 | 0 | 0x96 + 32k | fast, override to k, outp on atb, short | none |
-| 2 | 3 ms | 0x16 + 32k | override to k, outp on atb, short | outp, DC, after 100 ms |
-| 3 | 104.1 ms | 0x1A + 32k | outn on atb, short | outn, DC |
-| 4 | 105.7 ms | 0x18 + 32k | outn on atb | outn, 1 kHz tone, 5 periods |
-| 5 | 112.0 ms | 0x14 + 32k | outp on atb | outp, 1 kHz tone, 5 periods |
+| 1 | 0 | 0x960 + 512k | fast, override to k, outp on atb, short | none |
+| 2 | 3 ms | 0x160 + 512k | override to k, outp on atb, short | outp, DC, after 100 ms |
+| 3 | 104.1 ms | 0x1A0 + 512k | outn on atb, short | outn, DC |
+| 4 | 105.7 ms | 0x180 + 512k | outn on atb | outn, 1 kHz tone, 5 periods |
+| 5 | 112.0 ms | 0x140 + 512k | outp on atb | outp, 1 kHz tone, 5 periods |
 
-After the last code the tester selects vcm (0x7E) and reads it at its
+After the last code the tester selects vcm (0x7E0) and reads it at its
 nominal level and 50 mV lower, which gives the buffer's gain and offset, and
 every reading is corrected by them. The tone is 100 mV peak differential
 over 2^k at the input, so each code's outputs carry half of full scale, and
@@ -270,16 +274,17 @@ and is timed at a slow view (ss, −40 C, 1.60 V) and a fast view (ff, −40 C,
 1.95 V) with a 5 % derate, sclk at 1 MHz and csn drawn with the real frame
 timing. The flow's own `make lvs` fails as installed (KLayout's LVS deck stops
 on conb_1's resistors in the kit's CDL) and is left out. The table gives the
-flow bench's figures (sign-off run of 2026-12-25, flow bench,
-routed database with OpenRCX parasitics).
+figures of the 12-bit register from `python3 flow/run.py build/flow` (routed
+database with OpenRCX parasitics) and `python3 tests/logic/run_bench.py
+--both`, both run on 2026-12-25 outside a sign-off run.
 
 | Figure | Limit | Value |
 |---|---|---|
-| worst setup slack, slow and fast views | ≥ 0 ns | 396.10 ns (slow) |
-| worst hold slack, slow and fast views | ≥ 0 ns | 0.303 ns (fast) |
+| worst setup slack, slow and fast views | ≥ 0 ns | 396.90 ns (slow) |
+| worst hold slack, slow and fast views | ≥ 0 ns | 0.311 ns (fast) |
 | routing DRC, antenna and unrouted nets | 0 | 0 |
-| Icarus bench and reset test, RTL and synthesised netlist | 0 failed | 0 of 333 checks (RTL), 0 of 332 (netlist) |
-| die | | 70 by 70 um |
+| Icarus bench and reset test, RTL and synthesised netlist | 0 failed | 0 of 612 checks (RTL), 0 of 611 (netlist) |
+| die, placed cells | | 70 by 70 um, 2,102 um² (62 % of the core) |
 
 The kit has no ff view above 1.95 V, against the 1.98 V supply maximum, and
 both views use the flow's one nominal extraction.

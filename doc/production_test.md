@@ -18,19 +18,21 @@ review, case S2). The tester then reads outp and outn with the input short,
 clears the short and reads a 1 kHz tone on outn and then on outp. After the
 last code it selects vcm and reads it at two levels of its own vcm source.
 
-The frames of code k follow in the table below, with times from the code's
-first frame. Codes start 118 ms apart, code 0 at 10 us, and the calibration
-frame 0x7E follows at 472.01 ms. The frame times are kept in the tester's
-entry of benches/frames.toml, from which the bench also takes its reading
-windows.
+Each frame is a 12-bit word of the test register with lp and lp_trim at
+their reset value, 0, which is the lowpass setting that the direct run holds
+too. The frames of code k follow in the table below, with times from the
+code's first frame. Codes start 118 ms apart, code 0 at 10 us, and the
+calibration frame 0x7E0 follows at 472.01 ms. The frames are kept in the
+tester's entry of benches/frames.toml, field by field, and the bench takes
+its reading windows from the same entry.
 
-| Frame | Time | Byte | Register state | Reading before the next frame |
+| Frame | Time | Word | Register state | Reading before the next frame |
 |---|---|---|---|---|
-| 1 | 0 | 0x96 + 32k | fast, override to k, outp on atb, short | none |
-| 2 | 3 ms | 0x16 + 32k | override to k, outp on atb, short | outp, DC, 103.09 to 104.09 ms |
-| 3 | 104.1 ms | 0x1A + 32k | outn on atb, short | outn, DC, 104.69 to 105.69 ms |
-| 4 | 105.7 ms | 0x18 + 32k | outn on atb | outn, tone, 106.99 to 111.99 ms |
-| 5 | 112.0 ms | 0x14 + 32k | outp on atb | outp, tone, 112.99 to 117.99 ms |
+| 1 | 0 | 0x960 + 512k | fast, override to k, outp on atb, short | none |
+| 2 | 3 ms | 0x160 + 512k | override to k, outp on atb, short | outp, DC, 103.09 to 104.09 ms |
+| 3 | 104.1 ms | 0x1A0 + 512k | outn on atb, short | outn, DC, 104.69 to 105.69 ms |
+| 4 | 105.7 ms | 0x180 + 512k | outn on atb | outn, tone, 106.99 to 111.99 ms |
+| 5 | 112.0 ms | 0x140 + 512k | outp on atb | outp, tone, 112.99 to 117.99 ms |
 
 The tone is a 1 kHz sine from a source with 1 kΩ in each input, started at
 one of its zero crossings 1 ms before the first tone window of the code and
@@ -206,7 +208,7 @@ extracted and the other cells from their schematics.
 
 | Run | Register | Analyses |
 |---|---|---|
-| direct (benches/tester_direct.sp) | held in reset, as its output levels (benches/ctrl_reset.spice): the gain decode of gain0 and gain1 and the reset values | .ac at 1 kHz at codes 0 to 3, gain pins driven; the offsets come from the operating point that each ac solved and kept (keepopinfo) |
+| direct (benches/tester_direct.sp) | held at its reset state, as its output levels (benches/ctrl_static.spice): the gain decode of gain0 and gain1, lp and lp_trim at 0 and the other reset values | .ac at 1 kHz at codes 0 to 3, gain pins driven; the offsets come from the operating point that each ac solved and kept (keepopinfo) |
 | test mode (benches/tester.sp) | its RTL in ngspice's d_cosim on Icarus (benches/ctrl_cosim.sv), the serial pins a digital source written from the frame table, the outputs through bridges with the kit cells' edges | the sequence of Section 1 as one transient of 475 ms, the gain pins at code 0 |
 
 Icarus runs once a process, so the transient is the only analysis of its
@@ -252,7 +254,9 @@ The table below is from the clean-clone CI run of 2026-12-25 (commit
 3db7f89), whose `signoff run signoff/eurygain.toml` ran the bench on the
 yield row's 40 samples at ss_cold with gm_core extracted and the other cells
 from their schematics, eight ngspice runs at once, one thread each. The CPU
-column is the sample's two ngspice runs.
+column is the sample's two ngspice runs. The run predates the 12-bit
+register, whose frames are 4 us longer, and the bench has not been run on
+it since.
 
 | Sample | agree | tester | direct | direct worst gain error (dB) | margin to ±0.6 dB | tester less direct (dB) | offset less direct (mV) | buffer_error_db | same_draw_uv | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -15,3 +15,10 @@ logic_gate.log in the run folder. With the fault applied, `signoff sim
 signoff/eurygain.toml logic --corner tt` on a patched copy now reads
 370 failures (185 of 333 checks on the RTL, 185 of 332 on the netlist) and the row is missed; on the
 product it reads 0.
+
+Since the register grew to twelve bits the fault is
+tests/faults/frame_eleven_bits.patch (a frame of eleven bits loads, a frame
+of twelve is lost). On a patched copy, `make logic` and `signoff sim
+signoff/eurygain.toml logic --corner tt` read 756 failures on 2026-12-25
+(378 of 612 checks on the RTL, 378 of 611 on the netlist), and 0 on the
+product.
