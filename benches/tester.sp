@@ -5,15 +5,16 @@
 * ============================================================================
 * python3 -m tester.bench runs this body behind the sign-off header, the
 * run-time board with the event-driven register, its frames and its own tone
-* and marker sources (tonegate, mark, .param tester_stop). The register is
+* and marker sources (tonegate, edgegate, mark, .param tester_stop). The register is
 * its Verilog in d_cosim, which Icarus runs once a session, so this deck
 * holds the transient alone and the direct figures come from a run of their
 * own (tester_direct.sp).
 
 * ---------------------------------------------------------------- input, tester tone
-* v(tonegate) is each pin's peak amplitude, zero outside the tone readings.
-btonep tonep  vcmsrc v = v(tonegate) * sin(6283.185307179586 * time)
-btonen tonen  vcmsrc v = -v(tonegate) * sin(6283.185307179586 * time)
+* v(tonegate) and v(edgegate) are each pin's peak amplitude of the 1 kHz and
+* the 10 kHz tone, zero outside their readings.
+btonep tonep  vcmsrc v = v(tonegate) * sin(6283.185307179586 * time) + v(edgegate) * sin(62831.85307179586 * time)
+btonen tonen  vcmsrc v = -v(tonegate) * sin(6283.185307179586 * time) - v(edgegate) * sin(62831.85307179586 * time)
 rinp   tonep  inp    1k
 rinn   tonen  inn    1k
 

@@ -66,5 +66,19 @@ foreach code 0 1 2 3
     echo "direct_idd_ua_code$code = $&idd_ua"
   end
 end
+
+* ---------------------------------------------------------------- lowpass edge at code 0, trim at reset
+* Against the 1 kHz gain, as the tester reads it.
+alter vcode dc = 0
+destroy all
+ac dec 200 1k 40k
+let edge_gain = db(v(outp)-v(outn))
+meas ac edge_ref find edge_gain at=1e3
+meas ac edge_high find edge_gain at=1e4
+let edge_level = edge_ref - 3.0103
+meas ac edge_hz when edge_gain=edge_level fall=1
+let edge_ratio = 10^((edge_high - edge_ref)/20)
+echo "direct_edge_hz = $&edge_hz"
+echo "direct_edge_ratio = $&edge_ratio"
 .endc
 .end

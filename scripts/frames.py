@@ -63,6 +63,7 @@ class FrameError(Exception):
 class Frame:
     start_us: float
     word:     int
+    tone_hz:  float | None = None    # a bench's own mark, sent nowhere
 
     def bits(self):
         """Bit values in the order sent, MSB first."""
@@ -108,12 +109,16 @@ def read_frame(name, index, entry):
         raise FrameError(f"{where}: start_us is not a number")
     if not whole_tenths_ns(start):
         raise FrameError(f"{where}: start_us {start} is not a whole number of 0.1 ns")
-    values = {key: value for key, value in entry.items() if key != "start_us"}
+    tone = entry.get("tone_hz")
+    if tone is not None and (isinstance(tone, bool) or not isinstance(tone, (int, float))
+                             or not math.isfinite(tone) or tone <= 0):
+        raise FrameError(f"{where}: tone_hz is not a positive number")
+    values = {key: value for key, value in entry.items() if key not in ("start_us", "tone_hz")}
     try:
         word = MAP.encode(values)
     except MapError as error:
         raise FrameError(f"{where}: {error}") from None
-    return Frame(float(start), word)
+    return Frame(float(start), word, None if tone is None else float(tone))
 
 
 def read_bench(name, entry):

@@ -21,7 +21,7 @@ import numpy as np
 from eurygain import netlist
 from eurygain.harmonics import MeasurementError, read_wrdata
 from tester import procedure
-from tester.procedure import CodeReadings, ReadingError, ReadingSet, Record
+from tester.procedure import CodeReadings, EdgeReadings, ReadingError, ReadingSet, Record
 
 ROOT = Path(__file__).resolve().parents[1]
 BODY = ROOT / "benches" / "tester.sp"
@@ -43,7 +43,10 @@ TONE_PERIODS     = procedure.TONE_PERIODS
 BUS_SETTLE_S     = 0.5e-3    # least time from a frame's end to its window
 TONE_SETTLE_S    = 1e-3      # least time from the tone's start to a tone window
 GATE_EDGE_S      = 1e-6
-TONE_STEP_S      = 250e-6    # breakpoint spacing while the tone is on
+TONE_STEP_S      = 250e-6    # breakpoint spacing while the 1 kHz tone is on
+EDGE_PERIODS     = 50        # 10 kHz tone, as long a record as the 1 kHz one's
+EDGE_STEP_S      = 25e-6     # breakpoint spacing while the 10 kHz tone is on
+EDGE_CODE        = 0         # gain code of the edge readings, the trim table's
 TONE_OUTPUT_PEAK = procedure.TONE_OUTPUT_PEAK_V
 VCM_BELOW_VDD_V  = 0.6       # nominal vcm, the board's level
 VCM_SHIFT_V      = -0.05     # second vcm level, from nominal
@@ -65,6 +68,7 @@ COLUMNS = ["atb", "outp", "outn", "vcmsrc", "fast", "short", "sel_outp", "sel_ou
 BUSES = {1: "outp", 2: "outn", 3: "vcm"}
 DIRECT_NAMES = ("gain_db", "diff_v", "outp_v", "outn_v", "vbp_headroom_v", "amp_cm_v", "idd_ua")
 DIRECT = re.compile(rf"^direct_({'|'.join(DIRECT_NAMES)})_code([0-3]) = (\S+)\s*$")
+DIRECT_EDGE = re.compile(r"^(direct_edge_hz|direct_edge_ratio) = (\S+)\s*$")
 ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
 
 
@@ -98,7 +102,7 @@ class Window:
 @dataclass
 class Plan:
     windows:  list
-    gates:    list             # (on, off, peak per pin) in s, s, V
+    gates:    list             # (on, off, peak per pin, tone) in s, s, V, Hz
     shift_at: float
     stop:     float
     frames:   list = field(default_factory=list)
@@ -121,8 +125,7 @@ def plan(bench):
     windows, gates = [], []
     done = {}
     code, fast_end, clear_end, previous = None, None, None, None
-    gate_on, gate_peak, gate_off = None, None, None
-    period = 1 / procedure.TONE_HZ
+    gate_on, gate_peak, gate_off, gate_hz = None, None, None, None
     shift_at = stop = None
 
     for index, frame in enumerate(entries):
@@ -141,8 +144,14 @@ def plan(bench):
 
         # Tone gate
         if gate_on is not None and state["short"]:
-            gates.append((gate_on, gate_off, gate_peak))
+            gates.append((gate_on, gate_off, gate_peak, gate_hz))
             gate_on = None
+        tone_hz = frame.tone_hz or procedure.TONE_HZ
+        if tone_hz not in (procedure.TONE_HZ, procedure.EDGE_HIGH_HZ):
+            raise BenchError(f"{label}: a tone of {tone_hz:g} Hz; the procedure reads "
+                             f"{procedure.TONE_HZ:g} and {procedure.EDGE_HIGH_HZ:g} Hz")
+        if frame.tone_hz is not None and state["short"]:
+            raise BenchError(f"{label}: tone_hz is set with the input short")
 
         # Settle: fast and short set with the new code, then fast cleared
         if state["fast"]:
@@ -190,8 +199,10 @@ def plan(bench):
             raise BenchError(f"{label}: the sequence must end with the vcm calibration")
 
         # Reading at the end of the state
-        kind = "dc" if state["short"] else "tone"
-        length = DC_WINDOW_S if kind == "dc" else TONE_PERIODS * period
+        kind = "dc" if state["short"] else "tone" if tone_hz == procedure.TONE_HZ else "edge"
+        if kind == "edge" and code != EDGE_CODE:
+            raise BenchError(f"{label}: the edge is read at code {EDGE_CODE} only")
+        length = {"dc": DC_WINDOW_S, "tone": TONE_PERIODS / tone_hz, "edge": EDGE_PERIODS / tone_hz}[kind]
         window_stop = following - GUARD_S
         window_start = window_stop - length
         if window_start < clear_end + WAIT_LEAST_S - 1e-12:
@@ -200,10 +211,12 @@ def plan(bench):
         if window_start < end + BUS_SETTLE_S - 1e-12:
             raise BenchError(f"{label}: the reading starts "
                              f"{1e3 * (window_start - end):.4g} ms after the frame")
-        if kind == "tone":
-            if previous["short"]:
-                gate_on = math.ceil(end / period - 1e-9) * period
-                gate_peak = pin_peak(code)
+        if kind != "dc":
+            if previous["short"] or tone_hz != gate_hz:
+                if not previous["short"]:
+                    gates.append((gate_on, gate_off, gate_peak, gate_hz))
+                gate_on = math.ceil(end * tone_hz - 1e-9) / tone_hz
+                gate_peak, gate_hz = pin_peak(code), tone_hz
             if window_start < gate_on + TONE_SETTLE_S - 1e-12:
                 raise BenchError(f"{label}: the tone reading starts "
                                  f"{1e3 * (window_start - gate_on):.4g} ms after the tone")
@@ -216,11 +229,12 @@ def plan(bench):
         previous = state
 
     if gate_on is not None:
-        gates.append((gate_on, gate_off, gate_peak))
+        gates.append((gate_on, gate_off, gate_peak, gate_hz))
     needed = {"outp dc", "outn dc", "outp tone", "outn tone"}
     for value in procedure.CODES:
-        if done.get(value) != needed:
-            missing = sorted(needed - done.get(value, set()))
+        wanted = needed | ({"outp edge", "outn edge"} if value == EDGE_CODE else set())
+        if done.get(value) != wanted:
+            missing = sorted(wanted - done.get(value, set()))
             raise BenchError(f"code {value} lacks readings: {', '.join(missing) or 'the settle'}")
     if shift_at is None:
         raise BenchError("no vcm calibration")
@@ -240,27 +254,30 @@ def latch_times(run):
 
 
 def sources(run):
-    gate = [(0.0, 0.0)]
-    for on, off, peak in run.gates:
-        gate += [(on, 0.0), (on + GATE_EDGE_S, peak), (off, peak), (off + GATE_EDGE_S, 0.0)]
+    gates = {procedure.TONE_HZ: [(0.0, 0.0)], procedure.EDGE_HIGH_HZ: [(0.0, 0.0)]}
+    for on, off, peak, hz in run.gates:
+        gates[hz] += [(on, 0.0), (on + GATE_EDGE_S, peak), (off, peak), (off + GATE_EDGE_S, 0.0)]
     edges = {round(edge, 10) for window in run.windows for edge in (window.start, window.stop)}
     edges |= {round(time, 10) for time in latch_times(run)}
-    for on, off, _ in run.gates:
-        count = int(math.floor((off - on) / TONE_STEP_S + 1e-9))
-        edges |= {round(on + index * TONE_STEP_S, 10) for index in range(count + 1)}
+    for on, off, _, hz in run.gates:
+        step = TONE_STEP_S if hz == procedure.TONE_HZ else EDGE_STEP_S
+        count = int(math.floor((off - on) / step + 1e-9))
+        edges |= {round(on + index * step, 10) for index in range(count + 1)}
     marks = sorted(edges)
     mark = [(0.0, 0.0)] + [(time, 1e-3 * (index % 2)) for index, time in enumerate(marks, start=1)]
     lines = ["* Tone gate, window marks and run length, written by tester.bench from benches/frames.toml",
              f".param tester_stop  = {run.stop:.9g}",
              f".param vcm_shift    = {VCM_SHIFT_V:g}",
              f".param vcm_shift_at = {run.shift_at:.9g}"]
-    lines += pwl("vgate  tonegate 0", gate) + ["rgate  tonegate 0 1meg"]
+    lines += pwl("vgate  tonegate 0", gates[procedure.TONE_HZ]) + ["rgate  tonegate 0 1meg"]
+    lines += pwl("vedge  edgegate 0", gates[procedure.EDGE_HIGH_HZ]) + ["redge  edgegate 0 1meg"]
     lines += ["* Every window edge is a breakpoint, so the records start and end on a time point,",
               "* and so is each rising csn, so Icarus changes the register's outputs at a",
               "* time point and never ahead of a step that ngspice may reject. While the",
-              f"* tone is on, breakpoints every {TONE_STEP_S * 1e6:g} us give about "
+              f"* 1 kHz tone is on, breakpoints every {TONE_STEP_S * 1e6:g} us give about "
               f"{round(4e-3 / TONE_STEP_S)} points a period: left to",
-              "* itself, the step control takes three."]
+              f"* itself, the step control takes three. The 10 kHz tone has them every "
+              f"{EDGE_STEP_S * 1e6:g} us."]
     lines += pwl("vmark  mark 0", mark) + ["rmark  mark 0 1meg"]
     return "\n".join(lines) + "\n"
 
@@ -344,6 +361,25 @@ def direct_figures(log, vdd):
     return found
 
 
+def direct_edge(log):
+    found = printed_figures(log, DIRECT_EDGE, lambda key: key.replace("_", " "))
+    missing = sorted({"direct_edge_hz", "direct_edge_ratio"} - set(found))
+    if missing:
+        raise BenchError("the direct edge analysis gave no " + ", ".join(missing))
+    if not found["direct_edge_hz"] > 0 or not 0 < found["direct_edge_ratio"] < 1:
+        raise BenchError(f"the direct edge reads {found['direct_edge_hz']:g} Hz and ratio "
+                         f"{found['direct_edge_ratio']:g}")
+    return found["direct_edge_hz"], found["direct_edge_ratio"]
+
+
+def direct_trim(edge_hz, table):
+    """Trim code and verdict from the ac edge itself, with no stated error."""
+    code = procedure.best_trim(edge_hz, table)
+    trimmed = edge_hz * table.factor(code)
+    low, high = procedure.EDGE_WINDOW_HZ
+    return code, trimmed, low <= trimmed <= high
+
+
 def cut(time, values, start, stop):
     """Samples in [start, stop] with both edges interpolated in."""
     if start < time[0] or stop > time[-1]:
@@ -376,9 +412,9 @@ def readings_from(data, run, vdd, source):
             vcm_records[window.level] = Record(times, values)
             continue
         records[(window.code, window.bus, window.kind)] = Record(times, values)
-        if window.kind == "tone":
-            true_tones[(window.code, window.bus)] = Record(*cut(time, data[window.bus], window.start,
-                                                                window.stop))
+        if window.kind != "dc":
+            true_tones[(window.code, window.bus, window.kind)] = Record(*cut(time, data[window.bus],
+                                                                              window.start, window.stop))
 
     # The tester knows its own vcm levels: the nominal level and the shift it applies.
     levels = (vdd - VCM_BELOW_VDD_V, vdd - VCM_BELOW_VDD_V + VCM_SHIFT_V)
@@ -389,7 +425,9 @@ def readings_from(data, run, vdd, source):
     codes = [CodeReadings(code, records[(code, "outp", "dc")], records[(code, "outn", "dc")],
                           records[(code, "outp", "tone")], records[(code, "outn", "tone")],
                           2 * pin_peak(code)) for code in procedure.CODES]
-    return ReadingSet(levels, tuple(vcm_records), codes, source=source), true_tones
+    edge = EdgeReadings(EDGE_CODE, records[(EDGE_CODE, "outp", "tone")], records[(EDGE_CODE, "outn", "tone")],
+                        records[(EDGE_CODE, "outp", "edge")], records[(EDGE_CODE, "outn", "edge")])
+    return ReadingSet(levels, tuple(vcm_records), codes, source=source, edge=edge), true_tones
 
 
 def buffer_error_db(verdict, readings, true_tones):
@@ -398,7 +436,7 @@ def buffer_error_db(verdict, readings, true_tones):
     for item in readings.codes:
         for bus, record in (("outp", item.outp_tone), ("outn", item.outn_tone)):
             seen = procedure.tone_phasor(record, bus, readings.tone_hz, readings.tone_origin)
-            true = procedure.tone_phasor(true_tones[(item.code, bus)], bus, readings.tone_hz,
+            true = procedure.tone_phasor(true_tones[(item.code, bus, "tone")], bus, readings.tone_hz,
                                          readings.tone_origin)
             errors.append(20 * math.log10(abs(seen / verdict.buffer_gain) / abs(true)))
     return procedure.worst(errors)
@@ -478,7 +516,8 @@ def evaluate(folder, run, vdd, direct_log, event_log):
               f"seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
     readings, true_tones = readings_from(data, run, vdd, source)
     (folder / "readings.json").write_text(json.dumps(procedure.to_dict(readings)))
-    verdict = procedure.evaluate(readings)
+    part = procedure.evaluate_part(readings)
+    verdict, trim = part.gains, part.trim
 
     # Direct verdict with the same limits
     direct_err = {code: direct[("gain_db", code)] - procedure.STEP_DB * code for code in procedure.CODES}
@@ -502,10 +541,25 @@ def evaluate(folder, run, vdd, direct_log, event_log):
     direct_offsets = [direct[(name, code)] for code in procedure.CODES
                       for name in ("diff_v", "outp_v", "outn_v")]
 
+    # Direct trim from the ac edge
+    edge_hz, edge_ratio = direct_edge(direct_log)
+    direct_code, direct_trimmed, direct_trim_pass = direct_trim(edge_hz, procedure.load_trim_table())
+
     margins = [procedure.GAIN_LIMIT_DB - abs(value) for value in direct_err.values()]
-    lines = [("agree", int(verdict.passed == direct_pass)),
-             ("tester_pass", int(verdict.passed)),
-             ("direct_pass", int(direct_pass))]
+    lines = [("agree", int(part.passed == (direct_pass and direct_trim_pass))),
+             ("tester_pass", int(part.passed)),
+             ("direct_pass", int(direct_pass and direct_trim_pass)),
+             ("gain_agree", int(verdict.passed == direct_pass)),
+             ("trim_agree", int(trim.trim == direct_code)),
+             ("tester_edge_hz", f"{trim.untrimmed_hz:.1f}"),
+             ("direct_edge_hz", f"{edge_hz:.1f}"),
+             ("edge_less_direct_pct", f"{100 * (trim.untrimmed_hz / edge_hz - 1):.4f}"),
+             ("edge_ratio_less_direct_pct", f"{100 * (trim.ratio / edge_ratio - 1):.4f}"),
+             ("edge_error_stated_pct", f"{100 * trim.stated_error:.4f}"),
+             ("lp_trim", trim.trim),
+             ("direct_lp_trim", direct_code),
+             ("tester_trimmed_edge_hz", f"{trim.trimmed_hz:.1f}"),
+             ("direct_trimmed_edge_hz", f"{direct_trimmed:.1f}")]
     for code in procedure.CODES:
         lines += [(f"direct_gain_err_code{code}_db", f"{direct_err[code]:.5f}"),
                   (f"tester_gain_err_code{code}_db", f"{by_code[code].gain_err_db:.5f}"),
@@ -525,7 +579,7 @@ def evaluate(folder, run, vdd, direct_log, event_log):
               ("guard_band", int(verdict.marginal())),
               ("same_draw_uv", f"{same_draw_uv:.3f}"),
               ("ngspice_cpu_s", f"{resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")]
-    return lines, verdict.notes
+    return lines, part.notes
 
 
 def main(argv=None):

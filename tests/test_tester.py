@@ -939,20 +939,28 @@ def frame_lines(entries):
         + "},\n" for start, fields in entries) + "]\n"
 
 
+EDGE_US = 12200     # code 0's two 10 kHz readings
+
+
 def state(code, bus, short, fast=0, **others):
     return {"fast": fast, "ovr_code": code, "ovr_en": 1, "bus_sel": bus, "short": short, **others}
 
 
 def sequence(fast_us=3000, wait_us=101100, outp_tone_us=112000, codes=procedure.CODES,
-             calibration=True):
+             calibration=True, edge_code=0, edge_us=6100):
     entries = []
-    for index, code in enumerate(codes):
-        start = 10 + 118000 * index
+    start = 10
+    for code in codes:
         entries += [(start, state(code, 1, 1, fast=1)), (start + fast_us, state(code, 1, 1)),
                     (start + fast_us + wait_us, state(code, 2, 1)),
                     (start + 105700, state(code, 2, 0)), (start + outp_tone_us, state(code, 1, 0))]
+        start += 118000
+        if code == edge_code:
+            entries += [(start, state(code, 2, 0, tone_hz=10000)),
+                        (start + edge_us, state(code, 1, 0, tone_hz=10000))]
+            start += EDGE_US
     if calibration:
-        entries.append((10 + 118000 * len(codes), state(codes[-1], 3, 1)))
+        entries.append((start, state(codes[-1], 3, 1)))
     return entries
 
 
@@ -960,14 +968,20 @@ def test_table_plan():
     run = bench.plan(bench.frames.load(bench.TABLE)["tester"])
     kinds = [(window.code, window.bus, window.kind) for window in run.windows]
     assert kinds[:4] == [(0, "outp", "dc"), (0, "outn", "dc"), (0, "outn", "tone"), (0, "outp", "tone")]
-    assert len(kinds) == 18 and kinds[-2:] == [(3, "vcm", "vcm"), (3, "vcm", "vcm")]
+    assert kinds[4:6] == [(0, "outn", "edge"), (0, "outp", "edge")]
+    assert len(kinds) == 20 and kinds[-2:] == [(3, "vcm", "vcm"), (3, "vcm", "vcm")]
     first = run.windows[0]
     assert first.start == pytest.approx(103.1e-3) and first.stop == pytest.approx(104.1e-3)
     assert first.expected == {"fast": 0, "short": 1, "sel_outp": 1, "sel_outn": 0, "sel_vcm": 0,
                               "en1": 0, "en2": 0, "en4": 0}
-    assert run.windows[15].expected["en4"] == 1 and run.windows[15].expected["short"] == 0
-    assert [gate[2] for gate in run.gates] == pytest.approx([0.05, 0.025, 0.0125, 0.00625])
+    assert run.windows[17].expected["en4"] == 1 and run.windows[17].expected["short"] == 0
+    assert [gate[2] for gate in run.gates] == pytest.approx([0.05, 0.05, 0.025, 0.0125, 0.00625])
+    assert [gate[3] for gate in run.gates] == [1000, 10000, 1000, 1000, 1000]
     assert run.gates[0][:2] == pytest.approx((106e-3, 118e-3))
+    assert run.gates[1][:2] == pytest.approx((118.1e-3, 130.2e-3))
+    for window in run.windows[4:6]:
+        assert window.stop - window.start == pytest.approx(5e-3)
+        assert window.start >= run.gates[1][0] + bench.TONE_SETTLE_S - 1e-12
     tone = run.windows[2]
     assert (tone.start, tone.stop) == pytest.approx((107e-3, 112e-3))
     assert run.windows[3].stop - run.windows[3].start == pytest.approx(5e-3)
@@ -976,10 +990,10 @@ def test_table_plan():
 
 def test_sequence_helper_matches_table(tmp_path):
     run = table_plan(tmp_path, frame_lines(sequence()))
-    assert len(run.windows) == 18
+    assert len(run.windows) == 20
     table = bench.frames.load(bench.TABLE)["tester"].frames
-    assert [(frame.start_us, frame.word) for frame in run.frames] == [
-        (frame.start_us, frame.word) for frame in table]
+    assert [(frame.start_us, frame.word, frame.tone_hz) for frame in run.frames] == [
+        (frame.start_us, frame.word, frame.tone_hz) for frame in table]
 
 
 @pytest.mark.parametrize("options, message", [
@@ -989,6 +1003,9 @@ def test_sequence_helper_matches_table(tmp_path):
     ({"codes": (0, 1, 2)}, "code 3 lacks"),
     ({"codes": (0, 1, 2, 2)}, "settled twice"),
     ({"calibration": False}, "must end with the vcm calibration"),
+    ({"edge_code": None}, "code 0 lacks readings: outn edge, outp edge"),
+    ({"edge_code": 1}, "the edge is read at code 0 only"),
+    ({"edge_us": 5500}, "0.477 ms after the frame"),
 ])
 def test_plan_refuses_a_broken_sequence(tmp_path, options, message):
     with pytest.raises(bench.BenchError, match=message):
@@ -1013,6 +1030,17 @@ def test_plan_refuses_a_lowpass_setting(tmp_path, others, message):
         table_plan(tmp_path, frame_lines(entries))
 
 
+@pytest.mark.parametrize("change, message", [
+    ({"tone_hz": 5000}, "a tone of 5000 Hz"),
+    ({"short": 1}, "tone_hz is set with the input short"),
+])
+def test_plan_refuses_a_wrong_edge_frame(tmp_path, change, message):
+    entries = sequence()
+    entries[5] = (entries[5][0], {**entries[5][1], **change})
+    with pytest.raises(bench.BenchError, match=message):
+        table_plan(tmp_path, frame_lines(entries))
+
+
 def test_plan_refuses_a_code_without_override(tmp_path):
     entries = sequence()
     entries[0] = (entries[0][0], {**entries[0][1], "ovr_en": 0})
@@ -1023,9 +1051,11 @@ def test_plan_refuses_a_code_without_override(tmp_path):
 def test_plan_reads_fields_from_the_map(tmp_path):
     entries = sequence()
     run = table_plan(tmp_path, frame_lines(entries))
-    assert run.frames[0].word == 0x960 and run.frames[5].word == 0xB60 and run.frames[-1].word == 0x7E0
-    assert [window.expected["sel_outn"] for window in run.windows[:4]] == [0, 1, 1, 0]
-    assert [window.code for window in run.windows[:16:4]] == [0, 1, 2, 3]
+    assert run.frames[0].word == 0x960 and run.frames[7].word == 0xB60 and run.frames[-1].word == 0x7E0
+    assert run.frames[5].word == 0x180 and run.frames[5].tone_hz == 10000
+    assert [window.expected["sel_outn"] for window in run.windows[:6]] == [0, 1, 1, 0, 1, 0]
+    assert [window.code for window in run.windows[2:20:4]] == [0, 1, 2, 3, 3]
+    assert [window.kind for window in run.windows[2:20:4]] == ["tone", "dc", "dc", "dc", "vcm"]
 
 
 # ---------------------------------------------------------------- bench results
@@ -1106,7 +1136,11 @@ def test_tone_gate_and_breakpoints():
     levels = sorted({level for _, level in gate} - {0.0}, reverse=True)
     assert levels == pytest.approx([0.05, 0.025, 0.0125, 0.00625])
     rising = [time for (time, level), (_, after) in zip(gate, gate[1:]) if level == 0 and after > 0]
-    assert rising == pytest.approx([0.106, 0.224, 0.342, 0.460])
+    assert rising == pytest.approx([0.106, 0.236, 0.354, 0.472])
+    edge = pwl_points(text, "vedge")
+    assert sorted({level for _, level in edge} - {0.0}) == pytest.approx([0.05])
+    edge_rising = [time for (time, level), (_, after) in zip(edge, edge[1:]) if level == 0 and after > 0]
+    assert edge_rising == pytest.approx([0.1181])
 
     marks = [time for time, _ in pwl_points(text, "vmark")]
     assert np.all(np.diff(marks) > 0)
@@ -1120,6 +1154,8 @@ def test_tone_gate_and_breakpoints():
     assert np.allclose(np.diff(comb), 250e-6, atol=1e-10)
     for latch in bench.latch_times(run):
         assert min(abs(np.array(marks) - latch)) < 1e-10
+    grid = 0.1181 + 25e-6 * np.arange(round((0.1302 - 0.1181) / 25e-6) + 1)
+    assert all(min(abs(np.array(marks) - time)) < 1e-10 for time in grid)
     assert f".param tester_stop  = {run.stop:.9g}" in text
     assert ".param vcm_shift    = -0.05" in text
 
@@ -1195,3 +1231,30 @@ def test_start_missing_or_garbled_fails():
         bench.start_state(start_log().replace("start_idd_ua", "idd"), 1.62)
     with pytest.raises(bench.BenchError, match="not finite"):
         bench.start_state(start_log(vbp="nan"), 1.62)
+
+
+# ---------------------------------------------------------------- direct edge
+
+def test_direct_edge_read():
+    log = "direct_gain_db_code0 = 0.01\ndirect_edge_hz = 9812.5\ndirect_edge_ratio = 0.7012\n"
+    assert bench.direct_edge(log) == (pytest.approx(9812.5), pytest.approx(0.7012))
+
+
+@pytest.mark.parametrize("log, message", [
+    ("direct_edge_hz = 9812.5\n", "no direct_edge_ratio"),
+    ("direct_edge_hz = 9812.5\ndirect_edge_ratio = 1.2\n", "ratio 1.2"),
+    ("direct_edge_hz = -1\ndirect_edge_ratio = 0.7\n", "reads -1 Hz"),
+    ("direct_edge_hz = nan\ndirect_edge_ratio = 0.7\n", "not finite"),
+])
+def test_direct_edge_missing_or_garbled(log, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.direct_edge(log)
+
+
+@pytest.mark.parametrize("edge, code", [(10000.0, 0), (9400.0, 1), (11400.0, -2), (7000.0, 3), (6000.0, 3)])
+def test_direct_trim_takes_the_nearest_code(edge, code):
+    table = procedure.load_trim_table(CASES / "trim_design.toml")
+    found, trimmed, passed = bench.direct_trim(edge, table)
+    assert found == code
+    assert trimmed == pytest.approx(edge * table.factor(code))
+    assert passed == (8000 <= trimmed <= 12500)
