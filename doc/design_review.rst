@@ -605,9 +605,17 @@ unless a row says schematic.
      - The lowpass edge leaves its window at corner crossings (7.13 to 14.27
        kHz).
      - Fails a binding row at legitimate operating points
-     - R17 removes the temperature term at ff; the lowpass setting and its
-       production trim follow in the next release.
-     - Not rerun on this release; listed (crossing_lp_edge).
+     - R17 removes the temperature term at ff. G3's tails move to their own
+       line vb3, fed by a 3-bit trim of 4 to 11 units (8 at reset), and the
+       production test picks the code at 1.8 V, 27 C from the 10 kHz over
+       1 kHz gain (doc/production_test.md, Section 5).
+     - ``make crossings_trim`` (each process and MIM setting of the twelve
+       crossings and sf, fs trimmed at 1.8 V, 27 C from its ac reading,
+       codes −2 to +1, then the edge read at the crossing at codes 0 and 3):
+       8.70 to 10.91 kHz, 0 of 28 figures outside 8 to 12.5 kHz. The trim's
+       reading there comes from the channel's ac at the outputs; the tester
+       bench reads the same edge through the bus within the tester_edge row.
+       Closed at the first attempt with the trim.
    * - R21
      - At sf the noise bench's .noise falls onto a dead bias and prints 19.6
        Vrms.

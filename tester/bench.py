@@ -44,8 +44,9 @@ BUS_SETTLE_S     = 0.5e-3    # least time from a frame's end to its window
 TONE_SETTLE_S    = 1e-3      # least time from the tone's start to a tone window
 GATE_EDGE_S      = 1e-6
 TONE_STEP_S      = 250e-6    # breakpoint spacing while the 1 kHz tone is on
-EDGE_PERIODS     = 50        # 10 kHz tone, as long a record as the 1 kHz one's
-EDGE_STEP_S      = 25e-6     # breakpoint spacing while the 10 kHz tone is on
+EDGE_PERIODS     = 10        # 10 kHz tone; each period costs about 30 time points
+EDGE_SETTLE_S    = 0.2e-3    # least time from the 10 kHz tone's start to its window
+EDGE_STEP_S      = 10e-6     # breakpoint spacing while the 10 kHz tone is on
 EDGE_CODE        = 0         # gain code of the edge readings, the trim table's
 TONE_OUTPUT_PEAK = procedure.TONE_OUTPUT_PEAK_V
 VCM_BELOW_VDD_V  = 0.6       # nominal vcm, the board's level
@@ -217,7 +218,8 @@ def plan(bench):
                     gates.append((gate_on, gate_off, gate_peak, gate_hz))
                 gate_on = math.ceil(end * tone_hz - 1e-9) / tone_hz
                 gate_peak, gate_hz = pin_peak(code), tone_hz
-            if window_start < gate_on + TONE_SETTLE_S - 1e-12:
+            settle = TONE_SETTLE_S if kind == "tone" else EDGE_SETTLE_S
+            if window_start < gate_on + settle - 1e-12:
                 raise BenchError(f"{label}: the tone reading starts "
                                  f"{1e3 * (window_start - gate_on):.4g} ms after the tone")
             gate_off = window_stop

@@ -236,7 +236,8 @@ def frame_table_words(document):
 
 @pytest.mark.parametrize("document", ["doc/production_test.md", "doc/datasheet.md"])
 def test_frame_tables_follow_the_tester_entry(document):
-    sequence = frames.load()["tester"].frames
+    entry = frames.load()["tester"].frames
+    sequence = [frame for frame in entry if frame.tone_hz is None]
     rows = frame_table_words(document)
     assert [number for number, *_ in rows] == [1, 2, 3, 4, 5]
     for code in range(4):
@@ -248,3 +249,12 @@ def test_frame_tables_follow_the_tester_entry(document):
     assert all(step == 1 << MAP.field("ovr_code").lsb for *_, step in rows)
     calibration = MAP.word_text(sequence[-1].word)
     assert calibration == "0x7E0" and calibration in (ROOT / document).read_text()
+
+    # Code 0's edge frames, numbered on from frame 5
+    edge = [frame for frame in entry if frame.tone_hz is not None]
+    found = tables(ROOT / document, "| Edge frame | Time | Word |")
+    assert len(found) == 1, document
+    shown = [(int(number), 1e3 * float(time[:-3]), int(word, 16)) for number, time, word, *_ in found[0]]
+    assert shown == [(6 + index, pytest.approx(frame.start_us - entry[0].start_us, abs=0.01), frame.word)
+                     for index, frame in enumerate(edge)]
+    assert entry.index(edge[0]) == 5 and entry.index(edge[1]) == 6

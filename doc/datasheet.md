@@ -194,7 +194,8 @@ code set through the register's override. The procedure is the Python
 package tester (tester/procedure.py), and doc/production_test.md gives the
 sequence, the calculation and the accuracy in full. Each code takes five
 frames, listed below with times from the code's first frame; codes start
-118 ms apart.
+118 ms apart after code 0, which adds two frames for the lowpass trim and
+takes 121.1 ms.
 
 | Frame | Time | Word | Register state | Reading before the next frame |
 |---|---|---|---|---|
@@ -203,6 +204,13 @@ frames, listed below with times from the code's first frame; codes start
 | 3 | 104.1 ms | 0x1A0 + 512k | outn on atb, short | outn, DC |
 | 4 | 105.7 ms | 0x180 + 512k | outn on atb | outn, 1 kHz tone, 5 periods |
 | 5 | 112.0 ms | 0x140 + 512k | outp on atb | outp, 1 kHz tone, 5 periods |
+
+The two frames that code 0 adds are these.
+
+| Edge frame | Time | Word | Register state | Reading before the next frame |
+|---|---|---|---|---|
+| 6 | 118.0 ms | 0x180 | outn on atb | outn, 10 kHz tone, 10 periods |
+| 7 | 119.55 ms | 0x140 | outp on atb | outp, 10 kHz tone, 10 periods |
 
 After the last code the tester selects vcm (0x7E0) and reads it at its
 nominal level and 50 mV lower, which gives the buffer's gain and offset, and

@@ -16,14 +16,17 @@ Each code is settled with the input short and fast-settle set. Fast is
 cleared 3 ms later, and the first reading is taken 100 ms after that, so the
 step that clearing fast leaves in the servo's offset has decayed (design
 review, case S2). The tester then reads outp and outn with the input short,
-clears the short and reads a 1 kHz tone on outn and then on outp. After the
-last code it selects vcm and reads it at two levels of its own vcm source.
+clears the short and reads a 1 kHz tone on outn and then on outp. At code 0
+it then reads a 10 kHz tone of the same level on outn and on outp, for the
+lowpass trim (Section 5). After the last code it selects vcm and reads it at
+two levels of its own vcm source.
 
 Each frame is a 12-bit word of the test register with lp and lp_trim at
 their reset value, 0, which is the lowpass setting that the direct run holds
 too. The frames of code k follow in the table below, with times from the
-code's first frame. Codes start 118 ms apart, code 0 at 10 us, and the
-calibration frame 0x7E0 follows at 472.01 ms. The frames are kept in the
+code's first frame. Code 0 starts at 10 us and takes 121.1 ms with its two
+edge frames, the other codes follow 118 ms apart, and the calibration frame
+0x7E0 follows at 475.11 ms. The frames are kept in the
 tester's entry of benches/frames.toml, field by field, and the bench takes
 its reading windows from the same entry.
 
@@ -35,11 +38,20 @@ its reading windows from the same entry.
 | 4 | 105.7 ms | 0x180 + 512k | outn on atb | outn, tone, 106.99 to 111.99 ms |
 | 5 | 112.0 ms | 0x140 + 512k | outp on atb | outp, tone, 112.99 to 117.99 ms |
 
+Code 0 adds the two frames below, with the 10 kHz tone, before code 1.
+
+| Edge frame | Time | Word | Register state | Reading before the next frame |
+|---|---|---|---|---|
+| 6 | 118.0 ms | 0x180 | outn on atb, 10 kHz tone | outn, 10 kHz tone, 118.54 to 119.54 ms |
+| 7 | 119.55 ms | 0x140 | outp on atb, 10 kHz tone | outp, 10 kHz tone, 120.09 to 121.09 ms |
+
 The tone is a 1 kHz sine from a source with 1 kΩ in each input, started at
 one of its zero crossings 1 ms before the first tone window of the code and
 stopped at the end of the second. Its amplitude is 100 mV peak differential
 divided by 2^k, so the outputs carry 200 mVpp differential at every code,
-half of full scale, and each window holds five whole periods. The
+half of full scale, and each window holds five whole periods. The 10 kHz
+tone has the same amplitude and starts at one of its zero crossings after
+frame 6, and each of its windows holds ten periods. The
 calibration reads vcm at its nominal level, vdd − 0.6 V, and again after the
 tester has moved it 50 mV lower.
 
