@@ -28,23 +28,48 @@ xcpd   vcp    vcp    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8  w=0.5 nf=1  ad=0
 * ---------------------------------------------------------------- lowpass setting and trim
 * G3's tails sit on their own line vb3. Trim units of the nFET bias sink
 * K = 4 to 11 units into D diode fingers on vb3, and each tail is five
-* fingers, so a tail carries 5 K / D units. The setting picks D (1, 3, 6
-* or 13), the trim picks K (8 at reset, 12.5 % a unit). D of 13 rather
-* than 12 centres the 1.25 kHz edge, which follows G3 alone, between
-* ss_cold and ff_hot.
+* fingers, so a tail carries 5 K / D units, a unit a ninth of a finger.
+* The setting picks D (1, 3, 6 or 13), the trim picks K (8 at reset,
+* 12.5 % a unit). D of 13 rather than 12 centres the 1.25 kHz edge, which
+* follows G3 alone, between ss_cold and ff_hot.
 
-* trim units, 4 fixed and groups of 4, 2 and 1
-xkf0   vb3     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58    $ about 8.8 nA, 0.4 of xcnb
-xkf1   vb3     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58    $ fixed unit
-xkf2   vb3     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58    $ fixed unit
-xkf3   vb3     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58    $ fixed unit
-xk4a   kd4     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58    $ group of 4
-xk4b   kd4     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58 
-xk4c   kd4     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58 
-xk4d   kd4     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58 
-xk2a   kd2     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58    $ group of 2
-xk2b   kd2     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58 
-xk1a   kd1     nmid   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=4   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58    $ group of 1
+* trim units, 4 fixed and groups of 4, 2 and 1; each unit is three copies
+* of xcnb in series, a third of its current by count, and never sees the
+* narrow-width shift that a narrower unit met (0.287 of xcnb at ss_cold
+* against 0.375 by width)
+xkfa1  vb3     nmid   kfat   vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92   $ fixed unit
+xkfa2  kfat    nmid   kfam   vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xkfa3  kfam    nmid   vss    vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xkfb1  vb3     nmid   kfbt   vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xkfb2  kfbt    nmid   kfbm   vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xkfb3  kfbm    nmid   vss    vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xkfc1  vb3     nmid   kfct   vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xkfc2  kfct    nmid   kfcm   vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xkfc3  kfcm    nmid   vss    vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xkfd1  vb3     nmid   kfdt   vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xkfd2  kfdt    nmid   kfdm   vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xkfd3  kfdm    nmid   vss    vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xk4a1  kd4     nmid   k4at   vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92   $ group of 4
+xk4a2  k4at    nmid   k4am   vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xk4a3  k4am    nmid   vss    vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xk4b1  kd4     nmid   k4bt   vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xk4b2  k4bt    nmid   k4bm   vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xk4b3  k4bm    nmid   vss    vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xk4c1  kd4     nmid   k4ct   vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xk4c2  k4ct    nmid   k4cm   vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xk4c3  k4cm    nmid   vss    vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xk4d1  kd4     nmid   k4dt   vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xk4d2  k4dt    nmid   k4dm   vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xk4d3  k4dm    nmid   vss    vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xk2a1  kd2     nmid   k2at   vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92   $ group of 2
+xk2a2  k2at    nmid   k2am   vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xk2a3  k2am    nmid   vss    vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xk2b1  kd2     nmid   k2bt   vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xk2b2  k2bt    nmid   k2bm   vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xk2b3  k2bm    nmid   vss    vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xk1a1  kd1     nmid   k1at   vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92   $ group of 1
+xk1a2  k1at    nmid   k1am   vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
+xk1a3  k1am    nmid   vss    vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
 
 * diode fingers on vb3, 1 fixed and groups of 2, 3 and 7
 xd0    vb3     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ the 10 kHz setting's one finger

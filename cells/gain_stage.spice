@@ -33,8 +33,8 @@ xg3n  amp_n outn itail3n vcn vcp vdd vss follower
 * with gm_core extracted.
 xcap  amp   vss sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5                     $ C_A, 0.22 pF; the drawn core adds about 0.2 pF
 xcan  amp_n vss sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5                     $ C_A
-xcfp  outp  vss sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5                        $ C_F, about 2.5 pF, with the 1 pF pin load
-xcfn  outn  vss sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5                        $ C_F
+xcfp  outp  vss sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5                        $ C_F, about 3 pF, with the 1 pF pin load
+xcfn  outn  vss sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5                        $ C_F
 
 * ---------------------------------------------------------------- wire loads
 cwamp  amp   vss 80f
