@@ -96,6 +96,9 @@ gives each block run and what is fitted from it.
    * - follower
      - follower on bias's G3 tail
      - the same for G3, wells driven in antiphase
+   * - follower_lp1 to follower_lp3
+     - the same, bias's lp1 to lp3 driven for lowpass settings 1 to 3
+     - the same for G3 at each setting (Section 5)
    * - servo_return
      - wlr_ota on bias's G5 tail, bias's G5 loads
      - the same for G5, and its loads' noise
@@ -338,7 +341,122 @@ difference between the extracted core and its schematic in the noise bench
 (85.45 against 84.9 uVrms at tt, doc/design_review.rst, Section 5), since the slices of the block runs are
 wlr_ota's schematic while the channel's core is extracted.
 
-5. Limits
+5. Lowpass setting
+==================
+
+The lowpass setting (lp, bits 4:3 of the control register) divides the
+tail current of G3p and G3n in the bias cell and changes no other block. The
+model therefore holds one follower for each setting, each fitted from its
+own block run at the corner. In the runs follower_lp1 to follower_lp3 the
+bias cell's lp1, lp2 and lp3 pins are tied to vdd as the register's
+thermometer code drives them (lp1 for lp ≥ 1, lp2 for lp ≥ 2, lp3 for
+lp = 3), and vb3 is checked beside vbp on every operating point. Every other
+parameter, and every node capacitance, is the reset setting's. The gain,
+edges, noise and dynamic range of the channel take the setting as an
+argument, and a setting outside 0 to 3 is refused.
+
+The follower's fit does not scale with its tail current, so every setting
+has a full block run rather than a scaled operating point. From lp = 0 to
+lp = 3 at tt the tail falls by a factor of 11.6 but g_m only by 9.3, because
+V_L falls from 0.753 to 0.624 V as κ rises from 0.782 to 0.797. The 1/f
+coefficient falls about as the square of the tail. The slice's internal lag
+grows about as 1/g_m, so its g(s) is fitted up to 100 kHz / 2^lp. Fitted up
+to 100 kHz, the lp = 3 ac of every run in the table below gives a negative
+lag. Settings 1 to 3 sweep the transfer in 20 mV steps instead of 5 mV,
+because every point of a block run's dc sweep takes gmin stepping at
+ss_cold (note "Follower block runs at the lowpass settings").
+
+The edges are found against the gain at a tenth of the setting's nominal
+edge (1 kHz, 500 Hz, 250 Hz and 125 Hz), and the dynamic range takes its
+400 mVpp signal through the gain at the same frequency. The input-referred
+noise at code 3 includes the noise bench's 1 kΩ source resistors, as
+noise_model_uvrms does, and is integrated over 100 Hz to 10 kHz (the band of
+the model_noise row) and over 100 Hz to the setting's nominal edge. The
+dynamic range at code 0 integrates the output noise over 10 Hz to 100 kHz
+at every setting, the band of dr_0db_db. The model_dr row stays at lp = 0,
+and no row is judged on the other settings. At lp = 0 the figures equal
+flp_hz, noise_model_uvrms and dr_0db_db of the same run.
+
+The table gives the figures that the bench prints for each setting
+(model_lp_edge_hz_lpN, model_lp_edge_ratio_lpN, follower_tail_na_lpN,
+follower_gm_ns_lpN, follower_vl_v_lpN, follower_n_lpN,
+model_lp_noise_uvrms_lpN, model_lp_noise_edge_uvrms_lpN and
+model_dr_db_lpN, and the follower figures without a suffix at lp = 0),
+listed for lp = 0, 1, 2 and 3 in each cell. They are from
+``signoff sim signoff/eurygain.toml model --corner CORNER --out DIR`` at each
+corner, one corner at a time, on 2026-12-25, with gm_core extracted. Every
+figure is the model's. The lp = 0 figures differ from those of Section 3,
+whose run predates the move of G3's tails onto vb3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, lp = 0 to 3
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot_1v62
+   * - lowpass edge, model (kHz)
+     - 10.23, 4.643, 2.546, 1.363
+     - 9.776, 4.163, 2.203, 1.147
+     - 11.36, 5.336, 2.970, 1.605
+     - 10.09, 4.658, 2.562, 1.363
+   * - edge over nominal, model
+     - 1.023, 0.929, 1.018, 1.091
+     - 0.978, 0.833, 0.881, 0.918
+     - 1.136, 1.067, 1.188, 1.284
+     - 1.009, 0.932, 1.025, 1.091
+   * - G3 tail, model fit (nA)
+     - 324.1, 109.6, 55.4, 28.0
+     - 215.7, 72.5, 36.5, 18.4
+     - 425.8, 144.5, 73.2, 37.1
+     - 373.3, 126.4, 63.9, 32.3
+   * - G3 g_m, model fit (nS)
+     - 271.2, 102.1, 54.6, 29.1
+     - 264.9, 96.5, 50.4, 26.3
+     - 283.1, 109.0, 58.8, 31.4
+     - 290.6, 111.6, 59.8, 31.7
+   * - G3 V_L, model fit (V)
+     - 0.753, 0.681, 0.651, 0.624
+     - 0.490, 0.466, 0.459, 0.453
+     - 0.995, 0.862, 0.813, 0.777
+     - 0.842, 0.733, 0.693, 0.666
+   * - G3 N, model fit
+     - 5.78, 6.09, 6.20, 6.13
+     - 5.05, 5.61, 5.83, 5.69
+     - 6.08, 6.25, 6.33, 6.31
+     - 6.23, 6.36, 6.41, 6.34
+   * - input noise, code 3, 100 Hz to 10 kHz, model (uVrms)
+     - 85.0, 92.9, 103.1, 121.0
+     - 63.6, 71.3, 82.0, 101.6
+     - 97.5, 105.3, 115.2, 132.8
+     - 86.6, 94.1, 103.8, 121.7
+   * - input noise, code 3, 100 Hz to the nominal edge, model (uVrms)
+     - 85.0, 65.9, 51.5, 41.4
+     - 63.6, 50.5, 40.6, 33.7
+     - 97.5, 74.8, 57.8, 46.1
+     - 86.6, 66.6, 51.8, 41.6
+   * - dynamic range, code 0, 10 Hz to 100 kHz, model (dB)
+     - 49.02, 50.42, 51.25, 51.96
+     - 51.67, 52.90, 53.55, 54.11
+     - 47.44, 48.93, 49.82, 50.55
+     - 48.86, 50.35, 51.22, 51.93
+
+At every corner lp = 1 sits lowest against its nominal edge, at 0.43 to
+0.47 of the lp = 0 edge rather than 0.5. Over 100 Hz to 10 kHz the input
+noise rises as the setting falls, because G3's noise referred to the input
+grows about as 1/g_m. G3p and G3n carry 13 to 14 % of it at lp = 0 and 53
+to 67 % at lp = 3 (the noise shares of the same records). Within each
+setting's own band the input noise falls, and the dynamic range improves by
+2.4 to 3.1 dB from lp = 0 to lp = 3 without reaching the stretch row's 58 dB.
+
+The three added block runs take 7.8 s of CPU at tt, 25.4 s at ss_cold,
+18.7 s at ff_hot and 13.7 s at ss_hot_1v62, each deck repeated alone from its
+run folder. The bench's own cpu_s was 126.9 s before and 107.2 s after the
+change at tt and 262.6 s before and 219.3 s after at ss_cold, with other runs
+sharing the machine, so these totals vary by more than the added runs take.
+
+6. Limits
 =========
 
 - The slices are fitted on wlr_ota's schematic. The extracted core draws W as
@@ -354,12 +472,19 @@ wlr_ota's schematic while the channel's core is extracted.
   effects, the well's κ nonlinearity and the servo's drift are absent.
 - Mismatch sets the gain errors only through each slice's g_m. cm_sense's
   offset and the loads' mismatch are not in it.
+- The lowpass setting enters only through G3. The follower's well
+  capacitance is taken at lp = 0 for every setting (the tt run of Section 5
+  fits 83.4 fF at lp = 0 and 78.8 fF at lp = 3), and the edge trim (lp_trim)
+  is held at 0.
 
-6. Use
+7. Use
 ======
 
 ``signoff sim signoff/eurygain.toml model --corner tt --out DIR -j 1`` runs
-the bench at one corner and leaves model_parameters.json in its run folder.
+the bench at one corner, prints the table of lowpass settings beside the
+noise shares, and leaves model_parameters.json, with the follower of every
+setting, in its run folder. The output folder is emptied first, so each
+corner run alone needs its own.
 ``make model_thd`` and ``make model_noise_density`` run it at tt, ss_cold and
 ff_hot into build/model/sim and write build/model/thd.csv and
 build/model/noise_density.csv.

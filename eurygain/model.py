@@ -16,9 +16,24 @@ BOLTZMANN         = 1.380649e-23       # J/K
 FULL_SCALE_PP     = 0.4                # V, differential, at 0 dB
 NOISE_BAND        = (100.0, 10e3)      # Hz, input-referred at code 3
 RANGE_BAND        = (10.0, 100e3)      # Hz, output at code 0
+LOWPASS_EDGES     = (10e3, 5e3, 2.5e3, 1.25e3)   # Hz, nominal, lowpass settings 0 to 3
 POINTS_PER_DECADE = 400
 CODE_STEP_DB      = 20.0 * math.log10(2.0)
 HIGHEST_HARMONIC  = 9
+
+
+# ---------------------------------------------------------------- lowpass setting
+
+def lowpass_setting(setting):
+    whole = isinstance(setting, (int, np.integer)) and not isinstance(setting, bool)
+    if not whole or not 0 <= setting < len(LOWPASS_EDGES):
+        raise ValueError(f"lowpass setting {setting!r} is not one of 0 to {len(LOWPASS_EDGES) - 1}")
+    return int(setting)
+
+
+def passband_hz(setting):
+    """Reference frequency of the gain, a tenth of the setting's nominal edge."""
+    return LOWPASS_EDGES[lowpass_setting(setting)] / 10.0
 
 
 # ---------------------------------------------------------------- slice transfer
@@ -141,10 +156,11 @@ class Channel:
     """The differential channel: amp and amp_n, outp and outn, srv.
 
     Currents are differential (into amp less into amp_n), capacitances are
-    each side's, in differential mode.
+    each side's, in differential mode. The lowpass setting scales G3's
+    tails, so it picks the follower and leaves every other block as it is.
     """
     core:              Slice           # G1 and G2 slices
-    follower:          Slice           # G3p and G3n
+    follower:          Slice           # G3p and G3n at the reset setting
     servo_return:      Slice           # G5
     servo_gm:          float           # S, G4 from outp - outn to srv
     core_loads:        Source          # the two load fingers of a slice
@@ -157,36 +173,54 @@ class Channel:
     switch_resistance: float = 0.0     # Ohm, each input
     source_resistance: float = 0.0     # Ohm, each input, outside the IP
     temperature:       float = 300.15  # K
+    followers:         tuple = ()      # Slice of G3 at each lowpass setting, or none beyond reset
+
+    def __post_init__(self):
+        if self.followers:
+            if len(self.followers) != len(LOWPASS_EDGES):
+                raise ValueError(f"{len(self.followers)} followers, one for each lowpass setting "
+                                 f"0 to {len(LOWPASS_EDGES) - 1} expected")
+            if self.followers[0] != self.follower:
+                raise ValueError("the follower of lowpass setting 0 is not the channel's follower")
 
     @staticmethod
     def slices(code):
         return 2 ** code
 
+    def follower_at(self, setting):
+        setting = lowpass_setting(setting)
+        if setting == 0:
+            return self.follower
+        if not self.followers:
+            raise ValueError(f"the channel holds no follower for lowpass setting {setting}")
+        return self.followers[setting]
+
     # ------------------------------------------------------------ signal path
 
-    def denominator(self, f):
+    def denominator(self, f, setting=0):
         s = 2j * np.pi * np.asarray(f, float)
         g2 = self.core.transconductance(f)
-        g3 = self.follower.transconductance(f)
+        g3 = self.follower_at(setting).transconductance(f)
         g5 = self.servo_return.transconductance(f)
         amp = g2 + s * self.amp_capacitance
         out = g3 + s * self.out_capacitance
         return amp * out / g3 + g5 * self.servo_gm / (s * self.srv_capacitance)
 
-    def gain(self, code, f):
-        return self.slices(code) * self.core.transconductance(f) / self.denominator(f)
+    def gain(self, code, f, setting=0):
+        return self.slices(code) * self.core.transconductance(f) / self.denominator(f, setting)
 
-    def gain_db(self, code, f=1e3):
-        return float(20.0 * np.log10(np.abs(self.gain(code, f))))
+    def gain_db(self, code, f=1e3, setting=0):
+        return float(20.0 * np.log10(np.abs(self.gain(code, f, setting))))
 
-    def gain_error_db(self, code, f=1e3):
-        return self.gain_db(code, f) - CODE_STEP_DB * code
+    def gain_error_db(self, code, f=1e3, setting=0):
+        return self.gain_db(code, f, setting) - CODE_STEP_DB * code
 
-    def edges(self, code):
-        """Highpass and lowpass -3 dB edges against the 1 kHz gain."""
-        reference = self.gain_db(code) - 20.0 * math.log10(math.sqrt(2.0))
-        drop = lambda log_f: self.gain_db(code, 10.0 ** log_f) - reference
-        return 10.0 ** brentq(drop, -2.0, 3.0), 10.0 ** brentq(drop, 3.0, 7.0)
+    def edges(self, code, setting=0):
+        """Highpass and lowpass -3 dB edges against the gain at a tenth of the nominal edge."""
+        middle = math.log10(passband_hz(setting))
+        reference = self.gain_db(code, 10.0 ** middle, setting) - 20.0 * math.log10(math.sqrt(2.0))
+        drop = lambda log_f: self.gain_db(code, 10.0 ** log_f, setting) - reference
+        return 10.0 ** brentq(drop, -2.0, middle), 10.0 ** brentq(drop, middle, 7.0)
 
     @staticmethod
     def gain_sigma_db(code, spread):
@@ -195,21 +229,22 @@ class Channel:
 
     # ------------------------------------------------------------ noise
 
-    def output_noise(self, code, f):
+    def output_noise(self, code, f, setting=0):
         """Output noise density of outp - outn, V^2/Hz, by source."""
         f = np.asarray(f, float)
         s = 2j * np.pi * f
         count = self.slices(code)
-        denominator = self.denominator(f)
+        follower = self.follower_at(setting)
+        denominator = self.denominator(f, setting)
         g2 = self.core.transconductance(f)
-        g3 = self.follower.transconductance(f)
+        g3 = follower.transconductance(f)
         g5 = self.servo_return.transconductance(f)
 
         # Transfers to the output
         from_amp = 1.0 / np.abs(denominator) ** 2
         from_out = np.abs((g2 + s * self.amp_capacitance) / (g3 * denominator)) ** 2
         from_srv = np.abs(g5 / (s * self.srv_capacitance * denominator)) ** 2
-        from_input = np.abs(self.gain(code, f)) ** 2
+        from_input = np.abs(self.gain(code, f, setting)) ** 2
         thermal = 4.0 * BOLTZMANN * self.temperature
 
         return {
@@ -219,40 +254,42 @@ class Channel:
             "g5":        self.servo_return.noise_current(f) * from_amp,
             "bias":      self.servo_loads.density(f) * from_amp,
             "cm_sense":  self.trim[code].density(f) * from_amp,
-            "g3p":       self.follower.noise_current(f) * from_out,
-            "g3n":       self.follower.noise_current(f) * from_out,
+            "g3p":       follower.noise_current(f) * from_out,
+            "g3n":       follower.noise_current(f) * from_out,
             "g4":        self.servo_noise.density(f) * from_srv,
             "in_switch": 2.0 * thermal * self.switch_resistance * from_input,
             "source":    2.0 * thermal * self.source_resistance * from_input,
         }
 
-    def input_noise(self, code, f):
+    def input_noise(self, code, f, setting=0):
         """Input-referred noise density by source, V^2/Hz."""
-        scale = np.abs(self.gain(code, f)) ** 2
-        return {name: density / scale for name, density in self.output_noise(code, f).items()}
+        scale = np.abs(self.gain(code, f, setting)) ** 2
+        return {name: density / scale for name, density in self.output_noise(code, f, setting).items()}
 
-    def input_noise_rms(self, code=3, band=NOISE_BAND):
+    def input_noise_rms(self, code=3, band=NOISE_BAND, setting=0):
         f = band_grid(band)
-        return math.sqrt(integrate(sum(self.input_noise(code, f).values()), f))
+        return math.sqrt(integrate(sum(self.input_noise(code, f, setting).values()), f))
 
-    def output_noise_rms(self, code=0, band=RANGE_BAND):
+    def output_noise_rms(self, code=0, band=RANGE_BAND, setting=0):
         f = band_grid(band)
-        return math.sqrt(integrate(sum(self.output_noise(code, f).values()), f))
+        return math.sqrt(integrate(sum(self.output_noise(code, f, setting).values()), f))
 
-    def noise_shares(self, code, band, referred="input"):
+    def noise_shares(self, code, band, referred="input", setting=0):
         f = band_grid(band)
-        densities = self.input_noise(code, f) if referred == "input" else self.output_noise(code, f)
+        densities = (self.input_noise(code, f, setting) if referred == "input"
+                     else self.output_noise(code, f, setting))
         powers = {name: integrate(density, f) for name, density in densities.items()}
         total = sum(powers.values())
         return {name: power / total for name, power in powers.items()}
 
-    def dynamic_range_db(self, code=0, band=RANGE_BAND, full_scale_pp=FULL_SCALE_PP):
-        signal = full_scale_pp / (2.0 * math.sqrt(2.0)) * abs(self.gain(code, 1e3))
-        return 20.0 * math.log10(signal / self.output_noise_rms(code, band))
+    def dynamic_range_db(self, code=0, band=RANGE_BAND, full_scale_pp=FULL_SCALE_PP, setting=0):
+        signal = (full_scale_pp / (2.0 * math.sqrt(2.0))
+                  * abs(self.gain(code, passband_hz(setting), setting)))
+        return 20.0 * math.log10(signal / self.output_noise_rms(code, band, setting))
 
     # ------------------------------------------------------------ large signal
 
-    def tone(self, code, amplitudes_pp, f0=1e3, points=2048, settle=2, record=1):
+    def tone(self, code, amplitudes_pp, f0=1e3, points=2048, settle=2, record=1, setting=0):
         """outp - outn for input tones of each amplitude, over record whole periods.
 
         Integrates the three node equations with the fitted transfers by a
@@ -263,12 +300,13 @@ class Channel:
         """
         peaks = np.atleast_1d(np.asarray(amplitudes_pp, float)) / 2.0
         count = self.slices(code)
+        follower = self.follower_at(setting)
         step = 1.0 / (f0 * points)
 
         # Small-signal phasors of amp, out and srv for a unit sine
         s = 2j * np.pi * f0
-        out = self.gain(code, f0)
-        amp = out * (self.follower.transconductance(f0) + s * self.out_capacitance) / self.follower.transconductance(f0)
+        out = self.gain(code, f0, setting)
+        amp = out * (follower.transconductance(f0) + s * self.out_capacitance) / follower.transconductance(f0)
         srv = self.servo_gm * out / (s * self.srv_capacitance)
         start = np.array([amp.imag, out.imag, srv.imag])[:, None] * peaks[None, :]
 
@@ -277,7 +315,7 @@ class Channel:
             vin = peaks * math.sin(2.0 * math.pi * f0 * time)
             into_amp = (count * self.core.current(vin) - self.core.current(amp)
                         - self.servo_return.current(srv))
-            into_out = 2.0 * self.follower.current((amp - out) / 2.0)
+            into_out = 2.0 * follower.current((amp - out) / 2.0)
             return np.array([into_amp / self.amp_capacitance,
                              into_out / self.out_capacitance,
                              self.servo_gm * out / self.srv_capacitance])
@@ -319,6 +357,7 @@ def channel_from_record(record):
     fields["trim"] = tuple(Source(**trim) for trim in fields["trim"])
     if len(fields["trim"]) != 4:
         raise ValueError(f"{len(fields['trim'])} trim sources, one for each of codes 0 to 3 expected")
+    fields["followers"] = tuple(Slice(**follower) for follower in fields.get("followers", ()))
     return Channel(**fields)
 
 

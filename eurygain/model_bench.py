@@ -30,6 +30,8 @@ BLOCK_CELLS     = ["wlr_ota", "bias", "follower", "cm_sense", "wlr_servo", "tbuf
 MISMATCH_SEEDS  = range(1, 21)
 MISMATCH_SLICES = 9
 FIT_SPAN        = 0.4        # V, the largest well swing of the THD table
+SWEEP_STEP_MV   = 5
+LOWPASS_STEP_MV = 20         # the follower's sweep at lowpass settings 1 to 3
 FIT_TOLERANCE   = 2e-3       # rms misfit of Eq. 19, of the full-scale current
 LAG_BAND        = 100e3      # Hz, highest frequency of the g(s) fit
 NOISE_FIT_BAND  = (10.0, 10e3)
@@ -143,7 +145,15 @@ setplot previous
 wrdata core_loads_noise.dat inoise_spectrum
 """
 
-FOLLOWER_BODY = SUPPLY + """xbias  ibias  0 0 0 0 0 0 0 0 vbp  vcn  vcp  t3a t3b hold hold hold hold hold vdd 0 bias
+def lowpass_pins(setting):
+    """lp1, lp2 and lp3 of the bias cell, the register's thermometer code."""
+    setting = model.lowpass_setting(setting)
+    return tuple("vdd" if setting >= level else "0" for level in (1, 2, 3))
+
+
+def follower_body(setting):
+    pins = " ".join(lowpass_pins(setting))
+    return SUPPLY + f"""xbias  ibias  0 0 {pins} 0 0 0 vbp  vcn  vcp  t3a t3b hold hold hold hold hold vdd 0 bias
 
 * ---------------------------------------------------------------- follower with in and out driven in antiphase
 vd     vdn    0      dc 0 ac 1
@@ -159,21 +169,25 @@ vfn    finz   hold   dc 0 ac 1
 xf3    finz foz t3b vcn vcp vdd 0 follower
 """ + held_node("fo", "foz")
 
-FOLLOWER_CONTROL = f"""op
+
+def follower_control(name, step_mv=SWEEP_STEP_MV):
+    edge = math.floor(1e3 * (FIT_SPAN + 0.05) / step_mv + 1e-9) * step_mv / 1e3
+    return f"""op
 let itail = i(vst)
 let kappa = @m.xf1.xs.xwp.msky130_fd_pr__pfet_01v8[gm]/(@m.xf1.xs.xwp.msky130_fd_pr__pfet_01v8[gm] + @m.xf1.xs.xwp.msky130_fd_pr__pfet_01v8[gmbs])
 print itail kappa
-dc vd -{FIT_SPAN + 0.05} {FIT_SPAN + 0.05} 5m
+dc vd -{edge:g} {edge:g} {step_mv}m
 let iout = i(vfo)
-wrdata follower_dc.dat iout
+wrdata {name}_dc.dat iout
 ac dec 10 10 1meg
 let gout = i(vfo)
 let iwell = i(vfi)
-wrdata follower_ac.dat gout iwell
+wrdata {name}_ac.dat gout iwell
 noise v(foz) vfn dec 10 10 100k
 setplot previous
-wrdata follower_noise.dat inoise_spectrum
+wrdata {name}_noise.dat inoise_spectrum
 """
+
 
 SERVO_RETURN_BODY = SUPPLY + SECOND_REFERENCE + """xbias  ibias  0 0 0 0 0 0 0 0 vbp  vcn  vcp  hold hold hold t5a l5p l5n hold vdd 0 bias
 xbias2 ibias2 0 0 0 0 0 0 0 0 vbp2 vcn2 vcp2 hold hold hold t5b hold hold hold vdd 0 bias
@@ -386,7 +400,10 @@ def capacitor_deck(sizes):
 SUPPLY_UA = {
     "core_load":    (2.4,  15),      # 4.87 to 7.21
     "core":         (0.79, 4.7),     # 1.59 to 2.35
-    "follower":     (0.58, 3.8),     # 1.16 to 1.89 over the dc sweep
+    "follower":     (0.58, 3.8),     # 1.03 to 2.21 over the dc sweep
+    "follower_lp1": (0.31, 2.5),     # 0.62 to 1.26
+    "follower_lp2": (0.26, 2.1),     # 0.52 to 1.05
+    "follower_lp3": (0.23, 1.9),     # 0.47 to 0.97
     "servo_return": (0.93, 5.5),     # 1.85 to 2.75
     "trim":         (1.1,  6.6),     # 2.24 to 3.30
     "servo":        (0.93, 5.5),     # 1.86 to 2.76
@@ -399,11 +416,12 @@ SUPPLY_UA = {
 OP_PLOT_STEPS = {"op": 0, "dc": 0, "ac": 1, "noise": 2}
 
 
-def with_op_check(body, control, supply):
+def with_op_check(body, control, supply, also=()):
     """control with benches/op_check.inc on the operating point of every analysis."""
     lines = [vbp for _, vbp, _, _ in BIAS_INSTANCE.findall(body)]
     if not lines:
         raise BlockError("a checked block run has no bias cell")
+    lines += list(also)
     low, high = supply
     checked = [f"set op_vbp = ( {' '.join(lines)} )",
                f"set op_idd_min_ua = {low:g}",
@@ -417,7 +435,7 @@ def with_op_check(body, control, supply):
     return "\n".join(checked) + "\n"
 
 
-def deck(title, header, cells, body, control, supply=None):
+def deck(title, header, cells, body, control, supply=None, also=()):
     """A block run's deck; one with a bias cell checks each analysis's operating point.
 
     The input switch and the capacitors have no bias cell and no state other
@@ -427,7 +445,7 @@ def deck(title, header, cells, body, control, supply=None):
     if BIAS_INSTANCE.search(body):
         if supply is None:
             raise BlockError(f"{title}: a block run with a bias cell has no supply range")
-        control = with_op_check(body, control, supply)
+        control = with_op_check(body, control, supply, also)
         options = [".option keepopinfo"]
     return "\n".join([
         f"* model block run: {title}",
@@ -686,13 +704,13 @@ def interpolate_complex(f, values, points):
 
 # ---------------------------------------------------------------- block kinds
 
-def slice_kind(folder, name, figures, drive_columns):
+def slice_kind(folder, name, figures, drive_columns, lag_band=LAG_BAND):
     """A Slice from a slice deck's dc, ac and noise tables."""
     tail = figures["itail"]
     dc = read_table(folder / f"{name}_dc.dat", 2, least_rows=20)
     full_scale, linear_range, beta, rms = fit_transfer(dc[:, 0], dc[:, 1], tail)
     f, vectors = complex_columns(read_table(folder / f"{name}_ac.dat", 3 * drive_columns), drive_columns)
-    gm, lag, lag2 = fit_lag(f, vectors[0])
+    gm, lag, lag2 = fit_lag(f, vectors[0], lag_band)
     noise = read_table(folder / f"{name}_noise.dat", 2, least_rows=10)
     density = (noise[:, 1] * np.abs(interpolate_complex(f, vectors[0], noise[:, 0]))) ** 2
     white, flicker, exponent = fit_noise(noise[:, 0], density)
@@ -742,13 +760,30 @@ def core_block(folder, header, cells, load):
     return kind, loads, extra
 
 
-def follower_block(folder, header, cells, load):
-    figures = run_deck(folder, "follower", deck("G3 follower on its bias tail",
-                                               header, cells, with_core_load(FOLLOWER_BODY, load),
-                                               FOLLOWER_CONTROL, SUPPLY_UA["follower"]))
-    kind, extra, _, _ = slice_kind(folder, "follower", figures, 2)
+def follower_block(folder, header, cells, load, setting=0):
+    """G3 at one lowpass setting, the bias cell's lp pins driven as the register drives them.
+
+    The slice's internal poles follow its tail down, so the g(s) fit stops
+    at LAG_BAND over 2 ** setting. Fitted up to 100 kHz at the 1.25 kHz
+    setting, the lag came out negative at every corner.
+
+    Every point of a block run's dc sweep takes gmin stepping at ss_cold,
+    about 0.2 s a point, so settings 1 to 3 sweep in 20 mV steps. Against
+    5 mV steps their fitted g_m moved by under 0.01 % and V_L by under 0.05 %.
+    """
+    setting = model.lowpass_setting(setting)
+    name = follower_name(setting)
+    title = f"G3 follower on its bias tail, lowpass setting {setting}"
+    step = SWEEP_STEP_MV if setting == 0 else LOWPASS_STEP_MV
+    figures = run_deck(folder, name, deck(title, header, cells, with_core_load(follower_body(setting), load),
+                                          follower_control(name, step), SUPPLY_UA[name], also=["xbias.vb3"]))
+    kind, extra, _, _ = slice_kind(folder, name, figures, 2, lag_band=LAG_BAND / 2 ** setting)
     extra.update(kappa=figures["kappa"])
     return kind, extra
+
+
+def follower_name(setting):
+    return "follower" if setting == 0 else f"follower_lp{setting}"
 
 
 def servo_return_block(folder, header, cells, load):
@@ -940,7 +975,9 @@ def build(folder, header, netlist_path, temperature):
     loads_by_code = core_load_block(folder, header, cells)
     load = loads_by_code[3]
     core, core_loads, core_extra = core_block(folder, header, cells, load)
-    follower, follower_extra = follower_block(folder, header, cells, load)
+    settings = [follower_block(folder, header, cells, load, setting)
+                for setting in range(len(model.LOWPASS_EDGES))]
+    follower, follower_extra = settings[0]
     servo_return, servo_loads, servo_return_extra = servo_return_block(folder, header, cells, load)
     excesses = [(model.Channel.slices(code) + 1) * core_extra["excess"] + servo_return_extra["excess"]
                 for code in range(4)]
@@ -975,9 +1012,10 @@ def build(folder, header, netlist_path, temperature):
         core_loads=core_loads, servo_loads=servo_loads, trim=trims, servo_noise=servo_noise,
         amp_capacitance=amp + amp_devices, out_capacitance=out + out_devices,
         srv_capacitance=srv + srv_devices, switch_resistance=switch,
-        temperature=temperature + 273.15)
+        temperature=temperature + 273.15, followers=tuple(kind for kind, _ in settings))
     details = {
         "core": core_extra, "follower": follower_extra, "servo_return": servo_return_extra,
+        "followers": [extra for _, extra in settings],
         "servo_tail": servo_tail, "draws": draws, "core_load": loads_by_code,
         "netlist_capacitance": {"amp": amp, "out": out, "srv": srv},
         "device_capacitance": {"amp": amp_devices, "out": out_devices, "srv": srv_devices},
@@ -1063,6 +1101,84 @@ def figures_of(channel, details, transistors_uvrms, range_db, range_uvrms):
     return rows
 
 
+# ---------------------------------------------------------------- lowpass settings
+
+def lowpass_figures(channel):
+    """Edge, input noise and dynamic range of the model at each lowpass setting.
+
+    The input noise is taken with the noise bench's source resistors, as
+    noise_model_uvrms is, and the dynamic range over RANGE_BAND at every
+    setting.
+    """
+    with_source = replace(channel, source_resistance=SOURCE_OHMS)
+    found = []
+    for setting, nominal in enumerate(model.LOWPASS_EDGES):
+        follower = channel.follower_at(setting)
+        _, edge = channel.edges(3, setting)
+        found.append({
+            "setting":    setting,
+            "nominal":    nominal,
+            "edge":       edge,
+            "ratio":      edge / nominal,
+            "tail":       follower.tail,
+            "gm":         follower.gm,
+            "noise":      with_source.input_noise_rms(3, model.NOISE_BAND, setting),
+            "noise_edge": with_source.input_noise_rms(3, (model.NOISE_BAND[0], nominal), setting),
+            "range":      channel.dynamic_range_db(0, model.RANGE_BAND, setting=setting),
+        })
+    return found
+
+
+def worst_edge_ratio(ratios):
+    """Index and value of the edge ratio farthest from 1 on a log scale."""
+    ratios = [float(ratio) for ratio in ratios]
+    if not ratios or not all(math.isfinite(ratio) and ratio > 0 for ratio in ratios):
+        raise BlockError(f"edge ratios {ratios} are not positive numbers")
+    index = max(range(len(ratios)), key=lambda k: abs(math.log(ratios[k])))
+    return index, ratios[index]
+
+
+def lowpass_rows(channel, details, settings):
+    rows = []
+    for item in settings:
+        suffix = f"_lp{item['setting']}"
+        rows += [
+            ("model_lp_edge_hz" + suffix,        item["edge"]),
+            ("model_lp_edge_ratio" + suffix,     item["ratio"]),
+            ("model_lp_noise_uvrms" + suffix,    1e6 * item["noise"]),
+            ("model_lp_noise_edge_uvrms" + suffix, 1e6 * item["noise_edge"]),
+            ("model_dr_db" + suffix,             item["range"]),
+        ]
+    for item in settings[1:]:
+        follower = channel.follower_at(item["setting"])
+        suffix = f"_lp{item['setting']}"
+        rows += [
+            ("follower_tail_na" + suffix,        1e9 * follower.tail),
+            ("follower_gm_ns" + suffix,          1e9 * follower.gm),
+            ("follower_vl_v" + suffix,           follower.linear_range),
+            ("follower_n" + suffix,              follower.devices),
+            ("follower_flicker_a2" + suffix,     follower.flicker),
+            ("follower_kappa" + suffix,          details["followers"][item["setting"]]["kappa"]),
+            ("follower_lag_us" + suffix,         1e6 * follower.lag),
+        ]
+    index, ratio = worst_edge_ratio([item["ratio"] for item in settings])
+    rows += [("model_lp_edge_ratio_worst", ratio), ("model_lp_edge_ratio_worst_setting", index)]
+    return rows
+
+
+def lowpass_table(settings):
+    lines = ["model_bench: lowpass settings (model, G3 from its block run at each setting)",
+             f"  {'lp':>2} {'nominal':>9} {'edge':>9} {'ratio':>6} {'G3 tail':>8} {'G3 g_m':>8}"
+             f" {'vin 100 Hz-10 kHz':>18} {'vin 100 Hz-edge':>16} {'DR code 0':>10}",
+             f"  {'':>2} {'kHz':>9} {'kHz':>9} {'':>6} {'nA':>8} {'nS':>8}"
+             f" {'uVrms':>18} {'uVrms':>16} {'dB':>10}"]
+    for item in settings:
+        lines.append(f"  {item['setting']:>2} {1e-3 * item['nominal']:>9.2f} {1e-3 * item['edge']:>9.3f}"
+                     f" {item['ratio']:>6.3f} {1e9 * item['tail']:>8.1f} {1e9 * item['gm']:>8.1f}"
+                     f" {1e6 * item['noise']:>18.1f} {1e6 * item['noise_edge']:>16.1f} {item['range']:>10.2f}")
+    return "\n".join(lines)
+
+
 def shares_table(channel):
     lines = ["model_bench: noise shares by source (power, %)",
              f"  {'source':<10} {'input 100 Hz-10 kHz, code 3':>28} {'output 10 Hz-100 kHz, code 0':>30}"]
@@ -1084,6 +1200,8 @@ def main(argv=None):
         transistors = transistor_noise(folder, header)
         range_db, range_uvrms = transistor_range(folder, header)
         rows = figures_of(channel, details, transistors, range_db, range_uvrms)
+        settings = lowpass_figures(channel)
+        rows += lowpass_rows(channel, details, settings)
     except (BlockError, netlist.NetlistError, OSError, ValueError) as error:
         print(f"model_bench: error: {error}", file=sys.stderr)
         return 1
@@ -1091,6 +1209,7 @@ def main(argv=None):
     (folder / "model_parameters.json").write_text(
         json.dumps(record(channel, details, os.environ.get("SIGNOFF_CORNER", "")), indent=1) + "\n")
     print(shares_table(channel))
+    print(lowpass_table(settings))
     for name, value in rows:
         if not math.isfinite(value):
             print(f"model_bench: error: {name} is not finite", file=sys.stderr)

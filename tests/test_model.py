@@ -207,6 +207,154 @@ def test_sampled_gain_errors_place_g2_last():
     assert errors[3][0] == pytest.approx(DB_OF_TWO)
 
 
+# ---------------------------------------------------------------- lowpass setting
+
+TT_SCALES = (1.0, 2.66, 4.97, 9.32)     # G3's g_m at lp = 0 over its g_m at each setting, tt fit
+
+
+def lowpass_followers(follower, scales=TT_SCALES):
+    return tuple(replace(follower, tail=follower.tail / scale, full_scale=follower.full_scale / scale)
+                 for scale in scales)
+
+
+def lowpass_channel(**changes):
+    core = reference_slice(lag=0.0, lag2=0.0)
+    follower = reference_slice(tail=324e-9, full_scale=343e-9, linear_range=0.75, devices=5.8,
+                               flicker=0.0, lag=0.0, lag2=0.0)
+    values = dict(core=core, servo_return=core, follower=follower, followers=lowpass_followers(follower),
+                  servo_gm=1e-11)
+    values.update(changes)
+    return reference_channel(**values)
+
+
+def two_pole_edge(first, second, reference):
+    """Where two real poles put the gain 3 dB below its value at reference."""
+    level = 2.0 * (1.0 + (reference / first) ** 2) * (1.0 + (reference / second) ** 2)
+    a = 1.0 / (first * second) ** 2
+    b = 1.0 / first ** 2 + 1.0 / second ** 2
+    return math.sqrt((-b + math.sqrt(b * b - 4.0 * a * (1.0 - level))) / (2.0 * a))
+
+
+@pytest.mark.parametrize("setting", range(4))
+def test_edge_at_each_setting_follows_the_scaled_output_pole(setting):
+    channel = lowpass_channel()
+    amp_pole = channel.core.gm / (2.0 * math.pi * channel.amp_capacitance)
+    out_pole = channel.follower.gm / TT_SCALES[setting] / (2.0 * math.pi * channel.out_capacitance)
+    expected = two_pole_edge(amp_pole, out_pole, model.LOWPASS_EDGES[setting] / 10.0)
+    _, lowpass = channel.edges(3, setting)
+    assert lowpass == pytest.approx(expected, rel=1e-3)
+
+
+def test_edges_fall_with_the_setting():
+    channel = lowpass_channel()
+    edges = [channel.edges(0, setting)[1] for setting in range(4)]
+    assert edges[0] > 8e3 and all(later < earlier for earlier, later in zip(edges, edges[1:]))
+
+
+def test_setting_0_is_the_reset_channel():
+    channel = lowpass_channel()
+    alone = replace(channel, followers=())
+    f = np.array([10.0, 1e3, 30e3])
+    assert np.array_equal(channel.gain(3, f, 0), alone.gain(3, f))
+    assert channel.input_noise_rms(3, setting=0) == alone.input_noise_rms(3)
+    assert channel.dynamic_range_db(0, setting=0) == alone.dynamic_range_db(0)
+
+
+@pytest.mark.parametrize("setting, band", [(0, (100.0, 10e3)), (2, (100.0, 10e3)), (2, (100.0, 2.5e3)),
+                                           (3, (100.0, 1.25e3))])
+def test_follower_noise_over_a_band_with_a_known_density(setting, band):
+    # Only G3p and G3n are noisy. Referred to the input their density is
+    # 2 S_3 (1 + (f / f_A)^2) / (n g_3)^2, with f_A the pole of G2 on C_A.
+    noisy = lowpass_channel()
+    quiet = scaled_channel(replace(noisy, followers=()), devices=0.0, flicker=0.0)
+    channel = replace(quiet, follower=noisy.follower, followers=noisy.followers)
+    follower = channel.followers[setting]
+    count = model.Channel.slices(3)
+    white = 2.0 * follower.devices * 2.0 * model.CHARGE * follower.tail / 3.0 / (count * follower.gm) ** 2
+    amp_pole = channel.core.gm / (2.0 * math.pi * channel.amp_capacitance)
+    low, high = band
+    expected = white * ((high - low) + (high ** 3 - low ** 3) / (3.0 * amp_pole ** 2))
+    assert channel.input_noise_rms(3, band, setting) == pytest.approx(math.sqrt(expected), rel=1e-4)
+
+
+def test_dynamic_range_takes_the_gain_at_a_tenth_of_the_edge():
+    channel = lowpass_channel()
+    signal = model.FULL_SCALE_PP / (2 * math.sqrt(2)) * abs(channel.gain(0, 125.0, 3))
+    expected = 20 * math.log10(signal / channel.output_noise_rms(0, model.RANGE_BAND, 3))
+    assert channel.dynamic_range_db(0, setting=3) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("setting", [4, -1, 1.5, True, "1", None])
+def test_setting_outside_0_to_3_fails(setting):
+    channel = lowpass_channel()
+    with pytest.raises(ValueError, match="is not one of 0 to 3"):
+        channel.gain(0, 1e3, setting)
+    with pytest.raises(ValueError, match="is not one of 0 to 3"):
+        channel.edges(3, setting)
+    with pytest.raises(ValueError, match="is not one of 0 to 3"):
+        model_bench.follower_body(setting)
+
+
+def test_channel_without_followers_has_only_the_reset_setting():
+    with pytest.raises(ValueError, match="no follower for lowpass setting 2"):
+        reference_channel().input_noise_rms(3, setting=2)
+
+
+def test_channel_refuses_a_wrong_set_of_followers():
+    follower = lowpass_channel().follower
+    with pytest.raises(ValueError, match="3 followers"):
+        lowpass_channel(followers=lowpass_followers(follower)[:3])
+    with pytest.raises(ValueError, match="setting 0 is not the channel's follower"):
+        lowpass_channel(followers=lowpass_followers(follower, scales=(2.0, 2.66, 4.97, 9.32)))
+
+
+@pytest.mark.parametrize("setting, pins", [(0, ("0", "0", "0")), (1, ("vdd", "0", "0")),
+                                           (2, ("vdd", "vdd", "0")), (3, ("vdd", "vdd", "vdd"))])
+def test_bias_cell_takes_the_thermometer_code(setting, pins):
+    line = next(line for line in model_bench.follower_body(setting).splitlines() if line.startswith("xbias"))
+    words = line.split()
+    assert tuple(words[4:7]) == pins and words[2:4] == ["0", "0"] and words[7:10] == ["0", "0", "0"]
+    assert words[10] == "vbp" and words[-1] == "bias"
+
+
+@pytest.mark.parametrize("ratios, index", [([1.05, 0.75, 1.3], 1), ([1.3, 0.75, 1.05], 1),
+                                           ([0.75, 1.3], 0), ([1.3, 0.75], 1), ([0.9, 1.2], 1),
+                                           ([1.2, 0.9], 0)])
+def test_worst_edge_ratio_is_farthest_from_1_in_both_orders(ratios, index):
+    assert model_bench.worst_edge_ratio(ratios) == (index, ratios[index])
+
+
+@pytest.mark.parametrize("ratios", [[], [1.0, float("nan")], [1.0, 0.0], [-1.1]])
+def test_worst_edge_ratio_fails_on_garbled_ratios(ratios):
+    with pytest.raises(BlockError, match="not positive numbers"):
+        model_bench.worst_edge_ratio(ratios)
+
+
+def test_lowpass_rows_name_every_setting():
+    channel = lowpass_channel()
+    details = {"followers": [{"kappa": 0.78}] * 4}
+    rows = dict(model_bench.lowpass_rows(channel, details, model_bench.lowpass_figures(channel)))
+    for setting in range(4):
+        for name in ("model_lp_edge_hz", "model_lp_noise_uvrms", "model_lp_noise_edge_uvrms", "model_dr_db"):
+            assert math.isfinite(rows[f"{name}_lp{setting}"])
+    assert rows["model_dr_db_lp0"] == channel.dynamic_range_db(0)
+    with_source = replace(channel, source_resistance=model_bench.SOURCE_OHMS)
+    assert rows["model_lp_noise_uvrms_lp0"] == pytest.approx(1e6 * with_source.input_noise_rms(3), rel=1e-12)
+    assert rows["model_lp_noise_edge_uvrms_lp3"] < rows["model_lp_noise_uvrms_lp3"]
+    assert rows["follower_tail_na_lp3"] == pytest.approx(1e9 * channel.follower.tail / TT_SCALES[3])
+    assert "follower_tail_na_lp0" not in rows
+
+
+@pytest.mark.parametrize("step, line", [(5, "dc vd -0.45 0.45 5m"), (20, "dc vd -0.44 0.44 20m")])
+def test_follower_sweep_steps_through_0_v(step, line):
+    assert line in model_bench.follower_control("follower", step).splitlines()
+
+
+def test_follower_decks_check_the_g3_bias_line():
+    checked = model_bench.with_op_check(model_bench.follower_body(3), "op\n", (0.23, 1.9), also=["xbias.vb3"])
+    assert checked.splitlines()[0] == "set op_vbp = ( vbp xbias.vb3 )"
+
+
 # ---------------------------------------------------------------- large signal
 
 def linear_follower():
@@ -494,6 +642,24 @@ def test_record_round_trip_and_tables(tmp_path):
     assert again.input_noise_rms(3) == pytest.approx(channel.input_noise_rms(3), rel=1e-12)
     header, rows = model_tables.density_table([(corner, again)])
     assert len(rows) == 41 and header[2] == "vin_code0_nv_rthz"
+
+
+def test_record_keeps_the_followers_of_every_setting(tmp_path):
+    channel = lowpass_channel()
+    record = json.loads(json.dumps({"corner": "tt", "channel": asdict(channel), "draws": []}))
+    again = model.channel_from_record(record)
+    assert again.followers == channel.followers
+    assert again.edges(3, 3) == channel.edges(3, 3)
+
+
+def test_record_with_three_followers_fails(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    fields = asdict(lowpass_channel())
+    fields["followers"] = fields["followers"][:3]
+    (folder / model_tables.PARAMETERS).write_text(json.dumps({"corner": "tt", "channel": fields}))
+    with pytest.raises(model_tables.TableError, match="3 followers"):
+        model_tables.corner_records(tmp_path)
 
 
 def test_tables_fail_on_a_garbled_record(tmp_path):
