@@ -207,19 +207,23 @@ lp_modes: logic layout pace
 	$(SIM) lp_ac --corner $(REVIEW_CORNERS) -j $(JOBS) --out $(REVIEW)/lp_modes_ac
 	$(SIM) lp_noise lp_tran0 --corner $(REVIEW_CORNERS) --at lp=1,2,3 -j $(JOBS) --out $(REVIEW)/lp_modes
 
-# The tester's trim table: lp_trim at every trim code at tt, written into
-# tester/trim_table.toml by scripts/trim_runs.py.
+# The tester's trim table: lp_trim at tt at every trim code with lp 0, and
+# at trim 0 with lp 1 to 3, written into tester/trim_table.toml by
+# scripts/trim_runs.py. Rerun it after any change to the bias cell.
 .PHONY: trim_table crossings_trim
-TRIM_RUNS := $(REVIEW)/trim_table
+TRIM_RUNS         := $(REVIEW)/trim_table
+TRIM_SETTING_RUNS := $(REVIEW)/trim_table_settings
 
 trim_table: logic layout pace
 	$(SIM) lp_trim --corner tt --at lp=0 --at code=0 --at trim=-4,-3,-2,-1,0,1,2,3 -j $(JOBS) --out $(TRIM_RUNS)
-	$(PYTHON) scripts/trim_runs.py table $(TRIM_RUNS) tester/trim_table.toml \
+	$(SIM) lp_trim --corner tt --at lp=1,2,3 --at code=0 --at trim=0 -j $(JOBS) --out $(TRIM_SETTING_RUNS)
+	$(PYTHON) scripts/trim_runs.py table $(TRIM_RUNS) tester/trim_table.toml --settings $(TRIM_SETTING_RUNS) \
 		--source "make trim_table, $$(date +%Y-%m-%d)"
 
 # Each process and res/cap setting of the crossings is trimmed at 1.8 V and
-# 27 C from its lp_ac reading, as the tester's procedure picks the code, and
-# every crossing's edge is then read with that code at codes 0 and 3.
+# 27 C from its lp_ac reading, as the tester's procedure picks its two
+# codes, and every crossing's edge is then read at codes 0 and 3 at lp 0
+# with the lp 0 code and at lp 1 to 3 with the lower settings' code.
 crossings_trim: logic layout pace
 	$(PYTHON) scripts/trim_runs.py crossings $(CROSSINGS_CONFIG) $(REVIEW)/crossings_trim -j $(JOBS)
 

@@ -382,6 +382,12 @@ def direct_trim(edge_hz, table):
     return code, trimmed, low <= trimmed <= high
 
 
+def direct_low_trim(edge_hz, table):
+    """Lower settings' code and verdict from the ac edge itself, with no stated error."""
+    code, _, edges, reason = procedure.lower_settings(edge_hz / table.edge_hz[0], table)
+    return code, edges, not reason
+
+
 def cut(time, values, start, stop):
     """Samples in [start, stop] with both edges interpolated in."""
     if start < time[0] or stop > time[-1]:
@@ -545,7 +551,10 @@ def evaluate(folder, run, vdd, direct_log, event_log):
 
     # Direct trim from the ac edge
     edge_hz, edge_ratio = direct_edge(direct_log)
-    direct_code, direct_trimmed, direct_trim_pass = direct_trim(edge_hz, procedure.load_trim_table())
+    trim_table = procedure.load_trim_table()
+    direct_code, direct_trimmed, direct_edge_pass = direct_trim(edge_hz, trim_table)
+    direct_low, _, direct_low_pass = direct_low_trim(edge_hz, trim_table)
+    direct_trim_pass = direct_edge_pass and direct_low_pass
 
     margins = [procedure.GAIN_LIMIT_DB - abs(value) for value in direct_err.values()]
     lines = [("agree", int(part.passed == (direct_pass and direct_trim_pass))),
@@ -560,6 +569,8 @@ def evaluate(folder, run, vdd, direct_log, event_log):
              ("edge_error_stated_pct", f"{100 * trim.stated_error:.4f}"),
              ("lp_trim", trim.trim),
              ("direct_lp_trim", direct_code),
+             ("lp_trim_low", trim.trim_low),
+             ("direct_lp_trim_low", direct_low),
              ("tester_trimmed_edge_hz", f"{trim.trimmed_hz:.1f}"),
              ("direct_trimmed_edge_hz", f"{direct_trimmed:.1f}")]
     for code in procedure.CODES:

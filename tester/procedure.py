@@ -43,6 +43,8 @@ EDGE_LOW_HZ        = 1000.0
 EDGE_HIGH_HZ       = 10000.0
 EDGE_TARGET_HZ     = 10000.0
 EDGE_WINDOW_HZ     = (8000.0, 12500.0)
+LOWER_SETTINGS     = (1, 2, 3)     # lp values that take the lower settings' own code
+SETTING_WINDOW     = (0.8, 1.25)   # of the setting's nominal edge
 TRIM_CODES         = tuple(range(-4, 4))
 TRIM_UNITS_RESET   = 8
 OUTPUT_POLE_HZ     = (100.0, 1e7)  # search range of the shape's output pole
@@ -192,14 +194,25 @@ class TrimResult:
     trimmed_hz:   float         # predicted at that trim code
     sigma:        float         # of the edge, relative, from the channel's noise
     stated_error: float         # relative, NOISE_SIGMAS sigma plus the fixed terms
-    reason:       str = ""      # why the part fails, empty when it passes
+    reason:       str = ""      # why the part fails at lp = 0, empty when it passes
+    scale:        float = 1.0   # untrimmed edge over the table's at trim 0
+    trim_low:     int = 0       # code for lp = 1 to 3
+    low_factor:   float = 1.0   # predicted edge over the table's at those settings
+    low_edge_hz:  tuple = ()    # predicted at each of LOWER_SETTINGS with trim_low
+    low_reason:   str = ""      # why the part fails at lp = 1 to 3
 
     def passed(self):
         return not self.reason
 
+    def low_passed(self):
+        return not self.low_reason
+
     def field(self):
         """The lp_trim field that holds the code, bits 2:0 in two's complement."""
         return self.trim & 0b111
+
+    def low_field(self):
+        return self.trim_low & 0b111
 
 
 @dataclass
@@ -209,11 +222,16 @@ class PartVerdict:
 
     @property
     def passed(self):
-        return self.gains.passed and self.trim.passed()
+        return self.gains.passed and self.trim.passed() and self.trim.low_passed()
 
     @property
     def notes(self):
-        return self.gains.notes + ([f"lowpass trim: {self.trim.reason}"] if self.trim.reason else [])
+        notes = list(self.gains.notes)
+        if self.trim.reason:
+            notes.append(f"lowpass trim: {self.trim.reason}")
+        if self.trim.low_reason:
+            notes.append(f"lowpass trim, lower settings: {self.trim.low_reason}")
+        return notes
 
 
 def worst(values):
@@ -501,9 +519,18 @@ class TrimTable:
     ratio:       dict
     correction:  float         # the run's edge at trim 0 over the shape's at its ratio
     source:      str
+    lp_edge_hz:  dict          # lower setting: edge at trim 0
 
     def factor(self, trim):
         return self.edge_hz[trim] / self.edge_hz[0]
+
+    def output_factor(self, trim):
+        """The output pole at a trim code over the pole at trim 0."""
+        return self.units[trim] / self.units[0]
+
+    def setting_ratio(self, lp):
+        """The run's edge at a lower setting over that setting's nominal edge."""
+        return self.lp_edge_hz[lp] / nominal_edge_hz(lp)
 
     def edge(self, ratio):
         return self.correction * edge_from_ratio(ratio, self.pole_ratio, self.low_hz, self.high_hz)
@@ -531,6 +558,34 @@ def number(value, what, positive=False):
             or (positive and value <= 0):
         raise ReadingError(f"{what} is {value!r}, not a {'positive ' if positive else ''}number")
     return float(value)
+
+
+def nominal_edge_hz(lp):
+    return EDGE_TARGET_HZ / 2 ** lp
+
+
+def setting_edges(data, path):
+    """{lp: edge at trim 0} of the lower settings."""
+    if data.get("settings") != list(LOWER_SETTINGS):
+        raise ReadingError(f"{path}: needs settings {list(LOWER_SETTINGS)}")
+    nominals, edges = data.get("nominal_hz"), data.get("lp_edge_hz")
+    for key, values in (("nominal_hz", nominals), ("lp_edge_hz", edges)):
+        if not isinstance(values, list) or len(values) != len(LOWER_SETTINGS):
+            raise ReadingError(f"{path}: {key} needs one entry for each of the settings "
+                               f"{list(LOWER_SETTINGS)}")
+    found = {}
+    for lp, nominal, edge in zip(LOWER_SETTINGS, nominals, edges):
+        nominal = number(nominal, f"{path}: nominal_hz at lp {lp}", positive=True)
+        if not math.isclose(nominal, nominal_edge_hz(lp), rel_tol=1e-9):
+            raise ReadingError(f"{path}: nominal_hz at lp {lp} is {nominal:g}, the setting's is "
+                               f"{nominal_edge_hz(lp):g} Hz")
+        edge = number(edge, f"{path}: lp_edge_hz at lp {lp}", positive=True)
+        # A factor of 2 catches an edge written in kHz or against the wrong setting.
+        if not 0.5 <= edge / nominal <= 2:
+            raise ReadingError(f"{path}: lp_edge_hz at lp {lp} is {edge:g}, not within a factor 2 "
+                               f"of the nominal {nominal:g} Hz")
+        found[lp] = edge
+    return found
 
 
 def column(data, key, path, rising=True):
@@ -581,7 +636,7 @@ def load_trim_table(path=TRIM_TABLE):
         raise ReadingError(f"{path}: the edge at trim 0 lies {100 * (correction - 1):+.2f} % from the "
                            f"two-pole shape at its ratio, more than {100 * SHAPE_LIMIT:g} %")
     return TrimTable(gain_code, low, high, pole_ratio, dict(zip(TRIM_CODES, units)), edges, ratios,
-                     correction, source.strip())
+                     correction, source.strip(), setting_edges(data, path))
 
 
 def load_bus_response(path=BUS_TABLE):
@@ -634,6 +689,40 @@ def best_trim(untrimmed_hz, table):
         return TRIM_CODES[-1]
     return min(TRIM_CODES, key=lambda code: (
         abs(math.log(untrimmed_hz * table.factor(code) / EDGE_TARGET_HZ)), abs(code)))
+
+
+def best_low_trim(scale, table):
+    """The trim code whose s (8 + t)/8 lies nearest 1 in log terms, the smaller |t| on a tie.
+
+    The distance is rounded, so a tie in exact terms goes to the smaller |t|
+    whatever the last bits of the product.
+    """
+    if scale == math.inf:
+        return TRIM_CODES[0]
+    if scale <= 0:
+        return TRIM_CODES[-1]
+    return min(TRIM_CODES, key=lambda code: (
+        round(abs(math.log(scale * table.output_factor(code))), 12), abs(code)))
+
+
+def lower_settings(scale, table, stated=0.0):
+    """Code, factor, predicted edges and reason at lp = 1 to 3 from the part's scale."""
+    code = best_low_trim(scale, table)
+    factor = scale * table.output_factor(code)
+    edges = tuple(factor * table.lp_edge_hz[lp] for lp in LOWER_SETTINGS)
+    if not 0 < scale < math.inf:
+        return code, factor, edges, ("the edge reading gives no finite scale, so the lower settings "
+                                     "are beyond the trim's reach")
+    misses = []
+    for lp, edge in zip(LOWER_SETTINGS, edges):
+        bottom, top = (limit * nominal_edge_hz(lp) for limit in SETTING_WINDOW)
+        window = f"{bottom:g} to {top:g} Hz"
+        if not bottom <= edge <= top:
+            misses.append(f"lp {lp} edge {edge:.0f} Hz at trim code {code:+d}, outside {window}")
+        elif edge * (1 - stated) < bottom or edge * (1 + stated) > top:
+            misses.append(f"lp {lp} edge {edge:.0f} Hz at trim code {code:+d} lies within its stated "
+                          f"error of {100 * stated:.2f} % of the {window} window")
+    return code, factor, edges, "; ".join(misses)
 
 
 def edge_slope(ratio, table):
@@ -707,7 +796,12 @@ def trim_step(edge, buffer_gain, table, bus, densities, corner=None):
     elif trimmed * (1 - stated) < bottom or trimmed * (1 + stated) > top:
         reason = (f"edge {trimmed:.0f} Hz at trim code {trim:+d} lies within its stated error of "
                   f"{100 * stated:.2f} % of the {window} window; the part is rejected")
-    return TrimResult(edge.code, ratio_read, bus_db, ratio, untrimmed, trim, trimmed, sigma, stated, reason)
+
+    # Code and verdict at the lower settings
+    scale = untrimmed / table.edge_hz[0]
+    trim_low, low_factor, low_edges, low_reason = lower_settings(scale, table, stated)
+    return TrimResult(edge.code, ratio_read, bus_db, ratio, untrimmed, trim, trimmed, sigma, stated, reason,
+                      scale, trim_low, low_factor, low_edges, low_reason)
 
 
 def evaluate_part(readings, corner=None, densities=None, trims=None, bus=None):
@@ -835,8 +929,14 @@ def figures(part):
               ("lp_trim", f"{trim.trim}"),
               ("lp_trim_field", f"{trim.field()}"),
               ("edge_trimmed_hz", f"{trim.trimmed_hz:.1f}"),
-              ("gain_offset_pass", "1" if verdict.passed else "0"),
+              ("edge_scale", f"{trim.scale:.5f}"),
+              ("lp_trim_low", f"{trim.trim_low}"),
+              ("lp_trim_low_field", f"{trim.low_field()}"),
+              ("edge_low_factor", f"{trim.low_factor:.5f}")]
+    lines += [(f"edge_lp{lp}_hz", f"{edge:.1f}") for lp, edge in zip(LOWER_SETTINGS, trim.low_edge_hz)]
+    lines += [("gain_offset_pass", "1" if verdict.passed else "0"),
               ("trim_pass", "1" if trim.passed() else "0"),
+              ("trim_low_pass", "1" if trim.low_passed() else "0"),
               ("pass", "1" if part.passed else "0")]
     return lines
 

@@ -553,6 +553,10 @@ def test_committed_tables():
     assert sorted(table.edge_hz) == list(procedure.TRIM_CODES)
     assert table.gain_code in procedure.CODES and table.source
     assert abs(table.correction - 1) <= procedure.SHAPE_LIMIT
+    # at tt every lower setting sits inside its window untrimmed
+    assert sorted(table.lp_edge_hz) == list(procedure.LOWER_SETTINGS)
+    for lp in procedure.LOWER_SETTINGS:
+        assert procedure.SETTING_WINDOW[0] < table.setting_ratio(lp) < procedure.SETTING_WINDOW[1]
     bus = procedure.load_bus_response()
     assert set(bus.corners) == {"tt", "ss_cold", "ff_hot", "ss_hot_1v62"}
     for least, most in bus.corners.values():
@@ -608,6 +612,92 @@ def test_trim_window_both_ends(end, place, passes, word):
         assert "within its stated error" in result.reason
     elif word:
         assert word in result.reason
+
+
+# ---------------------------------------------------------------- lower settings' code
+
+# Each expected code by hand: 8/s units rounded in log terms. At s = 1.25
+# 6.4 units lie 0.065 from 6 and 0.090 from 7 in ln, so -2 although the
+# lp 0 code at 12850 Hz is -3.
+@pytest.mark.parametrize("scale, code", [
+    (1.0, 0), (1.25, -2), (1 / 0.72, -2), (1.6, -3), (2.5, -4), (math.inf, -4),
+    (0.8, 2), (0.9, 1), (0.7, 3), (0.5, 3), (0.0, 3)])
+def test_known_scale_gives_known_low_code(scale, code):
+    assert procedure.best_low_trim(scale, trim_case()) == code
+
+
+@pytest.mark.parametrize("pair", [(1.3, 0.77), (0.77, 1.3)])
+def test_high_scale_trims_down_and_low_scale_up(pair):
+    found = {scale: procedure.best_low_trim(scale, trim_case()) for scale in pair}
+    assert found[1.3] < 0 < found[0.77]
+    for scale, code in found.items():
+        assert abs(math.log(scale * (8 + code) / 8)) < math.log(9 / 8) / 2 + 1e-12
+
+
+# A scale between two unit counts in log terms is a tie: sqrt(8/7) lies as
+# far above 1 as 7/8 of it lies below.
+@pytest.mark.parametrize("scale, code", [
+    (math.sqrt(8 / 7), 0), (math.sqrt(8 / 9), 0), (8 / math.sqrt(42), -1), (8 / math.sqrt(110), 2),
+    (8 / math.sqrt(20), -3)])
+def test_low_code_tie_goes_to_the_smaller_code(scale, code):
+    table = trim_case()
+    distances = sorted(abs(math.log(scale * table.output_factor(t))) for t in procedure.TRIM_CODES)
+    assert distances[1] - distances[0] < 1e-12
+    assert procedure.best_low_trim(scale, table) == code
+
+
+def test_lower_settings_predicted_from_the_scale():
+    # s = 1.25: the lp 0 code is -3 and the lower settings' -2, so every
+    # lower edge is 1.25 x 6/8 of the table's.
+    table = trim_case()
+    result = trim(edge_readings(1.25 * 10280.0))
+    assert result.scale == pytest.approx(1.25, rel=1e-4)
+    assert (result.trim, result.trim_low) == (-3, -2)
+    assert result.low_factor == pytest.approx(1.25 * 6 / 8, rel=1e-4)
+    assert result.low_edge_hz == pytest.approx((4350.0, 2390.6, 1284.4), rel=1e-4)
+    assert result.low_field() == 0b110
+    assert result.passed() and result.low_passed() and not result.low_reason
+    low = trim(edge_readings(0.8 * 10280.0))
+    assert (low.trim, low.trim_low) == (3, 2)
+    assert low.low_edge_hz == pytest.approx(tuple(table.lp_edge_hz[lp] for lp in (1, 2, 3)), rel=1e-4)
+
+
+def with_settings(**edges):
+    table = trim_case()
+    return replace(table, lp_edge_hz={**table.lp_edge_hz, **{int(key[2:]): value for key, value in edges.items()}})
+
+
+@pytest.mark.parametrize("end", ["high", "low"])
+@pytest.mark.parametrize("place, passes, word", [
+    ("inside", True, ""), ("guard", False, "within its stated error"), ("outside", False, "outside")])
+def test_lower_setting_window_both_ends(end, place, passes, word):
+    # The lp 0 edge stays at 10.28 kHz, trim 0, and passes. A table edge
+    # put at each place against the window fails the lower settings alone.
+    stated = trim(edge_readings(10280.0)).stated_error
+    lp, limit, sign = (3, 1562.5, 1) if end == "high" else (1, 4000.0, -1)
+    edge = {"inside": limit * (1 - sign * stated * 1.2), "guard": limit * (1 - sign * stated * 0.5),
+            "outside": limit * (1 + sign * 0.002)}[place]
+    result = trim(edge_readings(10280.0), table=with_settings(**{f"lp{lp}": edge}))
+    assert (result.trim, result.trim_low) == (0, 0) and result.passed()
+    assert result.low_passed() is passes
+    if word:
+        assert f"lp {lp} edge" in result.low_reason and word in result.low_reason
+
+
+def test_part_beyond_the_lower_settings_reach_fails():
+    part = procedure.evaluate_part(reading_set(KNOWN_ERR, edge=edge_readings(10280.0)),
+                                   trims=with_settings(lp3=1600.0, lp1=3900.0), bus=FLAT_BUS)
+    assert part.gains.passed and part.trim.passed() and not part.passed
+    assert part.notes == [f"lowpass trim, lower settings: {part.trim.low_reason}"]
+    assert "lp 1 edge 3900 Hz at trim code +0, outside 4000 to 6250 Hz" in part.trim.low_reason
+    assert "lp 3 edge 1600 Hz at trim code +0, outside 1000 to 1562.5 Hz" in part.trim.low_reason
+    assert "lp 2" not in part.trim.low_reason
+
+
+def test_edge_beyond_the_shape_fails_the_lower_settings():
+    result = trim(edge_readings(ratio=1.1))
+    assert result.scale == math.inf and result.trim_low == -4
+    assert not result.low_passed() and "beyond the trim's reach" in result.low_reason
 
 
 # ---------------------------------------------------------------- stated edge error
@@ -743,7 +833,9 @@ def table_text(**changes):
         "high_hz": "10000.0", "pole_ratio": "1.01692",
         "codes": "[-4, -3, -2, -1, 0, 1, 2, 3]", "units": "[4, 5, 6, 7, 8, 9, 10, 11]",
         "edge_hz": "[6735.7, 7840.8, 8782.9, 9588.4, 10280.0, 10876.8, 11394.2, 11844.8]",
-        "ratio": "[0.52956, 0.59881, 0.65053, 0.68925, 0.71852, 0.74094, 0.75835, 0.77207]"}
+        "ratio": "[0.52956, 0.59881, 0.65053, 0.68925, 0.71852, 0.74094, 0.75835, 0.77207]",
+        "settings": "[1, 2, 3]", "nominal_hz": "[5000.0, 2500.0, 1250.0]",
+        "lp_edge_hz": "[4640.0, 2550.0, 1370.0]"}
     entries.update(changes)
     return "".join(f"{key} = {value}\n" for key, value in entries.items() if value is not None)
 
@@ -768,6 +860,14 @@ def test_trim_table_text_matches_the_case(tmp_path):
     ({"lp": "1"}, "lp = 1"),
     ({"gain_code": "4"}, "gain_code 4"),
     ({"high_hz": "900.0"}, "not above low_hz"),
+    ({"settings": None}, "needs settings"),
+    ({"settings": "[3, 2, 1]"}, "needs settings"),
+    ({"nominal_hz": "[5000.0, 2500.0]"}, "nominal_hz needs one entry"),
+    ({"nominal_hz": "[5000.0, 2500.0, 1000.0]"}, "the setting's is 1250 Hz"),
+    ({"lp_edge_hz": None}, "lp_edge_hz needs one entry"),
+    ({"lp_edge_hz": "[4640.0, 2.55, 1370.0]"}, "not within a factor 2"),
+    ({"lp_edge_hz": '[4640.0, "2550", 1370.0]'}, "not a positive number"),
+    ({"lp_edge_hz": "[4640.0, 2550.0, -1370.0]"}, "not a positive number"),
 ])
 def test_garbled_trim_table_fails(tmp_path, changes, message):
     path = tmp_path / "trim.toml"
@@ -861,6 +961,7 @@ def test_cli_prints_verdict(tmp_path):
     assert "pass = 1" in lines and "gain_offset_pass = 1" in lines and "trim_pass = 1" in lines
     assert "gain_err_code1_db = -0.31000" in lines
     assert "lp_trim = -3" in lines and "lp_trim_field = 5" in lines
+    assert "lp_trim_low = -2" in lines and "lp_trim_low_field = 6" in lines and "trim_low_pass = 1" in lines
     figures = dict(line.split(" = ") for line in lines)
     # the committed bus response is taken out, about -0.03 dB
     assert float(figures["edge_untrimmed_hz"]) == pytest.approx(13000.0, rel=0.01)
@@ -874,6 +975,9 @@ def test_cli_fails_a_part_beyond_the_trim(tmp_path):
     lines = done.stdout.splitlines()
     assert "pass = 0" in lines and "gain_offset_pass = 1" in lines and "lp_trim = 3" in lines
     assert "tester: note: lowpass trim: edge" in done.stderr and "outside 8000 to 12500 Hz" in done.stderr
+    # s = 0.584 is beyond the lower settings' reach too
+    assert "lp_trim_low = 3" in lines and "trim_low_pass = 0" in lines
+    assert "tester: note: lowpass trim, lower settings: lp 1 edge" in done.stderr
 
 
 def test_cli_without_edge_readings_fails(tmp_path):
@@ -1258,3 +1362,13 @@ def test_direct_trim_takes_the_nearest_code(edge, code):
     assert found == code
     assert trimmed == pytest.approx(edge * table.factor(code))
     assert passed == (8000 <= trimmed <= 12500)
+
+
+@pytest.mark.parametrize("edge, code, passes", [
+    (10280.0, 0, True), (12850.0, -2, True), (8224.0, 2, True), (5500.0, 3, False), (25000.0, -4, False)])
+def test_direct_low_trim_from_the_ac_edge(edge, code, passes):
+    table = procedure.load_trim_table(CASES / "trim_design.toml")
+    found, edges, passed = bench.direct_low_trim(edge, table)
+    assert found == code and passed is passes
+    factor = edge / 10280.0 * (8 + code) / 8
+    assert edges == pytest.approx(tuple(factor * table.lp_edge_hz[lp] for lp in (1, 2, 3)))

@@ -90,7 +90,10 @@ control register holds the following fields, each 0 after reset.
 | 2:0 | lp_trim | lowpass edge trim, two's complement, −4 to +3, 0 at the centre |
 
 The bias cell receives lp as a thermometer code, lp1 set at lp ≥ 1, lp2 at
-lp ≥ 2 and lp3 at lp = 3, and lp_trim bit by bit (trim0 to trim2).
+lp ≥ 2 and lp3 at lp = 3, and lp_trim bit by bit (trim0 to trim2). The
+production test gives each part one lp_trim code for lp = 0 and another for
+lp = 1 to 3, and the host must write the code that belongs to the setting it
+selects (eurygain production test, Section 5).
 
 ## 5. Operating conditions
 

@@ -5,10 +5,10 @@ through its analog test bus alone. The tester holds the gain pins at code 0,
 sets each code through the test register's override and reads atb into its
 own 20 pF ∥ 1 MΩ load. A two-level reading of vcm calibrates the test
 buffer, so its offset and gain drop out of every result. A reading of the
-lowpass edge at 1 and 10 kHz gives the lowpass trim code. The procedure is
-the Python package tester (tester/procedure.py), and the command bench
-tester (tester/bench.py, deck body benches/tester.sp) checks its verdict
-against a direct simulation of each sample of the yield row.
+lowpass edge at 1 and 10 kHz gives the two lowpass trim codes. The
+procedure is the Python package tester (tester/procedure.py), and the
+command bench tester (tester/bench.py, deck body benches/tester.sp) checks
+its verdict against a direct simulation of each sample of the yield row.
 
 ## 1. Test sequence
 
@@ -217,12 +217,29 @@ right verdict on every seed.
 The lowpass is two real poles, one of G2's g_m on C_A at amp and amp_n and
 one of G3's g_m on C_F at each output. The trim moves only the output pole,
 because G3's tails draw K/8 of their reset current, with K = 8 + t trim
-units at trim code t (−4 to +3). The tester reads the edge at trim 0,
-picks the code that brings it nearest 10 kHz and reports the code beside
-the gain and offset verdict. The code is held in the test register
-(lp_trim field, bits 2:0, two's complement, reset 0), which rst_n clears,
-so the host must write it after every power-up. A part passes the
-production test when it passes Section 3 and this step.
+units at trim code t (−4 to +3). At lp = 0 the gain-stage pole lies just
+above the output pole and damps the trim's effect on the edge. At the lower
+settings the output pole lies well below it, and the same code moves the
+edge further. The tester therefore reads the edge once, at lp = 0 and trim
+0, and gives two codes beside the gain and offset verdict: t₀, which brings
+the edge at lp = 0 nearest 10 kHz (Section 5.4), and t_low, which brings
+the output pole back to its place in the trim table for lp = 1 to 3
+(Section 5.6).
+
+The host must write the code that belongs to the lowpass setting it
+selects into the lp_trim field (bits 2:0, two's complement), as the table
+below gives. The test register clears both fields on rst_n, so the host
+must write them after every power-up.
+
+| lp | Nominal edge | lp_trim | Printed as |
+|---|---|---|---|
+| 0 | 10 kHz | t₀ | lp_trim, lp_trim_field |
+| 1 | 5 kHz | t_low | lp_trim_low, lp_trim_low_field |
+| 2 | 2.5 kHz | t_low | lp_trim_low, lp_trim_low_field |
+| 3 | 1.25 kHz | t_low | lp_trim_low, lp_trim_low_field |
+
+A part passes the production test when it passes Section 3 and both
+verdicts of this step.
 
 ### 5.1 Readings
 
@@ -244,19 +261,22 @@ The fit and the buffer calibration are those of Section 2. A(f) is
 r = A(10 kHz) / A(1 kHz) / B
 
 where B is the bus's own gain at 10 kHz over 1 kHz (Section 5.3). The
-buffer gain and the source level drop out of the ratio. The frames of these
-readings are not yet in the tester's entry of the frame table, and the
-command bench of Section 6 does not run this step.
+buffer gain and the source level drop out of the ratio. The command bench
+of Section 6 runs this step on the 1 and 10 kHz tones that it reads at
+code 0 and prints both codes.
 
 ### 5.2 Trim table
 
-The procedure takes the edge at every trim code from a design run, kept as
-tester/trim_table.toml with the keys in the table below. The table is
-refused when it is missing or unreadable, when a list does not hold exactly
-one entry for each of the eight codes, when the units are not 8 + t, when
+The procedure takes the edge at every trim code, and the edge of each lower
+setting at trim 0, from design runs at tt kept as tester/trim_table.toml
+with the keys in the table below. The table is refused when it is missing
+or unreadable, when a list does not hold exactly one entry for each of the
+eight codes or the three lower settings, when the units are not 8 + t, when
 the edges or the ratios do not rise with the code, when a ratio is 1 or
-more, when it names no source, or when its edge at trim 0 lies more than
-3 % from the shape of Section 5.3 at its own ratio.
+more, when it names no source, when its edge at trim 0 lies more than 3 %
+from the shape of Section 5.3 at its own ratio, when the nominal edges are
+not 5000, 2500 and 1250 Hz, or when a lower setting's edge lies more than
+a factor of 2 from its nominal edge.
 
 | Key | Meaning |
 |---|---|
@@ -268,28 +288,31 @@ more, when it names no source, or when its edge at trim 0 lies more than
 | units | K at each code, 4 to 11 |
 | edge_hz | the edge, 3.01 dB below the gain at low_hz, at each code |
 | ratio | gain at high_hz over gain at low_hz at each code |
+| settings | the lower settings, 1 to 3 |
+| nominal_hz | their nominal edges |
+| lp_edge_hz | the edge of each lower setting at trim 0, 3.01 dB below the gain at a tenth of its nominal edge |
 
-The committed table is from the design equations and not from a
-simulation. It holds the gain-stage pole at 16 kHz and scales an output
-pole of 15.73 kHz at reset by K/8, which puts the edge at 10.28 kHz with
-trim 0, the schematic edge of the lp_ac deck at tt, 1.8 V, 27 C and lp = 0
-(2026-12-25). The table below
-gives its figures, with the edge factor s(t) = edge(t)/edge(0). A table of
-schematic ac runs at every code will replace it.
+The committed table was written by `make trim_table` on 2026-12-25 from
+lp_trim runs at tt, 1.8 V, 27 C and gain code 0, with gm_core extracted by
+Magic and the other cells from their schematics. The target runs lp = 0 at
+every trim code and lp = 1 to 3 at trim 0, so it must be rerun after any
+change to the bias cell. The pole ratio that fits the edges at lp = 0 is
+1.23143, within 0.43 % at every code. The table below gives its figures
+at lp = 0, with the edge factor s(t) = edge(t)/edge(0).
 
 | Trim code | K | Edge (Hz) | s(t) | r(t) |
 |---|---|---|---|---|
-| −4 | 4 | 6735.7 | 0.6552 | 0.52956 |
-| −3 | 5 | 7840.8 | 0.7627 | 0.59881 |
-| −2 | 6 | 8782.9 | 0.8544 | 0.65053 |
-| −1 | 7 | 9588.4 | 0.9327 | 0.68925 |
-| 0 | 8 | 10280.0 | 1.0000 | 0.71852 |
-| 1 | 9 | 10876.8 | 1.0581 | 0.74094 |
-| 2 | 10 | 11394.2 | 1.1084 | 0.75835 |
-| 3 | 11 | 11844.8 | 1.1522 | 0.77207 |
+| −4 | 4 | 6503.0 | 0.6327 | 0.52213 |
+| −3 | 5 | 7622.8 | 0.7417 | 0.59107 |
+| −2 | 6 | 8615.6 | 0.8383 | 0.64439 |
+| −1 | 7 | 9496.4 | 0.9240 | 0.68580 |
+| 0 | 8 | 10278.0 | 1.0000 | 0.71822 |
+| 1 | 9 | 10976.3 | 1.0679 | 0.74389 |
+| 2 | 10 | 11598.8 | 1.1285 | 0.76445 |
+| 3 | 11 | 12157.8 | 1.1829 | 0.78111 |
 
-One trim unit moves the edge by 16.4 % from code −4 to −3 and by 4.0 % from
-code 2 to 3, which is 0.66 to 0.40 times the unit's share of the tail
+One trim unit moves the edge by 17.2 % from code −4 to −3 and by 4.8 % from
+code 2 to 3, which is 0.69 to 0.48 times the unit's share of the tail
 current, because the gain-stage pole does not move.
 
 ### 5.3 Edge estimate
@@ -303,8 +326,9 @@ same bias, so a is held and only the output pole p is solved for
 (brentq, p from 100 Hz to 10 MHz). The edge f_e(0) is then where |H| lies
 3.01 dB below its value at 1 kHz, the specification's definition. It is
 scaled by the table's edge at trim 0 over the shape's edge at the table's
-own ratio, which is 1.00001 for the committed table. At the ratio of the
-committed table, halving or doubling a moves the estimate by 0.12 %.
+own ratio, which is 1.00043 for the committed table. At the ratio of the
+committed table, halving or doubling a moves the estimate by 0.05 or
+0.16 %.
 
 The bus's own response B at 10 kHz against 1 kHz has two parts. The buffer
 itself gains slightly at 10 kHz. The buffer's input also loads the output
@@ -333,30 +357,33 @@ schematics). Both were scratch runs. The procedure divides by the middle of
 B at the corner named, or of the range over every corner (−0.0283 dB), and
 adds half its width to the stated error.
 
-The same ac runs check the shape. Read from the mean of outp's and outn's
-own ratios with the bus off, the committed table puts the extracted edges
-at code 0 within −0.38 to +0.06 % of the runs' own, as the table below
-gives.
+The lp_trim runs check the shape. Read from each run's own 10 kHz over
+1 kHz gain with the bus off, the committed table puts the edges at code 0
+and trim 0 within −0.28 to +0.10 % of the runs' own, as the table below
+gives. The runs were `signoff sim signoff/eurygain.toml lp_trim --corner
+ss_cold,ff_hot,ss_hot_1v62 --at lp=0 --at trim=0 --at code=0` on
+2026-12-25 (gm_core extracted, the other cells from their schematics,
+scratch runs), and the table's own run at tt.
 
 | Corner | Edge of the ac run (Hz) | Edge from its ratio (Hz) | Difference |
 |---|---|---|---|
-| tt | 10256.2 | 10249.3 | −0.07 % |
-| ss_cold | 9801.6 | 9808.0 | +0.06 % |
-| ff_hot | 11357.1 | 11313.5 | −0.38 % |
-| ss_hot_1v62 | 10108.1 | 10105.4 | −0.03 % |
+| tt | 10278.0 | 10278.0 | 0.00 % |
+| ss_cold | 9813.4 | 9823.4 | +0.10 % |
+| ff_hot | 11412.0 | 11379.8 | −0.28 % |
+| ss_hot_1v62 | 10176.0 | 10178.2 | +0.02 % |
 
 ### 5.4 Code and verdict
 
-The trim code is the one whose predicted edge f_e(0)·s(t) lies nearest
+The trim code t₀ is the one whose predicted edge f_e(0)·s(t) lies nearest
 10 kHz in log terms, the smaller |t| on a tie, and the procedure reports
 that code, its field value (t & 7) and the predicted trimmed edge beside
-f_e(0). With the committed table the code brings every edge from 8.68 to
-15.26 kHz at trim 0 within half a step of 10 kHz.
+f_e(0). With the committed table the code brings every edge from 8.45 to
+15.81 kHz at trim 0 within half a step of 10 kHz.
 
 The part fails the step when the trimmed edge, widened by its stated error
 e on either side, leaves 8 to 12.5 kHz, the specification's lowpass window.
 The verdict then carries the reason, as the table below lists. With the
-committed table an edge at trim 0 below 6.94 kHz or above 19.08 kHz cannot
+committed table an edge at trim 0 below 6.76 kHz or above 19.76 kHz cannot
 be trimmed into the window at all.
 
 | Case | Verdict |
@@ -384,7 +411,8 @@ Section 3 and those in the table below.
 | edge_sigma_pct, edge_error_stated_pct | σ_e and e (Section 5.5) |
 | lp_trim, lp_trim_field | the trim code and its value in bits 2:0 |
 | edge_trimmed_hz | f_t |
-| gain_offset_pass, trim_pass, pass | the verdicts of Section 3, of this step and of the part |
+| gain_offset_pass, trim_pass | the verdicts of Section 3 and of this section |
+| pass | the part's verdict, Sections 3, 5.4 and 5.6 together |
 
 ### 5.5 Stated error
 
@@ -399,33 +427,100 @@ edge is
 
 σ_e = |d ln f_e / d ln r| · √(σ₁² + σ₁₀²)
 
-where σ₁ and σ₁₀ are the two amplitudes' relative σ. The slope is 1.76 at
-the committed table's edge and grows as r approaches 1, to 3.3 at 15 kHz.
+where σ₁ and σ₁₀ are the two amplitudes' relative σ. The slope is 1.77 at
+the committed table's edge and grows as r approaches 1, to 3.2 at 15 kHz.
 The stated error e is 3σ_e, plus the slope times half the width of B, plus
 0.5 % for the shape (Section 5.3), added linearly.
 
 The table below gives e for noiseless records of 5 ms at each tone, at
 three edges at trim 0, with 3σ_e in parentheses. Its figures are the
-procedure's own, for records that carry the middle of B, with the densities
-of Section 4.1 at code 0 and the bus response above.
+procedure's own with the committed trim table (2026-12-25), for records
+that carry the middle of B, with the densities of Section 4.1 at code 0 and
+the bus response above.
 
 | Corner | 8.8 kHz | 10.28 kHz | 15 kHz |
 |---|---|---|---|
-| tt | 0.98 % (0.47 %) | 1.06 % (0.55 %) | 1.43 % (0.91 %) |
+| tt | 0.99 % (0.48 %) | 1.07 % (0.55 %) | 1.43 % (0.91 %) |
 | ss_cold | 0.87 % (0.35 %) | 0.93 % (0.41 %) | 1.21 % (0.67 %) |
-| ff_hot | 1.06 % (0.55 %) | 1.15 % (0.64 %) | 1.58 % (1.06 %) |
+| ff_hot | 1.06 % (0.56 %) | 1.15 % (0.65 %) | 1.58 % (1.06 %) |
 | ss_hot_1v62 | 1.01 % (0.50 %) | 1.10 % (0.58 %) | 1.49 % (0.96 %) |
-| none named | 1.13 % (0.55 %) | 1.24 % (0.64 %) | 1.74 % (1.06 %) |
+| none named | 1.13 % (0.56 %) | 1.24 % (0.65 %) | 1.74 % (1.06 %) |
 
-A trim step is 4 to 16 % of the edge. Noise of this size changes the chosen
+A trim step is 5 to 17 % of the edge. Noise of this size changes the chosen
 code only for a part near the middle between two codes, where either code
 leaves the edge about half a step from 10 kHz. Records of 10 ms would bring
-3σ_e at 10.28 kHz down from 0.64 to 0.45 %. The procedure's tests
+3σ_e at 10.28 kHz down from 0.65 to 0.46 %. The procedure's tests
 (tests/test_tester.py) build r from known edges with the two-pole shape
 and check the chosen codes on both sides of 10 kHz, add white noise of the
 committed densities and check that the spread of f_e over 300 seeds matches
 σ_e, and check that parts 5σ_e inside and outside each end of the guarded
 window get the right verdict on every seed.
+
+### 5.6 Lower settings
+
+Process and the MIM spread move both poles together, so one reading at
+lp = 0 gives the part's scale m against the trim table,
+
+m = f_e(0) / f_T
+
+where f_T is the table's edge at lp = 0 and trim 0. At lp = 1 to 3 the edge
+follows the output pole, so the code t_low is the one that minimizes
+|ln(m·(8 + t)/8)|, the smaller |t| on a tie. The predicted edge at lower
+setting n is
+
+f_n = m·(8 + t_low)/8 · f_T(n)
+
+where f_T(n) is the table's edge at that setting and trim 0. The table
+below gives the committed figures (make trim_table, 2026-12-25, Section
+5.2) and each setting's window, 0.8 to 1.25 times its nominal edge.
+
+| lp | Nominal edge (Hz) | f_T(n) (Hz) | f_T(n) over nominal | Window (Hz) |
+|---|---|---|---|---|
+| 1 | 5000 | 4643.7 | 0.929 | 4000 to 6250 |
+| 2 | 2500 | 2545.3 | 1.018 | 2000 to 3125 |
+| 3 | 1250 | 1271.2 | 1.017 | 1000 to 1562.5 |
+
+The part fails this verdict when any f_n, widened by the stated error e of
+Section 5.5 on either side, leaves its window. The reason names each
+setting that misses, and a reading beyond the shape's reach, which gives
+no finite m, fails too. With the committed table, noiseless readings pass
+for edges at trim 0 from 6.51 to 24.4 kHz (m from 0.634 to 2.38), which
+holds the whole reach of t₀. This verdict therefore rejects no part that
+Section 5.4 passes, unless the table's lower-setting edges move further
+from their nominal edges.
+
+The edge at the lower settings does not scale exactly by K/8. The reference
+at a tenth of the nominal edge lies on the output pole's skirt, and in the
+table's fit the gain-stage pole (17.7 kHz) lies only 3.6 times above the
+output pole at lp = 1. The table below gives the miss of the proportional prediction against
+lp_trim runs at tt at every code (`signoff sim signoff/eurygain.toml
+lp_trim --corner tt --at lp=1,2,3 --at code=0 --at trim=-4,-3,-2,-1,1,2,3`,
+2026-12-25, gm_core extracted, a scratch run). A positive figure is a run
+above f_T(n)·(8 + t)/8.
+
+| Trim code | −4 | −3 | −2 | −1 | +1 | +2 | +3 |
+|---|---|---|---|---|---|---|---|
+| lp = 1 | +12.6 % | +8.4 % | +5.2 % | +2.4 % | −2.2 % | −4.3 % | −6.3 % |
+| lp = 2 | +9.5 % | +6.2 % | +3.7 % | +1.7 % | −1.5 % | −2.9 % | −4.1 % |
+| lp = 3 | +7.8 % | +5.1 % | +3.0 % | +1.4 % | −1.2 % | −2.2 % | −3.2 % |
+
+The stated error does not hold this miss. At the trim corners of two
+crossings (trim_ff_rlcl and trim_ss_rlcl at 1.8 V and 27 C, both given
+t_low = −1 by `scripts/trim_runs.py crossings --only
+ff_cold_1v98_rlcl,ss_cold_1v62_rlcl`), lp_trim runs at lp = 1 to 3, trim
+−1 and gain code 0 lay within 2.0 % of f_n (2026-12-25, gm_core extracted,
+scratch runs).
+
+The command prints the figures in the table below beside those of
+Section 5.4.
+
+| Figure | Meaning |
+|---|---|
+| edge_scale | m |
+| lp_trim_low, lp_trim_low_field | t_low and its value in bits 2:0 |
+| edge_low_factor | m·(8 + t_low)/8 |
+| edge_lp1_hz, edge_lp2_hz, edge_lp3_hz | f_n at lp = 1, 2 and 3 |
+| trim_low_pass | the verdict of this section |
 
 ## 6. Command bench
 
@@ -457,6 +552,9 @@ The transient is noiseless (Section 4.2). Its step is held by breakpoints
 every 250 us while the tone is on, about 20 points a period, and at every
 rising csn, where the register's outputs change.
 
+The direct verdict applies the limits of Section 3 to the direct gains and
+offsets, and those of Sections 5.4 and 5.6 without the stated error to the
+edges predicted from the direct run's own ac edge at lp = 0 and trim 0.
 The bench prints the figures in the table below. It exits with an error
 when ngspice fails, when a reading or a direct figure is missing, or when the
 frame table breaks the settle rule.
@@ -465,6 +563,8 @@ frame table breaks the settle rule.
 |---|---|
 | agree | 1 when the tester's verdict equals the direct verdict |
 | tester_pass, direct_pass | the two verdicts |
+| lp_trim, direct_lp_trim | t₀ from the tester's reading and from the direct ac edge |
+| lp_trim_low, direct_lp_trim_low | t_low from the tester's reading and from the direct ac edge |
 | direct_gain_err_worst_db | largest direct gain error over the codes |
 | direct_gain_margin_db | least distance of a direct gain error from ±0.6 dB |
 | tester_less_direct_db | tester gain less direct gain, worst over the codes |
