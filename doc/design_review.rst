@@ -632,3 +632,74 @@ unless a row says schematic.
        vcm). tests/test_bench_measures.py and its neighbours run each checked
        deck on a live and on a dead stand-in. Held.
 
+
+7. Findings on the lowpass mode
+===============================
+
+The lowpass settings, the trim field and the production trim step were
+read by a fresh reviewer against the specification and the plan, who ran
+single benches at single corners (gm_core extracted, the other cells from
+their schematics) to show each case. The table gives each finding, its fix
+and the run that covers it, all of 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - R22
+     - The trim code picked at the 10 kHz setting over-corrects the lower
+       settings, where the edge is G3's pole alone: at ff, 1.98 V, −40 C,
+       res and cap low, code −2 puts the 5 kHz setting at 3588 Hz (0.72 of
+       nominal) and the 1.25 kHz setting at 927 Hz (0.74).
+     - Breaks the 0.8 to 1.25 window of a setting at a legitimate operating
+       point
+     - LOWCODE_FIX
+     - LOWCODE_RUN
+   * - R23
+     - G3's bias was not a count of the nFET bias: the trim unit (4/8 um)
+       carried 0.287 of xcnb at ss_cold and 0.366 at ff_hot against 0.375
+       by width, so the 1.25 kHz setting spread 0.85 to 1.19 of nominal over
+       the sign-off corners; 12 mismatch samples at ss_cold put the 5 kHz
+       setting 2σ above its lower bound.
+     - Costs the settings' margin
+     - Each trim unit is three copies of xcnb in series, a third of its
+       current by count, and C_F grows to 38.5 um square (about 3 pF) to
+       centre the settings. A cascode on the units does not fit: vb3 sits
+       0.44 V above vss at ss_cold.
+     - lp_ac at the four corners: 0.89 to 1.12 of nominal at every setting
+       (0.91 to 1.12 at 1.25 kHz). lp_trim at ss_cold, 12 mismatch samples:
+       5 kHz setting 4327 to 4662 Hz (σ 94 Hz), 1.25 kHz setting 1098 to
+       1182 Hz (σ 25 Hz). Held.
+   * - R24
+     - The committed trim table came from the design equations, whose edge
+       factors at codes −4 and +3 lay 3.6 % and 2.6 % from the runs'.
+     - Understates the procedure's error near the ends of the trim's reach
+     - ``make trim_table`` writes the table from lp_trim runs at tt at every
+       code (scripts/trim_runs.py, tests/test_trim_runs.py); the two-pole
+       fit meets every run within 0.37 %.
+     - The trimmed crossings below use the procedure's rule on that table.
+       Held.
+   * - R25
+     - The 10 kHz readings doubled a tester sample's CPU time (122.5 s alone
+       against 57 s).
+     - Threatens CI's time
+     - The 10 kHz tone is read over ten periods after 0.2 ms, with
+       breakpoints every 10 us, which took the time points of a sample from
+       6511 to about 4600 (2858 without the edge readings).
+     - Tester bench, two samples at ss_cold: 80 s of ngspice CPU each, the
+       tester's edge 0.45 to 0.50 % below the direct ac edge, within its
+       stated 1.8 %. CI_TIME
+   * - R26
+     - At the 1.25 kHz setting the input-referred noise from 100 Hz to 10
+       kHz at code 3 exceeds 120 uVrms (125.8 uVrms at tt), because G3 runs
+       at a thirteenth of its reset current.
+     - None for a binding row: the noise row holds at the reset setting
+     - The datasheet gives each setting's noise over 100 Hz to 10 kHz and
+       over 100 Hz to its own edge, and says that the noise row holds at the
+       10 kHz setting.
+     - LPNOISE_RUN

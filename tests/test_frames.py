@@ -118,9 +118,10 @@ def test_tran18_frames_known():
     assert expected("tbuf") == [(5, 0x040)]
     assert expected("codestep") == [(500, 0x800), (3500, 0x000)]
     tester = expected("tester")
-    assert len(tester) == 21
-    assert tester[:5] == [(10, 0x960), (3010, 0x160), (104110, 0x1A0), (105710, 0x180), (112010, 0x140)]
-    assert tester[15] == (354010, 0xF60) and tester[-1] == (472010, 0x7E0)
+    assert len(tester) == 23
+    assert tester[:7] == [(10, 0x960), (3010, 0x160), (104110, 0x1A0), (105710, 0x180), (112010, 0x140),
+                          (118010, 0x180), (119560, 0x140)]
+    assert tester[17] == (357110, 0xF60) and tester[-1] == (475110, 0x7E0)
 
 
 def test_flow_clocks_follow_the_frame_timing():
