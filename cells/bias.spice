@@ -29,9 +29,9 @@ xcpd   vcp    vcp    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8  w=0.5 nf=1  ad=0
 * G3's tails sit on their own line vb3. Trim units of the nFET bias sink
 * K = 4 to 11 units into D diode fingers on vb3, and each tail is five
 * fingers, so a tail carries 5 K / D units, a unit a ninth of a finger.
-* The setting picks D (1, 3, 6 or 13), the trim picks K (8 at reset,
-* 12.5 % a unit). D of 13 rather than 12 centres the 1.25 kHz edge, which
-* follows G3 alone, between ss_cold and ff_hot.
+* The setting picks D (1, 2.8, 5.8 or 12.8), the trim picks K (8 at
+* reset, 12.5 % a unit). D of 12.8 rather than 12 centres the 1.25 kHz
+* edge, which follows G3 alone, between ss_cold and ff_hot.
 
 * trim units, 4 fixed and groups of 4, 2 and 1; each unit is three copies
 * of xcnb in series, a third of its current by count, and never sees the
@@ -71,10 +71,10 @@ xk1a1  kd1     nmid   k1at   vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 
 xk1a2  k1at    nmid   k1am   vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
 xk1a3  k1am    nmid   vss    vss  sky130_fd_pr__nfet_01v8_lvt l=8  w=10.67 nf=1 ad=3.09 as=3.09 pd=21.92 ps=21.92
 
-* diode fingers on vb3, 1 fixed and groups of 2, 3 and 7
+* diode fingers on vb3, 1 fixed and groups of 1.8, 3 and 7
 xd0    vb3     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ the 10 kHz setting's one finger
-xd1a   dd1     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ group of 2
-xd1b   dd1     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xd1a   dd1     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=5.4 nf=1  ad=1.57 as=1.57 pd=11.38 ps=11.38   $ group of 2 at 0.9 width, D of 2.8 centres
+xd1b   dd1     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=5.4 nf=1  ad=1.57 as=1.57 pd=11.38 ps=11.38   $ the 5 kHz edge, where the gain-stage pole still pulls
 xd2a   dd2     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ group of 3
 xd2b   dd2     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
 xd2c   dd2     vb3    vdd  vdd  sky130_fd_pr__pfet_01v8     l=20 w=6   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
