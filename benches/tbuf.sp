@@ -20,9 +20,10 @@ vgain1 gain1  0      0
 
 * The kit's cell netlists have no junction areas, so their flops switch
 * less charge than ngspice's default chgtol and the step control would stride
-* over them. KLU solves the frames about a seventh faster than the default
-* solver.
-.option chgtol=1e-16 klu
+* over them. 1e-15 resolves these 1 MHz frames at every corner with a
+* quarter fewer time points than 1e-16 (doc/notes/logic_ngspice_step.md).
+* KLU solves the frames about a seventh faster than the default solver.
+.option chgtol=1e-15 klu
 .tran 1u 4m 0 2u
 .control
 set op_first

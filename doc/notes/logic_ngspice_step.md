@@ -42,3 +42,7 @@ With reltol=1e-4, chgtol=1e-16 and a 1 ns largest step, the 1 MHz deck was run o
 | tt, 1.8 V, 27 C         | 0                      | 1.2                      | 1208         |
 | ss, 1.62 V, −40 C       | 0                      | 0.84                     | 1111         |
 | ff, 1.98 V, 85 C        | 0                      | 10.7                     | 1112         |
+
+## 5. Charge tolerance with the 12-bit register
+
+The 12-bit frames raised tran18's time points at tt from 13,268 to 17,351, 13,201 of them in the two frames, with chgtol=1e-16. With chgtol=1e-15 and the same 1 ns step over each 20 ns edge, tran18 took 13,112 to 13,625 points at tt, ss_cold, ff_hot and ss_hot_1v62 and tbuf 6,548 to 6,780 at the last three, and every frame was taken: en4 read vdd and fast read below 0.2 uV at 7 ms at every corner, and tbuf's gain delta came out at −0.0077, −0.0089 and −0.0078 dB, the figures of the sign-off run with 1e-16 (scratch runs of 2026-12-25, gm_core extracted). tran18 and tbuf now set 1e-15, and two rows hold tran18's en4 and fast at 7 ms, so a frame that the step control lost would fail the sign-off. codestep, outside CI, keeps 1e-16.
