@@ -19,8 +19,9 @@ group's cascodes on vcp and whose C_A was 13 by 13 um. Section 5 sets every
 channel row with the core extracted beside the schematic of 2026-12-24,
 before the bias-line switches were made long. R1 to R11 were found on the
 first plan and are kept with the differential channel's figures; R12 to R15
-were found on revision 2, and R16 to R21 on the release candidate (Section
-6), whose repairs ran on 2026-12-25. Where a row of this table names the
+were found on revision 2, R16 to R21 on the release candidate (Section
+6), whose repairs ran on 2026-12-25, and R22 to R26 on the lowpass mode
+(Section 7). Where a row of this table names the
 sign-off run of 2026-12-25, that is the clean-clone CI run of commit
 3db7f89.
 
@@ -611,11 +612,12 @@ unless a row says schematic.
        1 kHz gain (doc/production_test.md, Section 5).
      - ``make crossings_trim`` (each process and MIM setting of the twelve
        crossings and sf, fs trimmed at 1.8 V, 27 C from its ac reading,
-       codes −2 to +1, then the edge read at the crossing at codes 0 and 3):
-       8.70 to 10.91 kHz, 0 of 28 figures outside 8 to 12.5 kHz. The trim's
-       reading there comes from the channel's ac at the outputs; the tester
-       bench reads the same edge through the bus within the tester_edge row.
-       Closed at the first attempt with the trim.
+       codes −2 to +2, then the edge read at the crossing at codes 0 and 3):
+       9.02 to 11.62 kHz, 0 of 28 figures outside 8 to 12.5 kHz, and every
+       lower setting inside its window (R22). The trim's reading there
+       comes from the channel's ac at the outputs; the tester bench reads
+       the same edge through the bus, 0.45 to 0.50 % below the ac edge on
+       its samples (R25). Closed at the first attempt with the trim.
    * - R21
      - At sf the noise bench's .noise falls onto a dead bias and prints 19.6
        Vrms.
@@ -658,8 +660,17 @@ and the run that covers it, all of 2026-12-25.
        nominal) and the 1.25 kHz setting at 927 Hz (0.74).
      - Breaks the 0.8 to 1.25 window of a setting at a legitimate operating
        point
-     - LOWCODE_FIX
-     - LOWCODE_RUN
+     - The procedure gives lp = 1 to 3 a code of their own, lp_trim_low,
+       which centres G3's pole from the part's scale, with a verdict of its
+       own; the host writes it whenever lp is 1 to 3 (production test
+       document, Section 5). The 5 kHz setting's diode group is two
+       fingers at 0.9 width (D of 2.8), which centres that setting.
+     - ``make crossings_trim``: every setting at every crossing and at sf
+       and fs, codes 0 and 3, lies inside its window, 0 of 112 figures
+       outside: 0.902 to 1.162 of nominal at 10 kHz, 0.815 to 1.085 at 5
+       kHz, 0.852 to 1.178 at 2.5 kHz and 0.822 to 1.156 at 1.25 kHz.
+       tests/test_tester.py and tests/test_trim_runs.py hold the codes'
+       rules. Held.
    * - R23
      - G3's bias was not a count of the nFET bias: the trim unit (4/8 um)
        carried 0.287 of xcnb at ss_cold and 0.366 at ff_hot against 0.375

@@ -5,7 +5,8 @@ Microwatt programmable-gain channel, 0 to 18 dB, for SKY130
 ## 1. Description
 
 eurygain amplifies a differential sensor signal by 0, 6.02, 12.04 or 18.06 dB
-and band-limits it to about 10 Hz to 10 kHz, from a single supply of 1.62 to
+and band-limits it from about 10 Hz to a lowpass edge of 10, 5, 2.5 or 1.25
+kHz, from a single supply of 1.62 to
 1.98 V at −40 to 85 C, on 5.1 uA at 1.8 V. It takes 400 mVpp differential at
 0 dB with THD below −60 dB. Every analog function is a copy of one cell, the
 bump-linearized well-input transconductor (Sarpeshkar, Lyon and Mead, "A
@@ -14,8 +15,9 @@ res_high_po resistor as each arm's source degeneration. The gain is the ratio
 of two counts of equal slices, so it needs no trim. A DC servo removes the
 offsets inside the loop, and a follower-integrator pair forms the lowpass. A
 serial test register selects an input short, a test-bus source, a gain
-override and a servo fast-settle, and a switched Miller buffer drives the
-analog test bus, through which a production tester reads gain and offset.
+override, a servo fast-settle, the lowpass setting and the edge's trim, and
+a switched Miller buffer drives the analog test bus, through which a
+production tester reads gain, offset and the lowpass edge.
 
 Features:
 
@@ -25,6 +27,10 @@ Features:
 - high-pass edge 7.6 to 11.2 Hz and low-pass edge 8.8 to 11.4 kHz at every
   code
 - 5.09 uA at 1.8 V, 27 C, 18 dB, test buffer off
+- lowpass settings of 10, 5, 2.5 and 1.25 kHz, each within 0.8 to 1.25 times
+  its nominal edge at every sign-off corner untrimmed, and a 3-bit trim set
+  at production test that holds the edge in its window at every corner
+  crossing
 - test mode through a four-wire serial port, with a tester procedure and a
   Python model of the channel
 
@@ -37,8 +43,10 @@ Features:
                          │    cm_sense (wells on amp, amp_n and vcm) ─► trim into amp, amp_n
               gain_array: tail units and 1/3 loads, groups 1, 1, 2, 4 for G1, G2's always on
  ibias ─► bias ─► every tail and cascode bias, G4 tail × 32 when fast, buffer bias
+                  └─► trim units (K = 4 to 11) ─► vb3 diodes (D = 1, 2.8, 5.8, 12.8) ─► G3p and G3n tails
  outp, outn, vcm ─► tbuf (mux and Miller buffer) ─► atb
- rst_n, sclk, csn, sdi, gain1:0 ─► eurygain_ctrl ─► short, bus selects, buf_en, fast, slice enables, sdo
+ rst_n, sclk, csn, sdi, gain1:0 ─► eurygain_ctrl ─► short, bus selects, buf_en, fast, slice enables,
+                                                     lowpass setting and trim, sdo
 ```
 
 G1 converts the input to a differential current into amp and amp_n, and G2
@@ -47,7 +55,9 @@ G1 slices turned on (1, 2, 4 or 8) over G2's one. cm_sense holds the common
 mode of amp and amp_n at vcm. G3p and G3n copy amp and amp_n onto outp and
 outn through the lowpass. G4 integrates outp − outn on C_S at about 4 nA, and
 G5 turns srv − vcm back into a differential current into amp and amp_n, which
-sets the highpass edge at (g4/2πC_S)(g5/g2) at every code. gm_core (G1, G2
+sets the highpass edge at (g4/2πC_S)(g5/g2) at every code. G3's tail current
+comes from its own bias line, vb3, which the lowpass setting and the trim
+scale (Section 7). gm_core (G1, G2
 and their tail and load array) is drawn and every channel figure below is
 simulated with it extracted.
 
@@ -148,10 +158,91 @@ a run outside CI.
 
 The low-pass edge meets its limit at the four corners above but was not met
 at every crossing of supply, temperature and resistor and capacitor spread
-when last run, before the bias-line switches were made long; Section 12
+when last run, before the bias-line switches were made long; Section 13
 gives it with the two aims that are missed.
 
-## 7. Typical curves
+## 7. Lowpass settings
+
+The lp field of the test register sets the lowpass edge to 10 kHz (lp = 0,
+the reset value and the setting of every row in Section 6), 5, 2.5 or 1.25
+kHz. G3p's and G3n's tails sit on their own bias line, vb3, whose diode the
+setting widens from one finger to 2.8, 5.8 or 12.8 fingers' width, so each
+tail carries 5 K/D units of a ninth of a finger, with K trim units (8 at
+reset) and D diode fingers. The gain-stage pole stays where it is, so at the 10 kHz setting
+both poles set the edge and at the lower settings G3's pole alone. The
+highpass edge, the passband gain and the peaking do not move with the
+setting. Each setting's edge is taken 3.01 dB below the gain at a tenth of
+its nominal edge (1 kHz at lp = 0).
+
+The first table gives each setting's edge at the four sign-off corners with
+the trim at reset, the worst of codes 0 and 3, with gm_core extracted
+(lp = 0: sign-off, ac; lp = 1 to 3: `make lp_modes`, lp_ac, 2026-12-25, the
+runs that the rows lp_edge_5k, lp_edge_2k5 and lp_edge_1k25 repeat in the
+sign-off). The window is 0.8 to 1.25 times the nominal edge.
+
+| lp | Nominal | Window | tt | ss_cold | ff_hot | ss_hot_1v62 |
+|---|---|---|---|---|---|---|
+| 0 | 10 kHz | 8 to 12.5 kHz | LP0_TT | LP0_SS | LP0_FF | LP0_SH |
+| 1 | 5 kHz | 4 to 6.25 kHz | 4.60 kHz | 4.45 kHz | 5.07 kHz | 4.72 kHz |
+| 2 | 2.5 kHz | 2 to 3.125 kHz | 2.51 kHz | 2.35 kHz | 2.80 kHz | 2.59 kHz |
+| 3 | 1.25 kHz | 1 to 1.5625 kHz | 1.25 kHz | 1.14 kHz | 1.40 kHz | 1.28 kHz |
+
+At the lower settings the highpass edge lies at 7.6 to 15.3 Hz and the
+peaking at most 0.047 dB, as at lp = 0. Twelve mismatch samples at ss_cold
+put the 5 kHz setting at 4.33 to 4.66 kHz (σ 94 Hz) and the 1.25 kHz
+setting at 1.10 to 1.18 kHz (σ 25 Hz), trim at reset (lp_trim, 2026-12-25).
+
+The mode table gives noise and distortion at each setting at the three
+locked corners, trim at reset. Noise is input-referred at code 3, from
+.noise over the noise row's band of 100 Hz to 10 kHz (extracted) and from
+the model over 100 Hz to the setting's own nominal edge; THD is at 400
+mVpp, 1 kHz, code 0, where the lower settings' own lowpass attenuates the
+harmonics (extracted); the dynamic range is the model's at code 0, 400 mVpp
+against the output noise from 10 Hz to 100 kHz. lp = 0 comes from the
+sign-off run (noise, tran0, model), lp = 1 to 3 from `make lp_modes`
+(lp_noise, lp_tran0, 2026-12-25) and the sign-off run's model bench.
+
+| lp | Noise, 100 Hz to 10 kHz, tt / ss_cold / ff_hot (extracted) | Noise, 100 Hz to the edge, tt / ss_cold / ff_hot (model) | THD, tt / ss_cold / ff_hot (extracted) | Dynamic range, tt / ss_cold / ff_hot (model) |
+|---|---|---|---|---|
+| 0 | NZ0 uVrms | NM0 uVrms | THD0 dB | DR0 dB |
+| 1 | 93.1 / 70.2 / 106.1 uVrms | NM1 uVrms | −72.2 / −64.1 / −71.2 dB | DR1 dB |
+| 2 | 102.9 / 79.4 / 116.2 uVrms | NM2 uVrms | −78.9 / −74.3 / −72.1 dB | DR2 dB |
+| 3 | 121.9 / 98.1 / 136.0 uVrms | NM3 uVrms | −75.5 / −71.0 / −71.1 dB | DR3 dB |
+
+The noise row's 120 uVrms holds at the 10 kHz setting, which it names. At
+the lower settings G3 runs at a third to a thirteenth of its reset current,
+so its noise density rises while the band that the setting passes shrinks:
+over its own band each lower setting is quieter than the 10 kHz setting.
+
+The trim field moves G3's tail by K/8 with K = 8 + lp_trim. At the 10 kHz
+setting the fixed gain-stage pole takes up part of the step, and at the
+lower settings the edge follows K/8 nearly in full. The table gives the
+10 kHz edge at each code at tt (`make trim_table`, tester/trim_table.toml,
+extracted).
+
+| lp_trim | −4 | −3 | −2 | −1 | 0 | +1 | +2 | +3 |
+|---|---|---|---|---|---|---|---|---|
+| K | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 |
+| edge at lp = 0, tt | 6.47 kHz | 7.59 kHz | 8.58 kHz | 9.46 kHz | 10.24 kHz | 10.94 kHz | 11.56 kHz | 12.11 kHz |
+| of the edge at code 0 | 0.632 | 0.741 | 0.838 | 0.924 | 1 | 1.068 | 1.128 | 1.183 |
+
+The production test reads the 10 kHz setting's edge at 1.8 V, 27 C through
+the test bus and gives each part two codes: lp_trim for lp = 0, which
+centres that edge on 10 kHz, and lp_trim_low for lp = 1 to 3, which centres
+G3's pole alone (Section 10 and the production test document, Section 5).
+The trim is held in the register, which rst_n and every power-up clear, so
+the host writes lp and the code that belongs to it after every power-up.
+With the procedure's codes, every corner crossing of supply, temperature,
+process and MIM spread lies inside its window (`make crossings_trim`,
+2026-12-25, extracted): CROSS_TRIM.
+
+The gain against frequency at each setting, code 0, trim at reset, at the
+three corners, with the core extracted (`make curves`, curves_lp,
+CURVES_DATE):
+
+![Gain at each lowpass setting](gain_settings.png)
+
+## 8. Typical curves
 
 The gain against frequency at each code, at the three corners, with the core
 extracted (`make curves`, curves_ac, 2026-12-24, before the bias-line
@@ -178,7 +269,7 @@ The first two figures are drawn by scripts/plot_datasheet.py (`make plots`)
 from the curves run's records, the last two by scripts/plot_model.py (`make
 model_plots`).
 
-## 8. Layout
+## 9. Layout
 
 gm_core is 780.8 by 221.7 um (173,064 um²), drawn on metal1 to metal4 by
 layout/gm_core.tcl from the kit's device generators. Its DRC is clean in the
@@ -189,7 +280,7 @@ capacitors (C_A, C_F, C_S and the Miller capacitors) lie outside the core.
 
 ![gm_core layout](gm_core_layout.png)
 
-## 9. Test procedure
+## 10. Test procedure
 
 A production tester reads every gain code and the settled outputs through
 atb alone, into its own 20 pF ∥ 1 MΩ, with the gain pins at code 0 and each
@@ -245,7 +336,7 @@ gives the table of every sample. The bench is noiseless, so its agreement
 tests the sequence, the calibration and the fit, not the stated error.
 
 
-## 10. Model
+## 11. Model
 
 eurygain/model.py describes the channel by its three node pairs (amp and
 amp_n, outp and outn, srv) and one transfer for every slice kind, i/I_B =
@@ -275,7 +366,7 @@ G2's wells and a constant κ. The model's noise and dynamic range are its
 figures to rely on, and its THD is a lower bound.
 
 
-## 11. Logic implementation
+## 12. Logic implementation
 
 The test register (rtl/eurygain_ctrl.sv) is synthesised to sky130_fd_sc_hd
 for the channel's transistor-level netlist (scripts/synth_ctrl.tcl), and
@@ -301,7 +392,7 @@ The kit has no ff view above 1.95 V, against the 1.98 V supply maximum, and
 both views use the flow's one nominal extraction.
 
 
-## 12. Unmet and stretch rows
+## 13. Unmet and stretch rows
 
 The rows below are not met, or met only at the sign-off corners, and stand in
 signoff/pending, which every sign-off run prints. Each gives its best figure,
@@ -314,7 +405,7 @@ the run that made it and the reason.
 | THD aim at ff_hot, code 3 | −55 dB (the design's aim; the row's −46 is met) | −54.1 dB | extracted, sign-off, tran18 | moved from −56.2 dB when the switches were made long and G3's and G4's tails rose at ff_hot; the cause is not yet checked |
 | gain-error σ aim on the schematic | 0.15 dB a code | 0.1502 dB at code 0 | schematic, make r19 | no design change tried; the extracted core gives 0.124 dB |
 
-## 13. Release
+## 14. Release
 
 `signoff run --release` was run once on each configuration on 2026-12-25,
 from the working checkout at commit 3db7f89 with the locked limits compared
@@ -327,5 +418,5 @@ reader during the run, a change with no effect on its figures):
 | signoff/eurygain.toml | SIGNOFF PASS eurygain: 3 passed | lock, spec (30 of 30 items, tester_agree on its 40 samples among them) and faults (3 of 3) pass |
 
 Only SIGNOFF PASS is signed off, and both configurations are. The rows of
-Section 12 are the project's own aims, the crossings and the stretch row,
+Section 13 are the project's own aims, the crossings and the stretch row,
 which a release run does not judge.
