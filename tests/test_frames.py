@@ -255,7 +255,9 @@ def test_late_frame_keeps_resolution(tmp_path):
 def test_deck_includes_its_frames(bench):
     text = (BENCHES / f"{bench}.sp").read_text()
     assert f'.include "../build/frames/{bench}.spice"' in text
-    assert re.search(r"(?m)^\.option\s+chgtol=1e-16(\s+klu)?\s*$", text)
+    # The kit's flops switch less charge than the default chgtol of 1e-14 C
+    found = re.search(r"(?m)^\.option\s+chgtol=(\S+)(\s+klu)?\s*$", text)
+    assert found and float(found.group(1)) <= 1e-15
 
 
 def test_every_frame_include_is_in_table():
