@@ -17,7 +17,9 @@ rlpset   lpv    0    1meg
 vtrimset trimv  0    {trim}
 rtrimset trimv  0    1meg
 
+* curves_ac.sp saves only its curve's vectors, so the check saves all again.
 .control
+save all
 op
 .include "static_check.inc"
 .endc

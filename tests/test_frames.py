@@ -120,8 +120,8 @@ def test_tran18_frames_known():
     tester = expected("tester")
     assert len(tester) == 23
     assert tester[:7] == [(10, 0x960), (3010, 0x160), (104110, 0x1A0), (105710, 0x180), (112010, 0x140),
-                          (118010, 0x180), (119560, 0x140)]
-    assert tester[17] == (357110, 0xF60) and tester[-1] == (475110, 0x7E0)
+                          (118010, 0x180), (119060, 0x140)]
+    assert tester[17] == (356110, 0xF60) and tester[-1] == (474110, 0x7E0)
 
 
 def test_flow_clocks_follow_the_frame_timing():

@@ -1043,7 +1043,7 @@ def frame_lines(entries):
         + "},\n" for start, fields in entries) + "]\n"
 
 
-EDGE_US = 3100      # code 0's two 10 kHz readings
+EDGE_US = 2100      # code 0's two 10 kHz readings
 
 
 def state(code, bus, short, fast=0, **others):
@@ -1051,7 +1051,7 @@ def state(code, bus, short, fast=0, **others):
 
 
 def sequence(fast_us=3000, wait_us=101100, outp_tone_us=112000, codes=procedure.CODES,
-             calibration=True, edge_code=0, edge_us=1550):
+             calibration=True, edge_code=0, edge_us=1050):
     entries = []
     start = 10
     for code in codes:
@@ -1082,9 +1082,9 @@ def test_table_plan():
     assert [gate[2] for gate in run.gates] == pytest.approx([0.05, 0.05, 0.025, 0.0125, 0.00625])
     assert [gate[3] for gate in run.gates] == [1000, 10000, 1000, 1000, 1000]
     assert run.gates[0][:2] == pytest.approx((106e-3, 118e-3))
-    assert run.gates[1][:2] == pytest.approx((118.1e-3, 121.1e-3))
+    assert run.gates[1][:2] == pytest.approx((118.1e-3, 120.1e-3))
     for window in run.windows[4:6]:
-        assert window.stop - window.start == pytest.approx(1e-3)
+        assert window.stop - window.start == pytest.approx(0.5e-3)
         assert window.start >= run.gates[1][0] + bench.EDGE_SETTLE_S - 1e-12
     tone = run.windows[2]
     assert (tone.start, tone.stop) == pytest.approx((107e-3, 112e-3))
@@ -1109,7 +1109,7 @@ def test_sequence_helper_matches_table(tmp_path):
     ({"calibration": False}, "must end with the vcm calibration"),
     ({"edge_code": None}, "code 0 lacks readings: outn edge, outp edge"),
     ({"edge_code": 1}, "the edge is read at code 0 only"),
-    ({"edge_us": 1500}, "0.477 ms after the frame"),
+    ({"edge_us": 1000}, "0.477 ms after the frame"),
 ])
 def test_plan_refuses_a_broken_sequence(tmp_path, options, message):
     with pytest.raises(bench.BenchError, match=message):
@@ -1240,7 +1240,7 @@ def test_tone_gate_and_breakpoints():
     levels = sorted({level for _, level in gate} - {0.0}, reverse=True)
     assert levels == pytest.approx([0.05, 0.025, 0.0125, 0.00625])
     rising = [time for (time, level), (_, after) in zip(gate, gate[1:]) if level == 0 and after > 0]
-    assert rising == pytest.approx([0.106, 0.227, 0.345, 0.463])
+    assert rising == pytest.approx([0.106, 0.226, 0.344, 0.462])
     edge = pwl_points(text, "vedge")
     assert sorted({level for _, level in edge} - {0.0}) == pytest.approx([0.05])
     edge_rising = [time for (time, level), (_, after) in zip(edge, edge[1:]) if level == 0 and after > 0]
@@ -1258,7 +1258,7 @@ def test_tone_gate_and_breakpoints():
     assert np.allclose(np.diff(comb), 250e-6, atol=1e-10)
     for latch in bench.latch_times(run):
         assert min(abs(np.array(marks) - latch)) < 1e-10
-    grid = 0.1181 + 10e-6 * np.arange(round((0.1211 - 0.1181) / 10e-6) + 1)
+    grid = 0.1181 + 10e-6 * np.arange(round((0.1201 - 0.1181) / 10e-6) + 1)
     assert all(min(abs(np.array(marks) - time)) < 1e-10 for time in grid)
     assert f".param tester_stop  = {run.stop:.9g}" in text
     assert ".param vcm_shift    = -0.05" in text

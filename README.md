@@ -2,9 +2,9 @@
 
 eurygain is a microwatt programmable-gain channel for vibration and acoustic
 sensor inputs on SKY130. It takes a differential input around vdd − 0.6 V,
-amplifies it by 0, 6, 12 or 18 dB, band-limits it to about 10 Hz to 10 kHz and
-drives a differential output pair, outp and outn, from 1.62 to 1.98 V and −40 to
-85 C on about 5 uA. Every analog function is a copy of the bump-linearized
+amplifies it by 0, 6, 12 or 18 dB, band-limits it to about 10 Hz and a
+lowpass edge of 10, 5, 2.5 or 1.25 kHz, and drives a differential output pair,
+outp and outn, from 1.62 to 1.98 V and −40 to 85 C on about 5 uA. Every analog function is a copy of the bump-linearized
 well-input transconductor (Sarpeshkar, Lyon and Mead, "A Low-Power
 Wide-Linear-Range Transconductance Amplifier", Section 2), here with a
 res_high_po resistor as each arm's source degeneration. G1 converts the input
@@ -12,34 +12,40 @@ to a differential current, G2 in unity feedback across amp and amp_n loads it so
 that the gain is a count of equal slices, cm_sense holds the common mode of amp
 and amp_n at vcm, the follower-integrators G3p and G3n form the lowpass, and a
 nanoamp slice, G4, integrates outp − outn on C_S as the DC servo, which G5 turns
-back into a differential correction current. A switched Miller buffer copies
-outp, outn or vcm onto the analog test bus, and a serial test register sets
-input short, bus source, gain override and servo fast-settle. The core,
+back into a differential correction current. G3's tails sit on a bias line of
+their own, vb3, whose diode count sets the lowpass setting and whose trim
+units take a 3-bit production trim of the edge. A switched Miller buffer
+copies outp, outn or vcm onto the analog test bus, and a serial test register
+sets input short, bus source, gain override, servo fast-settle, the lowpass
+setting and its trim. The core,
 gm_core (G1, G2 and their tail and load array), is drawn from the kit's device
 generators and every row is signed off with it extracted.
 
 ## 1. Block diagram
 
 ```
-                                                      ┌─► G3p ─► outp (C_F 2.5 pF + 1 pF pin) ──┐
+                                                      ┌─► G3p ─► outp (C_F 3 pF + 1 pF pin) ────┐
  inp ─┐                                               │                                          ├─► G4 (wlr_servo, 4 nA)
       ├─ in_switch ─► G1 (8 slices) ─► amp, amp_n ────┤                                          │      │
- inn ─┘  (short: vcm)   ▲  (C_A 0.22 pF each + core,  └─► G3n ─► outn (C_F 2.5 pF + 1 pF pin) ──┘      ▼
+ inn ─┘  (short: vcm)   ▲  (C_A 0.22 pF each + core,  └─► G3n ─► outn (C_F 3 pF + 1 pF pin) ────┘      ▼
                         │   cm_sense's 1 pF Miller)                                          srv (C_S 16 pF)
                         │  G2 (1 slice, wells on amp_n and amp, unity feedback)                       │
                         │  cm_sense (wells on amp, amp_n, vcm) ─► common-mode trim into amp, amp_n    │
                         │  G5 (1 slice, wells on srv and vcm) ─► amp_n, amp  ◄───────────────────────┘
            gain_array: 9 tail units of 3 fingers, 18 cascoded load fingers; groups 1, 1, 2, 4 for G1, G2's always on
- ibias ─► bias ─► vbp, vcn, vcp, G3p and G3n tails, G4 tail (× 32 when fast), G5 tail and loads, buffer bias
+ ibias ─► bias ─► vbp, vcn, vcp, G4 tail (× 32 when fast), G5 tail and loads, buffer bias
+                  └─► trim units (K = 4 to 11) ─► vb3 diodes (D = 1, 2.8, 5.8, 12.8) ─► G3p and G3n tails, 5 K/D units
  outp, outn, vcm ─► tbuf (one-hot mux and Miller buffer) ─► atb
- rst_n, sclk, csn, sdi, gain0, gain1 ─► eurygain_ctrl ─► short, bus selects, buf_en, fast, en1, en2, en4, sdo
+ rst_n, sclk, csn, sdi, gain0, gain1 ─► eurygain_ctrl ─► short, bus selects, buf_en, fast, en1, en2, en4,
+                                                         lp1 to lp3, trim0 to trim2, sdo
 ```
 
 In band, outp − outn = 2^k (inp − inn) at code k. G4 drives srv until the
 average of outp − outn is zero, and cm_sense holds (amp + amp_n)/2 at vcm, so
 both outputs sit near vcm. The highpass edge is (g4 / 2πC_S)(g5 / g2) and the
 lowpass is the pole of G2 on amp and one of G3 on each output; none of them
-depends on the code.
+depends on the code. The lowpass setting divides G3's tail current, so at 10
+kHz both poles set the edge and at the lower settings G3's pole alone.
 
 ## 2. Results
 
@@ -143,7 +149,11 @@ design-review runs (`make r1`, `r2`, `r4`, `r8`, `r9`, `r11`, `r12`, `r14`,
 `powerup`, `slice`), `make r19` the yield row with gm_core from its
 schematic, `make schematic` the rows that extraction moves with the core from
 its schematic, and `make crossings` the corner crossings of
-review/crossings.toml, outside CI. `make flow` takes the test register
+review/crossings.toml, outside CI. `make lp_modes` runs edge, noise and THD
+at the lower lowpass settings, `make trim_table` rewrites the tester's trim
+table tester/trim_table.toml from runs at every trim code, and `make
+crossings_trim` trims each crossing as the production test does and reads
+every setting's edge there. `make flow` takes the test register
 through the OpenROAD flow, `make tester` runs the production-test bench on
 TESTER_SAMPLES of the 40 samples that the sign-off runs, `make bus_noise`
 rewrites the tester's noise table tester/noise_density.toml, `make
@@ -169,7 +179,7 @@ and tester/bench.py took its one figure reader during the run, a change
 with no effect on its figures), signoff/eurygain.toml ended in SIGNOFF PASS
 eurygain (lock, spec 30 of 30, faults 3 of 3) and signoff/gm_core.toml in
 SIGNOFF PASS gm_core (lock, lvs, pex, drc, spec 2 of 2, faults 1 of 1)
-(datasheet Section 13).
+(datasheet Section 14).
 
 ## 4. Layout of the core
 

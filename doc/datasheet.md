@@ -289,7 +289,7 @@ package tester (tester/procedure.py), and doc/production_test.md gives the
 sequence, the calculation and the accuracy in full. Each code takes five
 frames, listed below with times from the code's first frame; codes start
 118 ms apart after code 0, which adds two frames for the lowpass trim and
-takes 121.1 ms.
+takes 120.1 ms.
 
 | Frame | Time | Word | Register state | Reading before the next frame |
 |---|---|---|---|---|
@@ -303,8 +303,8 @@ The two frames that code 0 adds are these.
 
 | Edge frame | Time | Word | Register state | Reading before the next frame |
 |---|---|---|---|---|
-| 6 | 118.0 ms | 0x180 | outn on atb | outn, 10 kHz tone, 10 periods |
-| 7 | 119.55 ms | 0x140 | outp on atb | outp, 10 kHz tone, 10 periods |
+| 6 | 118.0 ms | 0x180 | outn on atb | outn, 10 kHz tone, 5 periods |
+| 7 | 119.05 ms | 0x140 | outp on atb | outp, 10 kHz tone, 5 periods |
 
 After the last code the tester selects vcm (0x7E0) and reads it at its
 nominal level and 50 mV lower, which gives the buffer's gain and offset, and

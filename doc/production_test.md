@@ -24,9 +24,9 @@ two levels of its own vcm source.
 Each frame is a 12-bit word of the test register with lp and lp_trim at
 their reset value, 0, which is the lowpass setting that the direct run holds
 too. The frames of code k follow in the table below, with times from the
-code's first frame. Code 0 starts at 10 us and takes 121.1 ms with its two
+code's first frame. Code 0 starts at 10 us and takes 120.1 ms with its two
 edge frames, the other codes follow 118 ms apart, and the calibration frame
-0x7E0 follows at 475.11 ms. The frames are kept in the
+0x7E0 follows at 474.11 ms. The frames are kept in the
 tester's entry of benches/frames.toml, field by field, and the bench takes
 its reading windows from the same entry.
 
@@ -42,8 +42,8 @@ Code 0 adds the two frames below, with the 10 kHz tone, before code 1.
 
 | Edge frame | Time | Word | Register state | Reading before the next frame |
 |---|---|---|---|---|
-| 6 | 118.0 ms | 0x180 | outn on atb, 10 kHz tone | outn, 10 kHz tone, 118.54 to 119.54 ms |
-| 7 | 119.55 ms | 0x140 | outp on atb, 10 kHz tone | outp, 10 kHz tone, 120.09 to 121.09 ms |
+| 6 | 118.0 ms | 0x180 | outn on atb, 10 kHz tone | outn, 10 kHz tone, 118.54 to 119.04 ms |
+| 7 | 119.05 ms | 0x140 | outp on atb, 10 kHz tone | outp, 10 kHz tone, 119.59 to 120.09 ms |
 
 The tone is a 1 kHz sine from a source with 1 kΩ in each input, started at
 one of its zero crossings 1 ms before the first tone window of the code and
@@ -51,7 +51,7 @@ stopped at the end of the second. Its amplitude is 100 mV peak differential
 divided by 2^k, so the outputs carry 200 mVpp differential at every code,
 half of full scale, and each window holds five whole periods. The 10 kHz
 tone has the same amplitude and starts at one of its zero crossings after
-frame 6, and each of its windows holds ten periods. The
+frame 6, and each of its windows holds five periods. The
 calibration reads vcm at its nominal level, vdd − 0.6 V, and again after the
 tester has moved it 50 mV lower.
 
@@ -449,7 +449,9 @@ the bus response above.
 A trim step is 5 to 17 % of the edge. Noise of this size changes the chosen
 code only for a part near the middle between two codes, where either code
 leaves the edge about half a step from 10 kHz. Records of 10 ms would bring
-3σ_e at 10.28 kHz down from 0.65 to 0.46 %. The procedure's tests
+3σ_e at 10.28 kHz down from 0.65 to 0.46 %. The tester bench reads the 10
+kHz tone over five periods, 0.5 ms, to hold its simulation time down, and
+states e from those records: TESTER_E. The procedure's tests
 (tests/test_tester.py) build r from known edges with the two-pole shape
 and check the chosen codes on both sides of 10 kHz, add white noise of the
 committed densities and check that the spread of f_e over 300 seeds matches
@@ -532,7 +534,7 @@ extracted and the other cells from their schematics.
 | Run | Register | Analyses |
 |---|---|---|
 | direct (benches/tester_direct.sp) | held at its reset state, as its output levels (benches/ctrl_static.spice): the gain decode of gain0 and gain1, lp and lp_trim at 0 and the other reset values | .ac at 1 kHz at codes 0 to 3, gain pins driven; the offsets come from the operating point that each ac solved and kept (keepopinfo) |
-| test mode (benches/tester.sp) | its RTL in ngspice's d_cosim on Icarus (benches/ctrl_cosim.sv), the serial pins a digital source written from the frame table, the outputs through bridges with the kit cells' edges | the sequence of Section 1 as one transient of 475 ms, the gain pins at code 0 |
+| test mode (benches/tester.sp) | its RTL in ngspice's d_cosim on Icarus (benches/ctrl_cosim.sv), the serial pins a digital source written from the frame table, the outputs through bridges with the kit cells' edges | the sequence of Section 1 as one transient of 474 ms, the gain pins at code 0 |
 
 Icarus runs once a process, so the transient is the only analysis of its
 run. Neither register model holds a device that draws mismatch, and the
