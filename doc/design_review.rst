@@ -680,12 +680,13 @@ and the run that covers it, all of 2026-12-25.
      - Costs the settings' margin
      - Each trim unit is three copies of xcnb in series, a third of its
        current by count, and C_F grows to 38.5 um square (about 3 pF) to
-       centre the settings. A cascode on the units does not fit: vb3 sits
-       0.44 V above vss at ss_cold.
-     - lp_ac at the four corners: 0.89 to 1.12 of nominal at every setting
-       (0.91 to 1.12 at 1.25 kHz). lp_trim at ss_cold, 12 mismatch samples:
-       5 kHz setting 4327 to 4662 Hz (σ 94 Hz), 1.25 kHz setting 1098 to
-       1182 Hz (σ 25 Hz). Held.
+       centre the settings, with the 5 kHz setting's diode group at 0.9
+       width (R22). A cascode on the units does not fit: vb3 sits 0.44 V
+       above vss at ss_cold.
+     - lp_ac at the four corners: 0.92 to 1.14 of nominal at every lower
+       setting and 1.02 to 1.11 at 10 kHz. lp_trim at ss_cold, 12 mismatch
+       samples: 5 kHz setting 4447 to 4794 Hz (σ 97 Hz), 1.25 kHz setting
+       1105 to 1190 Hz (σ 25 Hz). Held.
    * - R24
      - The committed trim table came from the design equations, whose edge
        factors at codes −4 and +3 lay 3.6 % and 2.6 % from the runs'.

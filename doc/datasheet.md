@@ -189,8 +189,9 @@ sign-off). The window is 0.8 to 1.25 times the nominal edge.
 
 At the lower settings the highpass edge lies at 7.6 to 15.3 Hz and the
 peaking at most 0.047 dB, as at lp = 0. Twelve mismatch samples at ss_cold
-put the 5 kHz setting at 4.33 to 4.66 kHz (σ 94 Hz) and the 1.25 kHz
-setting at 1.10 to 1.18 kHz (σ 25 Hz), trim at reset (lp_trim, 2026-12-25).
+put the 5 kHz setting at 4.45 to 4.79 kHz (σ 97 Hz) and the 1.25 kHz
+setting at 1.11 to 1.19 kHz (σ 25 Hz), trim at reset (`signoff sim`,
+lp_trim, 2026-12-25).
 
 The mode table gives noise and distortion at each setting at the three
 locked corners, trim at reset. Noise is input-referred at code 3, from
@@ -238,30 +239,31 @@ process and MIM spread lies inside its window (`make crossings_trim`,
 
 The gain against frequency at each setting, code 0, trim at reset, at the
 three corners, with the core extracted (`make curves`, curves_lp,
-CURVES_DATE):
+2026-12-25):
 
 ![Gain at each lowpass setting](gain_settings.png)
 
 ## 8. Typical curves
 
 The gain against frequency at each code, at the three corners, with the core
-extracted (`make curves`, curves_ac, 2026-12-24, before the bias-line
-switches were made long, so ff_hot's edge lies lower than in Section 6):
+extracted (`make curves`, curves_ac, 2026-12-25):
 
 ![Gain against frequency](gain_frequency.png)
 
 The input-referred noise density at each code at tt, from .noise with the
-core extracted (`make curves`, curves_noise, 2026-12-24):
+core extracted (`make curves`, curves_noise, 2026-12-25):
 
 ![Input-referred noise density](noise_density.png)
 
 The same density from the model at tt, up to 100 kHz, its parameters fitted
-from the block runs at tt (`make model_noise_density`, 2026-12-24):
+from the block runs at tt (`make model_noise_density`, 2026-12-24, before
+the lowpass settings and the 3 pF C_F; not rerun since):
 
 ![Model noise density](model_noise_density.png)
 
 THD against input amplitude at code 0, 1 kHz, from the model, for the whole
-channel and for one G1 slice alone (`make model_thd`, 2026-12-24):
+channel and for one G1 slice alone (`make model_thd`, 2026-12-24, not rerun
+since):
 
 ![THD against amplitude](model_thd.png)
 
@@ -401,7 +403,6 @@ the run that made it and the reason.
 | Row | Limit | Best figure | Source and run | Reason |
 |---|---|---|---|---|
 | model_dr (stretch) | ≥ 58 dB | 51.41 dB at ss_cold, 47.47 dB at ff_hot | model, sign-off, model | the model and the transistors' .noise at code 0 agree within 0.03 dB; G3p and G3n give 42 % of the output noise, G1 and G2 34 %, so no one block closes 7 to 10 dB; it needs a low-noise mode at low codes |
-| lp_edge at the corner crossings | 8 to 12.5 kHz | 7.13 to 14.27 kHz over twelve crossings, 10 of 24 outside | extracted, make crossings, ac, 2026-12-24, before the switches were long | the edge moved by 1.15 to 1.25 with supply and 1.23 with the MIM spread; the temperature term at ff was the switches' leakage, now gone; the next release adds lowpass settings and a production trim |
 | THD aim at ff_hot, code 3 | −55 dB (the design's aim; the row's −46 is met) | −54.1 dB | extracted, sign-off, tran18 | moved from −56.2 dB when the switches were made long and G3's and G4's tails rose at ff_hot; the cause is not yet checked |
 | gain-error σ aim on the schematic | 0.15 dB a code | 0.1502 dB at code 0 | schematic, make r19 | no design change tried; the extracted core gives 0.124 dB |
 
