@@ -694,18 +694,17 @@ and the run that covers it, all of 2026-12-25.
      - ``make trim_table`` writes the table from lp_trim runs at tt at every
        code (scripts/trim_runs.py, tests/test_trim_runs.py); the two-pole
        fit meets every run within 0.37 %.
-     - The trimmed crossings below use the procedure's rule on that table.
+     - The trimmed crossings of R22 use the procedure's rule on that table.
        Held.
    * - R25
      - The 10 kHz readings doubled a tester sample's CPU time (122.5 s alone
        against 57 s).
      - Threatens CI's time
-     - The 10 kHz tone is read over ten periods after 0.2 ms, with
-       breakpoints every 10 us, which took the time points of a sample from
-       6511 to about 4600 (2858 without the edge readings).
-     - Tester bench, two samples at ss_cold: 80 s of ngspice CPU each, the
-       tester's edge 0.45 to 0.50 % below the direct ac edge, within its
-       stated 1.8 %. CI_TIME
+     - The 10 kHz tone is read over five periods after 0.2 ms, with
+       breakpoints every 10 us, so the 10 kHz gate lasts 2 ms; the stated
+       edge error comes from those short records (production test
+       document, Section 5).
+     - CI_TIME
    * - R26
      - At the 1.25 kHz setting the input-referred noise from 100 Hz to 10
        kHz at code 3 exceeds 120 uVrms (125.8 uVrms at tt), because G3 runs
@@ -714,4 +713,7 @@ and the run that covers it, all of 2026-12-25.
      - The datasheet gives each setting's noise over 100 Hz to 10 kHz and
        over 100 Hz to its own edge, and says that the noise row holds at the
        10 kHz setting.
-     - LPNOISE_RUN
+     - ``make lp_modes`` (lp_noise, extracted): 92.6, 102.5 and 121.6 uVrms
+       at tt and 105.6, 115.7 and 135.6 uVrms at ff_hot at the 5, 2.5 and
+       1.25 kHz settings; the model over each setting's own band gives
+       LPNOISE_MODEL. The datasheet's mode table (Section 7) gives both.

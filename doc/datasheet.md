@@ -183,12 +183,12 @@ sign-off). The window is 0.8 to 1.25 times the nominal edge.
 | lp | Nominal | Window | tt | ss_cold | ff_hot | ss_hot_1v62 |
 |---|---|---|---|---|---|---|
 | 0 | 10 kHz | 8 to 12.5 kHz | LP0_TT | LP0_SS | LP0_FF | LP0_SH |
-| 1 | 5 kHz | 4 to 6.25 kHz | 4.60 kHz | 4.45 kHz | 5.07 kHz | 4.72 kHz |
-| 2 | 2.5 kHz | 2 to 3.125 kHz | 2.51 kHz | 2.35 kHz | 2.80 kHz | 2.59 kHz |
-| 3 | 1.25 kHz | 1 to 1.5625 kHz | 1.25 kHz | 1.14 kHz | 1.40 kHz | 1.28 kHz |
+| 1 | 5 kHz | 4 to 6.25 kHz | LP1_TT | LP1_SS | LP1_FF | LP1_SH |
+| 2 | 2.5 kHz | 2 to 3.125 kHz | LP2_TT | LP2_SS | LP2_FF | LP2_SH |
+| 3 | 1.25 kHz | 1 to 1.5625 kHz | LP3_TT | LP3_SS | LP3_FF | LP3_SH |
 
-At the lower settings the highpass edge lies at 7.6 to 15.3 Hz and the
-peaking at most 0.047 dB, as at lp = 0. Twelve mismatch samples at ss_cold
+At the lower settings the highpass edge lies at 7.57 to 15.29 Hz and the
+peaking at most 0.046 dB, as at lp = 0. Twelve mismatch samples at ss_cold
 put the 5 kHz setting at 4.45 to 4.79 kHz (σ 97 Hz) and the 1.25 kHz
 setting at 1.11 to 1.19 kHz (σ 25 Hz), trim at reset (`signoff sim`,
 lp_trim, 2026-12-25).
@@ -206,9 +206,9 @@ sign-off run (noise, tran0, model), lp = 1 to 3 from `make lp_modes`
 | lp | Noise, 100 Hz to 10 kHz, tt / ss_cold / ff_hot (extracted) | Noise, 100 Hz to the edge, tt / ss_cold / ff_hot (model) | THD, tt / ss_cold / ff_hot (extracted) | Dynamic range, tt / ss_cold / ff_hot (model) |
 |---|---|---|---|---|
 | 0 | NZ0 uVrms | NM0 uVrms | THD0 dB | DR0 dB |
-| 1 | 93.1 / 70.2 / 106.1 uVrms | NM1 uVrms | −72.2 / −64.1 / −71.2 dB | DR1 dB |
-| 2 | 102.9 / 79.4 / 116.2 uVrms | NM2 uVrms | −78.9 / −74.3 / −72.1 dB | DR2 dB |
-| 3 | 121.9 / 98.1 / 136.0 uVrms | NM3 uVrms | −75.5 / −71.0 / −71.1 dB | DR3 dB |
+| 1 | 92.6 / 69.9 / 105.6 uVrms | NM1 uVrms | −72.0 / −63.9 / −71.2 dB | DR1 dB |
+| 2 | 102.5 / 79.1 / 115.7 uVrms | NM2 uVrms | −78.7 / −73.9 / −72.1 dB | DR2 dB |
+| 3 | 121.6 / 97.9 / 135.6 uVrms | NM3 uVrms | −75.6 / −71.1 / −71.1 dB | DR3 dB |
 
 The noise row's 120 uVrms holds at the 10 kHz setting, which it names. At
 the lower settings G3 runs at a third to a thirteenth of its reset current,
@@ -235,7 +235,9 @@ The trim is held in the register, which rst_n and every power-up clear, so
 the host writes lp and the code that belongs to it after every power-up.
 With the procedure's codes, every corner crossing of supply, temperature,
 process and MIM spread lies inside its window (`make crossings_trim`,
-2026-12-25, extracted): CROSS_TRIM.
+2026-12-25, extracted): every figure at codes 0 and 3 lies at 0.902 to 1.162 of its nominal at 10
+kHz, 0.815 to 1.085 at 5 kHz, 0.852 to 1.178 at 2.5 kHz and 0.822 to 1.156 at
+1.25 kHz, 0 of 112 outside.
 
 The gain against frequency at each setting, code 0, trim at reset, at the
 three corners, with the core extracted (`make curves`, curves_lp,

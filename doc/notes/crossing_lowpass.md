@@ -27,3 +27,7 @@ and pull-ups of gain_array and the bias cell's buffer switch leak about 29 nA
 into vbp, which lowers G3's tail by a factor of 1.24 (bias_line_leakage.md).
 That is the size of the unexplained factor from −40 to 85 C at ff, 1.98 V
 above; it has not been checked at the crossings.
+
+## 4. Fix
+
+G3's tails now sit on their own bias line, vb3, with a lowpass setting and a 3-bit trim of 4 to 11 units around 8 (cells/bias.spice), and the production test picks the code at 1.8 V, 27 C from the 10 kHz over 1 kHz gain. `make crossings_trim` (2026-12-25, gm_core extracted) trims each process and MIM setting of the crossings that way from an ac reading at the outputs and reads the edge at each crossing's supply and temperature: 9.02 to 11.62 kHz at the 10 kHz setting, codes 0 and 3, and every lower setting inside its own window with its own code (lower_setting_trim.md). The row crossing_lp_edge has left signoff/pending.
