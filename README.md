@@ -114,15 +114,15 @@ the supply current and the σ meet their aims. thd_18db at ff_hot (−54.1 dB)
 misses its aim by 0.9 dB since the switches changed, and the schematic's σ at
 code 0 (0.1502 dB) misses by 0.0002 dB; both stand in signoff/pending.
 
-Four planted faults, each a patch to a copy of the project whose first
+Five planted faults, each a patch to a copy of the project whose first
 lines say that it is a deliberate test bug, are run by every sign-off and
 must each fail their row: group_wrong_tail (one tail finger on G2's line, in
 the schematic and the drawing) and bump_one_stack (the bump pair at w = 1,
 which moves the model's β from 2.38 to 1.75) fail the gain row,
-frame_eleven_bits (the register loads eleven-bit frames) fails logic_bench,
-and in the gm_core configuration shared_input_well (two W devices in one
-n-well) fails LVS. All four were caught in the run above, the register's
-fault then in its form for the 8-bit register (frame_seven_bits).
+lp_group_wrong_enable (the 2.5 kHz setting's diode group switched by lp1)
+fails lp_edge_5k, frame_eleven_bits (the register loads eleven-bit frames)
+fails logic_bench, and in the gm_core configuration shared_input_well (two W
+devices in one n-well) fails LVS. FAULTS_CAUGHT
 
 The clean-clone run of .ci/run took 23 min 31 s and 9,531 s of user CPU on
 eight cores (commit 3db7f89, 2026-12-25); the 40 tester samples took 59 s of
