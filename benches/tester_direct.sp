@@ -32,7 +32,9 @@ vsdi   sdi    0      0
 
 * The ac analysis keeps its own operating point (keepopinfo), so the
 * offsets and the liveness check read the very state that the gain came from.
-.option keepopinfo
+* Every operating point here needs gmin stepping, so noopiter skips the plain
+* Newton iterations that fail first.
+.option keepopinfo klu noopiter
 
 .control
 set num_threads=1
