@@ -23,7 +23,7 @@ were found on revision 2, R16 to R21 on the release candidate (Section
 6), whose repairs ran on 2026-12-25, and R22 to R26 on the lowpass mode
 (Section 7). Where a row of this table names the
 sign-off run of 2026-12-25, that is the clean-clone CI run of commit
-3db7f89.
+baf35bc, the last before this table's figures were written.
 
 .. list-table::
    :header-rows: 1
@@ -108,14 +108,15 @@ sign-off run of 2026-12-25, that is the clean-clone CI run of commit
        At the crossings the edge spans 7.13 to 14.27 kHz with the core
        extracted and 10 of 24 figures fall outside the row's window (Section
        5; 7.11 to 14.43 kHz on the schematic, Section 4); the spread of supply,
-       temperature and MIM is wider than the window, and the case stands in the
-       pending list with its analysis (doc/notes).
+       temperature and MIM is wider than the window (doc/notes). The
+       production trim of R20 closes it: 0 of 112 trimmed figures outside
+       their windows.
    * - R6
      - Noise band differed between plan and bench.
      - Costs margin on noise, model_noise
      - One definition: inoise_total from 100 Hz to 10 kHz.
-     - noise bench in the sign-off run of 2026-12-25, core extracted: 85.38,
-       63.17 and 98.45 uVrms at tt, ss_cold and ff_hot, against 120. Met, and
+     - noise bench in the sign-off run of 2026-12-25, core extracted: 85.16,
+       63.27 and 97.99 uVrms at tt, ss_cold and ff_hot, against 120. Met, and
        the 100 uVrms aim at ff_hot is met since the bias-line switches are long
        (R17).
    * - R7
@@ -124,9 +125,10 @@ sign-off run of 2026-12-25, that is the clean-clone CI run of commit
      - Band fixed at 10 Hz to 100 kHz with every source counted.
      - Model bench in the sign-off run of 2026-12-25, core extracted: the
        dynamic range at code 0, 400 mVpp against the output noise from 10 Hz
-       to 100 kHz with every source counted, is 48.92, 51.41, 47.47 and 48.74
-       dB at tt, ss_cold, ff_hot and ss_hot_1v62 from the model, and 48.92,
-       51.39, 47.45 and 48.71 dB from the same run's .noise of the whole IP. Missed against the stretch 58 dB,
+       to 100 kHz with every source counted, is 49.22, 51.80, 47.69 and 49.03
+       dB at tt, ss_cold, ff_hot and ss_hot_1v62 from the model, and 49.22,
+       51.80, 47.67 and 49.00 dB from the same run's .noise of the whole IP,
+       at the 10 kHz setting. Missed against the stretch 58 dB,
        as the plan expected; listed (model_dr).
    * - R8
      - The buffer's phase margin cannot come from a whole-IP deck.
@@ -202,7 +204,7 @@ sign-off run of 2026-12-25, that is the clean-clone CI run of commit
        DC gain is 1.0e−05, −6.8e−06 and 1.8e−05 dB at tt, ss_cold and ff_hot.
        Held. The tester bench in the sign-off run of 2026-12-25 (40 samples at
        ss_cold, core extracted, tone at half of full scale) reads 0.016 to
-       0.024 dB below the direct gain, and 0.019 dB below on the sample
+       0.024 dB below the direct gain, and 0.018 dB below on the sample
        nearest a limit (sample 28, 0.201 dB inside it), inside the stated
        0.048 dB; its buffer error stays within the 0.005 dB chord-and-fit
        bound.
@@ -229,9 +231,10 @@ sign-off run of 2026-12-25, that is the clean-clone CI run of commit
        TESTER_SAMPLES=12 JOBS=6`` (samples 1 to 12 of 40 at ss_cold, core
        extracted; 13 to 40 not run) took 3371 to 3850 s a sample with six at
        once. Since then the register runs event-driven in the tester bench
-       (R16 to R21, Section 6): in the sign-off run of 2026-12-25 a sample took
-       43 to 88 s, 59 s on average with eight at once, and the 40 samples run
-       inside CI. Held. For scale:
+       (R16 to R21, Section 6): in the clean-clone run of commit 0926f7c a
+       sample took 85 to 115 s, 95.6 s on average with eight at once, with
+       the 12-bit frames and code 0's edge frames (R25), and the 40 samples
+       run inside CI. Held. For scale:
        the power-up transient, the whole IP over 150 ms with the logic at
        transistor level and the core extracted, took 192 to 209 s of one thread
        at each corner (``make powerup``, file times of its run folders, three
@@ -398,8 +401,8 @@ Every row but lp_edge holds at every crossing. The lowpass edge moves with
 the supply as the slice's g_m does (which falls by 12 to 18 % from 1.62 to
 1.98 V), by a further factor of 1.24 from −40 to 85 C at ff, 1.98 V that the
 slice does not show (not analysed), and with the MIM spread of about ±11 %;
-doc/notes/crossing_lowpass.md gives the factors, and signoff/pending lists
-the case as crossing_lp_edge.
+doc/notes/crossing_lowpass.md gives the factors. The production trim
+closes the case (R20, Section 6).
 
 Before GM went from 8/16 to 32/8, the crossing at ss, 1.62 V, 85 C, res and
 cap high read −47.1 dB THD and −0.40 dB of gain at full scale (tran0), with
@@ -598,8 +601,9 @@ unless a row says schematic.
      - ``make r19`` (schematic, 40 samples at ss_cold): 40 of 40, gain-error
        σ 0.150, 0.140, 0.124 and 0.117 dB at codes 0 to 3, worst gain error
        −0.316 to +0.279 dB, outp − outn −36.1 to +32.5 mV. Sign-off run
-       (extracted): 40 of 40, σ 0.124, 0.105, 0.104 and 0.104 dB, worst gain
-       error −0.399 to +0.243 dB, outp − outn −42.8 to +45.8 mV. Neither is
+       (extracted, clean-clone run of 2026-12-25): 40 of 40, σ 0.123, 0.104,
+       0.103 and 0.103 dB, worst gain error −0.399 to +0.235 dB, outp − outn
+       −42.9 to +45.8 mV. Neither is
        the stricter at every figure; the schematic's σ at code 0 misses the
        0.15 dB aim by 0.0002 dB and is listed (aim_gain_sigma_schematic).
    * - R20
@@ -616,8 +620,9 @@ unless a row says schematic.
        9.02 to 11.62 kHz, 0 of 28 figures outside 8 to 12.5 kHz, and every
        lower setting inside its window (R22). The trim's reading there
        comes from the channel's ac at the outputs; the tester bench reads
-       the same edge through the bus, 0.45 to 0.50 % below the ac edge on
-       its samples (R25). Closed at the first attempt with the trim.
+       the same edge through the bus, 0.37 to 0.57 % below the ac edge on
+       its samples in the clean-clone run of 2026-12-25 (R25). Closed at the
+       first attempt with the trim.
    * - R21
      - At sf the noise bench's .noise falls onto a dead bias and prints 19.6
        Vrms.
@@ -704,7 +709,12 @@ and the run that covers it, all of 2026-12-25.
        breakpoints every 10 us, so the 10 kHz gate lasts 2 ms; the stated
        edge error comes from those short records (production test
        document, Section 5).
-     - CI_TIME
+     - Clean-clone run of 2026-12-25 (commit 0926f7c), sign-off, tester:
+       85 to 115 s of ngspice CPU a sample, 95.6 s on average with eight
+       runs at once, and the untrimmed edge 0.37 to 0.57 % below the direct
+       ac edge against a stated error of 2.2 to 2.4 %. Not held for the run
+       as a whole, whose user CPU rose to 14,621 s against a budget of about
+       11,000 s (doc/notes/ci_cpu_time.md, Section 5).
    * - R26
      - At the 1.25 kHz setting the input-referred noise from 100 Hz to 10
        kHz at code 3 exceeds 120 uVrms (125.8 uVrms at tt), because G3 runs
@@ -716,4 +726,5 @@ and the run that covers it, all of 2026-12-25.
      - ``make lp_modes`` (lp_noise, extracted): 92.6, 102.5 and 121.6 uVrms
        at tt and 105.6, 115.7 and 135.6 uVrms at ff_hot at the 5, 2.5 and
        1.25 kHz settings; the model over each setting's own band gives
-       LPNOISE_MODEL. The datasheet's mode table (Section 7) gives both.
+       64.7, 50.4 and 41.0 uVrms at tt and 73.9, 57.1 and 46.1 uVrms at
+       ff_hot (sign-off run of 2026-12-25, model bench). The datasheet's mode table (Section 7) gives both.

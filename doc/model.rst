@@ -140,8 +140,8 @@ code, and exits non-zero when a run fails or a result is missing or unread.
 ==========
 
 The table gives the bench's figures at the four sign-off corners, from
-the sign-off run of the clean-clone CI run of 2026-12-25 (commit 3db7f89),
-with gm_core extracted. "Model" figures are the
+the sign-off run of the clean-clone CI run of 2026-12-25 (commit baf35bc),
+with gm_core extracted, at the 10 kHz lowpass setting. "Model" figures are the
 model's and "transistors" figures are .noise of the whole IP in the same run.
 
 .. list-table::
@@ -153,30 +153,30 @@ model's and "transistors" figures are .noise of the whole IP in the same run.
      - ff_hot
      - ss_hot_1v62
    * - noise, model (uVrms)
-     - 84.64
-     - 62.69
-     - 97.64
-     - 86.17
+     - 84.40
+     - 62.74
+     - 97.18
+     - 85.90
    * - noise, transistors (uVrms)
-     - 85.38
-     - 63.17
-     - 98.45
-     - 86.93
+     - 85.16
+     - 63.27
+     - 97.99
+     - 86.69
    * - noise_delta_db (limit ±1.5)
-     - −0.075
-     - −0.067
-     - −0.072
-     - −0.076
+     - −0.078
+     - −0.073
+     - −0.073
+     - −0.079
    * - dr_0db_db, model (stretch, at least 58)
-     - 48.92
-     - 51.41
-     - 47.47
-     - 48.74
+     - 49.22
+     - 51.80
+     - 47.69
+     - 49.03
    * - dynamic range, transistors (dB)
-     - 48.92
-     - 51.39
-     - 47.45
-     - 48.71
+     - 49.22
+     - 51.80
+     - 47.67
+     - 49.00
    * - core slice I_tail (nA)
      - 210.7
      - 165.4
@@ -193,56 +193,60 @@ model's and "transistors" figures are .noise of the whole IP in the same run.
      - 5.03
      - 5.13
    * - follower V_L (V) and N
-     - 0.761, 5.75
-     - 0.502, 4.90
-     - 0.991, 6.08
-     - 0.856, 6.21
+     - 0.768, 5.73
+     - 0.501, 4.91
+     - 1.012, 6.06
+     - 0.867, 6.21
    * - core's current into vbp (nA)
-     - −0.005
-     - −0.008
-     - −0.004
-     - −0.006
+     - −0.0006
+     - −0.0008
+     - −0.0010
+     - −0.0012
    * - f_LP and f_HP, model
-     - 10.69 kHz, 9.64 Hz
-     - 11.27 kHz, 7.50 Hz
-     - 11.22 kHz, 15.03 Hz
-     - 10.64 kHz, 8.80 Hz
+     - 10.19 kHz, 9.64 Hz
+     - 10.27 kHz, 7.50 Hz
+     - 11.01 kHz, 15.02 Hz
+     - 10.18 kHz, 8.79 Hz
    * - gain error at 1 kHz, model, every code (dB)
-     - −0.020
-     - −0.019
-     - −0.011
-     - −0.021
+     - −0.023
+     - −0.025
+     - −0.012
+     - −0.024
    * - slice g_m spread σ (%)
-     - 0.94
+     - 0.92
      - 1.10
-     - 0.81
-     - 0.82
+     - 0.79
+     - 0.79
    * - gain-error σ, codes 0 to 3, model (dB)
-     - 0.115, 0.099, 0.091, 0.086
-     - 0.135, 0.117, 0.107, 0.102
-     - 0.100, 0.087, 0.079, 0.075
-     - 0.100, 0.087, 0.079, 0.075
+     - 0.113, 0.097, 0.089, 0.084
+     - 0.135, 0.117, 0.107, 0.101
+     - 0.097, 0.084, 0.077, 0.073
+     - 0.098, 0.085, 0.077, 0.073
    * - CPU time of the model bench (s)
-     - 60
-     - 96
-     - 70
-     - 65
+     - 180
+     - 177
+     - 216
+     - 230
 
 The CPU time is the bench's own figure cpu_s, with seven other runs at once.
 The core's current into vbp is the net DC current of gm_core's vbp port at
 code 3; with the long switches it is junction current, against 21.95 nA at
 ff_hot with the short ones.
 
-Of it, the two .noise runs of the whole IP take about a third (23 s when the
-two decks of the tt run are repeated alone). The dynamic range misses the
-stretch row by 6.6 to 10.5 dB, and the transistors agree with
-the model within 0.03 dB, so the miss is the design's and not the model's.
-At code 0 the output noise over 10 Hz to 100 kHz is shared by G3p and G3n
-(42 % at tt), G1 and G2 (34 %), the load fingers (8 %), cm_sense (7 %), G5
-and its loads (7 %) and G4 (2 %), so no single block closes the gap.
+At tt the file times of the run folder of the clean-clone run of commit
+0926f7c (eight runs at once) put about 11 s in the core's block
+run, 32 s in G3's at the 10 kHz setting and 37 s in the three lower
+settings', 24 s in the servo, trim and switch runs, 27 s in the 20 mismatch
+draws and 52 s in the two .noise runs of the whole IP. The dynamic range
+misses the stretch row by 6.2 to 10.3 dB, and the transistors agree with the
+model within 0.03 dB, so the miss is the design's and not the model's. At
+code 0 the output noise over 10 Hz to 100 kHz is shared by G3p and G3n (40 %
+at tt), G1 and G2 (35 %), the load fingers (8 %), cm_sense (7 %), G5 and its
+loads (6 %) and G4 (2 %), so no single block closes the gap.
 
-The THD table is from ``make model_thd`` (the model bench at tt, ss_cold and
-ff_hot, then eurygain/model_tables.py, 2026-12-24), at code 0 and 1 kHz. The
+The THD table is from eurygain/model_tables.py on the model bench's fits at
+tt, ss_cold and ff_hot from the sign-off run of Section 3, the step that
+``make model_thd`` runs on its own model runs, at code 0 and 1 kHz. The
 G1 column is the slice's own output current for the same input.
 
 .. list-table::
@@ -254,29 +258,30 @@ G1 column is the slice's own output current for the same input.
      - ff_hot, channel and G1
    * - 100 mVpp
      - −97.7, −80.9 dB
-     - −90.6, −74.1 dB
-     - −100.1, −84.8 dB
+     - −90.7, −74.1 dB
+     - −103.8, −85.2 dB
    * - 400 mVpp
-     - −74.8, −58.1 dB
+     - −74.9, −58.1 dB
      - −69.5, −52.9 dB
-     - −76.8, −61.5 dB
+     - −80.4, −61.9 dB
    * - 800 mVpp
-     - −67.4, −50.8 dB
-     - −66.4, −53.7 dB
-     - −67.7, −52.4 dB
+     - −67.5, −50.8 dB
+     - −66.5, −53.7 dB
+     - −71.0, −52.5 dB
 
 At code 0 G1 and G2 are equal slices, so their odd terms cancel except where
 C_A makes G2 lag G1. What remains is well below the transistors' figure at
-400 mVpp (tran0 in the sign-off run, core extracted: −68.8 dB at tt and
-−60.4 dB at ss_cold). The model holds neither the 2 kHz common mode of G2's
+400 mVpp (tran0 in the sign-off run, core extracted: −69.0 dB at tt and
+−60.6 dB at ss_cold). The model holds neither the 2 kHz common mode of G2's
 wells, which the design review names as a source of third harmonic (R12),
 nor the well's nonlinear κ (the paper, Section 5.2).
-doc/model_thd.png and doc/model_noise_density.png are drawn from the tables
-of ``make model_thd model_noise_density`` by scripts/plot_model.py (``make
-model_plots``).
+doc/model_thd.png and doc/model_noise_density.png are drawn from these two
+tables by scripts/plot_model.py (``make model_plots`` makes them from its own
+model runs).
 
-The input-referred noise of the model at each code is from ``make
-model_noise_density`` (the same runs). The table gives the density at 1 kHz
+The input-referred noise of the model at each code is from
+eurygain/model_tables.py on the same fits, the step of ``make
+model_noise_density``. The table gives the density at 1 kHz
 and the noise over 100 Hz to 10 kHz.
 
 .. list-table::
@@ -287,21 +292,21 @@ and the noise over 100 Hz to 10 kHz.
      - ss_cold
      - ff_hot
    * - 0
-     - 4175 nV/√Hz, 408.4 uVrms
-     - 3077 nV/√Hz, 299.7 uVrms
-     - 5326 nV/√Hz, 527.8 uVrms
+     - 4142 nV/√Hz, 404.9 uVrms
+     - 3083 nV/√Hz, 300.3 uVrms
+     - 4771 nV/√Hz, 466.2 uVrms
    * - 1
-     - 2339 nV/√Hz, 228.3 uVrms
-     - 1727 nV/√Hz, 167.9 uVrms
-     - 2979 nV/√Hz, 294.4 uVrms
+     - 2323 nV/√Hz, 226.7 uVrms
+     - 1730 nV/√Hz, 168.2 uVrms
+     - 2675 nV/√Hz, 261.1 uVrms
    * - 2
-     - 1387 nV/√Hz, 135.1 uVrms
-     - 1027 nV/√Hz, 99.6 uVrms
-     - 1764 nV/√Hz, 173.7 uVrms
+     - 1380 nV/√Hz, 134.4 uVrms
+     - 1028 nV/√Hz, 99.7 uVrms
+     - 1588 nV/√Hz, 154.7 uVrms
    * - 3
-     - 872 nV/√Hz, 84.7 uVrms
+     - 869 nV/√Hz, 84.4 uVrms
      - 648 nV/√Hz, 62.7 uVrms
-     - 1107 nV/√Hz, 108.6 uVrms
+     - 999 nV/√Hz, 97.2 uVrms
 
 4. Agreement with the transistors
 =================================
@@ -382,11 +387,9 @@ The table gives the figures that the bench prints for each setting
 follower_gm_ns_lpN, follower_vl_v_lpN, follower_n_lpN,
 model_lp_noise_uvrms_lpN, model_lp_noise_edge_uvrms_lpN and
 model_dr_db_lpN, and the follower figures without a suffix at lp = 0),
-listed for lp = 0, 1, 2 and 3 in each cell. They are from
-``signoff sim signoff/eurygain.toml model --corner CORNER --out DIR`` at each
-corner, one corner at a time, on 2026-12-25, with gm_core extracted. Every
-figure is the model's. The lp = 0 figures differ from those of Section 3,
-whose run predates the move of G3's tails onto vb3.
+listed for lp = 0, 1, 2 and 3 in each cell. They are from the model bench
+of the sign-off run of Section 3, with gm_core extracted. Every figure is
+the model's.
 
 .. list-table::
    :header-rows: 1
@@ -397,64 +400,63 @@ whose run predates the move of G3's tails onto vb3.
      - ff_hot
      - ss_hot_1v62
    * - lowpass edge, model (kHz)
-     - 10.23, 4.643, 2.546, 1.363
-     - 9.776, 4.163, 2.203, 1.147
-     - 11.36, 5.336, 2.970, 1.605
-     - 10.09, 4.658, 2.562, 1.363
+     - 10.194, 4.780, 2.564, 1.259
+     - 10.267, 4.581, 2.395, 1.146
+     - 11.009, 5.309, 2.878, 1.422
+     - 10.185, 4.932, 2.658, 1.297
    * - edge over nominal, model
-     - 1.023, 0.929, 1.018, 1.091
-     - 0.978, 0.833, 0.881, 0.918
-     - 1.136, 1.067, 1.188, 1.284
-     - 1.009, 0.932, 1.025, 1.091
+     - 1.019, 0.956, 1.026, 1.007
+     - 1.027, 0.916, 0.958, 0.916
+     - 1.101, 1.062, 1.151, 1.138
+     - 1.018, 0.986, 1.063, 1.038
    * - G3 tail, model fit (nA)
-     - 324.1, 109.6, 55.4, 28.0
-     - 215.7, 72.5, 36.5, 18.4
-     - 425.8, 144.5, 73.2, 37.1
-     - 373.3, 126.4, 63.9, 32.3
+     - 372.0, 130.2, 63.8, 29.3
+     - 271.7, 93.3, 45.9, 21.0
+     - 463.8, 164.2, 80.5, 36.9
+     - 442.4, 156.5, 76.4, 35.0
    * - G3 g_m, model fit (nS)
-     - 271.2, 102.1, 54.6, 29.1
-     - 264.9, 96.5, 50.4, 26.3
-     - 283.1, 109.0, 58.8, 31.4
-     - 290.6, 111.6, 59.8, 31.7
+     - 306.0, 119.5, 62.2, 30.4
+     - 325.4, 122.3, 62.6, 29.9
+     - 304.6, 122.2, 64.1, 31.3
+     - 335.8, 135.3, 70.6, 34.2
    * - G3 V_L, model fit (V)
-     - 0.753, 0.681, 0.651, 0.624
-     - 0.490, 0.466, 0.459, 0.453
-     - 0.995, 0.862, 0.813, 0.777
-     - 0.842, 0.733, 0.693, 0.666
+     - 0.768, 0.689, 0.657, 0.626
+     - 0.501, 0.469, 0.461, 0.454
+     - 1.012, 0.874, 0.819, 0.777
+     - 0.867, 0.749, 0.702, 0.668
    * - G3 N, model fit
-     - 5.78, 6.09, 6.20, 6.13
-     - 5.05, 5.61, 5.83, 5.69
-     - 6.08, 6.25, 6.33, 6.31
-     - 6.23, 6.36, 6.41, 6.34
+     - 5.73, 6.04, 6.18, 6.14
+     - 4.91, 5.49, 5.77, 5.77
+     - 6.06, 6.23, 6.32, 6.30
+     - 6.21, 6.34, 6.40, 6.36
    * - input noise, code 3, 100 Hz to 10 kHz, model (uVrms)
-     - 85.0, 92.9, 103.1, 121.0
-     - 63.6, 71.3, 82.0, 101.6
-     - 97.5, 105.3, 115.2, 132.8
-     - 86.6, 94.1, 103.8, 121.7
+     - 84.4, 91.1, 100.4, 119.4
+     - 62.7, 68.8, 77.6, 96.6
+     - 97.2, 104.0, 113.4, 132.9
+     - 85.9, 92.0, 100.7, 118.9
    * - input noise, code 3, 100 Hz to the nominal edge, model (uVrms)
-     - 85.0, 65.9, 51.5, 41.4
-     - 63.6, 50.5, 40.6, 33.7
-     - 97.5, 74.8, 57.8, 46.1
-     - 86.6, 66.6, 51.8, 41.6
+     - 84.4, 64.7, 50.4, 41.0
+     - 62.7, 48.9, 38.9, 32.6
+     - 97.2, 73.9, 57.1, 46.1
+     - 85.9, 65.3, 50.5, 40.9
    * - dynamic range, code 0, 10 Hz to 100 kHz, model (dB)
-     - 49.02, 50.42, 51.25, 51.96
-     - 51.67, 52.90, 53.55, 54.11
-     - 47.44, 48.93, 49.82, 50.55
-     - 48.86, 50.35, 51.22, 51.93
+     - 49.22, 50.65, 51.55, 52.38
+     - 51.80, 53.12, 53.85, 54.49
+     - 47.69, 49.18, 50.15, 51.00
+     - 49.03, 50.52, 51.48, 52.33
 
-At every corner lp = 1 sits lowest against its nominal edge, at 0.43 to
-0.47 of the lp = 0 edge rather than 0.5. Over 100 Hz to 10 kHz the input
-noise rises as the setting falls, because G3's noise referred to the input
-grows about as 1/g_m. G3p and G3n carry 13 to 14 % of it at lp = 0 and 53
-to 67 % at lp = 3 (the noise shares of the same records). Within each
-setting's own band the input noise falls, and the dynamic range improves by
-2.4 to 3.1 dB from lp = 0 to lp = 3 without reaching the stretch row's 58 dB.
+At tt and ss_cold lp = 1 sits lowest against its nominal edge, at 0.45 to
+0.48 of the lp = 0 edge rather than 0.5, because the gain-stage pole still
+pulls it. Over 100 Hz to 10 kHz the input noise rises as the setting falls,
+because G3's noise referred to the input grows about as 1/g_m; G3p and G3n
+carry 12 % of it at lp = 0 at tt (the noise shares of the same run, which
+the bench prints for lp = 0 only). Within each setting's own band the input
+noise falls, and the dynamic range improves by 2.7 to 3.3 dB from lp = 0 to
+lp = 3 without reaching the stretch row's 58 dB.
 
-The three added block runs take 7.8 s of CPU at tt, 25.4 s at ss_cold,
-18.7 s at ff_hot and 13.7 s at ss_hot_1v62, each deck repeated alone from its
-run folder. The bench's own cpu_s was 126.9 s before and 107.2 s after the
-change at tt and 262.6 s before and 219.3 s after at ss_cold, with other runs
-sharing the machine, so these totals vary by more than the added runs take.
+The three lower settings' block runs took 37 s of the 185 s that the bench
+ran at tt (file times in the clean-clone run of commit 0926f7c, eight runs
+at once).
 
 6. Limits
 =========

@@ -62,57 +62,67 @@ cells at transistor level. The tester bench runs the test register as its
 RTL in ngspice's d_cosim on Icarus for the test sequence and as its reset
 levels for the direct verdict (doc/production_test.md, Section 6). The
 figures come from the clean-clone run of .ci/run of 2026-12-25 (commit
-3db7f89), whose `signoff run signoff/eurygain.toml` ended SIGNOFF PASS;
+baf35bc), whose `signoff run signoff/eurygain.toml` ended SIGNOFF PASS;
 signoff's own table words each row 'met on the schematic', while the netlist
 that it simulated for gm_core is the extraction (its run folders'
 cells.spice say "gm_core, extracted by Magic"). core_gain is from `signoff
 run signoff/gm_core.toml` in the same run. tbuf_stb holds no extracted cell,
-so its row is the schematic's.
+so its row is the schematic's. Every row runs at the 10 kHz lowpass setting
+with the trim at reset, except the lp rows, which run the lower settings.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot_1v62 | Status | Run |
 |---|---|---|---|---|---|---|---|
-| gain | ±0.6 dB, codes 0 to 3 | −0.047 dB | −0.046 dB | −0.036 dB | −0.080 dB | met, extracted | ac |
-| core_gain | ±0.6 dB, codes 0 to 3 | −0.047 dB | −0.046 dB | −0.036 dB | | met, extracted | ac (gm_core.toml) |
-| thd_0db | ≤ −46 dB | −68.8 dB | −60.4 dB | −71.2 dB | −67.8 dB | met, extracted | tran0 |
-| thd_18db | ≤ −46 dB | −57.4 dB | −57.1 dB | −54.1 dB | −54.4 dB | met, extracted | tran18 |
-| hp_edge | ≤ 25 Hz | 9.79 Hz | 7.62 Hz | 15.24 Hz | 9.32 Hz | met, extracted | ac |
-| lp_edge | 8 to 12.5 kHz | 10.74 kHz | 11.37 kHz | 11.24 kHz | 10.70 kHz | met, extracted; crossings pending | ac |
-| noise | ≤ 120 uVrms, code 3 | 85.4 uVrms | 63.2 uVrms | 98.4 uVrms | 86.9 uVrms | met, extracted | noise |
-| supply_current | ≤ 6 uA at tt | 5.11 uA | | | | met, extracted | idd |
-| function_tt, function | ±0.6 dB, code 3 | −0.060 dB | −0.078 dB | −0.035 dB | −0.106 dB | met, extracted | tran18 |
-| peaking | ≤ 1 dB | 0.037 dB | 0.042 dB | 0.034 dB | 0.037 dB | met, extracted | ac |
+| gain | ±0.6 dB, codes 0 to 3 | −0.051 dB | −0.052 dB | −0.038 dB | −0.088 dB | met, extracted | ac |
+| core_gain | ±0.6 dB, codes 0 to 3 | −0.051 dB | −0.052 dB | −0.038 dB | | met, extracted | ac (gm_core.toml) |
+| thd_0db | ≤ −46 dB | −69.0 dB | −60.6 dB | −71.2 dB | −66.3 dB | met, extracted | tran0 |
+| thd_18db | ≤ −46 dB | −57.4 dB | −57.0 dB | −54.1 dB | −54.1 dB | met, extracted | tran18 |
+| hp_edge | ≤ 25 Hz | 9.78 Hz | 7.61 Hz | 15.23 Hz | 9.31 Hz | met, extracted | ac |
+| lp_edge | 8 to 12.5 kHz | 10.24 kHz | 10.33 kHz | 11.05 kHz | 10.28 kHz | met, extracted | ac |
+| lp_edge_5k | 4 to 6.25 kHz | 4.772 kHz | 4.573 kHz | 5.289 kHz | 4.929 kHz | met, extracted | lp_ac |
+| lp_edge_2k5 | 2 to 3.125 kHz | 2.557 kHz | 2.386 kHz | 2.864 kHz | 2.653 kHz | met, extracted | lp_ac |
+| lp_edge_1k25 | 1 to 1.5625 kHz | 1.258 kHz | 1.143 kHz | 1.420 kHz | 1.297 kHz | met, extracted | lp_ac |
+| lp_hp_edge | ≤ 25 Hz, lp 1 to 3 | 9.82 Hz | 7.64 Hz | 15.29 Hz | 9.38 Hz | met, extracted | lp_ac |
+| lp_peaking | ≤ 1 dB, lp 1 to 3 | 0.033 dB | 0.044 dB | 0.045 dB | 0.033 dB | met, extracted | lp_ac |
+| noise | ≤ 120 uVrms, code 3 | 85.2 uVrms | 63.3 uVrms | 98.0 uVrms | 86.7 uVrms | met, extracted | noise |
+| supply_current | ≤ 6 uA at tt | 5.25 uA | | | | met, extracted | idd |
+| function_tt, function | ±0.6 dB, code 3 | −0.064 dB | −0.084 dB | −0.037 dB | −0.116 dB | met, extracted | tran18 |
+| peaking | ≤ 1 dB | 0.040 dB | 0.049 dB | 0.035 dB | 0.041 dB | met, extracted | ac |
 | cm_stability | ≥ 50 deg, codes 0 to 3 | 67.7 deg | 65.0 deg | 67.6 deg | 68.7 deg | met, extracted | cmfb |
 | yield | ≥ 95 % at ss_cold, 40 samples | | 40 of 40 | | | met, extracted | yield |
-| tbuf_gain | ±0.1 dB | −0.0070 dB | −0.0076 dB | −0.0089 dB | −0.0078 dB | met, extracted | tbuf |
+| tbuf_gain | ±0.1 dB | −0.0070 dB | −0.0077 dB | −0.0089 dB | −0.0078 dB | met, extracted | tbuf |
 | tbuf_pm | ≥ 50 deg, worst of 9 bus cases | 73.0 deg | 77.4 deg | 68.3 deg | 76.2 deg | met, schematic | tbuf_stb |
 | tester_agree | verdicts agree, 40 samples at ss_cold | | 40 of 40 | | | met, extracted | tester |
-| model_noise | ±1.5 dB against .noise | −0.075 dB | −0.067 dB | −0.072 dB | −0.076 dB | met, model against extracted | model |
-| model_dr | ≥ 58 dB (stretch) | 48.92 dB | 51.41 dB | 47.47 dB | 48.74 dB | missed (stretch), model | model |
+| tester_edge | ±2 % against the direct ac edge | | −0.57 to −0.37 % | | | met, extracted | tester |
+| model_noise | ±1.5 dB against .noise | −0.078 dB | −0.073 dB | −0.073 dB | −0.079 dB | met, model against extracted | model |
+| model_dr | ≥ 58 dB (stretch) | 49.22 dB | 51.80 dB | 47.69 dB | 49.03 dB | missed (stretch), model | model |
 | logic_bench | 0 failed checks | 0 | | | | met | logic |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 396.10 ns, 0.303 ns, 0 | | | | met, routed logic with OpenRCX parasitics, slow and fast views timed by the flow bench | flow |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 396.90 ns, 0.311 ns, 0 | | | | met, routed logic with OpenRCX parasitics, slow and fast views timed by the flow bench | flow |
 
 Each gain, edge, peaking and margin figure is the worst of codes 0 to 3. The
 project adds rows of its own in the same run: switch_leak, the current that
-switches put into vbp (0.0084 to 0.0120 nA against ±1 nA), and one op_live
-row a bench, which holds each bench's operating-point check at 1 (every one
-met). The datasheet, doc/datasheet.md, gives the same figures with the test
+switches put into vbp (0.0084 to 0.0120 nA against ±1 nA), switch_leak_vb3,
+the current through the off switches of G3's bias line (at most 0.031 nA),
+tran18_code and tran18_fast, en4 and fast at 7 ms in the main bench, which
+show that both of its frames were taken, and one op_live row a bench, which
+holds each bench's operating-point check at 1 (every one met). The datasheet, doc/datasheet.md, gives the same figures with the test
 procedure, the model and the typical curves.
 
 The yield row, which the specification runs on the schematic, runs in the
 sign-off with the core extracted; `make r19` runs it on the schematic. Both
-pass 40 of 40. The gain-error σ at codes 0 to 3 is 0.124, 0.105, 0.104 and
-0.104 dB extracted (the sign-off run's 40 sample logs) and 0.150, 0.140,
+pass 40 of 40. The gain-error σ at codes 0 to 3 is 0.123, 0.104, 0.103 and
+0.103 dB extracted (the sign-off run's 40 sample logs) and 0.150, 0.140,
 0.124 and 0.117 dB on the schematic (`make r19`, 2026-12-25), so neither
 netlist is the stricter at every figure.
 
 Beside the limits, the design aims at margin that survives layout: THD at most
 −55 dB at the three locked corners, noise at most 100 uVrms at tt and ff_hot,
 supply current at most 5.2 uA, f_HP at most 20 Hz, and a gain-error σ of at
-most 0.15 dB a code at ss_cold. With the core extracted the noise (98.4 uVrms
-at ff_hot, since the bias-line switches are long), f_HP (15.24 Hz at ff_hot),
-the supply current and the σ meet their aims. thd_18db at ff_hot (−54.1 dB)
-misses its aim by 0.9 dB since the switches changed, and the schematic's σ at
-code 0 (0.1502 dB) misses by 0.0002 dB; both stand in signoff/pending.
+most 0.15 dB a code at ss_cold. With the core extracted the noise (98.0 uVrms
+at ff_hot), f_HP (15.23 Hz at ff_hot) and the σ meet their aims. thd_18db at
+ff_hot (−54.06 dB) misses its aim by 0.9 dB since the bias-line switches were
+made long, the supply current (5.25 uA) by 0.05 uA since the lowpass setting
+added G3's bias line, and the schematic's σ at code 0 (0.1502 dB) by 0.0002
+dB; all three stand in signoff/pending.
 
 Five planted faults, each a patch to a copy of the project whose first
 lines say that it is a deliberate test bug, are run by every sign-off and
@@ -122,7 +132,8 @@ which moves the model's β from 2.38 to 1.75) fail the gain row,
 lp_group_wrong_enable (the 2.5 kHz setting's diode group switched by lp1)
 fails lp_edge_5k, frame_eleven_bits (the register loads eleven-bit frames)
 fails logic_bench, and in the gm_core configuration shared_input_well (two W
-devices in one n-well) fails LVS. FAULTS_CAUGHT
+devices in one n-well) fails LVS. In the clean-clone run each of the five
+failed its row (faults 4 of 4 for eurygain, 1 of 1 for gm_core).
 
 The clean-clone run of .ci/run took 23 min 31 s and 9,531 s of user CPU on
 eight cores (commit 3db7f89, 2026-12-25); the 40 tester samples took 59 s of
@@ -174,12 +185,13 @@ logic's flow, `make flow`), and matplotlib for the datasheet's plots only
 is sky130A under $PDK_ROOT. `signoff run` ends in one line, and only SIGNOFF PASS is signed off.
 While a failing row stands on the pending list the run ends in SIGNOFF OPEN.
 Run with `--release` on 2026-12-25 from the working checkout at commit
-3db7f89, with the locked limits compared (the documents were being edited
-and tester/bench.py took its one figure reader during the run, a change
-with no effect on its figures), signoff/eurygain.toml ended in SIGNOFF PASS
-eurygain (lock, spec 30 of 30, faults 3 of 3) and signoff/gm_core.toml in
-SIGNOFF PASS gm_core (lock, lvs, pex, drc, spec 2 of 2, faults 1 of 1)
-(datasheet Section 14).
+3db7f89, before the lowpass setting, with the locked limits compared (the
+documents were being edited and tester/bench.py took its one figure reader
+during the run, a change with no effect on its figures),
+signoff/eurygain.toml ended in SIGNOFF PASS eurygain (lock, spec 30 of 30,
+faults 3 of 3) and signoff/gm_core.toml in SIGNOFF PASS gm_core (lock, lvs,
+pex, drc, spec 2 of 2, faults 1 of 1) (datasheet Section 14). The channel
+with its lowpass setting has not had a release run.
 
 ## 4. Layout of the core
 

@@ -124,42 +124,47 @@ impedance is 1 kΩ on each input, and each output drives 1 pF.
 ## 6. Electrical characteristics
 
 The table gives the worst figure of each row at each corner, over codes 0 to
-3 where the row has codes. Source says where the figure comes from: extracted
-(transistors with gm_core as Magic extracts it, wiring capacitance only, every
-other block from its schematic with estimated wire loads and the logic as kit
-cells at transistor level, or in the tester bench as its RTL and its reset
-levels), schematic, or model. The run is named in the last column: 'sign-off'
-is `signoff run signoff/eurygain.toml` in the clean-clone run of .ci/run of
-2026-12-25 (commit 3db7f89) and the word after it the bench, and a make target
-a run outside CI.
+3 where the row has codes, at the 10 kHz lowpass setting with the trim at
+reset. Source says where the figure comes from: extracted (transistors with
+gm_core as Magic extracts it, wiring capacitance only, every other block
+from its schematic with estimated wire loads and the logic as kit cells at
+transistor level, or in the tester bench as its RTL and its reset levels),
+schematic, or model. The run is named in the last column: 'sign-off' is
+`signoff run signoff/eurygain.toml` in the clean-clone run of .ci/run of
+2026-12-25 (commit baf35bc) and the word after it the bench, and a make
+target a run outside CI.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | ss_hot_1v62 | Source | Run |
 |---|---|---|---|---|---|---|---|
-| gain error at 1 kHz, codes 0 to 3 | ±0.6 dB | −0.047 dB | −0.046 dB | −0.036 dB | −0.080 dB | extracted | sign-off, ac |
-| gain error of the core bench | ±0.6 dB | −0.047 dB | −0.046 dB | −0.036 dB | | extracted | gm_core sign-off, ac |
-| THD, 400 mVpp, code 0 | ≤ −46 dB | −68.8 dB | −60.4 dB | −71.2 dB | −67.8 dB | extracted | sign-off, tran0 |
-| THD, 50 mVpp, code 3 | ≤ −46 dB | −57.4 dB | −57.1 dB | −54.1 dB | −54.4 dB | extracted | sign-off, tran18 |
-| high-pass edge | ≤ 25 Hz | 9.79 Hz | 7.62 Hz | 15.24 Hz | 9.32 Hz | extracted | sign-off, ac |
-| low-pass edge | 8 to 12.5 kHz | 10.74 kHz | 11.36 to 11.37 kHz | 11.24 to 11.27 kHz | 10.70 to 10.75 kHz | extracted | sign-off, ac |
-| peaking above the 1 kHz gain | ≤ 1 dB | 0.037 dB | 0.042 dB | 0.034 dB | 0.037 dB | extracted | sign-off, ac |
-| input-referred noise, 100 Hz to 10 kHz, code 3 | ≤ 120 uVrms | 85.4 uVrms | 63.2 uVrms | 98.4 uVrms | 86.9 uVrms | extracted | sign-off, noise |
-| supply current, 1.8 V, 27 C, code 3, buffer off | ≤ 6 uA | 5.11 uA | | | | extracted | sign-off, idd |
-| transient gain error with the logic, code 3 | ±0.6 dB | −0.060 dB | −0.078 dB | −0.035 dB | −0.106 dB | extracted | sign-off, tran18 |
+| gain error at 1 kHz, codes 0 to 3 | ±0.6 dB | −0.051 dB | −0.052 dB | −0.038 dB | −0.088 dB | extracted | sign-off, ac |
+| gain error of the core bench | ±0.6 dB | −0.051 dB | −0.052 dB | −0.038 dB | | extracted | gm_core sign-off, ac |
+| THD, 400 mVpp, code 0 | ≤ −46 dB | −69.0 dB | −60.6 dB | −71.2 dB | −66.3 dB | extracted | sign-off, tran0 |
+| THD, 50 mVpp, code 3 | ≤ −46 dB | −57.4 dB | −57.0 dB | −54.1 dB | −54.1 dB | extracted | sign-off, tran18 |
+| high-pass edge | ≤ 25 Hz | 9.78 Hz | 7.61 Hz | 15.23 Hz | 9.31 Hz | extracted | sign-off, ac |
+| low-pass edge | 8 to 12.5 kHz | 10.23 to 10.24 kHz | 10.33 kHz | 11.02 to 11.05 kHz | 10.23 to 10.28 kHz | extracted | sign-off, ac |
+| peaking above the 1 kHz gain | ≤ 1 dB | 0.040 dB | 0.049 dB | 0.035 dB | 0.041 dB | extracted | sign-off, ac |
+| input-referred noise, 100 Hz to 10 kHz, code 3 | ≤ 120 uVrms | 85.2 uVrms | 63.3 uVrms | 98.0 uVrms | 86.7 uVrms | extracted | sign-off, noise |
+| supply current, 1.8 V, 27 C, code 3, buffer off | ≤ 6 uA | 5.25 uA | | | | extracted | sign-off, idd |
+| transient gain error with the logic, code 3 | ±0.6 dB | −0.064 dB | −0.084 dB | −0.037 dB | −0.116 dB | extracted | sign-off, tran18 |
+| en4 at 7 ms, code 3 from the register's override | ≥ 1.2 V (project's own) | 1.80 V | 1.62 V | 1.98 V | 1.62 V | extracted | sign-off, tran18 |
+| fast at 7 ms, after the second frame | −0.1 to 0.3 V (project's own) | −0.06 uV | 0.03 uV | 0.16 uV | 0.03 uV | extracted | sign-off, tran18 |
 | common-mode loop phase margin, codes 0 to 3 | ≥ 50 deg | 67.7 deg | 65.0 deg | 67.6 deg | 68.7 deg | extracted | sign-off, cmfb |
 | yield, 40 mismatch samples | ≥ 38 of 40 | | 40 of 40 | | | extracted | sign-off, yield |
-| gain-error σ, codes 0 to 3 | | | 0.124, 0.105, 0.104, 0.104 dB | | | extracted | sign-off, yield |
+| gain-error σ, codes 0 to 3 | | | 0.123, 0.104, 0.103, 0.103 dB | | | extracted | sign-off, yield |
 | yield, 40 mismatch samples, gm_core from its schematic | ≥ 38 of 40 | | 40 of 40 (σ 0.150, 0.140, 0.124, 0.117 dB) | | | schematic | make r19 |
-| test-bus gain less output-node gain | ±0.1 dB | −0.0070 dB | −0.0076 dB | −0.0089 dB | −0.0078 dB | extracted | sign-off, tbuf |
+| test-bus gain less output-node gain | ±0.1 dB | −0.0070 dB | −0.0077 dB | −0.0089 dB | −0.0078 dB | extracted | sign-off, tbuf |
 | test buffer phase margin into 20 pF ∥ 1 MΩ, worst of 9 bus cases | ≥ 50 deg | 73.0 deg | 77.4 deg | 68.3 deg | 76.2 deg | schematic | sign-off, tbuf_stb |
 | tester verdict equals the direct verdict | 40 of 40 samples | | 40 of 40 | | | extracted | sign-off, tester |
+| tester's untrimmed edge less the direct ac edge | ±2 % (project's own) | | −0.57 to −0.37 % | | | extracted | sign-off, tester |
 | current that switches put into vbp | ±1 nA (project's own) | 0.0084 nA | 0.0120 nA | 0.0086 nA | 0.0119 nA | extracted | sign-off, switch_leak |
-| model noise less transistors, code 3 | ±1.5 dB | −0.075 dB | −0.067 dB | −0.072 dB | −0.076 dB | model, extracted | sign-off, model |
-| dynamic range, code 0, 10 Hz to 100 kHz | ≥ 58 dB (stretch) | 48.92 dB | 51.41 dB | 47.47 dB | 48.74 dB | model | sign-off, model |
+| current through the off switches of vb3, lp 0 and 3, every trim | ±1 nA (project's own) | −0.0005 nA | −0.0000005 nA | −0.031 nA | −0.0046 nA | extracted | sign-off, switch_leak |
+| model noise less transistors, code 3 | ±1.5 dB | −0.078 dB | −0.073 dB | −0.073 dB | −0.079 dB | model, extracted | sign-off, model |
+| dynamic range, code 0, 10 Hz to 100 kHz | ≥ 58 dB (stretch) | 49.22 dB | 51.80 dB | 47.69 dB | 49.03 dB | model | sign-off, model |
 
-The low-pass edge meets its limit at the four corners above but was not met
-at every crossing of supply, temperature and resistor and capacitor spread
-when last run, before the bias-line switches were made long; Section 13
-gives it with the two aims that are missed.
+The lower settings' edges, highpass edges and peaking are in Section 7.
+The supply current meets its row but not the design's aim of 5.2 uA since
+the lowpass setting added G3's bias line, and Section 13 gives it with the
+other aims that are missed.
 
 ## 7. Lowpass settings
 
@@ -175,20 +180,20 @@ setting. Each setting's edge is taken 3.01 dB below the gain at a tenth of
 its nominal edge (1 kHz at lp = 0).
 
 The first table gives each setting's edge at the four sign-off corners with
-the trim at reset, the worst of codes 0 and 3, with gm_core extracted
-(lp = 0: sign-off, ac; lp = 1 to 3: `make lp_modes`, lp_ac, 2026-12-25, the
-runs that the rows lp_edge_5k, lp_edge_2k5 and lp_edge_1k25 repeat in the
-sign-off). The window is 0.8 to 1.25 times the nominal edge.
+the trim at reset, with gm_core extracted, from the sign-off run of Section
+6: lp = 0 from the ac bench over codes 0 to 3, lp = 1 to 3 from the lp_ac
+bench at codes 0 and 3 (rows lp_edge_5k, lp_edge_2k5 and lp_edge_1k25). The
+window is 0.8 to 1.25 times the nominal edge.
 
 | lp | Nominal | Window | tt | ss_cold | ff_hot | ss_hot_1v62 |
 |---|---|---|---|---|---|---|
-| 0 | 10 kHz | 8 to 12.5 kHz | LP0_TT | LP0_SS | LP0_FF | LP0_SH |
-| 1 | 5 kHz | 4 to 6.25 kHz | LP1_TT | LP1_SS | LP1_FF | LP1_SH |
-| 2 | 2.5 kHz | 2 to 3.125 kHz | LP2_TT | LP2_SS | LP2_FF | LP2_SH |
-| 3 | 1.25 kHz | 1 to 1.5625 kHz | LP3_TT | LP3_SS | LP3_FF | LP3_SH |
+| 0 | 10 kHz | 8 to 12.5 kHz | 10.23 to 10.24 kHz | 10.33 kHz | 11.02 to 11.05 kHz | 10.23 to 10.28 kHz |
+| 1 | 5 kHz | 4 to 6.25 kHz | 4.772 to 4.781 kHz | 4.573 to 4.582 kHz | 5.286 to 5.289 kHz | 4.929 to 4.942 kHz |
+| 2 | 2.5 kHz | 2 to 3.125 kHz | 2.557 to 2.561 kHz | 2.386 to 2.391 kHz | 2.860 to 2.864 kHz | 2.653 to 2.657 kHz |
+| 3 | 1.25 kHz | 1 to 1.5625 kHz | 1.258 to 1.260 kHz | 1.143 to 1.145 kHz | 1.416 to 1.420 kHz | 1.297 to 1.298 kHz |
 
 At the lower settings the highpass edge lies at 7.57 to 15.29 Hz and the
-peaking at most 0.046 dB, as at lp = 0. Twelve mismatch samples at ss_cold
+peaking at most 0.045 dB (the same run, lp_ac), as at lp = 0. Twelve mismatch samples at ss_cold
 put the 5 kHz setting at 4.45 to 4.79 kHz (σ 97 Hz) and the 1.25 kHz
 setting at 1.11 to 1.19 kHz (σ 25 Hz), trim at reset (`signoff sim`,
 lp_trim, 2026-12-25).
@@ -205,10 +210,10 @@ sign-off run (noise, tran0, model), lp = 1 to 3 from `make lp_modes`
 
 | lp | Noise, 100 Hz to 10 kHz, tt / ss_cold / ff_hot (extracted) | Noise, 100 Hz to the edge, tt / ss_cold / ff_hot (model) | THD, tt / ss_cold / ff_hot (extracted) | Dynamic range, tt / ss_cold / ff_hot (model) |
 |---|---|---|---|---|
-| 0 | NZ0 uVrms | NM0 uVrms | THD0 dB | DR0 dB |
-| 1 | 92.6 / 69.9 / 105.6 uVrms | NM1 uVrms | −72.0 / −63.9 / −71.2 dB | DR1 dB |
-| 2 | 102.5 / 79.1 / 115.7 uVrms | NM2 uVrms | −78.7 / −73.9 / −72.1 dB | DR2 dB |
-| 3 | 121.6 / 97.9 / 135.6 uVrms | NM3 uVrms | −75.6 / −71.1 / −71.1 dB | DR3 dB |
+| 0 | 85.2 / 63.3 / 98.0 uVrms | 84.4 / 62.7 / 97.2 uVrms | −69.0 / −60.6 / −71.2 dB | 49.22 / 51.80 / 47.69 dB |
+| 1 | 92.6 / 69.9 / 105.6 uVrms | 64.7 / 48.9 / 73.9 uVrms | −72.0 / −63.9 / −71.2 dB | 50.65 / 53.12 / 49.18 dB |
+| 2 | 102.5 / 79.1 / 115.7 uVrms | 50.4 / 38.9 / 57.1 uVrms | −78.7 / −73.9 / −72.1 dB | 51.55 / 53.85 / 50.15 dB |
+| 3 | 121.6 / 97.9 / 135.6 uVrms | 41.0 / 32.6 / 46.1 uVrms | −75.6 / −71.1 / −71.1 dB | 52.38 / 54.49 / 51.00 dB |
 
 The noise row's 120 uVrms holds at the 10 kHz setting, which it names. At
 the lower settings G3 runs at a third to a thirteenth of its reset current,
@@ -258,14 +263,14 @@ core extracted (`make curves`, curves_noise, 2026-12-25):
 ![Input-referred noise density](noise_density.png)
 
 The same density from the model at tt, up to 100 kHz, its parameters fitted
-from the block runs at tt (`make model_noise_density`, 2026-12-24, before
-the lowpass settings and the 3 pF C_F; not rerun since):
+from the block runs of the sign-off run's model bench at tt
+(eurygain/model_tables.py, the step of `make model_noise_density`):
 
 ![Model noise density](model_noise_density.png)
 
 THD against input amplitude at code 0, 1 kHz, from the model, for the whole
-channel and for one G1 slice alone (`make model_thd`, 2026-12-24, not rerun
-since):
+channel and for one G1 slice alone, from the same fits at tt, ss_cold and
+ff_hot (eurygain/model_tables.py, the step of `make model_thd`):
 
 ![THD against amplitude](model_thd.png)
 
@@ -330,14 +335,21 @@ The test register holds no memory across power cycles, so a host that uses
 the test mode writes the register after every power-up; rst_n clears it.
 
 The sign-off runs the procedure on the yield row's 40 samples at ss_cold
-(clean-clone run of 2026-12-25, gm_core extracted, the register as its RTL
-in ngspice's d_cosim for the test sequence). The tester's verdict equals the
+(the run of Section 6, gm_core extracted, the register as its RTL in
+ngspice's d_cosim for the test sequence). The tester's verdict equals the
 direct verdict on all 40, each a pass. The tester reads 0.016 to 0.024 dB
 below the direct gain, and on the sample nearest a limit (sample 28, direct
-gain error −0.399 dB, 0.201 dB inside the limit) 0.019 dB below it; its
-offsets lie within 0.33 mV of the direct ones. The production test document
-gives the table of every sample. The bench is noiseless, so its agreement
-tests the sequence, the calibration and the fit, not the stated error.
+gain error −0.399 dB, 0.201 dB inside the limit) 0.018 dB below it; its
+offsets lie within 0.28 mV of the direct ones. Its untrimmed lowpass edge
+lies 0.37 to 0.57 % below the direct ac edge, inside the stated edge error
+of 2.2 to 2.4 %, and its lp_trim equals the code that the direct edge gives
+on 37 of the 40 samples. The other three (samples 6, 16 and 21) have direct
+edges of 10.41 to 10.44 kHz, near the middle between codes 0 and −1, and
+the tester gives them 0 where the direct edge gives −1, which leaves their
+edges 3.6 to 3.9 % above 10 kHz instead of 3.5 to 3.9 % below it. The
+production test document gives the table of every sample. The bench is
+noiseless, so its agreement tests the sequence, the calibration and the
+fit, not the stated error.
 
 
 ## 11. Model
@@ -350,24 +362,36 @@ through the channel's own transfer functions, and the gain errors come from
 the per-slice g_m spread of a 20-seed mismatch run. Every parameter is fitted
 at the corner from block runs made by the model bench, in the same command as
 the whole IP's .noise that it is compared with (doc/model.rst). The table gives
-the bench's main figures, from the sign-off run of 2026-12-25 (model bench),
-gm_core extracted.
+the bench's main figures, from the sign-off run of Section 6 (model bench),
+gm_core extracted, at the 10 kHz setting.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_hot_1v62 | Source |
 |---|---|---|---|---|---|---|
-| input-referred noise, code 3, model | | 84.64 uVrms | 62.69 uVrms | 97.64 uVrms | 86.17 uVrms | model |
-| the same from .noise | ≤ 120 uVrms | 85.38 uVrms | 63.17 uVrms | 98.45 uVrms | 86.93 uVrms | extracted |
-| model less transistors | ±1.5 dB | −0.075 dB | −0.067 dB | −0.072 dB | −0.076 dB | model, extracted |
-| dynamic range, code 0, 10 Hz to 100 kHz | ≥ 58 dB (stretch) | 48.92 dB | 51.41 dB | 47.47 dB | 48.74 dB | model |
+| input-referred noise, code 3, model | | 84.40 uVrms | 62.74 uVrms | 97.18 uVrms | 85.90 uVrms | model |
+| the same from .noise | ≤ 120 uVrms | 85.16 uVrms | 63.27 uVrms | 97.99 uVrms | 86.69 uVrms | extracted |
+| model less transistors | ±1.5 dB | −0.078 dB | −0.073 dB | −0.073 dB | −0.079 dB | model, extracted |
+| dynamic range, code 0, 10 Hz to 100 kHz | ≥ 58 dB (stretch) | 49.22 dB | 51.80 dB | 47.69 dB | 49.03 dB | model |
 | core slice V_L and β | | 0.717 V, 2.378 | 0.481 V, 2.376 | 0.915 V, 2.375 | 0.658 V, 2.273 | model fit |
 | core slice N | | 4.81 | 4.14 | 5.03 | 5.13 | model fit |
-| gain-error σ, codes 0 to 3 | | | 0.135, 0.117, 0.107, 0.102 dB | | | model |
+| gain-error σ, codes 0 to 3 | | | 0.135, 0.117, 0.107, 0.101 dB | | | model |
 
-THD at 400 mVpp, code 0, is −74.8, −69.5 and −76.8 dB at tt, ss_cold and
-ff_hot from the model (`make model_thd`), better than the transistors'
-−68.8, −60.4 and −71.7 dB because the model has no common-mode ripple on
-G2's wells and a constant κ. The model's noise and dynamic range are its
-figures to rely on, and its THD is a lower bound.
+The model takes the lowpass setting with G3 fitted from its own block run at
+each setting. The table gives its figures at tt from the same run, with the
+noise input-referred at code 3 and the dynamic range at code 0.
+
+| lp | Nominal | Edge | Of nominal | G3 tail | Noise, 100 Hz to 10 kHz | Noise, 100 Hz to the edge | Dynamic range |
+|---|---|---|---|---|---|---|---|
+| 0 | 10 kHz | 10.19 kHz | 1.019 | 372.0 nA | 84.4 uVrms | 84.4 uVrms | 49.22 dB |
+| 1 | 5 kHz | 4.78 kHz | 0.956 | 130.2 nA | 91.1 uVrms | 64.7 uVrms | 50.65 dB |
+| 2 | 2.5 kHz | 2.564 kHz | 1.026 | 63.8 nA | 100.4 uVrms | 50.4 uVrms | 51.55 dB |
+| 3 | 1.25 kHz | 1.259 kHz | 1.007 | 29.3 nA | 119.4 uVrms | 41.0 uVrms | 52.38 dB |
+
+THD at 400 mVpp, code 0, is −74.9, −69.5 and −80.4 dB at tt, ss_cold and
+ff_hot from the model (the sign-off run's fits, Section 8), better than the
+transistors'
+−69.0, −60.6 and −71.2 dB (Section 6) because the model has no common-mode
+ripple on G2's wells and a constant κ. The model's noise and dynamic range
+are its figures to rely on, and its THD is a lower bound.
 
 
 ## 12. Logic implementation
@@ -380,9 +404,11 @@ and is timed at a slow view (ss, −40 C, 1.60 V) and a fast view (ff, −40 C,
 1.95 V) with a 5 % derate, sclk at 1 MHz and csn drawn with the real frame
 timing. The flow's own `make lvs` fails as installed (KLayout's LVS deck stops
 on conb_1's resistors in the kit's CDL) and is left out. The table gives the
-figures of the 12-bit register from `python3 flow/run.py build/flow` (routed
-database with OpenRCX parasitics) and `python3 tests/logic/run_bench.py
---both`, both run on 2026-12-25 outside a sign-off run.
+figures of the 12-bit register from the flow and logic benches of the
+sign-off run of Section 6 (routed database with OpenRCX parasitics; the
+Icarus bench and reset test on the RTL and on the synthesised netlist); the
+die figures are from `python3 flow/run.py build/flow`, 2026-12-25, outside a
+sign-off run.
 
 | Figure | Limit | Value |
 |---|---|---|
@@ -398,21 +424,22 @@ both views use the flow's one nominal extraction.
 
 ## 13. Unmet and stretch rows
 
-The rows below are not met, or met only at the sign-off corners, and stand in
+The rows below are not met and stand in
 signoff/pending, which every sign-off run prints. Each gives its best figure,
 the run that made it and the reason.
 
 | Row | Limit | Best figure | Source and run | Reason |
 |---|---|---|---|---|
-| model_dr (stretch) | ≥ 58 dB | 51.41 dB at ss_cold, 47.47 dB at ff_hot | model, sign-off, model | the model and the transistors' .noise at code 0 agree within 0.03 dB; G3p and G3n give 42 % of the output noise, G1 and G2 34 %, so no one block closes 7 to 10 dB; it needs a low-noise mode at low codes |
-| THD aim at ff_hot, code 3 | −55 dB (the design's aim; the row's −46 is met) | −54.1 dB | extracted, sign-off, tran18 | moved from −56.2 dB when the switches were made long and G3's and G4's tails rose at ff_hot; the cause is not yet checked |
-| gain-error σ aim on the schematic | 0.15 dB a code | 0.1502 dB at code 0 | schematic, make r19 | no design change tried; the extracted core gives 0.124 dB |
+| model_dr (stretch) | ≥ 58 dB | 51.80 dB at ss_cold, 47.69 dB at ff_hot, at the 10 kHz setting | model, sign-off, model | the model and the transistors' .noise at code 0 agree within 0.03 dB; at ff_hot G3p and G3n give 40 % of the output noise, G1 and G2 35 %, so no one block closes 6 to 10 dB; it needs a low-noise mode at low codes |
+| THD aim at ff_hot, code 3 | −55 dB (the design's aim; the row's −46 is met) | −54.06 dB | extracted, sign-off, tran18 | moved from −56.2 dB when the switches were made long and G3's and G4's tails rose at ff_hot; the cause is not yet checked |
+| supply current aim | 5.2 uA (the design's aim; the row's 6 uA is met) | 5.25 uA | extracted, sign-off, idd | 5.11 uA before the lowpass setting added G3's bias line vb3, whose diode carries 75.6 nA at tt (an operating point on the same netlist), more than the 0.05 uA miss; no design change tried |
+| gain-error σ aim on the schematic | 0.15 dB a code | 0.1502 dB at code 0 | schematic, make r19 | no design change tried; the extracted core gives 0.123 dB |
 
 ## 14. Release
 
-`signoff run --release` was run once on each configuration on 2026-12-25,
-from the working checkout at commit 3db7f89 with the locked limits compared
-(the documents were being edited and tester/bench.py took its one figure
+`signoff run --release` was last run on each configuration on 2026-12-25,
+before the lowpass setting, from the working checkout at commit 3db7f89
+with the locked limits compared (the documents were being edited and tester/bench.py took its one figure
 reader during the run, a change with no effect on its figures):
 
 | Configuration | Last line | What it says |
@@ -420,6 +447,9 @@ reader during the run, a change with no effect on its figures):
 | signoff/gm_core.toml | SIGNOFF PASS gm_core: 6 passed | lock, lvs, pex, drc, spec (2 of 2) and faults (1 of 1) pass |
 | signoff/eurygain.toml | SIGNOFF PASS eurygain: 3 passed | lock, spec (30 of 30 items, tester_agree on its 40 samples among them) and faults (3 of 3) pass |
 
-Only SIGNOFF PASS is signed off, and both configurations are. The rows of
-Section 13 are the project's own aims, the crossings and the stretch row,
-which a release run does not judge.
+Only SIGNOFF PASS is signed off. Both configurations were at that commit,
+and the channel with its lowpass setting has not had a release run: the
+clean-clone run of Section 6 ended in SIGNOFF PASS on both configurations,
+its lock check among the passes, with spec 40 of 40 and faults 4 of 4 for
+eurygain. The rows of Section 13 are the project's own aims and the
+stretch row, which a release run does not judge.

@@ -451,7 +451,8 @@ code only for a part near the middle between two codes, where either code
 leaves the edge about half a step from 10 kHz. Records of 10 ms would bring
 3σ_e at 10.28 kHz down from 0.65 to 0.46 %. The tester bench reads the 10
 kHz tone over five periods, 0.5 ms, to hold its simulation time down, and
-states e from those records: TESTER_E. The procedure's tests
+states e from those records: 2.2 to 2.4 % on the 40 samples at ss_cold in
+the clean-clone run of 2026-12-25. The procedure's tests
 (tests/test_tester.py) build r from known edges with the two-pole shape
 and check the chosen codes on both sides of 10 kHz, add white noise of the
 committed densities and check that the spread of f_e over 300 seeds matches
