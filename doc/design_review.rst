@@ -56,7 +56,10 @@ baf35bc, the last before this table's figures were written.
        harmonics, the same records give hd2 −71.9, −73.6 and −73.6 dB and THD
        −61.8, −58.8 and −64.6 dB (a one-off least-squares fit of r1's records,
        not a project measurement). The row keeps the bench's figure, which
-       includes the drift.
+       includes the drift. In the clean-clone run of 2026-12-25 (commit
+       0926f7c) the drift at ff_hot is 5.42 mV over the window and puts
+       thd_18db at −54.06 dB, outside the aim (listed), and −63.53 dB with
+       the ramp fitted out (doc/notes/thd18_servo_drift.md).
    * - R2
      - Tail headroom at ss, 1.62 V, −40 C with the wells of G2, G3 and cm_sense
        at vcm ± 100 mV.

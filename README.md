@@ -119,10 +119,11 @@ Beside the limits, the design aims at margin that survives layout: THD at most
 supply current at most 5.2 uA, f_HP at most 20 Hz, and a gain-error σ of at
 most 0.15 dB a code at ss_cold. With the core extracted the noise (98.0 uVrms
 at ff_hot), f_HP (15.23 Hz at ff_hot) and the σ meet their aims. thd_18db at
-ff_hot (−54.06 dB) misses its aim by 0.9 dB since the bias-line switches were
-made long, the supply current (5.25 uA) by 0.05 uA since the lowpass setting
-added G3's bias line, and the schematic's σ at code 0 (0.1502 dB) by 0.0002
-dB; all three stand in signoff/pending.
+ff_hot (−54.06 dB) misses its aim by 0.9 dB, because the servo still drifts
+through the measurement window (doc/notes/thd18_servo_drift.md), the supply
+current (5.25 uA) by 0.05 uA since the lowpass setting added G3's bias line,
+and the schematic's σ at code 0 (0.1502 dB) by 0.0002 dB; all three stand in
+signoff/pending.
 
 Five planted faults, each a patch to a copy of the project whose first
 lines say that it is a deliberate test bug, are run by every sign-off and

@@ -7,7 +7,7 @@ Microwatt programmable-gain channel, 0 to 18 dB, for SKY130
 eurygain amplifies a differential sensor signal by 0, 6.02, 12.04 or 18.06 dB
 and band-limits it from about 10 Hz to a lowpass edge of 10, 5, 2.5 or 1.25
 kHz, from a single supply of 1.62 to
-1.98 V at −40 to 85 C, on 5.1 uA at 1.8 V. It takes 400 mVpp differential at
+1.98 V at −40 to 85 C, on 5.25 uA at 1.8 V. It takes 400 mVpp differential at
 0 dB with THD below −60 dB. Every analog function is a copy of one cell, the
 bump-linearized well-input transconductor (Sarpeshkar, Lyon and Mead, "A
 Low-Power Wide-Linear-Range Transconductance Amplifier", Section 2), with a
@@ -21,12 +21,12 @@ production tester reads gain, offset and the lowpass edge.
 
 Features:
 
-- gain 2^k at code k, by count, untrimmed error within 0.11 dB at every
-  corner (extracted core)
-- input-referred noise 63 to 110 uVrms from 100 Hz to 10 kHz at 18 dB
-- high-pass edge 7.6 to 11.2 Hz and low-pass edge 8.8 to 11.4 kHz at every
-  code
-- 5.09 uA at 1.8 V, 27 C, 18 dB, test buffer off
+- gain 2^k at code k, by count, untrimmed error within 0.09 dB at every
+  sign-off corner (extracted core)
+- input-referred noise 63 to 98 uVrms from 100 Hz to 10 kHz at 18 dB
+- high-pass edge 7.6 to 15.3 Hz and low-pass edge 10.2 to 11.1 kHz at every
+  code, at the 10 kHz setting
+- 5.25 uA at 1.8 V, 27 C, 18 dB, test buffer off
 - lowpass settings of 10, 5, 2.5 and 1.25 kHz, each within 0.8 to 1.25 times
   its nominal edge at every sign-off corner untrimmed, and a 3-bit trim set
   at production test that holds the edge in its window at every corner
@@ -431,7 +431,7 @@ the run that made it and the reason.
 | Row | Limit | Best figure | Source and run | Reason |
 |---|---|---|---|---|
 | model_dr (stretch) | ≥ 58 dB | 51.80 dB at ss_cold, 47.69 dB at ff_hot, at the 10 kHz setting | model, sign-off, model | the model and the transistors' .noise at code 0 agree within 0.03 dB; at ff_hot G3p and G3n give 40 % of the output noise, G1 and G2 35 %, so no one block closes 6 to 10 dB; it needs a low-noise mode at low codes |
-| THD aim at ff_hot, code 3 | −55 dB (the design's aim; the row's −46 is met) | −54.06 dB | extracted, sign-off, tran18 | moved from −56.2 dB when the switches were made long and G3's and G4's tails rose at ff_hot; the cause is not yet checked |
+| THD aim at ff_hot, code 3 | −55 dB (the design's aim; the row's −46 is met) | −54.06 dB | extracted, sign-off, tran18 | the servo still drifts through the window after fast is cleared, and the rectangular window spreads the ramp over every harmonic: with a fitted ramp of 5.42 mV removed from the same record the figure is −63.53 dB (doc/notes/thd18_servo_drift.md); no design change tried |
 | supply current aim | 5.2 uA (the design's aim; the row's 6 uA is met) | 5.25 uA | extracted, sign-off, idd | 5.11 uA before the lowpass setting added G3's bias line vb3, whose diode carries 75.6 nA at tt (an operating point on the same netlist), more than the 0.05 uA miss; no design change tried |
 | gain-error σ aim on the schematic | 0.15 dB a code | 0.1502 dB at code 0 | schematic, make r19 | no design change tried; the extracted core gives 0.123 dB |
 
