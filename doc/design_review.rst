@@ -715,9 +715,11 @@ and the run that covers it, all of 2026-12-25.
      - Clean-clone run of 2026-12-25 (commit 0926f7c), sign-off, tester:
        85 to 115 s of ngspice CPU a sample, 95.6 s on average with eight
        runs at once, and the untrimmed edge 0.37 to 0.57 % below the direct
-       ac edge against a stated error of 2.2 to 2.4 %. Not held for the run
-       as a whole, whose user CPU rose to 14,621 s against a budget of about
-       11,000 s (doc/notes/ci_cpu_time.md, Section 5).
+       ac edge against a stated error of 2.2 to 2.4 %; that run took 14,621 s
+       of user CPU. The clean-clone run of commit baf35bc, pinned to two
+       cores, took 44 to 56 s a sample and 77 min 33 s and 9,011 s of user
+       CPU in all, inside the budget of about 11,000 s
+       (doc/notes/ci_cpu_time.md, Section 5). Held.
    * - R26
      - At the 1.25 kHz setting the input-referred noise from 100 Hz to 10
        kHz at code 3 exceeds 120 uVrms (125.8 uVrms at tt), because G3 runs

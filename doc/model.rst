@@ -223,12 +223,13 @@ model's and "transistors" figures are .noise of the whole IP in the same run.
      - 0.097, 0.084, 0.077, 0.073
      - 0.098, 0.085, 0.077, 0.073
    * - CPU time of the model bench (s)
-     - 180
-     - 177
-     - 216
-     - 230
+     - 121
+     - 116
+     - 146
+     - 158
 
-The CPU time is the bench's own figure cpu_s, with seven other runs at once.
+The CPU time is the bench's own figure cpu_s, with one other run at once
+(the run was pinned to two cores).
 The core's current into vbp is the net DC current of gm_core's vbp port at
 code 3; with the long switches it is junction current, against 21.95 nA at
 ff_hot with the short ones.

@@ -136,10 +136,14 @@ fails logic_bench, and in the gm_core configuration shared_input_well (two W
 devices in one n-well) fails LVS. In the clean-clone run each of the five
 failed its row (faults 4 of 4 for eurygain, 1 of 1 for gm_core).
 
-The clean-clone run of .ci/run took 23 min 31 s and 9,531 s of user CPU on
-eight cores (commit 3db7f89, 2026-12-25); the 40 tester samples took 59 s of
-CPU each on average. The rows that are missed stand in signoff/pending with
-their figures and reasons. The design review's findings and the runs that
+The clean-clone run of .ci/run of commit baf35bc (2026-12-25), pinned to two
+cores as a 2-core CI machine runs it, took 77 min 33 s and 9,011 s of user
+CPU, and its 40 tester samples took 52 s of CPU each on average. The same
+run on all eight cores (commit 0926f7c, whose benches differ only in two
+solver options) took 35 min 59 s and 14,621 s of user CPU, mostly because
+eight simulations at once slow each other by a fifth to a half
+(doc/notes/ci_cpu_time.md, Section 5). The rows that are missed stand in
+signoff/pending with their figures and reasons. The design review's findings and the runs that
 cover them are in doc/design_review.rst, and each design failure met so far
 has a note in doc/notes/.
 

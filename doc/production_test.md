@@ -582,66 +582,80 @@ frame table breaks the settle rule.
 ## 7. Results
 
 The table below is from the clean-clone CI run of 2026-12-25 (commit
-3db7f89), whose `signoff run signoff/eurygain.toml` ran the bench on the
+baf35bc), whose `signoff run signoff/eurygain.toml` ran the bench on the
 yield row's 40 samples at ss_cold with gm_core extracted and the other cells
-from their schematics, eight ngspice runs at once, one thread each. The CPU
-column is the sample's two ngspice runs. The run predates the 12-bit
-register, whose frames are 4 us longer, and the bench has not been run on
-it since.
+from their schematics. The run was pinned to two cores, so two ngspice runs
+went at once, one thread each. The CPU column is the sample's two ngspice
+runs. The edge column is the tester's untrimmed lowpass edge less the
+direct ac edge, over the direct edge, and lp_trim is the code that the
+procedure gives for lp = 0 beside the code that the direct edge gives by
+the same rule.
 
-| Sample | agree | tester | direct | direct worst gain error (dB) | margin to ±0.6 dB | tester less direct (dB) | offset less direct (mV) | buffer_error_db | same_draw_uv | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 1 | pass | pass | -0.109 | 0.491 | -0.0201 | +0.120 | -0.00008 | +0.024 | 51.3 |
-| 2 | 1 | pass | pass | -0.141 | 0.459 | -0.0176 | +0.129 | -0.00011 | +0.019 | 50.8 |
-| 3 | 1 | pass | pass | -0.101 | 0.499 | -0.0209 | -0.080 | -0.00012 | +0.006 | 55.3 |
-| 4 | 1 | pass | pass | +0.148 | 0.452 | -0.0234 | -0.192 | -0.00012 | +0.021 | 52.5 |
-| 5 | 1 | pass | pass | -0.146 | 0.454 | -0.0205 | +0.077 | -0.00007 | +0.029 | 69.3 |
-| 6 | 1 | pass | pass | -0.193 | 0.407 | -0.0202 | -0.074 | -0.00016 | +0.010 | 74.5 |
-| 7 | 1 | pass | pass | -0.217 | 0.383 | -0.0206 | -0.084 | -0.00014 | +0.016 | 87.5 |
-| 8 | 1 | pass | pass | -0.081 | 0.519 | -0.0225 | +0.155 | -0.00024 | -0.054 | 77.1 |
-| 9 | 1 | pass | pass | +0.243 | 0.357 | -0.0232 | +0.070 | -0.00013 | +0.025 | 60.1 |
-| 10 | 1 | pass | pass | +0.222 | 0.378 | -0.0209 | -0.103 | -0.00011 | -0.001 | 51.3 |
-| 11 | 1 | pass | pass | -0.193 | 0.407 | -0.0193 | -0.075 | -0.00007 | -0.028 | 72.0 |
-| 12 | 1 | pass | pass | -0.089 | 0.511 | -0.0200 | -0.059 | -0.00014 | +0.023 | 82.9 |
-| 13 | 1 | pass | pass | -0.071 | 0.529 | -0.0206 | -0.058 | -0.00006 | +0.000 | 53.0 |
-| 14 | 1 | pass | pass | +0.169 | 0.431 | -0.0236 | -0.052 | -0.00013 | -0.010 | 66.7 |
-| 15 | 1 | pass | pass | +0.165 | 0.435 | -0.0215 | +0.325 | -0.00013 | -0.030 | 64.6 |
-| 16 | 1 | pass | pass | +0.080 | 0.520 | -0.0229 | +0.059 | -0.00012 | +0.005 | 59.0 |
-| 17 | 1 | pass | pass | +0.205 | 0.395 | -0.0212 | -0.207 | -0.00017 | -0.015 | 68.7 |
-| 18 | 1 | pass | pass | -0.065 | 0.535 | -0.0196 | -0.045 | -0.00016 | +0.036 | 57.6 |
-| 19 | 1 | pass | pass | -0.169 | 0.431 | -0.0193 | +0.041 | -0.00010 | -0.034 | 56.9 |
-| 20 | 1 | pass | pass | -0.051 | 0.549 | -0.0227 | -0.101 | -0.00014 | +0.006 | 51.2 |
-| 21 | 1 | pass | pass | -0.174 | 0.426 | -0.0225 | -0.131 | -0.00013 | +0.039 | 52.0 |
-| 22 | 1 | pass | pass | +0.067 | 0.533 | -0.0216 | -0.049 | -0.00017 | +0.019 | 50.2 |
-| 23 | 1 | pass | pass | -0.125 | 0.475 | -0.0189 | +0.195 | -0.00015 | +0.033 | 73.5 |
-| 24 | 1 | pass | pass | +0.167 | 0.433 | -0.0213 | +0.046 | -0.00023 | +0.008 | 69.1 |
-| 25 | 1 | pass | pass | -0.155 | 0.445 | -0.0176 | -0.099 | -0.00014 | +0.005 | 58.6 |
-| 26 | 1 | pass | pass | -0.063 | 0.537 | -0.0211 | -0.060 | -0.00015 | +0.018 | 59.6 |
-| 27 | 1 | pass | pass | -0.111 | 0.489 | -0.0205 | -0.089 | -0.00010 | -0.009 | 50.6 |
-| 28 | 1 | pass | pass | -0.399 | 0.201 | -0.0187 | -0.081 | -0.00016 | +0.017 | 61.5 |
-| 29 | 1 | pass | pass | -0.161 | 0.439 | -0.0212 | +0.099 | -0.00008 | +0.074 | 50.9 |
-| 30 | 1 | pass | pass | -0.183 | 0.417 | -0.0200 | -0.031 | -0.00012 | -0.007 | 57.0 |
-| 31 | 1 | pass | pass | -0.172 | 0.428 | -0.0203 | -0.036 | -0.00010 | +0.037 | 51.0 |
-| 32 | 1 | pass | pass | -0.134 | 0.466 | -0.0193 | +0.241 | -0.00009 | +0.010 | 57.6 |
-| 33 | 1 | pass | pass | -0.047 | 0.553 | -0.0188 | -0.110 | -0.00011 | +0.013 | 52.0 |
-| 34 | 1 | pass | pass | -0.125 | 0.475 | -0.0203 | -0.099 | -0.00010 | +0.029 | 52.1 |
-| 35 | 1 | pass | pass | +0.095 | 0.505 | -0.0162 | -0.053 | -0.00014 | -0.056 | 58.4 |
-| 36 | 1 | pass | pass | +0.119 | 0.481 | -0.0160 | +0.063 | -0.00007 | +0.022 | 55.0 |
-| 37 | 1 | pass | pass | -0.211 | 0.389 | -0.0207 | +0.099 | -0.00011 | +0.008 | 50.4 |
-| 38 | 1 | pass | pass | -0.204 | 0.396 | -0.0205 | -0.084 | -0.00006 | +0.002 | 47.1 |
-| 39 | 1 | pass | pass | -0.143 | 0.457 | -0.0206 | +0.233 | -0.00008 | +0.023 | 43.5 |
-| 40 | 1 | pass | pass | -0.062 | 0.538 | -0.0206 | -0.103 | -0.00010 | +0.036 | 43.4 |
+| Sample | agree | tester | direct | direct worst gain error (dB) | margin to ±0.6 dB | tester less direct (dB) | offset less direct (mV) | buffer_error_db | same_draw_uv | edge less direct (%) | lp_trim, tester / direct | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1 | pass | pass | −0.115 | 0.485 | −0.0191 | +0.172 | −0.00008 | +0.043 | −0.48 | −1 / −1 | 48.5 |
+| 2 | 1 | pass | pass | −0.150 | 0.450 | −0.0158 | +0.122 | −0.00010 | −0.031 | −0.48 | 0 / 0 | 54.3 |
+| 3 | 1 | pass | pass | −0.105 | 0.495 | −0.0194 | −0.066 | −0.00014 | +0.001 | −0.45 | −1 / −1 | 50.4 |
+| 4 | 1 | pass | pass | +0.142 | 0.458 | −0.0221 | −0.123 | −0.00012 | −0.009 | −0.41 | 0 / 0 | 53.4 |
+| 5 | 1 | pass | pass | −0.151 | 0.449 | −0.0206 | −0.075 | −0.00009 | −0.003 | −0.40 | −1 / −1 | 52.3 |
+| 6 | 1 | pass | pass | −0.197 | 0.403 | −0.0176 | −0.056 | −0.00010 | −0.020 | −0.45 | 0 / −1 | 53.1 |
+| 7 | 1 | pass | pass | −0.223 | 0.377 | −0.0203 | +0.134 | −0.00016 | −0.006 | −0.43 | −1 / −1 | 55.5 |
+| 8 | 1 | pass | pass | −0.090 | 0.510 | −0.0216 | +0.203 | −0.00020 | −0.039 | −0.37 | 0 / 0 | 55.1 |
+| 9 | 1 | pass | pass | +0.235 | 0.365 | −0.0225 | +0.280 | −0.00015 | +0.004 | −0.39 | −1 / −1 | 54.7 |
+| 10 | 1 | pass | pass | +0.212 | 0.388 | −0.0198 | −0.221 | −0.00014 | −0.031 | −0.39 | 0 / 0 | 54.1 |
+| 11 | 1 | pass | pass | −0.198 | 0.402 | −0.0192 | +0.086 | −0.00010 | −0.013 | −0.45 | −1 / −1 | 51.7 |
+| 12 | 1 | pass | pass | −0.093 | 0.507 | −0.0209 | −0.045 | −0.00013 | −0.010 | −0.40 | 0 / 0 | 52.5 |
+| 13 | 1 | pass | pass | −0.070 | 0.530 | −0.0185 | +0.219 | −0.00011 | +0.048 | −0.40 | 0 / 0 | 49.2 |
+| 14 | 1 | pass | pass | +0.161 | 0.439 | −0.0221 | −0.172 | −0.00023 | +0.011 | −0.43 | 0 / 0 | 47.1 |
+| 15 | 1 | pass | pass | +0.155 | 0.445 | −0.0227 | −0.044 | −0.00010 | +0.012 | −0.41 | 0 / 0 | 44.4 |
+| 16 | 1 | pass | pass | +0.080 | 0.520 | −0.0237 | +0.223 | −0.00014 | −0.007 | −0.48 | 0 / −1 | 47.9 |
+| 17 | 1 | pass | pass | +0.203 | 0.397 | −0.0212 | −0.116 | −0.00018 | +0.000 | −0.42 | −1 / −1 | 54.8 |
+| 18 | 1 | pass | pass | −0.075 | 0.525 | −0.0187 | −0.081 | −0.00009 | −0.018 | −0.44 | 0 / 0 | 54.7 |
+| 19 | 1 | pass | pass | −0.173 | 0.427 | −0.0182 | +0.193 | −0.00009 | −0.046 | −0.45 | −1 / −1 | 52.1 |
+| 20 | 1 | pass | pass | −0.057 | 0.543 | −0.0208 | −0.086 | −0.00012 | +0.009 | −0.43 | 0 / 0 | 44.9 |
+| 21 | 1 | pass | pass | −0.182 | 0.418 | −0.0216 | −0.178 | −0.00016 | +0.032 | −0.44 | 0 / −1 | 50.9 |
+| 22 | 1 | pass | pass | +0.059 | 0.541 | −0.0194 | −0.038 | −0.00008 | +0.039 | −0.43 | 0 / 0 | 54.1 |
+| 23 | 1 | pass | pass | −0.135 | 0.466 | −0.0172 | +0.110 | −0.00016 | +0.033 | −0.51 | 0 / 0 | 52.8 |
+| 24 | 1 | pass | pass | +0.157 | 0.443 | −0.0215 | −0.110 | −0.00011 | −0.004 | −0.46 | −1 / −1 | 48.1 |
+| 25 | 1 | pass | pass | −0.161 | 0.439 | −0.0167 | −0.123 | −0.00014 | −0.056 | −0.41 | 0 / 0 | 53.8 |
+| 26 | 1 | pass | pass | −0.072 | 0.528 | −0.0204 | −0.093 | −0.00015 | −0.004 | −0.45 | 0 / 0 | 54.6 |
+| 27 | 1 | pass | pass | −0.115 | 0.485 | −0.0215 | −0.079 | −0.00019 | −0.004 | −0.46 | −1 / −1 | 52.1 |
+| 28 | 1 | pass | pass | −0.399 | 0.201 | −0.0180 | +0.055 | −0.00011 | +0.001 | −0.46 | 0 / 0 | 56.3 |
+| 29 | 1 | pass | pass | −0.163 | 0.437 | −0.0224 | +0.143 | −0.00020 | −0.043 | −0.49 | 0 / 0 | 48.7 |
+| 30 | 1 | pass | pass | −0.190 | 0.410 | −0.0207 | −0.010 | −0.00011 | −0.004 | −0.42 | 0 / 0 | 52.1 |
+| 31 | 1 | pass | pass | −0.179 | 0.421 | −0.0190 | +0.075 | −0.00009 | +0.028 | −0.47 | −1 / −1 | 54.1 |
+| 32 | 1 | pass | pass | −0.140 | 0.460 | −0.0181 | +0.209 | −0.00012 | +0.020 | −0.45 | −1 / −1 | 51.9 |
+| 33 | 1 | pass | pass | −0.048 | 0.552 | −0.0182 | −0.067 | −0.00012 | −0.017 | −0.39 | −1 / −1 | 52.2 |
+| 34 | 1 | pass | pass | −0.133 | 0.467 | −0.0178 | −0.130 | −0.00013 | +0.002 | −0.41 | −1 / −1 | 55.4 |
+| 35 | 1 | pass | pass | +0.089 | 0.511 | −0.0155 | −0.048 | −0.00011 | −0.008 | −0.51 | 0 / 0 | 49.7 |
+| 36 | 1 | pass | pass | +0.111 | 0.489 | −0.0162 | +0.053 | −0.00007 | +0.055 | −0.46 | 0 / 0 | 51.5 |
+| 37 | 1 | pass | pass | −0.218 | 0.382 | −0.0175 | −0.114 | −0.00012 | −0.047 | −0.57 | −1 / −1 | 55.0 |
+| 38 | 1 | pass | pass | −0.211 | 0.389 | −0.0199 | −0.089 | −0.00009 | −0.014 | −0.47 | −1 / −1 | 56.1 |
+| 39 | 1 | pass | pass | −0.152 | 0.448 | −0.0225 | +0.213 | −0.00017 | −0.041 | −0.42 | 0 / 0 | 53.2 |
+| 40 | 1 | pass | pass | −0.072 | 0.528 | −0.0189 | −0.092 | −0.00010 | −0.039 | −0.45 | 0 / 0 | 50.7 |
 
 The tester's verdict equals the direct verdict on all 40 samples, every one
 a pass, and no gain reading lies in its guard band. The sample nearest a
 gain limit is sample 28, whose direct gain error of −0.399 dB lies 0.201 dB
-inside ±0.6 dB; there the tester reads 0.019 dB below the direct gain. Over
+inside ±0.6 dB; there the tester reads 0.018 dB below the direct gain. Over
 the 40 samples the tester reads 0.016 to 0.024 dB below the direct gain,
-inside the stated error of 0.048 dB, and its offsets lie within 0.33 mV of
+inside the stated error of 0.048 dB, and its offsets lie within 0.28 mV of
 the direct ones. The calibrated buffer reproduces the tone on the output
-itself within 0.00024 dB. The stated error at code 3 was 0.0482 dB on every
+itself within 0.00023 dB. The stated error at code 3 was 0.048 dB on every
 sample, with σ_G of 0.0084 dB.
 
-A sample took 43 to 88 s of CPU, 59 s on average, with eight at once, and
-57 s alone (sample 1, scratch run). doc/notes/tester_event_register.md gives
-how the bench came down from 46 to 64 minutes a sample.
+The untrimmed edge reads 0.37 to 0.57 % below the direct ac edge, inside
+the stated edge error of 2.2 to 2.4 %, and lp_trim_low is 0 on every
+sample from either edge. lp_trim equals the direct code on 37 samples.
+Samples 6, 16 and 21 have direct edges of 10.41 to 10.44 kHz, near the
+middle between codes 0 and −1, and the tester's edge, a little lower, gives
+them 0, which leaves the edge 3.6 to 3.9 % above 10 kHz where −1 would leave
+it 3.5 to 3.9 % below. The trim's verdicts at lp = 0 and at the lower
+settings are part of the tester's verdict and pass on all 40.
+
+A sample took 44 to 56 s of CPU, 52 s on average, with two at once. In the
+clean-clone run of commit 0926f7c on eight cores the same samples took 85
+to 115 s each, with eight at once and before the direct deck took KLU and
+noopiter (doc/notes/ci_cpu_time.md, Section 5).
+doc/notes/tester_event_register.md gives how the bench came down from 46
+minutes a sample.

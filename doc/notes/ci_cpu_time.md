@@ -30,3 +30,67 @@ The pacing was kept. Its 1 ns step over the whole 20 ns edge is the least
 that doc/notes/logic_ngspice_step.md allows, and a shorter edge, a falling
 edge left unpaced or a coarser comb would clock the register under easier
 conditions than before.
+
+## 5. The lowpass setting
+
+The clean-clone run of commit 0926f7c (2026-12-25), the first with the
+lowpass setting, the 3-bit trim and the tester's edge frames, took 35 min 59
+s and 243 min 41 s of user CPU (14,621 s) on the 8-core machine, against
+9,531 s for commit 3db7f89. Both configurations ended in SIGNOFF PASS. The
+file times of its run folders, each one ngspice thread with eight runs at
+once, give the following.
+
+| Bench | Runs | Time (s) | Largest run (s) |
+|---|---|---|---|
+| tester | 40 | 3,931 | 117 |
+| tran18 | 4 | 3,173 | 805 |
+| yield | 40 | 2,312 | 65 |
+| tbuf | 4 | 1,648 | 430 |
+| model | 4 | 820 | 232 |
+| tran0 | 4 | 512 | 132 |
+| cmfb | 16 | 402 | 31 |
+| ac | 16 | 393 | 28 |
+| lp_ac | 24 | 150 | 9 |
+| flow | 1 | 146 | 146 |
+| noise | 4 | 133 | 42 |
+
+The run's own decks, repeated from their run folders with one to four runs
+on the machine, took less CPU than inside the run: a yield sample 39.5 s
+against 61 s, tbuf at tt 311 s against 430 s, tran18 at tt 625 s against
+791 s, and a tester sample's two ngspice runs 80 s against 86 s. With eight
+runs at once every run slows by a fifth to a half, so the user time of the
+8-core run overstates what a 2-core machine spends.
+
+Every operating point of the yield and tester direct decks failed the 100
+plain Newton iterations before dynamic gmin stepping converged. Those decks
+now set noopiter, and the tester's direct deck solves with KLU like the
+others. On sample 1 a yield run fell from 39.5 to 36.0 s and the direct run
+from 18.7 to 10.7 s, and on sample 28 the yield run from 38.2 to 34.5 s,
+with the same figures to the printed digit except two settled outputs that
+moved by 0.1 uV (scratch runs, 2026-12-25). .save of the read vectors alone
+cut tbuf at tt by 4 % and was not taken.
+
+The next clean-clone run (commit baf35bc, 2026-12-25), with those two
+decks changed, was pinned to two cores of the machine (taskset, so that
+nproc and signoff's -j read 2), as a 2-core CI machine would run it. It
+took 77 min 33 s and 150 min 11 s of user CPU (9,011 s), and ended in
+SIGNOFF PASS on both configurations with every row's figure equal to that
+of commit 0926f7c. Its run folders give the following, two runs at once.
+
+| Bench | Runs | Time (s) | Largest run (s) |
+|---|---|---|---|
+| tester | 40 | 2,142 | 58 |
+| tran18 | 4 | 2,061 | 523 |
+| yield | 40 | 1,365 | 40 |
+| tbuf | 4 | 1,078 | 283 |
+| model | 4 | 541 | 159 |
+| tran0 | 4 | 364 | 93 |
+| ac | 16 | 229 | 19 |
+| cmfb | 16 | 200 | 16 |
+| flow | 1 | 129 | 129 |
+| noise | 4 | 75 | 21 |
+| lp_ac | 24 | 70 | 4 |
+
+A tester sample's two ngspice runs took 44 to 56 s, 52 s on average. The
+8-core figure of 14,621 s is therefore mostly the cost of eight runs at
+once, and the budget of about 11,000 s of user CPU holds on two cores.
