@@ -32,8 +32,8 @@ vsdi   sdi    0      0
 
 * The ac analysis keeps its own operating point (keepopinfo), so the
 * offsets and the liveness check read the very state that the gain came from.
-* Every operating point here needs gmin stepping, so noopiter skips the plain
-* Newton iterations that fail first.
+* Each operating point here has needed gmin stepping in the runs read, so
+* noopiter skips the plain Newton iterations that fail first.
 .option keepopinfo klu noopiter
 
 .control

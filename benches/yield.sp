@@ -29,9 +29,9 @@ vcsn   csn    0      {vdd}
 vsdi   sdi    0      0
 
 * keepopinfo leaves the operating point that ac solved, so the check and
-* the settled outputs read the state that the gain came from. Every code's
-* operating point needs gmin stepping, so noopiter skips the 100 plain
-* Newton iterations that fail first.
+* the settled outputs read the state that the gain came from. Each code's
+* operating point has needed gmin stepping in the runs read, so noopiter
+* skips the 100 plain Newton iterations that fail first.
 .option keepopinfo klu noopiter
 
 .control
