@@ -219,11 +219,6 @@ def trim_config(crossings_path, groups):
     return "\n".join(lines)
 
 
-def setting_window(lp):
-    """Edge window of a lowpass setting in Hz."""
-    return tuple(limit * procedure.nominal_edge_hz(lp) for limit in procedure.SETTING_WINDOW)
-
-
 def trim_codes(run, table):
     """Edge at trim 0, the lp 0 code and the lower settings' code of one trim reading."""
     untrimmed = table.edge(run.ratio)
@@ -263,7 +258,7 @@ def edge_report(results, codes, low_codes, gain_codes=GAIN_CODES):
     summary, outside = [], 0
     for lp in SETTINGS:
         nominal = procedure.nominal_edge_hz(lp)
-        low, high = setting_window(lp)
+        low, high = procedure.setting_window(lp)
         runs = [found[key] for key in sorted(key for key in found if key[1] == lp)]
         missed = 0
         for run in runs:

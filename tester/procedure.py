@@ -564,6 +564,11 @@ def nominal_edge_hz(lp):
     return EDGE_TARGET_HZ / 2 ** lp
 
 
+def setting_window(lp):
+    """Edge window of a lowpass setting in Hz."""
+    return tuple(limit * nominal_edge_hz(lp) for limit in SETTING_WINDOW)
+
+
 def setting_edges(data, path):
     """{lp: edge at trim 0} of the lower settings."""
     if data.get("settings") != list(LOWER_SETTINGS):
@@ -715,7 +720,7 @@ def lower_settings(scale, table, stated=0.0):
                                      "are beyond the trim's reach")
     misses = []
     for lp, edge in zip(LOWER_SETTINGS, edges):
-        bottom, top = (limit * nominal_edge_hz(lp) for limit in SETTING_WINDOW)
+        bottom, top = setting_window(lp)
         window = f"{bottom:g} to {top:g} Hz"
         if not bottom <= edge <= top:
             misses.append(f"lp {lp} edge {edge:.0f} Hz at trim code {code:+d}, outside {window}")
