@@ -93,6 +93,8 @@ save all
 + @m.xdut.xstage.xcm.xt4.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xstage.xcm.xsp3.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xstage.xcm.xsn3.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xstage.xcm.xsp0.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xstage.xcm.xsn0.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xt5.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xl5pc.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xl5nc.msky130_fd_pr__pfet_01v8[id]
@@ -149,6 +151,7 @@ let g3n_mirror = abs(@m.xdut.xstage.xg3n.xpd.msky130_fd_pr__pfet_01v8[id]) + abs
 let cm_tail = abs(@m.xdut.xstage.xcm.xt1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstage.xcm.xt2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstage.xcm.xt3.msky130_fd_pr__pfet_01v8[id])
 + + abs(@m.xdut.xstage.xcm.xt4.msky130_fd_pr__pfet_01v8[id])
 let cm_fixed = abs(@m.xdut.xstage.xcm.xsp3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstage.xcm.xsn3.msky130_fd_pr__pfet_01v8[id])
++ + abs(@m.xdut.xstage.xcm.xsp0.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstage.xcm.xsn0.msky130_fd_pr__pfet_01v8[id])
 let g5_tail = abs(@m.xdut.xbias.xt5.msky130_fd_pr__pfet_01v8[id])
 let g5_load = abs(@m.xdut.xbias.xl5pc.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xl5nc.msky130_fd_pr__pfet_01v8[id])
 let g4_tail = abs(@m.xdut.xbias.xt4.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xt4f.msky130_fd_pr__pfet_01v8[id])

@@ -55,10 +55,11 @@ set op_idd_min_ua = 1
 set op_idd_max_ua = 12
 
 save all @m.xstage.xcm.xmp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xstage.xcm.xsp3.msky130_fd_pr__pfet_01v8[id]
++ @m.xstage.xcm.xsp0.msky130_fd_pr__pfet_01v8[id]
 op
 .include "op_check.inc"
 let trim_sink_na = 1e9*@m.xstage.xcm.xmp.msky130_fd_pr__nfet_01v8_lvt[id]
-let trim_source_na = 1e9*abs(@m.xstage.xcm.xsp3.msky130_fd_pr__pfet_01v8[id])
+let trim_source_na = 1e9*(abs(@m.xstage.xcm.xsp3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xstage.xcm.xsp0.msky130_fd_pr__pfet_01v8[id]))
 let trim_net_na = trim_sink_na - trim_source_na
 let cm_offset_mv = 1000*((v(amp)+v(amp_n))/2 - v(vcm))
 print trim_sink_na trim_net_na cm_offset_mv

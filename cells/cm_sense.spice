@@ -40,13 +40,30 @@ xmcp  amp   cmi              sky130_fd_pr__cap_mim_m3_1  w=22 l=22              
 xmcn  amp_n cmi              sky130_fd_pr__cap_mim_m3_1  w=22 l=22                                           $ Miller, 1 pF a side
 
 * ---------------------------------------------------------------- trim
-xmp   yp    cmi  vss  vss    sky130_fd_pr__nfet_01v8_lvt l=4  w=1  nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58     $ small gate keeps the second pole high
-xmn   yn    cmi  vss  vss    sky130_fd_pr__nfet_01v8_lvt l=4  w=1  nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58     $ matched to xmp
+* Each slice's bump pair takes a current that is even in its input, so the
+* slices put a common-mode current at 2f into amp and amp_n, which the loop
+* returns through xmp and xmn. Whatever part of it the two sinks do not
+* share equally is a differential current at 2f, and G2 turns it into a
+* second harmonic. Each sink is therefore degenerated: with g_m R near 2 a
+* threshold difference moves its g_m (1 + g_m R)^2, about 9 times, less,
+* and the resistors match to about 0.1 %. At about 100 nA the sink's
+* g_m / (1 + g_m R) is near 0.9 uS, which keeps the loop's second pole high.
+* W/L 8 sets the sink's gate plus its resistor's drop near cma, so the
+* mirror xmi sees the drain voltage of its diode and adds no offset.
+xmp   yp    cmi  sp   vss    sky130_fd_pr__nfet_01v8_lvt l=2  w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58    $ W/L 8 for cmi near cma; 32 um2 for matching
+xrmp  sp    vss  vss         sky130_fd_pr__res_high_po   w=0.35 l=700                                        $ 0.07 V and g_m R near 2 at 100 nA
+xmn   yn    cmi  sn   vss    sky130_fd_pr__nfet_01v8_lvt l=2  w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58    $ matched to xmp
+xrmn  sn    vss  vss         sky130_fd_pr__res_high_po   w=0.35 l=700                                        $ matched to xrmp
 xcp   amp   vcn  yp   vss    sky130_fd_pr__nfet_01v8_lvt l=2  w=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58     $ cascode as in the slice
 xcn   amp_n vcn  yn   vss    sky130_fd_pr__nfet_01v8_lvt l=2  w=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58     $ cascode as in the slice
+
+* The fixed source is a finger and a third, about 96 nA at tt, so that the
+* sinks carry the 100 nA above with the slices' few nA of excess.
+xsp0  lp    vbp  vdd  vdd    sky130_fd_pr__pfet_01v8     l=20 w=6  nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ a whole finger
 xsp1  lp    vbp  lp1  vdd    sky130_fd_pr__pfet_01v8     l=20 w=6  nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ three fingers in series, a third
-xsp2  lp1   vbp  lp2  vdd    sky130_fd_pr__pfet_01v8     l=20 w=6  nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ of a finger: the trim's noise is
-xsp3  lp2   vbp  vdd  vdd    sky130_fd_pr__pfet_01v8     l=20 w=6  nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ differential and scales with it
+xsp2  lp1   vbp  lp2  vdd    sky130_fd_pr__pfet_01v8     l=20 w=6  nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ of a finger, so the source needs
+xsp3  lp2   vbp  vdd  vdd    sky130_fd_pr__pfet_01v8     l=20 w=6  nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ no device of another size
+xsn0  ln    vbp  vdd  vdd    sky130_fd_pr__pfet_01v8     l=20 w=6  nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ matched to xsp0
 xsn1  ln    vbp  ln1  vdd    sky130_fd_pr__pfet_01v8     l=20 w=6  nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ matched to xsp1
 xsn2  ln1   vbp  ln2  vdd    sky130_fd_pr__pfet_01v8     l=20 w=6  nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ matched to xsp2
 xsn3  ln2   vbp  vdd  vdd    sky130_fd_pr__pfet_01v8     l=20 w=6  nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ matched to xsp3

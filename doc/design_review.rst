@@ -20,8 +20,8 @@ channel row with the core extracted beside the schematic of 2026-12-24,
 before the bias-line switches were made long. R1 to R11 were found on the
 first plan and are kept with the differential channel's figures; R12 to R15
 were found on revision 2, R16 to R21 on the release candidate (Section
-6), whose repairs ran on 2026-12-25, and R22 to R26 on the lowpass mode
-(Section 7). Where a row of this table names the
+6), whose repairs ran on 2026-12-25, R22 to R26 on the lowpass mode
+(Section 7), and R27 on the THD of mismatch samples. Where a row of this table names the
 sign-off run of 2026-12-25, that is the clean-clone CI run of commit
 baf35bc, the last before this table's figures were written.
 
@@ -178,13 +178,15 @@ baf35bc, the last before this table's figures were written.
      - Each slice draws its tail and its load fingers.
      - Costs margin on supply_current
      - Budget counts every branch.
-     - ``make r11`` (branches, tt, code 3, schematic of this release): total
-       5.094 uA against the 5.2 uA
-       aim: G1 tails 1.682, G2 tail 0.210, G1 loads 1.102, G2 loads 0.138, G3p
-       and G3n tails 0.350 each and mirrors 0.221 each, cm_sense tail 0.283 and
-       fixed sources 0.050, G5 tail 0.070 and loads 0.050, G4 tail 0.0045 and
-       mirror 0.0030, reference 0.100, cascode biases 0.112, G4 divider 0.146,
-       logic and leakage 0.002 uA. Held.
+     - ``make r11`` (branches, tt, code 3, schematic of this release, run
+       2026-12-25 after the trim sinks were degenerated): total 5.388 uA
+       against the 5.2 uA aim: G1 tails 1.685, G2 tail 0.211, G1 loads
+       1.105, G2 loads 0.138, G3p and G3n tails 0.372 each and mirrors 0.235
+       each, cm_sense tail 0.284 and fixed sources 0.187, G5 tail 0.070 and
+       loads 0.050, G4 tail 0.0045 and mirror 0.0030, reference 0.100,
+       cascode biases 0.112, vb3's diodes 0.076, G4 divider 0.147, logic and
+       leakage 0.003 uA. Over the aim, which stays open in signoff/pending
+       (aim_supply_current).
    * - R12
      - The common mode of amp and amp_n carries a ripple at 2f, which G2's g_m
        turns into HD3 = \|s\|·V_cm/2.
@@ -195,10 +197,11 @@ baf35bc, the last before this table's figures were written.
      - ``make r12`` (r1's transients and the cmfb bench at codes 0 to 3, three
        corners, core extracted): the 2 kHz ripple of (amp + amp_n)/2 at full
        scale is at most 2.79 mV at 0 dB and 3.01 mV at 18 dB, against 9 mV;
-       THD as in R1. The trim's transconductance at 2 kHz is 4.21 to 5.90 uS
-       at tt, 4.09 to 6.07 uS at ss_cold and 3.16 to 4.18 uS at ff_hot over
-       codes 0 to 3, and the loop's phase margin 67.6 to 71.8, 65.0 to 70.5
-       and 65.0 to 69.1 deg (cm_stability, at least 50). Held.
+       THD as in R1. ``make cmfb`` after the trim sinks were degenerated
+       (2026-12-25): the trim's transconductance at 2 kHz is 4.74 to 4.92 uS
+       at tt, 4.67 to 4.87 uS at ss_cold and 4.87 to 5.00 uS at ff_hot over
+       codes 0 to 3, and the loop's phase margin 68.9 to 69.3, 66.8 to 67.3
+       and 69.3 to 69.7 deg (cm_stability, at least 50). Held.
    * - R13
      - The tester calibrates the buffer at DC and reads it at 1 kHz.
      - Blocks tester_agree
@@ -216,11 +219,11 @@ baf35bc, the last before this table's figures were written.
      - Corrects the plan's figures
      - G5 carries two load fingers of a third of its tail each, in bias, so the
        trim only takes mismatch.
-     - ``make r14`` (cmfb, core extracted): each trim sink carries 30.8,
-       32.8, 36.8 and 44.8 nA at codes 0 to 3 at tt (24.5 to 38.0 nA at
-       ss_cold, 27.1 to 36.9 nA at ff_hot), of which 6.0 to 20.0 nA at tt is
-       the net mismatch trim beyond its fixed part; the common-mode offset of
-       amp is 2.6 to 5.3 mV. Held.
+     - ``make r14`` (cmfb, core extracted, 2026-12-25): each trim sink
+       carries 99.8, 101.8, 105.8 and 113.8 nA at codes 0 to 3 at tt (78.9
+       to 92.4 nA at ss_cold, 117.2 to 132.7 nA at ff_hot), of which 6.0 to
+       20.1 nA at tt is the net mismatch trim beyond its fixed part; the
+       common-mode offset of amp is 1.5 to 4.5 mV. Held.
        The model uses x = 2v/V_L: tests/test_model.py fits the harmonics of
        a small tone through the model's own transfer and finds the cubic term
        zero at w = 2 and the fifth-order term at −x⁵/180 of the linear one.
@@ -733,3 +736,10 @@ and the run that covers it, all of 2026-12-25.
        1.25 kHz settings; the model over each setting's own band gives
        64.7, 50.4 and 41.0 uVrms at tt and 73.9, 57.1 and 46.1 uVrms at
        ff_hot (sign-off run of 2026-12-25, model bench). The datasheet's mode table (Section 7) gives both.
+   * - R27
+     - Mismatched trim sinks turned the slices' 2f common-mode current into
+       HD2 (−31.1 dB, ss_cold sample).
+     - Blocks thd_0db
+     - Degenerated 32 um² sinks.
+     - thd_mm, ten ss_cold seeds: worst −47.5 dB (code 0), −51.8 dB (code
+       3). Held.

@@ -125,7 +125,7 @@ BRANCHES = {
     "g3p_mirror_ua":   0.130 + 0.131,
     "g3n_mirror_ua":   0.135 + 0.136,
     "cm_tail_ua":      4 * 0.072,
-    "cm_fixed_ua":     0.023 + 0.024,
+    "cm_fixed_ua":     0.023 + 0.024 + 0.070 + 0.071,
     "g5_tail_ua":      0.066,
     "g5_load_ua":      0.025 + 0.026,
     "g4_tail_ua":      0.001 + 0.0005,
@@ -224,11 +224,12 @@ CMFB_CELLS = {"gain_stage.spice": "standin_review_cmfb.spice",
 CM_C = 1e-12
 
 
-def cmfb_params(loop_dc, pole1, pole2, sign=1, offset=0.0, sink=30e-9, source=20e-9):
+def cmfb_params(loop_dc, pole1, pole2, sign=1, offset=0.0, sink=30e-9, source=20e-9, source0=6e-9):
     """Stand-in values for a loop gain loop_dc / ((1 + jf/pole1)(1 + jf/pole2)), cm_ax = 1."""
     resistance = 1 / (2 * math.pi * pole1 * CM_C)
     return {"cm_ax": 1.0, "cm_rx": 1 / (2 * math.pi * pole2), "cm_gt": loop_dc / resistance, "cm_r": resistance,
-            "cm_c": CM_C, "cm_sign": sign, "cm_off": offset, "cm_sink": sink, "cm_source": source}
+            "cm_c": CM_C, "cm_sign": sign, "cm_off": offset, "cm_sink": sink, "cm_source": source,
+            "cm_source0": source0}
 
 
 def two_pole_margin(loop_dc, pole1, pole2):
@@ -252,7 +253,8 @@ def test_cmfb_phase_margin(tmp_path, pole2):
     assert run.value("trim_gm_2k_ns") == pytest.approx(1e9 * trim, rel=2e-3)
     assert run.value("cm_offset_mv") == pytest.approx(5 / (1 + loop_dc), rel=1e-3)
     assert run.value("trim_sink_na") == pytest.approx(30, rel=1e-4)
-    assert run.value("trim_net_na") == pytest.approx(10, rel=1e-4)
+    # Each source device adds about 1 pA of gmin current to its reading.
+    assert run.value("trim_net_na") == pytest.approx(4, abs=5e-3)
 
 
 def test_cmfb_inverted_loop_does_not_pass(tmp_path):

@@ -78,6 +78,8 @@ xt3    vdd vss standin_branch     level=72n
 xt4    vdd vss standin_branch     level=72n
 xsp3   vdd vss standin_branch     level=23n
 xsn3   vdd vss standin_branch     level=24n
+xsp0   vdd vss standin_branch     level=70n
+xsn0   vdd vss standin_branch     level=71n
 .ends standin_cm
 
 .subckt standin_follower_p vdd vss

@@ -6,7 +6,8 @@
 * Parameters from the test wrapper: cm_ax (V/V from the sense common mode to
 * cmi), cm_rx (ohm, with 1 F at cmi its pole), cm_gt (S, the trim a node), cm_r and
 * cm_c (each node to vcm + cm_off), cm_sign (+1 negative feedback, -1
-* inverted) and cm_sink and cm_source (A, the two trim devices). The loop
+* inverted) and cm_sink, cm_source and cm_source0 (A, the trim sink and the
+* two parts of its fixed source). The loop
 * gain is cm_ax cm_gt cm_r / ((1 + s cm_rx) (1 + s cm_r cm_c)).
 
 .model standin_nmos nmos level=1 vto=0.5 kp=100u lambda=0
@@ -21,6 +22,8 @@ bgn    gn     vss  v = 0.5 + sqrt({cm_sink}/50u)
 xmp    vdd    gn   vss  vss  sky130_fd_pr__nfet_01v8_lvt l=1 w=1
 bgp    gp     vdd  v = -(0.5 + sqrt({cm_source}/50u))
 xsp3   vss    gp   vdd  vdd  sky130_fd_pr__pfet_01v8     l=1 w=1
+bgp0   gp0    vdd  v = -(0.5 + sqrt({cm_source0}/50u))
+xsp0   vss    gp0  vdd  vdd  sky130_fd_pr__pfet_01v8     l=1 w=1
 .ends standin_trim
 
 .subckt gain_stage g1p g1n amp amp_n sense_p sense_n outp outn srv vcm vbp vcp vcn en1 en2 en4

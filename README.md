@@ -306,7 +306,7 @@ Blocks and their ports:
 | wlr_ota | inp inn outp outn tail vcn vss | one slice: W pfet_01v8 20/2 in its own n-well, res_high_po 0.35/80 per arm, GM nfet_01v8_lvt 32/8, bump pair at w = 2 as two stacks with the gate order swapped, two antiphase nFET mirror outputs with cascodes |
 | gain_array | vbp vcp en1 en2 en4 t1..t9 amp amp_n vdd vss | 9 tail units of three pfet_01v8 6/20 fingers, one load finger a slice side with an lvt cascode, gate switches and pull-ups of 0.42/1 um for the load and tail lines and for the cascode lines of groups 1, 2 and 4, dummies |
 | gm_core | g1p g1n amp amp_n vbp vcp vcn en1 en2 en4 vdd vss | G1 (8 slices), G2 (1 slice) and gain_array; drawn in layout/gm_core.tcl |
-| cm_sense | sense_p sense_n amp amp_n vcm vbp vcp vcn vdd vss | degenerated sense and reference arms into one mirror, Miller capacitors, trim sinks on amp and amp_n |
+| cm_sense | sense_p sense_n amp amp_n vcm vbp vcp vcn vdd vss | degenerated sense and reference arms into one mirror, Miller capacitors, degenerated trim sinks on amp and amp_n |
 | follower | in out tail vcn vcp vdd vss | G3: a slice with a cascoded pFET mirror in unity feedback |
 | gain_stage | g1p g1n amp amp_n sense_p sense_n outp outn srv vcm vbp vcp vcn en1 en2 en4 itail3p itail3n itail5 vdd vss | gm_core, cm_sense, G5, G3p, G3n, C_A and C_F; the common-mode loop bench opens it at sense_p and sense_n |
 | wlr_servo | inp inn out tail vcn vcp vdd vss | G4, the slice with diode degeneration at 4 nA |
