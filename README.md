@@ -245,9 +245,9 @@ the GDS by scripts/plot_layout.py (`make doc/gm_core_layout.png`).
 | vcm | input | vdd − 0.6 V | common-mode reference, servo target, short level |
 | ibias | input | 100 nA PTAT, sunk | the only bias reference |
 | gain0, gain1 | input | CMOS | gain code k (0, 6.02, 12.04, 18.06 dB) |
-| outp, outn | output | vcm ± 100 mV each at full scale | differential output on C_F, each into 1 pF |
+| outp, outn | output | vcm ± 100 mV each at full scale | differential output on C_F, each into 1 pF; the pin load adds to C_F, so the lowpass edge figures hold with 1 pF on each output, and a lighter load raises the edge, a heavier one lowers it |
 | atb | output | high impedance when off | analog test bus, into 20 pF ∥ 1 MΩ |
-| rst_n | input | CMOS | asynchronous reset of the test register |
+| rst_n | input | CMOS | asynchronous reset of the test register; hold low while vdd comes up and whenever the test mode is not in use, because the register has no power-on reset |
 | sclk, csn, sdi, sdo | in, in, in, out | CMOS | serial test port |
 
 Full scale is 400 mVpp differential at both ends at 0 dB. The settled output
@@ -259,8 +259,10 @@ is nominal when outp − outn is within ±100 mV of zero and each output within
 A frame is twelve bits, MSB first, taken on rising sclk while csn is low.
 The rising edge of csn copies the frame into the control register only after
 exactly twelve bits, and any other frame is discarded. sdo shifts out the
-control register during the next frame. rst_n clears both registers, which is
-normal operation. The register's decode gives tbuf one-hot selects and their
+control register during the next frame. rst_n clears both registers. The
+register has no power-on reset: a part powered up with rst_n high can hold
+any field set, short or a lower lp among them, so normal operation holds
+rst_n low while vdd comes up and whenever the test mode is not in use. The register's decode gives tbuf one-hot selects and their
 complements, so tbuf holds only the mux and the buffer, and gives the bias
 cell the lowpass setting as a thermometer code (lp1 to lp3) and the trim as
 it is (trim0 to trim2).

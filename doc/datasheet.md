@@ -72,9 +72,9 @@ The IP has the following pins.
 | vcm | input | vdd − 0.6 V | common-mode reference, servo target, short level |
 | ibias | input | 100 nA PTAT, sunk | the only bias reference |
 | gain0, gain1 | input | CMOS | gain code k |
-| outp, outn | output | vcm ± 100 mV each at full scale | differential output, each into 1 pF |
+| outp, outn | output | vcm ± 100 mV each at full scale | differential output, each into 1 pF; the pin load adds to C_F, so the lowpass edge figures hold with 1 pF on each output, and a lighter load raises the edge, a heavier one lowers it |
 | atb | output | high impedance when off | analog test bus, into 20 pF ∥ 1 MΩ |
-| rst_n | input | CMOS | asynchronous reset of the test register |
+| rst_n | input | CMOS | asynchronous reset of the test register; hold low while vdd comes up and whenever the test mode is not in use, because the register has no power-on reset |
 | sclk, csn, sdi, sdo | in, in, in, out | CMOS | serial test port |
 
 Full scale is 400 mVpp differential at both ends at 0 dB. The settled output
@@ -87,7 +87,9 @@ A frame is twelve bits, MSB first, taken on rising sclk while csn is low.
 The rising edge of csn copies the frame into the control register only after
 exactly twelve bits, and any other frame is discarded. sdo shifts out the
 control register during the next frame, and rst_n clears both registers. The
-control register holds the following fields, each 0 after reset.
+register has no power-on reset, so rst_n must be held low while vdd comes up
+and whenever the test mode is not in use. The control register holds the
+following fields, each 0 after reset.
 
 | Bit | Name | Function |
 |---|---|---|
@@ -119,7 +121,9 @@ because W's source-well junction comes closest to conducting there.
 | ss_hot_1v62 | slow | 1.62 V | 85 C | high |
 
 vcm is vdd − 0.6 V through 10 kΩ, ibias is 100 nA PTAT (at 27 C), the source
-impedance is 1 kΩ on each input, and each output drives 1 pF.
+impedance is 1 kΩ on each input, and each output drives 1 pF. The pin load
+adds to C_F, so the lowpass edge figures hold with 1 pF on each output; a
+lighter load raises the edge and a heavier one lowers it.
 
 ## 6. Electrical characteristics
 
@@ -236,8 +240,9 @@ The production test reads the 10 kHz setting's edge at 1.8 V, 27 C through
 the test bus and gives each part two codes: lp_trim for lp = 0, which
 centres that edge on 10 kHz, and lp_trim_low for lp = 1 to 3, which centres
 G3's pole alone (Section 10 and the production test document, Section 5).
-The trim is held in the register, which rst_n and every power-up clear, so
-the host writes lp and the code that belongs to it after every power-up.
+The trim is held in the register, which rst_n clears and which has no
+power-on reset: rst_n must be held low while vdd comes up, and the host
+writes lp and the code that belongs to it after every power-up.
 With the procedure's codes, every corner crossing of supply, temperature,
 process and MIM spread lies inside its window (`make crossings_trim`,
 2026-12-25, extracted): every figure at codes 0 and 3 lies at 0.902 to 1.162 of its nominal at 10
@@ -331,8 +336,10 @@ the input short, outp − outn lies within ±100 mV of zero and each output
 within ±100 mV of vcm. A part whose gain lies between the guard band's edge
 and ±0.6 dB is rejected.
 
-The test register holds no memory across power cycles, so a host that uses
-the test mode writes the register after every power-up; rst_n clears it.
+The test register has no power-on reset, so its fields are undefined after
+power-up until rst_n is taken low. rst_n must be held low while vdd comes up
+and whenever the test mode is not in use; a host that uses the test mode
+writes the register after every power-up.
 
 The sign-off runs the procedure on the yield row's 40 samples at ss_cold
 (the run of Section 6, gm_core extracted, the register as its RTL in

@@ -228,8 +228,9 @@ the output pole back to its place in the trim table for lp = 1 to 3
 
 The host must write the code that belongs to the lowpass setting it
 selects into the lp_trim field (bits 2:0, two's complement), as the table
-below gives. The test register clears both fields on rst_n, so the host
-must write them after every power-up.
+below gives. The test register clears both fields on rst_n and has no
+power-on reset, so rst_n must be held low while vdd comes up, and the host
+must write both fields after every power-up.
 
 | lp | Nominal edge | lp_trim | Printed as |
 |---|---|---|---|
