@@ -23,7 +23,9 @@ were found on revision 2, R16 to R21 on the release candidate (Section
 6), whose repairs ran on 2026-12-25, R22 to R26 on the lowpass mode
 (Section 7), and R27 on the THD of mismatch samples. Where a row of this table names the
 sign-off run of 2026-12-25, that is the clean-clone CI run of commit
-baf35bc, the last before this table's figures were written.
+a85f7e2, started on 2026-12-25 after cm_sense's trim sinks were
+degenerated, the last before this table's figures were written; rows that
+name another run say so.
 
 .. list-table::
    :header-rows: 1
@@ -42,14 +44,17 @@ baf35bc, the last before this table's figures were written.
      - The differential gain stage: G2's wells sit on amp_n and amp, whose
        common mode cm_sense holds at vcm; the bump is two stacks with the gate
        order swapped, since one stack left −44.6 dB of HD2.
-     - ``make r1`` at full scale, core extracted: THD of outp − outn is
-       −68.8, −60.4 and −71.7 dB at tt, ss_cold and ff_hot at 0 dB (tran0; hd2
-       −81.5, −85.9 and −84.6 dB; hd3 −69.2, −60.5 and −72.5 dB) and −57.4,
-       −57.1 and −56.2 dB at 18 dB (tran18; hd2 −63.6, −67.2 and −60.6 dB; hd3
-       −59.3, −57.8 and −59.7 dB). The 2 kHz amplitude of G2's well common
-       mode, (amp + amp_n)/2, is 1.96, 2.79 and 2.00 mV (tran0) and 2.10, 3.01
-       and 2.12 mV (tran18). Met, and within the −55 dB aim at every corner. At
-       18 dB hd2 is 18 to 24 dB above its 0 dB figure: outp − outn still drifts
+     - The sign-off run of 2026-12-25 at full scale, core extracted: THD of
+       outp − outn is −68.8, −60.3 and −71.3 dB at tt, ss_cold and ff_hot at
+       0 dB (tran0; hd2 −81.5, −86.2 and −75.6 dB; hd3 −69.2, −60.3 and
+       −75.6 dB) and −57.3, −56.8 and −54.0 dB at 18 dB (tran18; hd2 −63.6,
+       −67.2 and −58.6 dB; hd3 −59.2, −57.5 and −57.6 dB). The 2 kHz
+       amplitude of G2's well common mode, (amp + amp_n)/2, is 2.00, 2.89 and
+       1.60 mV (tran0) and 2.08, 2.97 and 1.68 mV (tran18). Met; at 18 dB
+       ff_hot misses the −55 dB aim (below). In an earlier ``make r1`` run,
+       before the bias-line switches were made long, the 18 dB records gave
+       −57.4, −57.1 and −56.2 dB and hd2 18 to 24 dB above its 0 dB figure:
+       outp − outn still drifts
        by 0.64, 0.36 and 1.00 mV/ms across the window at tt, ss_cold and ff_hot
        (the servo settling after fast is cleared at 2 ms), and the rectangular
        window spreads that ramp into every bin. Fitted with a ramp beside the
@@ -59,7 +64,8 @@ baf35bc, the last before this table's figures were written.
        includes the drift. In the clean-clone run of 2026-12-25 (commit
        0926f7c) the drift at ff_hot is 5.42 mV over the window and puts
        thd_18db at −54.06 dB, outside the aim (listed), and −63.53 dB with
-       the ramp fitted out (doc/notes/thd18_servo_drift.md).
+       the ramp fitted out (doc/notes/thd18_servo_drift.md); the sign-off run
+       of 2026-12-25 reads −54.03 dB there.
    * - R2
      - Tail headroom at ss, 1.62 V, −40 C with the wells of G2, G3 and cm_sense
        at vcm ± 100 mV.
@@ -118,8 +124,8 @@ baf35bc, the last before this table's figures were written.
      - Noise band differed between plan and bench.
      - Costs margin on noise, model_noise
      - One definition: inoise_total from 100 Hz to 10 kHz.
-     - noise bench in the sign-off run of 2026-12-25, core extracted: 85.16,
-       63.27 and 97.99 uVrms at tt, ss_cold and ff_hot, against 120. Met, and
+     - noise bench in the sign-off run of 2026-12-25, core extracted: 85.26,
+       63.36 and 98.15 uVrms at tt, ss_cold and ff_hot, against 120. Met, and
        the 100 uVrms aim at ff_hot is met since the bias-line switches are long
        (R17).
    * - R7
@@ -128,9 +134,9 @@ baf35bc, the last before this table's figures were written.
      - Band fixed at 10 Hz to 100 kHz with every source counted.
      - Model bench in the sign-off run of 2026-12-25, core extracted: the
        dynamic range at code 0, 400 mVpp against the output noise from 10 Hz
-       to 100 kHz with every source counted, is 49.22, 51.80, 47.69 and 49.03
-       dB at tt, ss_cold, ff_hot and ss_hot_1v62 from the model, and 49.22,
-       51.80, 47.67 and 49.00 dB from the same run's .noise of the whole IP,
+       to 100 kHz with every source counted, is 49.09, 51.64, 47.55 and 48.95
+       dB at tt, ss_cold, ff_hot and ss_hot_1v62 from the model, and 49.07,
+       51.62, 47.51 and 48.90 dB from the same run's .noise of the whole IP,
        at the 10 kHz setting. Missed against the stretch 58 dB,
        as the plan expected; listed (model_dr).
    * - R8
@@ -169,10 +175,10 @@ baf35bc, the last before this table's figures were written.
        1e−6 dB of the clean readings' once calibrated, and 0.05 dB off when
        only the tone passes the error. The tester bench in the sign-off run
        of 2026-12-25 (40 samples at ss_cold, core extracted): the calibrated
-       tone at atb equals the tone on the output itself within 0.00024 dB
+       tone at atb equals the tone on the output itself within 0.00019 dB
        (buffer_error_db), and every verdict equals the direct one. The tbuf bench in the sign-off run, core
-       extracted, bus on outp: gain of atb against outp −0.0069, −0.0077 and
-       −0.0095 dB at tt, ss_cold and ff_hot. Off, the bus leaks 4.4, 3.2 and
+       extracted, bus on outp: gain of atb against outp −0.0070, −0.0077 and
+       −0.0089 dB at tt, ss_cold and ff_hot. Off, the bus leaks 4.4, 3.2 and
        35.8 pA (tbuf_off, tbuf alone, schematic). Held.
    * - R11
      - Each slice draws its tail and its load fingers.
@@ -194,10 +200,10 @@ baf35bc, the last before this table's figures were written.
      - cm_sense's arms degenerated by 0.9 MΩ, one amplifier into a single
        mirror, a high-impedance trim node with 1 pF Miller capacitors from amp
        and amp_n; the trim runs at several uS a node.
-     - ``make r12`` (r1's transients and the cmfb bench at codes 0 to 3, three
-       corners, core extracted): the 2 kHz ripple of (amp + amp_n)/2 at full
-       scale is at most 2.79 mV at 0 dB and 3.01 mV at 18 dB, against 9 mV;
-       THD as in R1. ``make cmfb`` after the trim sinks were degenerated
+     - The sign-off run of 2026-12-25 (tran0 and tran18 at four corners, core
+       extracted): the 2 kHz ripple of (amp + amp_n)/2 at full scale is at
+       most 2.89 mV at 0 dB and 2.97 mV at 18 dB, against 9 mV; THD as in
+       R1. ``make cmfb`` after the trim sinks were degenerated
        (2026-12-25): the trim's transconductance at 2 kHz is 4.74 to 4.92 uS
        at tt, 4.67 to 4.87 uS at ss_cold and 4.87 to 5.00 uS at ff_hot over
        codes 0 to 3, and the loop's phase margin 68.9 to 69.3, 66.8 to 67.3
@@ -209,9 +215,9 @@ baf35bc, the last before this table's figures were written.
      - ``make r8`` (tbuf alone, schematic): the buffer's gain at 1 kHz less its
        DC gain is 1.0e−05, −6.8e−06 and 1.8e−05 dB at tt, ss_cold and ff_hot.
        Held. The tester bench in the sign-off run of 2026-12-25 (40 samples at
-       ss_cold, core extracted, tone at half of full scale) reads 0.016 to
-       0.024 dB below the direct gain, and 0.018 dB below on the sample
-       nearest a limit (sample 28, 0.201 dB inside it), inside the stated
+       ss_cold, core extracted, tone at half of full scale) reads 0.017 to
+       0.023 dB below the direct gain, and 0.019 dB below on the sample
+       nearest a limit (sample 28, 0.196 dB inside it), inside the stated
        0.048 dB; its buffer error stays within the 0.005 dB chord-and-fit
        bound.
    * - R14
@@ -583,7 +589,7 @@ unless a row says schematic.
      - switch_leak row in the sign-off run: 0.0084 to 0.0120 nA into vbp at
        the four corners (at most 1 nA; 29.27 nA at ff_hot before).
        ``signoff run signoff/gm_core.toml``: DRC clean, LVS match, the layout
-       fault caught. Noise in the sign-off run: 85.38, 63.17, 98.45 and 86.93
+       fault caught. Noise in the sign-off run: 85.26, 63.36, 98.15 and 86.48
        uVrms, so the ff_hot aim of 100 uVrms is met at its third attempt.
        The lowpass edge at ff_hot rose from 8.81 to 11.24 kHz. Held.
    * - R18
@@ -604,14 +610,14 @@ unless a row says schematic.
      - A record fault
      - The yield bench runs on the schematic too (``make r19``), and the
        claim is removed.
-     - ``make r19`` (schematic, 40 samples at ss_cold): 40 of 40, gain-error
-       σ 0.150, 0.140, 0.124 and 0.117 dB at codes 0 to 3, worst gain error
-       −0.316 to +0.279 dB, outp − outn −36.1 to +32.5 mV. Sign-off run
-       (extracted, clean-clone run of 2026-12-25): 40 of 40, σ 0.123, 0.104,
-       0.103 and 0.103 dB, worst gain error −0.399 to +0.235 dB, outp − outn
-       −42.9 to +45.8 mV. Neither is
-       the stricter at every figure; the schematic's σ at code 0 misses the
-       0.15 dB aim by 0.0002 dB and is listed (aim_gain_sigma_schematic).
+     - ``make r19`` (schematic, 40 samples at ss_cold, 2026-12-26, after the
+       trim sinks were degenerated): 40 of 40, gain-error σ 0.153, 0.140,
+       0.122 and 0.118 dB at codes 0 to 3, gain error −0.402 to +0.320 dB,
+       outp − outn −42.3 to +50.2 mV. Sign-off run of 2026-12-25 (extracted):
+       40 of 40, σ 0.119, 0.103, 0.100 and 0.102 dB, gain error −0.404 to
+       +0.210 dB, outp − outn −31.8 to +33.7 mV. Neither is the stricter at
+       every figure; the schematic's σ at code 0 misses the 0.15 dB aim by
+       0.003 dB and is listed (aim_gain_sigma_schematic).
    * - R20
      - The lowpass edge leaves its window at corner crossings (7.13 to 14.27
        kHz).
@@ -620,14 +626,16 @@ unless a row says schematic.
        line vb3, fed by a 3-bit trim of 4 to 11 units (8 at reset), and the
        production test picks the code at 1.8 V, 27 C from the 10 kHz over
        1 kHz gain (doc/production_test.md, Section 5).
-     - ``make crossings_trim`` (each process and MIM setting of the twelve
+     - ``make crossings_trim`` (2026-12-25, before cm_sense's trim sinks
+       were degenerated, which moved the sign-off edges by at most 0.3 %;
+       each process and MIM setting of the twelve
        crossings and sf, fs trimmed at 1.8 V, 27 C from its ac reading,
        codes −2 to +2, then the edge read at the crossing at codes 0 and 3):
        9.02 to 11.62 kHz, 0 of 28 figures outside 8 to 12.5 kHz, and every
        lower setting inside its window (R22). The trim's reading there
        comes from the channel's ac at the outputs; the tester bench reads
-       the same edge through the bus, 0.37 to 0.57 % below the ac edge on
-       its samples in the clean-clone run of 2026-12-25 (R25). Closed at the
+       the same edge through the bus, 0.36 to 0.51 % below the ac edge on
+       its samples in the sign-off run of 2026-12-25 (R25). Closed at the
        first attempt with the trim.
    * - R21
      - At sf the noise bench's .noise falls onto a dead bias and prints 19.6
@@ -676,7 +684,8 @@ and the run that covers it, all of 2026-12-25.
        own; the host writes it whenever lp is 1 to 3 (production test
        document, Section 5). The 5 kHz setting's diode group is two
        fingers at 0.9 width (D of 2.8), which centres that setting.
-     - ``make crossings_trim``: every setting at every crossing and at sf
+     - ``make crossings_trim`` (before the trim sinks were degenerated, as in
+       R20): every setting at every crossing and at sf
        and fs, codes 0 and 3, lies inside its window, 0 of 112 figures
        outside: 0.902 to 1.162 of nominal at 10 kHz, 0.815 to 1.085 at 5
        kHz, 0.852 to 1.178 at 2.5 kHz and 0.822 to 1.156 at 1.25 kHz.
@@ -696,14 +705,15 @@ and the run that covers it, all of 2026-12-25.
        above vss at ss_cold.
      - lp_ac at the four corners: 0.92 to 1.14 of nominal at every lower
        setting and 1.02 to 1.11 at 10 kHz. lp_trim at ss_cold, 12 mismatch
-       samples: 5 kHz setting 4447 to 4794 Hz (σ 97 Hz), 1.25 kHz setting
+       samples (before the trim sinks were degenerated): 5 kHz setting 4447 to 4794 Hz (σ 97 Hz), 1.25 kHz setting
        1105 to 1190 Hz (σ 25 Hz). Held.
    * - R24
      - The committed trim table came from the design equations, whose edge
        factors at codes −4 and +3 lay 3.6 % and 2.6 % from the runs'.
      - Understates the procedure's error near the ends of the trim's reach
      - ``make trim_table`` writes the table from lp_trim runs at tt at every
-       code (scripts/trim_runs.py, tests/test_trim_runs.py); the two-pole
+       code (scripts/trim_runs.py, tests/test_trim_runs.py; the committed
+       table predates the degenerated trim sinks); the two-pole
        fit meets every run within 0.37 %.
      - The trimmed crossings of R22 use the procedure's rule on that table.
        Held.
@@ -722,17 +732,21 @@ and the run that covers it, all of 2026-12-25.
        of user CPU. The clean-clone run of commit baf35bc, pinned to two
        cores, took 44 to 56 s a sample and 77 min 33 s and 9,011 s of user
        CPU in all, inside the budget of about 11,000 s
-       (doc/notes/ci_cpu_time.md, Section 5). Held.
+       (doc/notes/ci_cpu_time.md, Section 5). The sign-off run of 2026-12-25
+       (commit a85f7e2, two cores) took 26 to 42 s a sample and 71 min 43 s
+       and 8,217 s in all with the thd_mm bench added, near 10,500 s at the
+       earlier run's pace (Section 6 of the same note). Held.
    * - R26
      - At the 1.25 kHz setting the input-referred noise from 100 Hz to 10
-       kHz at code 3 exceeds 120 uVrms (125.8 uVrms at tt), because G3 runs
+       kHz at code 3 exceeds 120 uVrms (121.7 uVrms at tt), because G3 runs
        at a thirteenth of its reset current.
      - None for a binding row: the noise row holds at the reset setting
      - The datasheet gives each setting's noise over 100 Hz to 10 kHz and
        over 100 Hz to its own edge, and says that the noise row holds at the
        10 kHz setting.
-     - ``make lp_modes`` (lp_noise, extracted): 92.6, 102.5 and 121.6 uVrms
-       at tt and 105.6, 115.7 and 135.6 uVrms at ff_hot at the 5, 2.5 and
+     - ``make lp_modes`` (lp_noise, extracted, run again after the trim sinks
+       were degenerated): 92.7, 102.6 and 121.7 uVrms
+       at tt and 105.7, 115.9 and 135.8 uVrms at ff_hot at the 5, 2.5 and
        1.25 kHz settings; the model over each setting's own band gives
        64.7, 50.4 and 41.0 uVrms at tt and 73.9, 57.1 and 46.1 uVrms at
        ff_hot (sign-off run of 2026-12-25, model bench). The datasheet's mode table (Section 7) gives both.

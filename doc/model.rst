@@ -140,7 +140,8 @@ code, and exits non-zero when a run fails or a result is missing or unread.
 ==========
 
 The table gives the bench's figures at the four sign-off corners, from
-the sign-off run of the clean-clone CI run of 2026-12-25 (commit baf35bc),
+the sign-off run of the clean-clone CI run of commit a85f7e2 (started
+2026-12-25),
 with gm_core extracted, at the 10 kHz lowpass setting. "Model" figures are the
 model's and "transistors" figures are .noise of the whole IP in the same run.
 
@@ -153,30 +154,30 @@ model's and "transistors" figures are .noise of the whole IP in the same run.
      - ff_hot
      - ss_hot_1v62
    * - noise, model (uVrms)
-     - 84.40
-     - 62.74
-     - 97.18
-     - 85.90
+     - 84.39
+     - 62.75
+     - 97.22
+     - 85.57
    * - noise, transistors (uVrms)
-     - 85.16
-     - 63.27
-     - 97.99
-     - 86.69
+     - 85.26
+     - 63.36
+     - 98.15
+     - 86.48
    * - noise_delta_db (limit ±1.5)
-     - −0.078
-     - −0.073
-     - −0.073
-     - −0.079
+     - −0.088
+     - −0.084
+     - −0.082
+     - −0.092
    * - dr_0db_db, model (stretch, at least 58)
-     - 49.22
-     - 51.80
-     - 47.69
-     - 49.03
+     - 49.09
+     - 51.64
+     - 47.55
+     - 48.95
    * - dynamic range, transistors (dB)
-     - 49.22
-     - 51.80
-     - 47.67
-     - 49.00
+     - 49.07
+     - 51.62
+     - 47.51
+     - 48.90
    * - core slice I_tail (nA)
      - 210.7
      - 165.4
@@ -223,10 +224,10 @@ model's and "transistors" figures are .noise of the whole IP in the same run.
      - 0.097, 0.084, 0.077, 0.073
      - 0.098, 0.085, 0.077, 0.073
    * - CPU time of the model bench (s)
-     - 121
-     - 116
-     - 146
-     - 158
+     - 85
+     - 89
+     - 110
+     - 128
 
 The CPU time is the bench's own figure cpu_s, with one other run at once
 (the run was pinned to two cores).
@@ -235,15 +236,16 @@ code 3; with the long switches it is junction current, against 21.95 nA at
 ff_hot with the short ones.
 
 At tt the file times of the run folder of the clean-clone run of commit
-0926f7c (eight runs at once) put about 11 s in the core's block
+0926f7c (eight runs at once, before the trim sinks were degenerated) put
+about 11 s in the core's block
 run, 32 s in G3's at the 10 kHz setting and 37 s in the three lower
 settings', 24 s in the servo, trim and switch runs, 27 s in the 20 mismatch
 draws and 52 s in the two .noise runs of the whole IP. The dynamic range
-misses the stretch row by 6.2 to 10.3 dB, and the transistors agree with the
-model within 0.03 dB, so the miss is the design's and not the model's. At
-code 0 the output noise over 10 Hz to 100 kHz is shared by G3p and G3n (40 %
-at tt), G1 and G2 (35 %), the load fingers (8 %), cm_sense (7 %), G5 and its
-loads (6 %) and G4 (2 %), so no single block closes the gap.
+misses the stretch row by 6.4 to 10.5 dB, and the transistors agree with the
+model within 0.05 dB, so the miss is the design's and not the model's. At
+code 0 the output noise over 10 Hz to 100 kHz is shared by G3p and G3n (39 %
+at tt), G1 and G2 (34 %), cm_sense (10 %), the load fingers (8 %), G5 and
+its loads (6 %) and G4 (2 %), so no single block closes the gap.
 
 The THD table is from eurygain/model_tables.py on the model bench's fits at
 tt, ss_cold and ff_hot from the sign-off run of Section 3, the step that
@@ -259,7 +261,7 @@ G1 column is the slice's own output current for the same input.
      - ff_hot, channel and G1
    * - 100 mVpp
      - −97.7, −80.9 dB
-     - −90.7, −74.1 dB
+     - −90.6, −74.1 dB
      - −103.8, −85.2 dB
    * - 400 mVpp
      - −74.9, −58.1 dB
@@ -272,8 +274,8 @@ G1 column is the slice's own output current for the same input.
 
 At code 0 G1 and G2 are equal slices, so their odd terms cancel except where
 C_A makes G2 lag G1. What remains is well below the transistors' figure at
-400 mVpp (tran0 in the sign-off run, core extracted: −69.0 dB at tt and
-−60.6 dB at ss_cold). The model holds neither the 2 kHz common mode of G2's
+400 mVpp (tran0 in the sign-off run, core extracted: −68.8 dB at tt and
+−60.3 dB at ss_cold). The model holds neither the 2 kHz common mode of G2's
 wells, which the design review names as a source of third harmonic (R12),
 nor the well's nonlinear κ (the paper, Section 5.2).
 doc/model_thd.png and doc/model_noise_density.png are drawn from these two
@@ -293,21 +295,21 @@ and the noise over 100 Hz to 10 kHz.
      - ss_cold
      - ff_hot
    * - 0
-     - 4142 nV/√Hz, 404.9 uVrms
-     - 3083 nV/√Hz, 300.3 uVrms
-     - 4771 nV/√Hz, 466.2 uVrms
+     - 4206 nV/√Hz, 412.8 uVrms
+     - 3142 nV/√Hz, 307.6 uVrms
+     - 4844 nV/√Hz, 475.3 uVrms
    * - 1
-     - 2323 nV/√Hz, 226.7 uVrms
-     - 1730 nV/√Hz, 168.2 uVrms
-     - 2675 nV/√Hz, 261.1 uVrms
+     - 2345 nV/√Hz, 229.8 uVrms
+     - 1750 nV/√Hz, 171.0 uVrms
+     - 2701 nV/√Hz, 264.6 uVrms
    * - 2
-     - 1380 nV/√Hz, 134.4 uVrms
-     - 1028 nV/√Hz, 99.7 uVrms
-     - 1588 nV/√Hz, 154.7 uVrms
+     - 1384 nV/√Hz, 135.3 uVrms
+     - 1032 nV/√Hz, 100.6 uVrms
+     - 1593 nV/√Hz, 155.8 uVrms
    * - 3
-     - 869 nV/√Hz, 84.4 uVrms
-     - 648 nV/√Hz, 62.7 uVrms
-     - 999 nV/√Hz, 97.2 uVrms
+     - 865 nV/√Hz, 84.4 uVrms
+     - 645 nV/√Hz, 62.7 uVrms
+     - 996 nV/√Hz, 97.2 uVrms
 
 4. Agreement with the transistors
 =================================
@@ -342,7 +344,7 @@ difference that it removed.
      - −0.075, −0.067, −0.086, −0.077
      - (present)
 
-What remains, about −0.08 dB at every corner, is of the size of the
+What remains, −0.08 to −0.09 dB at every corner, is of the size of the
 difference between the extracted core and its schematic in the noise bench
 (85.45 against 84.9 uVrms at tt, doc/design_review.rst, Section 5), since the slices of the block runs are
 wlr_ota's schematic while the channel's core is extracted.
@@ -401,10 +403,10 @@ the model's.
      - ff_hot
      - ss_hot_1v62
    * - lowpass edge, model (kHz)
-     - 10.194, 4.780, 2.564, 1.259
+     - 10.193, 4.780, 2.564, 1.259
      - 10.267, 4.581, 2.395, 1.146
-     - 11.009, 5.309, 2.878, 1.422
-     - 10.185, 4.932, 2.658, 1.297
+     - 11.007, 5.309, 2.878, 1.422
+     - 10.184, 4.932, 2.658, 1.297
    * - edge over nominal, model
      - 1.019, 0.956, 1.026, 1.007
      - 1.027, 0.916, 0.958, 0.916
@@ -432,19 +434,19 @@ the model's.
      - 6.21, 6.34, 6.40, 6.36
    * - input noise, code 3, 100 Hz to 10 kHz, model (uVrms)
      - 84.4, 91.1, 100.4, 119.4
-     - 62.7, 68.8, 77.6, 96.6
-     - 97.2, 104.0, 113.4, 132.9
-     - 85.9, 92.0, 100.7, 118.9
+     - 62.8, 68.8, 77.6, 96.6
+     - 97.2, 104.0, 113.5, 132.9
+     - 85.6, 91.7, 100.4, 118.7
    * - input noise, code 3, 100 Hz to the nominal edge, model (uVrms)
-     - 84.4, 64.7, 50.4, 41.0
-     - 62.7, 48.9, 38.9, 32.6
-     - 97.2, 73.9, 57.1, 46.1
-     - 85.9, 65.3, 50.5, 40.9
+     - 84.4, 64.5, 50.1, 40.6
+     - 62.8, 48.7, 38.6, 32.3
+     - 97.2, 73.7, 56.8, 45.7
+     - 85.6, 64.9, 50.0, 40.4
    * - dynamic range, code 0, 10 Hz to 100 kHz, model (dB)
-     - 49.22, 50.65, 51.55, 52.38
-     - 51.80, 53.12, 53.85, 54.49
-     - 47.69, 49.18, 50.15, 51.00
-     - 49.03, 50.52, 51.48, 52.33
+     - 49.09, 50.59, 51.53, 52.40
+     - 51.64, 53.04, 53.83, 54.52
+     - 47.55, 49.11, 50.12, 51.01
+     - 48.95, 50.49, 51.50, 52.38
 
 At tt and ss_cold lp = 1 sits lowest against its nominal edge, at 0.45 to
 0.48 of the lp = 0 edge rather than 0.5, because the gain-stage pole still
@@ -452,7 +454,7 @@ pulls it. Over 100 Hz to 10 kHz the input noise rises as the setting falls,
 because G3's noise referred to the input grows about as 1/g_m; G3p and G3n
 carry 12 % of it at lp = 0 at tt (the noise shares of the same run, which
 the bench prints for lp = 0 only). Within each setting's own band the input
-noise falls, and the dynamic range improves by 2.7 to 3.3 dB from lp = 0 to
+noise falls, and the dynamic range improves by 2.9 to 3.5 dB from lp = 0 to
 lp = 3 without reaching the stretch row's 58 dB.
 
 The three lower settings' block runs took 37 s of the 185 s that the bench

@@ -61,8 +61,8 @@ with estimated wire loads and, except in the tester bench, the logic as kit
 cells at transistor level. The tester bench runs the test register as its
 RTL in ngspice's d_cosim on Icarus for the test sequence and as its reset
 levels for the direct verdict (doc/production_test.md, Section 6). The
-figures come from the clean-clone run of .ci/run of 2026-12-25 (commit
-baf35bc), whose `signoff run signoff/eurygain.toml` ended SIGNOFF PASS;
+figures come from the clean-clone run of .ci/run of commit a85f7e2, started
+on 2026-12-25, whose `signoff run signoff/eurygain.toml` ended SIGNOFF PASS;
 signoff's own table words each row 'met on the schematic', while the netlist
 that it simulated for gm_core is the extraction (its run folders'
 cells.spice say "gm_core, extracted by Magic"). core_gain is from `signoff
@@ -72,33 +72,38 @@ with the trim at reset, except the lp rows, which run the lower settings.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot_1v62 | Status | Run |
 |---|---|---|---|---|---|---|---|
-| gain | ±0.6 dB, codes 0 to 3 | −0.051 dB | −0.052 dB | −0.038 dB | −0.088 dB | met, extracted | ac |
-| core_gain | ±0.6 dB, codes 0 to 3 | −0.051 dB | −0.052 dB | −0.038 dB | | met, extracted | ac (gm_core.toml) |
-| thd_0db | ≤ −46 dB | −69.0 dB | −60.6 dB | −71.2 dB | −66.3 dB | met, extracted | tran0 |
-| thd_18db | ≤ −46 dB | −57.4 dB | −57.0 dB | −54.1 dB | −54.1 dB | met, extracted | tran18 |
-| hp_edge | ≤ 25 Hz | 9.78 Hz | 7.61 Hz | 15.23 Hz | 9.31 Hz | met, extracted | ac |
-| lp_edge | 8 to 12.5 kHz | 10.24 kHz | 10.33 kHz | 11.05 kHz | 10.28 kHz | met, extracted | ac |
-| lp_edge_5k | 4 to 6.25 kHz | 4.772 kHz | 4.573 kHz | 5.289 kHz | 4.929 kHz | met, extracted | lp_ac |
-| lp_edge_2k5 | 2 to 3.125 kHz | 2.557 kHz | 2.386 kHz | 2.864 kHz | 2.653 kHz | met, extracted | lp_ac |
-| lp_edge_1k25 | 1 to 1.5625 kHz | 1.258 kHz | 1.143 kHz | 1.420 kHz | 1.297 kHz | met, extracted | lp_ac |
-| lp_hp_edge | ≤ 25 Hz, lp 1 to 3 | 9.82 Hz | 7.64 Hz | 15.29 Hz | 9.38 Hz | met, extracted | lp_ac |
-| lp_peaking | ≤ 1 dB, lp 1 to 3 | 0.033 dB | 0.044 dB | 0.045 dB | 0.033 dB | met, extracted | lp_ac |
-| noise | ≤ 120 uVrms, code 3 | 85.2 uVrms | 63.3 uVrms | 98.0 uVrms | 86.7 uVrms | met, extracted | noise |
-| supply_current | ≤ 6 uA at tt | 5.25 uA | | | | met, extracted | idd |
-| function_tt, function | ±0.6 dB, code 3 | −0.064 dB | −0.084 dB | −0.037 dB | −0.116 dB | met, extracted | tran18 |
+| gain | ±0.6 dB, codes 0 to 3 | −0.058 dB | −0.062 dB | −0.048 dB | −0.088 dB | met, extracted | ac |
+| core_gain | ±0.6 dB, codes 0 to 3 | −0.058 dB | −0.062 dB | −0.048 dB | | met, extracted | ac (gm_core.toml) |
+| thd_0db | ≤ −46 dB | −68.8 dB | −60.3 dB | −71.3 dB | −66.4 dB | met, extracted | tran0 |
+| thd_18db | ≤ −46 dB | −57.3 dB | −56.8 dB | −54.0 dB | −54.0 dB | met, extracted | tran18 |
+| thd_mismatch_0db | ≤ −46 dB, 400 mVpp, code 0, 10 samples at ss_cold | | −47.5 dB | | | met, extracted | thd_mm |
+| thd_mismatch_18db | ≤ −46 dB, 50 mVpp, code 3, 10 samples at ss_cold | | −51.8 dB | | | met, extracted | thd_mm |
+| hp_edge | ≤ 25 Hz | 9.78 Hz | 7.61 Hz | 15.22 Hz | 9.30 Hz | met, extracted | ac |
+| lp_edge | 8 to 12.5 kHz | 10.24 kHz | 10.34 kHz | 11.06 kHz | 10.28 kHz | met, extracted | ac |
+| lp_edge_5k | 4 to 6.25 kHz | 4.774 kHz | 4.577 kHz | 5.291 kHz | 4.926 kHz | met, extracted | lp_ac |
+| lp_edge_2k5 | 2 to 3.125 kHz | 2.558 kHz | 2.388 kHz | 2.865 kHz | 2.656 kHz | met, extracted | lp_ac |
+| lp_edge_1k25 | 1 to 1.5625 kHz | 1.259 kHz | 1.143 kHz | 1.420 kHz | 1.298 kHz | met, extracted | lp_ac |
+| lp_hp_edge | ≤ 25 Hz, lp 1 to 3 | 9.81 Hz | 7.64 Hz | 15.28 Hz | 9.38 Hz | met, extracted | lp_ac |
+| lp_peaking | ≤ 1 dB, lp 1 to 3 | 0.033 dB | 0.043 dB | 0.045 dB | 0.033 dB | met, extracted | lp_ac |
+| noise | ≤ 120 uVrms, code 3 | 85.3 uVrms | 63.4 uVrms | 98.1 uVrms | 86.5 uVrms | met, extracted | noise |
+| supply_current | ≤ 6 uA at tt | 5.39 uA | | | | met, extracted | idd |
+| function_tt, function | ±0.6 dB, code 3 | −0.072 dB | −0.095 dB | −0.048 dB | −0.116 dB | met, extracted | tran18 |
 | peaking | ≤ 1 dB | 0.040 dB | 0.049 dB | 0.035 dB | 0.041 dB | met, extracted | ac |
-| cm_stability | ≥ 50 deg, codes 0 to 3 | 67.7 deg | 65.0 deg | 67.6 deg | 68.7 deg | met, extracted | cmfb |
+| cm_stability | ≥ 50 deg, codes 0 to 3 | 68.9 deg | 66.8 deg | 69.3 deg | 68.3 deg | met, extracted | cmfb |
 | yield | ≥ 95 % at ss_cold, 40 samples | | 40 of 40 | | | met, extracted | yield |
 | tbuf_gain | ±0.1 dB | −0.0070 dB | −0.0077 dB | −0.0089 dB | −0.0078 dB | met, extracted | tbuf |
 | tbuf_pm | ≥ 50 deg, worst of 9 bus cases | 73.0 deg | 77.4 deg | 68.3 deg | 76.2 deg | met, schematic | tbuf_stb |
 | tester_agree | verdicts agree, 40 samples at ss_cold | | 40 of 40 | | | met, extracted | tester |
-| tester_edge | ±2 % against the direct ac edge | | −0.57 to −0.37 % | | | met, extracted | tester |
-| model_noise | ±1.5 dB against .noise | −0.078 dB | −0.073 dB | −0.073 dB | −0.079 dB | met, model against extracted | model |
-| model_dr | ≥ 58 dB (stretch) | 49.22 dB | 51.80 dB | 47.69 dB | 49.03 dB | missed (stretch), model | model |
+| tester_edge | ±2 % against the direct ac edge | | −0.51 to −0.36 % | | | met, extracted | tester |
+| model_noise | ±1.5 dB against .noise | −0.088 dB | −0.084 dB | −0.082 dB | −0.092 dB | met, model against extracted | model |
+| model_dr | ≥ 58 dB (stretch) | 49.09 dB | 51.64 dB | 47.55 dB | 48.95 dB | missed (stretch), model | model |
 | logic_bench | 0 failed checks | 0 | | | | met | logic |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 396.90 ns, 0.311 ns, 0 | | | | met, routed logic with OpenRCX parasitics, slow and fast views timed by the flow bench | flow |
 
-Each gain, edge, peaking and margin figure is the worst of codes 0 to 3. The
+Each gain, edge, peaking and margin figure is the worst of codes 0 to 3.
+thd_mismatch_0db and thd_mismatch_18db hold the THD row on each of ten
+fixed-seed mismatch samples at ss_cold, with the gain set by the gain pins
+(benches/thd_mm.sp); their figures are the worst sample's. The
 project adds rows of its own in the same run: switch_leak, the current that
 switches put into vbp (0.0084 to 0.0120 nA against ±1 nA), switch_leak_vb3,
 the current through the off switches of G3's bias line (at most 0.031 nA),
@@ -109,21 +114,23 @@ procedure, the model and the typical curves.
 
 The yield row, which the specification runs on the schematic, runs in the
 sign-off with the core extracted; `make r19` runs it on the schematic. Both
-pass 40 of 40. The gain-error σ at codes 0 to 3 is 0.123, 0.104, 0.103 and
-0.103 dB extracted (the sign-off run's 40 sample logs) and 0.150, 0.140,
-0.124 and 0.117 dB on the schematic (`make r19`, 2026-12-25), so neither
-netlist is the stricter at every figure.
+pass 40 of 40. The gain-error σ at codes 0 to 3 is 0.119, 0.103, 0.100 and
+0.102 dB extracted (the sign-off run's 40 sample logs) and 0.153, 0.140,
+0.122 and 0.118 dB on the schematic (`make r19`, 2026-12-26, after the
+trim sinks were degenerated), so the schematic is the stricter netlist for
+σ and neither is for every figure.
 
 Beside the limits, the design aims at margin that survives layout: THD at most
 −55 dB at the three locked corners, noise at most 100 uVrms at tt and ff_hot,
 supply current at most 5.2 uA, f_HP at most 20 Hz, and a gain-error σ of at
-most 0.15 dB a code at ss_cold. With the core extracted the noise (98.0 uVrms
-at ff_hot), f_HP (15.23 Hz at ff_hot) and the σ meet their aims. thd_18db at
-ff_hot (−54.06 dB) misses its aim by 0.9 dB, because the servo still drifts
+most 0.15 dB a code at ss_cold. With the core extracted the noise (98.1 uVrms
+at ff_hot), f_HP (15.22 Hz at ff_hot) and the σ meet their aims. thd_18db at
+ff_hot (−54.03 dB) misses its aim by 1.0 dB, because the servo still drifts
 through the measurement window (doc/notes/thd18_servo_drift.md), the supply
-current (5.25 uA) by 0.05 uA since the lowpass setting added G3's bias line,
-and the schematic's σ at code 0 (0.1502 dB) by 0.0002 dB; all three stand in
-signoff/pending.
+current (5.39 uA) by 0.19 uA since the lowpass setting added G3's bias line
+and cm_sense's degenerated trim sinks took a finger and a third of fixed
+source, and the schematic's σ at code 0 (0.153 dB) by 0.003 dB; all three
+stand in signoff/pending.
 
 Five planted faults, each a patch to a copy of the project whose first
 lines say that it is a deliberate test bug, are run by every sign-off and
@@ -136,13 +143,15 @@ fails logic_bench, and in the gm_core configuration shared_input_well (two W
 devices in one n-well) fails LVS. In the clean-clone run each of the five
 failed its row (faults 4 of 4 for eurygain, 1 of 1 for gm_core).
 
-The clean-clone run of .ci/run of commit baf35bc (2026-12-25), pinned to two
-cores as a 2-core CI machine runs it, took 77 min 33 s and 9,011 s of user
-CPU, and its 40 tester samples took 52 s of CPU each on average. The same
-run on all eight cores (commit 0926f7c, whose benches differ only in two
-solver options) took 35 min 59 s and 14,621 s of user CPU, mostly because
-eight simulations at once slow each other by a fifth to a half
-(doc/notes/ci_cpu_time.md, Section 5). The rows that are missed stand in
+The clean-clone run of .ci/run of commit a85f7e2 (started 2026-12-25),
+pinned to two cores as a 2-core CI machine runs it, took 71 min 43 s and
+8,217 s of user CPU, and its 40 tester samples took 32 s of CPU each on
+average. Every bench that it shares with the run of commit baf35bc (77 min
+33 s, 9,011 s) took 12 to 50 % less time, for causes not separated (the
+machine's pace, the changed cm_sense); at the earlier pace the new thd_mm
+bench would bring the total near 10,500 s, inside the budget of about
+11,000 s with little room
+(doc/notes/ci_cpu_time.md, Section 6). The rows that are missed stand in
 signoff/pending with their figures and reasons. The design review's findings and the runs that
 cover them are in doc/design_review.rst, and each design failure met so far
 has a note in doc/notes/.

@@ -7,8 +7,10 @@ Microwatt programmable-gain channel, 0 to 18 dB, for SKY130
 eurygain amplifies a differential sensor signal by 0, 6.02, 12.04 or 18.06 dB
 and band-limits it from about 10 Hz to a lowpass edge of 10, 5, 2.5 or 1.25
 kHz, from a single supply of 1.62 to
-1.98 V at −40 to 85 C, on 5.25 uA at 1.8 V. It takes 400 mVpp differential at
-0 dB with THD below −60 dB. Every analog function is a copy of one cell, the
+1.98 V at −40 to 85 C, on 5.39 uA at 1.8 V. It takes 400 mVpp differential at
+0 dB with THD of −60.3 dB or better at the sign-off corners without
+mismatch, and of −47.5 dB or better on ten mismatch samples at ss_cold
+(Section 6). Every analog function is a copy of one cell, the
 bump-linearized well-input transconductor (Sarpeshkar, Lyon and Mead, "A
 Low-Power Wide-Linear-Range Transconductance Amplifier", Section 2), with a
 res_high_po resistor as each arm's source degeneration. The gain is the ratio
@@ -24,9 +26,9 @@ Features:
 - gain 2^k at code k, by count, untrimmed error within 0.09 dB at every
   sign-off corner (extracted core)
 - input-referred noise 63 to 98 uVrms from 100 Hz to 10 kHz at 18 dB
-- high-pass edge 7.6 to 15.3 Hz and low-pass edge 10.2 to 11.1 kHz at every
+- high-pass edge 7.6 to 15.2 Hz and low-pass edge 10.2 to 11.1 kHz at every
   code, at the 10 kHz setting
-- 5.25 uA at 1.8 V, 27 C, 18 dB, test buffer off
+- 5.39 uA at 1.8 V, 27 C, 18 dB, test buffer off
 - lowpass settings of 10, 5, 2.5 and 1.25 kHz, each within 0.8 to 1.25 times
   its nominal edge at every sign-off corner untrimmed, and a 3-bit trim set
   at production test that holds the edge in its window at every corner
@@ -52,7 +54,9 @@ Features:
 G1 converts the input to a differential current into amp and amp_n, and G2
 in unity feedback across them loads it, so the in-band gain is the number of
 G1 slices turned on (1, 2, 4 or 8) over G2's one. cm_sense holds the common
-mode of amp and amp_n at vcm. G3p and G3n copy amp and amp_n onto outp and
+mode of amp and amp_n at vcm through degenerated trim sinks, whose close
+match keeps the slices' common-mode current at 2f out of amp − amp_n on a
+mismatched part. G3p and G3n copy amp and amp_n onto outp and
 outn through the lowpass. G4 integrates outp − outn on C_S at about 4 nA, and
 G5 turns srv − vcm back into a differential current into amp and amp_n, which
 sets the highpass edge at (g4/2πC_S)(g5/g2) at every code. G3's tail current
@@ -135,39 +139,42 @@ from its schematic with estimated wire loads and the logic as kit cells at
 transistor level, or in the tester bench as its RTL and its reset levels),
 schematic, or model. The run is named in the last column: 'sign-off' is
 `signoff run signoff/eurygain.toml` in the clean-clone run of .ci/run of
-2026-12-25 (commit baf35bc) and the word after it the bench, and a make
+commit a85f7e2 (started 2026-12-25) and the word after it the bench, and a make
 target a run outside CI.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | ss_hot_1v62 | Source | Run |
 |---|---|---|---|---|---|---|---|
-| gain error at 1 kHz, codes 0 to 3 | ±0.6 dB | −0.051 dB | −0.052 dB | −0.038 dB | −0.088 dB | extracted | sign-off, ac |
-| gain error of the core bench | ±0.6 dB | −0.051 dB | −0.052 dB | −0.038 dB | | extracted | gm_core sign-off, ac |
-| THD, 400 mVpp, code 0 | ≤ −46 dB | −69.0 dB | −60.6 dB | −71.2 dB | −66.3 dB | extracted | sign-off, tran0 |
-| THD, 50 mVpp, code 3 | ≤ −46 dB | −57.4 dB | −57.0 dB | −54.1 dB | −54.1 dB | extracted | sign-off, tran18 |
-| high-pass edge | ≤ 25 Hz | 9.78 Hz | 7.61 Hz | 15.23 Hz | 9.31 Hz | extracted | sign-off, ac |
-| low-pass edge | 8 to 12.5 kHz | 10.23 to 10.24 kHz | 10.33 kHz | 11.02 to 11.05 kHz | 10.23 to 10.28 kHz | extracted | sign-off, ac |
+| gain error at 1 kHz, codes 0 to 3 | ±0.6 dB | −0.058 dB | −0.062 dB | −0.048 dB | −0.088 dB | extracted | sign-off, ac |
+| gain error of the core bench | ±0.6 dB | −0.058 dB | −0.062 dB | −0.048 dB | | extracted | gm_core sign-off, ac |
+| THD, 400 mVpp, code 0 | ≤ −46 dB | −68.8 dB | −60.3 dB | −71.3 dB | −66.4 dB | extracted | sign-off, tran0 |
+| THD, 400 mVpp, code 0, each of ten mismatch samples | ≤ −46 dB | | −47.5 dB | | | extracted | sign-off, thd_mm |
+| THD, 50 mVpp, code 3 | ≤ −46 dB | −57.3 dB | −56.8 dB | −54.0 dB | −54.0 dB | extracted | sign-off, tran18 |
+| THD, 50 mVpp, code 3, gain pins, each of ten mismatch samples | ≤ −46 dB | | −51.8 dB | | | extracted | sign-off, thd_mm |
+| high-pass edge | ≤ 25 Hz | 9.78 Hz | 7.61 Hz | 15.22 Hz | 9.30 Hz | extracted | sign-off, ac |
+| low-pass edge | 8 to 12.5 kHz | 10.24 kHz | 10.33 to 10.34 kHz | 11.03 to 11.06 kHz | 10.23 to 10.28 kHz | extracted | sign-off, ac |
 | peaking above the 1 kHz gain | ≤ 1 dB | 0.040 dB | 0.049 dB | 0.035 dB | 0.041 dB | extracted | sign-off, ac |
-| input-referred noise, 100 Hz to 10 kHz, code 3 | ≤ 120 uVrms | 85.2 uVrms | 63.3 uVrms | 98.0 uVrms | 86.7 uVrms | extracted | sign-off, noise |
-| supply current, 1.8 V, 27 C, code 3, buffer off | ≤ 6 uA | 5.25 uA | | | | extracted | sign-off, idd |
-| transient gain error with the logic, code 3 | ±0.6 dB | −0.064 dB | −0.084 dB | −0.037 dB | −0.116 dB | extracted | sign-off, tran18 |
+| input-referred noise, 100 Hz to 10 kHz, code 3 | ≤ 120 uVrms | 85.3 uVrms | 63.4 uVrms | 98.1 uVrms | 86.5 uVrms | extracted | sign-off, noise |
+| supply current, 1.8 V, 27 C, code 3, buffer off | ≤ 6 uA | 5.39 uA | | | | extracted | sign-off, idd |
+| transient gain error with the logic, code 3 | ±0.6 dB | −0.072 dB | −0.095 dB | −0.048 dB | −0.116 dB | extracted | sign-off, tran18 |
 | en4 at 7 ms, code 3 from the register's override | ≥ 1.2 V (project's own) | 1.80 V | 1.62 V | 1.98 V | 1.62 V | extracted | sign-off, tran18 |
-| fast at 7 ms, after the second frame | −0.1 to 0.3 V (project's own) | −0.06 uV | 0.03 uV | 0.16 uV | 0.03 uV | extracted | sign-off, tran18 |
-| common-mode loop phase margin, codes 0 to 3 | ≥ 50 deg | 67.7 deg | 65.0 deg | 67.6 deg | 68.7 deg | extracted | sign-off, cmfb |
+| fast at 7 ms, after the second frame | −0.1 to 0.3 V (project's own) | −0.06 uV | 0.07 uV | 0.15 uV | 0.03 uV | extracted | sign-off, tran18 |
+| common-mode loop phase margin, codes 0 to 3 | ≥ 50 deg | 68.9 deg | 66.8 deg | 69.3 deg | 68.3 deg | extracted | sign-off, cmfb |
 | yield, 40 mismatch samples | ≥ 38 of 40 | | 40 of 40 | | | extracted | sign-off, yield |
-| gain-error σ, codes 0 to 3 | | | 0.123, 0.104, 0.103, 0.103 dB | | | extracted | sign-off, yield |
-| yield, 40 mismatch samples, gm_core from its schematic | ≥ 38 of 40 | | 40 of 40 (σ 0.150, 0.140, 0.124, 0.117 dB) | | | schematic | make r19 |
+| gain-error σ, codes 0 to 3 | | | 0.119, 0.103, 0.100, 0.102 dB | | | extracted | sign-off, yield |
+| yield, 40 mismatch samples, gm_core from its schematic | ≥ 38 of 40 | | 40 of 40 (σ 0.153, 0.140, 0.122, 0.118 dB) | | | schematic | make r19 |
 | test-bus gain less output-node gain | ±0.1 dB | −0.0070 dB | −0.0077 dB | −0.0089 dB | −0.0078 dB | extracted | sign-off, tbuf |
 | test buffer phase margin into 20 pF ∥ 1 MΩ, worst of 9 bus cases | ≥ 50 deg | 73.0 deg | 77.4 deg | 68.3 deg | 76.2 deg | schematic | sign-off, tbuf_stb |
 | tester verdict equals the direct verdict | 40 of 40 samples | | 40 of 40 | | | extracted | sign-off, tester |
-| tester's untrimmed edge less the direct ac edge | ±2 % (project's own) | | −0.57 to −0.37 % | | | extracted | sign-off, tester |
+| tester's untrimmed edge less the direct ac edge | ±2 % (project's own) | | −0.51 to −0.36 % | | | extracted | sign-off, tester |
 | current that switches put into vbp | ±1 nA (project's own) | 0.0084 nA | 0.0120 nA | 0.0086 nA | 0.0119 nA | extracted | sign-off, switch_leak |
 | current through the off switches of vb3, lp 0 and 3, every trim | ±1 nA (project's own) | −0.0005 nA | −0.0000005 nA | −0.031 nA | −0.0046 nA | extracted | sign-off, switch_leak |
-| model noise less transistors, code 3 | ±1.5 dB | −0.078 dB | −0.073 dB | −0.073 dB | −0.079 dB | model, extracted | sign-off, model |
-| dynamic range, code 0, 10 Hz to 100 kHz | ≥ 58 dB (stretch) | 49.22 dB | 51.80 dB | 47.69 dB | 49.03 dB | model | sign-off, model |
+| model noise less transistors, code 3 | ±1.5 dB | −0.088 dB | −0.084 dB | −0.082 dB | −0.092 dB | model, extracted | sign-off, model |
+| dynamic range, code 0, 10 Hz to 100 kHz | ≥ 58 dB (stretch) | 49.09 dB | 51.64 dB | 47.55 dB | 48.95 dB | model | sign-off, model |
 
 The lower settings' edges, highpass edges and peaking are in Section 7.
 The supply current meets its row but not the design's aim of 5.2 uA since
-the lowpass setting added G3's bias line, and Section 13 gives it with the
+the lowpass setting added G3's bias line and cm_sense's degenerated trim
+sinks took a fixed source of a finger and a third, and Section 13 gives it with the
 other aims that are missed.
 
 ## 7. Lowpass settings
@@ -191,16 +198,16 @@ window is 0.8 to 1.25 times the nominal edge.
 
 | lp | Nominal | Window | tt | ss_cold | ff_hot | ss_hot_1v62 |
 |---|---|---|---|---|---|---|
-| 0 | 10 kHz | 8 to 12.5 kHz | 10.23 to 10.24 kHz | 10.33 kHz | 11.02 to 11.05 kHz | 10.23 to 10.28 kHz |
-| 1 | 5 kHz | 4 to 6.25 kHz | 4.772 to 4.781 kHz | 4.573 to 4.582 kHz | 5.286 to 5.289 kHz | 4.929 to 4.942 kHz |
-| 2 | 2.5 kHz | 2 to 3.125 kHz | 2.557 to 2.561 kHz | 2.386 to 2.391 kHz | 2.860 to 2.864 kHz | 2.653 to 2.657 kHz |
-| 3 | 1.25 kHz | 1 to 1.5625 kHz | 1.258 to 1.260 kHz | 1.143 to 1.145 kHz | 1.416 to 1.420 kHz | 1.297 to 1.298 kHz |
+| 0 | 10 kHz | 8 to 12.5 kHz | 10.24 kHz | 10.33 to 10.34 kHz | 11.03 to 11.06 kHz | 10.23 to 10.28 kHz |
+| 1 | 5 kHz | 4 to 6.25 kHz | 4.774 to 4.783 kHz | 4.576 to 4.585 kHz | 5.289 to 5.291 kHz | 4.926 to 4.940 kHz |
+| 2 | 2.5 kHz | 2 to 3.125 kHz | 2.558 to 2.562 kHz | 2.388 to 2.393 kHz | 2.861 to 2.865 kHz | 2.652 to 2.656 kHz |
+| 3 | 1.25 kHz | 1 to 1.5625 kHz | 1.259 to 1.260 kHz | 1.143 to 1.145 kHz | 1.416 to 1.420 kHz | 1.297 to 1.298 kHz |
 
-At the lower settings the highpass edge lies at 7.57 to 15.29 Hz and the
+At the lower settings the highpass edge lies at 7.57 to 15.28 Hz and the
 peaking at most 0.045 dB (the same run, lp_ac), as at lp = 0. Twelve mismatch samples at ss_cold
 put the 5 kHz setting at 4.45 to 4.79 kHz (σ 97 Hz) and the 1.25 kHz
 setting at 1.11 to 1.19 kHz (σ 25 Hz), trim at reset (`signoff sim`,
-lp_trim, 2026-12-25).
+lp_trim, 2026-12-25, before cm_sense's trim sinks were degenerated).
 
 The mode table gives noise and distortion at each setting at the three
 locked corners, trim at reset. Noise is input-referred at code 3, from
@@ -214,10 +221,10 @@ sign-off run (noise, tran0, model), lp = 1 to 3 from `make lp_modes`
 
 | lp | Noise, 100 Hz to 10 kHz, tt / ss_cold / ff_hot (extracted) | Noise, 100 Hz to the edge, tt / ss_cold / ff_hot (model) | THD, tt / ss_cold / ff_hot (extracted) | Dynamic range, tt / ss_cold / ff_hot (model) |
 |---|---|---|---|---|
-| 0 | 85.2 / 63.3 / 98.0 uVrms | 84.4 / 62.7 / 97.2 uVrms | −69.0 / −60.6 / −71.2 dB | 49.22 / 51.80 / 47.69 dB |
-| 1 | 92.6 / 69.9 / 105.6 uVrms | 64.7 / 48.9 / 73.9 uVrms | −72.0 / −63.9 / −71.2 dB | 50.65 / 53.12 / 49.18 dB |
-| 2 | 102.5 / 79.1 / 115.7 uVrms | 50.4 / 38.9 / 57.1 uVrms | −78.7 / −73.9 / −72.1 dB | 51.55 / 53.85 / 50.15 dB |
-| 3 | 121.6 / 97.9 / 135.6 uVrms | 41.0 / 32.6 / 46.1 uVrms | −75.6 / −71.1 / −71.1 dB | 52.38 / 54.49 / 51.00 dB |
+| 0 | 85.3 / 63.4 / 98.1 uVrms | 84.4 / 62.8 / 97.2 uVrms | −68.8 / −60.3 / −71.3 dB | 49.09 / 51.64 / 47.55 dB |
+| 1 | 92.7 / 70.0 / 105.7 uVrms | 64.5 / 48.7 / 73.7 uVrms | −71.7 / −63.4 / −71.2 dB | 50.59 / 53.04 / 49.11 dB |
+| 2 | 102.6 / 79.2 / 115.9 uVrms | 50.1 / 38.6 / 56.8 uVrms | −78.4 / −72.6 / −72.0 dB | 51.53 / 53.83 / 50.12 dB |
+| 3 | 121.7 / 98.0 / 135.8 uVrms | 40.6 / 32.3 / 45.7 uVrms | −75.8 / −71.2 / −71.1 dB | 52.40 / 54.52 / 51.01 dB |
 
 The noise row's 120 uVrms holds at the 10 kHz setting, which it names. At
 the lower settings G3 runs at a third to a thirteenth of its reset current,
@@ -228,7 +235,8 @@ The trim field moves G3's tail by K/8 with K = 8 + lp_trim. At the 10 kHz
 setting the fixed gain-stage pole takes up part of the step, and at the
 lower settings the edge follows K/8 nearly in full. The table gives the
 10 kHz edge at each code at tt (`make trim_table`, tester/trim_table.toml,
-extracted).
+extracted, 2026-12-25, before cm_sense's trim sinks were degenerated; the
+sign-off run of Section 6 reads 10.24 kHz at code 0 as the table does).
 
 | lp_trim | −4 | −3 | −2 | −1 | 0 | +1 | +2 | +3 |
 |---|---|---|---|---|---|---|---|---|
@@ -245,25 +253,26 @@ power-on reset: rst_n must be held low while vdd comes up, and the host
 writes lp and the code that belongs to it after every power-up.
 With the procedure's codes, every corner crossing of supply, temperature,
 process and MIM spread lies inside its window (`make crossings_trim`,
-2026-12-25, extracted): every figure at codes 0 and 3 lies at 0.902 to 1.162 of its nominal at 10
+2026-12-25, extracted, before cm_sense's trim sinks were degenerated, which
+moved the sign-off edges by at most 0.3 %): every figure at codes 0 and 3 lies at 0.902 to 1.162 of its nominal at 10
 kHz, 0.815 to 1.085 at 5 kHz, 0.852 to 1.178 at 2.5 kHz and 0.822 to 1.156 at
 1.25 kHz, 0 of 112 outside.
 
 The gain against frequency at each setting, code 0, trim at reset, at the
 three corners, with the core extracted (`make curves`, curves_lp,
-2026-12-25):
+2026-12-26):
 
 ![Gain at each lowpass setting](gain_settings.png)
 
 ## 8. Typical curves
 
 The gain against frequency at each code, at the three corners, with the core
-extracted (`make curves`, curves_ac, 2026-12-25):
+extracted (`make curves`, curves_ac, 2026-12-26):
 
 ![Gain against frequency](gain_frequency.png)
 
 The input-referred noise density at each code at tt, from .noise with the
-core extracted (`make curves`, curves_noise, 2026-12-25):
+core extracted (`make curves`, curves_noise, 2026-12-26):
 
 ![Input-referred noise density](noise_density.png)
 
@@ -344,16 +353,13 @@ writes the register after every power-up.
 The sign-off runs the procedure on the yield row's 40 samples at ss_cold
 (the run of Section 6, gm_core extracted, the register as its RTL in
 ngspice's d_cosim for the test sequence). The tester's verdict equals the
-direct verdict on all 40, each a pass. The tester reads 0.016 to 0.024 dB
+direct verdict on all 40, each a pass. The tester reads 0.017 to 0.023 dB
 below the direct gain, and on the sample nearest a limit (sample 28, direct
-gain error −0.399 dB, 0.201 dB inside the limit) 0.018 dB below it; its
-offsets lie within 0.28 mV of the direct ones. Its untrimmed lowpass edge
-lies 0.37 to 0.57 % below the direct ac edge, inside the stated edge error
+gain error −0.404 dB, 0.196 dB inside the limit) 0.019 dB below it; its
+offsets lie within 0.52 mV of the direct ones. Its untrimmed lowpass edge
+lies 0.36 to 0.51 % below the direct ac edge, inside the stated edge error
 of 2.2 to 2.4 %, and its lp_trim equals the code that the direct edge gives
-on 37 of the 40 samples. The other three (samples 6, 16 and 21) have direct
-edges of 10.41 to 10.44 kHz, near the middle between codes 0 and −1, and
-the tester gives them 0 where the direct edge gives −1, which leaves their
-edges 3.6 to 3.9 % above 10 kHz instead of 3.5 to 3.9 % below it. The
+on all 40 samples. The
 production test document gives the table of every sample. The bench is
 noiseless, so its agreement tests the sequence, the calibration and the
 fit, not the stated error.
@@ -374,10 +380,10 @@ gm_core extracted, at the 10 kHz setting.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_hot_1v62 | Source |
 |---|---|---|---|---|---|---|
-| input-referred noise, code 3, model | | 84.40 uVrms | 62.74 uVrms | 97.18 uVrms | 85.90 uVrms | model |
-| the same from .noise | ≤ 120 uVrms | 85.16 uVrms | 63.27 uVrms | 97.99 uVrms | 86.69 uVrms | extracted |
-| model less transistors | ±1.5 dB | −0.078 dB | −0.073 dB | −0.073 dB | −0.079 dB | model, extracted |
-| dynamic range, code 0, 10 Hz to 100 kHz | ≥ 58 dB (stretch) | 49.22 dB | 51.80 dB | 47.69 dB | 49.03 dB | model |
+| input-referred noise, code 3, model | | 84.39 uVrms | 62.75 uVrms | 97.22 uVrms | 85.57 uVrms | model |
+| the same from .noise | ≤ 120 uVrms | 85.26 uVrms | 63.36 uVrms | 98.15 uVrms | 86.48 uVrms | extracted |
+| model less transistors | ±1.5 dB | −0.088 dB | −0.084 dB | −0.082 dB | −0.092 dB | model, extracted |
+| dynamic range, code 0, 10 Hz to 100 kHz | ≥ 58 dB (stretch) | 49.09 dB | 51.64 dB | 47.55 dB | 48.95 dB | model |
 | core slice V_L and β | | 0.717 V, 2.378 | 0.481 V, 2.376 | 0.915 V, 2.375 | 0.658 V, 2.273 | model fit |
 | core slice N | | 4.81 | 4.14 | 5.03 | 5.13 | model fit |
 | gain-error σ, codes 0 to 3 | | | 0.135, 0.117, 0.107, 0.101 dB | | | model |
@@ -388,15 +394,15 @@ noise input-referred at code 3 and the dynamic range at code 0.
 
 | lp | Nominal | Edge | Of nominal | G3 tail | Noise, 100 Hz to 10 kHz | Noise, 100 Hz to the edge | Dynamic range |
 |---|---|---|---|---|---|---|---|
-| 0 | 10 kHz | 10.19 kHz | 1.019 | 372.0 nA | 84.4 uVrms | 84.4 uVrms | 49.22 dB |
-| 1 | 5 kHz | 4.78 kHz | 0.956 | 130.2 nA | 91.1 uVrms | 64.7 uVrms | 50.65 dB |
-| 2 | 2.5 kHz | 2.564 kHz | 1.026 | 63.8 nA | 100.4 uVrms | 50.4 uVrms | 51.55 dB |
-| 3 | 1.25 kHz | 1.259 kHz | 1.007 | 29.3 nA | 119.4 uVrms | 41.0 uVrms | 52.38 dB |
+| 0 | 10 kHz | 10.19 kHz | 1.019 | 372.0 nA | 84.4 uVrms | 84.4 uVrms | 49.09 dB |
+| 1 | 5 kHz | 4.78 kHz | 0.956 | 130.2 nA | 91.1 uVrms | 64.5 uVrms | 50.59 dB |
+| 2 | 2.5 kHz | 2.564 kHz | 1.026 | 63.8 nA | 100.4 uVrms | 50.1 uVrms | 51.53 dB |
+| 3 | 1.25 kHz | 1.259 kHz | 1.007 | 29.3 nA | 119.4 uVrms | 40.6 uVrms | 52.40 dB |
 
 THD at 400 mVpp, code 0, is −74.9, −69.5 and −80.4 dB at tt, ss_cold and
 ff_hot from the model (the sign-off run's fits, Section 8), better than the
 transistors'
-−69.0, −60.6 and −71.2 dB (Section 6) because the model has no common-mode
+−68.8, −60.3 and −71.3 dB (Section 6) because the model has no common-mode
 ripple on G2's wells and a constant κ. The model's noise and dynamic range
 are its figures to rely on, and its THD is a lower bound.
 
@@ -437,10 +443,10 @@ the run that made it and the reason.
 
 | Row | Limit | Best figure | Source and run | Reason |
 |---|---|---|---|---|
-| model_dr (stretch) | ≥ 58 dB | 51.80 dB at ss_cold, 47.69 dB at ff_hot, at the 10 kHz setting | model, sign-off, model | the model and the transistors' .noise at code 0 agree within 0.03 dB; at ff_hot G3p and G3n give 40 % of the output noise, G1 and G2 35 %, so no one block closes 6 to 10 dB; it needs a low-noise mode at low codes |
-| THD aim at ff_hot, code 3 | −55 dB (the design's aim; the row's −46 is met) | −54.06 dB | extracted, sign-off, tran18 | the servo still drifts through the window after fast is cleared, and the rectangular window spreads the ramp over every harmonic: with a fitted ramp of 5.42 mV removed from the same record the figure is −63.53 dB (doc/notes/thd18_servo_drift.md); no design change tried |
-| supply current aim | 5.2 uA (the design's aim; the row's 6 uA is met) | 5.25 uA | extracted, sign-off, idd | 5.11 uA before the lowpass setting added G3's bias line vb3, whose diode carries 75.6 nA at tt (an operating point on the same netlist), more than the 0.05 uA miss; no design change tried |
-| gain-error σ aim on the schematic | 0.15 dB a code | 0.1502 dB at code 0 | schematic, make r19 | no design change tried; the extracted core gives 0.123 dB |
+| model_dr (stretch) | ≥ 58 dB | 51.64 dB at ss_cold, 47.55 dB at ff_hot, at the 10 kHz setting | model, sign-off, model | the model and the transistors' .noise at code 0 agree within 0.05 dB; at ff_hot G3p and G3n give 39 % of the output noise, G1 and G2 34 %, so no one block closes 6 to 10 dB; it needs a low-noise mode at low codes |
+| THD aim at ff_hot, code 3 | −55 dB (the design's aim; the row's −46 is met) | −54.03 dB | extracted, sign-off, tran18 | the servo still drifts through the window after fast is cleared, and the rectangular window spreads the ramp over every harmonic: in the run before the trim sinks were degenerated (−54.06 dB), a fitted ramp of 5.42 mV removed from the record gave −63.53 dB (doc/notes/thd18_servo_drift.md); no design change tried |
+| supply current aim | 5.2 uA (the design's aim; the row's 6 uA is met) | 5.39 uA | extracted, sign-off, idd | 5.11 uA before the lowpass setting added G3's bias line vb3, whose diode carries 75.6 nA at tt, and 5.25 uA before cm_sense's degenerated trim sinks took a fixed source of a finger and a third (0.187 uA for both sides, make r11); no design change tried |
+| gain-error σ aim on the schematic | 0.15 dB a code | 0.153 dB at code 0 | schematic, make r19 (2026-12-26) | 0.1502 dB before cm_sense's trim sinks were degenerated; no design change tried for it; the extracted core gives 0.119 dB |
 
 ## 14. Release
 

@@ -178,7 +178,7 @@ below, added linearly.
 | Source | Bound | Evidence |
 |---|---|---|
 | buffer gain at 1 kHz against its DC calibration | 0.005 dB | the tbuf_stb bench reads −6.8e−6 dB at ss_cold (`signoff sim signoff/eurygain.toml tbuf_stb --corner ss_cold`, tbuf schematic) |
-| calibration chord and tone fit | 0.005 dB | buffer_error_db of the tester bench, −0.00024 to −0.00006 dB over the 40 samples (Section 7) |
+| calibration chord and tone fit | 0.005 dB | buffer_error_db of the tester bench, −0.00019 to −0.00006 dB over the 40 samples (Section 7) |
 | tone level, half full scale | 0.013 dB | an estimate, a cubic's compression at half scale being 3/4 of its hd3 at full scale, which the thd_18db row bounds; a scratch rerun of sample 28's transient at a 50 us comb and trtol 1 read the tester's gain −0.012 to +0.007 dB from the direct ac over codes 0 to 3, inside it |
 
 The tone is set so that 3σ_G is at most 0.05 dB at every code and corner.
@@ -582,8 +582,8 @@ frame table breaks the settle rule.
 
 ## 7. Results
 
-The table below is from the clean-clone CI run of 2026-12-25 (commit
-baf35bc), whose `signoff run signoff/eurygain.toml` ran the bench on the
+The table below is from the clean-clone CI run of commit a85f7e2 (started
+2026-12-25), whose `signoff run signoff/eurygain.toml` ran the bench on the
 yield row's 40 samples at ss_cold with gm_core extracted and the other cells
 from their schematics. The run was pinned to two cores, so two ngspice runs
 went at once, one thread each. The CPU column is the sample's two ngspice
@@ -594,69 +594,66 @@ the same rule.
 
 | Sample | agree | tester | direct | direct worst gain error (dB) | margin to ±0.6 dB | tester less direct (dB) | offset less direct (mV) | buffer_error_db | same_draw_uv | edge less direct (%) | lp_trim, tester / direct | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 1 | pass | pass | −0.115 | 0.485 | −0.0191 | +0.172 | −0.00008 | +0.043 | −0.48 | −1 / −1 | 48.5 |
-| 2 | 1 | pass | pass | −0.150 | 0.450 | −0.0158 | +0.122 | −0.00010 | −0.031 | −0.48 | 0 / 0 | 54.3 |
-| 3 | 1 | pass | pass | −0.105 | 0.495 | −0.0194 | −0.066 | −0.00014 | +0.001 | −0.45 | −1 / −1 | 50.4 |
-| 4 | 1 | pass | pass | +0.142 | 0.458 | −0.0221 | −0.123 | −0.00012 | −0.009 | −0.41 | 0 / 0 | 53.4 |
-| 5 | 1 | pass | pass | −0.151 | 0.449 | −0.0206 | −0.075 | −0.00009 | −0.003 | −0.40 | −1 / −1 | 52.3 |
-| 6 | 1 | pass | pass | −0.197 | 0.403 | −0.0176 | −0.056 | −0.00010 | −0.020 | −0.45 | 0 / −1 | 53.1 |
-| 7 | 1 | pass | pass | −0.223 | 0.377 | −0.0203 | +0.134 | −0.00016 | −0.006 | −0.43 | −1 / −1 | 55.5 |
-| 8 | 1 | pass | pass | −0.090 | 0.510 | −0.0216 | +0.203 | −0.00020 | −0.039 | −0.37 | 0 / 0 | 55.1 |
-| 9 | 1 | pass | pass | +0.235 | 0.365 | −0.0225 | +0.280 | −0.00015 | +0.004 | −0.39 | −1 / −1 | 54.7 |
-| 10 | 1 | pass | pass | +0.212 | 0.388 | −0.0198 | −0.221 | −0.00014 | −0.031 | −0.39 | 0 / 0 | 54.1 |
-| 11 | 1 | pass | pass | −0.198 | 0.402 | −0.0192 | +0.086 | −0.00010 | −0.013 | −0.45 | −1 / −1 | 51.7 |
-| 12 | 1 | pass | pass | −0.093 | 0.507 | −0.0209 | −0.045 | −0.00013 | −0.010 | −0.40 | 0 / 0 | 52.5 |
-| 13 | 1 | pass | pass | −0.070 | 0.530 | −0.0185 | +0.219 | −0.00011 | +0.048 | −0.40 | 0 / 0 | 49.2 |
-| 14 | 1 | pass | pass | +0.161 | 0.439 | −0.0221 | −0.172 | −0.00023 | +0.011 | −0.43 | 0 / 0 | 47.1 |
-| 15 | 1 | pass | pass | +0.155 | 0.445 | −0.0227 | −0.044 | −0.00010 | +0.012 | −0.41 | 0 / 0 | 44.4 |
-| 16 | 1 | pass | pass | +0.080 | 0.520 | −0.0237 | +0.223 | −0.00014 | −0.007 | −0.48 | 0 / −1 | 47.9 |
-| 17 | 1 | pass | pass | +0.203 | 0.397 | −0.0212 | −0.116 | −0.00018 | +0.000 | −0.42 | −1 / −1 | 54.8 |
-| 18 | 1 | pass | pass | −0.075 | 0.525 | −0.0187 | −0.081 | −0.00009 | −0.018 | −0.44 | 0 / 0 | 54.7 |
-| 19 | 1 | pass | pass | −0.173 | 0.427 | −0.0182 | +0.193 | −0.00009 | −0.046 | −0.45 | −1 / −1 | 52.1 |
-| 20 | 1 | pass | pass | −0.057 | 0.543 | −0.0208 | −0.086 | −0.00012 | +0.009 | −0.43 | 0 / 0 | 44.9 |
-| 21 | 1 | pass | pass | −0.182 | 0.418 | −0.0216 | −0.178 | −0.00016 | +0.032 | −0.44 | 0 / −1 | 50.9 |
-| 22 | 1 | pass | pass | +0.059 | 0.541 | −0.0194 | −0.038 | −0.00008 | +0.039 | −0.43 | 0 / 0 | 54.1 |
-| 23 | 1 | pass | pass | −0.135 | 0.466 | −0.0172 | +0.110 | −0.00016 | +0.033 | −0.51 | 0 / 0 | 52.8 |
-| 24 | 1 | pass | pass | +0.157 | 0.443 | −0.0215 | −0.110 | −0.00011 | −0.004 | −0.46 | −1 / −1 | 48.1 |
-| 25 | 1 | pass | pass | −0.161 | 0.439 | −0.0167 | −0.123 | −0.00014 | −0.056 | −0.41 | 0 / 0 | 53.8 |
-| 26 | 1 | pass | pass | −0.072 | 0.528 | −0.0204 | −0.093 | −0.00015 | −0.004 | −0.45 | 0 / 0 | 54.6 |
-| 27 | 1 | pass | pass | −0.115 | 0.485 | −0.0215 | −0.079 | −0.00019 | −0.004 | −0.46 | −1 / −1 | 52.1 |
-| 28 | 1 | pass | pass | −0.399 | 0.201 | −0.0180 | +0.055 | −0.00011 | +0.001 | −0.46 | 0 / 0 | 56.3 |
-| 29 | 1 | pass | pass | −0.163 | 0.437 | −0.0224 | +0.143 | −0.00020 | −0.043 | −0.49 | 0 / 0 | 48.7 |
-| 30 | 1 | pass | pass | −0.190 | 0.410 | −0.0207 | −0.010 | −0.00011 | −0.004 | −0.42 | 0 / 0 | 52.1 |
-| 31 | 1 | pass | pass | −0.179 | 0.421 | −0.0190 | +0.075 | −0.00009 | +0.028 | −0.47 | −1 / −1 | 54.1 |
-| 32 | 1 | pass | pass | −0.140 | 0.460 | −0.0181 | +0.209 | −0.00012 | +0.020 | −0.45 | −1 / −1 | 51.9 |
-| 33 | 1 | pass | pass | −0.048 | 0.552 | −0.0182 | −0.067 | −0.00012 | −0.017 | −0.39 | −1 / −1 | 52.2 |
-| 34 | 1 | pass | pass | −0.133 | 0.467 | −0.0178 | −0.130 | −0.00013 | +0.002 | −0.41 | −1 / −1 | 55.4 |
-| 35 | 1 | pass | pass | +0.089 | 0.511 | −0.0155 | −0.048 | −0.00011 | −0.008 | −0.51 | 0 / 0 | 49.7 |
-| 36 | 1 | pass | pass | +0.111 | 0.489 | −0.0162 | +0.053 | −0.00007 | +0.055 | −0.46 | 0 / 0 | 51.5 |
-| 37 | 1 | pass | pass | −0.218 | 0.382 | −0.0175 | −0.114 | −0.00012 | −0.047 | −0.57 | −1 / −1 | 55.0 |
-| 38 | 1 | pass | pass | −0.211 | 0.389 | −0.0199 | −0.089 | −0.00009 | −0.014 | −0.47 | −1 / −1 | 56.1 |
-| 39 | 1 | pass | pass | −0.152 | 0.448 | −0.0225 | +0.213 | −0.00017 | −0.041 | −0.42 | 0 / 0 | 53.2 |
-| 40 | 1 | pass | pass | −0.072 | 0.528 | −0.0189 | −0.092 | −0.00010 | −0.039 | −0.45 | 0 / 0 | 50.7 |
+| 1 | 1 | pass | pass | −0.138 | 0.462 | −0.0192 | −0.265 | −0.00009 | −0.026 | −0.43 | 0 / 0 | 41.7 |
+| 2 | 1 | pass | pass | −0.147 | 0.453 | −0.0206 | +0.051 | −0.00010 | −0.010 | −0.43 | −1 / −1 | 32.6 |
+| 3 | 1 | pass | pass | −0.067 | 0.533 | −0.0202 | +0.212 | −0.00013 | +0.034 | −0.47 | −1 / −1 | 41.6 |
+| 4 | 1 | pass | pass | +0.107 | 0.493 | −0.0213 | −0.309 | −0.00014 | −0.032 | −0.47 | 0 / 0 | 32.6 |
+| 5 | 1 | pass | pass | +0.082 | 0.518 | −0.0222 | −0.035 | −0.00014 | −0.021 | −0.38 | 0 / 0 | 30.6 |
+| 6 | 1 | pass | pass | −0.177 | 0.422 | −0.0195 | +0.075 | −0.00007 | +0.031 | −0.47 | −1 / −1 | 34.9 |
+| 7 | 1 | pass | pass | −0.206 | 0.394 | −0.0214 | +0.064 | −0.00010 | +0.022 | −0.51 | −1 / −1 | 29.0 |
+| 8 | 1 | pass | pass | −0.114 | 0.486 | −0.0200 | −0.055 | −0.00010 | +0.027 | −0.45 | 0 / 0 | 29.2 |
+| 9 | 1 | pass | pass | +0.099 | 0.501 | −0.0199 | −0.068 | −0.00011 | +0.001 | −0.42 | 0 / 0 | 31.9 |
+| 10 | 1 | pass | pass | +0.210 | 0.390 | −0.0218 | −0.095 | −0.00013 | −0.017 | −0.37 | 0 / 0 | 27.8 |
+| 11 | 1 | pass | pass | −0.213 | 0.387 | −0.0187 | −0.081 | −0.00013 | +0.013 | −0.42 | −1 / −1 | 31.2 |
+| 12 | 1 | pass | pass | −0.118 | 0.482 | −0.0196 | −0.086 | −0.00016 | −0.004 | −0.48 | −1 / −1 | 32.2 |
+| 13 | 1 | pass | pass | −0.088 | 0.512 | −0.0177 | +0.043 | −0.00017 | −0.007 | −0.42 | 0 / 0 | 34.7 |
+| 14 | 1 | pass | pass | +0.095 | 0.505 | −0.0219 | −0.009 | −0.00013 | +0.011 | −0.43 | 0 / 0 | 35.4 |
+| 15 | 1 | pass | pass | +0.157 | 0.443 | −0.0219 | +0.327 | −0.00015 | +0.011 | −0.40 | 0 / 0 | 26.6 |
+| 16 | 1 | pass | pass | −0.138 | 0.462 | −0.0194 | −0.077 | −0.00012 | +0.007 | −0.44 | −1 / −1 | 41.8 |
+| 17 | 1 | pass | pass | +0.128 | 0.472 | −0.0213 | −0.094 | −0.00011 | −0.024 | −0.43 | −1 / −1 | 26.5 |
+| 18 | 1 | pass | pass | −0.035 | 0.565 | −0.0227 | +0.088 | −0.00013 | +0.003 | −0.46 | 0 / 0 | 31.6 |
+| 19 | 1 | pass | pass | −0.235 | 0.365 | −0.0191 | −0.053 | −0.00007 | −0.005 | −0.43 | −1 / −1 | 30.3 |
+| 20 | 1 | pass | pass | −0.080 | 0.520 | −0.0189 | −0.078 | −0.00011 | −0.004 | −0.47 | −1 / −1 | 33.2 |
+| 21 | 1 | pass | pass | −0.247 | 0.353 | −0.0184 | −0.101 | −0.00007 | −0.013 | −0.48 | −1 / −1 | 28.5 |
+| 22 | 1 | pass | pass | +0.105 | 0.495 | −0.0211 | −0.129 | −0.00010 | +0.008 | −0.44 | 0 / 0 | 31.9 |
+| 23 | 1 | pass | pass | −0.100 | 0.500 | −0.0201 | −0.100 | −0.00013 | −0.001 | −0.47 | 0 / 0 | 34.3 |
+| 24 | 1 | pass | pass | +0.145 | 0.455 | −0.0210 | +0.096 | −0.00019 | −0.021 | −0.36 | 0 / 0 | 26.0 |
+| 25 | 1 | pass | pass | −0.141 | 0.459 | −0.0186 | −0.077 | −0.00011 | −0.004 | −0.47 | −1 / −1 | 32.0 |
+| 26 | 1 | pass | pass | −0.174 | 0.425 | −0.0205 | −0.053 | −0.00012 | +0.003 | −0.42 | −1 / −1 | 31.3 |
+| 27 | 1 | pass | pass | −0.070 | 0.530 | −0.0216 | +0.175 | −0.00019 | −0.012 | −0.45 | 0 / 0 | 39.4 |
+| 28 | 1 | pass | pass | −0.404 | 0.196 | −0.0187 | −0.039 | −0.00011 | −0.008 | −0.43 | −1 / −1 | 31.5 |
+| 29 | 1 | pass | pass | −0.250 | 0.350 | −0.0198 | −0.052 | −0.00008 | +0.041 | −0.47 | −1 / −1 | 27.8 |
+| 30 | 1 | pass | pass | −0.143 | 0.457 | −0.0223 | −0.131 | −0.00012 | +0.014 | −0.46 | 0 / 0 | 34.2 |
+| 31 | 1 | pass | pass | −0.110 | 0.490 | −0.0205 | +0.261 | −0.00014 | −0.048 | −0.42 | 0 / 0 | 33.4 |
+| 32 | 1 | pass | pass | −0.143 | 0.457 | −0.0193 | −0.522 | −0.00006 | −0.012 | −0.44 | −1 / −1 | 33.1 |
+| 33 | 1 | pass | pass | −0.111 | 0.489 | −0.0174 | +0.114 | −0.00009 | +0.044 | −0.44 | −1 / −1 | 32.0 |
+| 34 | 1 | pass | pass | +0.145 | 0.455 | −0.0185 | −0.117 | −0.00009 | +0.006 | −0.40 | 0 / 0 | 34.7 |
+| 35 | 1 | pass | pass | +0.068 | 0.532 | −0.0182 | +0.199 | −0.00015 | +0.005 | −0.47 | 0 / 0 | 32.3 |
+| 36 | 1 | pass | pass | +0.139 | 0.461 | −0.0229 | +0.065 | −0.00014 | +0.003 | −0.47 | −1 / −1 | 30.0 |
+| 37 | 1 | pass | pass | −0.210 | 0.390 | −0.0188 | +0.127 | −0.00016 | −0.000 | −0.41 | −1 / −1 | 29.8 |
+| 38 | 1 | pass | pass | −0.269 | 0.331 | −0.0184 | +0.148 | −0.00006 | +0.000 | −0.42 | −1 / −1 | 26.1 |
+| 39 | 1 | pass | pass | −0.118 | 0.481 | −0.0212 | −0.184 | −0.00012 | +0.026 | −0.44 | 0 / 0 | 30.4 |
+| 40 | 1 | pass | pass | −0.181 | 0.419 | −0.0201 | −0.133 | −0.00013 | −0.007 | −0.45 | 0 / 0 | 27.3 |
 
 The tester's verdict equals the direct verdict on all 40 samples, every one
 a pass, and no gain reading lies in its guard band. The sample nearest a
-gain limit is sample 28, whose direct gain error of −0.399 dB lies 0.201 dB
-inside ±0.6 dB; there the tester reads 0.018 dB below the direct gain. Over
-the 40 samples the tester reads 0.016 to 0.024 dB below the direct gain,
-inside the stated error of 0.048 dB, and its offsets lie within 0.28 mV of
+gain limit is sample 28, whose direct gain error of −0.404 dB lies 0.196 dB
+inside ±0.6 dB; there the tester reads 0.019 dB below the direct gain. Over
+the 40 samples the tester reads 0.017 to 0.023 dB below the direct gain,
+inside the stated error of 0.048 dB, and its offsets lie within 0.52 mV of
 the direct ones. The calibrated buffer reproduces the tone on the output
-itself within 0.00023 dB. The stated error at code 3 was 0.048 dB on every
+itself within 0.00019 dB. The stated error at code 3 was 0.048 dB on every
 sample, with σ_G of 0.0084 dB.
 
-The untrimmed edge reads 0.37 to 0.57 % below the direct ac edge, inside
+The untrimmed edge reads 0.36 to 0.51 % below the direct ac edge, inside
 the stated edge error of 2.2 to 2.4 %, and lp_trim_low is 0 on every
-sample from either edge. lp_trim equals the direct code on 37 samples.
-Samples 6, 16 and 21 have direct edges of 10.41 to 10.44 kHz, near the
-middle between codes 0 and −1, and the tester's edge, a little lower, gives
-them 0, which leaves the edge 3.6 to 3.9 % above 10 kHz where −1 would leave
-it 3.5 to 3.9 % below. The trim's verdicts at lp = 0 and at the lower
-settings are part of the tester's verdict and pass on all 40.
+sample from either edge. lp_trim equals the direct code on all 40 samples.
+The trim's verdicts at lp = 0 and at the lower settings are part of the
+tester's verdict and pass on all 40.
 
-A sample took 44 to 56 s of CPU, 52 s on average, with two at once. In the
-clean-clone run of commit 0926f7c on eight cores the same samples took 85
-to 115 s each, with eight at once and before the direct deck took KLU and
-noopiter (doc/notes/ci_cpu_time.md, Section 5).
+A sample took 26 to 42 s of CPU, 32 s on average, with two at once; in the
+run of commit baf35bc, before cm_sense's trim sinks were degenerated, the
+same samples took 44 to 56 s, 52 s on average (doc/notes/ci_cpu_time.md,
+Section 6).
 doc/notes/tester_event_register.md gives how the bench came down from 46
 minutes a sample.

@@ -94,3 +94,34 @@ of commit 0926f7c. Its run folders give the following, two runs at once.
 A tester sample's two ngspice runs took 44 to 56 s, 52 s on average. The
 8-core figure of 14,621 s is therefore mostly the cost of eight runs at
 once, and the budget of about 11,000 s of user CPU holds on two cores.
+
+## 6. The mismatch THD rows
+
+The clean-clone run of commit a85f7e2 (started 2026-12-25), the first with
+the thd_mm bench (20 transients: ten mismatch samples at ss_cold at each of
+two cases), was pinned to two cores as above. It took 71 min 43 s and 136
+min 57 s of user CPU (8,217 s), and ended in SIGNOFF PASS on both
+configurations. Its run folders give the following, two runs at once.
+
+| Bench | Runs | Time (s) | Largest run (s) |
+|---|---|---|---|
+| tran18 | 4 | 1,823 | 494 |
+| tester | 40 | 1,346 | 44 |
+| thd_mm | 20 | 1,297 | 77 |
+| yield | 40 | 1,036 | 29 |
+| tbuf | 4 | 949 | 250 |
+| model | 4 | 413 | 128 |
+| tran0 | 4 | 301 | 77 |
+| ac | 16 | 181 | 13 |
+| cmfb | 16 | 101 | 7 |
+| flow | 1 | 95 | 95 |
+| lp_ac | 24 | 60 | 3 |
+| noise | 4 | 53 | 16 |
+
+Every bench that both runs share took 12 to 50 % less time than in the run
+of commit baf35bc (tester 1,346 against 2,142 s, tran18 1,823 against
+2,061 s, cmfb 101 against 200 s), on decks whose solver options did not
+change. The causes were not separated: the machine's pace and cm_sense's
+new trim, which changed every deck's netlist, may both count. Scaled to the earlier run's pace, thd_mm's 1,297 s
+would add about 1,500 s to that run's 9,011 s, near 10,500 s, which is
+still inside the budget of about 11,000 s but leaves little room.

@@ -22,3 +22,5 @@ Not made. A smaller trim unit with a wider tail ratio would cut the diode
 branch but widens the tail's mismatch, and the trim table, the crossings
 and the tester's codes would all be run again. The aim stays listed as
 aim_supply_current in signoff/pending.
+
+Later, cm_sense's degenerated trim sinks took a fixed source of a finger and a third against a third (0.187 uA against 0.050 uA for both sides, make r11), and the sign-off run of commit a85f7e2 reads 5.39 uA (thd_mismatch_trim_sinks.md).
