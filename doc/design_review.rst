@@ -755,5 +755,5 @@ and the run that covers it, all of 2026-12-25.
        HD2 (−31.1 dB, ss_cold sample).
      - Blocks thd_0db
      - Degenerated 32 um² sinks.
-     - thd_mm, ten ss_cold seeds: worst −47.5 dB (code 0), −51.8 dB (code
+     - Sign-off run, thd_mm, ten ss_cold seeds: worst −47.5 dB (code 0), −51.8 dB (code
        3). Held.
