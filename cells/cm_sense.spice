@@ -49,7 +49,8 @@ xmcn  amp_n cmi              sky130_fd_pr__cap_mim_m3_1  w=22 l=22              
 * and the resistors match to about 0.1 %. At about 100 nA the sink's
 * g_m / (1 + g_m R) is near 0.9 uS, which keeps the loop's second pole high.
 * W/L 8 sets the sink's gate plus its resistor's drop near cma, so the
-* mirror xmi sees the drain voltage of its diode and adds no offset.
+* mirror xmi sees nearly the drain voltage of its diode and adds little
+* offset to the common mode of amp.
 xmp   yp    cmi  sp   vss    sky130_fd_pr__nfet_01v8_lvt l=2  w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58    $ W/L 8 for cmi near cma; 32 um2 for matching
 xrmp  sp    vss  vss         sky130_fd_pr__res_high_po   w=0.35 l=700                                        $ 0.07 V and g_m R near 2 at 100 nA
 xmn   yn    cmi  sn   vss    sky130_fd_pr__nfet_01v8_lvt l=2  w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58    $ matched to xmp

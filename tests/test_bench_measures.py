@@ -151,7 +151,7 @@ def ramp_lag_ms(tau, final, band):
 
 # ---------------------------------------------------------------- decks
 
-DECKS = ["board.spice", "ac.sp", "noise.sp", "tran0.sp", "tran18.sp", "idd.sp", "yield.sp",
+DECKS = ["board.spice", "ac.sp", "noise.sp", "tran0.sp", "tran18.sp", "thd_mm.sp", "idd.sp", "yield.sp",
          "tbuf.sp", "codestep.sp", "powerup.sp", "tbuf_stb.sp", "bus_noise.sp",
          "tbuf_noise.sp"]
 INCLUDES = {"board.spice", "../cells/eurygain.spice", "../cells/tbuf.spice", "../cells/bias.spice",
@@ -551,6 +551,29 @@ def test_tran18_through_register(tmp_path):
     assert found["cm_pp_mv"] == pytest.approx(expected["cm_pp_mv"], rel=0.01)
 
 
+# ---------------------------------------------------------------- thd_mm.sp
+
+# Unequal gains and both signs of the square term; the code is set by the
+# gain pins, so a reference that missed the code's 2^k would read 18 dB off.
+@pytest.mark.parametrize("code, vpp, gain_k, c2", [(0, 0.4, 1.05, 0.1), (3, 0.05, 0.96, -0.3)])
+def test_thd_mm(tmp_path, code, vpp, gain_k, c2):
+    run = simulate(tmp_path, "thd_mm.sp", "eurygain.spice", "standin_eurygain_tran.spice",
+                   tran_params(gain_k, c2, 0.2), {"code": code, "vpp": vpp})
+    run.assert_clean()
+    found = post(run, "thd_mm")
+    expected = tran_expected(code, vpp, gain_k, c2, 0.2)
+    assert found["gain_err_db"] == pytest.approx(expected["gain_err_db"], abs=2e-3)
+    assert found["hd2_db"] == pytest.approx(expected["hd2_db"], abs=0.05)
+    assert found["thd_db"] == pytest.approx(expected["hd2_db"], abs=0.05)
+    assert found["cm_2k_mv"] == pytest.approx(expected["cm_2k_mv"], rel=0.01)
+
+
+def test_thd_mm_missing_cell(tmp_path):
+    run = simulate(tmp_path, "thd_mm.sp", "eurygain.spice", None)
+    run.assert_fails("op_live")
+    assert not (run.folder / "tran.dat").is_file() or run.errors
+
+
 def test_tran18_missing_cell(tmp_path):
     run = simulate(tmp_path, "tran18.sp", "eurygain.spice", None)
     run.assert_fails("en4_late")
@@ -678,6 +701,7 @@ CHECKED = {
     "yield.sp":        ("standin_eurygain_yield.spice", yield_params([0.1] * 4, [5] * 4, [5] * 4), "pass", 4),
     "tran0.sp":        ("standin_eurygain_tran.spice", tran_params(1.0, 0.1, 0.2), None, 1),
     "tran18.sp":       ("standin_eurygain_tran.spice", tran_params(0.95, 0.2, 0.5), "en4_late", 1),
+    "thd_mm.sp":       ("standin_eurygain_tran.spice", tran_params(1.0, 0.1, 0.2), None, 1),
     "tbuf.sp":         ("standin_eurygain_tran.spice", tran_params(out_share=0.6), "gain_delta_db", 1),
     "idd.sp":          ("standin_eurygain_supply.spice", {}, "idd_ua", 1),
     "codestep.sp":     ("standin_eurygain_step.spice", step_params(5e-3), "fast_end", 2),
