@@ -463,6 +463,6 @@ reader during the run, a change with no effect on its figures):
 Only SIGNOFF PASS is signed off. Both configurations were at that commit,
 and the channel with its lowpass setting has not had a release run: the
 clean-clone run of Section 6 ended in SIGNOFF PASS on both configurations,
-its lock check among the passes, with spec 40 of 40 and faults 4 of 4 for
+its lock check among the passes, with spec 44 of 44 and faults 4 of 4 for
 eurygain. The rows of Section 13 are the project's own aims and the
 stretch row, which a release run does not judge.
