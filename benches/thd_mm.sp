@@ -7,7 +7,9 @@
 * five periods; THD is taken on the last four. The register stays in reset
 * and the gain pins set the code, so no frame is simulated. The reference
 * column is the input times the code's nominal gain, so the post's gain
-* figures are the error from nominal.
+* figures are the error from nominal. tran0.sp starts its tone at 0.2 ms
+* and runs 6 ms; this deck is its own so that each of the twenty mismatch
+* runs is a sixth shorter.
 
 .include "board.spice"
 .param code = 0
